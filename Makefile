@@ -1,0 +1,64 @@
+# alcmash build
+
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PYTHON ?= /usr/bin/python3
+CONFIGURATIONS := $(wildcard signoff/*.toml)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
+
+.PHONY: all venv tables rtl spiceinit loop loop-corners timing plots test check clean
+
+all: venv tables rtl spiceinit loop
+
+# Install the Python packages
+venv: $(VENV)/installed
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Make the start-up file for hand runs of ngspice
+spiceinit: build/spiceinit/.spiceinit
+build/spiceinit/.spiceinit:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$$PDK_ROOT" > $@
+
+# Generate the sizing tables
+tables: build/tables/gmid.csv
+build/tables/gmid.csv: tools/sizing_tables.py | venv
+	$(PYTHON) tools/sizing_tables.py --out build/tables
+
+# Compile the logic
+rtl: build/rtl/mash111.vvp
+build/rtl/mash111.vvp: rtl/mash111.sv benches/cosim/modulator.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/mash111.sv benches/cosim/modulator.sv
+	verilator --lint-only -Wall rtl/mash111.sv
+
+# Close the loop at typical
+loop: venv rtl
+	signoff sim signoff/alcmash.toml loop --corner tt
+
+# Close the loop at every corner
+loop-corners: venv rtl
+	signoff sim signoff/alcmash.toml loop
+
+# Draw the lock transient
+plots: venv
+	$(PYTHON) tools/plot_lock.py
+
+# Run the unit tests
+test: venv rtl
+	$(PYTHON) -m pytest -q tests
+
+# Run the unit tests, then sign off every configuration
+check: test tables
+	@for configuration in $(CONFIGURATIONS); do \
+		echo "make: signoff run $$configuration"; \
+		signoff run $$configuration || exit $$?; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Lock transient plot"""
+
+import argparse
+import glob
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    parser = argparse.ArgumentParser(description="vctrl and the detector's time error of the settling run")
+    parser.add_argument("--run", help="settling.npz of a loop bench run (default: the typical corner's last run)")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "lock_transient.png"))
+    args = parser.parse_args()
+
+    # Find the typical corner's run
+    found = [args.run] if args.run else sorted(glob.glob(str(ROOT / "build/signoff/alcmash/spec/loop/*tt*/settling.npz")))
+    if not found or not Path(found[-1]).exists():
+        sys.exit("plot_lock: no settling.npz; run `make loop` first")
+    print(f"plot_lock: reading {found[-1]}", flush=True)
+    data = np.load(found[-1])
+
+    # Draw vctrl and the time error
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    upper.plot(data["time"] * 1e9, data["vctrl"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    lower.plot(data["reference"][:data["errors"].size] * 1e9, data["errors"] * 1e12, ".", markersize=3)
+    lower.axhline(0, color="grey", linewidth=0.5)
+    lower.set_ylabel("time error (ps)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title("Settling run at typical, 4.000244 GHz (schematic, loop bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.out, dpi=90)
+    print(f"plot_lock: wrote {args.out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
