@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop_measure as measure  # noqa: E402
+from model import mash  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -28,6 +29,10 @@ STARTING_ERROR = 300e-12
 LOCKED_OFFSET = 20e-12
 LIMIT_MINUTES = 30
 FIRST_COUNT = 64
+DIVIDER_LATENCY = 0
+PRELOAD_CYCLES = 1000
+# The modulator's ratio register, clock to output and wire, in place of d_cosim's default of 1 ns
+LOGIC_DELAY = 50e-12
 SIGN_LEAST = 2e-12
 RING_LOAD = "20f"
 
@@ -51,11 +56,17 @@ def environment():
 
 
 def compile_logic(folder):
-    """Build the modulator, alone and with the fitted divider's count, for d_cosim."""
+    """Build the modulator for d_cosim three ways: from reset, from a state reached in lock, and with the fitted divider's count."""
     sources = [str(ROOT / "rtl" / "mash111.sv"), str(ROOT / "benches" / "cosim" / "modulator.sv")]
     words = [f"-Pmodulator.N_INTEGER={N_INTEGER}", f"-Pmodulator.WORD={WORD}"]
+    offsets, state = mash.run(WORD, PRELOAD_CYCLES)
+    carries = state["carry2_last"] << 2 | state["carry3_last"] << 1 | state["carry3_before"]
+    preload = ["-Pmodulator.PRELOAD=1", f"-Pmodulator.START1={state['state1']}", f"-Pmodulator.START2={state['state2']}",
+               f"-Pmodulator.START3={state['state3']}", f"-Pmodulator.START_CARRIES={carries}",
+               f"-Pmodulator.START_RATIO={N_INTEGER + offsets[-1]}"]
     fitted = [f"-Pfitted_logic.N_INTEGER={N_INTEGER}", f"-Pfitted_logic.WORD={WORD}", f"-Pfitted_logic.FIRST={FIRST_COUNT}"]
     commands = [["iverilog", "-g2012", "-o", str(folder / "modulator.vvp"), "-s", "modulator", *words, *sources],
+                ["iverilog", "-g2012", "-o", str(folder / "locked.vvp"), "-s", "modulator", *words, *preload, *sources],
                 ["iverilog", "-g2012", "-o", str(folder / "fitted.vvp"), "-s", "fitted_logic", *fitted, *sources,
                  str(ROOT / "benches" / "cosim" / "fitted_logic.sv")]]
     for command in commands:
@@ -82,7 +93,8 @@ def simulate(folder, name, deck):
 
 
 def header_lines(header, netlist, parts):
-    lines = [f".include {header}", f".include {netlist}"]
+    # Give the divider's dynamic nodes a DC path, or the operating point fails. At 1 GOhm the leak on vcp is below 1 nA.
+    lines = [f".include {header}", f".include {netlist}", ".option rshunt=1e9"]
     lines += [f".include {ROOT / part}" for part in parts]
     return "\n".join(lines)
 
@@ -114,7 +126,7 @@ def ring_start(prefix):
 def frequency(folder, name, header, netlist, vdd, band, vctrl):
     """Ring frequency at one band and control voltage, from the transistor oscillator and bias."""
     deck = f"""* alcmash oscillator point {name}
-{header_lines(header, netlist, ["circuits/oscillator.sp"])}
+{header_lines(header, netlist, ["circuits/oscillator.sp", "circuits/divider.sp"])}
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {codes("band", band, 4, vdd)}
@@ -213,24 +225,24 @@ def filter_start(vlock):
     return ".ic " + " ".join(conditions)
 
 
-def logic_lines(fitted, vdd):
+def logic_lines(fitted, vdd, locked=False):
     """The modulator in d_cosim, and for the fitted divider its count as well."""
     bridge = f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)"
     ratio = "ratio4 ratio3 ratio2 ratio1 ratio0"
     if not fitted:
         return "\n".join(["Adivided [divout reset_driver] [divided_digital reset_digital] to_digital", bridge,
                           f"Amodulator [divided_digital reset_digital] [{ratio}] modulator",
-                          '.model modulator d_cosim simulation="ivlng" sim_args=["./modulator.vvp"]'])
+                          f'.model modulator d_cosim simulation="ivlng" sim_args=["./{"locked" if locked else "modulator"}.vvp"] delay={LOGIC_DELAY}'])
     count = " ".join(f"count{bit}" for bit in range(12, -1, -1))
     level = " ".join(f"fitted_level{bit}" for bit in range(12, -1, -1))
     return "\n".join(["Adivided [divout reset_driver fitted_late] [divided_digital reset_digital late_digital] to_digital", bridge,
                       f"Alogic [divided_digital reset_digital late_digital] [{ratio} {count}] logic",
-                      '.model logic d_cosim simulation="ivlng" sim_args=["./fitted.vvp"]',
+                      f'.model logic d_cosim simulation="ivlng" sim_args=["./fitted.vvp"] delay={LOGIC_DELAY}',
                       f"Acount [{count}] [{level}] to_level",
                       ".model to_level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)"])
 
 
-def loop_deck(title, data, parts, vdd, band, code, reference_edge, enable_at, preset_until, stop, starts, extra="", fitted=False):
+def loop_deck(title, data, parts, vdd, band, code, reference_edge, enable_at, preset_until, stop, starts, extra="", fitted=False, locked=False, step=2e-12):
     """The whole loop around the top level, with the modulator in d_cosim and register codes held."""
     return f"""* {title}
 {header_lines(header_path, netlist_path, parts + ["circuits/alcmash.sp"])}
@@ -247,8 +259,10 @@ Rpsel1 psel_driver psel1 1k
 Rpsel0 psel_driver psel0 1k
 
 * Release the preset and enable the detector
-Ven_driver en_driver vss pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})
-Ren en_driver en 1k
+Vbias_enable_driver bias_enable_driver vss {vdd}
+Rbias_enable bias_enable_driver bias_enable 1k
+Vdetector_enable_driver detector_enable_driver vss pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})
+Rdetector_enable detector_enable_driver detector_enable 1k
 Vpreset_driver preset_driver vss pwl(0 {vdd if preset_until > 0 else 0} {max(preset_until, 1e-12)} {vdd if preset_until > 0 else 0} {max(preset_until, 1e-12) + 20e-12} 0)
 Rpreset preset_driver preset 1k
 
@@ -260,7 +274,7 @@ Cwire_ref ref vss {{cwire}}
 
 * Place the loop
 xalcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 en psel1 psel0 preset vcp vctrl vdd vss alcmash
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable psel1 psel0 preset vcp vctrl vdd vss alcmash
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}
@@ -269,7 +283,7 @@ Cload270 ck270 vss {RING_LOAD}
 * Run the modulator on the divided clock
 * The modulator resets on a falling edge, which d_cosim does not give at time zero
 Vreset_driver reset_driver vss pwl(0 0 0.3n 0 0.32n {vdd} 0.6n {vdd} 0.62n 0 0.9n 0 0.92n {vdd})
-{logic_lines(fitted, vdd)}
+{logic_lines(fitted, vdd, locked)}
 Aratio [ratio4 ratio3 ratio2 ratio1 ratio0] [ratio_driver4 ratio_driver3 ratio_driver2 ratio_driver1 ratio_driver0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 Rratio4 ratio_driver4 r4 1k
@@ -278,10 +292,10 @@ Rratio2 ratio_driver2 r2 1k
 Rratio1 ratio_driver1 r1 1k
 Rratio0 ratio_driver0 r0 1k
 {starts}
-.tran 1p {stop} 0 5p
+.tran 1p {stop} 0 {step}
 .control
 run
-wrdata {data} v(xalcmash.refbuf_out) v(xalcmash.divbuf_out) v(xalcmash.tap) v(divout) v(vctrl) i(v.xalcmash.vpump_current)
+wrdata {data} v(xalcmash.refbuf_out) v(xalcmash.divbuf_out) v(xalcmash.tap) v(divout) v(vctrl) i(v.xalcmash.vpump_current) v(xalcmash.vpreset)
 .endc
 .end
 """
@@ -300,19 +314,19 @@ def run_loop(folder, name, vdd, **settings):
     return log, seconds, time_points, waves, edges
 
 
-def aligned_reference(folder, name, vdd, band, code, parts, starts, error, preset_until):
+def aligned_reference(folder, name, vdd, band, code, parts, starts, error, preset_until, locked=False):
     """Find the divided edges with the detector held off, then place the reference edge `error` ahead of one."""
-    stop = 8e-9
+    stop = 13e-9
     _, _, _, _, edges = run_loop(folder, name, vdd, parts=parts, band=band, code=code, reference_edge=0.5e-9,
-                                 enable_at=2 * stop, preset_until=preset_until, stop=stop, starts=starts)
+                                 enable_at=2 * stop, preset_until=preset_until, stop=stop, starts=starts, locked=locked)
     if edges["reference"].size < 1 or edges["divided"].size < 2:
         raise BenchError(f"{name}: {edges['reference'].size} reference and {edges['divided'].size} divided edges in {stop * 1e9:.0f} ns")
     path_delay = edges["reference"][0] - 0.5e-9
     buffer_delay = float(np.median([edge - edges["divout"][edges["divout"] < edge][-1]
                                     for edge in edges["divided"] if np.any(edges["divout"] < edge)]))
-    later = edges["divided"][edges["divided"] > 3e-9]
+    later = edges["divided"][edges["divided"] > 5e-9]
     if later.size < 1:
-        raise BenchError(f"{name}: no divided edge after 3 ns")
+        raise BenchError(f"{name}: no divided edge after 5 ns")
     target = later[0]
     before = edges["divided"][edges["divided"] < target]
     enable_at = (before[-1] + target) / 2 if before.size else target - 1e-9
@@ -322,9 +336,9 @@ def aligned_reference(folder, name, vdd, band, code, parts, starts, error, prese
 def ten_cycle_run(folder, vdd, band, code, vlock):
     """Every block as transistors, started in lock with the reference leading by 20 ps."""
     starts = ring_start("xalcmash.xoscillator") + "\n" + filter_start(vlock)
-    settings = dict(band=band, code=code, parts=TRANSISTOR_PARTS, starts=starts)
+    settings = dict(band=band, code=code, parts=TRANSISTOR_PARTS, starts=starts, locked=True)
     say("ten-cycle run: finding the divided edges with the detector held off")
-    reference_edge, enable_at, delays = aligned_reference(folder, "ten_cycle_probe", vdd, band, code, TRANSISTOR_PARTS, starts, LOCKED_OFFSET, 0)
+    reference_edge, enable_at, delays = aligned_reference(folder, "ten_cycle_probe", vdd, band, code, TRANSISTOR_PARTS, starts, LOCKED_OFFSET, 0, locked=True)
     stop = reference_edge + (TEN_CYCLES + 0.6) * PERIOD
     say(f"ten-cycle run: reference edge at {reference_edge * 1e9:.3f} ns, {TEN_CYCLES} cycles on transistors")
     log, seconds, time_points, waves, edges = run_loop(folder, "ten_cycle", vdd, reference_edge=reference_edge, enable_at=enable_at,
@@ -396,7 +410,8 @@ def fitted_settling_run(folder, vdd, band, code, coefficients, ten):
     starts = f".ic v(xalcmash.tap)={phase:.6f}\n" + filter_start(vdd / 2)
     say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset")
     found = run_loop(folder, "settling", vdd, parts=FITTED_PARTS, band=band, code=code, reference_edge=reference_edge,
-                     enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra, fitted=True)
+                     enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra, fitted=True,
+                     step=5e-12)
     return (*found, preset_until)
 
 

@@ -1,16 +1,16 @@
 * alcmash analog top level
 .subckt alcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 en psel1 psel0 preset vcp vctrl vdd vss
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable psel1 psel0 preset vcp vctrl vdd vss
 
 * Bias the loop
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+xbias vdd vss bias_enable psel1 psel0 nbias pbias icp_ref vpreset bias
 
 * Buffer both detector inputs alike
 xrefbuf ref refbuf_out vdd vss inbuf
 xdivbuf divout divbuf_out vdd vss inbuf
 
 * Compare phases and pump
-xpfd refbuf_out divbuf_out en up upb dn dnb bbpd vdd vss pfd
+xpfd refbuf_out divbuf_out detector_enable up upb dn dnb bbpd vdd vss pfd
 xpump up upb dn dnb pump_out icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 icp_ref vdd vss pump
 xfilter vcp vctrl preset vpreset vdd vss filter
 

@@ -1,0 +1,214 @@
+* Oscillator band and gain bench
+.include ../circuits/ring_stage.sp
+.include ../circuits/ring_vi.sp
+.include ../circuits/clkbuf.sp
+.include ../circuits/tapbuf.sp
+.include ../circuits/oscillator.sp
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+
+.param vdd=0.7 res_scale=1 cap_scale=1 cwire=0.15f
+.param latched=1
+.csparam supply={vdd}
+
+* Feed the supply
+Vsupply vdd 0 {vdd}
+
+* Bias the ring from 10 uA diodes
+Ibias_n vdd nbias 10u
+Nbias_n nbias nbias 0 0 nmos_rvt l=21n nfin=2
+Ibias_p pbias 0 10u
+Nbias_p pbias pbias vdd vdd pmos_rvt l=21n nfin=2
+
+* Drive the control voltage
+Vcontrol vctrl 0 0.35
+
+* Drive the band bits through 1 kOhm
+Vband3 band3_drive 0 0
+Vband2 band2_drive 0 0
+Vband1 band1_drive 0 0
+Vband0 band0_drive 0 0
+Rband3 band3_drive band3 1k
+Rband2 band2_drive band2 1k
+Rband1 band1_drive band1 1k
+Rband0 band0_drive band0 1k
+
+* Place the oscillator
+xosc ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd 0 oscillator
+
+* Load the clocks with the tree
+Cload0 ck0 0 20f
+Cload90 ck90 0 20f
+Cload180 ck180 0 20f
+Cload270 ck270 0 20f
+
+* Load the tap with the route and the divider input
+Croute tap 0 {2f*cap_scale}
+Ndivider_down divider_load tap 0 0 nmos_rvt l=21n nfin=4
+Ndivider_up divider_load tap vdd vdd pmos_rvt l=21n nfin=4
+Cdivider divider_load 0 {1f*cap_scale}
+
+* Start differentially, or latched as one loop of eight inverters
+* The latched start carries a 10 mV split on stage 1, since an exactly symmetric start cannot leave the common mode.
+.ic v(xosc.ring1p)={vdd} v(xosc.ring1n)={latched*(vdd-0.01)}
+.ic v(xosc.ring2p)={(1-latched)*vdd/2} v(xosc.ring2n)={(1-latched)*vdd/2}
+.ic v(xosc.ring3p)={latched*vdd+(1-latched)*vdd/2} v(xosc.ring3n)={latched*vdd+(1-latched)*vdd/2}
+.ic v(xosc.ring4p)={(1-latched)*vdd/2} v(xosc.ring4n)={(1-latched)*vdd/2}
+
+.control
+set num_threads=1
+
+* Make every vector before the first run
+* Vectors made after a run vanish when the next run opens a new plot, so all of them are made here.
+let half = supply/2
+let vlow = 0.15
+let vhigh = supply-0.15
+let f_low = vector(16)
+let f_high = vector(16)
+let period_low = vector(16)
+let bad_runs = 0
+let period_guess = 0.6e-9
+let settle = 0
+let period = 0
+let frequency = 0
+let late_high = 0
+let late_low = 0
+let late_rise = 0
+let latched_failures = 0
+let fmin_ghz = -1
+let fmax_ghz = -1
+let overlap_pct = -1
+let kappa_min = -1
+let code = 0
+let end = 0
+let drive = 0
+let step_max = 3e-12
+
+* Start latched at both ends of bands 0 and 15
+while code < 16
+  let drive = 0
+  if code = 15
+    let drive = supply
+  end
+  alter vband3 dc = drive
+  alter vband2 dc = drive
+  alter vband1 dc = drive
+  alter vband0 dc = drive
+  let end = 0
+  while end < 2
+    if end = 0
+      alter vcontrol dc = vlow
+    else
+      alter vcontrol dc = vhigh
+    end
+    let step_max = 5e-12
+    if code = 15
+      let step_max = 3e-12
+    end
+    tran 1e-12 5e-9 0 $&step_max
+    let late_high = 0
+    let late_low = 1
+    let late_rise = 0
+    meas tran late_high max v(ck0) from=4e-9 to=5e-9
+    meas tran late_low min v(ck0) from=4e-9 to=5e-9
+    meas tran late_rise when v(ck0)=$&half rise=1 td=4e-9
+    if late_rise > 0 & late_high > 0.9*supply & late_low < 0.1*supply
+      echo "latched start, band $&code, vctrl end $&end: oscillates by 4 ns"
+    else
+      echo "latched start, band $&code, vctrl end $&end: stuck"
+      let latched_failures = latched_failures+1
+    end
+    let end = end+1
+  end
+  let code = code+15
+end
+
+* Start differentially from here on
+alterparam latched=0
+reset
+
+* Sweep every band at both ends of vctrl
+* Cap the step at 5 ps, since longer steps stall the trap integrator at ff.
+let code = 0
+while code < 16
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4)-2*floor(code/8)
+  let bit1 = floor(code/2)-2*floor(code/4)
+  let bit0 = code-2*floor(code/2)
+  let drive = bit3*supply
+  alter vband3 dc = drive
+  let drive = bit2*supply
+  alter vband2 dc = drive
+  let drive = bit1*supply
+  alter vband1 dc = drive
+  let drive = bit0*supply
+  alter vband0 dc = drive
+  let end = 0
+  while end < 2
+    if end = 0
+      alter vcontrol dc = vlow
+    else
+      alter vcontrol dc = vhigh
+      let period_guess = period_low[code]/1.15
+    end
+    let step_max = period_guess/50
+    if step_max > 5e-12
+      let step_max = 5e-12
+    end
+    let settle = 0.2e-9+2*period_guess
+    let stop = settle+4.5*period_guess
+    tran 1e-12 $&stop 0 $&step_max
+    let period = 0
+    meas tran period trig v(ck0) val=$&half rise=1 td=$&settle targ v(ck0) val=$&half rise=4 td=$&settle
+    if period > 0
+      let frequency = 3e-9/period
+    else
+      let frequency = -1
+      let bad_runs = bad_runs+1
+    end
+    if end = 0
+      let f_low[code] = frequency
+      let period_low[code] = period/3
+      let period_guess = period/3
+      if period <= 0
+        let period_low[code] = 0.6e-9
+        let period_guess = 0.6e-9
+      end
+      echo "band $&code at vctrl $&vlow V: $&frequency GHz"
+    else
+      let f_high[code] = frequency
+      echo "band $&code at vctrl $&vhigh V: $&frequency GHz"
+    end
+    let end = end+1
+  end
+  let code = code+1
+end
+
+* Compute range, overlap and gain
+let width = f_high-f_low
+let narrower = width[0,14]
+let width_next = width[1,15]
+let index = 0
+while index < 15
+  if width_next[index] < narrower[index]
+    let narrower[index] = width_next[index]
+  end
+  let index = index+1
+end
+let overlap = 100*(f_high[0,14]-f_low[1,15])/narrower
+let kappa = 2*width/((f_high+f_low)*(vhigh-vlow))
+if bad_runs = 0
+  let fmin_ghz = f_low[0]
+  let fmax_ghz = f_high[15]
+  let overlap_pct = vecmin(overlap)
+  let kappa_min = vecmin(kappa)
+else
+  echo "frequency measurement failed in $&bad_runs runs"
+end
+
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_pct = $&overlap_pct"
+echo "kappa_min = $&kappa_min"
+echo "latched_failures = $&latched_failures"
+.endc
+.end
