@@ -23,16 +23,20 @@ WORD = 0b0000000001
 TARGET_HZ = (N_INTEGER + WORD / 1024) * REFERENCE_HZ
 KAPPA_DESIGN = 0.6
 PUMP_CODE_DESIGN = 32
-SETTLING_SECONDS = 0.35e-6
+SETTLING_SECONDS = 0.7e-6
 TEN_CYCLES = 10
 STARTING_ERROR = 300e-12
 LOCKED_OFFSET = 20e-12
 LIMIT_MINUTES = 30
 FIRST_COUNT = 64
+# The fitted run holds no ring, but larger steps than 5 ps stop the start of the run with "Timestep too small"
+FITTED_STEP = 5e-12
 DIVIDER_LATENCY = 0
 PRELOAD_CYCLES = 1000
 # The modulator's ratio register, clock to output and wire, in place of d_cosim's default of 1 ns
 LOGIC_DELAY = 50e-12
+# The ring's control input, 0.15 to 0.17 fF by an AC run of ring_vi over 0.15 to 0.55 V at typical
+RING_CONTROL_CAPACITANCE = 0.17e-15
 SIGN_LEAST = 2e-12
 RING_LOAD = "20f"
 
@@ -364,9 +368,9 @@ def ten_cycle_run(folder, vdd, band, code, vlock):
     say(f"ten-cycle run: pump charge {np.round(charge * 1e15, 3).tolist()} fC")
 
     # Fit the divider's delay from its input edge to its output edge
-    delays = [edge - ring[ring < edge][-1] for edge in edges["divout"] if np.any(ring < edge)]
+    divider_delays = [edge - ring[ring < edge][-1] for edge in edges["divout"] if np.any(ring < edge)]
     return dict(cycle_errors=wrong_count + wrong_sign, wrong_counts=wrong_count, wrong_signs=wrong_sign, judged=judged,
-                seconds=seconds, simulated=stop, divider_delay=float(np.median(delays)), first_error=float(errors[0]), **delays)
+                seconds=seconds, simulated=stop, divider_delay=float(np.median(divider_delays)), first_error=float(errors[0]), **delays)
 
 
 def expected_ratios(logged, divout, openings, latency):
@@ -411,7 +415,7 @@ def fitted_settling_run(folder, vdd, band, code, coefficients, ten):
     say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset")
     found = run_loop(folder, "settling", vdd, parts=FITTED_PARTS, band=band, code=code, reference_edge=reference_edge,
                      enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra, fitted=True,
-                     step=5e-12)
+                     step=FITTED_STEP)
     return (*found, preset_until)
 
 

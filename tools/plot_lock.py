@@ -22,11 +22,12 @@ def main():
     args = parser.parse_args()
 
     # Find the typical corner's run
-    found = [args.run] if args.run else sorted(glob.glob(str(ROOT / "build/signoff/alcmash/spec/loop/*tt*/settling.npz")))
-    if not found or not Path(found[-1]).exists():
+    found = [args.run] if args.run else sorted(glob.glob(str(ROOT / "build/signoff/alcmash*/spec/loop/tt*/settling.npz")))
+    if not found or not all(Path(path).exists() for path in found):
         sys.exit("plot_lock: no settling.npz; run `make loop` first")
-    print(f"plot_lock: reading {found[-1]}", flush=True)
-    data = np.load(found[-1])
+    newest = max(found, key=lambda path: Path(path).stat().st_mtime)
+    print(f"plot_lock: reading {newest}", flush=True)
+    data = np.load(newest)
 
     # Draw vctrl and the time error
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
@@ -36,7 +37,7 @@ def main():
     lower.axhline(0, color="grey", linewidth=0.5)
     lower.set_ylabel("time error (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title("Settling run at typical, 4.000244 GHz (schematic, loop bench)", fontsize=9)
+    upper.set_title("Settling run at typical, 4.000244 GHz (schematic with fitted oscillator and divider, loop bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     print(f"plot_lock: wrote {args.out}", flush=True)
