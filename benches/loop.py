@@ -104,13 +104,22 @@ def header_lines(header, netlist, parts):
 
 
 def codes(prefix, value, bits, vdd):
-    """Register outputs, as logic levels through a driver's resistance."""
+    """Register outputs, as logic levels through a driver's resistance.
+
+    Each level is also given as a nodeset, because the operating point at ss fails without them.
+    """
     lines = []
     for bit in range(bits):
         level = vdd if value >> bit & 1 else 0
         lines.append(f"V{prefix}{bit}_driver {prefix}{bit}_driver vss {level}")
         lines.append(f"R{prefix}{bit} {prefix}{bit}_driver {prefix}{bit} 1k")
+        lines.append(f".nodeset v({prefix}{bit})={level}")
     return "\n".join(lines)
+
+
+def logic_level(name, level):
+    """One held logic input through a driver's resistance, with its nodeset."""
+    return "\n".join([f"V{name}_driver {name}_driver vss {level}", f"R{name} {name}_driver {name} 1k", f".nodeset v({name})={level}"])
 
 
 def ring_start(prefix):
@@ -134,11 +143,9 @@ def frequency(folder, name, header, netlist, vdd, band, vctrl):
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {codes("band", band, 4, vdd)}
-Ven_driver en_driver vss {vdd}
-Ren en_driver en 1k
-Vpsel_driver psel_driver vss 0
-Rpsel1 psel_driver psel1 1k
-Rpsel0 psel_driver psel0 1k
+{logic_level("en", vdd)}
+{logic_level("psel1", 0)}
+{logic_level("psel0", 0)}
 xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
 Vcontrol control vss {vctrl}
 Rcontrol control vctrl 10k
@@ -147,7 +154,7 @@ Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}
 Cload270 ck270 vss {RING_LOAD}
-{tap_load()}
+{tap_load(vdd)}
 {ring_start("xoscillator")}
 .tran 1p 4n 0 2p
 .control
@@ -165,9 +172,9 @@ wrdata {name}.data v(tap)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tap_load():
+def tap_load(vdd):
     """The divider on the ring's tap, as in the loop, at a fixed ratio."""
-    return "\n".join([codes("r", N_INTEGER, 5, "{vdd}"),
+    return "\n".join([codes("r", N_INTEGER, 5, vdd),
                       "xdivider tap divout r4 r3 r2 r1 r0 vdd vss divider",
                       "Cdivout divout vss 1f"])
 
@@ -258,20 +265,21 @@ Vground vss 0 0
 {codes("band", band, 4, vdd)}
 {codes("icp", code, 6, vdd)}
 {codes("trim", 0, 5, vdd)}
-Vpsel_driver psel_driver vss 0
-Rpsel1 psel_driver psel1 1k
-Rpsel0 psel_driver psel0 1k
+{logic_level("psel1", 0)}
+{logic_level("psel0", 0)}
 
 * Release the preset and enable the detector
-Vbias_enable_driver bias_enable_driver vss {vdd}
-Rbias_enable bias_enable_driver bias_enable 1k
+{logic_level("bias_enable", vdd)}
 Vdetector_enable_driver detector_enable_driver vss pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})
 Rdetector_enable detector_enable_driver detector_enable 1k
+.nodeset v(detector_enable)=0
 Vpreset_driver preset_driver vss pwl(0 {vdd if preset_until > 0 else 0} {max(preset_until, 1e-12)} {vdd if preset_until > 0 else 0} {max(preset_until, 1e-12) + 20e-12} 0)
 Rpreset preset_driver preset 1k
+.nodeset v(preset)={vdd if preset_until > 0 else 0}
 
 * Drive the reference through a clock driver
-Vreference_source reference_source vss pulse({vdd} 0 {reference_edge} 30p 30p {PERIOD / 2} {PERIOD})
+Vreference_source reference_drive vss pulse({vdd} 0 {reference_edge} 30p 30p {PERIOD / 2} {PERIOD})
+Rreference_source reference_drive reference_source 200
 Nreference_n ref reference_source vss vss nmos_rvt l=21n nfin=3
 Nreference_p ref reference_source vdd vdd pmos_rvt l=21n nfin=3
 Cwire_ref ref vss {{cwire}}

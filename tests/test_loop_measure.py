@@ -126,3 +126,21 @@ def test_missing_or_garbled_input_fails(tmp_path):
     short.write_text("0 1 0 2\n1e-12 1 1e-12 3\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(short, ["a", "b", "c"])
+
+
+def test_expected_ratios_follow_the_latency():
+    from benches import loop
+
+    divout = np.array([4e-9, 8e-9, 12e-9, 16e-9])
+    logged = [(4.001e-9, 16), (8.001e-9, 17), (12.001e-9, 15), (16.001e-9, 18)]
+    assert list(loop.expected_ratios(logged, divout, [1, 2], 0)) == [17, 15]
+    assert list(loop.expected_ratios(logged, divout, [1, 2], 1)) == [16, 17]
+
+
+def test_expected_ratios_fail_without_a_record():
+    from benches import loop
+
+    divout = np.array([4e-9, 8e-9, 12e-9])
+    logged = [(4.001e-9, 16), (12.3e-9, 15)]
+    with pytest.raises(loop.BenchError):
+        loop.expected_ratios(logged, divout, [1], 0)
