@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -29,8 +28,10 @@ STARTING_ERROR = 300e-12
 LOCKED_OFFSET = 20e-12
 LIMIT_MINUTES = 30
 FIRST_COUNT = 64
-# The fitted run holds no ring, but larger steps than 5 ps stop the start of the run with "Timestep too small"
-FITTED_STEP = 5e-12
+# The fitted run holds no ring, so it tries a 5 ps step first. Where ngspice stalls with "Timestep too small"
+# (seen at ff at 5 ps), the same run is made again with a smaller step.
+FITTED_STEPS = (5e-12, 3e-12, 2e-12)
+# The divider takes a ratio that changes up to 500 ps after its output edge into the period that edge opens
 DIVIDER_LATENCY = 0
 PRELOAD_CYCLES = 1000
 # The modulator's ratio register, clock to output and wire, in place of d_cosim's default of 1 ns
@@ -43,6 +44,10 @@ RING_LOAD = "20f"
 
 class BenchError(RuntimeError):
     pass
+
+
+class StalledStep(BenchError):
+    """ngspice cut the time step to nothing."""
 
 
 def say(text):
@@ -92,7 +97,8 @@ def simulate(folder, name, deck):
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|aborted|Timestep too small|singular matrix|failed!", line)]
     if done.returncode != 0 or trouble:
         cause = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)")
+        kind = StalledStep if "Timestep too small" in cause else BenchError
+        raise kind(f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)")
     return log, seconds
 
 
@@ -421,9 +427,17 @@ def fitted_settling_run(folder, vdd, band, code, coefficients, ten):
         f".param fit_v0={vdd / 2} fit_cin={RING_CONTROL_CAPACITANCE} fit_vdd={vdd} fit_delay_cycles={delay_cycles:.6f}"])
     starts = f".ic v(xalcmash.tap)={phase:.6f}\n" + filter_start(vdd / 2)
     say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset")
-    found = run_loop(folder, "settling", vdd, parts=FITTED_PARTS, band=band, code=code, reference_edge=reference_edge,
-                     enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra, fitted=True,
-                     step=FITTED_STEP)
+    for step in FITTED_STEPS:
+        try:
+            found = run_loop(folder, "settling", vdd, parts=FITTED_PARTS, band=band, code=code, reference_edge=reference_edge,
+                             enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra,
+                             fitted=True, step=step)
+            break
+        except StalledStep as error:
+            say(f"settling run: {error}; running again with a smaller step")
+    else:
+        raise BenchError(f"the settling run stalls at every step in {FITTED_STEPS}")
+    say(f"settling run: largest step {step * 1e12:.0f} ps")
     return (*found, preset_until)
 
 

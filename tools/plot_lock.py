@@ -33,7 +33,13 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     upper.plot(data["time"] * 1e9, data["vctrl"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    lower.plot(data["reference"][:data["errors"].size] * 1e9, data["errors"] * 1e12, ".", markersize=3)
+    moments = data["reference"][:data["errors"].size] * 1e9
+    lower.plot(moments, data["errors"] * 1e12, ".", markersize=3, label="each cycle")
+
+    # Add the 16-cycle mean that the lock figure reads
+    means = np.convolve(data["errors"], np.ones(16) / 16, mode="valid")
+    lower.plot(moments[15:], means * 1e12, linewidth=1.2, label="16-cycle mean")
+    lower.legend(fontsize=7, loc="upper right")
     lower.axhline(0, color="grey", linewidth=0.5)
     lower.set_ylabel("time error (ps)")
     lower.set_xlabel("time (ns)")

@@ -15,9 +15,50 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make). Each one is from the schematic, that is a transistor simulation of the netlists in `circuits/` with no layout. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
-Every figure above is the typical corner unless it says otherwise. "Schematic" means a transistor simulation of the hand-written netlists in `circuits/`, with no layout. The loop bench's settling run uses the oscillator and divider fitted at the corner (see below), and its ten-cycle run has every block as transistors. No random jitter or phase noise is given yet: those will be estimates from `.noise` and simulated sensitivities, made by the loop model, which is not built.
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| tuning_low, lowest frequency | at most 3.2 GHz | 1.837 | 1.729 | 2.073 | vco |
+| tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
+| band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
+| ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
+| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop |
+| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | CYC_TT | CYC_SS | CYC_FF | loop |
+| detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
+| detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
+| detector_enable | 0 (own) | 0 | 0 | 0 | pfd |
+| pump_matching, up-down mismatch over vcp | at most 2% (own) | 1.24 | 1.85 | 1.78 | pump |
+| pump_trim_sign | 0 (own) | 0 | 0 | 0 | pump |
+| bias_start | 0 (own) | 0 | 0 | 0 | pump |
+| divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | divider |
+
+The quadrature, static phase error, reference spur, power, bandwidth, peaking, jitter, fractional spur and step agreement rows are not measured yet, and the logic and flow rows wait for the logic. Each stands on `signoff/pending` with its reason.
+
+Other figures of the same run:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Kvco/f at the lock point (per volt) | KAPPA_TT | KAPPA_SS | KAPPA_FF | loop |
+| least Kvco/f over the bands (per volt) | 0.784 | 0.560 | 0.959 | vco |
+| band, pump code and vctrl at lock | STATE_TT | STATE_SS | STATE_FF | loop |
+| distinct ratios in the settling run | RATIOS_TT | RATIOS_SS | RATIOS_FF | loop |
+| vctrl minus vpreset when the preset opens (mV) | PRESET_TT | PRESET_SS | PRESET_FF | loop |
+| whole transistor deck, seconds per simulated ns | COST_TT | COST_SS | COST_FF | loop |
+| Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | pump |
+| trim step (nA) | 40.8 | 36.1 | 53.2 | pump |
+| vpreset (V) | 0.350 | 0.333 | 0.368 | pump |
+| detector reset pulse (ps) | 44.6 | 60.6 | 33.9 | pfd |
+| divider input to output (ps) | 17.0 | 22.4 | 13.2 | divider |
+| bias and pump power (µW) | 363 | 375 | 394 | pump |
+
+The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over two hours for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
+
+![Lock transient at typical](doc/lock_transient.png)
+
+The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench.
+
+No random jitter or phase noise is given yet. Those will be estimates from `.noise` and simulated sensitivities, made by the loop model, which is not built.
 
 ## What you need
 
