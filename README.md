@@ -23,8 +23,8 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
 | band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
-| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop |
-| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | CYC_TT | CYC_SS | CYC_FF | loop |
+| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 36.4 | 82.1 | 52.1 | loop |
+| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
 | detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
 | detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
 | detector_enable | 0 (own) | 0 | 0 | 0 | pfd |
@@ -39,12 +39,12 @@ Other figures of the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Kvco/f at the lock point (per volt) | KAPPA_TT | KAPPA_SS | KAPPA_FF | loop |
+| Kvco/f at the lock point (per volt) | 0.930 | 0.623 | 1.163 | loop |
 | least Kvco/f over the bands (per volt) | 0.784 | 0.560 | 0.959 | vco |
-| band, pump code and vctrl at lock | STATE_TT | STATE_SS | STATE_FF | loop |
-| distinct ratios in the settling run | RATIOS_TT | RATIOS_SS | RATIOS_FF | loop |
-| vctrl minus vpreset when the preset opens (mV) | PRESET_TT | PRESET_SS | PRESET_FF | loop |
-| whole transistor deck, seconds per simulated ns | COST_TT | COST_SS | COST_FF | loop |
+| band, pump code and vctrl at lock | 12, 21, 0.358 V | 12, 31, 0.325 V | 11, 17, 0.349 V | loop |
+| distinct ratios in the settling run | 5 | 5 | 5 | loop |
+| vctrl minus vpreset when the preset opens (mV) | 0.20 | −0.03 | 0.20 | loop |
+| whole transistor deck, seconds per simulated ns | 13.7 | 13.7 | 14.5 | loop |
 | Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | pump |
 | trim step (nA) | 40.8 | 36.1 | 53.2 | pump |
 | vpreset (V) | 0.350 | 0.333 | 0.368 | pump |

@@ -1,0 +1,13 @@
+# Cost of the transistor loop
+
+The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates about 49 ns of the whole deck (every block as transistors, 2 ps largest step, one ngspice thread).
+
+| Corner | Seconds per simulated ns | Projected 0.7 us settling run |
+|---|---|---|
+| tt | 13.7 | 160 minutes |
+| ss | 13.7 | 160 minutes |
+| ff | 14.5 | 170 minutes |
+
+These come from `signoff run signoff/alcmash.toml`, with the eight cores shared by all benches and one more ngspice run. The figure moves with the machine's load: an earlier run with the cores less busy gave 10.1, 10.5 and 11.1 s per ns, so the projection is well past 30 minutes either way. The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
+
+The fitted settling run itself takes about 15 minutes a corner at a 5 ps step. At ff ngspice stalls at 5 ps ("Timestep too small" at 6.7 ns), and the bench runs it again at 3 ps, which takes about 35 minutes and gives a lock figure of 52 ps.
