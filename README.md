@@ -112,7 +112,7 @@ The top level adds `bias_enable` (the bias) and `detector_enable` (the detector'
 
 1. Finds the band as the band search does, by a binary search on the transistor oscillator at vctrl = vdd/2 and one more count at the neighbouring code, then fits the band's frequency against vctrl with five points from 0.15 V to vdd − 0.15 V. Kvco/f at the lock point sets the pump code as 32 × 0.6/κ.
 2. Runs ten reference cycles with every block as transistors, N_int = 16 and A = 0000000001, started in lock: vcp at the fitted lock voltage, the modulator loaded with the state that the model reaches after 1000 cycles, and the reference 20 ps ahead of a divider edge. It counts ring edges in each divider period against the ratio that the modulator set, and checks that the pump charge of each cycle has the sign of the detector's time error. `cycle_errors` is the sum of both.
-3. Projects the whole-transistor settling run from the ten-cycle run's seconds per simulated nanosecond. Where that exceeds 30 minutes, the 0.7 µs settling run uses the oscillator and divider fitted at this corner (`benches/parts/`), with the fitted divider's delay taken from the ten-cycle run, and every other block as transistors. It starts from the preset band, pump code and vcp, with the reference 300 ps ahead. The run is 0.7 µs long, because the loop's slow pole (about 280 ns at typical, from the zero at fc/7) must carry the few millivolts between the preset and the lock voltage onto C1. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
+3. Projects the whole-transistor settling run from the ten-cycle run's seconds per simulated nanosecond. Where that exceeds 30 minutes, the 0.7 µs settling run uses the oscillator and divider fitted at this corner (`benches/parts/`), with the fitted divider's delay taken from the ten-cycle run, and every other block as transistors. It starts from the preset band, pump code and vcp, with the reference 300 ps ahead. The run is 0.7 µs long, because the loop's slow pole (about 280 ns at typical, from the zero at fc/7) must carry the few millivolts between the preset and the lock voltage onto C1. Where ngspice stalls at its 5 ps step, as it does at ff, the bench runs the settling run again at 3 ps and then 2 ps. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
 
 The modulator runs in ngspice through d_cosim on Icarus. ngspice runs one Icarus simulation a deck, so the fitted divider's count shares the modulator's simulation. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py`.
 
