@@ -81,6 +81,8 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what it needs, calls `make check`, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR. Other targets are `make tables` (gm/ID and delay tables into `build/tables/`), `make loop-corners` (the loop bench at every corner) and `make plots` (the lock transient from the last typical loop run into `doc/lock_transient.png`).
 
+A whole `make check` takes about an hour on eight cores, above the 30 minutes aimed at. Most of it is the loop bench at each corner: about 12 minutes for the ten transistor cycles and 15 minutes for the fitted settling run, or 35 at ff, where the run is repeated at a 3 ps step.
+
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
 ## Blocks
