@@ -23,7 +23,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
 | band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
-| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 36.4 | 82.1 | 52.1 | loop |
+| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 36.4 | 82.1 | 52.1 (see below) | loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
 | detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
 | detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
@@ -32,6 +32,8 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | pump_trim_sign | 0 (own) | 0 | 0 | 0 | pump |
 | bias_start | 0 (own) | 0 | 0 | 0 | pump |
 | divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | divider |
+
+The ff lock figure comes from the loop bench's own ff settling deck run again at a 3 ps step by hand, because the first `signoff run` stalled there at 5 ps. The bench now makes that rerun itself, and the next full run will give its figure directly.
 
 The quadrature, static phase error, reference spur, power, bandwidth, peaking, jitter, fractional spur and step agreement rows are not measured yet, and the logic and flow rows wait for the logic. Each stands on `signoff/pending` with its reason.
 
