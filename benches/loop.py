@@ -28,9 +28,11 @@ STARTING_ERROR = 300e-12
 LOCKED_OFFSET = 20e-12
 LIMIT_MINUTES = 30
 FIRST_COUNT = 64
-# The fitted run holds no ring, so it tries a 5 ps step first. Where ngspice stalls with "Timestep too small"
-# (seen at ff at 5 ps), the same run is made again with a smaller step.
-FITTED_STEPS = (5e-12, 3e-12, 2e-12)
+# The fitted run's largest step and charge tolerance, tried in turn until one runs through.
+# ngspice's default charge tolerance, 10 fC, is a hundred times the charge on a femtofarad node, so the
+# step never shortened at an edge: at ff the run stalled at 5 ps after a detector edge overshot the supply.
+# At 0.01 fC the error control shortens the step at each edge and the 10 ps step is seldom reached.
+FITTED_TRIALS = ((10e-12, 1e-17), (5e-12, 1e-18), (2e-12, 1e-18))
 # The divider takes a ratio that changes up to 500 ps after its output edge into the period that edge opens
 DIVIDER_LATENCY = 0
 PRELOAD_CYCLES = 1000
@@ -48,6 +50,10 @@ class BenchError(RuntimeError):
 
 class StalledStep(BenchError):
     """ngspice cut the time step to nothing."""
+
+    def __init__(self, text, moment):
+        super().__init__(text)
+        self.moment = moment
 
 
 def say(text):
@@ -97,8 +103,11 @@ def simulate(folder, name, deck):
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|aborted|Timestep too small|singular matrix|failed!", line)]
     if done.returncode != 0 or trouble:
         cause = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        kind = StalledStep if "Timestep too small" in cause else BenchError
-        raise kind(f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)")
+        text = f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)"
+        if "Timestep too small" in cause:
+            moment = re.search(r"time = ([-+0-9.eE]+)", cause)
+            raise StalledStep(text, float(moment.group(1)) if moment else float("nan"))
+        raise BenchError(text)
     return log, seconds
 
 
@@ -427,17 +436,21 @@ def fitted_settling_run(folder, vdd, band, code, coefficients, ten):
         f".param fit_v0={vdd / 2} fit_cin={RING_CONTROL_CAPACITANCE} fit_vdd={vdd} fit_delay_cycles={delay_cycles:.6f}"])
     starts = f".ic v(xalcmash.tap)={phase:.6f}\n" + filter_start(vdd / 2)
     say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset")
-    for step in FITTED_STEPS:
+    for step, tolerance in FITTED_TRIALS:
         try:
             found = run_loop(folder, "settling", vdd, parts=FITTED_PARTS, band=band, code=code, reference_edge=reference_edge,
-                             enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts, extra=extra,
-                             fitted=True, step=step)
+                             enable_at=preset_until, preset_until=preset_until, stop=SETTLING_SECONDS, starts=starts,
+                             extra=extra + f"\n.option chgtol={tolerance}", fitted=True, step=step)
             break
-        except StalledStep as error:
-            say(f"settling run: {error}; running again with a smaller step")
+        except StalledStep as stall:
+            # Keep ngspice's own words out of this output, where sign-off would take them for the final run's
+            kept = folder / f"settling_stalled_{step * 1e12:.0f}ps.log"
+            (folder / "settling.log").replace(kept)
+            say(f"settling run: ngspice stalled at {stall.moment * 1e9:.4f} ns with a {step * 1e12:.0f} ps step, "
+                f"log kept as {kept.name}; running again")
     else:
-        raise BenchError(f"the settling run stalls at every step in {FITTED_STEPS}")
-    say(f"settling run: largest step {step * 1e12:.0f} ps")
+        raise BenchError(f"the settling run stalls at every step and charge tolerance in {FITTED_TRIALS}")
+    say(f"settling run: largest step {step * 1e12:.0f} ps, charge tolerance {tolerance:g} C")
     return (*found, preset_until)
 
 

@@ -23,7 +23,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
 | band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
-| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 36.4 | 82.1 | 52.1 (see below) | loop |
+| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 37.3 | 81.8 | 51.8 | loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
 | detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
 | detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
@@ -33,7 +33,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | bias_start | 0 (own) | 0 | 0 | 0 | pump |
 | divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | divider |
 
-The ff lock figure comes from the loop bench's own ff settling deck run again at a 3 ps step by hand, because the first `signoff run` stalled there at 5 ps. The bench now makes that rerun itself, and the next full run will give its figure directly.
+The lock figures are of the settling run with the oscillator and divider fitted at each corner (see the loop bench below). At ss the figure is the slow tail of the loop's settling, not a static offset: its 16-cycle mean still falls by about 10 ps every 64 ns when the run ends.
 
 The quadrature, static phase error, reference spur, power, bandwidth, peaking, jitter, fractional spur and step agreement rows are not measured yet, and the logic and flow rows wait for the logic. Each stands on `signoff/pending` with its reason.
 
@@ -46,7 +46,7 @@ Other figures of the same run:
 | band, pump code and vctrl at lock | 12, 21, 0.358 V | 12, 31, 0.325 V | 11, 17, 0.349 V | loop |
 | distinct ratios in the settling run | 5 | 5 | 5 | loop |
 | vctrl minus vpreset when the preset opens (mV) | 0.20 | −0.03 | 0.20 | loop |
-| whole transistor deck, seconds per simulated ns | 13.7 | 13.7 | 14.5 | loop |
+| whole transistor deck, seconds per simulated ns | 12.3 | 12.2 | 13.0 | loop |
 | Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | pump |
 | trim step (nA) | 40.8 | 36.1 | 53.2 | pump |
 | vpreset (V) | 0.350 | 0.333 | 0.368 | pump |
@@ -83,7 +83,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what it needs, calls `make check`, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR. Other targets are `make tables` (gm/ID and delay tables into `build/tables/`), `make loop-corners` (the loop bench at every corner) and `make plots` (the lock transient from the last typical loop run into `doc/lock_transient.png`).
 
-A whole `make check` takes about an hour on eight cores, above the 30 minutes aimed at. Most of it is the loop bench at each corner: about 12 minutes for the ten transistor cycles and 15 minutes for the fitted settling run, or 35 at ff, where the run is repeated at a 3 ps step.
+A whole `make check` takes about 45 minutes on eight cores, above the 30 minutes aimed at. Most of it is the loop bench at each corner, whose three corners run side by side: about 12 minutes for the ten transistor cycles and 24 to 29 minutes for the fitted settling run.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -116,7 +116,7 @@ The top level adds `bias_enable` (the bias) and `detector_enable` (the detector'
 
 1. Finds the band as the band search does, by a binary search on the transistor oscillator at vctrl = vdd/2 and one more count at the neighbouring code, then fits the band's frequency against vctrl with five points from 0.15 V to vdd − 0.15 V. Kvco/f at the lock point sets the pump code as 32 × 0.6/κ.
 2. Runs ten reference cycles with every block as transistors, N_int = 16 and A = 0000000001, started in lock: vcp at the fitted lock voltage, the modulator loaded with the state that the model reaches after 1000 cycles, and the reference 20 ps ahead of a divider edge. It counts ring edges in each divider period against the ratio that the modulator set, and checks that the pump charge of each cycle has the sign of the detector's time error. `cycle_errors` is the sum of both.
-3. Projects the whole-transistor settling run from the ten-cycle run's seconds per simulated nanosecond. Where that exceeds 30 minutes, the 0.7 µs settling run uses the oscillator and divider fitted at this corner (`benches/parts/`), with the fitted divider's delay taken from the ten-cycle run, and every other block as transistors. It starts from the preset band, pump code and vcp, with the reference 300 ps ahead. The run is 0.7 µs long, because the loop's slow pole (about 280 ns at typical, from the zero at fc/7) must carry the few millivolts between the preset and the lock voltage onto C1. Where ngspice stalls at its 5 ps step, as it does at ff, the bench runs the settling run again at 3 ps and then 2 ps. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
+3. Projects the whole-transistor settling run from the ten-cycle run's seconds per simulated nanosecond. Where that exceeds 30 minutes, the 0.7 µs settling run uses the oscillator and divider fitted at this corner (`benches/parts/`), with the fitted divider's delay taken from the ten-cycle run, and every other block as transistors. It starts from the preset band, pump code and vcp, with the reference 300 ps ahead. The run is 0.7 µs long, because the loop's slow pole (about 280 ns at typical, from the zero at fc/7) must carry the few millivolts between the preset and the lock voltage onto C1. The settling run caps the step at 10 ps and sets ngspice's charge tolerance to 0.01 fC, so that the step shortens at each detector and buffer edge. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled at ff. Where a run still stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 5 ps and then 2 ps with 0.001 fC. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
 
 The modulator runs in ngspice through d_cosim on Icarus. ngspice runs one Icarus simulation a deck, so the fitted divider's count shares the modulator's simulation. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py`.
 

@@ -10,4 +10,4 @@ The specification allows a closed-loop settling run with the oscillator and divi
 
 These come from `signoff run signoff/alcmash.toml`, with the eight cores shared by all benches and one more ngspice run. The figure moves with the machine's load: an earlier run with the cores less busy gave 10.1, 10.5 and 11.1 s per ns, so the projection is well past 30 minutes either way. The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
 
-The fitted settling run itself takes about 15 minutes a corner at a 5 ps step. At ff ngspice stalls at 5 ps ("Timestep too small" at 6.7 ns), and the bench runs it again at 3 ps, which takes about 35 minutes and gives a lock figure of 52 ps.
+The fitted settling run itself takes 24 to 29 minutes a corner, with a 10 ps largest step and a charge tolerance of 0.01 fC. With ngspice's default tolerance it took about 15 minutes at a 5 ps step but stalled at ff, and a rerun at 3 ps took about 35 minutes there (`doc/failures/loop-charge-tolerance.md`).
