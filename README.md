@@ -23,7 +23,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
 | band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
-| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 37.3 | 81.8 | 51.8 | loop |
+| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 37.3 | 81.8 | 51.9 | loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
 | detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
 | detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
@@ -46,7 +46,7 @@ Other figures of the same run:
 | band, pump code and vctrl at lock | 12, 21, 0.358 V | 12, 31, 0.325 V | 11, 17, 0.349 V | loop |
 | distinct ratios in the settling run | 5 | 5 | 5 | loop |
 | vctrl minus vpreset when the preset opens (mV) | 0.20 | −0.03 | 0.20 | loop |
-| whole transistor deck, seconds per simulated ns | 12.3 | 12.2 | 13.0 | loop |
+| whole transistor deck, seconds per simulated ns | 10.9 | 11.2 | 11.4 | loop |
 | Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | pump |
 | trim step (nA) | 40.8 | 36.1 | 53.2 | pump |
 | vpreset (V) | 0.350 | 0.333 | 0.368 | pump |
