@@ -83,7 +83,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what it needs, calls `make check`, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR. Other targets are `make tables` (gm/ID and delay tables into `build/tables/`), `make loop-corners` (the loop bench at every corner) and `make plots` (the lock transient from the last typical loop run into `doc/lock_transient.png`).
 
-A whole `make check` takes about 45 minutes on eight cores, above the 30 minutes aimed at. Most of it is the loop bench at each corner, whose three corners run side by side: about 12 minutes for the ten transistor cycles and 24 to 29 minutes for the fitted settling run.
+A whole `make check` took 47 minutes on eight cores in a clean-clone `.ci/run`, above the 30 minutes aimed at. Most of it is the loop bench, whose three corners run side by side: about 11 minutes for the ten transistor cycles and 20 to 25 minutes for the fitted settling run at each corner.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
