@@ -7,7 +7,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all venv tables rtl spiceinit loop loop-corners timing plots test check clean
+.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep plots test check clean
 
 all: venv tables rtl spiceinit loop
 
@@ -31,11 +31,12 @@ build/tables/gmid.csv: tools/sizing_tables.py | venv
 	$(PYTHON) tools/sizing_tables.py --out build/tables
 
 # Compile the logic
-rtl: build/rtl/mash111.vvp
-build/rtl/mash111.vvp: rtl/mash111.sv benches/cosim/modulator.sv
+LOGIC := rtl/synchroniser.sv rtl/divided_counter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/cp_trim.sv rtl/regs.sv rtl/sequencer.sv rtl/mash111.sv rtl/alcmash_logic.sv
+rtl: build/rtl/alcmash_logic.vvp
+build/rtl/alcmash_logic.vvp: $(LOGIC)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/mash111.sv benches/cosim/modulator.sv
-	verilator --lint-only -Wall rtl/mash111.sv
+	iverilog -g2012 -o $@ $(LOGIC)
+	verilator --lint-only -Wall --top-module alcmash_logic $(LOGIC)
 
 # Close the loop at typical
 loop: venv rtl
@@ -44,6 +45,10 @@ loop: venv rtl
 # Close the loop at every corner
 loop-corners: venv rtl
 	signoff sim signoff/alcmash.toml loop
+
+# Start the loop from cold at every target from 3.2 to 4.8 GHz, about 25 CPU-minutes
+logic-sweep: venv
+	$(PYTHON) benches/logic.py --full-sweep
 
 # Draw the lock transient
 plots: venv

@@ -1,0 +1,235 @@
+// Start-up sequencer
+`timescale 1ps / 1ps
+
+module sequencer #(
+    parameter int BIAS_CYCLES = 256,
+    parameter int SEARCH_LIMIT = 4096,
+    parameter int GAIN_LIMIT = 8192,
+    parameter int CLOSE_LIMIT = 16384,
+    parameter int TRIM_LIMIT = 8192,
+    parameter int RETURN_LIMIT = 16384,
+    parameter int ATTEMPTS = 4
+) (
+    input  logic       clock,
+    input  logic       reset_n,
+
+    input  logic       run,
+    input  logic       ratio_error,
+    input  logic       use_table,
+    input  logic       band_override,
+    input  logic       pump_override,
+    input  logic       trim_override,
+    input  logic [5:0] pump_setting,
+    input  logic [5:0] table_code,
+
+    output logic       search_start,
+    output logic       gain_start,
+    output logic       load_band,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic [5:0] measured_code,
+
+    output logic       trim_start,
+    input  logic       trim_done,
+    input  logic       trim_fail,
+
+    output logic       lock_enable,
+    output logic       lock_clear,
+    input  logic       lock,
+    input  logic       window_bad,
+    input  logic       stopped,
+    input  logic       slip,
+
+    output logic       bias_enable,
+    output logic       preset,
+    output logic       detector_enable,
+    output logic       trimming,
+    output logic       fraction_on,
+    output logic [5:0] pump_code,
+    output logic       locked,
+    output logic       cal_fail,
+    output logic [3:0] state,
+    output logic [3:0] restarts,
+    output logic [3:0] fail_state
+);
+
+    localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, GAIN = 4'd3, CLOSE = 4'd4, TRIM = 4'd5,
+                           RETURN = 4'd6, LOCKED = 4'd7, FAILED = 4'd8;
+
+    logic [15:0] timer, limit;
+    logic        entering, expired, loss, measure;
+    logic [2:0]  attempts;
+
+    // Time every state from its first cycle
+    assign entering = timer == '0;
+    always_comb begin
+        case (state)
+            SETTLE: limit = 16'(BIAS_CYCLES - 1);
+            SEARCH: limit = 16'(SEARCH_LIMIT);
+            GAIN: limit = 16'(GAIN_LIMIT);
+            CLOSE: limit = 16'(CLOSE_LIMIT);
+            TRIM: limit = 16'(TRIM_LIMIT);
+            RETURN: limit = 16'(RETURN_LIMIT);
+            default: limit = '1;
+        endcase
+    end
+    assign expired = timer == limit;
+
+    // Start each step as its state begins
+    assign measure = !(use_table || pump_override);
+    assign search_start = state == SEARCH && entering && !band_override;
+    assign load_band = state == SEARCH && entering && band_override;
+    assign gain_start = state == GAIN && entering && measure;
+    assign trim_start = state == TRIM && entering;
+    assign lock_clear = (state == CLOSE || state == RETURN) && entering;
+    assign lock_enable = state == CLOSE || state == TRIM || state == RETURN || state == LOCKED;
+    assign loss = window_bad || stopped || slip;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= IDLE;
+            timer <= '0;
+            attempts <= '0;
+            restarts <= '0;
+            fail_state <= '0;
+            pump_code <= 6'd32;
+        end else begin
+            timer <= timer == '1 ? timer : timer + 16'd1;
+            if (!run) begin
+                state <= IDLE;
+                timer <= '0;
+                attempts <= '0;
+            end else begin
+                case (state)
+
+                    // Refuse a ratio that the divider cannot hold
+                    IDLE: begin
+                        state <= ratio_error ? FAILED : SETTLE;
+                        timer <= '0;
+                        restarts <= '0;
+                        fail_state <= '0;
+                    end
+
+                    // Settle the bias
+                    SETTLE: begin
+                        if (expired) begin
+                            state <= SEARCH;
+                            timer <= '0;
+                        end
+                    end
+
+                    // Find the band
+                    SEARCH: begin
+                        if (band_override && entering) begin
+                            state <= GAIN;
+                            timer <= '0;
+                        end else if (search_fail || expired) begin
+                            state <= FAILED;
+                            fail_state <= SEARCH;
+                        end else if (search_done) begin
+                            state <= GAIN;
+                            timer <= '0;
+                        end
+                    end
+
+                    // Set the pump code
+                    GAIN: begin
+                        if (!measure && entering) begin
+                            state <= CLOSE;
+                            timer <= '0;
+                            pump_code <= pump_override ? pump_setting : table_code;
+                        end else if (search_fail || expired) begin
+                            state <= FAILED;
+                            fail_state <= GAIN;
+                        end else if (search_done) begin
+                            state <= CLOSE;
+                            timer <= '0;
+                            pump_code <= measured_code;
+                        end
+                    end
+
+                    // Close the loop at the trim ratio and wait for lock
+                    CLOSE: begin
+                        if (lock && !entering) begin
+                            state <= trim_override ? RETURN : TRIM;
+                            timer <= '0;
+                        end else if (expired) begin
+                            state <= FAILED;
+                            fail_state <= CLOSE;
+                        end
+                    end
+
+                    // Trim the pump offset in integer mode
+                    TRIM: begin
+                        if (trim_fail || expired) begin
+                            state <= FAILED;
+                            fail_state <= TRIM;
+                        end else if (loss) begin
+                            if (attempts == 3'(ATTEMPTS - 1)) begin
+                                state <= FAILED;
+                                fail_state <= TRIM;
+                            end else begin
+                                state <= SEARCH;
+                                timer <= '0;
+                                attempts <= attempts + 3'd1;
+                                restarts <= restarts == '1 ? restarts : restarts + 4'd1;
+                            end
+                        end else if (trim_done) begin
+                            state <= RETURN;
+                            timer <= '0;
+                        end
+                    end
+
+                    // Return to the programmed ratio, ignoring slips, and wait for lock again
+                    RETURN: begin
+                        if (lock && !entering) begin
+                            state <= LOCKED;
+                            timer <= '0;
+                            attempts <= '0;
+                        end else if (expired) begin
+                            state <= FAILED;
+                            fail_state <= RETURN;
+                        end
+                    end
+
+                    // Search again on loss of lock
+                    LOCKED: begin
+                        if (loss) begin
+                            state <= SEARCH;
+                            timer <= '0;
+                            attempts <= 3'd1;
+                            restarts <= restarts == '1 ? restarts : restarts + 4'd1;
+                        end
+                    end
+
+                    // Hold a failure, with the bias off, until run is cleared
+                    default: begin
+                        state <= FAILED;
+                    end
+                endcase
+            end
+        end
+    end
+
+    // Drive the analog controls from the state
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            bias_enable <= 1'b0;
+            preset <= 1'b1;
+            detector_enable <= 1'b0;
+            trimming <= 1'b0;
+            fraction_on <= 1'b0;
+            locked <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            bias_enable <= state != IDLE && state != FAILED;
+            preset <= !lock_enable;
+            detector_enable <= lock_enable;
+            trimming <= state == CLOSE || state == TRIM;
+            fraction_on <= state == RETURN || state == LOCKED;
+            locked <= state == LOCKED;
+            cal_fail <= state == FAILED;
+        end
+    end
+
+endmodule
