@@ -1,0 +1,313 @@
+"""Loop model bench"""
+
+import dataclasses
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import blocks, noise  # noqa: E402
+from model import linear, loop  # noqa: E402
+
+N_INTEGER = 16
+WORD = 0b0101000001
+WORD_STEPS = 1024
+TEMPERATURE_ENDS = (-40.0, 125.0)
+MODULATOR_PERIOD = 2 ** 14
+# The loop settles in a few microseconds, so one modulator period of settling leaves it periodic
+SETTLE_PERIODS = 1
+MEASURED_PERIODS = 4
+STEP_ERROR = 10e-12
+STEP_CYCLES = 500
+JITTER_BAND = (100e3, 100e6)
+
+
+class BenchError(RuntimeError):
+    """The bench cannot give a figure, with its cause."""
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}, not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Measurements on the model's runs
+
+def excess_phase(phase_cycles, mean_ratio):
+    """The ring's excess phase (rad) at each reference edge, against the mean ratio, less its mean."""
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    if phase_cycles.ndim != 1 or phase_cycles.size < 2:
+        raise BenchError("the excess phase needs ring cycles at two reference edges or more")
+    if not np.all(np.isfinite(phase_cycles)):
+        raise BenchError("a ring phase is not a number")
+    if not (math.isfinite(mean_ratio) and mean_ratio > 0):
+        raise BenchError(f"the mean ratio {mean_ratio} is not a positive number")
+    excess = 2 * np.pi * (phase_cycles - phase_cycles[0] - mean_ratio * np.arange(phase_cycles.size))
+    return excess - np.mean(excess)
+
+
+def phase_lines(excess, period=MODULATOR_PERIOD):
+    """One-sided lines X_k, k = 0..n/2, normalised so a phase sinusoid of amplitude p gives p/2.
+
+    The phase is sampled once a reference cycle, so lines above fref/2 fold below it.
+    """
+    excess = np.asarray(excess, dtype=float)
+    if excess.ndim != 1 or excess.size < period or excess.size % period:
+        raise BenchError(f"{excess.size} phase samples are not whole modulator periods of {period}")
+    if not np.all(np.isfinite(excess)):
+        raise BenchError("an excess phase is not a number")
+    return np.fft.rfft(excess) / excess.size
+
+
+def largest_line(lines, reference_hz):
+    """(level in dBc, frequency in Hz) of the largest line off DC, below the Nyquist line."""
+    magnitudes = np.abs(np.asarray(lines)[1:-1])
+    if magnitudes.size == 0:
+        raise BenchError("the spectrum holds no line off DC")
+    k = int(np.argmax(magnitudes)) + 1
+    if magnitudes[k - 1] == 0:
+        raise BenchError("every line off DC is zero, so the run carries no modulation")
+    size = 2 * (len(lines) - 1)
+    return 20 * math.log10(magnitudes[k - 1]), k * reference_hz / size
+
+
+def band_jitter(lines, reference_hz, carrier_hz, band=JITTER_BAND):
+    """rms jitter (s) of the lines inside the band; a line of X_k holds a variance of 2 |X_k|^2."""
+    lines = np.asarray(lines)
+    size = 2 * (lines.size - 1)
+    frequencies = np.arange(lines.size) * reference_hz / size
+    if frequencies[-1] < band[1] or frequencies[1] > band[0]:
+        raise BenchError(f"the lines span {frequencies[1]:.4g} to {frequencies[-1]:.4g} Hz and miss the band")
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    return math.sqrt(2 * np.sum(np.abs(lines[inside]) ** 2)) / (2 * math.pi * carrier_hz)
+
+
+def linear_error_response(parameters, band, code, ratio, times):
+    """e(t) / e(0) of the linear loop, 1 - the step response of G/(1+G), by an inverse FFT."""
+    step, count = 0.25e-9, 2 ** 17
+    frequencies = np.fft.rfftfreq(count, step)
+    frequencies[0] = 1.0
+    closed = linear.closed_loop(parameters, band, code, ratio, frequencies)
+    closed[0] = 1.0
+    rise = np.cumsum(np.fft.irfft(closed, count))
+    return 1 - np.interp(times, np.arange(count) * step, rise)
+
+
+# Runs
+
+def step_difference(parameters, band, code):
+    """Largest difference of the edge model's and the linear model's error after a small step, as a share.
+
+    The step is taken from the static error that leakage and mismatch leave, found by a first run.
+    Each error sample stands for the detector's output held over its period, so it is compared with the
+    linear response at the period's centre.
+    """
+    static = loop.run(parameters, 4 * STEP_CYCLES, band, code, N_INTEGER).error_s[-1]
+    result = loop.run(parameters, STEP_CYCLES, band, code, N_INTEGER, start_error_s=static + STEP_ERROR)
+    period = 1 / parameters.reference_hz
+    expected = linear_error_response(parameters, band, code, N_INTEGER, (np.arange(STEP_CYCLES) + 0.5) * period)
+    return float(np.max(np.abs((result.error_s - static) / STEP_ERROR - expected)))
+
+
+def fractional_run(parameters, band, code):
+    """Lines of the excess phase over whole modulator periods after settling, word 0101000001 with dither."""
+    settle, measured = SETTLE_PERIODS * MODULATOR_PERIOD, MEASURED_PERIODS * MODULATOR_PERIOD
+    ratios = loop.fractional_ratios(N_INTEGER, WORD, 2 * (settle + measured) + 64, dither=True)
+    result = loop.run(parameters, settle + measured + 1, band, code, ratios)
+    largest = np.max(np.abs(result.error_s[settle:]))
+    if largest > 0.5 / parameters.reference_hz:
+        raise BenchError(f"the fractional run does not hold lock: its error reaches {largest * 1e12:.0f} ps")
+    excess = excess_phase(result.phase_cycles[settle:settle + measured], N_INTEGER + WORD / WORD_STEPS)
+    return phase_lines(excess), result
+
+
+def loop_figures(parameters, band, code):
+    return linear.bandwidth_peaking(parameters, band, code, N_INTEGER)
+
+
+def print_calibration(parameters, band, code, lock, kappa, suffix=""):
+    figure(f"band{suffix}", band)
+    figure(f"pump_code{suffix}", code)
+    figure(f"kappa_per_volt{suffix}", kappa)
+    figure(f"lock_voltage_v{suffix}", lock)
+    figure(f"icp_ua{suffix}", code * parameters.pump_unit_a * 1e6)
+    figure(f"kvco_ghz_per_volt{suffix}", linear.ring_gain(parameters, band, N_INTEGER, lock) / 1e9)
+
+
+def print_blocks(parameters):
+    figure("pump_mismatch_pct", parameters.pump_mismatch * 100)
+    figure("leakage_na", parameters.leakage_a * 1e9)
+    figure("trim_step_na", parameters.trim_step_a * 1e9)
+    figure("reset_pulse_ps", parameters.reset_pulse_s * 1e12)
+    figure("divider_delay_ps", parameters.divider_delay_s * 1e12)
+    figure("r1_kohm", parameters.r1_ohm / 1e3)
+    figure("c1_pf", parameters.c1_f * 1e12)
+    figure("c2_pf", parameters.c2_f * 1e12)
+    figure("r3_kohm", parameters.r3_ohm / 1e3)
+    figure("c3_pf", parameters.c3_f * 1e12)
+    figure("vpreset_v", parameters.vpreset_v)
+    figure("vpreset_step_mv", parameters.vpreset_step_v * 1e3)
+
+
+def fractional_parameters(corner, integer):
+    """Parameters for the word, calibrated as the logic does for its target.
+
+    Only the band, the code and the pump's figures at the new lock voltage differ from integer mode. The
+    divider's delay, measured at 4.0 GHz, is a constant shift of every divided edge and moves no spur.
+    """
+    target = (N_INTEGER + WORD / WORD_STEPS) * integer.reference_hz
+    band, _ = blocks.band_search(corner, N_INTEGER, WORD)
+    code, _ = blocks.calibrated_code(corner, band, N_INTEGER)
+    voltages, frequencies = blocks.oscillator_curve(corner, band)
+    lock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, target)
+    pump = blocks.pump_figures(corner, code, lock)
+    parameters = dataclasses.replace(
+        integer, source=integer.source + f", word {WORD:010b}", oscillator_vctrl=voltages,
+        oscillator_hz={band: frequencies}, pump_unit_a=pump["pump_unit_a"], pump_mismatch=pump["pump_mismatch"],
+        leakage_a=pump["leakage_a"], trim_step_a=pump["trim_step_a"])
+    return parameters, band, code, lock, kappa
+
+
+def crossed_parameters(corner, integer, calibrate, running):
+    """Band and code from the calibration temperature, then the loop at the running temperature.
+
+    Where the band cannot reach the target at the running temperature, gives None, the band and the
+    frequencies at the ends of its control range (the far end only where the near one already misses).
+    Bandwidth and peaking depend on Kvco, Icp and the filter alone, so the divider's delay and the reset
+    pulse stay at the corner's temperature.
+    """
+    target = N_INTEGER * integer.reference_hz
+    band, _ = blocks.band_search(corner, N_INTEGER, 0, calibrate)
+
+    # Check the band's reach from the ends of its curve, lowest first
+    voltages = blocks.curve_voltages(corner, running)
+    lowest = blocks.oscillator_frequency(corner, band, voltages[0], running)
+    if lowest > target:
+        return None, band, None, (lowest, float("nan"))
+    highest = blocks.oscillator_frequency(corner, band, voltages[-1], running)
+    if highest < target:
+        return None, band, None, (lowest, highest)
+
+    # Measure the ring, pump, filter and preset at the running temperature
+    code, _ = blocks.calibrated_code(corner, band, N_INTEGER, calibrate)
+    voltages, frequencies = blocks.oscillator_curve(corner, band, running)
+    lock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, target)
+    pump = blocks.pump_figures(corner, code, lock, running)
+    passive = blocks.filter_values(corner, running)
+    levels = blocks.vpreset_levels(corner, running)
+    parameters = dataclasses.replace(
+        integer, source=f"block simulations at {corner.name}, {running:g} C, calibrated at {calibrate:g} C",
+        oscillator_vctrl=voltages, oscillator_hz={band: frequencies}, pump_unit_a=pump["pump_unit_a"],
+        pump_mismatch=pump["pump_mismatch"], leakage_a=pump["leakage_a"], trim_step_a=pump["trim_step_a"],
+        r1_ohm=passive["r1"], c1_f=passive["c1"], c2_f=passive["c2"], r3_ohm=passive["r3"], c3_f=passive["c3"],
+        vpreset_v=levels["middle"], vpreset_step_v=levels["step"])
+    return parameters, band, code, (lock, kappa)
+
+
+def jitter_figures(corner, parameters, band, code, lock):
+    """Integer-mode random jitter and each contributor, estimated by benches/noise.py from simulated
+    sensitivities and device noise."""
+    found = noise.estimate(corner, band, lock, parameters, code, N_INTEGER)
+    names = sorted(name for name in found if name.startswith("jitter_"))
+    if "jitter_ps" not in names:
+        raise BenchError("the noise estimate gives no jitter_ps")
+    for name in names:
+        figure(name, found[name])
+    figure("noise_cpu_minutes", found["cpu_seconds"] / 60)
+    return found["jitter_ps"]
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = blocks.corner_from_environment()
+    started = time.monotonic()
+    say(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C")
+
+    # Calibrate and measure at the corner, integer mode at 4.0 GHz
+    parameters, details = blocks.parameters_at_corner(corner, N_INTEGER, 0)
+    loop.save_parameters(parameters, corner.folder / "parameters_integer.json",
+                         f"generated by benches/model.py from block simulations at {corner.name}")
+    band, code = details["band"], details["pump_code"]
+    print_calibration(parameters, band, code, details["lock_voltage_v"], details["kappa_per_volt"])
+    print_blocks(parameters)
+
+    # Give bandwidth and peaking, and the case rows one pump step either side
+    bandwidth, peaking = loop_figures(parameters, band, code)
+    figure("bandwidth_mhz", bandwidth / 1e6)
+    figure("peaking_db", peaking)
+    for suffix, neighbour in (("low", code - 1), ("high", code + 1)):
+        neighbour = min(max(neighbour, loop.LOWEST_PUMP_CODE), loop.HIGHEST_PUMP_CODE)
+        bandwidth, peaking = loop_figures(parameters, band, neighbour)
+        figure(f"bandwidth_code_{suffix}_mhz", bandwidth / 1e6)
+        figure(f"peaking_code_{suffix}_db", peaking)
+
+    # Check the edge model's step response against the linear model
+    say("edge model step response")
+    figure("step_linear_difference_pct", 100 * step_difference(parameters, band, code))
+
+    # Run the modulator's word through the edge model
+    fractional, fractional_band, fractional_code, lock, kappa = fractional_parameters(corner, parameters)
+    loop.save_parameters(fractional, corner.folder / "parameters_fractional.json",
+                         f"generated by benches/model.py from block simulations at {corner.name}")
+    say(f"fractional run, band {fractional_band}, pump code {fractional_code}")
+    lines, _ = fractional_run(fractional, fractional_band, fractional_code)
+    level, where = largest_line(lines, fractional.reference_hz)
+    carrier = (N_INTEGER + WORD / WORD_STEPS) * fractional.reference_hz
+    quantisation = band_jitter(lines, fractional.reference_hz, carrier)
+    print_calibration(fractional, fractional_band, fractional_code, lock, kappa, "_frac")
+    figure("frac_spur_dbc", level)
+    figure("frac_spur_mhz", where / 1e6)
+    figure("frac_quantisation_jitter_ps", quantisation * 1e12)
+
+    # Calibrate at one end of the temperature range and run at the other
+    for name, calibrate, running in (("cold_to_hot", *TEMPERATURE_ENDS), ("hot_to_cold", *TEMPERATURE_ENDS[::-1])):
+        crossed, crossed_band, crossed_code, found = crossed_parameters(corner, parameters, calibrate, running)
+        if crossed is None:
+            span = f"{found[0] / 1e9:.4f} GHz at the lowest control voltage"
+            if math.isfinite(found[1]):
+                span = f"{found[0] / 1e9:.4f} to {found[1] / 1e9:.4f} GHz"
+            say(f"calibrated at {calibrate:g} C, band {crossed_band} runs {span} at {running:g} C "
+                "and cannot lock at 4.0 GHz")
+            figure(f"lock_{name}", 0)
+            figure(f"band_{name}", crossed_band)
+            figure(f"band_low_ghz_{name}", found[0] / 1e9)
+            if math.isfinite(found[1]):
+                figure(f"band_high_ghz_{name}", found[1] / 1e9)
+            continue
+        figure(f"lock_{name}", 1)
+        print_calibration(crossed, crossed_band, crossed_code, *found, f"_{name}")
+        bandwidth, peaking = loop_figures(crossed, crossed_band, crossed_code)
+        figure(f"bandwidth_{name}_mhz", bandwidth / 1e6)
+        figure(f"peaking_{name}_db", peaking)
+
+    # Estimate random jitter at typical, alone and with the modulator's quantisation phase
+    # Both are estimates: the random part comes from simulated sensitivities and device noise.
+    if corner.name == "tt":
+        jitter = jitter_figures(corner, parameters, band, code, details["lock_voltage_v"])
+        figure("frac_jitter_ps", math.hypot(jitter, quantisation * 1e12))
+
+    figure("cpu_minutes", cpu_seconds() / 60)
+    say(f"done in {(time.monotonic() - started) / 60:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, blocks.BlockError, loop.ParameterError, noise.NoiseError) as error:
+        print(f"model: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

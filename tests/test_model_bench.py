@@ -1,0 +1,70 @@
+"""Model bench measurement tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+
+REFERENCE_HZ = 250e6
+PERIOD = 2 ** 10
+SIZE = 4 * PERIOD
+
+
+def phase_of(lines, ratio=16.25):
+    """Ring cycles at each reference edge for an excess phase made of (amplitude rad, bin) lines."""
+    k = np.arange(SIZE)
+    excess = sum(amplitude * np.cos(2 * np.pi * where * k / SIZE + 0.3) for amplitude, where in lines)
+    return 1000.0 + ratio * k + excess / (2 * np.pi)
+
+
+def test_a_phase_sinusoid_reads_as_half_its_amplitude():
+    print("0.02 rad at bin 40: -40 dBc at 40 fref / n")
+    lines = bench.phase_lines(bench.excess_phase(phase_of([(0.02, 40)]), 16.25), PERIOD)
+    level, where = bench.largest_line(lines, REFERENCE_HZ)
+    assert level == pytest.approx(20 * math.log10(0.01), abs=1e-9)
+    assert where == pytest.approx(40 * REFERENCE_HZ / SIZE)
+
+
+def test_largest_line_is_found_in_both_orders():
+    for lines in ([(0.02, 40), (0.005, 300)], [(0.005, 40), (0.02, 300)]):
+        found = bench.phase_lines(bench.excess_phase(phase_of(lines), 16.25), PERIOD)
+        level, where = bench.largest_line(found, REFERENCE_HZ)
+        larger = max(lines)
+        assert level == pytest.approx(20 * math.log10(larger[0] / 2), abs=1e-9)
+        assert where == pytest.approx(larger[1] * REFERENCE_HZ / SIZE)
+
+
+def test_excess_phase_removes_the_mean_ratio():
+    print("a wrong mean ratio leaves a ramp, so its lines grow")
+    right = bench.phase_lines(bench.excess_phase(phase_of([(0.001, 40)]), 16.25), PERIOD)
+    wrong = bench.phase_lines(bench.excess_phase(phase_of([(0.001, 40)]), 16.2501), PERIOD)
+    assert bench.largest_line(right, REFERENCE_HZ)[0] == pytest.approx(20 * math.log10(0.0005), abs=1e-6)
+    assert bench.largest_line(wrong, REFERENCE_HZ)[0] > -40
+
+
+def test_band_jitter_counts_only_lines_in_the_band():
+    carrier = 4e9
+    inside = round(10e6 * SIZE / REFERENCE_HZ)
+    below = round(50e3 * SIZE / REFERENCE_HZ)
+    lines = bench.phase_lines(bench.excess_phase(phase_of([(0.01, inside), (0.5, below)]), 16.25), PERIOD)
+    expected = 0.01 / math.sqrt(2) / (2 * math.pi * carrier)
+    assert bench.band_jitter(lines, REFERENCE_HZ, carrier) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bad_input_is_refused():
+    with pytest.raises(bench.BenchError, match="whole modulator periods"):
+        bench.phase_lines(np.zeros(SIZE + 1), PERIOD)
+    with pytest.raises(bench.BenchError, match="not a number"):
+        phase = phase_of([(0.01, 40)])
+        phase[7] = np.nan
+        bench.excess_phase(phase, 16.25)
+    with pytest.raises(bench.BenchError, match="two reference edges"):
+        bench.excess_phase([1.0], 16.25)
+    with pytest.raises(bench.BenchError, match="every line off DC is zero"):
+        bench.largest_line(bench.phase_lines(np.zeros(SIZE), PERIOD), REFERENCE_HZ)
+    with pytest.raises(bench.BenchError, match="miss the band"):
+        bench.band_jitter(np.ones(9), 1e6, 4e9)
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.figure("bandwidth_mhz", float("nan"))
