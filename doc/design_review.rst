@@ -24,12 +24,12 @@ Plan review
      - A binary band search compared at the preset voltage alone can keep a band that cannot reach the target, so vctrl rails and the loop times out.
      - serious
      - One more count at the neighbouring code keeps the nearer band. The loop bench chooses its preset band the same way.
-     - The logic bench sweep of targets (not built). The loop bench's band choice.
+     - ``logic`` bench: the band search and gain measurement at every target from 3.2 to 4.8 GHz in 10 MHz steps around the model, each kept band reaching its target inside the control range. ``make logic-sweep`` starts the whole loop from cold at the same 161 targets.
    * - 3
      - Without a gain measurement, bandwidth leaves 3.5 to 7 MHz at the fast corner and peaking passes 2 dB at a passive crossing.
      - serious
      - Kvco is measured at each start and sets the pump code, in steps of about 3%. C2 is C1/40 and R3 with C3 sits near 40 MHz.
-     - The model bench at every corner and crossing (not built). The loop bench sets its pump code from the measured Kvco.
+     - ``model`` bench at every corner, rows ``bandwidth`` and ``peaking``, and the same with the pump code one step either side (``bandwidth_code_low``, ``peaking_code_low``, ``bandwidth_code_high``, ``peaking_code_high``). The passive crossings are not run yet and stand on ``signoff/pending`` as ``corner_crossings``.
    * - 4
      - A trim current steered with the up and down sources moves the phase 80 times less than planned.
      - serious
@@ -54,22 +54,22 @@ Plan review
      - Lock detection with wide windows misses slips, and a stopped divider clock reads as the last good count.
      - serious
      - Four windows within one count for lock, loss on one window beyond two, a slip detector, and a count handshake with a timeout.
-     - The logic bench (not built).
+     - ``logic`` bench: the ring drifted until vctrl rails 0.3% off, and the divided clock stopped, each dropping ``locked`` within one window plus the timeout. ``tests/test_logic_lock.py`` drives the bad-window and no-return paths of ``lock_detect`` directly.
    * - 9
      - No block made vpreset, and a switch on vctrl let the pump move vctrl through R3.
      - minor
      - The bias block makes vpreset, and the filter's switch holds vcp while the detector is held in reset.
-     - Loop bench settling run, which starts from the preset and prints ``preset_offset_mv`` at release.
+     - Loop bench settling run, which starts from the preset and prints ``preset_offset_mv`` at release. The ``logic`` bench checks vctrl within 20 mV of vpreset when the preset opens.
    * - 10
      - R1 and R3 together give 1.08 ps of jitter against a 1 ps share.
      - minor
      - R1 and R3 share 1.1 ps and the pump's share falls to 1 ps.
-     - The model's jitter estimate by contributor (not built).
+     - ``model`` bench at typical: ``jitter_ps`` with ``jitter_r1_ps``, ``jitter_r3_ps`` and every other contributor, an estimate from simulated sensitivities and device noise (``benches/noise.py``).
    * - 11
      - With A odd, some speed bins land up to 244 kHz off, not within 50 kHz.
      - minor
      - None in the circuit, since the resolution is fref/512. Integer bins use integer mode, and the bound is fref/1024.
-     - A unit test of the register block's frequency table (not built).
+     - ``tests/test_regs.py``: the register block's frequency for every speed bin against exact arithmetic, and its flag for a ratio the divider cannot hold.
 
 Second review
 -------------
@@ -91,13 +91,13 @@ Second review
    * - 2
      - The pump code is set once. Warming from -40 to 125 C after start-up moves the loop gain to 0.59 of its calibrated value.
      - serious
-     - To be designed into the pump reference as a temperature slope that cancels Kvco/f's.
-     - Model cases that calibrate at one temperature end and run at the other (not built).
+     - Not fixed. The model cases show a larger fault: the ring's frequency at a fixed band and control voltage rises about 0.3% a degree, so the band kept at one end cannot reach the target at the other, and the loop loses lock and searches again. A slope in the pump reference cannot help while the band is lost. The cause is the bias block's PTAT current in the ring's fixed share.
+     - ``model`` bench rows ``bandwidth_cold_to_hot``, ``peaking_cold_to_hot``, ``bandwidth_hot_to_cold`` and ``peaking_hot_to_cold``, unmet and on ``signoff/pending``.
    * - 3
      - Trimming in integer mode at the programmed N_int and returning to a fraction far from it is a 6% frequency step, seen as a slip, so the search restarts forever.
      - serious
-     - To be built into the sequencer as a trim at the integer nearest the programmed ratio, with slips ignored across both mode changes.
-     - A cold start at 3.2 GHz in the logic bench (not built).
+     - The sequencer trims at the integer nearest the programmed ratio, ignores slips across both mode changes, and waits for four good windows in the final mode before ``locked``.
+     - ``logic`` bench: a cold start at 3.2 GHz (N_int 12, A 819) reaching ``locked`` with no restart.
    * - 4
      - The static phase error is measured with matched devices, so the trim has little to correct and mismatch in the trim units goes unseen.
      - serious
