@@ -7,7 +7,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep plots test check clean
+.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots test check clean
 
 all: venv tables rtl spiceinit loop
 
@@ -50,9 +50,15 @@ loop-corners: venv rtl
 logic-sweep: venv
 	$(PYTHON) benches/logic.py --full-sweep
 
-# Draw the lock transient
+# Time 1 ms of loop in the model on one core
+benchmark-model: venv
+	$(PYTHON) tools/benchmark_model.py
+
+# Draw the lock transient, the step response and the phase noise
 plots: venv
 	$(PYTHON) tools/plot_lock.py
+	$(PYTHON) tools/plot_step.py
+	$(PYTHON) tools/plot_noise.py
 
 # Run the unit tests
 test: venv rtl

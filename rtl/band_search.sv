@@ -35,6 +35,9 @@ module band_search #(
     localparam logic [5:0] HIGHEST_CODE = 6'd63;
     localparam logic [5:0] LOWEST_CODE = 6'd1;
 
+    // Select vpreset's level as the bias block decodes psel1, psel0
+    localparam logic [1:0] MIDDLE = 2'b00, HIGH_LEVEL = 2'b01, LOW_LEVEL = 2'b10;
+
     logic [1:0]  state;
     logic [2:0]  step;
     logic [1:0]  bit_index;
@@ -94,7 +97,7 @@ module band_search #(
             kept_valid <= 1'b0;
             kept_distance <= '0;
             count_high <= '0;
-            psel <= 2'b01;
+            psel <= MIDDLE;
             quotient_bit <= '0;
             remainder <= '0;
             divisor <= '0;
@@ -117,12 +120,12 @@ module band_search #(
                         band <= 4'b1000;
                         kept <= '0;
                         kept_valid <= 1'b0;
-                        psel <= 2'b01;
+                        psel <= MIDDLE;
                     end else if (start_gain) begin
                         state <= SETTLING;
                         timer <= LAST_SETTLE;
                         step <= HIGH;
-                        psel <= 2'b11;
+                        psel <= HIGH_LEVEL;
                     end else if (load_band) begin
                         band <= band_preset;
                     end
@@ -141,7 +144,7 @@ module band_search #(
                 COUNTING: begin
                     if (count_stopped) begin
                         state <= IDLE;
-                        psel <= 2'b01;
+                        psel <= MIDDLE;
                         fail <= 1'b1;
                     end else if (count_done) begin
                         state <= SETTLING;
@@ -189,11 +192,11 @@ module band_search #(
                             HIGH: begin
                                 count_high <= count;
                                 step <= LOW;
-                                psel <= 2'b10;
+                                psel <= LOW_LEVEL;
                             end
 
                             default: begin
-                                psel <= 2'b01;
+                                psel <= MIDDLE;
                                 if (count_high <= count) begin
                                     state <= IDLE;
                                     pump_code <= HIGHEST_CODE;

@@ -1,8 +1,9 @@
 // Start-up sequencer
 `timescale 1ps / 1ps
 
+// The bias waits 131 us, because the ring converter's fixed share settles with a time constant of 20 us.
 module sequencer #(
-    parameter int BIAS_CYCLES = 256,
+    parameter int BIAS_CYCLES = 32768,
     parameter int SEARCH_LIMIT = 4096,
     parameter int GAIN_LIMIT = 8192,
     parameter int CLOSE_LIMIT = 16384,

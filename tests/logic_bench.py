@@ -35,6 +35,7 @@ STATES = ("idle", "settle", "search", "gain", "close", "trim", "return", "locked
 SEARCH, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED = 2, 3, 4, 5, 6, 7, 8
 
 # Sequencer limits in reference cycles, as rtl/sequencer.sv sets them
+BIAS_CYCLES = 32768
 LIMITS = {SEARCH: 4096, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384}
 LOCK_WINDOW = 1024
 RETURN_TIMEOUT = 16
@@ -44,9 +45,9 @@ SWEEP_SEED = 5
 
 
 def psel_value(psel1, psel0):
-    """The model's psel from the two select bits: 01 middle, 11 high, 10 low, 00 middle."""
+    """The model's psel from the two select bits as the bias block decodes them: 00 and 11 middle, 01 high, 10 low."""
     try:
-        return {(0, 1): 0, (1, 1): 1, (1, 0): -1, (0, 0): 0}[(psel1, psel0)]
+        return {(0, 1): 1, (1, 1): 0, (1, 0): -1, (0, 0): 0}[(psel1, psel0)]
     except KeyError:
         raise ValueError(f"psel bits {psel1}, {psel0} are not bits") from None
 
@@ -307,7 +308,7 @@ def measure_frequency(edges):
     return float(slope)
 
 
-async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=60000):
+async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=BIAS_CYCLES + 40000):
     parameters = load_case()
     n_integer, word, fractional = plan(target_hz, integer)
     checks = Checks(dut, case)
@@ -403,7 +404,7 @@ async def overrides(dut):
     bench.write(TABLE + band, code)
     bench.write(TRIM, trim_bits)
     program(bench, n_integer, word, fractional, USE_TABLE | BAND_OVERRIDE | TRIM_OVERRIDE)
-    await bench.run(30000, until=lambda b: b.locked() or b.failed())
+    await bench.run(BIAS_CYCLES + 30000, until=lambda b: b.locked() or b.failed())
     checks.check(bench.locked(), f"locked after {bench.reference_count} reference cycles")
     checks.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, override {band}")
     checks.check(int(dut.icp.value) == code, f"pump code {int(dut.icp.value)}, table entry {code}")
@@ -442,7 +443,7 @@ async def target_out_of_range(dut):
     bench = Loop(dut, parameters, "out_of_range")
     await bench.start()
     program(bench, n_integer, 1, False)
-    await bench.run(40000, until=lambda b: b.failed() or b.locked())
+    await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.failed() or b.locked())
     checks.check(bench.failed() and not bench.locked(), f"cal_fail after {bench.reference_count} reference cycles")
     fail_state = (int(await read_register(bench, STATUS)) >> 8) & 0xF
     checks.check(fail_state == CLOSE, f"failed in {STATES[fail_state] if fail_state < len(STATES) else fail_state}")
@@ -464,7 +465,7 @@ async def ring_does_not_run(dut):
     bench.ring_runs = False
     await bench.start()
     program(bench, 16, 1, False)
-    await bench.run(4000, until=lambda b: b.failed() or b.locked())
+    await bench.run(BIAS_CYCLES + 4000, until=lambda b: b.failed() or b.locked())
     checks.check(bench.failed() and not bench.locked(), f"cal_fail after {bench.reference_count} reference cycles")
     search = bench.entered(SEARCH)
     failed = bench.entered(FAILED)
@@ -492,7 +493,7 @@ async def lock_then(dut, case, target_hz):
     bench = Loop(dut, parameters, case)
     await bench.start()
     program(bench, n_integer, word, fractional)
-    await bench.run(60000, until=lambda b: b.locked() or b.failed())
+    await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
     return bench, parameters, n_integer, word, fractional
 
 
@@ -704,7 +705,7 @@ async def full_lock_sweep(dut):
         bench = Loop(dut, parameters, "full_sweep")
         await bench.start()
         program(bench, n_integer, word, fractional)
-        await bench.run(60000, until=lambda b: b.locked() or b.failed())
+        await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
         vctrl = bench.model.state()["vctrl"]
         inside = 0.15 <= vctrl <= parameters.vdd - 0.15
         passed = bench.locked() and inside and bench.restarts() == 0

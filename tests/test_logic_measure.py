@@ -43,7 +43,7 @@ def test_frequency_refuses_too_few_or_garbled_edges():
 def test_control_decoding():
     print("trim sign and magnitude, psel bits")
     assert trim_value(0b10011) == 3 and trim_value(0b00011) == -3 and trim_value(0) == 0
-    assert psel_value(1, 1) == 1 and psel_value(1, 0) == -1 and psel_value(0, 1) == 0 and psel_value(0, 0) == 0
+    assert psel_value(0, 1) == 1 and psel_value(1, 0) == -1 and psel_value(1, 1) == 0 and psel_value(0, 0) == 0
     with pytest.raises(ValueError):
         trim_value(32)
     with pytest.raises(ValueError):
