@@ -1,4 +1,5 @@
 * Oscillator band and gain bench
+.include ../circuits/bias.sp
 .include ../circuits/ring_stage.sp
 .include ../circuits/ring_vi.sp
 .include ../circuits/clkbuf.sp
@@ -10,17 +11,34 @@
 .param latched=1
 .csparam supply={vdd}
 
+* Give every node 1 TOhm to ground
+* Without it, the operating point at ss and 125 C lands on a false solution (1e19 A from the supply) in half the
+* runs at the top of the control range, and the run aborts at its first step. The usual 1 GOhm would pull the
+* ring's fixed-share gate 0.4 mV down through its 1 MOhm filter and slow the ring by 0.3%.
+.option rshunt=1e12
+
 * Feed the supply
 Vsupply vdd 0 {vdd}
 
-* Bias the ring from 10 uA diodes
-Ibias_n vdd nbias 10u
-Nbias_n nbias nbias 0 0 nmos_rvt l=21n nfin=2
-Ibias_p pbias 0 10u
-Nbias_p pbias pbias vdd vdd pmos_rvt l=21n nfin=2
+* Hold the bias enabled with the preset in the middle
+Ven_driver en_driver 0 {vdd}
+Ren en_driver en 1k
+.nodeset v(en)={vdd}
+Vpsel1_driver psel1_driver 0 0
+Rpsel1 psel1_driver psel1 1k
+.nodeset v(psel1)=0
+Vpsel0_driver psel0_driver 0 0
+Rpsel0 psel0_driver psel0 1k
+.nodeset v(psel0)=0
 
-* Drive the control voltage
-Vcontrol vctrl 0 0.35
+* Bias the ring from the bias block
+* The bias stays on for the whole run, since the ring's filtered fixed share takes about 100 us to follow a bias step.
+xbias vdd 0 en psel1 psel0 nbias pbias icp_ref vpreset bias
+
+* Drive the control voltage through the filter's output
+Vcontrol control 0 0.35
+Rcontrol control vctrl {8.6k*res_scale} $ the filter's R3
+Ccontrol vctrl 0 {0.46p*cap_scale} $ the filter's C3
 
 * Drive the band bits through 1 kOhm
 Vband3 band3_drive 0 0
@@ -66,6 +84,8 @@ let f_low = vector(16)
 let f_high = vector(16)
 let period_low = vector(16)
 let bad_runs = 0
+let bias_failures = 0
+let bias_least = supply/4
 let period_guess = 0.6e-9
 let settle = 0
 let period = 0
@@ -105,6 +125,10 @@ while code < 16
       let step_max = 3e-12
     end
     tran 1e-12 5e-9 0 $&step_max
+    if v(nbias)[0] < bias_least
+      echo "latched start, band $&code, vctrl end $&end: bias off"
+      let bias_failures = bias_failures+1
+    end
     let late_high = 0
     let late_low = 1
     let late_rise = 0
@@ -157,6 +181,10 @@ while code < 16
     let settle = 0.2e-9+2*period_guess
     let stop = settle+4.5*period_guess
     tran 1e-12 $&stop 0 $&step_max
+    if v(nbias)[0] < bias_least
+      echo "band $&code, vctrl end $&end: bias off"
+      let bias_failures = bias_failures+1
+    end
     let period = 0
     meas tran period trig v(ck0) val=$&half rise=1 td=$&settle targ v(ck0) val=$&half rise=4 td=$&settle
     if period > 0
@@ -196,13 +224,20 @@ while index < 15
 end
 let overlap = 100*(f_high[0,14]-f_low[1,15])/narrower
 let kappa = 2*width/((f_high+f_low)*(vhigh-vlow))
-if bad_runs = 0
+
+* Void every figure if the bias was ever off
+if bias_failures > 0
+  echo "bias off in $&bias_failures runs"
+  let latched_failures = -1
+end
+if bad_runs > 0
+  echo "frequency measurement failed in $&bad_runs runs"
+end
+if bad_runs = 0 & bias_failures = 0
   let fmin_ghz = f_low[0]
   let fmax_ghz = f_high[15]
   let overlap_pct = vecmin(overlap)
   let kappa_min = vecmin(kappa)
-else
-  echo "frequency measurement failed in $&bad_runs runs"
 end
 
 echo "fmin_ghz = $&fmin_ghz"
