@@ -430,13 +430,19 @@ def ring_sensitivity(corner, band, vctrl, parameters, period, folder):
         runs[name] = read_table(folder / f"{name}.data", [f"v({node})" for node in saved])
 
     # Compare the clock edges before the rails move
-    trains = {}
-    for name, (time_points, waves) in runs.items():
-        trains[name] = []
-        for clock in CLOCKS:
-            for direction in (True, False):
-                edges = blocks.crossings(time_points, waves[f"v({clock})"], vdd / 2, rising=direction)
-                trains[name].append(edges[edges < kicks_end - period / 2])
+    # Cut both runs at the unkicked run's edge count, since a kick can push the last edge past a cut in time.
+    trains = {"ring_unkicked": [], "ring_kicked": []}
+    for clock in CLOCKS:
+        for direction in (True, False):
+            found = {}
+            for name in trains:
+                time_points, waves = runs[name]
+                found[name] = blocks.crossings(time_points, waves[f"v({clock})"], vdd / 2, rising=direction)
+            kept = int(np.count_nonzero(found["ring_unkicked"] < kicks_end - period / 2))
+            if found["ring_kicked"].size < kept:
+                raise NoiseError(f"the kicked run has {found['ring_kicked'].size} {clock} edges, fewer than the {kept} compared")
+            for name in trains:
+                trains[name].append(found[name][:kept])
     kick_times = np.array([moment for moment, _ in plan])
     delays = kick_responses(trains["ring_unkicked"], trains["ring_kicked"], kick_times, period)
 
