@@ -127,3 +127,95 @@ def read_columns(path, names):
     if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
         raise MeasurementError(f"{path} has {rows.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
     return rows[:, 0], {name: rows[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+PLACEMENT_LINE = re.compile(r"reference placed: path ([-+0-9.eE]+) ps, ring period ([-+0-9.eE]+) ps, divided edge expected at "
+                            r"([-+0-9.eE]+) ps, reference edge at ([-+0-9.eE]+) ps, enable at ([-+0-9.eE]+) ps")
+
+
+def reference_placement(log):
+    """Where the loop logic placed the reference (times in s), from its one record in the log."""
+    found = PLACEMENT_LINE.findall(log)
+    if len(found) != 1:
+        raise MeasurementError(f"the log holds {len(found)} reference placements, not one")
+    values = [float(value) * 1e-12 for value in found[0]]
+    if not all(np.isfinite(values)) or values[0] <= 0 or values[1] <= 0 or not values[4] < values[3] < values[2]:
+        raise MeasurementError(f"the reference placement {found[0]} is not a path, a period and times in order")
+    return dict(zip(("path", "ring", "expected", "reference", "enable"), values))
+
+
+def finite_series(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} must be a non-empty series of finite numbers")
+    return values
+
+
+def step_error(bench, model, window=16):
+    """Largest difference of the two responses' window means, as a share of the bench's first error."""
+    bench, model = finite_series(bench, "the bench's time errors"), finite_series(model, "the model's time errors")
+    if bench.shape != model.shape:
+        raise MeasurementError(f"{bench.size} bench cycles against {model.size} model cycles")
+    if bench[0] == 0:
+        raise MeasurementError("the bench's first error is zero, so no share can be taken of it")
+    difference = moving_means(bench, window) - moving_means(model, window)
+    return float(np.max(np.abs(difference)) / abs(bench[0]))
+
+
+def response_figures(errors, window=16, marks=(50, 100, 150)):
+    """First error, the window mean ending at each mark (cycles from the first), and the lock figure."""
+    errors = finite_series(errors, "the time errors")
+    if errors.size < max(marks) + 1:
+        raise MeasurementError(f"{errors.size} cycles do not reach cycle {max(marks)}")
+    means = moving_means(errors, window)
+    figures = {"initial": float(errors[0])}
+    for mark in marks:
+        if mark + 1 < window:
+            raise MeasurementError(f"cycle {mark} comes before a whole window of {window}")
+        figures[f"after_{mark}"] = float(means[mark + 1 - window])
+    figures["lock"] = lock_error(errors)
+    return figures
+
+
+def largest_difference(first, second):
+    """Largest magnitude of the difference of two equal series."""
+    first, second = finite_series(first, "the first series"), finite_series(second, "the second series")
+    if first.shape != second.shape:
+        raise MeasurementError(f"{first.size} values against {second.size}")
+    return float(np.max(np.abs(first - second)))
+
+
+SINGULAR_WARNING = re.compile(r"^\s*Warning: singular matrix:")
+OPERATING_POINT_FOUND = re.compile(r"^Note: Dynamic gmin stepping completed|^Note: Source stepping completed", re.M)
+
+
+def warnings_only_at_operating_point(log, trouble):
+    """Whether the only lines that `trouble` finds in a finished run's log are singular-matrix warnings
+    given while gmin or source stepping found the operating point.
+
+    The log is ngspice's output and then its error stream, so the data rows that a finished run reports
+    may come before the notes on the operating point.
+    """
+    if not isinstance(log, str) or not isinstance(trouble, re.Pattern):
+        raise MeasurementError("a log must be text and its trouble a compiled pattern")
+    found = OPERATING_POINT_FOUND.search(log)
+    if not found or "No. of Data Rows" not in log:
+        return False
+    before, after = log[:found.start()].splitlines(), log[found.end():].splitlines()
+    if any(trouble.search(line) for line in after):
+        return False
+    flagged = [line for line in before if trouble.search(line)]
+    return bool(flagged) and all(SINGULAR_WARNING.search(line) for line in flagged)
+
+
+def periodic(edges, period, tolerance):
+    """Check that each edge follows the last by a whole period, within the tolerance, and return the edges."""
+    edges = finite_series(edges, "the edges")
+    if edges.size < 2:
+        raise MeasurementError(f"{edges.size} edges are too few to check their period")
+    spacing = np.diff(edges)
+    worst = int(np.argmax(np.abs(spacing - period)))
+    if abs(spacing[worst] - period) > tolerance:
+        raise MeasurementError(f"edges {edges[worst] * 1e9:.4f} and {edges[worst + 1] * 1e9:.4f} ns lie {spacing[worst] * 1e9:.4f} ns "
+                               f"apart, not one period of {period * 1e9:.4f} ns: an edge was lost or added")
+    return edges

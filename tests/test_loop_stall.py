@@ -3,10 +3,12 @@
 import math
 import os
 import stat
+from pathlib import Path
 
 import pytest
 
-from benches import loop
+from benches import blocks, loop
+from benches import loop_measure as measure
 
 STALL = "doAnalyses: TRAN:  Timestep too small; time = 6.7425e-09, timestep = 6.25e-24: cause unrecorded."
 
@@ -51,18 +53,19 @@ def test_a_clean_exit_with_an_error_line_fails(tmp_path, monkeypatch):
         loop.simulate(tmp_path, "settling", "* deck\n.end\n")
 
 
-TEN = dict(divider_delay=15e-12, path_delay=40e-12, buffer_delay=20e-12)
+CORNER = blocks.Corner("tt", Path("header.spice"), Path("cells.spice"), Path("."), 0.7, 25.0)
 COEFFICIENTS = [4.0e9, 4.0e9, 0.0, 0.0]
+DELAY = 30e-12
 
 
 def stalling(folder, stalls, seen):
     """A run_loop that stalls `stalls` times, writing ngspice's log each time, then runs through."""
-    def run(folder_given, name, vdd, **settings):
+    def run(folder_given, name, corner, **settings):
         seen.append((settings["step"], settings["extra"].splitlines()[-1]))
         (folder / f"{name}.log").write_text(STALL + "\n")
         if len(seen) <= stalls:
             raise loop.StalledStep(f"ngspice failed on {name}: {STALL}", 6.7425e-9)
-        return ("log", 1.0, None, None, None)
+        return ("log", 1.0, None, None, None, None)
     return run
 
 
@@ -70,10 +73,11 @@ def test_a_stalled_settling_run_is_run_again_in_order(tmp_path, monkeypatch, cap
     print("stall: the settling run stalls once, then runs through")
     seen = []
     monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, 1, seen))
-    found = loop.fitted_settling_run(tmp_path, 0.7, 12, 21, COEFFICIENTS, TEN)
+    found = loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
     assert found[0] == "log"
-    assert seen == [(10e-12, ".option chgtol=1e-17"), (5e-12, ".option chgtol=1e-18")]
-    assert (tmp_path / "settling_stalled_10ps.log").read_text().startswith("doAnalyses")
+    assert seen == [(step, f".option chgtol={tolerance}") for step, tolerance in loop.FITTED_TRIALS[:2]]
+    step, tolerance = loop.FITTED_TRIALS[0]
+    assert (tmp_path / f"settling_stalled_{step * 1e12:.0f}ps_{tolerance:g}.log").read_text().startswith("doAnalyses")
     output = capsys.readouterr().out
     assert "stalled at 6.7425 ns" in output
     assert "Timestep too small" not in output
@@ -81,7 +85,78 @@ def test_a_stalled_settling_run_is_run_again_in_order(tmp_path, monkeypatch, cap
 
 def test_a_settling_run_that_always_stalls_fails(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, 3, seen))
+    monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, len(loop.FITTED_TRIALS), seen))
     with pytest.raises(loop.BenchError, match="stalls at every step"):
-        loop.fitted_settling_run(tmp_path, 0.7, 12, 21, COEFFICIENTS, TEN)
-    assert [step for step, _ in seen] == [10e-12, 5e-12, 2e-12]
+        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
+    assert [step for step, _ in seen] == [step for step, _ in loop.FITTED_TRIALS]
+
+
+def test_a_ten_cycle_run_that_always_stalls_fails_after_each_step(tmp_path, monkeypatch, capsys):
+    print("stall: the ten-cycle run stalls at every step")
+    seen = []
+
+    def run(folder_given, name, corner, **settings):
+        seen.append(settings["step"])
+        (tmp_path / f"{name}.log").write_text(STALL + "\n")
+        raise loop.StalledStep(f"ngspice failed on {name}: {STALL}", 42e-9)
+
+    monkeypatch.setattr(loop, "run_loop", run)
+    with pytest.raises(loop.BenchError, match="stalls at every step"):
+        loop.ten_cycle_run(tmp_path, CORNER, 12, 21, 0.36)
+    assert seen == list(loop.TEN_CYCLE_STEPS)
+    for step in loop.TEN_CYCLE_STEPS:
+        assert (tmp_path / f"ten_cycle_stalled_{step * 1e12:.0f}ps.log").exists()
+    assert "Timestep too small" not in capsys.readouterr().out
+
+
+KLU_LOG = """Circuit: * alcmash ten_cycle
+Warning: singular matrix:  check node xalcmash.tap
+
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xalcmash.xpump.mid
+
+Note: Dynamic gmin stepping completed
+reference placed: path 86.114 ps
+No. of Data Rows : 12527
+Note: Simulation executed from .control section"""
+
+
+def test_singular_warnings_while_finding_the_operating_point_pass(tmp_path, monkeypatch):
+    print("stall: KLU's singular-matrix warnings before gmin stepping completes")
+    fake_ngspice(tmp_path, monkeypatch, KLU_LOG, 0)
+    log, seconds = loop.simulate(tmp_path, "ten_cycle", "* deck\n.end\n")
+    assert "No. of Data Rows" in log and seconds >= 0
+
+
+def test_singular_warnings_after_the_operating_point_fail(tmp_path, monkeypatch):
+    late = KLU_LOG.replace("No. of Data Rows", "Warning: singular matrix:  check node vcp\nNo. of Data Rows")
+    fake_ngspice(tmp_path, monkeypatch, late, 0)
+    with pytest.raises(loop.BenchError):
+        loop.simulate(tmp_path, "ten_cycle", "* deck\n.end\n")
+
+
+def test_warnings_only_at_operating_point_judges_each_line():
+    trouble = blocks.TROUBLE
+    assert measure.warnings_only_at_operating_point(KLU_LOG, trouble)
+    output, errors = "No. of Data Rows : 12527\n", KLU_LOG.replace("No. of Data Rows : 12527", "")
+    assert measure.warnings_only_at_operating_point(output + errors, trouble)
+    assert not measure.warnings_only_at_operating_point(KLU_LOG.replace("Warning: singular matrix:  check node xalcmash.tap",
+                                                                        "Error: singular matrix"), trouble)
+    assert not measure.warnings_only_at_operating_point(KLU_LOG.replace("No. of Data Rows : 12527", ""), trouble)
+    assert not measure.warnings_only_at_operating_point(KLU_LOG.replace("Note: Dynamic gmin stepping completed", ""), trouble)
+    assert not measure.warnings_only_at_operating_point(KLU_LOG + "\nrun simulation(s) aborted", trouble)
+    clean = "\n".join(line for line in KLU_LOG.splitlines() if "singular" not in line)
+    assert not measure.warnings_only_at_operating_point(clean, trouble)
+    with pytest.raises(measure.MeasurementError):
+        measure.warnings_only_at_operating_point(None, trouble)
+    with pytest.raises(measure.MeasurementError):
+        measure.warnings_only_at_operating_point(KLU_LOG, "singular")
+
+
+def test_a_stall_after_singular_warnings_is_still_a_stall(tmp_path, monkeypatch):
+    print("stall: a stall after KLU's warnings at the operating point")
+    stalled = KLU_LOG.replace("reference placed: path 86.114 ps", STALL + "\nrun simulation(s) aborted")
+    fake_ngspice(tmp_path, monkeypatch, stalled, 1)
+    with pytest.raises(loop.StalledStep) as raised:
+        loop.simulate(tmp_path, "ten_cycle", "* deck\n.end\n")
+    assert raised.value.moment == pytest.approx(6.7425e-9)

@@ -15,52 +15,21 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make). Each one is from the schematic, that is a transistor simulation of the netlists in `circuits/` with no layout. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` named at the end of this section. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| tuning_low, lowest frequency | at most 3.2 GHz | 1.837 | 1.729 | 2.073 | vco |
-| tuning_high, highest frequency | at least 4.8 GHz | 5.860 | 5.418 | 6.480 | vco |
-| band_overlap, least overlap of adjacent bands | at least 20% | 77.6 | 62.9 | 86.9 | vco |
-| ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | vco |
-| lock_typical and lock_corners, lock figure of the settling run | at most 100 ps | 37.3 | 81.8 | 51.9 | loop |
-| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | loop |
-| detector_dead_zone | 0 (own) | 0 | 0 | 0 | pfd |
-| detector_sampler | 0 (own) | 0 | 0 | 0 | pfd |
-| detector_enable | 0 (own) | 0 | 0 | 0 | pfd |
-| pump_matching, up-down mismatch over vcp | at most 2% (own) | 1.24 | 1.85 | 1.78 | pump |
-| pump_trim_sign | 0 (own) | 0 | 0 | 0 | pump |
-| bias_start | 0 (own) | 0 | 0 | 0 | pump |
-| divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | divider |
+RESULTS_TABLE
 
-The lock figures are of the settling run with the oscillator and divider fitted at each corner (see the loop bench below). At ss the figure is the slow tail of the loop's settling, not a static offset: its 16-cycle mean still falls by about 10 ps every 64 ns when the run ends.
+OTHER_FIGURES
 
-The quadrature, static phase error, reference spur, power, bandwidth, peaking, jitter, fractional spur and step agreement rows are not measured yet, and the logic and flow rows wait for the logic. Each stands on `signoff/pending` with its reason.
-
-Other figures of the same run:
-
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Kvco/f at the lock point (per volt) | 0.930 | 0.623 | 1.163 | loop |
-| least Kvco/f over the bands (per volt) | 0.784 | 0.560 | 0.959 | vco |
-| band, pump code and vctrl at lock | 12, 21, 0.358 V | 12, 31, 0.325 V | 11, 17, 0.349 V | loop |
-| distinct ratios in the settling run | 5 | 5 | 5 | loop |
-| vctrl minus vpreset when the preset opens (mV) | 0.20 | −0.03 | 0.20 | loop |
-| whole transistor deck, seconds per simulated ns | 10.9 | 11.2 | 11.4 | loop |
-| Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | pump |
-| trim step (nA) | 40.8 | 36.1 | 53.2 | pump |
-| vpreset (V) | 0.350 | 0.333 | 0.368 | pump |
-| detector reset pulse (ps) | 44.6 | 60.6 | 33.9 | pfd |
-| divider input to output (ps) | 17.0 | 22.4 | 13.2 | divider |
-| bias and pump power (µW) | 363 | 375 | 394 | pump |
-
-The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over two hours for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
+The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over an hour for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
 
 ![Lock transient at typical](doc/lock_transient.png)
 
 The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench.
 
-No random jitter or phase noise is given yet. Those will be estimates from `.noise` and simulated sensitivities, made by the loop model, which is not built.
+![Step response, model against schematic, at typical](doc/step_response.png)
+
+`tools/plot_step.py` draws the settling run's 16-cycle-mean time error against the model's from the same start.
 
 ## What you need
 
@@ -69,7 +38,7 @@ No random jitter or phase noise is given yet. Those will be estimates from `.noi
 | `signoff` | The project's sign-off. `make check` runs `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. |
 | ngspice 45 with OSDI and XSPICE d_cosim | Every bench |
 | The ASAP7 kit under `$PDK_ROOT` | Device models (`models/ngspice`, `models/osdi/bsimcmg.osdi`) |
-| Icarus Verilog, Verilator | The modulator in the loop (d_cosim) and its unit test, lint |
+| Icarus Verilog, Verilator | The modulator in the loop (d_cosim), the logic and modulator benches under cocotb, lint |
 | Python 3 with numpy, scipy, numba, cocotb, matplotlib, pytest | Installed into `build/venv` by `make` |
 
 ## Building and testing
@@ -81,9 +50,17 @@ make          # venv, sizing tables, logic, then the closed loop at typical with
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what it needs, calls `make check`, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR. Other targets are `make tables` (gm/ID and delay tables into `build/tables/`), `make loop-corners` (the loop bench at every corner) and `make plots` (the lock transient from the last typical loop run into `doc/lock_transient.png`).
+`.ci/run` installs what it needs, calls `make check`, prints `signoff/pending` and its own wall and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
-A whole `make check` took 47 minutes on eight cores in a clean-clone `.ci/run`, above the 30 minutes aimed at. Most of it is the loop bench, whose three corners run side by side: about 11 minutes for the ten transistor cycles and 20 to 25 minutes for the fitted settling run at each corner.
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID and delay tables into `build/tables/` |
+| `make loop-corners` | The loop bench at every corner |
+| `make logic-sweep` | The whole loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, in the logic bench around the model (about 80 CPU-minutes) |
+| `make benchmark-model` | Times 1 ms of loop in the model on one core |
+| `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
+
+CI_COST
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -93,32 +70,139 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias | vdd vss en psel1 psel0 nbias pbias icp_ref vpreset | Beta multiplier with start-up. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset is vdd/2 from a ladder and buffer, or 50 mV either side as psel selects. |
+| bias | vdd vss en psel1 psel0 nbias pbias icp_ref vpreset | Beta multiplier with start-up. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset is vdd/2 from a ladder and buffer, or 50 mV either side as psel selects (psel1, psel0 = 00 or 11 middle, 01 high, 10 low). |
 | inbuf | in out vdd vss | Two inverters. One instance buffers the reference and one the divider output, so both detector paths match. |
 | pfd | ref div en up upb dn dnb bbpd vdd vss | Tri-state detector on TSPC flops with a latch, reset of about 45 ps, and an early-late sampler (bbpd high when the divider edge is early). |
 | pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
 | filter | vcp vctrl preset vpreset vdd vss | C1 39 pF with R1 8.6 kΩ, C2 1 pF, R3 8.6 kΩ with C3 0.46 pF, and preset switches on vcp and on the zero node. |
-| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias plus a degenerated transconductance from vctrl, mirrored to the starving rails, so Kvco/f stays nearly equal in every band. |
+| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from a degenerated copy of nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl. Both are drawn straight from the pstarve reference, which is copied once to nstarve, each reference as large as a stage's starving device. Kvco/f stays nearly equal in every band. |
 | ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. |
 | clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF. One tapbuf drives the divider, three drive dummy loads. |
 | div23_tspc, div23 | fin fout modin modout p (extend) vdd vss | Extended-range 2/3 cells, all TSPC. r4 low makes stage 3 end the chain, for ratios 8 to 15. |
 | retime | clock data q vdd vss | Retimes the chain on the ring edge, so the output delay does not depend on the ratio. |
 
-The top level adds `bias_enable` (the bias) and `detector_enable` (the detector's en) as separate ports, because the band search runs the ring with the detector held in reset. Register codes are binary: band 0 is the lowest frequency, and the divider ratio is the value of r4..r0.
+The top level adds `bias_enable` (the bias) and `detector_enable` (the detector's en) as separate ports, because the band search runs the ring with the detector held in reset. Register codes are binary: band 0 is the lowest frequency, and the divider ratio is the value of r4..r0. The trim code is sign and magnitude: trim4 high bleeds current into vcp.
+
+The ring converter's fixed share settles with a time constant of 20 µs after the bias starts, because its gate is filtered to keep the bias block's noise off the starving rails. The sequencer therefore waits 131 µs before the band search.
+
+`benches/blocks.py` holds the block measurements that the model and loop benches share: the ring at a band and control voltage on the IP's own bias, the band search and pump code by the logic's rules (`model/calibration.py`), vpreset, the pump, the detector's reset pulse, the divider's delay and a fit of the filter's values, each a short ngspice run of 6 to 45 s. `tools/loop_case.py` makes `tests/cases/loop_typical.json` for the logic bench from these runs at typical. Run it again after a change to any analog block.
+
+## The logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `alcmash_logic` as its top level. Everything runs on the reference clock except the modulator and the counting side of the divided-clock counter, which run on the divided clock. Every flop has an asynchronous reset to a known value.
+
+| Module | Function |
+|---|---|
+| alcmash_logic | Top level. Holds the modules below, and carries the ratio's mode (search, trim integer, final) to the divided clock through two synchronisers that must agree for two cycles. |
+| regs | Register port and map, the pump table, and the flag for a ratio the divider cannot hold. |
+| sequencer | Bias settle, band search, gain, close, trim, return to the programmed ratio, locked, failed. Each step has a limit in reference cycles that ends in cal_fail. |
+| band_search | Binary search over four band bits with one more count at the neighbouring band, then two gain counts at psel high and low and the pump code, by the rules of `model/calibration.py`. |
+| cp_trim | Averages the early-late sign over 64 reference cycles after 192 cycles of settling, and steps the trim code by one until the sign turns. |
+| lock_detect | Lock windows of 1024 reference cycles, the slip detector, and the divided-clock counter that the band search also uses. |
+| divided_counter | Counts divided-clock cycles over a window of reference cycles and returns the count through two-flop synchronisers. A count that does not return within 16 reference cycles of the window's end reads as a stopped clock. |
+| synchroniser | Two-flop synchroniser. |
+| mash111 | The modulator (below). |
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| reference_clock, divided_clock, reset_n | in | 1 each | Clocks and asynchronous reset |
+| up, dn, bbpd | in | 1 each | Detector outputs for the slip sampler and the trim; bbpd high means the divided edge is early |
+| address, write_data, write_enable | in | 5, 16, 1 | Register port, written on the rising reference edge |
+| read_data | out | 16 | Register read |
+| band, icp, trim | out | 4, 6, 5 | To the bank, the pump code and the trim bleed |
+| bias_enable, detector_enable, preset, psel1, psel0 | out | 1 each | To the bias, the detector and the filter's preset |
+| ratio | out | 5 | r4..r0 to the divider |
+| locked, cal_fail | out | 1 each | Status |
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table (no gain measurement), 4 band override, 5 pump override, 6 trim override | 0x0004 |
+| 0x01 | integer | 4:0 N_int | 16 |
+| 0x02 | fraction | 9:1 A[9:1], bit 0 reads 1 | 0x0001 |
+| 0x03 | band | 3:0 band override | 8 |
+| 0x04 | pump | 5:0 pump code override | 32 |
+| 0x05 | trim | 4 sign, 3:0 magnitude (override) | 0 |
+| 0x06 | gain | 7:0 gain target in units of 1/128 | 123 |
+| 0x07 | status (read only) | 0 locked, 1 cal_fail, 2 ratio out of range, 7:4 state, 11:8 state that failed, 15:12 restarts | |
+| 0x08 | result (read only) | 3:0 band, 9:4 pump code, 14:10 trim | |
+| 0x10 to 0x1F | pump table | 5:0 code for band (address − 0x10) | 32 |
+
+States are 0 idle, 1 settle, 2 search, 3 gain, 4 close, 5 trim, 6 return, 7 locked and 8 failed. The ratio flag is set for N_int outside 12..20 in fractional mode, or outside 9..24 in integer mode, and the sequencer then fails at once with the bias off.
+
+You write the ratio and the mode with run low, then set run. The sequencer enables the bias and waits 32768 reference cycles (131 µs) for the ring converter's filtered bias. It then searches the band with vcp preset and the detector off, with the divider at N_int in integer mode, and sets the pump code from two counts at psel high and low: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), which is 32 × 0.6/κ for the 100 mV between the two preset levels. It closes the loop at the integer nearest the programmed ratio (N_int, or N_int + 1 when A ≥ 512), waits for four good lock windows, trims there in integer mode, returns to the programmed ratio, and asserts locked after four good windows in the final mode. Slips are ignored across both mode changes. Once locked, a window more than two counts from 1024, a slip, or a count that does not return restarts the search.
+
+| Step | Limit (reference cycles) | At typical (model) |
+|---|---|---|
+| bias settle | 32768 | 32768 |
+| band search | 4096 | 1480 |
+| gain | 8192 | 4185 |
+| close, four good windows | 16384 | 4118 to 5147 |
+| trim | 8192 | 514 |
+| return, four good windows | 16384 | 4630 |
+| whole start | | LOGIC_START |
+
+The step durations come from the logic bench's cold starts around the model at typical.
+
+`benches/logic.py` (bench `logic`) lints every module with Verilator, runs the reset test, sweeps the band search alone over 161 targets from 3.2 to 4.8 GHz in 10 MHz steps with counts from the model, and closes the loop around `model.loop.EdgeModel`, edge by edge, for these cases: cold starts at 3.2, 4.0 and 4.8 GHz in integer and fractional modes, the overrides, a ratio the divider cannot hold, a target above the highest band, a ring that does not run, a ring that drifts until vctrl rails 0.3% off, and a stopped divided clock. It prints `failures` and `unknown_outputs`. Its model parameters are `tests/cases/loop_typical.json`. `tests/test_regs.py` checks the frequency of every speed bin against exact arithmetic.
+
+| Bin | Output | Mode | N_int | A | Error |
+|---|---|---|---|---|---|
+| 6.4 Gb/s | 3.2 GHz | fractional | 12 | 819 | 48.8 kHz |
+| 7.2 Gb/s | 3.6 GHz | fractional | 14 | 409 | 146.5 kHz |
+| 8.0 Gb/s | 4.0 GHz | integer | 16 | | 0 |
+| 8.0 Gb/s | 4.000244 GHz | fractional | 16 | 1 | 244.1 kHz |
+| 9.2 Gb/s | 4.6 GHz | fractional | 18 | 409 | 146.5 kHz |
+| 9.6 Gb/s | 4.8 GHz | fractional | 19 | 205 | 48.8 kHz |
+
+`make logic-sweep` starts the whole loop from cold at all 161 targets. In its one recorded run at typical, made with a bias wait of 256 cycles (the model has no bias transient, so the wait only delays the search), every target locked with no restart, in bands 9 to 15 with codes 21 to 23 and vctrl at lock from 0.306 to 0.394 V (model, with the converter before its last change).
 
 ## The modulator
 
-`rtl/mash111.sv` is the modulator: a 10-bit first accumulator on A with A[0] held at 1, second and third accumulators of 12 and 14 bits fed with the last stage's sum and two dither bits, the noise-cancelling network, and the ratio N_int + y held to 9..24. The dither input clears the extra bits for test. `model/mash.py` is the same modulator in Python, and `tests/test_mash_rtl.py` runs both under cocotb on Icarus. It checks that the ratio summed over a whole period of 2^14 cycles, after the first period, is exactly N_int·2^14 + 16·A, that the output stays within −3..+4, and that RTL and model agree cycle for cycle for the word 0101000001 with and without dither.
+`rtl/mash111.sv` is the modulator: a 10-bit first accumulator on A with A[0] held at 1, second and third accumulators of 12 and 14 bits fed with the last stage's sum and two dither bits, the noise-cancelling network, and the ratio N_int + y held to 9..24. The dither input clears the extra bits for test, which leaves only the first stage dithered by A[0]. `model/mash.py` is the same modulator in Python.
+
+The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only -Wall`, where any warning fails the bench. It then runs the RTL under cocotb on Icarus for ten odd words, each with and without dither, from reset at N_int = 16. It counts cycles where RTL and model differ, runs whose ratio over a period of 2^14 cycles is not N_int·2^14 + 16·A, cycles outside −3..+4, and runs with fewer than three ratios. For the word 0101000001 it takes the RTL's output over whole periods and counts spectral lines within 200 dB of the largest that lie off n·fref/2^11 with the first stage dithered, and off n·fref/2^14 with all three, as "11 GHz CMOS sigma-delta frequency synthesiser" (Electronics Letters 42(21), 2006) shows in its Experimental results. The tone counter is `benches/tones.py`. The planted fault `tests/faults/dither_bits.patch` ties stage 2's dither bits low. mash_bit_exact catches it, while the tone counts stay at zero, because the period stays 2^14.
+
+## The loop model
+
+`model/loop.py` is the loop edge by edge. Reference edges come every T = 1/fref. The ring's phase is the integral of f(vctrl) over time, where f is a cubic fit of the band's measured frequencies against vctrl, held at its end values outside the measured range. A divided edge comes when the phase has advanced by the ratio in force, plus the divider's delay. The detector raises up at the reference edge and dn at the divided edge, and resets both a reset pulse after the later one. The pump drives code × unit up and code × unit × (1 + mismatch) down, with the leakage and the trim bleed always flowing, and stops within 100 mV of either rail. The filter is the linear network of R1 and C1 in parallel with C2 on vcp, and R3 to vctrl with C3. Between events it is advanced exactly from its eigenvalues, and each divided edge is found by Newton's method on the phase integral. `EdgeModel` steps the loop event by event for the logic bench, and `run` makes long runs in numba. Both share one kernel and agree edge for edge.
+
+`model/linear.py` is the same loop linearised. The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π·Kvco/s / N · e^(−sT/2), where Z is the filter's transimpedance from vcp current to vctrl and the last term is half a reference period of sampling delay. Bandwidth and peaking are those of G/(1+G). The same module gives each noise source's transfer to the output phase.
+
+| Parameter | Measured by (`benches/blocks.py`) |
+|---|---|
+| f(vctrl) of the band, five points from 0.15 V to vdd − 0.15 V | The transistor ring on the IP's bias, loaded as in the loop |
+| band and pump code | The band search and gain counts, by the logic's rules, from the same ring |
+| divider delay | A short run of tapbuf and the divider chain, tap to detector input |
+| pump unit, mismatch, leakage, trim step | The pump on its bias at the lock voltage, pulsed for the currents and at DC for the leakage and trim |
+| reset pulse | The detector with two aligned edges through the input buffers |
+| R1, C1, C2, R3, C3 | An AC run of the filter and a fit of the five values |
+| vpreset and its step | The bias block's operating point at each psel |
+
+The model bench (`benches/model.py`, bench `model`) makes these measurements at each corner and prints bandwidth and peaking at N = 16, 4.0 GHz, the same with the pump code one step either side, the edge model's agreement with the linear one on a 10 ps step, and the largest fractional spur for the word 0101000001 at N_int = 16 (4.078 GHz) from one modulator period of settling and four measured periods. The spur comes from the ring's excess phase sampled at each reference edge, so lines above fref/2 fold below it. It also calibrates at one end of the temperature range and runs at the other, both ways. At typical it adds the jitter estimate below.
+
+`make benchmark-model` times 1 ms of loop (250,000 reference cycles) on one core. In one run here it took 1.48 CPU-seconds with numba, and the same inner loop with numba's compiler turned off took 2.57 s for 2,000 cycles, about 321 s scaled to 1 ms, so numba is about 218 times faster.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise. `benches/noise.py` makes it for the model bench at typical, in integer mode at 4.0 GHz. Charge kicks of 2 fC in one transient of the transistor ring give the sensitivity of each kind of node over one cycle, and `.noise` at 16 bias points of that cycle gives each device's noise, flicker included. White noise goes through the rms and flicker through the mean of each device's sensitivity. The converter's and bias block's noise reaches the ring through the measured frequency gains of nstarve and pstarve. R1 and R3 give 4kTR, the pump its noise during its on-time share, and each buffer inverter its noise at the switching point over its slew. The linear model carries each source to the output, and the jitter is integrated from 100 kHz to 100 MHz.
+
+JITTER_TABLE
+
+![Phase noise by source at typical](doc/phase_noise.png)
+
+`tools/plot_noise.py` draws the plot from the spectra that the estimate saves in the model bench's run folder.
 
 ## The loop bench
 
 `benches/loop.py` is a command bench that signoff runs at each corner. It reads the corner's models and the cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. At each corner it:
 
-1. Finds the band as the band search does, by a binary search on the transistor oscillator at vctrl = vdd/2 and one more count at the neighbouring code, then fits the band's frequency against vctrl with five points from 0.15 V to vdd − 0.15 V. Kvco/f at the lock point sets the pump code as 32 × 0.6/κ.
-2. Runs ten reference cycles with every block as transistors, N_int = 16 and A = 0000000001, started in lock: vcp at the fitted lock voltage, the modulator loaded with the state that the model reaches after 1000 cycles, and the reference 20 ps ahead of a divider edge. It counts ring edges in each divider period against the ratio that the modulator set, and checks that the pump charge of each cycle has the sign of the detector's time error. `cycle_errors` is the sum of both.
-3. Projects the whole-transistor settling run from the ten-cycle run's seconds per simulated nanosecond. Where that exceeds 30 minutes, the 0.7 µs settling run uses the oscillator and divider fitted at this corner (`benches/parts/`), with the fitted divider's delay taken from the ten-cycle run, and every other block as transistors. It starts from the preset band, pump code and vcp, with the reference 300 ps ahead. The run is 0.7 µs long, because the loop's slow pole (about 280 ns at typical, from the zero at fc/7) must carry the few millivolts between the preset and the lock voltage onto C1. The settling run caps the step at 10 ps and sets ngspice's charge tolerance to 0.01 fC, so that the step shortens at each detector and buffer edge. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled at ff. Where a run still stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 5 ps and then 2 ps with 0.001 fC. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
+1. Measures the blocks with `benches/blocks.py`, as the model bench does: the band search and pump code by the logic's own rules, the oscillator curve of the chosen band, and the pump, detector, divider and filter figures.
+2. Runs two ngspice runs side by side. The ten-cycle run has every block as transistors, N_int = 16 and A = 0000000001, and starts in lock: vcp at the lock voltage, the modulator loaded with the state that the model reaches after 1000 cycles, and the divided edge 20 ps late. No probe run comes first. The loop logic in d_cosim times the reference path with four early edges, predicts the next divided edge from two divided edges and the ratio in force, and places the reference against it (`benches/cosim/reference_clock.sv`). The run counts ring edges in each divider period against the ratio that the modulator set, and checks that the pump charge of each cycle has the sign of the detector's time error. `cycle_errors` is the sum of both. The settling run has the oscillator and divider fitted at this corner (`benches/parts/`), the divider's delay from its own short run, and every other block as transistors. It starts from the preset band, pump code and vcp with the divided edge about 300 ps late, placed from the fitted ring's start phase and frequency. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
+3. Runs the loop model from the settling run's release, with the same band, pump code, preset voltages, ratios and first error and the parameters of step 1, and compares the two 16-cycle-mean time-error responses. `step_error_pct` is their largest difference as a share of the first error. The model also runs the ten transistor cycles from their start (`ten_cycle_model_difference_ps`, a figure with no row).
 
-The modulator runs in ngspice through d_cosim on Icarus. ngspice runs one Icarus simulation a deck, so the fitted divider's count shares the modulator's simulation. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py`.
+The settling run is 0.7 µs long, because the loop's slow pole must carry the few millivolts between the preset and the lock voltage onto C1. It caps the step at 20 ps with ngspice's charge tolerance at 0.01 fC and the KLU solver, so that the step shortens at each detector and buffer edge. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled. Where a run stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 10 ps and then 5 ps with 0.001 fC. The ten-cycle run caps the step at 2 ps, because at 5 ps the ring ran 0.065% slow and the pump charges drifted by up to 0.2 fC over the ten cycles. Every run checks that its reference edges lie a whole period apart. `doc/loop_cost.md` gives what each run costs and how the step settings compare.
+
+The modulator runs in ngspice through d_cosim on Icarus. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py` and `tests/test_loop_step.py`.
 
 ## Open items
 

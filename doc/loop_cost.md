@@ -1,13 +1,83 @@
 # Cost of the transistor loop
 
-The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates about 49 ns of the whole deck (every block as transistors, 2 ps largest step, one ngspice thread).
+The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates 54.9 ns of the whole deck (every block as transistors, one ngspice thread).
 
-| Corner | Seconds per simulated ns | Projected 0.7 us settling run |
-|---|---|---|
-| tt | 10.9 | 127 minutes |
-| ss | 11.2 | 130 minutes |
-| ff | 11.4 | 133 minutes |
+| Corner | Seconds per simulated ns | Largest step | Projected 0.7 us settling run |
+|---|---|---|---|
+| tt | 7.41 | 5 ps | 86 minutes |
+| ss | 6.20 | 5 ps | 72 minutes |
 
-These come from a clean-clone `.ci/run`, whose `signoff run signoff/alcmash.toml` runs every bench at once on the eight cores. The figure moves with the machine's load: an earlier run with one more ngspice run beside it gave 13.7, 13.7 and 14.5 s per ns, so the projection is well past 30 minutes either way. The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
+The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
 
-In that run the fitted settling run took 20 to 25 minutes a corner, with a 10 ps largest step and a charge tolerance of 0.01 fC. With ngspice's default tolerance it took about 15 minutes at a 5 ps step but stalled at ff, and a rerun at 3 ps took about 35 minutes there (`doc/failures/loop-charge-tolerance.md`).
+## What a corner costs
+
+The bench measures the blocks first with `benches/blocks.py` (band search, oscillator curve, pump code, pump, detector, divider and filter figures, one short ngspice run each). It then runs the ten-cycle run and the fitted settling run side by side, two ngspice runs at once. The CPU time below is that of `signoff sim signoff/alcmash.toml loop --corner CORNER` with its children, and each run's time is the wall time of its ngspice process. Every figure comes from the shared eight-core machine while other work ran on it, at a load of about eight, so a run on an idle machine takes less.
+
+| Corner | Block runs (wall) | Ten-cycle run (wall) | Settling run (wall) | Whole bench, CPU | Whole bench, wall |
+|---|---|---|---|---|---|
+| tt | 113 s | 407 s at 5 ps | 843 s at 20 ps, 0.1 fC | 22.6 minutes | 16.1 minutes |
+| ss | 100 s | 340 s at 5 ps | 835 s at 20 ps, 0.1 fC | 21.1 minutes | 15.8 minutes |
+| ff | not run with this bench | | | | |
+
+The ff corner was not run with this bench in the time available. Its parts were: the ten-cycle run at 5 ps stalls at 0.17 ns, so the bench runs it at 2 ps (about 12 minutes), and the settling run at 20 ps and 0.1 fC stalls within the first 60 ns, so it runs at 0.01 fC (1490 s CPU on the earlier deck). Expect about 35 CPU-minutes at ff.
+
+Before this change a corner cost about 35 CPU-minutes: a 13 ns probe run and the ten-cycle run at a 2 ps step one after the other (about 12 minutes), then the settling run at a 10 ps step and 0.01 fC (22 minutes at ss and 30 minutes at ff in the runs below). The bench does not yet meet the 20 CPU-minutes aimed at. Device evaluation is 88% of a settling run (43.9 s of 50.1 s in a 29 ns run at tt), and 277 transistors are evaluated at every time point, so what is left is the number of time points.
+
+## The settling run
+
+You run the fitted settling run with a largest step of 20 ps, a charge tolerance of 0.1 fC and the KLU solver. Each pair of runs below is one deck run twice, compared edge for edge at the detector's two inputs over the whole run. The ss and ff pairs used the deck of the bench before this change, with its pulse-source reference. The tt pair used this bench's deck with the reference placed at the same time in both runs.
+
+| Corner | 10 ps, 0.01 fC, ngspice's solver | New settings | Largest difference, reference edges | Largest difference, divided edges |
+|---|---|---|---|---|
+| tt | 1660 s CPU | 20 ps, 0.1 fC, KLU: 1020 s wall | 0.075 ps | 0.319 ps |
+| ss | 1342 s wall | 20 ps, 0.1 fC, KLU: 684 s CPU | 0.113 ps | 0.241 ps |
+| ff | 1806 s wall | 20 ps, 0.01 fC, KLU: 1490 s CPU | 0.039 ps | 0.025 ps |
+
+At tt one divided edge of 177 lies 0.319 ps from the 10 ps run, and the next largest 0.266 ps, so the new settings miss the 0.3 ps aimed at by 0.02 ps on that edge. At ff the run at 0.1 fC stalls at 45.9 ns on a divided edge after 43 s, so the bench runs it again at 0.01 fC with the same 20 ps step. The bench tries 20 ps at 0.1 fC, 20 ps at 0.01 fC, 10 ps at 0.01 fC and 5 ps at 0.001 fC in turn.
+
+These were tried on the first 29 ns at tt and not kept:
+
+| Setting | Result |
+|---|---|
+| largest step 30, 40 or 50 ps at 0.1 fC | stalls at the first divided edge |
+| 50 ps with the adc bridges 60 ps late, or with the fitted divider's edge half as steep | stalls at the first divided edge |
+| 20 ps at 1 fC | stalls at the first reference edge |
+| the fitted divider's count ramping over 500 ps, 20 or 50 ps at 0.1 fC | stalls at the first reference edge |
+
+In that 29 ns run the KLU solver took 51 s against 65 s for ngspice's own, with every edge within 0.01 ps. KLU calls the matrix singular at a few nodes while gmin stepping finds the operating point, and the bench passes those warnings there only. The print step of `.tran` is now the largest step instead of 1 ps, and the deck saves only the seven vectors that the bench reads. Time points gather at the edges: a reference period at tt holds about 400 points with the new settings, 245 of them within 100 ps of the reference edges, the divided edge with the detector's reset, and the fitted divider's count change.
+
+## The ten-cycle run
+
+You run the ten cycles on transistors at a largest step of 5 ps with KLU. A run that stalls is run again at 2 ps. At ff the 5 ps run stalls at 0.17 ns, so ff runs at 2 ps. At tt the same deck was run again at 2 ps with ngspice's own solver (740 s CPU, against 511 s wall at 5 ps in the bench).
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| time error at 2 ps (ps) | 21.3 | 513.5 | 2.2 | 234.9 | 465.9 | -53.9 | 420.0 | -101.1 | 124.3 | 352.3 |
+| time error at 5 ps (ps) | 20.1 | 515.3 | 6.2 | 241.5 | 475.4 | -41.9 | 433.4 | -86.4 | 140.9 | 371.1 |
+| pump charge at 2 ps (fC) | 0.512 | 5.879 | 0.247 | 2.896 | 5.378 | -0.597 | 4.884 | -1.201 | 1.699 | 4.159 |
+| pump charge at 5 ps (fC) | 0.503 | 5.910 | 0.311 | 2.981 | 5.484 | -0.410 | 5.034 | -1.015 | 1.901 | 4.363 |
+
+Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in both runs. The charges are not: they agree within 0.09 fC over the first five cycles and drift apart by up to 0.20 fC by the tenth, because the ring simulated at 5 ps runs 0.065% slower (249.716 ps against 249.555 ps a period), so the time error grows by about 2.5 ps a cycle more. The ratio of charge to time error is the same in both runs (11.7 and 11.9 fC per ns in cycle 8). The 2 ps run at ss and ff was not made.
+
+## No probe run
+
+In the ten-cycle run the reference clock comes from the loop logic in d_cosim (`benches/cosim/reference_clock.sv`). Four early reference edges, with the detector off, time the reference path to the detector, and the shortest is kept, because an adc_bridge reports an edge at the first time point after it. Two divided edges give the ring period, and the ratio that the modulator has set gives the next divided edge. The reference is placed 20 ps ahead of it, and the detector opens halfway between the last divided edge and the first placed reference edge. The log records the placement (`reference placed: ...`), and the first error was 20.1 ps at tt and 20.7 ps at ss.
+
+In the settling run a pulse source drives the reference, because a clock that times itself inside d_cosim lost an edge in a long run (`doc/failures/loop-reference-edge-lost.md`). The first divided edge is placed from the fitted ring's start phase and frequency and the fitted divider's delay, with the reference's path less the divider buffer's delay taken as 20 ps. The first error was 301.7 ps at tt and 300.3 ps at ss. The fitted divider takes its delay from the divider's own short run, tap to detector input, and the transistor divider buffer in the settling deck adds its own delay after it. That moves every divided edge by the same constant, which the placement absorbs.
+
+Every run checks that its reference edges at the detector lie a whole period apart within 2 ps.
+
+## Step agreement
+
+The bench runs the loop model from the settling run's release with the same band, pump code, preset voltages, ratios and first error, and with the parameters that its block runs measured. `tools/plot_step.py` draws both responses at tt into `doc/step_response.png`. The figures are 16-cycle means ending at the cycle named, from the settling run (schematic, fitted oscillator and divider) and from the model.
+
+| Figure (ps) | tt schematic | tt model | ss schematic | ss model |
+|---|---|---|---|---|
+| first error | 301.7 | 301.7 | 300.3 | 300.3 |
+| after 50 cycles | 308.6 | 354.7 | -100.7 | -102.0 |
+| after 100 cycles | 159.1 | 188.3 | -40.0 | -41.5 |
+| after 150 cycles | 57.6 | 85.6 | -32.9 | -35.5 |
+| lock figure | 60.9 | 87.0 | 35.5 | 36.0 |
+| step_error_pct (%) | 15.4 | | 5.68 | |
+
+Over the ten transistor cycles the model, started from the same first error in lock, differs from the transistors by up to 42.3 ps at tt and 4.1 ps at ss (`ten_cycle_model_difference_ps`). At tt the ring in the whole deck runs 0.1% faster at the lock voltage than the oscillator curve of the block runs, so the difference grows by about 4 ps a cycle.

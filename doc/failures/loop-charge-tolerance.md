@@ -4,4 +4,4 @@ At ff the fitted settling run stopped at 6.74 ns with "Timestep too small" and n
 
 The bench reran the stalled run at 3 ps, which met the row, but it printed ngspice's stall message in its own output on the way. Sign-off reads that line as a failure of the whole bench, so `lock_corners` and `lock_cycles_corners` gave no value at ff and a clean-clone CI run failed.
 
-You now run the fitted settling run with a charge tolerance of 0.01 fC and a largest step of 10 ps. The step then shortens at each edge, the first 40 ns of the ff deck runs through, and its edge times agree within 0.3 ps with the 3 ps run. Where a run still stalls, the bench keeps that run's log under another name, says where it stalled in its own words, and tries 5 ps and then 2 ps at 0.001 fC.
+You now run the fitted settling run with a small charge tolerance, so that the step shortens at each edge: 0.1 fC at a largest step of 20 ps, which stalls at ff, then 0.01 fC at 20 ps, then 10 ps, then 5 ps at 0.001 fC (`doc/loop_cost.md` compares them with a 10 ps run). Where a run stalls, the bench keeps that run's log under another name, says where it stalled in its own words, and tries the next.

@@ -2,4 +2,4 @@
 
 With a largest step of 5 ps the whole transistor deck stopped at 42 ns with "Timestep too small" and no cause named. Gear integration stopped earlier, at 3 ns, and a tighter charge tolerance made the run too slow to finish.
 
-You now cap the step at 2 ps in every run with the transistor ring. The fitted settling run keeps 5 ps, since it holds no ring.
+You now run the ten-cycle run at 5 ps first and again at 2 ps where it stalls, as it does at ff at 0.17 ns. The fitted settling run holds no ring and has its own steps (`doc/failures/loop-charge-tolerance.md`).
