@@ -75,7 +75,7 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 | pfd | ref div en up upb dn dnb bbpd vdd vss | Tri-state detector on TSPC flops with a latch, reset of about 45 ps, and an early-late sampler (bbpd high when the divider edge is early). |
 | pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
 | filter | vcp vctrl preset vpreset vdd vss | C1 39 pF with R1 8.6 kΩ, C2 1 pF, R3 8.6 kΩ with C3 0.46 pF, and preset switches on vcp and on the zero node. |
-| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from a degenerated copy of nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl. Both are drawn straight from the pstarve reference, which is copied once to nstarve, each reference as large as a stage's starving device. Kvco/f stays nearly equal in every band. |
+| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl, summed and mirrored to the starving rails, so Kvco/f stays nearly equal in every band. |
 | ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. |
 | clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF. One tapbuf drives the divider, three drive dummy loads. |
 | div23_tspc, div23 | fin fout modin modout p (extend) vdd vss | Extended-range 2/3 cells, all TSPC. r4 low makes stage 3 end the chain, for ratios 8 to 15. |

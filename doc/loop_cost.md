@@ -2,10 +2,7 @@
 
 The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates 54.9 ns of the whole deck (every block as transistors, one ngspice thread).
 
-| Corner | Seconds per simulated ns | Largest step | Projected 0.7 us settling run |
-|---|---|---|---|
-| tt | 7.41 | 5 ps | 86 minutes |
-| ss | 6.20 | 5 ps | 72 minutes |
+COST_TABLE_NS
 
 The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
 
@@ -13,19 +10,13 @@ The settling run therefore uses the fitted oscillator and divider at every corne
 
 The bench measures the blocks first with `benches/blocks.py` (band search, oscillator curve, pump code, pump, detector, divider and filter figures, one short ngspice run each). It then runs the ten-cycle run and the fitted settling run side by side, two ngspice runs at once. The CPU time below is that of `signoff sim signoff/alcmash.toml loop --corner CORNER` with its children, and each run's time is the wall time of its ngspice process. Every figure comes from the shared eight-core machine while other work ran on it, at a load of about eight, so a run on an idle machine takes less.
 
-| Corner | Block runs (wall) | Ten-cycle run (wall) | Settling run (wall) | Whole bench, CPU | Whole bench, wall |
-|---|---|---|---|---|---|
-| tt | 113 s | 407 s at 5 ps | 843 s at 20 ps, 0.1 fC | 22.6 minutes | 16.1 minutes |
-| ss | 100 s | 340 s at 5 ps | 835 s at 20 ps, 0.1 fC | 21.1 minutes | 15.8 minutes |
-| ff | not run with this bench | | | | |
+COST_TABLE_CORNER
 
-The ff corner was not run with this bench in the time available. Its parts were: the ten-cycle run at 5 ps stalls at 0.17 ns, so the bench runs it at 2 ps (about 12 minutes), and the settling run at 20 ps and 0.1 fC stalls within the first 60 ns, so it runs at 0.01 fC (1490 s CPU on the earlier deck). Expect about 35 CPU-minutes at ff.
-
-Before this change a corner cost about 35 CPU-minutes: a 13 ns probe run and the ten-cycle run at a 2 ps step one after the other (about 12 minutes), then the settling run at a 10 ps step and 0.01 fC (22 minutes at ss and 30 minutes at ff in the runs below). The bench does not yet meet the 20 CPU-minutes aimed at. Device evaluation is 88% of a settling run (43.9 s of 50.1 s in a 29 ns run at tt), and 277 transistors are evaluated at every time point, so what is left is the number of time points.
+Before this change a corner cost about 35 CPU-minutes: a 13 ns probe run and the ten-cycle run at a 2 ps step one after the other (about 12 minutes), then the settling run at a 10 ps step and 0.01 fC (22 minutes at ss and 30 minutes at ff). Device evaluation is 88% of a settling run (43.9 s of 50.1 s in a 29 ns run at tt), and 277 transistors are evaluated at every time point, so what is left is the number of time points.
 
 ## The settling run
 
-You run the fitted settling run with a largest step of 20 ps, a charge tolerance of 0.1 fC and the KLU solver. Each pair of runs below is one deck run twice, compared edge for edge at the detector's two inputs over the whole run. The ss and ff pairs used the deck of the bench before this change, with its pulse-source reference. The tt pair used this bench's deck with the reference placed at the same time in both runs.
+The fitted settling run runs with a largest step of 20 ps, a charge tolerance of 0.01 fC and the KLU solver. The pairs below compared the settings edge for edge while they were chosen. Each pair of runs below is one deck run twice, compared edge for edge at the detector's two inputs over the whole run. The ss and ff pairs used the deck of the bench before this change, with its pulse-source reference. The tt pair used this bench's deck with the reference placed at the same time in both runs.
 
 | Corner | 10 ps, 0.01 fC, ngspice's solver | New settings | Largest difference, reference edges | Largest difference, divided edges |
 |---|---|---|---|---|
@@ -33,7 +24,7 @@ You run the fitted settling run with a largest step of 20 ps, a charge tolerance
 | ss | 1342 s wall | 20 ps, 0.1 fC, KLU: 684 s CPU | 0.113 ps | 0.241 ps |
 | ff | 1806 s wall | 20 ps, 0.01 fC, KLU: 1490 s CPU | 0.039 ps | 0.025 ps |
 
-At tt one divided edge of 177 lies 0.319 ps from the 10 ps run, and the next largest 0.266 ps, so the new settings miss the 0.3 ps aimed at by 0.02 ps on that edge. At ff the run at 0.1 fC stalls at 45.9 ns on a divided edge after 43 s, so the bench runs it again at 0.01 fC with the same 20 ps step. The bench tries 20 ps at 0.1 fC, 20 ps at 0.01 fC, 10 ps at 0.01 fC and 5 ps at 0.001 fC in turn.
+At tt one divided edge of 177 lay 0.319 ps from the 10 ps run at 0.1 fC, and the next largest 0.266 ps, which misses the 0.3 ps aimed at, and at ff the run at 0.1 fC stalled at 45.9 ns. The bench therefore starts at 20 ps and 0.01 fC, the setting that gave 0.04 ps at ff, and tries 10 ps at 0.01 fC and 5 ps at 0.001 fC in turn when a run stalls. The 20 ps, 0.01 fC setting was not compared edge for edge at tt and ss.
 
 These were tried on the first 29 ns at tt and not kept:
 
@@ -48,7 +39,7 @@ In that 29 ns run the KLU solver took 51 s against 65 s for ngspice's own, with 
 
 ## The ten-cycle run
 
-You run the ten cycles on transistors at a largest step of 5 ps with KLU. A run that stalls is run again at 2 ps. At ff the 5 ps run stalls at 0.17 ns, so ff runs at 2 ps. At tt the same deck was run again at 2 ps with ngspice's own solver (740 s CPU, against 511 s wall at 5 ps in the bench).
+The ten cycles on transistors run at a largest step of 2 ps with KLU. A run at 5 ps was tried at tt against the same deck at 2 ps with ngspice's own solver (740 s CPU, against 511 s wall at 5 ps), and at ff the 5 ps run stalled at 0.17 ns.
 
 | Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -57,7 +48,7 @@ You run the ten cycles on transistors at a largest step of 5 ps with KLU. A run 
 | pump charge at 2 ps (fC) | 0.512 | 5.879 | 0.247 | 2.896 | 5.378 | -0.597 | 4.884 | -1.201 | 1.699 | 4.159 |
 | pump charge at 5 ps (fC) | 0.503 | 5.910 | 0.311 | 2.981 | 5.484 | -0.410 | 5.034 | -1.015 | 1.901 | 4.363 |
 
-Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in both runs. The charges are not: they agree within 0.09 fC over the first five cycles and drift apart by up to 0.20 fC by the tenth, because the ring simulated at 5 ps runs 0.065% slower (249.716 ps against 249.555 ps a period), so the time error grows by about 2.5 ps a cycle more. The ratio of charge to time error is the same in both runs (11.7 and 11.9 fC per ns in cycle 8). The 2 ps run at ss and ff was not made.
+Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in both runs. The charges are not, so the bench stays at 2 ps: they agree within 0.09 fC over the first five cycles and drift apart by up to 0.20 fC by the tenth, because the ring simulated at 5 ps runs 0.065% slower (249.716 ps against 249.555 ps a period), so the time error grows by about 2.5 ps a cycle more. The ratio of charge to time error is the same in both runs (11.7 and 11.9 fC per ns in cycle 8). The 2 ps run at ss and ff was not made.
 
 ## No probe run
 

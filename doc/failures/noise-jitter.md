@@ -14,7 +14,7 @@ The levers that were planned (κ, R3 against C3, longer starving devices) act on
 | 3. The converter thirteen times the first cut (mirror ratio 1, about 1.6 mW for the converter) | 4.8 | about 5.5 | no |
 | 4. As 2, with the fixed share's capacitor at 20 pF (pole near 8 kHz) | 5.9 | 6.5 | yes |
 | 5. Both shares drawn straight from the pstarve reference, which is copied once to nstarve, with every reference at 208 fins, the size of a stage's starving device (ratio 1, was 3.25), converter supply 1.39 mA at the lock | 2.5 | 3.8 | no |
-| 6. As 5, with the fixed share drawn through 0.13 V of resistor degeneration, its gate filtered from a matched local reference, converter supply 1.55 mA (1.1 mW) at the lock | 2.0 | 3.4 | yes |
+| 6. As 5, with the fixed share drawn through 0.13 V of resistor degeneration, its gate filtered from a matched local reference, converter supply 1.55 mA (1.1 mW) at the lock | 2.0 | 3.4 | no, see below |
 | 7. As 6, with the pstarve reference at 416 fins and twice the current (ratio 0.5), converter supply 2.31 mA | 1.6 | 3.2 | no |
 
 Attempt 3 still misses the row and costs about 1.1 mW more than attempt 2, so it was not kept. Attempts 1 and 4 leave every DC voltage as it was, and attempt 2 scales the converter exactly, so the oscillator bench's rows moved by at most 0.3 points of overlap (tt 1.836 GHz, 5.862 GHz, 77.5%, ss 1.729 GHz, 5.424 GHz, 62.6%, ff 2.072 GHz, 6.479 GHz, 86.9%, no latched start). The ring's frequency at the lock voltage on its own bias fell by 0.3%, from 4.006 to 3.994 GHz.
@@ -23,4 +23,6 @@ With the circuits as kept, and with the loop parameters measured by the block si
 
 Attempts 5 to 7 were estimated with the loop parameters measured on each tree, so the band, code and lock move with the converter. The converter of attempt 6 removes the sum diode and its copy, so the pstarve rail is the diode that both shares flow through and the nstarve rail one copy of it. The old chain put five mirror devices at about 230 µA and gm/ID near 20 between vctrl and nstarve, and its 64-fin references multiplied their relative noise 3.25 times into the 208-fin stage tails. The nstarve reference's noise also reached pstarve through the copy, so it moved both rails in the same direction. The fixed share now runs through a resistor with 0.13 V across it. A degenerated share has a relative current noise near 4kT/(Vdeg·I) against 4kT·γ·(gm/ID)/I for a plain mirror, and it cut that share's noise power about three times.
 
-With attempt 6 (band 12, pump code 20, lock at 0.375 V, κ 1.00 per volt), the estimate gives 3.4 ps: the converter and bias 2.0 ps, the ring's devices 1.5 ps, R1 1.3 ps, R3 1.4 ps, the pump 1.1 ps, the buffers under 0.1 ps. The largest source left is the pstarve reference at 1.5 ps, because its noise moves both rails. Attempt 7 takes it to 1.0 ps by doubling its current, for about 0.5 mW more. The converter draws 1.55 mA at the lock at typical, against 0.69 mA before. The fixed share follows the bias current times a resistor ratio, so it no longer rises at ss as the plain mirror did, and the top of the range at ss fell from 5.42 to 5.28 GHz (oscillator bench, ring on the bias block). The fixed share still settles with a time constant of 20 µs after the bias starts, so the sequencer waits 32768 reference cycles (131 µs) before the band search.
+With attempt 6 (band 12, pump code 20, lock at 0.375 V, κ 1.00 per volt), the estimate gives 3.4 ps: the converter and bias 2.0 ps, the ring's devices 1.5 ps, R1 1.3 ps, R3 1.4 ps, the pump 1.1 ps, the buffers under 0.1 ps. The largest source left is the pstarve reference at 1.5 ps, because its noise moves both rails. Attempt 7 takes it to 1.0 ps by doubling its current, for about 0.5 mW more. The converter draws 1.55 mA at the lock at typical, against 0.69 mA before.
+
+Attempt 6 was taken out again. Its larger fixed share moved the typical lock point at 4.000244 GHz from 12 mV to 25.6 mV above vpreset, and the loop bench's 0.7 µs settling run, which starts from vpreset, then ended with a lock figure of 160.9 ps against the 100 ps row at tt (`signoff sim signoff/alcmash.toml loop --corner tt`, schematic with the fitted oscillator and divider). The note `loop-preset-offset.md` has the details. The converter in the tree is that of attempt 4, and the row stays unmet at 6.5 ps until the preset starts the loop near its lock point, so that attempt 6 can go back in. The netlist of attempt 6 is not kept in the tree.
