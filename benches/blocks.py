@@ -439,12 +439,17 @@ def corner_key(corner, temp):
     return (str(corner.header), str(corner.netlist), str(corner.folder), corner.vdd, corner.temp if temp is None else float(temp))
 
 
-def oscillator_frequency(corner, band, vctrl, temp=None):
-    """Ring frequency at one band and control voltage, from the transistor ring on its own bias block."""
+def oscillator_frequency(corner, band, vctrl, temp=None, step=RING_STEP):
+    """Ring frequency at one band and control voltage, from the transistor ring on its own bias block.
+
+    A run whose largest step is not RING_STEP tightens only its charge tolerance when it stalls.
+    """
     if not (isinstance(band, int) and 0 <= band <= calibration.HIGHEST_BAND):
         raise BlockError(f"band {band!r} is not 0..{calibration.HIGHEST_BAND}")
-    key = ("ring", *corner_key(corner, temp), band, round(float(vctrl), 6))
-    return remembered(key, lambda: ring_run(corner, band, float(vctrl), temp))
+    if not (isinstance(step, float) and 0 < step <= RING_STEP):
+        raise BlockError(f"a ring run's largest step must lie above 0 and at most {RING_STEP:g} s, not {step!r}")
+    key = ("ring", *corner_key(corner, temp), band, round(float(vctrl), 6), step)
+    return remembered(key, lambda: ring_run(corner, band, float(vctrl), temp, step))
 
 
 def converter_nodesets(corner, vctrl, temp=None):
@@ -505,29 +510,33 @@ print all
     return ".nodeset " + " ".join(f"v({node})={float(value):.6g}" for node, value in sorted(levels.items()))
 
 
-def ring_run(corner, band, vctrl, temp):
+def ring_run(corner, band, vctrl, temp, step=RING_STEP):
     """One ring run, and a longer one where the first holds too few periods to time."""
     name = run_name(f"ring_b{band}_v{vctrl * 1e4:.0f}", corner, temp)
-    time_points, tap = ring_wave(corner, band, vctrl, temp, name, RING_STOP)
+    tries = RING_TRIES
+    if step != RING_STEP:
+        name += f"_{step * 1e12:.0f}ps"
+        tries = ((step, ""), (step, ".option chgtol=1e-17"))
+    time_points, tap = ring_wave(corner, band, vctrl, temp, name, RING_STOP, tries)
     edges = crossings(time_points, tap, corner.vdd / 2)
     edges = edges[edges > RING_SETTLE]
     if 2 <= edges.size < RING_LEAST_EDGES:
         period = (edges[-1] - edges[0]) / (edges.size - 1)
         stop = RING_SETTLE + (RING_LEAST_EDGES + 0.5) * period
         name += "_long"
-        time_points, tap = ring_wave(corner, band, vctrl, temp, name, stop)
+        time_points, tap = ring_wave(corner, band, vctrl, temp, name, stop, tries)
     try:
         return ring_frequency(time_points, tap, corner.vdd / 2, RING_SETTLE)
     except BlockError as error:
         raise BlockError(f"{name}: {error}") from None
 
 
-def ring_wave(corner, band, vctrl, temp, name, stop):
+def ring_wave(corner, band, vctrl, temp, name, stop, tries=RING_TRIES):
     vdd = corner.vdd
     nodesets = converter_nodesets(corner, vctrl, temp)
 
     def deck(run, level):
-        step, options = RING_TRIES[level]
+        step, options = tries[level]
         return f"""* alcmash oscillator point {run}
 {includes(corner, temp, ["circuits/oscillator.sp"])}
 Vsupply vdd 0 {vdd}
@@ -557,8 +566,10 @@ wrdata {run}.data v(tap)
 
     folder = corner.folder / "blocks"
     place = corner_key(corner, temp)
-    done, level = simulate_or_tighten(folder, name, deck, len(RING_TRIES), ring_levels.get(place, 0))
-    ring_levels[place] = max(level, ring_levels.get(place, 0))
+    shared = tries is RING_TRIES
+    done, level = simulate_or_tighten(folder, name, deck, len(tries), ring_levels.get(place, 0) if shared else 0)
+    if shared:
+        ring_levels[place] = max(level, ring_levels.get(place, 0))
     time_points, waves = read_columns(folder / f"{done}.data", ["tap"])
     return time_points, waves["tap"]
 

@@ -380,6 +380,20 @@ def model_ten_cycles(parameters, band, code, vlock, ten):
     return np.asarray(found.error_s)[:TEN_CYCLES]
 
 
+def ten_cycle_voltage(corner, band, vlock, kappa, corrections=2):
+    """The control voltage at which the transistor ring runs at the target at the ten-cycle run's step."""
+    step = TEN_CYCLE_STEPS[0]
+    voltage = vlock
+    for _ in range(corrections):
+        found = blocks.oscillator_frequency(corner, band, voltage, step=step)
+        say(f"ring at {voltage:.5f} V and a {step * 1e12:.0f} ps step: {found / 1e9:.6f} GHz, "
+            f"{(found / TARGET_HZ - 1) * 1e6:.0f} ppm from the target")
+        voltage += (TARGET_HZ - found) / (kappa * TARGET_HZ)
+    if not 0 < voltage < corner.vdd:
+        raise BenchError(f"the ten-cycle run's lock voltage {voltage:.4f} V leaves the supply")
+    return voltage
+
+
 def main():
     corner = blocks.corner_from_environment()
     folder = corner.folder
@@ -393,9 +407,15 @@ def main():
     delay = parameters.divider_delay_s
     say(f"band {band}, lock at {vlock:.4f} V, kappa {kappa:.3f} per volt, pump code {code}, divider delay {delay * 1e12:.2f} ps")
 
+    # Find the lock voltage on the ring at the ten-cycle run's step
+    # The fitted curve comes from runs at a 5 ps step, whose ring runs about 0.1% slow, and from a cubic through
+    # five points. Started there, the ten-cycle run's ring ran up to 0.3% fast, so its error drifted by several
+    # ps a cycle and no longer started in lock.
+    vten = ten_cycle_voltage(corner, band, vlock, kappa)
+
     # Run ten cycles on transistors and the fitted settling run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, vlock)
+        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, vten)
         settling_future = pool.submit(fitted_settling_run, folder, corner, band, code, coefficients, delay)
         ten = ten_future.result()
         per_ns = ten["seconds"] / (ten["simulated"] * 1e9)
@@ -441,6 +461,7 @@ def main():
     print(f"pump_code = {code}")
     print(f"kappa_per_volt = {kappa:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"vctrl_ten_cycle_v = {vten:.5f}")
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
     print(f"transistor_seconds_per_ns = {per_ns:.3f}")
     print(f"projected_transistor_minutes = {projected:.2f}")
