@@ -15,11 +15,60 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` named at the end of this section. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in one clean-clone `.ci/run` with an empty HOME, which ended SIGNOFF OPEN and passed. The plots are drawn from that run's typical corner. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.817 | 1.813 | 2.043 | schematic, vco |
+| tuning_high, highest frequency (GHz) | at least 4.8 | 5.829 | 5.573 | 6.436 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.7 | 60.0 | 87.1 | schematic, vco |
+| ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
+| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 61.0 | 35.5 | 46.9 | schematic with the fitted oscillator and divider, loop |
+| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
+| step_agreement, model against transistors on the settling run (%) | at most 20 | 15.35 | 5.64 | 3.57 | model and schematic, loop |
+| bandwidth (MHz) | 3.5 to 7 | 5.36 | 5.85 | 5.21 | model |
+| peaking (dB) | at most 2 | 1.07 | 0.94 | 1.43 | model |
+| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.07, 5.64 | 5.69, 6.00 | 4.86, 5.57 | model |
+| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.10, 1.04 | 0.92, 0.97 | 1.49, 1.38 | model |
+| bandwidth and peaking calibrated at one temperature end and run at the other | 3.5 to 7 MHz, 2 dB (own) | not measured | not measured | not measured | model, unmet |
+| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.18 | 2.67 | 2.48 | model |
+| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 6.48 | | | model estimate from schematic sensitivities and device noise, unmet |
+| jitter_fractional (ps rms) | at most 15 (stretch) | 6.56 | | | model estimate |
+| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −63.2 | −65.5 | −59.8 | model |
+| detector_dead_zone, detector_sampler, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
+| pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 1.24 | 1.85 | 1.78 | schematic, pump |
+| pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump |
+| divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | schematic, divider |
+| logic_bench, failed checks | 0 | 0 | | | RTL around the model, logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL, logic |
+| mash_bit_exact, cycles where RTL and model differ | 0 | 0 | | | RTL, mash |
+| mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
+| mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
 
-OTHER_FIGURES
+The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other (see the loop model below). The quadrature, static phase error, reference spur, power and flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
+
+Both planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, and `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact.
+
+Other figures of the same run:
+
+| Figure | tt | ss | ff | Source, bench |
+|---|---|---|---|---|
+| band, pump code at 4.0 GHz | 12, 21 | 12, 35 | 11, 16 | schematic, model and loop |
+| Kvco/f at the lock point (per volt) | 0.930 | 0.622 | 1.165 | schematic, model |
+| least Kvco/f over the bands (per volt) | 0.793 | 0.512 | 0.973 | schematic, vco |
+| Icp at the calibrated code (µA) | 10.73 | 14.54 | 10.72 | schematic, model |
+| fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
+| ten-cycle start voltage, ring within this of the target (ppm) | 18 | −32 | 30 | schematic, loop |
+| ten-cycle run, model against transistors (ps) | 9.4 | 5.8 | 11.5 | model and schematic, loop |
+| whole transistor deck, seconds per simulated ns at 2 ps | 15.4 | 15.3 | 15.7 | schematic, loop |
+| Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | schematic, pump |
+| trim step (nA) | 40.8 | 36.1 | 53.2 | schematic, pump |
+| vpreset (V) | 0.350 | 0.333 | 0.368 | schematic, pump |
+| detector reset pulse (ps) | 44.6 | 60.6 | 33.9 | schematic, pfd |
+| divider input to output (ps) | 17.0 | 22.4 | 13.2 | schematic, divider |
+| bias and pump power (µW) | 363 | 375 | 394 | schematic, pump |
+
+The lock figures are of the settling run with the oscillator and divider fitted at each corner. At tt the figure is the slow tail of the loop's settling, not a static offset: the lock point sits 12 mV above vpreset, and C1 charges through R1 with a time constant of 335 ns. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
 
 The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over an hour for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
 
@@ -56,11 +105,11 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 |---|---|
 | `make tables` | gm/ID and delay tables into `build/tables/` |
 | `make loop-corners` | The loop bench at every corner |
-| `make logic-sweep` | The whole loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, in the logic bench around the model (about 80 CPU-minutes) |
+| `make logic-sweep` | The whole loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, in the logic bench around the model (over an hour) |
 | `make benchmark-model` | Times 1 ms of loop in the model on one core |
 | `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
 
-CI_COST
+The clean-clone `.ci/run` that gave the results above took 48 minutes on eight cores and 190.9 CPU-minutes in all, as `.ci/run` printed them. The wall time is above the 45 minutes aimed at. The three slowest benches are the loop bench at its three corners: about 35 minutes at ff, where the settling run stalls at a 20 ps step and runs again at 10 ps (1935 s), about 29 minutes at tt and about 26 minutes at ss, each with its ten-cycle run (about 14 minutes) beside its settling run. The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -139,9 +188,9 @@ You write the ratio and the mode with run low, then set run. The sequencer enabl
 | close, four good windows | 16384 | 4118 to 5147 |
 | trim | 8192 | 514 |
 | return, four good windows | 16384 | 4630 |
-| whole start | | LOGIC_START |
+| whole start, to locked | | 47701 to 48732 (191 to 195 µs) |
 
-The step durations come from the logic bench's cold starts around the model at typical.
+The step durations come from the logic bench's cold starts around the model at typical in the clean-clone run named under Results.
 
 `benches/logic.py` (bench `logic`) lints every module with Verilator, runs the reset test, sweeps the band search alone over 161 targets from 3.2 to 4.8 GHz in 10 MHz steps with counts from the model, and closes the loop around `model.loop.EdgeModel`, edge by edge, for these cases: cold starts at 3.2, 4.0 and 4.8 GHz in integer and fractional modes, the overrides, a ratio the divider cannot hold, a target above the highest band, a ring that does not run, a ring that drifts until vctrl rails 0.3% off, and a stopped divided clock. It prints `failures` and `unknown_outputs`. Its model parameters are `tests/cases/loop_typical.json`. `tests/test_regs.py` checks the frequency of every speed bin against exact arithmetic.
 
@@ -154,7 +203,7 @@ The step durations come from the logic bench's cold starts around the model at t
 | 9.2 Gb/s | 4.6 GHz | fractional | 18 | 409 | 146.5 kHz |
 | 9.6 Gb/s | 4.8 GHz | fractional | 19 | 205 | 48.8 kHz |
 
-`make logic-sweep` starts the whole loop from cold at all 161 targets. In its one recorded run at typical, made with a bias wait of 256 cycles (the model has no bias transient, so the wait only delays the search), every target locked with no restart, in bands 9 to 15 with codes 21 to 23 and vctrl at lock from 0.306 to 0.394 V (model, with the converter before its last change).
+`make logic-sweep` starts the whole loop from cold at all 161 targets. In its one recorded run at typical, made with a bias wait of 256 cycles (the model has no bias transient, so the wait only delays the search) and an earlier case file, every target locked with no restart, in bands 9 to 15 with codes 21 to 23 and vctrl at lock from 0.306 to 0.394 V (model). It took 25 CPU-minutes then, and takes about three times as long with the present bias wait.
 
 ## The modulator
 
@@ -186,7 +235,22 @@ The model bench (`benches/model.py`, bench `model`) makes these measurements at 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise. `benches/noise.py` makes it for the model bench at typical, in integer mode at 4.0 GHz. Charge kicks of 2 fC in one transient of the transistor ring give the sensitivity of each kind of node over one cycle, and `.noise` at 16 bias points of that cycle gives each device's noise, flicker included. White noise goes through the rms and flicker through the mean of each device's sensitivity. The converter's and bias block's noise reaches the ring through the measured frequency gains of nstarve and pstarve. R1 and R3 give 4kTR, the pump its noise during its on-time share, and each buffer inverter its noise at the switching point over its slew. The linear model carries each source to the output, and the jitter is integrated from 100 kHz to 100 MHz.
 
-JITTER_TABLE
+At typical the estimate misses the 4 ps row. These figures are from the model bench at tt in the clean-clone run named under Results (schematic sensitivities and device noise, through the model).
+
+| Source | Jitter (ps rms) |
+|---|---|
+| ring, all | 6.11 |
+| of which the converter and bias on the starving rails | 5.91 |
+| of which the ring's own devices | 1.56 |
+| R1 | 1.26 |
+| R3 | 1.35 |
+| R1 and R3 together | 1.85 |
+| pump and bias | 1.13 |
+| detector paths and clock buffers | 0.05 |
+| total, `jitter_ps` | 6.48 |
+| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 6.56 |
+
+The converter sets the figure. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. It waits for a preset at the lock point (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
 
 ![Phase noise by source at typical](doc/phase_noise.png)
 

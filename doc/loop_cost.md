@@ -2,7 +2,13 @@
 
 The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates 54.9 ns of the whole deck (every block as transistors, one ngspice thread).
 
-COST_TABLE_NS
+| Corner | Seconds per simulated ns at 2 ps | Projected 0.7 us settling run |
+|---|---|---|
+| tt | 15.4 | 180 minutes |
+| ss | 15.3 | 179 minutes |
+| ff | 15.7 | 183 minutes |
+
+These come from the clean-clone `.ci/run` of this version, in which every bench ran at once on eight cores. A run of the loop bench alone gave 8.8 to 10.8 s per ns at tt, so the figure moves with the machine's load, and the projection is well past 30 minutes either way.
 
 The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
 
@@ -10,7 +16,13 @@ The settling run therefore uses the fitted oscillator and divider at every corne
 
 The bench measures the blocks first with `benches/blocks.py` (band search, oscillator curve, pump code, pump, detector, divider and filter figures, one short ngspice run each). It then runs the ten-cycle run and the fitted settling run side by side, two ngspice runs at once. The CPU time below is that of `signoff sim signoff/alcmash.toml loop --corner CORNER` with its children, and each run's time is the wall time of its ngspice process. Every figure comes from the shared eight-core machine while other work ran on it, at a load of about eight, so a run on an idle machine takes less.
 
-COST_TABLE_CORNER
+| Corner | Ten-cycle run (wall) | Settling run (wall) | Settling step |
+|---|---|---|---|
+| tt | 848 s at 2 ps | 1595 s | 20 ps, 0.01 fC |
+| ss | 840 s at 2 ps | 1441 s | 20 ps, 0.01 fC |
+| ff | 861 s at 2 ps | 1935 s | 10 ps, 0.01 fC, after a stall at 0.064 ns with 20 ps |
+
+These are from the same clean-clone run. A run of the loop bench alone at tt, with the machine less loaded, took 25.6 CPU-minutes and 17.8 minutes of wall time. At ff the 20 ps run stalls at its start, so ff pays for the 10 ps run and is the slowest bench of the whole check.
 
 Before this change a corner cost about 35 CPU-minutes: a 13 ns probe run and the ten-cycle run at a 2 ps step one after the other (about 12 minutes), then the settling run at a 10 ps step and 0.01 fC (22 minutes at ss and 30 minutes at ff). Device evaluation is 88% of a settling run (43.9 s of 50.1 s in a 29 ns run at tt), and 277 transistors are evaluated at every time point, so what is left is the number of time points.
 
@@ -60,15 +72,6 @@ Every run checks that its reference edges at the detector lie a whole period apa
 
 ## Step agreement
 
-The bench runs the loop model from the settling run's release with the same band, pump code, preset voltages, ratios and first error, and with the parameters that its block runs measured. `tools/plot_step.py` draws both responses at tt into `doc/step_response.png`. The figures are 16-cycle means ending at the cycle named, from the settling run (schematic, fitted oscillator and divider) and from the model.
+The bench runs the loop model from the settling run's release with the same band, pump code, preset voltages, ratios and first error, and with the parameters that its block runs measured. `tools/plot_step.py` draws both responses at tt into `doc/step_response.png`. In the clean-clone run the largest difference of the two 16-cycle-mean responses was 15.35% of the first error at tt, 5.64% at ss and 3.57% at ff (`step_error_pct`). At tt the model settles more slowly than the schematic: its lock figure was 87.0 ps against 61.0 ps.
 
-| Figure (ps) | tt schematic | tt model | ss schematic | ss model |
-|---|---|---|---|---|
-| first error | 301.7 | 301.7 | 300.3 | 300.3 |
-| after 50 cycles | 308.6 | 354.7 | -100.7 | -102.0 |
-| after 100 cycles | 159.1 | 188.3 | -40.0 | -41.5 |
-| after 150 cycles | 57.6 | 85.6 | -32.9 | -35.5 |
-| lock figure | 60.9 | 87.0 | 35.5 | 36.0 |
-| step_error_pct (%) | 15.4 | | 5.68 | |
-
-Over the ten transistor cycles the model, started from the same first error in lock, differs from the transistors by up to 42.3 ps at tt and 4.1 ps at ss (`ten_cycle_model_difference_ps`). At tt the ring in the whole deck runs 0.1% faster at the lock voltage than the oscillator curve of the block runs, so the difference grows by about 4 ps a cycle.
+Over the ten transistor cycles the model, started from the same first error in lock, differs from the transistors by up to 9.4 ps at tt, 5.8 ps at ss and 11.5 ps at ff (`ten_cycle_model_difference_ps`). Before the ten-cycle run's start voltage was found at its own step, the ring in that run ran up to 0.26% fast and the difference reached 42 to 62 ps.
