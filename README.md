@@ -58,7 +58,7 @@ Other figures of the same run:
 | least Kvco/f over the bands (per volt) | 0.793 | 0.512 | 0.973 | schematic, vco |
 | Icp at the calibrated code (µA) | 10.73 | 14.54 | 10.72 | schematic, model |
 | fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
-| ten-cycle start voltage, ring within this of the target (ppm) | 18 | −32 | 30 | schematic, loop |
+| ten-cycle start, ring after the first correction of its voltage (ppm from the target) | 18 | −32 | 30 | schematic, loop |
 | ten-cycle run, model against transistors (ps) | 9.4 | 5.8 | 11.5 | model and schematic, loop |
 | whole transistor deck, seconds per simulated ns at 2 ps | 15.4 | 15.3 | 15.7 | schematic, loop |
 | Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | schematic, pump |
