@@ -14,6 +14,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import loop_measure as measure  # noqa: E402
 from model import calibration  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,14 +92,10 @@ def corner_from_environment():
 # Measurements on waveforms
 
 def checked(time_points, voltage):
-    time_points, voltage = np.asarray(time_points, dtype=float), np.asarray(voltage, dtype=float)
-    if time_points.ndim != 1 or time_points.shape != voltage.shape or time_points.size < 2:
-        raise BlockError("a waveform needs equal, one-dimensional time and value arrays of two points or more")
-    if not (np.all(np.isfinite(time_points)) and np.all(np.isfinite(voltage))):
-        raise BlockError("a waveform holds a value that is not a number")
-    if np.any(np.diff(time_points) < 0):
-        raise BlockError("a waveform's time runs backwards")
-    return time_points, voltage
+    try:
+        return measure.checked(time_points, voltage)
+    except measure.MeasurementError as error:
+        raise BlockError(str(error)) from None
 
 
 def crossings(time_points, voltage, level, rising=True):
@@ -295,12 +292,9 @@ def simulate_or_tighten(folder, name, make_deck, tries=2, first=0):
 def read_columns(path, names):
     """Columns that ngspice's wrdata wrote, as time and value pairs, one pair a vector."""
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BlockError(f"{path} cannot be read as numbers: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
-        raise BlockError(f"{path} has {rows.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
-    return rows[:, 0], {name: rows[:, 2 * k + 1] for k, name in enumerate(names)}
+        return measure.read_columns(path, names)
+    except measure.MeasurementError as error:
+        raise BlockError(str(error)) from None
 
 
 def read_complex_columns(path, names):
