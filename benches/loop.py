@@ -28,7 +28,10 @@ TEN_CYCLES = 10
 STARTING_ERROR = 300e-12
 LOCKED_OFFSET = 20e-12
 LIMIT_MINUTES = 30
-FIRST_COUNT = 64
+# The fitted divider's first count. The count reads zero until the logic's first output, so the starting phase
+# must lie below zero count as well as below this one: a phase above zero gave a falling edge within a
+# femtosecond as the count arrived, and ngspice stalled there at ff with a 20 ps step.
+FIRST_COUNT = 8
 RESET_RELEASE = 0.92e-9
 # The reference's path from its source to the detector less the divider buffer's delay after the fitted
 # divider: 20 ps at ss and 18 ps at ff in the probe runs that placed the reference before. The bench
@@ -41,13 +44,15 @@ RING_SETTLE = 0.5e-9
 # The fitted run's largest step and charge tolerance, tried in turn until one runs through.
 # ngspice's default charge tolerance, 10 fC, is a hundred times the charge on a femtofarad node, so the
 # step never shortened at an edge: at ff the run stalled at 5 ps after a detector edge overshot the supply.
-# At 20 ps and 0.01 fC every detector edge at ff lies within 0.04 ps of a run at 10 ps and 0.01 fC. At 0.1 fC
-# one edge at tt lay 0.32 ps off and the run stalled at ff, so the tolerance stays at 0.01 fC. At a largest
-# step of 30 ps or more the run stalls at the first divided edge.
-FITTED_TRIALS = ((20e-12, 1e-17), (10e-12, 1e-17), (5e-12, 1e-18))
-# The ten transistor cycles run at 2 ps. At 5 ps the ring ran 0.065% slow, and the pump charges drifted
-# up to 0.2 fC from the 2 ps run's by the tenth cycle, although the counts and signs held.
-TEN_CYCLE_STEPS = (2e-12,)
+# At 20 ps and 0.03 fC every detector edge lay within 0.13 ps of the runs at 0.01 fC (20 ps at tt and ss,
+# 10 ps at ff), with the lock figure within 0.05 ps, for 55% of their time points. At 0.1 fC one edge at tt
+# lay 0.32 ps off, and ngspice ended a run at ff early without an error. At 30 ps the run took 5% less time
+# than at 20 ps, and at 50 ps ngspice ended it early.
+FITTED_TRIALS = ((20e-12, 3e-17), (20e-12, 1e-17), (10e-12, 1e-17), (5e-12, 1e-18))
+# The ten transistor cycles run at 3 ps, and at 2 ps where that stalls. Started at the control voltage where
+# the ring runs at the target at the run's own step, the 3 ps run at tt gave the 2 ps run's counts and signs,
+# with every pump charge within 0.03 fC. At 5 ps one charge lay 0.08 fC off and the run stalled at ff.
+TEN_CYCLE_STEPS = (3e-12, 2e-12)
 PRELOAD_CYCLES = 1000
 # The modulator's ratio register, clock to output and wire, in place of d_cosim's default of 1 ns
 LOGIC_DELAY = 50e-12
@@ -155,13 +160,14 @@ TRANSISTOR_PARTS = ["circuits/oscillator.sp", "circuits/divider.sp"]
 FITTED_PARTS = ["benches/parts/oscillator_fit.sp", "benches/parts/divider_fit.sp"]
 
 
-def loop_deck(title, data, corner, parts, band, code, program, stop, starts, preset, extra="", fitted=False, step=2e-12, sources=None):
+def loop_deck(title, data, corner, parts, band, code, program, stop, starts, preset, extra="", fitted=False, step=2e-12, sources=None,
+              solver="klu"):
     """The whole loop around the top level, with the loop logic in d_cosim and register codes held."""
     vdd = corner.vdd
     return f"""* {title}
 {includes(corner, None, parts + ["circuits/alcmash.sp"])}
 {extra}
-.option klu
+{".option klu" if solver == "klu" else ""}
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
@@ -220,26 +226,39 @@ wrdata {data} {VECTORS}
 
 def run_loop(folder, name, corner, released=None, **settings):
     deck = loop_deck(f"alcmash {name}", f"{name}.data", corner, **settings)
-    settings["released"] = released
-    log, seconds = simulate(folder, name, deck)
+    try:
+        log, seconds = simulate(folder, name, deck)
+    except StalledStep as stall:
+        # KLU misses some operating points of this deck that ngspice's own solver finds: at ff the same deck
+        # failed or passed with the ring's starting phase moved by a few cycles, which touches no transistor.
+        log = (folder / f"{name}.log").read_text()
+        if not np.isnan(stall.moment) or "initial timepoint" not in log:
+            raise
+        kept = folder / f"{name}_klu_operating_point.log"
+        (folder / f"{name}.log").replace(kept)
+        say(f"{name}: KLU found no operating point, log kept as {kept.name}; running again with ngspice's own solver")
+        deck = loop_deck(f"alcmash {name}", f"{name}.data", corner, **settings, solver="sparse")
+        log, seconds = simulate(folder, name, deck)
     time_points, waves = measure.read_columns(folder / f"{name}.data", WAVES)
+    measure.reached(time_points, settings["stop"])
     edges = {wave: measure.rising_edges(time_points, waves[wave], corner.vdd / 2) for wave in ("reference", "divided", "divout")}
     if settings.get("sources") is None:
         placement = measure.reference_placement(log)
     else:
-        placement = dict(enable=settings["released"])
+        placement = dict(enable=released)
     edges["reference"] = edges["reference"][edges["reference"] > placement["enable"]]
     measure.periodic(edges["reference"], PERIOD, PERIOD_TOLERANCE)
     return log, seconds, time_points, waves, edges, placement
 
 
-def ten_cycle_run(folder, corner, band, code, vlock):
+def ten_cycle_run(folder, corner, band, code, vlock, kappa):
     """Every block as transistors, started in lock with the divided edge 20 ps late."""
-    starts = ring_start("xalcmash.xoscillator") + "\n" + filter_start(vlock)
     # Stop ten cycles after the latest that the reference can be placed
     stop = RING_SETTLE + 3 * PERIOD + (TEN_CYCLES + 0.6) * PERIOD
     for step in TEN_CYCLE_STEPS:
-        say(f"ten-cycle run: {TEN_CYCLES} cycles on transistors, {step * 1e12:.0f} ps largest step")
+        voltage = ten_cycle_voltage(corner, band, vlock, kappa, step)
+        starts = ring_start("xalcmash.xoscillator") + "\n" + filter_start(voltage)
+        say(f"ten-cycle run: {TEN_CYCLES} cycles on transistors, {step * 1e12:.0f} ps largest step, from {voltage:.5f} V")
         try:
             log, seconds, time_points, waves, edges, placement = run_loop(
                 folder, "ten_cycle", corner, parts=TRANSISTOR_PARTS, band=band, code=code, program="locked", stop=stop,
@@ -276,7 +295,7 @@ def ten_cycle_run(folder, corner, band, code, vlock):
     say(f"ten-cycle run: pump charge {np.round(charge * 1e15, 3).tolist()} fC")
     say(f"ten-cycle run: {seconds:.0f} s")
     np.savez(folder / "ten_cycle.npz", errors=errors, charge=charge, counts=counts, ratios=ratios, reference=reference)
-    return dict(cycle_errors=wrong_count + wrong_sign, wrong_counts=wrong_count, wrong_signs=wrong_sign, judged=judged,
+    return dict(voltage=voltage, cycle_errors=wrong_count + wrong_sign, wrong_counts=wrong_count, wrong_signs=wrong_sign, judged=judged,
                 seconds=seconds, simulated=stop, step=step, errors=errors, sequence=sequence, first_error=float(errors[0]))
 
 
@@ -307,8 +326,9 @@ def fitted_settling_run(folder, corner, band, code, coefficients, delay):
     delay_cycles = delay * TARGET_HZ
     wanted = reference_edge + PATH_DIFFERENCE + STARTING_ERROR
     phase = FIRST_COUNT + delay_cycles - start_hz * wanted
-    if phase < 0:
-        raise BenchError(f"the fitted divider's first count {FIRST_COUNT} comes before the starting phase")
+    if phase - delay_cycles > -1:
+        raise BenchError(f"the starting phase, {phase:.2f} cycles, lies above the count of zero that the fitted divider "
+                         f"reads before the logic's first output")
     stop = SETTLING_SECONDS
     extra = "\n".join([
         ".param " + " ".join(f"fit_f{k}={value:.9e}" for k, value in enumerate(coefficients)),
@@ -380,9 +400,8 @@ def model_ten_cycles(parameters, band, code, vlock, ten):
     return np.asarray(found.error_s)[:TEN_CYCLES]
 
 
-def ten_cycle_voltage(corner, band, vlock, kappa, corrections=2):
+def ten_cycle_voltage(corner, band, vlock, kappa, step, corrections=3):
     """The control voltage at which the transistor ring runs at the target at the ten-cycle run's step."""
-    step = TEN_CYCLE_STEPS[0]
     voltage = vlock
     for _ in range(corrections):
         found = blocks.oscillator_frequency(corner, band, voltage, step=step)
@@ -407,15 +426,13 @@ def main():
     delay = parameters.divider_delay_s
     say(f"band {band}, lock at {vlock:.4f} V, kappa {kappa:.3f} per volt, pump code {code}, divider delay {delay * 1e12:.2f} ps")
 
-    # Find the lock voltage on the ring at the ten-cycle run's step
-    # The fitted curve comes from runs at a 5 ps step, whose ring runs about 0.1% slow, and from a cubic through
-    # five points. Started there, the ten-cycle run's ring ran up to 0.3% fast, so its error drifted by several
-    # ps a cycle and no longer started in lock.
-    vten = ten_cycle_voltage(corner, band, vlock, kappa)
-
     # Run ten cycles on transistors and the fitted settling run side by side
+    # The ten-cycle run starts where the transistor ring runs at the target at the run's step. The fitted curve
+    # comes from runs at a 5 ps step, whose ring runs about 0.1% slow, and from a cubic through five points.
+    # Started there, the ten-cycle run's ring ran up to 0.3% fast, so its error drifted by several ps a cycle
+    # and no longer started in lock.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, vten)
+        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, vlock, kappa)
         settling_future = pool.submit(fitted_settling_run, folder, corner, band, code, coefficients, delay)
         ten = ten_future.result()
         per_ns = ten["seconds"] / (ten["simulated"] * 1e9)
@@ -461,7 +478,7 @@ def main():
     print(f"pump_code = {code}")
     print(f"kappa_per_volt = {kappa:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"vctrl_ten_cycle_v = {vten:.5f}")
+    print(f"vctrl_ten_cycle_v = {ten['voltage']:.5f}")
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
     print(f"transistor_seconds_per_ns = {per_ns:.3f}")
     print(f"projected_transistor_minutes = {projected:.2f}")

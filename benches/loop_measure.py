@@ -219,3 +219,12 @@ def periodic(edges, period, tolerance):
         raise MeasurementError(f"edges {edges[worst] * 1e9:.4f} and {edges[worst + 1] * 1e9:.4f} ns lie {spacing[worst] * 1e9:.4f} ns "
                                f"apart, not one period of {period * 1e9:.4f} ns: an edge was lost or added")
     return edges
+
+
+def reached(time, stop, tolerance=1e-15):
+    """Check that a run's waveform goes on to its stop time, since ngspice can end a run early and say nothing."""
+    time = finite_series(time, "the time points")
+    if time.size == 0 or time[-1] < stop - tolerance:
+        last = time[-1] if time.size else float("nan")
+        raise MeasurementError(f"the run ends at {last * 1e9:.4f} ns, before its stop time of {stop * 1e9:.4f} ns")
+    return time

@@ -144,3 +144,16 @@ def test_expected_ratios_fail_without_a_record():
     logged = [(4.001e-9, 16), (12.3e-9, 15)]
     with pytest.raises(loop.BenchError):
         loop.expected_ratios(logged, divout, [1], 0)
+
+
+def test_reached_takes_a_run_to_its_stop_time():
+    time = np.linspace(0, 700e-9, 1001)
+    assert measure.reached(time, 700e-9)[-1] == pytest.approx(700e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.reached(time[:500], 700e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.reached(time, 1400e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.reached([], 700e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.reached([0.0, float("nan")], 700e-9)

@@ -5,6 +5,7 @@ import os
 import stat
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import blocks, loop
@@ -100,10 +101,13 @@ def test_a_ten_cycle_run_that_always_stalls_fails_after_each_step(tmp_path, monk
         (tmp_path / f"{name}.log").write_text(STALL + "\n")
         raise loop.StalledStep(f"ngspice failed on {name}: {STALL}", 42e-9)
 
+    voltages = []
     monkeypatch.setattr(loop, "run_loop", run)
+    monkeypatch.setattr(loop, "ten_cycle_voltage", lambda corner, band, vlock, kappa, step: voltages.append(step) or vlock)
     with pytest.raises(loop.BenchError, match="stalls at every step"):
-        loop.ten_cycle_run(tmp_path, CORNER, 12, 21, 0.36)
+        loop.ten_cycle_run(tmp_path, CORNER, 12, 21, 0.36, 0.93)
     assert seen == list(loop.TEN_CYCLE_STEPS)
+    assert voltages == list(loop.TEN_CYCLE_STEPS)
     for step in loop.TEN_CYCLE_STEPS:
         assert (tmp_path / f"ten_cycle_stalled_{step * 1e12:.0f}ps.log").exists()
     assert "Timestep too small" not in capsys.readouterr().out
@@ -160,3 +164,78 @@ def test_a_stall_after_singular_warnings_is_still_a_stall(tmp_path, monkeypatch)
     with pytest.raises(loop.StalledStep) as raised:
         loop.simulate(tmp_path, "ten_cycle", "* deck\n.end\n")
     assert raised.value.moment == pytest.approx(6.7425e-9)
+
+
+OPERATING_POINT_LOG = """Warning: Dynamic gmin stepping failed
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded."""
+
+
+def solver_runs(folder, monkeypatch, failing):
+    """A simulate that fails the operating point for the solvers in `failing`, and waveforms of four clean periods."""
+    decks = []
+
+    def simulate(folder_given, name, deck):
+        solver = "klu" if ".option klu" in deck else "sparse"
+        decks.append(solver)
+        if solver in failing:
+            (folder / f"{name}.log").write_text(OPERATING_POINT_LOG + "\n")
+            raise loop.StalledStep(f"ngspice failed on {name}: {OPERATING_POINT_LOG}", float("nan"))
+        (folder / f"{name}.log").write_text("No. of Data Rows : 4000\n")
+        return "log", 1.0
+
+    def read_columns(path, names):
+        time = np.arange(0, 20e-9 + 1e-13, 1e-12)
+        clock = 0.7 * ((time % loop.PERIOD) > loop.PERIOD / 2)
+        return time, {name: clock for name in names}
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(measure, "read_columns", read_columns)
+    return decks
+
+
+SETTINGS = dict(parts=[], band=12, code=21, program="settling", stop=20e-9, starts="", preset=True, step=20e-12,
+                sources="* sources")
+
+
+def test_an_operating_point_that_klu_misses_runs_again_without_it(tmp_path, monkeypatch, capsys):
+    print("stall: KLU finds no operating point, ngspice's own solver does")
+    decks = solver_runs(tmp_path, monkeypatch, {"klu"})
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
+    assert decks == ["klu", "sparse"]
+    assert (tmp_path / "settling_klu_operating_point.log").read_text().startswith("Warning")
+    assert "own solver" in capsys.readouterr().out
+
+
+def test_an_operating_point_that_neither_solver_finds_fails(tmp_path, monkeypatch):
+    decks = solver_runs(tmp_path, monkeypatch, {"klu", "sparse"})
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    with pytest.raises(loop.StalledStep):
+        loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
+    assert decks == ["klu", "sparse"]
+
+
+def test_a_stall_after_the_start_is_not_run_again_without_klu(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder_given, name, deck):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text(STALL + "\n")
+        raise loop.StalledStep(f"ngspice failed on {name}: {STALL}", 6.7425e-9)
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    with pytest.raises(loop.StalledStep):
+        loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
+    assert len(decks) == 1
+
+
+def test_the_fitted_start_lies_below_the_count_of_zero(tmp_path, monkeypatch):
+    print("stall: the fitted divider's starting phase must lie below a count of zero")
+    seen = []
+    monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, 0, seen))
+    monkeypatch.setattr(loop, "FIRST_COUNT", 64)
+    with pytest.raises(loop.BenchError, match="count of zero"):
+        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
+    assert seen == []

@@ -264,7 +264,7 @@ The converter sets the figure. A converter that draws both shares straight from 
 2. Runs two ngspice runs side by side. The ten-cycle run has every block as transistors, N_int = 16 and A = 0000000001, and starts in lock: vcp at the lock voltage, the modulator loaded with the state that the model reaches after 1000 cycles, and the divided edge 20 ps late. No probe run comes first. The loop logic in d_cosim times the reference path with four early edges, predicts the next divided edge from two divided edges and the ratio in force, and places the reference against it (`benches/cosim/reference_clock.sv`). The run counts ring edges in each divider period against the ratio that the modulator set, and checks that the pump charge of each cycle has the sign of the detector's time error. `cycle_errors` is the sum of both. The settling run has the oscillator and divider fitted at this corner (`benches/parts/`), the divider's delay from its own short run, and every other block as transistors. It starts from the preset band, pump code and vcp with the divided edge about 300 ps late, placed from the fitted ring's start phase and frequency. `lock_error_ps` is the largest magnitude of the 16-cycle mean of the detector's time error over the last 32 reference cycles.
 3. Runs the loop model from the settling run's release, with the same band, pump code, preset voltages, ratios and first error and the parameters of step 1, and compares the two 16-cycle-mean time-error responses. `step_error_pct` is their largest difference as a share of the first error. The model also runs the ten transistor cycles from their start (`ten_cycle_model_difference_ps`, a figure with no row).
 
-The settling run is 0.7 µs long, because the loop's slow pole must carry the few millivolts between the preset and the lock voltage onto C1. It caps the step at 20 ps with ngspice's charge tolerance at 0.01 fC and the KLU solver, so that the step shortens at each detector and buffer edge. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled. Where a run stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 10 ps and then 5 ps with 0.001 fC. The ten-cycle run caps the step at 2 ps, because at 5 ps the ring ran 0.065% slow and the pump charges drifted by up to 0.2 fC over the ten cycles. Every run checks that its reference edges lie a whole period apart. `doc/loop_cost.md` gives what each run costs and how the step settings compare.
+The settling run is 0.7 µs long, because the loop's slow pole must carry the few millivolts between the preset and the lock voltage onto C1. It caps the step at 20 ps with ngspice's charge tolerance at 0.03 fC, so that the step shortens at each detector and buffer edge, and uses the KLU solver where KLU finds the operating point and ngspice's own solver where it does not. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled. Where a run stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 0.01 fC, then at 10 ps, then at 5 ps with 0.001 fC. The ten-cycle run caps the step at 3 ps, and at 2 ps where that stalls, and starts where the transistor ring runs at the target at the same step. Every run checks that its reference edges lie a whole period apart and that its waveform reaches the stop time. `doc/loop_cost.md` gives what each run costs and how the step settings compare.
 
 The modulator runs in ngspice through d_cosim on Icarus. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py` and `tests/test_loop_step.py`.
 

@@ -14,53 +14,48 @@ The settling run therefore uses the fitted oscillator and divider at every corne
 
 ## What a corner costs
 
-The bench measures the blocks first with `benches/blocks.py` (band search, oscillator curve, pump code, pump, detector, divider and filter figures, one short ngspice run each). It then runs the ten-cycle run and the fitted settling run side by side, two ngspice runs at once. The CPU time below is that of `signoff sim signoff/alcmash.toml loop --corner CORNER` with its children, and each run's time is the wall time of its ngspice process. Every figure comes from the shared eight-core machine while other work ran on it, at a load of about eight, so a run on an idle machine takes less.
+The bench measures the blocks first with `benches/blocks.py` (band search, oscillator curve, pump code, pump, detector, divider and filter figures, one short ngspice run each). It then runs the ten-cycle run and the fitted settling run side by side, two ngspice runs at once. Each run's time below is the wall time of its ngspice process, from `signoff sim signoff/alcmash.toml loop --corner CORNER` runs of this version made while other work kept six to nine cores busy.
 
-| Corner | Ten-cycle run (wall) | Settling run (wall) | Settling step |
+| Corner | Ten-cycle run | Settling run | Settling step |
 |---|---|---|---|
-| tt | 848 s at 2 ps | 1595 s | 20 ps, 0.01 fC |
-| ss | 840 s at 2 ps | 1441 s | 20 ps, 0.01 fC |
-| ff | 861 s at 2 ps | 1935 s | 10 ps, 0.01 fC, after a stall at 0.064 ns with 20 ps |
+| tt | 393 s at 3 ps | 804 s | 20 ps, 0.03 fC, KLU |
+| ff | 448 s at 3 ps | 947 s | 20 ps, 0.03 fC, ngspice's own solver after KLU found no operating point |
 
-These are from the same clean-clone run. A run of the loop bench alone at tt, with the machine less loaded, took 25.6 CPU-minutes and 17.8 minutes of wall time. At ff the 20 ps run stalls at its start, so ff pays for the 10 ps run and is the slowest bench of the whole check.
-
-Before this change a corner cost about 35 CPU-minutes: a 13 ns probe run and the ten-cycle run at a 2 ps step one after the other (about 12 minutes), then the settling run at a 10 ps step and 0.01 fC (22 minutes at ss and 30 minutes at ff). Device evaluation is 88% of a settling run (43.9 s of 50.1 s in a 29 ns run at tt), and 277 transistors are evaluated at every time point, so what is left is the number of time points.
+The ss corner was not run alone with these settings. In the clean-clone run before them, with the ten-cycle run at 2 ps and the settling run at 0.01 fC, a corner took 840 to 861 s for the ten-cycle run and 1441 to 1595 s for the settling run, and ff 1935 s, because its 20 ps run stalled at its start and ran again at 10 ps (`doc/failures/loop-fitted-start-edge.md`). Device evaluation is 88% of a settling run, and 277 transistors are evaluated at every time point, so what is left is the number of time points.
 
 ## The settling run
 
-The fitted settling run runs with a largest step of 20 ps, a charge tolerance of 0.01 fC and the KLU solver. The pairs below compared the settings edge for edge while they were chosen. Each pair of runs below is one deck run twice, compared edge for edge at the detector's two inputs over the whole run. The ss and ff pairs used the deck of the bench before this change, with its pulse-source reference. The tt pair used this bench's deck with the reference placed at the same time in both runs.
+The fitted settling run runs with a largest step of 20 ps and a charge tolerance of 0.03 fC, with the KLU solver where KLU finds the operating point and ngspice's own solver where it does not. Where a run stalls, the bench runs it again at 20 ps and 0.01 fC, then 10 ps and 0.01 fC, then 5 ps and 0.001 fC.
 
-| Corner | 10 ps, 0.01 fC, ngspice's solver | New settings | Largest difference, reference edges | Largest difference, divided edges |
-|---|---|---|---|---|
-| tt | 1660 s CPU | 20 ps, 0.1 fC, KLU: 1020 s wall | 0.075 ps | 0.319 ps |
-| ss | 1342 s wall | 20 ps, 0.1 fC, KLU: 684 s CPU | 0.113 ps | 0.241 ps |
-| ff | 1806 s wall | 20 ps, 0.01 fC, KLU: 1490 s CPU | 0.039 ps | 0.025 ps |
+Each row below compares one corner's deck run twice, edge for edge at the detector's two inputs over the whole 0.7 µs. The runs at 0.01 fC are those of the clean-clone run before this change. The runs at 0.03 fC used ngspice's own solver at every corner and the fitted divider's new start, whose first edge falls where the old one did.
 
-At tt one divided edge of 177 lay 0.319 ps from the 10 ps run at 0.1 fC, and the next largest 0.266 ps, which misses the 0.3 ps aimed at, and at ff the run at 0.1 fC stalled at 45.9 ns. The bench therefore starts at 20 ps and 0.01 fC, the setting that gave 0.04 ps at ff, and tries 10 ps at 0.01 fC and 5 ps at 0.001 fC in turn when a run stalls. The 20 ps, 0.01 fC setting was not compared edge for edge at tt and ss.
+| Corner | At 0.01 fC | At 0.03 fC, 20 ps | Reference edges | Divided edges | Lock figure |
+|---|---|---|---|---|---|
+| tt | 20 ps, 104,246 points | 85,123 points, 847 CPU-s | within 0.027 ps | within 0.129 ps | 61.005 and 60.959 ps |
+| ss | 20 ps, 94,212 points | 78,026 points, 761 CPU-s | within 0.054 ps | within 0.100 ps | 35.452 and 35.482 ps |
+| ff | 10 ps, 145,781 points | 91,980 points, 960 CPU-s | within 0.008 ps | within 0.044 ps | 46.895 and 46.909 ps |
 
-These were tried on the first 29 ns at tt and not kept:
+These were tried on the first 40 ns at ff and not kept:
 
 | Setting | Result |
 |---|---|
-| largest step 30, 40 or 50 ps at 0.1 fC | stalls at the first divided edge |
-| 50 ps with the adc bridges 60 ps late, or with the fitted divider's edge half as steep | stalls at the first divided edge |
-| 20 ps at 1 fC | stalls at the first reference edge |
-| the fitted divider's count ramping over 500 ps, 20 or 50 ps at 0.1 fC | stalls at the first reference edge |
+| largest step 30 ps at 0.01 fC | every edge within 0.005 ps of 10 ps, and the whole 0.7 µs took 5% less time than at 20 ps |
+| largest step 50 ps | ngspice ended the run at 23.1 ns with no error in its log |
+| 20 ps at 0.1 fC | ngspice ended the run at 15.8 ns with no error in its log |
 
-In that 29 ns run the KLU solver took 51 s against 65 s for ngspice's own, with every edge within 0.01 ps. KLU calls the matrix singular at a few nodes while gmin stepping finds the operating point, and the bench passes those warnings there only. The print step of `.tran` is now the largest step instead of 1 ps, and the deck saves only the seven vectors that the bench reads. Time points gather at the edges: a reference period at tt holds about 400 points with the new settings, 245 of them within 100 ps of the reference edges, the divided edge with the detector's reset, and the fitted divider's count change.
+Earlier, at 0.1 fC and 20 ps, one divided edge at tt lay 0.319 ps from the 10 ps run. The bench now fails any run whose waveform stops before its stop time. KLU calls the matrix singular at a few nodes while gmin stepping finds the operating point, and the bench passes those warnings there only. The print step of `.tran` is the largest step, and the deck saves only the seven vectors that the bench reads. Time points gather at the edges: a reference period holds about 500 points, most of them within 100 ps of the reference's rising and falling edges and of the divided edge with the detector's reset.
 
 ## The ten-cycle run
 
-The ten cycles on transistors run at a largest step of 2 ps with KLU. A run at 5 ps was tried at tt against the same deck at 2 ps with ngspice's own solver (740 s CPU, against 511 s wall at 5 ps), and at ff the 5 ps run stalled at 0.17 ns.
+The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 ps where that stalls. Each starts at the control voltage where the transistor ring, run alone at the same step, runs at the target within about 20 ppm after three corrections, because the ring's frequency moves with the step (at tt, 4.00723 GHz at 2 ps and 4.00672 GHz at 3 ps at the same voltage). Runs of this deck at tt, each from its own start voltage:
 
-| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| time error at 2 ps (ps) | 21.3 | 513.5 | 2.2 | 234.9 | 465.9 | -53.9 | 420.0 | -101.1 | 124.3 | 352.3 |
-| time error at 5 ps (ps) | 20.1 | 515.3 | 6.2 | 241.5 | 475.4 | -41.9 | 433.4 | -86.4 | 140.9 | 371.1 |
-| pump charge at 2 ps (fC) | 0.512 | 5.879 | 0.247 | 2.896 | 5.378 | -0.597 | 4.884 | -1.201 | 1.699 | 4.159 |
-| pump charge at 5 ps (fC) | 0.503 | 5.910 | 0.311 | 2.981 | 5.484 | -0.410 | 5.034 | -1.015 | 1.901 | 4.363 |
+| Step | Time points | Time errors (ps) | Pump charges (fC) |
+|---|---|---|---|
+| 2 ps | 27,616 | 20.9, 520.3, 14.6, 253.7, 490.8, −24.3, 455.3, −61.8, 167.9, 399.9 | 0.507, 5.953, 0.428, 3.097, 5.648, −0.138, 5.264, −0.702, 2.173, 4.670 |
+| 3 ps | 18,526 | 20.2, 519.8, 14.5, 254.1, 491.5, −23.5, 456.5, −60.1, 170.0, 402.0 | 0.495, 5.949, 0.428, 3.099, 5.654, −0.126, 5.279, −0.682, 2.194, 4.696 |
+| 5 ps | 12,523 | 20.0, 519.4, 13.4, 252.5, 489.1, −26.6, 453.0, −64.0, 165.3, 397.3 | 0.499, 5.944, 0.425, 3.092, 5.625, −0.215, 5.246, −0.716, 2.148, 4.646 |
 
-Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in both runs. The charges are not, so the bench stays at 2 ps: they agree within 0.09 fC over the first five cycles and drift apart by up to 0.20 fC by the tenth, because the ring simulated at 5 ps runs 0.065% slower (249.716 ps against 249.555 ps a period), so the time error grows by about 2.5 ps a cycle more. The ratio of charge to time error is the same in both runs (11.7 and 11.9 fC per ns in cycle 8). The 2 ps run at ss and ff was not made.
+Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in all three. At 3 ps every charge lies within 0.03 fC of the 2 ps run's, and at 5 ps one lies 0.08 fC off, while the 5 ps run took as long as the 3 ps one. At ff the 5 ps run stalled at 0.17 ns, and the 3 ps run ran through with every charge within 0.04 fC of the clean-clone run's at 2 ps. The ss corner was not compared.
 
 ## No probe run
 
