@@ -35,7 +35,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 6.48 | | | model estimate from schematic sensitivities and device noise, unmet |
 | jitter_fractional (ps rms) | at most 15 (stretch) | 6.56 | | | model estimate |
 | fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −63.2 | −65.5 | −59.8 | model |
-| detector_dead_zone, detector_sampler, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
+| detector_dead_zone, detector_sampler, detector_hold, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
 | pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 1.24 | 1.85 | 1.78 | schematic, pump |
 | pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump |
 | divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | schematic, divider |
