@@ -34,4 +34,78 @@ Band 12, kept at 25 °C at tt, holds 4.0 GHz from −40 °C (vctrl 0.544 V) to 6
 
 A slope in the pump reference cannot help. The code is set from κ measured at the calibrating temperature, so the gain right after calibration is proportional to the Icp unit there. A unit that follows 1/κ(T) makes the crossed gain flat but moves the freshly calibrated gain by the same factor, at tt 0.74 times at −40 °C and 1.59 times at 125 °C, against the present 2%. Any share between the two only splits the error between them.
 
-No change was made to `circuits/bias.sp`, so the pump bench's rows stand as they were. The crossed case is left to the logic, which searches again when it loses lock. Two findings remain open, outside the signed-off corners, where ss runs at 125 °C and ff at −40 °C. At ss and −40 °C the highest frequency is 4.01 GHz, below 4.8 GHz, and at ff and 125 °C the lowest is 3.65 GHz, above 3.2 GHz.
+At that stage no change was made to `circuits/bias.sp`, and the crossed case was left to the logic, which searches again when it loses lock. The model bench's crossed rows then stood unmet, and the attempts below take the slope out of the ring itself, so that the band kept at one end still reaches 4.0 GHz at the other.
+
+## Where the ring's slope came from
+
+These are schematic figures at tt, band 12 and vctrl 0.35 V, from `oscillator_frequency` in `benches/blocks.py`, with the converter of the jitter note's attempt 4 and the bias block as they were. In scratch copies only, the fixed share was then replaced by an ideal current of its size at 25 °C (158.9 µA), and then the control share too (55.5 µA).
+
+| Ring (GHz) | −40 °C | 25 °C | 125 °C | 125 °C over −40 °C |
+|---|---|---|---|---|
+| As it was | 3.207 | 3.962 | 5.170 | 1.61 |
+| Fixed share temperature-flat | 3.669 | 3.970 | 4.552 | 1.24 |
+| Both shares temperature-flat | 3.740 | 3.970 | 4.440 | 1.19 |
+
+The fixed share, sixteen copies of nbias and so of the beta multiplier's PTAT current, carried 123, 159 and 219 µA at the three temperatures, and the control share 49.7, 55.5 and 65.3 µA. The fixed share gave most of the rise and the control share a small part, and the ring itself still ran 19% faster at 125 °C than at −40 °C on the same current. The frequency moved by about 0.6% for each 1% of current, so a flat ring needed a fixed share of about 1.16 and 0.69 times its 25 °C size at −40 and 125 °C. A gate-source voltage across a resistor falls by only about 0.12%/K (1.07 and 0.88 times), and a sum of it and the PTAT current falls more slowly still. nbias is therefore three parts of a CTAT current less a share of the core's PTAT current, which falls faster than either part.
+
+## Attempts
+
+Each attempt keeps the beta multiplier's core, the pump reference, the preset ladder and its buffer as they were. It adds a CTAT current in `circuits/bias.sp`, the gate-source voltage of an 8-fin nmos_lvt at 0.3 µA/fin forced across an ideal resistor by a follower, and takes nbias from three times that current less a copy of the core's current. Every figure is from the schematic. The model figures are from `signoff sim signoff/alcmash.toml model` at each corner, and the frequencies at band 12 and 0.35 V from `oscillator_frequency`. The jitter is the model bench's estimate from simulated sensitivities and device noise. The lock point is that of 4.000244 GHz (N 16, word 0000000001) on the model bench's curve of band 12, against the middle vpreset, which is 0.3495 V at tt.
+
+| Attempt | Change | tt ring at band 12, 0.35 V, −40/25/125 °C (GHz) | tt lock point from vpreset | Jitter at tt (ps) | Kept |
+|---|---|---|---|---|---|
+| 1 | CTAT over 56 kΩ, the sink one core copy (4 fins), the converter of the jitter note's attempt 4 | 3.934, 4.001, 4.228 | +1.0 mV | 6.40 | no, replaced by 2 |
+| 2 | Bias of 1, with the converter of the jitter note's attempt 6 and its fixed share's resistor at 222 Ω (was 235 Ω) | 3.942, 4.013, 4.211 | −2.3 mV | 3.44 | no, ss fmax only 0.7% over its row |
+| 3 | As 2, with the sink at three quarters of a core copy (3 fins), the CTAT resistor at 59 kΩ and the follower at 7 fins | 3.918, 4.017, 4.267 | −3.4 mV | 3.43 | yes |
+
+Attempt 3 first ran with the follower at 8 fins. Its pump bench then lost an operating point at ff, and a 9-fin follower lost one in the model bench at ss (`doc/failures/bias-ctat-operating-point.md`), so it has 7 fins. The follower does not set the current, and nbias moved by under 0.1%. The model, oscillator and pump figures of attempt 3 below are from the 7-fin runs, and its ring and side figures from `oscillator_frequency` with 8 fins. The 8-fin model and oscillator figures differed from them by at most 0.02 MHz, 0.01 dB, 0.3 mV and 0.02 GHz.
+
+The crossed rows and their neighbours from the model bench, in MHz and dB (band and pump code of the crossed cases in brackets):
+
+| Attempt, corner | bandwidth, peaking | code −1, code +1 | cold to hot | hot to cold | CPU minutes |
+|---|---|---|---|---|---|
+| 1, tt | 5.54, 1.05 | 5.26/1.08, 5.82/1.03 | 5.26/1.08 (12, 21) | 5.90/1.02 (11, 24) | 8.8 |
+| 1, ss | 5.80, 0.93 | 5.57/0.92, 6.02/0.97 | 5.05/0.92 (15, 22) | 5.98/0.96 (14, 25) | 3.7 |
+| 1, ff | 5.27, 1.42 | 5.00/1.47, 5.55/1.38 | 5.14/1.44 (7, 21) | 5.61/1.37 (5, 24) | 4.4 |
+| 2, tt | 5.38, 1.07 | 5.08/1.10, 5.68/1.04 | 4.97/1.11 (12, 19) | 5.86/1.02 (11, 23) | 8.1 |
+| 2, ss | 5.74, 0.93 | 5.50/0.91, 5.96/0.96 | 4.95/0.92 (15, 20) | 6.00/0.96 (14, 24) | 3.9 |
+| 2, ff | 5.44, 1.39 | 5.14/1.44, 5.74/1.35 | 5.05/1.46 (7, 20) | 5.48/1.39 (5, 23) | 6.4 |
+| 3, tt | 5.37, 1.07 | 5.07/1.10, 5.67/1.04 | 4.81/1.13 (12, 19) | 6.10/1.00 (11, 24) | 9.5 |
+| 3, ss | 5.72, 0.93 | 5.49/0.91, 5.95/0.96 | 4.80/0.93 (15, 20) | 5.98/0.96 (14, 24) | 4.0 |
+| 3, ff | 5.17, 1.44 | 4.88/1.49, 5.47/1.39 | 4.67/1.53 (7, 19) | 5.70/1.36 (5, 24) | 7.5 |
+
+The oscillator bench (`signoff sim signoff/alcmash.toml vco`), fmin, fmax and overlap, with no latched start in any run:
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| Before | 1.817 GHz, 5.829 GHz, 77.7% | 1.813 GHz, 5.573 GHz, 60.0% | 2.043 GHz, 6.436 GHz, 87.1% |
+| 1 | not run | 1.418 GHz, 4.872 GHz, 71.3% | not run |
+| 2 | 1.829 GHz, 5.865 GHz, 78.3% | 1.405 GHz, 4.834 GHz, 72.0% | 2.541 GHz, 7.206 GHz, 83.7% |
+| 3 | 1.831 GHz, 5.869 GHz, 78.2% | 1.427 GHz, 4.875 GHz, 71.4% | 2.522 GHz, 7.179 GHz, 83.9% |
+
+The ring no longer gains speed from heat, so at ss, which runs at 125 °C, its top fell from 5.57 to about 4.87 GHz. Attempt 2 left 0.7% above the 4.8 GHz row there. Attempt 3 subtracts less of the PTAT current, which gives the hot end back some current: the ss top rose to 4.875 GHz for a tt slope of −2.5% to +6.2% against −1.8% to +4.9%, and every crossed row kept at least 0.9 MHz and 0.47 dB of margin.
+
+Two side figures, outside the signed-off corners, from `oscillator_frequency`:
+
+| Attempt | Top of band 15 at ss, −40 °C, vctrl 0.515 V | Bottom of band 0 at ff, 125 °C, vctrl 0.15 V |
+|---|---|---|
+| Before | 4.004 GHz | 3.65 GHz |
+| 1 | 4.755 GHz | 2.779 GHz |
+| 2 | 4.773 GHz | 2.766 GHz |
+| 3 | 4.747 GHz | 2.819 GHz |
+
+The bottom of band 0 at ff and 125 °C now meets 3.2 GHz. The top of band 15 at ss and −40 °C still misses 4.8 GHz by about 1%.
+
+## What is in the tree
+
+Attempt 3. At band 12 and 0.35 V the ring moves from −40 to 125 °C by −2.4% to +6.9% of its 25 °C frequency at ss, −2.5% to +6.2% at tt and −2.2% to +5.4% at ff, against −19.9% to +32.6%, −19.1% to +30.5% and −17.5% to +27.1% before. nbias gives 11.2, 10.1 and 8.2 µA at −40, 25 and 125 °C at tt. The fixed share's filter is 1 MΩ and 20 pF as before, so it still settles with a time constant of 20 µs after the bias starts.
+
+The pump bench (`signoff sim signoff/alcmash.toml pump`) gives the same pump reference and vpreset as before, and every row of it passes with each bias block that was tried to the end.
+
+| Bias | Mismatch tt, ss, ff | Trim sign errors | Failed bias starts | Bias and pump power tt, ss, ff |
+|---|---|---|---|---|
+| Before | 1.24%, 1.85%, 1.78% | 0 | 0 | 363, 375, 394 µW |
+| Attempts 1 and 2 | 1.24%, 1.85%, 1.71% | 0 | 0 | 370, 378, 405 µW |
+| Attempt 3 | 1.24%, 1.83%, 1.85% | 0 | 0 | 369, 377, 404 µW |
+
+With the converter of the jitter note's attempt 6 back in the tree, the jitter estimate at tt is 3.43 ps: the converter and bias on the starving rails 2.04 ps, the ring's own devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps and the buffers 0.05 ps. Its fixed share's resistor went from 235 to 222 Ω, so that with the new nbias the typical lock point at 4.000244 GHz sits 3.4 mV below vpreset (0.3461 V), where that converter first put it 25.6 mV above. The loop bench was not run on attempt 3.
