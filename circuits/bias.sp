@@ -33,26 +33,9 @@ Cwire_kick kick vss {cwire}
 Noff_p pcore en vdd vdd pmos_rvt l=21n nfin=1 $ pull pcore to vdd
 Noff_n ncore enb vss vss nmos_rvt l=21n nfin=1 $ pull ncore to vss
 
-* Force a gate-source voltage across a resistor
-* The ring runs faster when hot at a fixed current, so its fixed share must fall with temperature. The
-* gate-source voltage of a device in weak inversion falls by about 0.12%/K, and this current with it.
-Nctat_bias ctat_drive pcore vdd vdd pmos_lvt l=42n nfin=4 $ 2.5 uA, matches core_p1
-Nctat_sense ctat_drive ctat_gate vss vss nmos_lvt l=42n nfin=8 $ 0.3 uA/fin, gm/ID 32 at 0.24 V (gmid.csv, nmos_lvt tt 42 nm): deep weak inversion for the steepest fall
-Nctat_follow ctat_top ctat_drive ctat_gate vss nmos_slvt l=42n nfin=7 $ 0.6 uA/fin at 0.20 V (gmid.csv, nmos_slvt tt 42 nm) keeps ctat_drive near 0.44 V, 0.17 V of drain room for ctat_bias at ss and -40 C
-Rctat ctat_gate vss {59k*res_scale} $ 0.24 V over it gives 4.0 uA at tt, chosen with the sink below for the ring's slope
-Nctat_diode ctat_top ctat_top vdd vdd pmos_lvt l=42n nfin=4 $ 1 uA/fin, 0.30 V (gmid.csv, pmos_lvt tt 42 nm)
-Cctat_drive ctat_drive vss {20f*cap_scale} $ dominant pole of the two-device loop
-Noff_ctat ctat_drive enb vss vss nmos_rvt l=21n nfin=1 $ hold the follower off while disabled
-Cwire_ctat_drive ctat_drive vss {cwire}
-Cwire_ctat_gate ctat_gate vss {cwire}
-Cwire_ctat_top ctat_top vss {cwire}
-
-* Make nbias from three CTAT parts less three quarters of a PTAT part
-* Subtracting the core's current makes the sum fall faster than the CTAT current alone: nbias gives 11.2, 10.1
-* and 8.2 uA at -40, 25 and 125 C at tt, against 7.6, 9.8 and 13.5 uA from the core alone.
-Nnbias_c nbias ctat_top vdd vdd pmos_lvt l=42n nfin=12 $ 3 times ctat_diode for 12 uA, at the diode's drain voltage
-Nnbias_s nbias ncore vss vss nmos_lvt l=42n nfin=3 $ sinks 1.9 uA, three quarters of core_n1
-Nnbias nbias nbias vss vss nmos_rvt l=21n nfin=2 $ 5 uA/fin, 0.41 V (gmid.csv, nmos_rvt tt 21 nm), as the ring's mirrors
+* Make nbias
+Nnbias_p nbias pcore vdd vdd pmos_lvt l=42n nfin=16 $ 4 times core_p1 for 10 uA
+Nnbias nbias nbias vss vss nmos_rvt l=21n nfin=2 $ 5 uA/fin, 0.41 V (gmid.csv, nmos_rvt tt 21 nm)
 Nnbias_off nbias enb vss vss nmos_rvt l=21n nfin=1 $ pull nbias low while disabled
 
 * Make pbias

@@ -56,7 +56,7 @@ Each attempt keeps the beta multiplier's core, the pump reference, the preset la
 |---|---|---|---|---|---|
 | 1 | CTAT over 56 kΩ, the sink one core copy (4 fins), the converter of the jitter note's attempt 4 | 3.934, 4.001, 4.228 | +1.0 mV | 6.40 | no, replaced by 2 |
 | 2 | Bias of 1, with the converter of the jitter note's attempt 6 and its fixed share's resistor at 222 Ω (was 235 Ω) | 3.942, 4.013, 4.211 | −2.3 mV | 3.44 | no, ss fmax only 0.7% over its row |
-| 3 | As 2, with the sink at three quarters of a core copy (3 fins), the CTAT resistor at 59 kΩ and the follower at 7 fins | 3.918, 4.017, 4.267 | −3.4 mV | 3.43 | yes |
+| 3 | As 2, with the sink at three quarters of a core copy (3 fins), the CTAT resistor at 59 kΩ and the follower at 7 fins | 3.918, 4.017, 4.267 | −3.4 mV | 3.43 | no, the ss lock point lies 21.8 mV above vpreset (below) |
 
 Attempt 3 first ran with the follower at 8 fins. Its pump bench then lost an operating point at ff, and a 9-fin follower lost one in the model bench at ss (`doc/failures/bias-ctat-operating-point.md`), so it has 7 fins. The follower does not set the current, and nbias moved by under 0.1%. The model, oscillator and pump figures of attempt 3 below are from the 7-fin runs, and its ring and side figures from `oscillator_frequency` with 8 fins. The 8-fin model and oscillator figures differed from them by at most 0.02 MHz, 0.01 dB, 0.3 mV and 0.02 GHz.
 
@@ -96,9 +96,9 @@ Two side figures, outside the signed-off corners, from `oscillator_frequency`:
 
 The bottom of band 0 at ff and 125 °C now meets 3.2 GHz. The top of band 15 at ss and −40 °C still misses 4.8 GHz by about 1%.
 
-## What is in the tree
+## Attempt 3
 
-Attempt 3. At band 12 and 0.35 V the ring moves from −40 to 125 °C by −2.4% to +6.9% of its 25 °C frequency at ss, −2.5% to +6.2% at tt and −2.2% to +5.4% at ff, against −19.9% to +32.6%, −19.1% to +30.5% and −17.5% to +27.1% before. nbias gives 11.2, 10.1 and 8.2 µA at −40, 25 and 125 °C at tt. The fixed share's filter is 1 MΩ and 20 pF as before, so it still settles with a time constant of 20 µs after the bias starts.
+At band 12 and 0.35 V the ring moves from −40 to 125 °C by −2.4% to +6.9% of its 25 °C frequency at ss, −2.5% to +6.2% at tt and −2.2% to +5.4% at ff, against −19.9% to +32.6%, −19.1% to +30.5% and −17.5% to +27.1% before. nbias gives 11.2, 10.1 and 8.2 µA at −40, 25 and 125 °C at tt. The fixed share's filter is 1 MΩ and 20 pF as before, so it still settles with a time constant of 20 µs after the bias starts.
 
 The pump bench (`signoff sim signoff/alcmash.toml pump`) gives the same pump reference and vpreset as before, and every row of it passes with each bias block that was tried to the end.
 
@@ -108,4 +108,13 @@ The pump bench (`signoff sim signoff/alcmash.toml pump`) gives the same pump ref
 | Attempts 1 and 2 | 1.24%, 1.85%, 1.71% | 0 | 0 | 370, 378, 405 µW |
 | Attempt 3 | 1.24%, 1.83%, 1.85% | 0 | 0 | 369, 377, 404 µW |
 
-With the converter of the jitter note's attempt 6 back in the tree, the jitter estimate at tt is 3.43 ps: the converter and bias on the starving rails 2.04 ps, the ring's own devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps and the buffers 0.05 ps. Its fixed share's resistor went from 235 to 222 Ω, so that with the new nbias the typical lock point at 4.000244 GHz sits 3.4 mV below vpreset (0.3461 V), where that converter first put it 25.6 mV above. The loop bench was not run on attempt 3.
+With the converter of the jitter note's attempt 6 back in the tree, the jitter estimate at tt is 3.43 ps: the converter and bias on the starving rails 2.04 ps, the ring's own devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps and the buffers 0.05 ps. Its fixed share's resistor went from 235 to 222 Ω, so that with the new nbias the typical lock point at 4.000244 GHz sits 3.4 mV below vpreset (0.3461 V), where that converter first put it 25.6 mV above.
+
+## Why attempt 3 is not in the tree
+
+The loop bench (`signoff sim signoff/alcmash.toml loop --corner X`, schematic with the fitted oscillator and divider) ran on attempt 3 at every corner. The ten transistor cycles were clean at every corner, and the lock figure of the 0.7 µs settling run was 44.3 ps at tt and 12.5 ps at ff, but 226.0 ps at ss, against 100 ps, which fails lock_corners. At ss the band search keeps band 14, whose lock point at 4.000244 GHz lies at 0.3544 V, 21.8 mV above vpreset (0.3326 V), and C1 must charge by that offset through R1 with a time constant of R1·C1 = 482 ns at ss's passive scale. At ff the lock point lies 13 mV above vpreset, but there R1·C1 is 214 ns. The model, run on attempt 3's ss parameters from vpreset, gave 250 ps. Before attempt 3 the ss lock point lay 3 mV below vpreset.
+
+The model says how far from vpreset the preset may start: with the lock figure near 7.6 ps a millivolt at tt and 11.4 ps a millivolt at ss, the lock point must lie within about 13 mV of the preset at tt and 9 mV at ss. The band search leaves the lock point anywhere within half a band step of vpreset, about 20 mV, so no shift of the ring's frequency puts every corner's lock point for this one target inside those windows, and other targets would miss anyway. The fix is the preset itself: the logic must preset the filter near the lock voltage that its gain counts already give (`loop-preset-offset.md`), which needs preset taps finer than the present 50 mV.
+
+So the bias block and converter went back to those before the attempts, and the four crossed rows and the jitter row stay unmet until the preset is fixed. Attempt 3's netlists are in the project's history, in the commit that adds the CTAT current to `circuits/bias.sp`.
+

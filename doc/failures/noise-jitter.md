@@ -25,4 +25,10 @@ Attempts 5 to 7 were estimated with the loop parameters measured on each tree, s
 
 With attempt 6 (band 12, pump code 20, lock at 0.375 V, κ 1.00 per volt), the estimate gives 3.4 ps: the converter and bias 2.0 ps, the ring's devices 1.5 ps, R1 1.3 ps, R3 1.4 ps, the pump 1.1 ps, the buffers under 0.1 ps. The largest source left is the pstarve reference at 1.5 ps, because its noise moves both rails. Attempt 7 takes it to 1.0 ps by doubling its current, for about 0.5 mW more. The converter draws 1.55 mA at the lock at typical, against 0.69 mA before.
 
-Attempt 6 was taken out again. Its larger fixed share moved the typical lock point at 4.000244 GHz from 12 mV to 25.6 mV above vpreset, and the loop bench's 0.7 µs settling run, which starts from vpreset, then ended with a lock figure of 160.9 ps against the 100 ps row at tt (`signoff sim signoff/alcmash.toml loop --corner tt`, schematic with the fitted oscillator and divider). The note `loop-preset-offset.md` has the details. The converter in the tree is that of attempt 4, and the row stays unmet at 6.5 ps until the preset starts the loop near its lock point, so that attempt 6 can go back in. The netlist of attempt 6 is not kept in the tree.
+Attempt 6 was taken out once. Its larger fixed share moved the typical lock point at 4.000244 GHz from 12 mV to 25.6 mV above vpreset, and the loop bench's 0.7 µs settling run, which starts from vpreset, then ended with a lock figure of 160.9 ps against the 100 ps row at tt (`signoff sim signoff/alcmash.toml loop --corner tt`, schematic with the fitted oscillator and divider). The note `loop-preset-offset.md` has the details.
+
+| Attempt | Converter and bias (ps) | Total (ps) | Kept |
+|---|---|---|---|
+| 8. Attempt 6 with its fixed-share resistor at 222 Ω, on the bias block's temperature-flat nbias of attempt 3 in `blocks-temperature-gain.md` | 2.04 | 3.43 | no, see below |
+
+With attempt 8 the typical lock point lay 3.4 mV below vpreset, at 0.3461 V (band 12, pump code 20, κ 0.976 per volt), and the estimate gave 3.43 ps: the converter and bias 2.04 ps, the ring's devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps, the buffers 0.05 ps, and 3.57 ps in fractional mode. It met the row with 0.57 ps of margin. But at ss its lock point lay 21.8 mV above vpreset, and the loop bench's settling run there ended at 226.0 ps against 100 ps, so attempt 8 was taken out with the temperature-flat bias. The converter in the tree is that of attempt 4 again, at 6.5 ps. Both wait for a preset near the lock point, and attempt 8's netlists are in the project's history.
