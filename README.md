@@ -25,7 +25,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
 | lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 61.0 | 35.5 | 46.9 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| step_agreement, model against transistors on the settling run (%) | at most 20 | 15.35 | 5.64 | 3.57 | model and schematic, loop |
+| step_agreement, model against transistors on the settling run (%) | at most 20 | 15.36 | 5.64 | 3.57 | model and schematic, loop |
 | bandwidth (MHz) | 3.5 to 7 | 5.36 | 5.85 | 5.21 | model |
 | peaking (dB) | at most 2 | 1.07 | 0.94 | 1.43 | model |
 | bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.07, 5.64 | 5.69, 6.00 | 4.86, 5.57 | model |
@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
 | mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
 
-The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other (see the loop model below). The quadrature, static phase error, reference spur, power and flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
+The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps), but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). The quadrature, static phase error, reference spur, power and flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
 
 Both planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, and `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact.
 
@@ -58,9 +58,9 @@ Other figures of the same run:
 | least Kvco/f over the bands (per volt) | 0.793 | 0.512 | 0.973 | schematic, vco |
 | Icp at the calibrated code (µA) | 10.73 | 14.54 | 10.72 | schematic, model |
 | fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
-| ten-cycle start, ring after the first correction of its voltage (ppm from the target) | 18 | −32 | 30 | schematic, loop |
-| ten-cycle run, model against transistors (ps) | 9.4 | 5.8 | 11.5 | model and schematic, loop |
-| whole transistor deck, seconds per simulated ns at 2 ps | 15.4 | 15.3 | 15.7 | schematic, loop |
+| ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 15 | 0 | 189 | schematic, loop |
+| ten-cycle run, model against transistors (ps) | 6.6 | 6.5 | 14.4 | model and schematic, loop |
+| whole transistor deck, seconds per simulated ns at 3 ps | 11.1 | 10.8 | 11.1 | schematic, loop |
 | Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | schematic, pump |
 | trim step (nA) | 40.8 | 36.1 | 53.2 | schematic, pump |
 | vpreset (V) | 0.350 | 0.333 | 0.368 | schematic, pump |
@@ -109,7 +109,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make benchmark-model` | Times 1 ms of loop in the model on one core |
 | `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
 
-The clean-clone `.ci/run` that gave the results above took 48 minutes on eight cores and 190.9 CPU-minutes in all, as `.ci/run` printed them. The wall time is above the 45 minutes aimed at. The three slowest benches are the loop bench at its three corners: about 35 minutes at ff, where the settling run stalls at a 20 ps step and runs again at 10 ps (1935 s), about 29 minutes at tt and about 26 minutes at ss, each with its ten-cycle run (about 14 minutes) beside its settling run. The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
+The clean-clone `.ci/run` that gave the results above took 36 minutes on eight cores and 169.1 CPU-minutes in all, as `.ci/run` printed them. The three slowest benches are the loop bench at its three corners: about 25 minutes at ff, 23 at tt and 21 at ss, each with its ten-cycle run (595 to 610 s) beside its settling run (1090 to 1277 s). At ff KLU found no operating point for the settling run, and the run went through with ngspice's own solver. A loop corner costs about 30 CPU-minutes, above the 20 aimed at, since the settling run's time points gather at the detector and buffer edges (`doc/loop_cost.md`). The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -250,7 +250,7 @@ At typical the estimate misses the 4 ps row. These figures are from the model be
 | total, `jitter_ps` | 6.48 |
 | fractional mode with the modulator's quantisation, `frac_jitter_ps` | 6.56 |
 
-The converter sets the figure. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. It waits for a preset at the lock point (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
+The converter sets the figure. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. On a temperature-flat nbias it gave 3.43 ps with the typical lock point 3.4 mV from vpreset, but the slow corner's 21.8 mV, with a lock figure of 226.0 ps there. Both wait for a preset near the lock point, which needs preset taps finer than the present 50 mV, chosen by the logic from its gain counts (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
 
 ![Phase noise by source at typical](doc/phase_noise.png)
 

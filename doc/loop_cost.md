@@ -1,16 +1,14 @@
 # Cost of the transistor loop
 
-The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates 54.9 ns of the whole deck (every block as transistors, one ngspice thread).
+The specification allows a closed-loop settling run with the oscillator and divider fitted at the corner only where the whole transistor deck would take over 30 minutes a corner. The loop bench decides this at each corner from its own ten-cycle run, which simulates 54.9 ns of the whole deck (every block as transistors, one ngspice thread, at a largest step of 3 ps).
 
-| Corner | Seconds per simulated ns at 2 ps | Projected 0.7 us settling run |
+| Corner | Seconds per simulated ns at 3 ps | Projected 0.7 us settling run |
 |---|---|---|
-| tt | 15.4 | 180 minutes |
-| ss | 15.3 | 179 minutes |
-| ff | 15.7 | 183 minutes |
+| tt | 11.1 | 130 minutes |
+| ss | 10.8 | 127 minutes |
+| ff | 11.1 | 129 minutes |
 
-These come from the clean-clone `.ci/run` of this version, in which every bench ran at once on eight cores. A run of the loop bench alone gave 8.8 to 10.8 s per ns at tt, so the figure moves with the machine's load, and the projection is well past 30 minutes either way.
-
-The settling run therefore uses the fitted oscillator and divider at every corner, and the bench prints `settling_fitted = 1` with the projection.
+These come from the clean-clone `.ci/run` of this version, in which every bench ran at once on eight cores. A run of the loop bench beside fewer other runs gave 7.2 s per ns at tt, so the figure moves with the machine's load, and the projection is well past 30 minutes either way.
 
 ## What a corner costs
 
@@ -21,7 +19,7 @@ The bench measures the blocks first with `benches/blocks.py` (band search, oscil
 | tt | 393 s at 3 ps | 804 s | 20 ps, 0.03 fC, KLU |
 | ff | 448 s at 3 ps | 947 s | 20 ps, 0.03 fC, ngspice's own solver after KLU found no operating point |
 
-The ss corner was not run alone with these settings. In the clean-clone run before them, with the ten-cycle run at 2 ps and the settling run at 0.01 fC, a corner took 840 to 861 s for the ten-cycle run and 1441 to 1595 s for the settling run, and ff 1935 s, because its 20 ps run stalled at its start and ran again at 10 ps (`doc/failures/loop-fitted-start-edge.md`). Device evaluation is 88% of a settling run, and 277 transistors are evaluated at every time point, so what is left is the number of time points.
+In the clean-clone run of this version, with every bench running at once on eight cores, the ten-cycle runs took 610, 595 and 608 s and the settling runs 1227, 1090 and 1277 s at tt, ss and ff, and at ff KLU again found no operating point for the settling run. The ss corner was not run alone with these settings. In the clean-clone run before them, with the ten-cycle run at 2 ps and the settling run at 0.01 fC, a corner took 840 to 861 s for the ten-cycle run and 1441 to 1595 s for the settling run, and ff 1935 s, because its 20 ps run stalled at its start and ran again at 10 ps (`doc/failures/loop-fitted-start-edge.md`). Device evaluation is 88% of a settling run, and 277 transistors are evaluated at every time point, so what is left is the number of time points.
 
 ## The settling run
 
@@ -47,7 +45,7 @@ Earlier, at 0.1 fC and 20 ps, one divided edge at tt lay 0.319 ps from the 10 ps
 
 ## The ten-cycle run
 
-The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 ps where that stalls. Each starts at the control voltage where the transistor ring, run alone at the same step, runs at the target within about 20 ppm after three corrections, because the ring's frequency moves with the step (at tt, 4.00723 GHz at 2 ps and 4.00672 GHz at 3 ps at the same voltage). Runs of this deck at tt, each from its own start voltage:
+The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 ps where that stalls. Each starts at the control voltage that three corrections give from runs of the transistor ring alone at the same step, because the ring's frequency moves with the step (at tt, 4.00723 GHz at 2 ps and 4.00672 GHz at 3 ps at the same voltage). In the clean-clone run the last voltage measured before the third correction was 15, 0 and 189 ppm from the target at tt, ss and ff. Runs of this deck at tt, each from its own start voltage:
 
 | Step | Time points | Time errors (ps) | Pump charges (fC) |
 |---|---|---|---|
