@@ -53,7 +53,7 @@ The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 p
 | 3 ps | 18,526 | 20.2, 519.8, 14.5, 254.1, 491.5, −23.5, 456.5, −60.1, 170.0, 402.0 | 0.495, 5.949, 0.428, 3.099, 5.654, −0.126, 5.279, −0.682, 2.194, 4.696 |
 | 5 ps | 12,523 | 20.0, 519.4, 13.4, 252.5, 489.1, −26.6, 453.0, −64.0, 165.3, 397.3 | 0.499, 5.944, 0.425, 3.092, 5.625, −0.215, 5.246, −0.716, 2.148, 4.646 |
 
-Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in all three. At 3 ps every charge lies within 0.03 fC of the 2 ps run's, and at 5 ps one lies 0.08 fC off, while the 5 ps run took as long as the 3 ps one. At ff the 5 ps run stalled at 0.17 ns, and the 3 ps run ran through with every charge within 0.04 fC of the clean-clone run's at 2 ps. The ss corner was not compared.
+Counts (18, 14, 17, 17, 14, 18, 14, 17, 17, 14) and signs are the same in all three. At 3 ps every charge lies within 0.03 fC of the 2 ps run's, and at 5 ps one lies 0.08 fC off, while the 5 ps run took as long as the 3 ps one. At ff the 5 ps run stalled at 0.17 ns, and the 3 ps run ran through with every charge within 0.04 fC of the earlier clean-clone run's at 2 ps. At ss the clean-clone run of this version, at 3 ps, gave the same counts and signs as that earlier run at 2 ps, with every charge within 0.04 fC (cycle 6, the smallest, −0.046 fC against −0.013 fC at a time error of −7.4 ps against −5.9 ps).
 
 ## No probe run
 
