@@ -48,7 +48,7 @@ Plan review
    * - 7
      - A whole-transistor settling run may take 25 to 60 minutes a corner.
      - serious
-     - The loop bench times its ten-cycle transistor run, projects the 0.35 us settling run from it, and where that passes 30 minutes settles with the oscillator and divider fitted at the corner.
+     - The loop bench times its ten-cycle transistor run, projects the 0.7 us settling run from it, and where that passes 30 minutes settles with the oscillator and divider fitted at the corner.
      - Loop bench figures ``transistor_seconds_per_ns``, ``projected_transistor_minutes`` and ``settling_fitted``.
    * - 8
      - Lock detection with wide windows misses slips, and a stopped divider clock reads as the last good count.
