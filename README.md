@@ -203,7 +203,7 @@ The step durations come from the logic bench's cold starts around the model at t
 | 9.2 Gb/s | 4.6 GHz | fractional | 18 | 409 | 146.5 kHz |
 | 9.6 Gb/s | 4.8 GHz | fractional | 19 | 205 | 48.8 kHz |
 
-`make logic-sweep` starts the whole loop from cold at all 161 targets. In its one recorded run at typical, made with a bias wait of 256 cycles (the model has no bias transient, so the wait only delays the search) and an earlier case file, every target locked with no restart, in bands 9 to 15 with codes 21 to 23 and vctrl at lock from 0.306 to 0.394 V (model). It took 25 CPU-minutes then, and takes about three times as long with the present bias wait.
+`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the present case file and bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
 
 ## The modulator
 
