@@ -114,7 +114,7 @@ With the converter of the jitter note's attempt 6 back in the tree, the jitter e
 
 The loop bench (`signoff sim signoff/alcmash.toml loop --corner X`, schematic with the fitted oscillator and divider) ran on attempt 3 at every corner. The ten transistor cycles were clean at every corner, and the lock figure of the 0.7 µs settling run was 44.3 ps at tt and 12.5 ps at ff, but 226.0 ps at ss, against 100 ps, which fails lock_corners. At ss the band search keeps band 14, whose lock point at 4.000244 GHz lies at 0.3544 V, 21.8 mV above vpreset (0.3326 V), and C1 must charge by that offset through R1 with a time constant of R1·C1 = 482 ns at ss's passive scale. At ff the lock point lies 13 mV above vpreset, but there R1·C1 is 214 ns. The model, run on attempt 3's ss parameters from vpreset, gave 250 ps. Before attempt 3 the ss lock point lay 3 mV below vpreset.
 
-The model says how far from vpreset the preset may start: with the lock figure near 7.6 ps a millivolt at tt and 11.4 ps a millivolt at ss, the lock point must lie within about 13 mV of the preset at tt and 9 mV at ss. The band search leaves the lock point anywhere within half a band step of vpreset, about 20 mV, so no shift of the ring's frequency puts every corner's lock point for this one target inside those windows, and other targets would miss anyway. The fix is the preset itself: the logic must preset the filter near the lock voltage that its gain counts already give (`loop-preset-offset.md`), which needs preset taps finer than the present 50 mV.
+The model says how far from vpreset the preset may start: with the lock figure near 7.6 ps a millivolt at tt and 11.4 ps a millivolt at ss, the lock point must lie within about 13 mV of the preset at tt and 9 mV at ss. The band search leaves the lock point anywhere within half a band step of vpreset, which at typical reaches 45 mV over the targets from 3.2 to 4.8 GHz (`make logic-sweep`, model), so no shift of the ring's frequency puts every corner's lock point for this one target inside those windows, and other targets would miss anyway. The fix is the preset itself: the logic must preset the filter near the lock voltage that its gain counts already give (`loop-preset-offset.md`), which needs preset taps finer than the present 50 mV.
 
 So the bias block and converter went back to those before the attempts, and the four crossed rows and the jitter row stay unmet until the preset is fixed. Attempt 3's netlists are in the project's history, in the commit that adds the CTAT current to `circuits/bias.sp`.
 
