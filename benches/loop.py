@@ -45,13 +45,13 @@ RING_SETTLE = 0.5e-9
 # ngspice's default charge tolerance, 10 fC, is a hundred times the charge on a femtofarad node, so the
 # step never shortened at an edge: at ff the run stalled at 5 ps after a detector edge overshot the supply.
 # At 20 ps and 0.03 fC every detector edge lay within 0.13 ps of the runs at 0.01 fC (20 ps at tt and ss,
-# 10 ps at ff), with the lock figure within 0.05 ps, for 55% of their time points. At 0.1 fC one edge at tt
+# 10 ps at ff), with the lock figure within 0.05 ps, on 17 to 37% fewer time points. At 0.1 fC one edge at tt
 # lay 0.32 ps off, and ngspice ended a run at ff early without an error. At 30 ps the run took 5% less time
 # than at 20 ps, and at 50 ps ngspice ended it early.
 FITTED_TRIALS = ((20e-12, 3e-17), (20e-12, 1e-17), (10e-12, 1e-17), (5e-12, 1e-18))
 # The ten transistor cycles run at 3 ps, and at 2 ps where that stalls. Started at the control voltage where
-# the ring runs at the target at the run's own step, the 3 ps run at tt gave the 2 ps run's counts and signs,
-# with every pump charge within 0.03 fC. At 5 ps one charge lay 0.08 fC off and the run stalled at ff.
+# the ring runs at the target at the run's own step, the 3 ps runs at tt, ss and ff gave the 2 ps runs' counts
+# and signs, with every pump charge within 0.04 fC. At 5 ps one charge lay 0.08 fC off and the run stalled at ff.
 TEN_CYCLE_STEPS = (3e-12, 2e-12)
 PRELOAD_CYCLES = 1000
 # The modulator's ratio register, clock to output and wire, in place of d_cosim's default of 1 ns

@@ -109,7 +109,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make benchmark-model` | Times 1 ms of loop in the model on one core |
 | `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
 
-The clean-clone `.ci/run` that gave the results above took 36 minutes on eight cores and 169.1 CPU-minutes in all, as `.ci/run` printed them. The three slowest benches are the loop bench at its three corners: about 25 minutes at ff, 23 at tt and 21 at ss, each with its ten-cycle run (595 to 610 s) beside its settling run (1090 to 1277 s). At ff KLU found no operating point for the settling run, and the run went through with ngspice's own solver. A loop corner costs about 30 CPU-minutes, above the 20 aimed at, since the settling run's time points gather at the detector and buffer edges (`doc/loop_cost.md`). The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
+The clean-clone `.ci/run` that gave the results above took 36 minutes on eight cores and 169.1 CPU-minutes in all, as `.ci/run` printed them. The three slowest benches are the loop bench at its three corners: about 25 minutes at ff, 23 at tt and 21 at ss, each with its ten-cycle run (595 to 610 s) beside its settling run (1090 to 1277 s). At ff KLU found no operating point for the settling run, and the run went through with ngspice's own solver. A loop corner costs about 33 CPU-minutes by that run's figures (its two runs' 1685 to 1885 s and about 3 minutes of block runs), above the 20 aimed at, since the settling run's time points gather at the detector and buffer edges (`doc/loop_cost.md`). The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 

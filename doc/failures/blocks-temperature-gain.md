@@ -108,7 +108,7 @@ The pump bench (`signoff sim signoff/alcmash.toml pump`) gives the same pump ref
 | Attempts 1 and 2 | 1.24%, 1.85%, 1.71% | 0 | 0 | 370, 378, 405 µW |
 | Attempt 3 | 1.24%, 1.83%, 1.85% | 0 | 0 | 369, 377, 404 µW |
 
-With the converter of the jitter note's attempt 6 back in the tree, the jitter estimate at tt is 3.43 ps: the converter and bias on the starving rails 2.04 ps, the ring's own devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps and the buffers 0.05 ps. Its fixed share's resistor went from 235 to 222 Ω, so that with the new nbias the typical lock point at 4.000244 GHz sits 3.4 mV below vpreset (0.3461 V), where that converter first put it 25.6 mV above.
+With the converter of the jitter note's attempt 6, the jitter estimate at tt was 3.43 ps: the converter and bias on the starving rails 2.04 ps, the ring's own devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps and the buffers 0.05 ps. Its fixed share's resistor went from 235 to 222 Ω, so that with the new nbias the typical lock point at 4.000244 GHz sat 3.4 mV below vpreset (0.3461 V), where that converter first put it 25.6 mV above.
 
 ## Why attempt 3 is not in the tree
 
