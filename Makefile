@@ -7,7 +7,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots test check clean
+.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots crossings wire-load-study test check clean
 
 all: venv tables rtl spiceinit loop
 
@@ -49,6 +49,24 @@ loop-corners: venv rtl
 # Start the loop from cold at every target from 3.2 to 4.8 GHz, about 25 CPU-minutes
 logic-sweep: venv
 	$(PYTHON) benches/logic.py --full-sweep
+
+# Run each block's shortest bench at the four corner crossings, about 100 CPU-minutes
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := vco pfd pump divider quadrature model
+crossings: venv rtl
+	@status=0; for crossing in $(CROSSINGS); do \
+		echo "make: crossing $$crossing"; \
+		signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --out build/crossings/$$crossing || status=1; \
+	done; \
+	$(PYTHON) tools/crossings.py build/crossings || status=1; \
+	exit $$status
+
+# Run every analog bench at every corner with the wire loads doubled, about 200 CPU-minutes
+WIRE_BENCHES := vco pfd pump divider quadrature power model loop
+wire-load-study: venv rtl
+	@status=0; signoff sim signoff/alcmash.toml $(WIRE_BENCHES) --at cwire=3e-16 --out build/wire_loads || status=1; \
+	$(PYTHON) tools/wire_loads.py --base build/signoff/alcmash --doubled build/wire_loads || status=1; \
+	exit $$status
 
 # Time 1 ms of loop in the model on one core
 benchmark-model: venv

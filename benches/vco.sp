@@ -65,6 +65,11 @@ Ndivider_down divider_load tap 0 0 nmos_rvt l=21n nfin=4
 Ndivider_up divider_load tap vdd vdd pmos_rvt l=21n nfin=4
 Cdivider divider_load 0 {1f*cap_scale}
 
+* Load the nets between blocks as the top level does
+Cwire_nbias nbias 0 {cwire}
+Cwire_pbias pbias 0 {cwire}
+Cwire_tap tap 0 {cwire}
+
 * Start differentially, or latched as one loop of eight inverters
 * The latched start carries a 10 mV split on stage 1, since an exactly symmetric start cannot leave the common mode.
 .ic v(xosc.ring1p)={vdd} v(xosc.ring1n)={latched*(vdd-0.01)}
