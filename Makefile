@@ -7,7 +7,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots crossings wire-load-study test check clean
+.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots crossings wire-load-study quadrature-sigma quadrature-sensitivity quadrature-expanded test check clean
 
 all: venv tables rtl spiceinit loop
 
@@ -67,6 +67,19 @@ wire-load-study: venv rtl
 	@status=0; signoff sim signoff/alcmash.toml $(WIRE_BENCHES) --at cwire=3e-16 --out build/wire_loads || status=1; \
 	$(PYTHON) tools/wire_loads.py --base build/signoff/alcmash --doubled build/wire_loads || status=1; \
 	exit $$status
+
+# Estimate the quadrature spacing sigma over 64 seeds at typical, about 21 CPU-minutes
+quadrature-sigma: venv
+	$(PYTHON) tools/quadrature_sigma.py --seeds 64
+
+# Shift each ring and buffer device by 20 mV either way, about 8 CPU-minutes
+quadrature-sensitivity: venv
+	$(PYTHON) tools/quadrature_sensitivity.py
+
+# Check expanded fingers against collapsed ones at the 64-seed run's points, about 22 CPU-minutes
+quadrature-expanded: venv
+	$(PYTHON) tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record collapsed_tt_32.json
+	$(PYTHON) tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record expanded_tt_32.json --expand
 
 # Time 1 ms of loop in the model on one core
 benchmark-model: venv

@@ -81,9 +81,10 @@ class Mismatch:
 
     A device of m = M stands for M copies. Expanded, it becomes M instances with a draw each. Collapsed,
     it keeps m = M with one offset, the mean of the same M draws, whose sigma is sigma_v over the root of M.
+    The map extra adds its offset to every copy of each device it names by path.
     """
 
-    def __init__(self, text, seed, sigma_v=SIGMA_V, expand=False):
+    def __init__(self, text, seed, sigma_v=SIGMA_V, expand=False, extra=None):
         if not (isinstance(seed, int) and seed >= 0):
             raise MismatchError(f"seed {seed!r} is not a whole number of at least 0")
         if not (sigma_v >= 0 and math.isfinite(sigma_v)):
@@ -94,6 +95,12 @@ class Mismatch:
         self.expand = expand
         self.offsets = {}
         self.written = {}
+        self.extra = {}
+        for path, offset in (extra or {}).items():
+            if not (isinstance(offset, (int, float)) and math.isfinite(offset)):
+                raise MismatchError(f"the added offset of {path} is {offset!r}, not a number")
+            self.extra[path.lower()] = float(offset)
+        self.unused = set(self.extra)
 
     def instance(self, line, prefix=""):
         """An instance line of the bench, pointed at its own copy of the subcircuit."""
@@ -126,7 +133,8 @@ class Mismatch:
 
     def device(self, words, path):
         copies, rest = copies_of(words)
-        offsets = draws(self.seed, path, copies, self.sigma_v)
+        offsets = draws(self.seed, path, copies, self.sigma_v) + self.extra.get(path, 0.0)
+        self.unused.discard(path)
         if self.expand:
             lines = []
             for index, offset in enumerate(offsets):
@@ -143,8 +151,10 @@ class Mismatch:
         return "\n".join(self.written.values())
 
 
-def mismatched(text, instance_lines, seed, sigma_v=SIGMA_V, expand=False):
+def mismatched(text, instance_lines, seed, sigma_v=SIGMA_V, expand=False, extra=None):
     """The bench's instance lines pointed at seeded copies, the copies, and each device's offset."""
-    mismatch = Mismatch(text, seed, sigma_v, expand)
+    mismatch = Mismatch(text, seed, sigma_v, expand, extra)
     lines = [mismatch.instance(line) for line in instance_lines]
+    if mismatch.unused:
+        raise MismatchError(f"no device below the instances is named {', '.join(sorted(mismatch.unused))}")
     return lines, mismatch.definitions(), mismatch.offsets

@@ -102,3 +102,24 @@ def test_offset_reaches_the_device(tmp_path):
     print(f"mismatch: offset {offset * 1e3:.2f} mV moves the current from {currents[0] * 1e6:.3f} to {currents[1] * 1e6:.3f} uA")
     assert abs(currents[1] / currents[0] - 1) > 0.02
     assert np.sign(currents[1] - currents[0]) == np.sign(offset)
+
+
+def test_added_offsets_shift_one_device():
+    print("mismatch: an added offset on one device, with no draws")
+    _, definitions, offsets = mismatch.mismatched(NETLIST, ["xa a b vdd vss pair"], seed=0, sigma_v=0,
+                                                  extra={"xa.xsecond.ndown": 0.02})
+    assert offsets["xa.xsecond.ndown"] == pytest.approx(0.02)
+    assert offsets["xa.xfirst.ndown"] == 0 and offsets["xa.xsecond.nup"] == 0
+    assert "delvtrand=2.000000e-02" in definitions
+    _, _, drawn = mismatch.mismatched(NETLIST, ["xa a b vdd vss pair"], seed=4)
+    _, _, shifted = mismatch.mismatched(NETLIST, ["xa a b vdd vss pair"], seed=4, extra={"xa.xfirst.nup": -0.01})
+    assert shifted["xa.xfirst.nup"] == pytest.approx(drawn["xa.xfirst.nup"] - 0.01)
+    assert shifted["xa.xfirst.ndown"] == drawn["xa.xfirst.ndown"]
+
+
+def test_added_offsets_must_name_a_device():
+    print("mismatch: refused added offsets")
+    with pytest.raises(mismatch.MismatchError, match="xa.xthird"):
+        mismatch.mismatched(NETLIST, ["xa a b vdd vss pair"], seed=1, extra={"xa.xthird.ndown": 0.02})
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.mismatched(NETLIST, ["xa a b vdd vss pair"], seed=1, extra={"xa.xfirst.ndown": float("nan")})

@@ -1,0 +1,323 @@
+"""Quadrature bench"""
+
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import blocks, mismatch, quadrature_measure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+N_INTEGER = 19
+WORD = 205
+TARGET_HZ = (N_INTEGER + WORD / blocks.WORD_STEPS) * blocks.REFERENCE_HZ
+SEEDS = tuple(range(1, 17))
+FREQUENCY_TOLERANCE = 0.02
+# Settle the ring's start for this long, then time this many cycles at this largest step
+SETTLE = 0.8e-9
+CYCLES = 6
+STEP = 5e-12
+# Probe a seed's frequency over a shorter run; move vctrl until the ring runs within TUNE_NEAR of the target
+PROBE_SETTLE = 0.3e-9
+PROBE_CYCLES = 2
+PROBE_STRETCH = (1, 4)
+PROBE_LEAST_EDGES = 3
+TUNE_NEAR = 0.01
+TUNE_TRIES = 3
+# Tighter charge tolerance for a run whose step stalls
+TRIES = ("", blocks.TIGHT_OPTIONS)
+INSTANCES = ("xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias",
+             "xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator")
+
+
+class BenchError(RuntimeError):
+    """The bench cannot give a figure, with its cause."""
+
+
+def say(text):
+    print(f"quadrature: {text}", flush=True)
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}, not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def netlist_text(corner):
+    """The cells and the oscillator above them, as mismatch reads them."""
+    return corner.netlist.read_text() + "\n" + (ROOT / "circuits" / "oscillator.sp").read_text()
+
+
+def instances(corner, seed, expand=False, offsets=None):
+    """The IP's instance lines and any subcircuit copies they need, with each device's offset.
+
+    seed None gives the circuit with no offsets. offsets, a map from device path to volts, adds
+    to the seeded draws (or to zero), for the sensitivity run.
+    """
+    if seed is None and not offsets:
+        return list(INSTANCES), "", {}
+    lines, definitions, drawn = mismatch.mismatched(netlist_text(corner), list(INSTANCES), 0 if seed is None else seed,
+                                                    sigma_v=0 if seed is None else mismatch.SIGMA_V, expand=expand,
+                                                    extra=offsets)
+    return lines, definitions, drawn
+
+
+def deck(corner, band, vctrl, run, lines, definitions, stop, step, options):
+    vdd = corner.vdd
+    return f"""* alcmash quadrature {run}
+{blocks.includes(corner, None, ["circuits/oscillator.sp"])}
+{definitions}
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+{blocks.codes("band", band, 4, vdd)}
+{blocks.logic_level("en", vdd)}
+{blocks.psel_lines(0, vdd)}
+Vcontrol control vss {vctrl}
+Rcontrol control vctrl 10k
+{chr(10).join(lines)}
+Cload0 ck0 vss {blocks.RING_LOAD}
+Cload90 ck90 vss {blocks.RING_LOAD}
+Cload180 ck180 vss {blocks.RING_LOAD}
+Cload270 ck270 vss {blocks.RING_LOAD}
+{blocks.tap_load()}
+{blocks.ring_start("xoscillator")}
+{blocks.converter_nodesets(corner, vctrl)}
+{options}
+.tran 1p {stop:.6g} 0 {step}
+.control
+set num_threads=1
+run
+wrdata {run}.data v(ck0) v(ck90) v(ck180) v(ck270)
+.endc
+.end
+"""
+
+
+def run_case(corner, band, vctrl, name, seed=None, expand=False, offsets=None, step=STEP, cycles=CYCLES,
+             settle=SETTLE, folder=None, tolerance=FREQUENCY_TOLERANCE):
+    """Spacing errors (s), period (s) and CPU seconds of one run of the oscillator."""
+    folder = Path(folder or corner.folder / "runs")
+    lines, definitions, _ = instances(corner, seed, expand, offsets)
+    # Run two cycles past the last one timed, so its closing edges fall inside the run
+    stop = float(f"{settle + (cycles + 2) / TARGET_HZ:.6g}")
+    cause = f"{name}" if seed is None else f"{name} (seed {seed})"
+
+    def make(run, level):
+        return deck(corner, band, vctrl, run, lines, definitions, stop, step, TRIES[level])
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done, _ = blocks.simulate_or_tighten(folder, name, make, len(TRIES))
+        time_points, waves = blocks.read_columns(folder / f"{done}.data", list(measure.PHASES))
+    except blocks.BlockError as error:
+        raise BenchError(f"{cause}: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if time_points[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{cause}: the transient stopped at {time_points[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+
+    # Time the phases and check the ring runs at the target
+    try:
+        errors, period = measure.spacings(time_points, waves, corner.vdd / 2, settle, cycles)
+    except measure.SpacingError as error:
+        raise BenchError(f"{cause}: {error}") from None
+    offset = 1 / (period * TARGET_HZ) - 1
+    if abs(offset) > tolerance:
+        raise BenchError(f"{cause}: the ring runs at {1e-9 / period:.4f} GHz, {offset:+.2%} from the target "
+                         f"{TARGET_HZ / 1e9:.5f} GHz")
+    return errors, period, seconds
+
+
+def calibrate(corner):
+    """Band, control voltage and curve fit as the band search and the curve give them at the target."""
+    band, counts = blocks.band_search(corner, N_INTEGER, WORD)
+    voltages, frequencies = blocks.oscillator_curve(corner, band)
+    vctrl, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, TARGET_HZ)
+    say(f"{corner.name}: band {band}, lock at {vctrl:.4f} V, kappa {kappa:.4f} per volt")
+    return band, vctrl, np.polyfit(np.asarray(voltages) - corner.vdd / 2, frequencies, 3), counts
+
+
+class Tuning:
+    """The band and control voltage at which a seeded ring runs at the target.
+
+    The bias block's and converter's offsets move the fixed share of every stage's current together,
+    which moves the frequency by tens of percent and not the spacings. The loop removes that: the band
+    search picks the band and the loop sets vctrl. Here the seed's ring is taken as the calibrated
+    band's curve plus a frequency offset, and each band as that scaled by the band's frequency at
+    vpreset against the calibrated band's, read off a line through the periods of the bands that the
+    band search ran. A short probe at the calibrated point gives the first offset. The band is the one
+    whose frequency at vpreset lies nearest the target, and vctrl the point where the band's curve
+    meets the target. Each measured run more than TUNE_NEAR from the target gives the offset again at
+    its own point, and a new band only where vctrl would leave the control range.
+    """
+
+    def __init__(self, corner, band, vctrl, curve, band_counts):
+        self.corner, self.band, self.vctrl, self.curve = corner, band, vctrl, curve
+        self.vpreset = blocks.vpreset_levels(corner)["middle"]
+        self.grid = np.linspace(blocks.CURVE_MARGIN, corner.vdd - blocks.CURVE_MARGIN, 2001)
+        self.shape = np.polyval(curve, self.grid - corner.vdd / 2)
+        if np.any(np.diff(self.shape) <= 0):
+            raise BenchError("the calibrated band's fitted curve does not rise over the control range")
+
+        # Fit the period at vpreset as a line in the band code
+        bands = sorted(band_counts)
+        if len(bands) < 2:
+            raise BenchError(f"the band search ran {len(bands)} band, too few to place the others")
+        periods = [1 / blocks.oscillator_frequency(corner, code, self.vpreset) for code in bands]
+        line = np.polyfit(bands, periods, 1)
+        if line[0] >= 0:
+            raise BenchError(f"the period at vpreset does not fall with the band code over bands {bands}")
+        codes = np.arange(blocks.calibration.HIGHEST_BAND + 1)
+        self.ratios = np.polyval(line, band) / np.polyval(line, codes)
+
+    def at(self, vctrl):
+        return float(np.polyval(self.curve, vctrl - self.corner.vdd / 2))
+
+    def offset(self, band, vctrl, frequency_hz):
+        """The seed's offset from a run at a band and vctrl, in the calibrated band's terms."""
+        return frequency_hz / self.ratios[band] - self.at(vctrl)
+
+    def choose(self, offset_hz, band=None):
+        """Band and vctrl at the target for a ring offset_hz above the calibrated curve; a given band is kept
+        unless its control range cannot reach the target."""
+        wanted = TARGET_HZ / self.ratios - offset_hz
+        reachable = (wanted >= self.shape[0]) & (wanted <= self.shape[-1])
+        if band is None or not reachable[band]:
+            at_preset = self.ratios * (self.at(self.vpreset) + offset_hz)
+            band = int(np.argmin(np.abs(np.log(np.maximum(at_preset, 1.0) / TARGET_HZ))))
+        return band, float(np.interp(wanted[band], self.shape, self.grid))
+
+
+def probe(corner, band, vctrl, name, seed, expand):
+    """The seed's frequency as a share of the target, from ck0's edges in a short run, longer for a slow ring."""
+    folder = corner.folder / "runs"
+    lines, definitions, _ = instances(corner, seed, expand)
+    cause = f"{name} (seed {seed})"
+    for stretch in PROBE_STRETCH:
+        run = f"{name}_probe{stretch}"
+        stop = float(f"{PROBE_SETTLE + stretch * (PROBE_CYCLES + 1) / TARGET_HZ:.6g}")
+
+        def make(run, level):
+            return deck(corner, band, vctrl, run, lines, definitions, stop, STEP, TRIES[level])
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            done, _ = blocks.simulate_or_tighten(folder, run, make, len(TRIES))
+            time_points, waves = blocks.read_columns(folder / f"{done}.data", list(measure.PHASES))
+        except blocks.BlockError as error:
+            raise BenchError(f"{cause}: {error}") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        if time_points[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{cause}: the probe stopped at {time_points[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+        try:
+            edges = measure.rising_crossings(time_points, waves["ck0"], corner.vdd / 2)
+        except measure.SpacingError as error:
+            raise BenchError(f"{cause}: {error}") from None
+        edges = edges[edges > PROBE_SETTLE]
+        if edges.size >= PROBE_LEAST_EDGES:
+            return (edges.size - 1) / (edges[-1] - edges[0]) / TARGET_HZ, seconds
+    raise BenchError(f"{cause}: ck0 rises {edges.size} times from {PROBE_SETTLE * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                     "so the ring does not oscillate")
+
+
+def run_seed(tuning, seed, name=None, expand=False, cycles=CYCLES, step=STEP):
+    """Spacing errors, period, band, vctrl and CPU seconds of a seed run at the target."""
+    corner = tuning.corner
+    name = name or f"seed{seed}"
+
+    # Probe the seed at the calibrated point
+    share, seconds = probe(corner, tuning.band, tuning.vctrl, name, seed, expand)
+    band, vctrl = tuning.band, tuning.vctrl
+    if abs(share - 1) > TUNE_NEAR:
+        band, vctrl = tuning.choose(tuning.offset(band, vctrl, share * TARGET_HZ))
+    say(f"seed {seed}: runs at {share:.4f} of the target at band {tuning.band}, so band {band} at {vctrl:.4f} V")
+
+    # Measure, and move vctrl while the ring misses the target
+    for attempt in range(TUNE_TRIES + 1):
+        last = attempt == TUNE_TRIES
+        try:
+            errors, period, spent = run_case(corner, band, vctrl, f"{name}_try{attempt}", seed=seed, expand=expand,
+                                             cycles=cycles, step=step,
+                                             tolerance=FREQUENCY_TOLERANCE if last else math.inf)
+        except BenchError as error:
+            if "too few" not in str(error):
+                raise
+            # Time a ring too slow for the measured cycles over a longer probe, and refuse it
+            share, _ = probe(corner, band, vctrl, f"{name}_slow{attempt}", seed, expand)
+            raise BenchError(f"seed {seed}: the ring runs at {share * TARGET_HZ / 1e9:.4f} GHz, {share - 1:+.2%} from "
+                             f"the target, at band {band} and {vctrl:.4f} V") from None
+        seconds += spent
+        miss = 1 / (period * TARGET_HZ) - 1
+        if abs(miss) <= TUNE_NEAR or (last and abs(miss) <= FREQUENCY_TOLERANCE):
+            return errors, period, band, vctrl, seconds
+        moved = tuning.choose(tuning.offset(band, vctrl, 1 / period), band)
+        if moved == (band, vctrl):
+            raise BenchError(f"seed {seed}: the ring runs {miss:+.2%} from the target at band {band} and {vctrl:.4f} V, "
+                             "and no band within the control range reaches it")
+        band, vctrl = moved
+        say(f"seed {seed}: {miss:+.2%} from the target, so band {band} at {vctrl:.4f} V")
+    raise BenchError(f"seed {seed}: the ring runs {miss:+.2%} from the target at band {band} after {TUNE_TRIES} moves")
+
+
+def picoseconds(values):
+    return " ".join(f"{value * 1e12:+.3f}" for value in values)
+
+
+def main():
+    try:
+        corner = blocks.corner_from_environment()
+        say(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, {TARGET_HZ / 1e9:.5f} GHz")
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        band, vctrl, curve, counts = calibrate(corner)
+        tuning = Tuning(corner, band, vctrl, curve, counts)
+        figure("band", band)
+        figure("lock_voltage_v", vctrl)
+
+        # Measure the circuit with no offsets
+        errors, period, seconds = run_case(corner, band, vctrl, "systematic")
+        say(f"no offsets: {1e-9 / period:.5f} GHz, spacings {picoseconds(errors)} ps, {seconds:.1f} s")
+        systematic, _ = measure.worst(errors)
+        figure("systematic_ps", systematic * 1e12)
+        for index, value in enumerate(errors):
+            figure(f"systematic_{measure.PHASES[index]}_ps", value * 1e12)
+
+        # Run every seed, and refuse the figure if any seed fails
+        table, failures = [], []
+        for seed in SEEDS:
+            try:
+                errors, period, seed_band, seed_vctrl, seconds = run_seed(tuning, seed)
+            except BenchError as error:
+                say(f"seed {seed} failed: {error}")
+                failures.append(str(error))
+                continue
+            table.append(errors)
+            worst, where = measure.worst(errors)
+            say(f"seed {seed}: {1e-9 / period:.5f} GHz at band {seed_band} and {seed_vctrl:.4f} V, "
+                f"spacings {picoseconds(errors)} ps, {seconds:.1f} s")
+            figure(f"seed{seed}_ps", worst * 1e12)
+        if failures:
+            raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed, so no worst is given: " + "; ".join(failures))
+
+        # Give the worst and the spread
+        worst, where = measure.worst(table)
+        seed, spacing = SEEDS[where // len(measure.PHASES)], where % len(measure.PHASES)
+        say(f"worst: seed {seed}, spacing from {measure.PHASES[spacing]}")
+        figure("error_ps", worst * 1e12)
+        figure("spacing_sigma_ps", measure.spacing_sigma(table) * 1e12)
+        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (ended.ru_utime + ended.ru_stime) - (started.ru_utime + started.ru_stime)
+        figure("cpu_s", cpu + time.process_time())
+    except (BenchError, blocks.BlockError, mismatch.MismatchError, measure.SpacingError) as error:
+        print(f"quadrature: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
