@@ -75,7 +75,8 @@ foreach offset_ps -1500 -100 -20 -5 0 5 20 100
     let cycle_count = 2
   end
   reset
-  tran 0.5p 8.7n 0 1p
+  * A largest step of 2 ps gave the same error counts and widths within 0.1 ps of 1 ps at tt, ss and ff, at 56% of the time.
+  tran 0.5p 8.7n 0 2p
   let half = v(vdd)[0]/2
   let up_sum = 0
   let dn_sum = 0
