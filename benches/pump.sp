@@ -1,15 +1,13 @@
 * Charge pump, filter and bias bench
-.include ../circuits/bias.sp
-.include ../circuits/pump.sp
-.include ../circuits/filter.sp
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-
-.param vdd=0.7 res_scale=1 cap_scale=1 cwire=0.15f
 .param level_step={(vdd-0.3)/8}
 
 * Tighten the charge and truncation tolerances
 * With the defaults the supply ramps and enable edges of the bias copies collapse the time step.
 .option chgtol=1e-18 trtol=5
+
+* Give the nodes of the trim's off switches a DC path, or the operating point fails at ff and -40 C
+* At 10 GOhm the leak on vcp is below 0.04 nA. At 1 TOhm the operating point still failed at ff with the pump_mirror fault.
+.option rshunt=1e10
 
 * Supply the blocks under test
 vsup vdd 0 {vdd}
@@ -219,6 +217,13 @@ if end_time lt 1599n
   echo "error: the transient stopped at $&end_time s"
   quit 1
 end
+
+* Take the filter's own current out of vhold's, since C1 recharges through R1 for hundreds of ns after each vcp step
+* A 0 V source in series with the pump read the same, but took five times as long at tt.
+let r1_value = @r.xfilter.r1[resistance]
+let r3_value = @r.xfilter.r3[resistance]
+let c2_value = @c.xfilter.c2[capacitance]
+let pump_current = i(vhold) + (v(vcp) - v(xfilter.zero)) / r1_value + (v(vcp) - v(vctrl)) / r3_value + c2_value * deriv(v(vcp))
 let level = 0
 while level < 9
   set index = "$&level"
@@ -242,7 +247,7 @@ while level < 9
     let from = window[2 * slot]
     let to = window[2 * slot + 1]
     let average = -1e30
-    meas tran average avg i(vhold) from=$&from to=$&to
+    meas tran average avg pump_current from=$&from to=$&to
     if average lt -1e29
       let failures[0] = failures[0] + 1
     end
@@ -279,7 +284,7 @@ while code < 31
   let from = 10n + 20n * code + 10n
   let to = from + 9n
   let average = -1e30
-  meas tran average avg i(vhold) from=$&from to=$&to
+  meas tran average avg pump_current from=$&from to=$&to
   if average lt -1e29
     let failures[0] = failures[0] + 1
   end

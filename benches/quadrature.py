@@ -288,22 +288,19 @@ def main():
         for index, value in enumerate(errors):
             figure(f"systematic_{measure.PHASES[index]}_ps", value * 1e12)
 
-        # Run every seed, and refuse the figure if any seed fails
-        table, failures = [], []
+        # Run every seed, and stop at the first that fails, naming it
+        # The bench stops there rather than running the rest, to keep a failing corner's cost in CI down.
+        table = []
         for seed in SEEDS:
             try:
                 errors, period, seed_band, seed_vctrl, seconds = run_seed(tuning, seed)
             except BenchError as error:
-                say(f"seed {seed} failed: {error}")
-                failures.append(str(error))
-                continue
+                raise BenchError(f"seed {seed} of {len(SEEDS)} failed, so no worst is given: {error}") from None
             table.append(errors)
             worst, where = measure.worst(errors)
             say(f"seed {seed}: {1e-9 / period:.5f} GHz at band {seed_band} and {seed_vctrl:.4f} V, "
                 f"spacings {picoseconds(errors)} ps, {seconds:.1f} s")
             figure(f"seed{seed}_ps", worst * 1e12)
-        if failures:
-            raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed, so no worst is given: " + "; ".join(failures))
 
         # Give the worst and the spread
         worst, where = measure.worst(table)

@@ -81,9 +81,9 @@ Nup_steer vcp up_gate up_y vdd pmos_slvt l=42n nfin=128 $ 0.25 uA/fin at code 32
 Nup_dummy dummy upb_gate up_y vdd pmos_slvt l=42n nfin=128 $ matches up_steer
 
 * Steer the down current
-Ndn_gate_p dn_gate dnb ncas vdd pmos_slvt l=21n nfin=8 $ on level ncas, only 0.26 V of drive, 8 fins for 20 ps
+Ndn_gate_p dn_gate dnb ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, only 0.26 V of drive, 14 fins turn the steer on near the up side's time at every corner
 Ndn_gate_n dn_gate dnb vss vss nmos_rvt l=21n nfin=1 $ off level vss
-Ndnb_gate_p dnb_gate dn ncas vdd pmos_slvt l=21n nfin=8 $ on level ncas, matches dn_gate_p
+Ndnb_gate_p dnb_gate dn ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, matches dn_gate_p
 Ndnb_gate_n dnb_gate dn vss vss nmos_rvt l=21n nfin=1 $ off level vss
 Ndn_steer vcp dn_gate dn_x vss nmos_slvt l=42n nfin=128 $ 0.25 uA/fin at code 32, 0.17 V (gmid.csv, nmos_slvt tt 42 nm), 42 nm doubles the cascode gain
 Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=128 $ matches dn_steer
@@ -157,24 +157,24 @@ Ntrim_mirror trim_p trim_p vdd vdd pmos_lvt l=42n nfin=29 $ 40 nA/fin, deep weak
 
 * Sink the bleed for negative codes
 Nsink_unit0 sink_d0 trim_n vss vss nmos_lvt l=42n nfin=1 m=1 $ 1 steps of 40 nA, weak inversion
-Nsink_on0 sink_sum trim0 sink_d0 vss nmos_lvt l=21n nfin=1 $ passes nA only
+Nsink_on0 sink_sum trim0 sink_d0 vss nmos_rvt l=21n nfin=1 $ passes nA only, rvt like the source side
 Nsink_unit1 sink_d1 trim_n vss vss nmos_lvt l=42n nfin=1 m=2 $ 2 steps of 40 nA, weak inversion
-Nsink_on1 sink_sum trim1 sink_d1 vss nmos_lvt l=21n nfin=1 $ passes nA only
+Nsink_on1 sink_sum trim1 sink_d1 vss nmos_rvt l=21n nfin=1 $ passes nA only, rvt like the source side
 Nsink_unit2 sink_d2 trim_n vss vss nmos_lvt l=42n nfin=1 m=4 $ 4 steps of 40 nA, weak inversion
-Nsink_on2 sink_sum trim2 sink_d2 vss nmos_lvt l=21n nfin=1 $ passes nA only
+Nsink_on2 sink_sum trim2 sink_d2 vss nmos_rvt l=21n nfin=1 $ passes nA only, rvt like the source side
 Nsink_unit3 sink_d3 trim_n vss vss nmos_lvt l=42n nfin=1 m=8 $ 8 steps of 40 nA, weak inversion
-Nsink_on3 sink_sum trim3 sink_d3 vss nmos_lvt l=21n nfin=1 $ passes nA only
+Nsink_on3 sink_sum trim3 sink_d3 vss nmos_rvt l=21n nfin=1 $ passes nA only, rvt like the source side
 Nsink_sign vcp trim4b sink_sum vss nmos_lvt l=21n nfin=1 $ on for trim4 low
 
 * Source the bleed for positive codes
 Nsource_unit0 source_d0 trim_p vdd vdd pmos_lvt l=42n nfin=1 m=1 $ 1 steps of 40 nA, weak inversion
-Nsource_on0 source_sum trim0b source_d0 vdd pmos_lvt l=21n nfin=1 $ passes nA only
+Nsource_on0 source_sum trim0b source_d0 vdd pmos_rvt l=21n nfin=1 $ passes nA only, rvt since off lvt switches leaked about 20 nA at ss
 Nsource_unit1 source_d1 trim_p vdd vdd pmos_lvt l=42n nfin=1 m=2 $ 2 steps of 40 nA, weak inversion
-Nsource_on1 source_sum trim1b source_d1 vdd pmos_lvt l=21n nfin=1 $ passes nA only
+Nsource_on1 source_sum trim1b source_d1 vdd pmos_rvt l=21n nfin=1 $ passes nA only, rvt since off lvt switches leaked about 20 nA at ss
 Nsource_unit2 source_d2 trim_p vdd vdd pmos_lvt l=42n nfin=1 m=4 $ 4 steps of 40 nA, weak inversion
-Nsource_on2 source_sum trim2b source_d2 vdd pmos_lvt l=21n nfin=1 $ passes nA only
+Nsource_on2 source_sum trim2b source_d2 vdd pmos_rvt l=21n nfin=1 $ passes nA only, rvt since off lvt switches leaked about 20 nA at ss
 Nsource_unit3 source_d3 trim_p vdd vdd pmos_lvt l=42n nfin=1 m=8 $ 8 steps of 40 nA, weak inversion
-Nsource_on3 source_sum trim3b source_d3 vdd pmos_lvt l=21n nfin=1 $ passes nA only
+Nsource_on3 source_sum trim3b source_d3 vdd pmos_rvt l=21n nfin=1 $ passes nA only, rvt since off lvt switches leaked about 20 nA at ss
 Nsource_sign vcp trim4b source_sum vdd pmos_lvt l=21n nfin=1 $ on for trim4 high
 
 * Load the local nets
