@@ -7,7 +7,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots crossings wire-load-study quadrature-sigma quadrature-sensitivity quadrature-expanded test check clean
+.PHONY: all venv tables rtl spiceinit loop loop-corners logic-sweep benchmark-model plots crossings wire-load-study quadrature-sigma quadrature-sensitivity quadrature-expanded frequency-spread test check clean
 
 all: venv tables rtl spiceinit loop
 
@@ -80,6 +80,10 @@ quadrature-sensitivity: venv
 quadrature-expanded: venv
 	$(PYTHON) tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record collapsed_tt_32.json
 	$(PYTHON) tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record expanded_tt_32.json --expand
+
+# Spread of the ring's starving currents and the pump reference over 64 seeds at each corner, about 3 CPU-minutes
+frequency-spread: venv
+	for corner in tt ss ff; do $(PYTHON) tools/frequency_spread.py $$corner || exit $$?; done
 
 # Time 1 ms of loop in the model on one core
 benchmark-model: venv

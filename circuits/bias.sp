@@ -7,11 +7,15 @@ Nen_n enb en vss vss nmos_rvt l=21n nfin=1 $ logic only, 1 fin (delay.csv, 1 fin
 Cwire_enb enb vss {cwire}
 
 * Mirror the beta-multiplier core
-Ncore_p1 ncore pcore vdd vdd pmos_lvt l=42n nfin=4 $ 0.6 uA/fin, gm/ID 23 (gmid.csv, pmos_lvt tt 42 nm)
-Ncore_n1 ncore ncore vss vss nmos_lvt l=42n nfin=4 $ 0.6 uA/fin, gm/ID 28 (gmid.csv, nmos_lvt tt 42 nm)
-Ncore_p2 pcore pcore vdd vdd pmos_lvt l=42n nfin=4 $ matches core_p1
-Ncore_n2 pcore ncore source vss nmos_lvt l=42n nfin=32 $ 8 times core_n1, 74 mV across the resistor in weak inversion
-Rcore source vss {27k*res_scale} $ 2.5 uA a branch at tt, sized from simulation
+* Each matched device is drawn as 1-fin copies, each with its own threshold offset. The core carries 16 times
+* its first current at the same density, since it amplifies its mirror errors into the current.
+Ncore_p1 ncore pcore core_p1_source vdd pmos_lvt l=42n nfin=1 m=64 $ 0.6 uA/fin, gm/ID 23 (gmid.csv, pmos_lvt tt 42 nm), 64 copies for matching
+Rcore_p1 vdd core_p1_source {2.05k*res_scale} $ 82 mV at tt takes the mirror's gm/ID from 23 to 8
+Ncore_n1 ncore ncore vss vss nmos_lvt l=42n nfin=1 m=64 $ 0.6 uA/fin, gm/ID 28 (gmid.csv, nmos_lvt tt 42 nm), 64 copies for matching
+Ncore_p2 pcore pcore core_p2_source vdd pmos_lvt l=42n nfin=1 m=64 $ matches core_p1
+Rcore_p2 vdd core_p2_source {2.05k*res_scale} $ matches rcore_p1
+Ncore_n2 pcore ncore source vss nmos_lvt l=42n nfin=1 m=2048 $ 32 times core_n1 at 0.02 uA/fin, gm/ID 38 (gmid.csv, nmos_lvt tt 42 nm): 101 mV across the resistor, so each offset counts for less
+Rcore source vss {2.529k*res_scale} $ 40 uA a branch at tt, sized from simulation so the fixed share keeps its level
 Cwire_pcore pcore vss {cwire}
 Cwire_ncore ncore vss {cwire}
 Cwire_source source vss {cwire}
@@ -34,12 +38,14 @@ Noff_p pcore en vdd vdd pmos_rvt l=21n nfin=1 $ pull pcore to vdd
 Noff_n ncore enb vss vss nmos_rvt l=21n nfin=1 $ pull ncore to vss
 
 * Make nbias
-Nnbias_p nbias pcore vdd vdd pmos_lvt l=42n nfin=16 $ 4 times core_p1 for 10 uA
-Nnbias nbias nbias vss vss nmos_rvt l=21n nfin=2 $ 5 uA/fin, 0.41 V (gmid.csv, nmos_rvt tt 21 nm)
+Nnbias_p nbias pcore nbias_p_source vdd pmos_lvt l=42n nfin=1 m=128 $ twice core_p1 for 80 uA
+Rnbias_p vdd nbias_p_source {1.025k*res_scale} $ the core's drop at twice its current
+Nnbias nbias nbias nbias_source vss nmos_rvt l=21n nfin=1 m=64 $ 1.25 uA/fin, gm/ID 24 (gmid.csv, nmos_rvt tt 21 nm), 64 copies for matching
+Rnbias nbias_source vss {930*res_scale} $ 74 mV takes gm/ID to 9, and this PTAT drop makes up the lower density, so nbias stays at 0.41 V
 Nnbias_off nbias enb vss vss nmos_rvt l=21n nfin=1 $ pull nbias low while disabled
 
 * Make pbias
-Npbias_n pbias ncore vss vss nmos_lvt l=42n nfin=16 $ 4 times core_n1 for 10 uA
+Npbias_n pbias ncore vss vss nmos_lvt l=42n nfin=16 $ 16 fins at core_n1's density for 10 uA
 Npbias pbias pbias vdd vdd pmos_rvt l=21n nfin=2 $ 5 uA/fin, 0.43 V (gmid.csv, pmos_rvt tt 21 nm)
 Npbias_off pbias en vdd vdd pmos_rvt l=21n nfin=1 $ pull pbias high while disabled
 
@@ -52,15 +58,16 @@ Cwire_reference reference vss {cwire}
 Cwire_divide_top divide_top vss {cwire}
 
 * Force vdd/6 across the reference resistor
-Ntail_ref tail_ref pcore vdd vdd pmos_lvt l=42n nfin=4 $ 2.5 uA tail, matches core_p1
-Nin_ref_a mirror_ref reference tail_ref vdd pmos_rvt l=42n nfin=2 $ 0.6 uA/fin, gm/ID 22 (gmid.csv, pmos_rvt tt 42 nm), rvt keeps the tail above the output
-Nin_ref_b drive_ref sense_ref tail_ref vdd pmos_rvt l=42n nfin=2 $ matches in_ref_a
-Nload_ref_a mirror_ref mirror_ref vss vss nmos_rvt l=42n nfin=2 $ 0.33 V diode, near the output level
-Nload_ref_b drive_ref mirror_ref vss vss nmos_rvt l=42n nfin=2 $ matches load_ref_a
-Ccomp_ref drive_ref vss {50f*cap_scale} $ dominant pole of the reference loop
-Nfollow_ref icp_ref drive_ref sense_ref vss nmos_slvt l=42n nfin=4 $ 1 uA/fin, 0.22 V (gmid.csv, nmos_slvt tt 42 nm)
-Rref sense_ref vss {29.17k*res_scale} $ vdd/6 over it gives 4 uA at tt
-Nicp_ref icp_ref icp_ref vdd vdd pmos_rvt l=42n nfin=2 $ 2 uA/fin, 0.40 V (gmid.csv, pmos_rvt tt 42 nm)
+Ntail_ref tail_ref pcore tail_ref_source vdd pmos_lvt l=42n nfin=1 m=16 $ 10 uA tail at the core's density
+Rtail_ref vdd tail_ref_source {8.2k*res_scale} $ the core's drop at a quarter of its current
+Nin_ref_a mirror_ref reference tail_ref vdd pmos_rvt l=42n nfin=1 m=8 $ 8 copies for matching, 0.6 uA/fin, gm/ID 22 (gmid.csv, pmos_rvt tt 42 nm), rvt keeps the tail above the output
+Nin_ref_b drive_ref sense_ref tail_ref vdd pmos_rvt l=42n nfin=1 m=8 $ matches in_ref_a
+Nload_ref_a mirror_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=8 $ 0.33 V diode, near the output level, 8 copies for matching
+Nload_ref_b drive_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=8 $ matches load_ref_a
+Ccomp_ref drive_ref vss {200f*cap_scale} $ dominant pole of the reference loop, scaled with the pair's gm
+Nfollow_ref icp_ref drive_ref sense_ref vss nmos_slvt l=42n nfin=4 m=4 $ 16 fins for 16 uA, 1 uA/fin, 0.22 V (gmid.csv, nmos_slvt tt 42 nm)
+Rref sense_ref vss {7.29k*res_scale} $ vdd/6 over it gives 16 uA at tt
+Nicp_ref icp_ref icp_ref vdd vdd pmos_rvt l=42n nfin=1 m=8 $ 8 copies for matching, 2 uA/fin, 0.40 V (gmid.csv, pmos_rvt tt 42 nm)
 Noff_drive drive_ref enb vss vss nmos_rvt l=21n nfin=1 $ hold the follower off while disabled
 Noff_icp icp_ref en vdd vdd pmos_rvt l=21n nfin=1 $ pull icp_ref high while disabled
 
@@ -113,7 +120,7 @@ Nmux_c1_p choice_b psel0 target vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fi
 Cwire_target target vss {cwire}
 
 * Buffer the preset voltage
-Ntail_buf tail_buf ncore vss vss nmos_lvt l=42n nfin=96 $ 24 times core_n1, 60 uA tail
+Ntail_buf tail_buf ncore vss vss nmos_lvt l=42n nfin=96 $ 96 fins at core_n1's density, 60 uA tail
 Nin_buf_a side_a vpreset tail_buf vss nmos_slvt l=21n nfin=48 $ 0.6 uA/fin, gm/ID 30 (gmid.csv, nmos_slvt tt 21 nm)
 Nin_buf_b side_b target tail_buf vss nmos_slvt l=21n nfin=48 $ matches in_buf_a
 Nload_buf_a side_a side_a vdd vdd pmos_lvt l=42n nfin=12 $ 2.5 uA/fin diode
@@ -128,4 +135,11 @@ Cwire_tail_buf tail_buf vss {cwire}
 Cwire_side_a side_a vss {cwire}
 Cwire_side_b side_b vss {cwire}
 Cwire_turn_buf turn_buf vss {cwire}
+
+* Add the wire loads of the degeneration nodes
+Cwire_core_p1_source core_p1_source vss {cwire}
+Cwire_core_p2_source core_p2_source vss {cwire}
+Cwire_nbias_p_source nbias_p_source vss {cwire}
+Cwire_nbias_source nbias_source vss {cwire}
+Cwire_tail_ref_source tail_ref_source vss {cwire}
 .ends bias

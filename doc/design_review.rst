@@ -34,7 +34,7 @@ Plan review
      - A trim current steered with the up and down sources moves the phase 80 times less than planned.
      - serious
      - The trim is a signed bleed into vcp that always flows, 40 nA a step.
-     - The pump bench's trim slope (not built as a row). ``benches/pump.sp`` prints the step and its sign.
+     - ``pump`` bench, own rows ``trim_slope_least`` and ``trim_slope_most`` (8 to 12 ps a code over codes -15 to +15, no mismatch and 16 seeds), and ``pump_block``'s ``pump_trim_sign``. The slope rows are unmet and stand on ``signoff/pending``: the trim's 40 nA units are single fins in weak inversion (``doc/pump.md``).
    * - 5
      - A single-ended ring stage cannot oscillate as four inverting stages and gives no quadrature.
      - serious
@@ -44,7 +44,7 @@ Plan review
      - One quadrature spacing has a sigma of 2.3 ps, so the worst of 16 seeds fails.
      - serious
      - Sigma budget of 1.1 ps, delay-setting devices written as parallel fingers for the seeded bench.
-     - The quadrature bench (not built).
+     - ``quadrature`` bench at every corner (16 seeds, row ``quadrature_error``), ``make quadrature-sensitivity`` (ps per mV of each device), ``make quadrature-sigma`` (64 seeds) and ``make quadrature-expanded`` (expanded against collapsed fingers, 6.1% apart in sigma), recorded in ``doc/quadrature.md``. The clock buffers' first stage now has 16 fingers. The ring's starving devices still give 2.73 ps of one spacing's sigma, so the row stands on ``signoff/pending``.
    * - 7
      - A whole-transistor settling run may take 25 to 60 minutes a corner.
      - serious
@@ -101,5 +101,5 @@ Second review
    * - 4
      - The static phase error is measured with matched devices, so the trim has little to correct and mismatch in the trim units goes unseen.
      - serious
-     - To be measured over fixed seeds of 20 mV per device, trim sources, sampler and buffers included.
-     - The pump bench's trim search over seeds (not built).
+     - Measured over 16 fixed seeds of 20 mV per device, trim sources, sampler, input buffers and bias included, with the search of ``cp_trim`` emulated on each seed's charge, sampler and bleed curves.
+     - ``pump`` bench at every corner, row ``static_phase_error`` (``doc/pump.md``). It found the trim units and the pump's unit sources far too small for 20 mV a device, so the row stands on ``signoff/pending``.
