@@ -52,7 +52,7 @@ logic-sweep: venv
 
 # Run each block's shortest bench at the four corner crossings, about 100 CPU-minutes
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := vco pfd pump divider quadrature model
+CROSSING_BENCHES := vco pfd pump_block pump divider quadrature model
 crossings: venv rtl
 	@status=0; for crossing in $(CROSSINGS); do \
 		echo "make: crossing $$crossing"; \
@@ -62,10 +62,12 @@ crossings: venv rtl
 	exit $$status
 
 # Run every analog bench at every corner with the wire loads doubled, about 200 CPU-minutes
+# signoff's --at refuses a deck that names no {cwire} of its own, so pump_block takes the corners of tools/wire_loads.toml.
 WIRE_BENCHES := vco pfd pump divider quadrature power model loop
 wire-load-study: venv rtl
-	@status=0; signoff sim signoff/alcmash.toml $(WIRE_BENCHES) --at cwire=3e-16 --out build/wire_loads || status=1; \
-	$(PYTHON) tools/wire_loads.py --base build/signoff/alcmash --doubled build/wire_loads || status=1; \
+	@status=0; signoff sim signoff/alcmash.toml $(WIRE_BENCHES) --at cwire=3e-16 --out build/wire_loads/benches || status=1; \
+	signoff sim tools/wire_loads.toml pump_block --corner tt_wire,ss_wire,ff_wire --out build/wire_loads/pump_block || status=1; \
+	$(PYTHON) tools/wire_loads.py --base build/signoff/alcmash --doubled build/wire_loads/benches build/wire_loads/pump_block || status=1; \
 	exit $$status
 
 # Estimate the quadrature spacing sigma over 64 seeds at typical, about 21 CPU-minutes

@@ -288,7 +288,12 @@ def check_calibration(checks, parameters, counts, n_integer, word, band, code, s
     ideal_code = calibration.pump_code(
         math.floor(ideal_count(parameters, band, 1, calibration.GAIN_WINDOW, n_integer, scale)),
         math.floor(ideal_count(parameters, band, -1, calibration.GAIN_WINDOW, n_integer, scale)))
-    checks.check(ideal == band, f"band {band}, calibration.choose_band gives {ideal} from the model's counts")
+    # Accept the other band only at a tie, where a count's quantisation of one cycle decides between the two
+    target = calibration.BAND_WINDOW * (n_integer * calibration.WORD_STEPS + word) / (n_integer * calibration.WORD_STEPS)
+    distance = {b: abs(ideal_count(parameters, b, 0, calibration.BAND_WINDOW, n_integer, scale) - target) for b in {ideal, band}}
+    tied = abs(distance[ideal] - distance[band]) <= 1
+    tie_note = f", a tie: {distance[band]:.2f} and {distance[ideal]:.2f} counts from the target" if ideal != band and tied else ""
+    checks.check(ideal == band or tied, f"band {band}, calibration.choose_band gives {ideal} from the model's counts{tie_note}")
     checks.check(abs(ideal_code - code) <= 1, f"pump code {code}, {ideal_code} from the model's counts")
 
 

@@ -34,14 +34,21 @@ def table(rows, base, doubled):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--base", required=True, help="signoff output folder of the run at 0.15 fF")
-    parser.add_argument("--doubled", required=True, help="signoff output folder of the run at 0.3 fF")
+    parser.add_argument("--doubled", required=True, nargs="+", help="signoff output folders of the runs at 0.3 fF")
     parser.add_argument("--document", default=str(study.ROOT / "doc" / "wire_loads.md"))
     arguments = parser.parse_args()
 
-    print(f"wire loads: reading {arguments.base} and {arguments.doubled}", flush=True)
+    print(f"wire loads: reading {arguments.base} and {', '.join(arguments.doubled)}", flush=True)
     rows = study.rows()
     base = {key: value for key, value in study.values(arguments.base).items() if key[1] in CORNERS}
-    doubled = study.values(arguments.doubled)
+    doubled = {}
+    for folder in arguments.doubled:
+        for (name, corner), value in study.values(folder).items():
+            doubled[(name, corner.removesuffix("_wire"))] = value
+    studied = {rows[name]["figure"].split(".")[0] for name, _ in doubled if name in rows}
+    left_out = sorted({row["figure"].split(".")[0] for row in rows.values()} - studied)
+    print(f"wire loads: benches not in the study: {', '.join(left_out) or 'none'}", flush=True)
+    rows = {name: row for name, row in rows.items() if row["figure"].split(".")[0] in studied}
     text, missing = table(rows, base, doubled)
     study.replace_table(arguments.document, "tools/wire_loads.py", text)
     print(f"wire loads: wrote {text.count(chr(10)) - 1} lines into {arguments.document}", flush=True)

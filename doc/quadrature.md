@@ -14,9 +14,9 @@ signoff sim signoff/alcmash.toml quadrature --corner tt
 2. It runs the oscillator of `circuits/oscillator.sp` on the IP's own bias block, each clock into 20 fF and the tap into the divider's clock gates as `blocks.tap_load()` models them, once with no offsets. This gives the systematic error.
 3. For each seed from 1 to 16 it gives every transistor of the bias block and the oscillator its own threshold offset through the BSIM-CMG instance parameter `delvtrand`, drawn from 20 mV sigma by `benches/mismatch.py`. A device written with m = M takes one draw of 20 mV over the root of M, the mean of the M draws that it takes when expanded.
 4. It tunes each seed to the target, as the band search and the loop would (below), and measures the spacings there.
-5. It prints the figures below, or fails with every failed seed named.
+5. It prints the figures below, or stops at the first seed that fails, names it and exits with an error, so that a failing corner costs less in CI.
 
-The offsets of the bias block and converter move the current of all four stages together. That moves the frequency by tens of percent but not the spacings, and in the product the band search and the loop take it out. The bench therefore probes each seed at the calibrated point, takes the seed's ring as the calibrated band's curve plus a frequency offset, scales it to the other bands by a line through the periods of the bands that the band search ran, and picks the band nearest the target at vpreset and the control voltage where that band meets the target. A run more than 1% from the target gives the offset again at its own point and runs again, three times at most. A seed that ends more than 2% from the target, that does not oscillate, or whose measurement finds nothing fails the bench with its number, and the bench gives no worst. So does any ngspice error or a run that stops before its stop time. `doc/failures/quadrature-seed-frequency.md` tells why the bench tunes each seed.
+The offsets of the bias block and converter move the current of all four stages together. That moves the frequency (by about 5% sigma now, `doc/frequency_spread.md`) but not the spacings, and in the product the band search and the loop take it out. The bench therefore probes each seed at the calibrated point, takes the seed's ring as the calibrated band's curve plus a frequency offset, scales it to the other bands by a line through the periods of the bands that the band search ran, and picks the band nearest the target at vpreset and the control voltage where that band meets the target. A run more than 1% from the target gives the offset again at its own point and runs again, three times at most. A seed that ends more than 2% from the target, that does not oscillate, or whose measurement finds nothing fails the bench with its number, and the bench gives no worst. So does any ngspice error or a run that stops before its stop time. `doc/failures/quadrature-seed-frequency.md` tells why the bench tunes each seed.
 
 ### The spacing measurement
 
@@ -36,92 +36,94 @@ The ring turns from ck0 to ck90, ck180 and ck270. Ring1p feeds ring3p through tw
 
 ## Results
 
-The bench ran once at each corner, one corner at a time, in `signoff sim` with the quadrature block of the configuration added (schematic, the circuit in the tree with the clock buffers of 16 fingers). No corner gives `error_ps`: at each, some seeds cannot run at 4.8 GHz in any band, and the bench fails with them named.
+The bench ran once at each corner in `signoff sim` (schematic, the circuits of this version: the bias block and converter drawn as one-fin copies, `doc/frequency_spread.md`, and the clock buffers' first stage as 6 one-fin copies). Every seed reached the target at every corner, and `error_ps` misses the row's 4 ps at every corner.
 
-| Corner | Calibrated band and vctrl | systematic_ps | Seeds at the target | Failed seeds | Worst of the seeds at the target (ps) | Sigma of one spacing over them (ps) | CPU (minutes) |
-|---|---|---|---|---|---|---|---|
-| tt | 15, 0.3469 V | 0.083 | 9 | 7 | 3.29 (seed 11) | 1.82 | 5.6 |
-| ss | 15, 0.2805 V | 0.154 | 10 | 6 | 2.76 (seed 3) | 1.52 | 5.0 |
-| ff | 14, 0.3836 V | 0.041 | 7 | 9 | 3.95 (seed 11) | 2.55 | 7.9 |
+| Corner | Calibrated band and vctrl | systematic_ps | error_ps | spacing_sigma_ps | CPU (minutes) |
+|---|---|---|---|---|---|
+| tt | 15, 0.3056 V | 0.094 | 5.70 (seed 11) | 2.92 | 3.3 |
+| ss | 14, 0.3770 V | 0.107 | 4.44 (seed 2) | 2.00 | 3.5 |
+| ff | 14, 0.3589 V | 0.047 | 8.32 (seed 11) | 4.02 | 7.8 |
 
-The worst and sigma over the seeds that reached the target are not the bench's figures, since the bench gives none while a seed fails. They are printed here from the seed lines of the same runs to show where the spacing stands.
-
-Most failed seeds are the bias block's: its offsets move the ring's current so far that the highest band at the top of the control range stays 4% to 37% below 4.8 GHz, or, at ff, the lowest band at the bottom stays 6% above it. A few seeds stop ngspice itself, at the operating point or the first time point, in both of the bench's tries, or leave a singular-matrix warning in its log, which the bench counts as a failure. These are not mended.
+The ring's starving devices set the figure, as the sensitivity run below shows. Seeds 1, 2, 11 and 15, the worst at every corner, have the four spacings alternating in sign, the mark of one stage slow or fast against the others.
 
 ### tt, 0.7 V, 25 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.83086 | 10 | 0.2977 | +2.556 -1.723 +2.066 -2.899 | 2.90 |
-| 2 | 4.82068 | 9 | 0.1797 | -2.480 +3.023 -2.621 +2.078 | 3.02 |
-| 3 | 4.75186 | 5 | 0.4152 | -2.375 +1.615 -1.195 +1.954 | 2.38 |
-| 4 | 4.83964 | 14 | 0.3309 | -1.043 +0.401 +0.353 +0.290 | 1.04 |
-| 5 | 4.82662 | 7 | 0.2421 | -0.292 +0.626 -0.246 -0.089 | 0.63 |
-| 6 | Failed, 3.2010 GHz (-33.31%) at band 15 and 0.5500 V | | | | |
-| 7 | 4.82186 | 10 | 0.3386 | -0.068 +0.489 +0.474 -0.895 | 0.90 |
-| 8 | 4.83373 | 14 | 0.3663 | -0.549 +0.275 -0.614 +0.888 | 0.89 |
-| 9 | Failed, -11.49% from the target at band 15 and 0.5500 V, no band reaches it | | | | |
-| 10 | Failed, 3.4932 GHz (-27.23%) at band 15 and 0.5500 V | | | | |
-| 11 | 4.79979 | 13 | 0.3129 | +3.013 -2.789 +3.070 -3.294 | 3.29 |
-| 12 | Failed, 3.0173 GHz (-37.14%) at band 15 and 0.5500 V | | | | |
-| 13 | Failed, -11.46% from the target at band 15 and 0.5500 V, no band reaches it | | | | |
-| 14 | Failed, -3.79% from the target at band 15 and 0.5500 V, no band reaches it | | | | |
-| 15 | 4.81612 | 8 | 0.2832 | +1.153 -1.072 +0.725 -0.806 | 1.15 |
-| 16 | Failed, 3.7269 GHz (-22.36%) at band 15 and 0.5500 V | | | | |
+| 1 | 4.79870 | 15 | 0.3406 | +5.073 −2.937 +3.108 −5.243 | 5.24 |
+| 2 | 4.83200 | 14 | 0.3760 | −5.670 +4.749 −3.618 +4.539 | 5.67 |
+| 3 | 4.81934 | 15 | 0.3707 | −4.285 +4.019 −4.077 +4.343 | 4.34 |
+| 4 | 4.79504 | 15 | 0.3210 | −0.909 −1.085 +1.995 −0.002 | 2.00 |
+| 5 | 4.81663 | 15 | 0.3056 | −0.773 +0.698 −1.423 +1.498 | 1.50 |
+| 6 | 4.79527 | 15 | 0.3188 | +2.329 −2.471 +3.050 −2.908 | 3.05 |
+| 7 | 4.79783 | 15 | 0.3981 | +0.610 +0.809 +0.904 −2.323 | 2.32 |
+| 8 | 4.82506 | 14 | 0.3608 | −2.368 +1.233 −1.069 +2.205 | 2.37 |
+| 9 | 4.82514 | 14 | 0.3821 | −1.644 +1.267 −1.660 +2.037 | 2.04 |
+| 10 | 4.82213 | 15 | 0.3771 | −0.903 −0.004 +0.172 +0.735 | 0.90 |
+| 11 | 4.80063 | 15 | 0.3375 | +5.017 −5.702 +5.199 −4.514 | 5.70 |
+| 12 | 4.80010 | 15 | 0.3616 | +1.457 −2.204 +1.858 −1.111 | 2.20 |
+| 13 | 4.82807 | 15 | 0.3056 | +0.663 −1.171 +1.182 −0.675 | 1.18 |
+| 14 | 4.80068 | 15 | 0.3233 | −2.183 +4.315 −3.488 +1.356 | 4.32 |
+| 15 | 4.83071 | 14 | 0.3761 | +3.636 −2.266 +2.841 −4.211 | 4.21 |
+| 16 | 4.80786 | 15 | 0.3185 | +0.193 −0.904 +2.710 −2.000 | 2.71 |
 
 ### ss, 0.665 V, 125 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.83535 | 12 | 0.2664 | +2.460 -1.383 +1.626 -2.703 | 2.70 |
-| 2 | 4.78637 | 11 | 0.3449 | -1.907 +2.676 -2.228 +1.459 | 2.68 |
-| 3 | 4.82878 | 11 | 0.1576 | -2.764 +1.629 -0.987 +2.122 | 2.76 |
-| 4 | 4.80221 | 14 | 0.2953 | -1.366 +0.521 +0.463 +0.382 | 1.37 |
-| 5 | 4.81540 | 11 | 0.2660 | -0.289 +0.569 -0.165 -0.115 | 0.57 |
-| 6 | Failed, 3.4413 GHz (-28.31%) at band 15 and 0.5150 V | | | | |
-| 7 | 4.82662 | 12 | 0.3131 | -0.322 +0.618 +0.515 -0.812 | 0.81 |
-| 8 | 4.79115 | 14 | 0.3108 | -0.288 -0.125 -0.153 +0.566 | 0.57 |
-| 9 | Failed, -4.99% from the target at band 15 and 0.5150 V, no band reaches it | | | | |
-| 10 | Failed, 3.8042 GHz (-20.75%) at band 15 and 0.5150 V | | | | |
-| 11 | 4.79810 | 13 | 0.3626 | +1.823 -1.488 +1.585 -1.920 | 1.92 |
-| 12 | Failed, 3.5287 GHz (-26.49%) at band 15 and 0.5150 V | | | | |
-| 13 | Failed, ngspice stopped at the first time point (Timestep too small), in both tries | | | | |
-| 14 | 4.76224 | 15 | 0.5150 | -2.002 +2.221 -2.188 +1.969 | 2.22 |
-| 15 | 4.78622 | 11 | 0.2989 | +0.839 -0.514 +0.013 -0.339 | 0.84 |
-| 16 | Failed, -13.47% from the target at band 15 and 0.5150 V, no band reaches it | | | | |
+| 1 | 4.79521 | 14 | 0.4022 | +3.405 −0.930 +1.011 −3.485 | 3.48 |
+| 2 | 4.79592 | 14 | 0.3427 | −4.438 +3.787 −2.471 +3.121 | 4.44 |
+| 3 | 4.79864 | 15 | 0.2807 | −3.269 +2.977 −2.909 +3.201 | 3.27 |
+| 4 | 4.82324 | 14 | 0.3770 | −1.646 −0.673 +1.759 +0.560 | 1.76 |
+| 5 | 4.80051 | 14 | 0.3770 | −0.471 +0.470 −1.325 +1.326 | 1.33 |
+| 6 | 4.77065 | 14 | 0.3770 | +1.672 −1.591 +1.972 −2.053 | 2.05 |
+| 7 | 4.79746 | 15 | 0.3233 | +0.087 +1.342 +0.639 −2.068 | 2.07 |
+| 8 | 4.79936 | 14 | 0.3368 | −2.233 +0.911 −0.626 +1.948 | 2.23 |
+| 9 | 4.79695 | 14 | 0.3589 | −1.217 +0.699 −1.112 +1.630 | 1.63 |
+| 10 | 4.79879 | 15 | 0.2884 | −0.811 +0.140 −0.088 +0.760 | 0.81 |
+| 11 | 4.75779 | 14 | 0.3770 | +2.457 −3.227 +2.524 −1.753 | 3.23 |
+| 12 | 4.79836 | 15 | 0.2898 | +0.939 −1.990 +1.599 −0.547 | 1.99 |
+| 13 | 4.81386 | 14 | 0.3770 | +0.267 −0.847 +0.845 −0.264 | 0.85 |
+| 14 | 4.75931 | 14 | 0.3770 | −1.139 +3.482 −2.460 +0.116 | 3.48 |
+| 15 | 4.79779 | 14 | 0.3459 | +2.367 −0.461 +1.029 −2.934 | 2.93 |
+| 16 | 4.80662 | 14 | 0.3770 | +0.041 −0.918 +2.591 −1.714 | 2.59 |
 
 ### ff, 0.735 V, −40 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.82794 | 6 | 0.2969 | +2.544 -1.800 +2.267 -3.012 | 3.01 |
-| 2 | 4.82059 | 2 | 0.2693 | -2.540 +2.846 -2.516 +2.210 | 2.85 |
-| 3 | Failed, +5.59% from the target at band 0 and 0.1500 V, no band reaches it | | | | |
-| 4 | 4.79156 | 13 | 0.3595 | -0.772 +0.319 +0.290 +0.164 | 0.77 |
-| 5 | Failed, +5.75% from the target at band 0 and 0.1500 V, no band reaches it | | | | |
-| 6 | Failed, 3.4828 GHz (-27.44%) at band 15 and 0.5850 V | | | | |
-| 7 | 4.82092 | 6 | 0.3328 | -0.005 +0.303 +0.377 -0.675 | 0.68 |
-| 8 | 4.79964 | 13 | 0.3803 | -1.049 +0.848 -1.238 +1.440 | 1.44 |
-| 9 | Failed, ngspice found no operating point (Transient op failed) | | | | |
-| 10 | Failed, 3.6814 GHz (-23.30%) at band 15 and 0.5850 V | | | | |
-| 11 | 4.84708 | 11 | 0.3473 | +3.577 -3.390 +3.758 -3.946 | 3.95 |
-| 12 | Failed, ngspice found no operating point (Transient op failed) | | | | |
-| 13 | Failed, -4.67% from the target at band 15 and 0.5850 V, no band reaches it | | | | |
-| 14 | 4.76873 | 15 | 0.5653 | -3.366 +3.634 -3.506 +3.239 | 3.63 |
-| 15 | Failed, a singular-matrix warning in ngspice's log | | | | |
-| 16 | Failed, 3.6471 GHz (-24.02%) at band 15 and 0.5850 V | | | | |
+| 1 | 4.80315 | 15 | 0.3580 | +6.836 −4.943 +5.304 −7.197 | 7.20 |
+| 2 | 4.80413 | 14 | 0.3437 | −7.154 +6.024 −5.009 +6.139 | 7.15 |
+| 3 | 4.80233 | 15 | 0.4041 | −5.322 +4.942 −4.961 +5.340 | 5.34 |
+| 4 | 4.80905 | 15 | 0.3865 | +0.132 −1.856 +2.531 −0.808 | 2.53 |
+| 5 | 4.79960 | 14 | 0.3589 | −0.848 +0.849 −1.398 +1.397 | 1.40 |
+| 6 | 4.80005 | 14 | 0.3754 | +2.648 −3.038 +3.610 −3.220 | 3.61 |
+| 7 | 4.77827 | 15 | 0.4032 | +1.335 +0.156 +1.383 −2.874 | 2.87 |
+| 8 | 4.79805 | 13 | 0.3775 | −2.609 +1.572 −1.468 +2.505 | 2.61 |
+| 9 | 4.78952 | 14 | 0.3469 | −2.315 +2.117 −2.360 +2.559 | 2.56 |
+| 10 | 4.80201 | 15 | 0.4054 | −1.245 +0.167 +0.099 +0.979 | 1.25 |
+| 11 | 4.80514 | 15 | 0.3606 | +7.661 −8.317 +8.016 −7.360 | 8.32 |
+| 12 | 4.77177 | 15 | 0.3625 | +2.210 −2.635 +2.235 −1.811 | 2.63 |
+| 13 | 4.79239 | 14 | 0.3500 | +0.812 −1.329 +1.308 −0.791 | 1.33 |
+| 14 | 4.79403 | 14 | 0.3753 | −3.135 +5.105 −4.298 +2.329 | 5.11 |
+| 15 | 4.78199 | 14 | 0.3589 | +5.960 −4.953 +5.559 −6.566 | 6.57 |
+| 16 | 4.82231 | 14 | 0.3922 | +0.026 −0.592 +2.306 −1.740 | 2.31 |
+
+### Before the bias block was drawn as copies
+
+With the bias block and converter as they were before, and the clock buffers' first stage at 16 fingers of 2 fins, 7, 6 and 9 of the 16 seeds at tt, ss and ff could not reach 4.8 GHz in any band (the bias block's offsets moved the ring's current by up to 37%), and a few stopped ngspice, so the bench gave no `error_ps`. Over the seeds that reached the target, the worst was 3.29, 2.76 and 3.95 ps and one spacing's sigma 1.82, 1.52 and 2.55 ps, and the bench took 5.6, 5.0 and 7.9 CPU-minutes (schematic, one run a corner). `doc/failures/quadrature-seed-frequency.md` gives the seed-by-seed account.
 
 ### The oscillator bench with the larger clock buffers
 
-The larger first stage of `circuits/clkbuf.sp` loads ring1 and ring3 more, so the oscillator bench ran again at each corner with the circuit in the tree (`signoff sim signoff/alcmash.toml vco --corner X`, schematic). The figures before are the ones in the README's results.
+A first stage of 16 fingers of 2 fins (32 fins) in `circuits/clkbuf.sp` loaded ring1 and ring3 more and lowered the ring's frequency by about 3%, so the oscillator bench ran again at each corner with it (`signoff sim signoff/alcmash.toml vco --corner X`, schematic). The figures before are those of the earlier clean-clone run.
 
-| Corner | fmin (GHz), before and now | fmax (GHz), before and now | Least band overlap (%), before and now | Least Kvco/f (per volt) now | Latched starts now | CPU (minutes) |
+| Corner | fmin (GHz), before and with 32 fins | fmax (GHz), before and with 32 fins | Least band overlap (%), before and with 32 fins | Least Kvco/f (per volt) with 32 fins | Latched starts with 32 fins | CPU (minutes) |
 |---|---|---|---|---|---|---|
 | tt | 1.817, 1.793 | 5.829, 5.661 | 77.7, 78.6 | 0.800 | 0 | 3.5 |
 | ss | 1.813, 1.794 | 5.573, 5.436 | 60.0, 60.5 | 0.515 | 0 | 3.7 |
 | ff | 2.043, 2.008 | 6.436, 6.224 | 87.1, 87.6 | 0.983 | 0 | 2.6 |
 
-Every vco row still passes, and 4.8 GHz stays inside the range with 13% to spare at ss. The calibrated band at 4.8 GHz is still 15 at tt, with vctrl at 0.3469 V against 0.3124 V before. The loop, model and noise benches measure the ring afresh at each corner, so their figures move with it.
+Every vco row still passed, but the 3% moved the typical 4.0 GHz lock point from 12 mV above vpreset to 35 mV below it, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical (`doc/failures/loop-preset-offset.md`); the loop bench was not run with it. The first stage is therefore 6 copies of one fin: the ring sees the 6 fins of gate it was sized for, and each copy draws its own offset. Scaled from the sensitivity run's slopes, that gives the clock buffers about 1.2 ps of one spacing's sigma against their 0.75 ps budget; this was not run on its own.
 
 ## Step, cycles and settling
 
@@ -161,7 +163,7 @@ Matching the dummies moved no spacing by more than 0.001 ps, because the tap buf
 
 `tools/quadrature_sensitivity.py` (run it with `build/venv/bin/python tools/quadrature_sensitivity.py`) shifts the threshold of each device in turn by +20 mV and -20 mV, with no other offset, at the calibrated band and control voltage, and gives the central difference of each spacing and of the period in ps per mV. Stage 1 stands for the four ring stages, clock buffer 0 for the four clock buffers, and the divider's tap buffer for the four tap buffers, since the circuit is symmetric. The converter and the bias block are left out, because they feed all four stages alike and move only the frequency. A device's share of one spacing's sigma is 20 mV over the root of its m, times the root of the sum of its four slopes squared: each of the four alike parts moves one spacing by one of the four slopes.
 
-The table is from one run at tt (schematic, band 15 at 0.3469 V, 4.805 GHz, with the clock buffers and dummy loads as they are now), 68 runs and a no-offset run, 455 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the bank switches and the tap buffer's second stage) are left out of the table.
+The table is from one run at tt (schematic, band 15 at 0.3469 V, 4.805 GHz, with the clock buffers at 16 fingers of 2 fins, before the bias block was drawn as copies), 68 runs and a no-offset run, 455 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the bank switches and the tap buffer's second stage) are left out of the table.
 
 | Device | m | ck0 to ck90 (ps/mV) | ck90 to ck180 (ps/mV) | ck180 to ck270 (ps/mV) | ck270 to ck0 (ps/mV) | Period (ps/mV) | Share of one spacing's sigma (ps) |
 |---|---|---|---|---|---|---|---|
@@ -191,12 +193,12 @@ Two mechanisms set the spacing.
 
 The starving devices set it in the ring. Each sits near gm/ID 25 at 3 µA a fin, so even over 52 fingers (2.8 mV sigma) its current moves by about 7% a sigma, and a stage's delay with it. A stage that is slow by δ moves every spacing by about δ, with alternating signs. More fingers cannot mend this. At this current density 0.8 ps needs about 12 times the fingers, some 600 a device, which would also push the devices further into weak inversion. The starving devices need a lower gm/ID (more overdrive, which the 0.665 V slow supply leaves little room for) or one shared starving pair for all four stages, and either changes the ring's frequency, gain and noise, so the loop, model and noise figures follow. That is not done here.
 
-The first inverter of each clock buffer sets it in the buffers. Its threshold against the ring's slow edge sets when it switches, at 0.07 to 0.1 ps/mV for its nmos. With 3 fingers (11.5 mV sigma) the clock buffers gave 1.66 ps of one spacing's sigma in an earlier run of the same tool (0.6 ns of settling and 8 cycles, the dummy loads in the tree). `circuits/clkbuf.sp` now has 16 fingers of 2 fins in its first stage, against 3, which brings the buffers to 0.59 ps, inside their 0.75 ps. The larger first stage loads ring1 and ring3 by 52 more fins each and lowers the ring's frequency by about 3% (the vco bench's figures are under Results). Its first nmos's slope was 0.099 ps/mV in that run, against 0.072 now.
+The first inverter of each clock buffer sets it in the buffers. Its threshold against the ring's slow edge sets when it switches, at 0.07 to 0.1 ps/mV for its nmos. With 3 fingers (11.5 mV sigma) the clock buffers gave 1.66 ps of one spacing's sigma in an earlier run of the same tool (0.6 ns of settling and 8 cycles, the dummy loads in the tree). With 16 fingers of 2 fins, as in the table above, the buffers gave 0.59 ps, inside their 0.75 ps, but the larger first stage loaded ring1 and ring3 by 52 more fins of gate each and lowered the ring's frequency by about 3% (under Results). Its first nmos's slope was 0.099 ps/mV with 3 fingers against 0.072 with 16. The first stage is now 6 copies of one fin, the ring's old load, at about 1.2 ps by scaling.
 
 
 ## Collapsed and expanded fingers
 
-`tools/quadrature_sigma.py` writes every device of m = M either collapsed (one instance with one draw of 20 mV over the root of M, as the bench does) or expanded (M instances, each with its own draw). The check ran the seeds 1 to 32 that reached the target in a first 64-seed run (with the matched dummy loads of Tap and dummy loads, which moved no spacing by 0.001 ps), each at the band and control voltage where that run tuned it, once collapsed and once expanded, at tt (schematic, the circuit in the tree). The commands take the points from the record that the make target's 64-seed run (below) writes. Held at the collapsed point, an expanded seed may run somewhat off the target, so these runs accept up to 5% and give each seed's frequency. Expanded, seed 2 failed with a singular-matrix warning in its operating point, so the comparison is over the other 15.
+`tools/quadrature_sigma.py` writes every device of m = M either collapsed (one instance with one draw of 20 mV over the root of M, as the bench does) or expanded (M instances, each with its own draw). The check ran the seeds 1 to 32 that reached the target in a first 64-seed run (with the matched dummy loads of Tap and dummy loads, which moved no spacing by 0.001 ps), each at the band and control voltage where that run tuned it, once collapsed and once expanded, at tt (schematic, before the bias block was drawn as copies and with the clock buffers at 16 fingers of 2 fins). The commands take the points from the record that the make target's 64-seed run (below) writes. Held at the collapsed point, an expanded seed may run somewhat off the target, so these runs accept up to 5% and give each seed's frequency. Expanded, seed 2 failed with a singular-matrix warning in its operating point, so the comparison is over the other 15.
 
 ```
 build/venv/bin/python tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record collapsed_tt_32.json
@@ -218,7 +220,7 @@ The expanded sigma is 6.1% below the collapsed one, inside 10%, and a spacing di
 build/venv/bin/python tools/quadrature_sigma.py --seeds 64
 ```
 
-It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. One run at tt with seeds 1 to 64, two at a time (schematic, the circuit in the tree), gave the following.
+It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. One run at tt with seeds 1 to 64, two at a time (schematic, before the bias block was drawn as copies and with the clock buffers at 16 fingers of 2 fins), gave the following. It was not run again on the circuits of this version.
 
 | Figure | Value |
 |---|---|
@@ -233,7 +235,7 @@ The sigma is 2.11 ps against the plan's 1.1 ps, and the slopes of the sensitivit
 
 ## Cost
 
-The bench aims at 3 CPU-minutes a corner, measured alone, and does not meet it. The runs under Results took 5.6 CPU-minutes at tt, 5.0 at ss and 7.9 at ff, as `time` gave them for `signoff sim` (one corner at a time, with other benches of the project running on the machine's other cores).
+The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 3.3 CPU-minutes at tt, 3.5 at ss and 7.8 at ff (its own `cpu_s`, with other benches running on the machine's other cores). Before the bias block was drawn as copies it took 5.6, 5.0 and 7.9 CPU-minutes, split at tt as below.
 
 | Part, at tt | CPU (seconds) |
 |---|---|
@@ -242,4 +244,4 @@ The bench aims at 3 CPU-minutes a corner, measured alone, and does not meet it. 
 | the 9 seeds that reached the target, each a probe and one to four measured runs | 8 to 29 each, 149 in all |
 | the 7 seeds that failed | about 120 in all |
 
-The cost comes from tuning each seed, which the bias block's spread forces. With a bias block whose offsets moved the frequency by less than 1%, every seed would take a probe and one measured run, about 16 times 8 s plus 67 s, just over 3 minutes. Such a bench would also drop the probe and measure at the calibrated point first, at about 16 times 6 s plus 67 s, 2.7 minutes. The measured cycles were not cut below 6, since that would not save the budget and the step table above shows 6 cycles within 0.05 ps of 12.
+The cost comes from tuning each seed. With the bias block drawn as copies every seed at tt and ss takes a probe and one measured run. At ff more seeds need a second move, since Kvco/f is highest there. The measured cycles were not cut below 6, since that would not save the budget and the step table above shows 6 cycles within 0.05 ps of 12.
