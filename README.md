@@ -19,25 +19,30 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.817 | 1.813 | 2.043 | schematic, vco |
-| tuning_high, highest frequency (GHz) | at least 4.8 | 5.829 | 5.573 | 6.436 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.7 | 60.0 | 87.1 | schematic, vco |
+| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.828 | 1.805 | 2.031 | schematic, vco |
+| tuning_high, highest frequency (GHz) | at least 4.8 | 5.856 | 5.571 | 6.397 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.7 | 60.7 | 87.0 | schematic, vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
-| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 61.0 | 35.5 | 46.9 | schematic with the fitted oscillator and divider, loop |
+| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.70 | 4.44 | 8.32 | schematic, quadrature, unmet |
+| static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 43.85 | not measured | schematic, pump, unmet |
+| trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.013, 95.0 | not measured | schematic, pump, unmet |
+| reference_spur (dBc) | at most −35, at ss | | −84.8 | | schematic with the fitted oscillator gain, pump |
+| power at 4.8 GHz, the logic at its 1 mW budget (mW) | at most 20, at tt | 3.78 | | | schematic, power |
+| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 38.0 | 15.8 | 31.6 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| step_agreement, model against transistors on the settling run (%) | at most 20 | 15.36 | 5.64 | 3.57 | model and schematic, loop |
-| bandwidth (MHz) | 3.5 to 7 | 5.36 | 5.85 | 5.21 | model |
-| peaking (dB) | at most 2 | 1.07 | 0.94 | 1.43 | model |
-| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.07, 5.64 | 5.69, 6.00 | 4.86, 5.57 | model |
-| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.10, 1.04 | 0.92, 0.97 | 1.49, 1.38 | model |
+| step_agreement, model against transistors on the settling run (%) | at most 20 | 7.71 | 4.46 | 4.72 | model and schematic, loop |
+| bandwidth (MHz) | 3.5 to 7 | 5.37 | 5.76 | 5.20 | model |
+| peaking (dB) | at most 2 | 1.07 | 0.93 | 1.43 | model |
+| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.08, 5.65 | 5.60, 5.93 | 4.85, 5.56 | model |
+| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.10, 1.04 | 0.92, 0.95 | 1.49, 1.38 | model |
 | bandwidth and peaking calibrated at one temperature end and run at the other | 3.5 to 7 MHz, 2 dB (own) | not measured | not measured | not measured | model, unmet |
-| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.18 | 2.67 | 2.48 | model |
-| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 6.48 | | | model estimate from schematic sensitivities and device noise, unmet |
-| jitter_fractional (ps rms) | at most 15 (stretch) | 6.56 | | | model estimate |
-| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −63.2 | −65.5 | −59.8 | model |
+| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.23 | 2.87 | 2.47 | model |
+| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 5.22 | | | model estimate from schematic sensitivities and device noise, unmet |
+| jitter_fractional (ps rms) | at most 15 (stretch) | 5.32 | | | model estimate |
+| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −63.1 | −65.7 | −59.8 | model |
 | detector_dead_zone, detector_sampler, detector_hold, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
-| pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 1.24 | 1.85 | 1.78 | schematic, pump |
-| pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump |
+| pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 0.23 | 1.12 | 0.17 | schematic, pump_block |
+| pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump_block |
 | divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | schematic, divider |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model, logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL, logic |
@@ -45,30 +50,33 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
 | mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
 
-The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps), but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). The quadrature, static phase error, reference spur, power and flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
+The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The power row includes 1 mW for the logic, the plan's budget, until the logic's OpenROAD flow gives its own figure. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). The flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
 
-Both planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, and `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact.
+The three planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching.
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band, pump code at 4.0 GHz | 12, 21 | 12, 35 | 11, 16 | schematic, model and loop |
-| Kvco/f at the lock point (per volt) | 0.930 | 0.622 | 1.165 | schematic, model |
-| least Kvco/f over the bands (per volt) | 0.793 | 0.512 | 0.973 | schematic, vco |
-| Icp at the calibrated code (µA) | 10.73 | 14.54 | 10.72 | schematic, model |
+| band, pump code at 4.0 GHz | 12, 21 | 12, 34 | 11, 16 | schematic, model and loop |
+| Kvco/f at the lock point (per volt) | 0.931 | 0.631 | 1.162 | schematic, model |
+| lock point at 4.0 GHz against vpreset (mV) | +5.7 | +0.6 | −10.5 | schematic, loop |
+| least Kvco/f over the bands (per volt) | 0.790 | 0.522 | 0.973 | schematic, vco |
+| Icp at the calibrated code (µA) | 10.74 | 14.13 | 10.72 | schematic, model |
 | fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
-| ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 15 | 0 | 189 | schematic, loop |
-| ten-cycle run, model against transistors (ps) | 6.6 | 6.5 | 14.4 | model and schematic, loop |
-| whole transistor deck, seconds per simulated ns at 3 ps | 11.1 | 10.8 | 11.1 | schematic, loop |
-| Icp at code 32 (µA) | 16.10 | 13.36 | 21.05 | schematic, pump |
-| trim step (nA) | 40.8 | 36.1 | 53.2 | schematic, pump |
-| vpreset (V) | 0.350 | 0.333 | 0.368 | schematic, pump |
-| detector reset pulse (ps) | 44.6 | 60.6 | 33.9 | schematic, pfd |
-| divider input to output (ps) | 17.0 | 22.4 | 13.2 | schematic, divider |
-| bias and pump power (µW) | 363 | 375 | 394 | schematic, pump |
+| ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 1 | −13 | 79 | schematic, loop |
+| ten-cycle run, model against transistors (ps) | 4.6 | 12.8 | 3.0 | model and schematic, loop |
+| whole transistor deck, seconds per simulated ns at 3 ps | 9.0 | 9.0 | 9.9 | schematic, loop |
+| quadrature spacing sigma over 16 seeds (ps) | 2.92 | 2.00 | 4.02 | schematic, quadrature |
+| ring, clock buffers, divider, pump with detector and bias, at 4.8 GHz (mW) | 2.00, 0.25, 0.05, 0.47 | | | schematic, power |
+| Icp at code 32 (µA) | 16.11 | 13.33 | 21.06 | schematic, pump_block |
+| trim step (nA) | 40.8 | 36.0 | 53.2 | schematic, pump_block |
+| vpreset (V) | 0.350 | 0.333 | 0.368 | schematic, pump_block |
+| detector reset pulse (ps) | 44.6 | 60.7 | 33.9 | schematic, pfd |
+| divider input to output (ps) | 17.1 | 22.5 | 13.2 | schematic, divider |
+| bias and pump power (µW) | 474 | 480 | 510 | schematic, pump_block |
 
-The lock figures are of the settling run with the oscillator and divider fitted at each corner. At tt the figure is the slow tail of the loop's settling, not a static offset: the lock point sits 12 mV above vpreset, and C1 charges through R1 with a time constant of 335 ns. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
+The lock figures are of the settling run with the oscillator and divider fitted at each corner. Each is the slow tail of the loop's settling, not a static offset: the lock point sits a few millivolts from vpreset, and C1 charges through R1 with a time constant of 335 ns at tt. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
 
 The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over an hour for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
 
@@ -108,8 +116,14 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make logic-sweep` | The whole loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, in the logic bench around the model (over an hour) |
 | `make benchmark-model` | Times 1 ms of loop in the model on one core |
 | `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
+| `make crossings` | Each block's shortest bench at the four corner crossings, into `doc/crossings.md` (about 100 CPU-minutes) |
+| `make wire-load-study` | Every analog bench at every corner with 0.3 fF of wire, against the last `make check`, into `doc/wire_loads.md` (about 200 CPU-minutes) |
+| `make quadrature-sigma` | The quadrature spacing's sigma over 64 seeds at tt |
+| `make quadrature-sensitivity` | ps per mV of each ring and buffer device at tt |
+| `make quadrature-expanded` | Expanded fingers against collapsed ones over the same seeds |
+| `make frequency-spread` | The ring's starving currents and the pump reference over 64 seeds at each corner |
 
-The clean-clone `.ci/run` that gave the results above took 36 minutes on eight cores and 169.1 CPU-minutes in all, as `.ci/run` printed them. The three slowest benches are the loop bench at its three corners: about 25 minutes at ff, 23 at tt and 21 at ss, each with its ten-cycle run (595 to 610 s) beside its settling run (1090 to 1277 s). At ff KLU found no operating point for the settling run, and the run went through with ngspice's own solver. A loop corner costs about 33 CPU-minutes by that run's figures (its two runs' 1685 to 1885 s and about 3 minutes of block runs), above the 20 aimed at, since the settling run's time points gather at the detector and buffer edges (`doc/loop_cost.md`). The two planted faults, which rerun the model and modulator benches, added 7 minutes after the benches.
+The clean-clone `.ci/run` that gave the results above took 30 minutes on eight cores and 162.2 CPU-minutes in all, as `.ci/run` printed them. The slowest benches are the loop bench at its three corners, about 17 minutes each, with its ten-cycle run (432 to 577 s) beside its settling run (773 to 897 s), and a loop corner costs 24 to 28 CPU-minutes with its block runs. The seeded benches come next: the quadrature bench took 3.2 to 3.5 CPU-minutes at tt and ss and 8.2 at ff, where more seeds need a second move to the target, and the pump bench 12 minutes at ss, where every seed measures, and 2 to 3 at tt and ff, where it stops at seed 2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time. The three planted faults, which rerun the model, modulator and pump_block benches, added 6 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -119,14 +133,14 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias | vdd vss en psel1 psel0 nbias pbias icp_ref vpreset | Beta multiplier with start-up. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset is vdd/2 from a ladder and buffer, or 50 mV either side as psel selects (psel1, psel0 = 00 or 11 middle, 01 high, 10 low). |
+| bias | vdd vss en psel1 psel0 nbias pbias icp_ref vpreset | Beta multiplier with start-up, its matched devices drawn as one-fin copies, a 32 to 1 core pair and degenerated mirrors, so that threshold mismatch moves its currents little. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset is vdd/2 from a ladder and buffer, or 50 mV either side as psel selects (psel1, psel0 = 00 or 11 middle, 01 high, 10 low). |
 | inbuf | in out vdd vss | Two inverters. One instance buffers the reference and one the divider output, so both detector paths match. |
 | pfd | ref div en up upb dn dnb bbpd vdd vss | Tri-state detector on TSPC flops with a latch, reset of about 45 ps, and an early-late sampler (bbpd high when the divider edge is early). |
 | pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
 | filter | vcp vctrl preset vpreset vdd vss | C1 39 pF with R1 8.6 kΩ, C2 1 pF, R3 8.6 kΩ with C3 0.46 pF, and preset switches on vcp and on the zero node. |
-| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl, summed and mirrored to the starving rails, so Kvco/f stays nearly equal in every band. |
+| ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl, summed and mirrored to the starving rails, the up rail through its own degenerated mirror from the sum, so Kvco/f stays nearly equal in every band. |
 | ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. |
-| clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF. One tapbuf drives the divider, three drive dummy loads. |
+| clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF, its first stage 6 one-fin copies so that mismatch moves the quadrature less. One tapbuf drives the divider, three drive dummy loads. |
 | div23_tspc, div23 | fin fout modin modout p (extend) vdd vss | Extended-range 2/3 cells, all TSPC. r4 low makes stage 3 end the chain, for ratios 8 to 15. |
 | retime | clock data q vdd vss | Retimes the chain on the ring edge, so the output delay does not depend on the ratio. |
 
@@ -239,18 +253,18 @@ At typical the estimate misses the 4 ps row. These figures are from the model be
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring, all | 6.11 |
-| of which the converter and bias on the starving rails | 5.91 |
-| of which the ring's own devices | 1.56 |
+| ring, all | 4.75 |
+| of which the converter and bias on the starving rails | 4.48 |
+| of which the ring's own devices | 1.59 |
 | R1 | 1.26 |
 | R3 | 1.35 |
 | R1 and R3 together | 1.85 |
 | pump and bias | 1.13 |
 | detector paths and clock buffers | 0.05 |
-| total, `jitter_ps` | 6.48 |
-| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 6.56 |
+| total, `jitter_ps` | 5.22 |
+| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 5.32 |
 
-The converter sets the figure. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. On a temperature-flat nbias it gave 3.43 ps with the typical lock point 3.4 mV from vpreset, but the slow corner's 21.8 mV, with a lock figure of 226.0 ps there. Both wait for a preset near the lock point, which needs preset taps finer than the present 50 mV, chosen by the logic from its gain counts (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
+The converter and bias set the figure. Drawing their matched devices as one-fin copies with a stronger core, for mismatch, took their share from 5.91 to 4.48 ps. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. On a temperature-flat nbias it gave 3.43 ps with the typical lock point 3.4 mV from vpreset, but the slow corner's 21.8 mV, with a lock figure of 226.0 ps there. Both wait for a preset near the lock point, which needs preset taps finer than the present 50 mV, chosen by the logic from its gain counts (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
 
 ![Phase noise by source at typical](doc/phase_noise.png)
 
@@ -267,6 +281,44 @@ The converter sets the figure. A converter that draws both shares straight from 
 The settling run is 0.7 µs long, because the loop's slow pole must carry the few millivolts between the preset and the lock voltage onto C1. It caps the step at 20 ps with ngspice's charge tolerance at 0.03 fC, so that the step shortens at each detector and buffer edge, and uses the KLU solver where KLU finds the operating point and ngspice's own solver where it does not. With the default tolerance of 10 fC, a hundred times the charge on a femtofarad node, the step never shortened and the run stalled. Where a run stalls, the bench keeps its log as `settling_stalled_*.log` and runs again at 0.01 fC, then at 10 ps, then at 5 ps with 0.001 fC. The ten-cycle run caps the step at 3 ps, and at 2 ps where that stalls, and starts where the transistor ring runs at the target at the same step. Every run checks that its reference edges lie a whole period apart and that its waveform reaches the stop time. `doc/loop_cost.md` gives what each run costs and how the step settings compare.
 
 The modulator runs in ngspice through d_cosim on Icarus. The bench prints which settling form it used (`settling_fitted`), how many distinct ratios the modulator set, and the measured cost. It stops with a message naming the cause and a non-zero exit when ngspice fails or aborts, or when a measurement finds nothing. Its measurements are in `benches/loop_measure.py`, with tests in `tests/test_loop_measure.py` and `tests/test_loop_step.py`.
+
+## Mismatch
+
+The kit has no mismatch models, so the seeded benches draw their own. `benches/mismatch.py` gives every transistor below a bench's instances its own threshold offset through `delvtrand`, an instance parameter of the kit's BSIM-CMG devices, drawn from 20 mV sigma by a seed and the device's path, so a device keeps its draw whatever the order of the netlist. A device written with m = M stands for M copies and takes one draw of 20 mV over the root of M, the mean of the M draws that it takes when it is expanded into M instances. Expanded and collapsed gave one quadrature spacing's sigma within 6.1% of each other over the same seeds (`make quadrature-expanded`, `doc/quadrature.md`). Matched devices are therefore drawn as copies of one or a few fins, as they would be laid out.
+
+| Bench or tool | Seeds | What it gives | Guide |
+|---|---|---|---|
+| `quadrature` | 1 to 16 | Quadrature spacing error at 4.8 GHz | `doc/quadrature.md` |
+| `pump` | none, then 1 to 16 | Static phase error after the trim, trim slope, Icp's spread, reference spur | `doc/pump.md` |
+| `make quadrature-sigma` | 1 to 64 | Sigma of one quadrature spacing | `doc/quadrature.md` |
+| `make frequency-spread` | 1 to 64 | Spread of the ring's starving currents and the pump reference | `doc/frequency_spread.md` |
+
+The quadrature bench (`benches/quadrature.py`) runs the oscillator on its own bias block with each clock into 20 fF and the tap into the divider's clock gates. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205) as the band search does, tunes each seed to the target as the band search and the loop would, and measures each quarter-period spacing at the clocks' vdd/2 crossings over 6 cycles. The pump bench (`benches/pump.py`) finds the 4.0 GHz lock point as the logic calibrates the loop, and sweeps the detector, pump and filter with both input buffers and the bias on transistors, the offset between reference and divided edge and the trim code stepped each cycle. From each seed's charge, sampler and bleed curves it emulates the search of `cp_trim` and gives the static error where the search stops. Both benches stop at the first seed that gives no oscillation at the target or no charge curve, name it and exit with an error, so the rows they feed read as not measured.
+
+With 20 mV a device, the first design fell far short. The bias block's single devices moved the ring's current by 58% sigma, so 7 of 16 quadrature seeds could not reach 4.8 GHz in any band. Drawn as one-fin copies with a stronger core, the bias block and converter now move it by 5.7% at tt (`doc/frequency_spread.md`), and every seed reaches the target. The quadrature error is still set by the ring's starving devices, and the static error by the pump's single-fin unit sources and trim units. Both rows stand on `signoff/pending` with their figures.
+
+The pump's own checks (matching over vcp, trim sign and bias start-up) run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down mirror's largest unit group one fin short) fails on pump_matching.
+
+## Power
+
+The power bench (`benches/power.py`, bench `power`) runs every analog block as transistors at 4.8 GHz, in the band and at the lock voltage that the band search and the oscillator curve give for N_int = 19 and A = 205. The loop is opened at the filter: the filter stays on vcp, and a source through 10 kΩ holds the ring's vctrl at the lock voltage. The divider is held at 19, and the 250 MHz reference drives the IP through a clock driver. Each group of blocks has its own supply source at the same level, so that the bench reads each share. It averages the supply power over one whole reference cycle from 1 ns, checks that the cycle's two halves agree within 1%, and checks that ck0 runs within 0.5% of 4.80005 GHz.
+
+`total_mw` is the analog blocks' power from the schematic plus 1 mW for the logic. The 1 mW is the plan's budget for the logic, and it stands in until the logic's OpenROAD flow gives its own power (`logic_budget_mw`).
+
+| Share at 4.8 GHz, tt | Power (mW) | Plan's budget (mW) |
+|---|---|---|
+| ring and converter | 2.00 | 6 |
+| clock buffers into 20 fF | 0.25 | 2 |
+| divider, tap and dummy loads | 0.05 | 1.5 |
+| pump, detector, input buffers and bias | 0.47 | 1 |
+| logic, the budget standing in | 1 | 1 |
+| `total_mw` | 3.78 | 20 |
+
+These are from the power bench at tt in the clean-clone run named under Results (schematic), with the ring at 4.807 GHz in band 15.
+
+## Corner crossings and wire loads
+
+The signed-off corners pair slow devices with low supply, hot and high passives, and fast devices with high supply, cold and low passives. `make crossings` runs each block's shortest bench once at four other pairings that the specification's ranges allow (`tools/crossings.toml`), and `tools/crossings.py` writes the results into `doc/crossings.md`. On ASAP7 nothing analog is drawn, so the layout step is a study: `make wire-load-study` runs every analog bench at every corner with 0.3 fF on every local net in place of 0.15 fF, which also refits the loop model, and `tools/wire_loads.py` writes each row's value and margin at both loads into `doc/wire_loads.md`. Both are recorded runs outside CI.
 
 ## Open items
 

@@ -4,9 +4,9 @@ The specification allows a closed-loop settling run with the oscillator and divi
 
 | Corner | Seconds per simulated ns at 3 ps | Projected 0.7 us settling run |
 |---|---|---|
-| tt | 11.1 | 130 minutes |
-| ss | 10.8 | 127 minutes |
-| ff | 11.1 | 129 minutes |
+| tt | 10.5 | 123 minutes |
+| ss | 9.3 | 108 minutes |
+| ff | 7.9 | 92 minutes |
 
 These come from the clean-clone `.ci/run` of this version, in which every bench ran at once on eight cores. A run of the loop bench beside fewer other runs gave 7.2 s per ns at tt, so the figure moves with the machine's load, and the projection is well past 30 minutes either way.
 
@@ -19,7 +19,7 @@ The bench measures the blocks first with `benches/blocks.py` (band search, oscil
 | tt | 393 s at 3 ps | 804 s | 20 ps, 0.03 fC, KLU |
 | ff | 448 s at 3 ps | 947 s | 20 ps, 0.03 fC, ngspice's own solver after KLU found no operating point |
 
-In the clean-clone run of this version, with every bench running at once on eight cores, the ten-cycle runs took 610, 595 and 608 s and the settling runs 1227, 1090 and 1277 s at tt, ss and ff, and at ff KLU again found no operating point for the settling run. The ss corner was not run alone with these settings. In the clean-clone run before them, with the ten-cycle run at 2 ps and the settling run at 0.01 fC, a corner took 840 to 861 s for the ten-cycle run and 1441 to 1595 s for the settling run, and ff 1935 s, because its 20 ps run stalled at its start and ran again at 10 ps (`doc/failures/loop-fitted-start-edge.md`). Device evaluation is 88% of a settling run, and 277 transistors are evaluated at every time point, so what is left is the number of time points.
+In the clean-clone run of this version, with every bench running at once on eight cores, the ten-cycle runs took 577, 511 and 432 s and the settling runs 897, 773 and 806 s at tt, ss and ff. In the clean-clone run before the seeded benches were added they took 610, 595 and 608 s and 1227, 1090 and 1277 s, and at ff KLU found no operating point for the settling run. The ss corner was not run alone with these settings. In the clean-clone run before them, with the ten-cycle run at 2 ps and the settling run at 0.01 fC, a corner took 840 to 861 s for the ten-cycle run and 1441 to 1595 s for the settling run, and ff 1935 s, because its 20 ps run stalled at its start and ran again at 10 ps (`doc/failures/loop-fitted-start-edge.md`). Device evaluation is 88% of a settling run, and 277 transistors are evaluated at every time point, so what is left is the number of time points.
 
 ## The settling run
 
@@ -45,7 +45,7 @@ Earlier, at 0.1 fC and 20 ps, one divided edge at tt lay 0.319 ps from the 10 ps
 
 ## The ten-cycle run
 
-The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 ps where that stalls. Each starts at the control voltage that three corrections give from runs of the transistor ring alone at the same step, because the ring's frequency moves with the step (at tt, 4.00723 GHz at 2 ps and 4.00672 GHz at 3 ps at the same voltage). In the clean-clone run the last voltage measured before the third correction was 15, 0 and 189 ppm from the target at tt, ss and ff. Runs of this deck at tt, each from its own start voltage:
+The ten cycles on transistors run at a largest step of 3 ps with KLU, and at 2 ps where that stalls. Each starts at the control voltage that three corrections give from runs of the transistor ring alone at the same step, because the ring's frequency moves with the step (at tt, 4.00723 GHz at 2 ps and 4.00672 GHz at 3 ps at the same voltage). In the clean-clone run of this version the last voltage measured before the third correction was 1, −13 and 79 ppm from the target at tt, ss and ff. Runs of this deck at tt, each from its own start voltage:
 
 | Step | Time points | Time errors (ps) | Pump charges (fC) |
 |---|---|---|---|
@@ -65,6 +65,6 @@ Every run checks that its reference edges at the detector lie a whole period apa
 
 ## Step agreement
 
-The bench runs the loop model from the settling run's release with the same band, pump code, preset voltages, ratios and first error, and with the parameters that its block runs measured. `tools/plot_step.py` draws both responses at tt into `doc/step_response.png`. In the clean-clone run the largest difference of the two 16-cycle-mean responses was 15.35% of the first error at tt, 5.64% at ss and 3.57% at ff (`step_error_pct`). At tt the model settles more slowly than the schematic: its lock figure was 87.0 ps against 61.0 ps.
+The bench runs the loop model from the settling run's release with the same band, pump code, preset voltages, ratios and first error, and with the parameters that its block runs measured. `tools/plot_step.py` draws both responses at tt into `doc/step_response.png`. In the clean-clone run of this version the largest difference of the two 16-cycle-mean responses was 7.71% of the first error at tt, 4.46% at ss and 4.72% at ff (`step_error_pct`). At tt the model settles a little more slowly than the schematic: its lock figure was 41.6 ps against 38.0 ps.
 
-Over the ten transistor cycles the model, started from the same first error in lock, differs from the transistors by up to 9.4 ps at tt, 5.8 ps at ss and 11.5 ps at ff (`ten_cycle_model_difference_ps`). Before the ten-cycle run's start voltage was found at its own step, the ring in that run ran up to 0.26% fast and the difference reached 42 to 62 ps.
+Over the ten transistor cycles the model, started from the same first error in lock, differs from the transistors by up to 4.6 ps at tt, 12.8 ps at ss and 3.0 ps at ff in the clean-clone run of this version (`ten_cycle_model_difference_ps`). Before the ten-cycle run's start voltage was found at its own step, the ring in that run ran up to 0.26% fast and the difference reached 42 to 62 ps.
