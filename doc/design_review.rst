@@ -29,7 +29,7 @@ Plan review
      - Without a gain measurement, bandwidth leaves 3.5 to 7 MHz at the fast corner and peaking passes 2 dB at a passive crossing.
      - serious
      - Kvco is measured at each start and sets the pump code, in steps of about 3%. C2 is C1/40 and R3 with C3 sits near 40 MHz.
-     - ``model`` bench at every corner, rows ``bandwidth`` and ``peaking``, and the same with the pump code one step either side (``bandwidth_code_low``, ``peaking_code_low``, ``bandwidth_code_high``, ``peaking_code_high``). The passive crossings are not run yet and stand on ``signoff/pending`` as ``corner_crossings``.
+     - ``model`` bench at every corner, rows ``bandwidth`` and ``peaking``, and the same with the pump code one step either side (``bandwidth_code_low``, ``peaking_code_low``, ``bandwidth_code_high``, ``peaking_code_high``). ``make crossings`` ran the model bench at both passive crossings and at slow-cold and fast-hot at low supply, and every bandwidth and peaking row held (``doc/crossings.md``).
    * - 4
      - A trim current steered with the up and down sources moves the phase 80 times less than planned.
      - serious
