@@ -320,6 +320,8 @@ These are from the power bench at tt in the clean-clone run named under Results 
 
 The signed-off corners pair slow devices with low supply, hot and high passives, and fast devices with high supply, cold and low passives. `make crossings` runs each block's shortest bench once at four other pairings that the specification's ranges allow (`tools/crossings.toml`), and `tools/crossings.py` writes the results into `doc/crossings.md`. On ASAP7 nothing analog is drawn, so the layout step is a study: `make wire-load-study` runs every analog bench at every corner with 0.3 fF on every local net in place of 0.15 fF, which also refits the loop model, and `tools/wire_loads.py` writes each row's value and margin at both loads into `doc/wire_loads.md`. Both are recorded runs outside CI.
 
+At the crossings, bandwidth and peaking hold everywhere, with the pump code one step either side too. The ring's range does not: at ss and −40 °C its top is 4.14 GHz, at ff, 125 °C and 0.665 V its bottom is 3.40 GHz, and at ff with capacitors at 1.2 its top is 4.635 GHz (schematic). These and two benches that stop at ss and −40 °C are listed on `signoff/pending`. With the wire loads doubled, every row met at 0.15 fF is still met. The ring runs about 1% slower, and the loop's lock figure moves most, from 15.8 to 77.4 ps at ss, because the settling run carries the lock point's offset from vpreset in its slow tail.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every bench, logic block, fault and study that is not built, each with its reason. CI prints it. The design review of the plan and of the later cases is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/failures/`.
