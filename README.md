@@ -197,12 +197,12 @@ You write the ratio and the mode with run low, then set run. The sequencer enabl
 | Step | Limit (reference cycles) | At typical (model) |
 |---|---|---|
 | bias settle | 32768 | 32768 |
-| band search | 4096 | 1480 |
-| gain | 8192 | 4185 |
+| band search | 4096 | 1481 to 1484 |
+| gain | 8192 | 4184 to 4185 |
 | close, four good windows | 16384 | 4118 to 5147 |
 | trim | 8192 | 514 |
-| return, four good windows | 16384 | 4630 |
-| whole start, to locked | | 47701 to 48732 (191 to 195 µs) |
+| return, four good windows | 16384 | 4629 to 4632 |
+| whole start, to locked | | 47705 to 48733 (191 to 195 µs) |
 
 The step durations come from the logic bench's cold starts around the model at typical in the clean-clone run named under Results.
 
@@ -217,7 +217,7 @@ The step durations come from the logic bench's cold starts around the model at t
 | 9.2 Gb/s | 4.6 GHz | fractional | 18 | 409 | 146.5 kHz |
 | 9.6 Gb/s | 4.8 GHz | fractional | 19 | 205 | 48.8 kHz |
 
-`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the present case file and bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
+`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the case file of the version before the bias block and converter were drawn as copies and the present bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
 
 ## The modulator
 
@@ -320,7 +320,7 @@ These are from the power bench at tt in the clean-clone run named under Results 
 
 The signed-off corners pair slow devices with low supply, hot and high passives, and fast devices with high supply, cold and low passives. `make crossings` runs each block's shortest bench once at four other pairings that the specification's ranges allow (`tools/crossings.toml`), and `tools/crossings.py` writes the results into `doc/crossings.md`. On ASAP7 nothing analog is drawn, so the layout step is a study: `make wire-load-study` runs every analog bench at every corner with 0.3 fF on every local net in place of 0.15 fF, which also refits the loop model, and `tools/wire_loads.py` writes each row's value and margin at both loads into `doc/wire_loads.md`. Both are recorded runs outside CI.
 
-At the crossings, bandwidth and peaking hold everywhere, with the pump code one step either side too. The ring's range does not: at ss and −40 °C its top is 4.14 GHz, at ff, 125 °C and 0.665 V its bottom is 3.40 GHz, and at ff with capacitors at 1.2 its top is 4.635 GHz (schematic). These and two benches that stop at ss and −40 °C are listed on `signoff/pending`. With the wire loads doubled, every row met at 0.15 fF is still met. The ring runs about 1% slower, and the loop's lock figure moves most, from 15.8 to 77.4 ps at ss, because the settling run carries the lock point's offset from vpreset in its slow tail.
+At the crossings, bandwidth and peaking hold everywhere, with the pump code one step either side too. The ring's range does not: at ss and −40 °C its top is 4.14 GHz, at ff, 125 °C and 0.665 V its bottom is 3.40 GHz, and at ff with capacitors at 1.2 its top is 4.635 GHz (schematic). These and two benches that stop at ss and −40 °C are listed on `signoff/pending` (the `make crossings` run recorded in `doc/crossings.md`). With the wire loads doubled, every row met at 0.15 fF is still met (the `make wire-load-study` run recorded in `doc/wire_loads.md`). The ring runs about 1% slower, and the loop's lock figure moves most, from 15.8 to 77.4 ps at ss, because the settling run carries the lock point's offset from vpreset in its slow tail.
 
 ## Open items
 

@@ -55,33 +55,33 @@ The spur is narrowband FM at fref: 20 log10(Kvco V1 / (2 fref)), where V1 is the
 
 The pump's own checks (matching over vcp, trim sign, bias start-up) are not in this bench. They run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down mirror's largest unit group one fin short) fails on pump_matching: 3.03% at tt, 3.87% at ss and 2.98% at ff against 2% (schematic, `signoff sim` of the deck with the patch applied to a copy of the tree).
 
-The figures below are from `signoff sim` of the pump bench, one corner at a time (schematic). The tt and ff runs were made before a search that runs out was read at its end code, when the bench named such seeds and gave no static error. The ss run is of this version, with the bias block of the matching work then in progress.
+The figures below are from `signoff sim` of the pump bench, one corner at a time (schematic). The tt and ff columns are from runs made before a search that runs out was read at its end code and before the bias block was drawn as copies. In the clean-clone run, on the circuits of this version, the bench stops at tt and ff at seed 2, whose pump gives no charge curve, so it prints no static error there. The ss run is that of the clean-clone run named in the README's results, on the circuits of this version.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, pump code | 13, 21 | 12, 34 | 11, 16 |
-| lock voltage (V), Kvco (GHz/V) | 0.314, 3.74 | 0.369, 2.44 | 0.374, 4.56 |
-| no mismatch: untrimmed static error (ps) | −1.06 | 6.96 | −6.06 |
-| no mismatch: residual after trim (ps) | 8.29 | −0.16 | 6.24 |
-| no mismatch: trim steps (ps a code) | 8.67 to 13.87 | 6.93 to 11.26 | 10.89 to 17.03 |
+| lock voltage (V), Kvco (GHz/V) | 0.314, 3.74 | 0.333, 2.52 | 0.374, 4.56 |
+| no mismatch: untrimmed static error (ps) | −1.06 | 6.79 | −6.06 |
+| no mismatch: residual after trim (ps) | 8.29 | −0.48 | 6.24 |
+| no mismatch: trim steps (ps a code) | 8.67 to 13.87 | 6.72 to 11.24 | 10.89 to 17.03 |
 | seeds with no charge curve | 14 | none | 2, 9, 12, 14 |
 | seeds whose trim runs out | 5 | 2 and 5 | 5 |
-| static error, worst of the seeds that give one (ps) | −46.6 | 27.74 (seed 9) | −129.2 |
-| trim steps over all cases (ps a code) | 0.32 to 222.5 | 0.10 to 97.2 | 0.15 to 299.9 |
-| Icp over the seeds, mean and sigma | 16.9 µA, 44.3% | 17.0 µA, 43.5% | 19.4 µA, 53.1% |
-| spur, no mismatch and worst seed (dBc) | −83.1, −66.4 | −77.3 (`ref_spur_dbc`) | −73.6, −61.7 |
+| static error, worst of the seeds that give one (ps) | −46.6 | −43.85 (seed 2, trim run out) | −129.2 |
+| trim steps over all cases (ps a code) | 0.32 to 222.5 | 0.013 to 95.0 | 0.15 to 299.9 |
+| Icp over the seeds, mean and sigma | 16.9 µA, 44.3% | 16.7 µA, 48.3% | 19.4 µA, 53.1% |
+| spur, no mismatch and worst seed (dBc) | −83.1, −66.4 | −92.2, −84.8 | −73.6, −61.7 |
 
 The sampler turns within 0.1 ps of a zero offset in every case but seed 2 at ss (−4.0 ps), so its threshold is not what limits the trim. What does is the spread of the pump itself. The unit current sources are single fins near gm/ID 23, and the balance loop copies a single-fin replica's error onto the whole down array, so with 20 mV a device Icp spreads by 43 to 53%, a seed's up and down slopes differ by up to a factor of six, and the untrimmed static error reaches ±135 ps, near the ±150 ps that 15 codes of about 10 ps reach. The trim's units are single 40 nA fins in weak inversion, so its steps spread from under 1 ps to over 200 ps a code, and the code where the search stops can sit a whole large step from the threshold. The pump's mirrors need fewer, larger devices at a lower gm/ID, which is not done yet. The reference spur stays below −60 dBc in every case.
 
 ## Cost
 
-The CPU seconds of each corner's bench, from the same runs, with five to eight other ngspice runs sharing the eight cores (the same no-mismatch sweep at tt took 16.9 s in one run and 25.8 s in another).
+The seconds of each part, from the same runs, with five to eight other ngspice runs (at ss, the rest of CI) sharing the eight cores (the same no-mismatch sweep at tt took 16.9 s in one run and 25.8 s in another).
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| ring runs for the lock point (s) | 34 | 33 | 43 |
-| 17 sweeps (s) | 656 | 447 | 602 |
-| 2 ripple runs (s) | 52 | 30 | 64 |
+| ring runs for the lock point (s) | 34 | 32 | 43 |
+| 17 sweeps (s) | 656 | 600 | 602 |
+| 2 ripple runs (s) | 52 | 84 | 64 |
 
 Each sweep is nine cycles, the fewest that read all nine trim states, and its 1,900 or so time points cost 10 to 20 ms each, most of it in the devices' evaluation. A corner that stops at a seed with no charge curve costs less, since the seeds after it and the ripple runs do not run.
 
