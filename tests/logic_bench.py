@@ -728,3 +728,167 @@ async def full_lock_sweep(dut):
     checks.check(misses == 0, f"{misses} of {steps} targets missed")
     checks.figure("full_sweep_misses", misses)
     dut._log.info("full_sweep: %d targets in %.1f CPU s", steps, time.process_time() - started)
+
+
+# Start-up sequence and its timing
+
+STARTUP_STEPS = ("reset", "settle", "search", "gain", "close", "trim", "return")
+STEP_OF_STATE = {0: "reset", 1: "settle", SEARCH: "search", GAIN_STATE: "gain", CLOSE: "close", TRIM_STATE: "trim",
+                 RETURN: "return"}
+# The sequencer's moves with run held high; close goes straight to return under the trim override
+NEXT_STATES = {0: {1, FAILED}, 1: {SEARCH}, SEARCH: {GAIN_STATE, FAILED}, GAIN_STATE: {CLOSE, FAILED},
+               CLOSE: {TRIM_STATE, RETURN, FAILED}, TRIM_STATE: {RETURN, SEARCH, FAILED}, RETURN: {LOCKED, FAILED},
+               LOCKED: {SEARCH}, FAILED: set()}
+TAIL_WINDOW = 16
+TAIL_TOLERANCE_V = 1e-3
+TAIL_CYCLES = 4096
+TAIL_FINAL = 1024
+
+
+def step_durations(history, end_cycle=None):
+    """Reference cycles in each start-up step from a sequencer state history that begins at reset release.
+
+    history is [(cycle, state), ...], each entry the cycle at which the state register took a new state, the
+    state before the first entry being idle from cycle 0. Returns (steps, locked_cycle, restarts): steps maps each
+    name of STARTUP_STEPS to its cycles summed over every visit, or None where the step was never entered, and
+    locked_cycle is the cycle of the last entry into locked, or None where the history does not end locked. A step
+    still running at the end runs to end_cycle, which must then be given. Raises ValueError for a history the
+    sequencer cannot make.
+    """
+    if not history:
+        raise ValueError("the state history is empty: the sequencer never left idle")
+    entries = [(0, 0)]
+    for entry in history:
+        try:
+            cycle, state = entry
+        except (TypeError, ValueError):
+            raise ValueError(f"history entry {entry!r} is not (cycle, state)") from None
+        if any(isinstance(value, bool) or not isinstance(value, int) for value in (cycle, state)):
+            raise ValueError(f"history entry {entry!r} is not a pair of integers")
+        if state not in NEXT_STATES:
+            raise ValueError(f"history entry {entry!r} names no sequencer state")
+        last_cycle, last_state = entries[-1]
+        if cycle <= last_cycle:
+            raise ValueError(f"history entry {entry!r} does not come after cycle {last_cycle}")
+        if state not in NEXT_STATES[last_state]:
+            raise ValueError(f"history moves from {STATES[last_state]} to {STATES[state]} at cycle {cycle}, "
+                             "which the sequencer never does")
+        entries.append((cycle, state))
+    if end_cycle is not None and end_cycle < entries[-1][0]:
+        raise ValueError(f"end cycle {end_cycle} comes before the last entry at cycle {entries[-1][0]}")
+    if end_cycle is None and entries[-1][1] not in (LOCKED, FAILED):
+        raise ValueError(f"the history ends in {STATES[entries[-1][1]]} with no end cycle")
+
+    # Sum each step's visits
+    steps = dict.fromkeys(STARTUP_STEPS)
+    ends = [cycle for cycle, _ in entries[1:]] + [end_cycle]
+    for (cycle, state), end in zip(entries, ends):
+        name = STEP_OF_STATE.get(state)
+        if name is None:
+            continue
+        steps[name] = (steps[name] or 0) + end - cycle
+    restarts = sum(1 for (_, earlier), (_, later) in zip(entries, entries[1:]) if later == SEARCH
+                   and earlier in (TRIM_STATE, LOCKED))
+    locked_cycle = entries[-1][0] if entries[-1][1] == LOCKED else None
+    return steps, locked_cycle, restarts
+
+
+def settling_tail(samples, tolerance, window=TAIL_WINDOW, final=TAIL_FINAL):
+    """Cycles from the first sample until the mean of `window` samples from each cycle on stays within tolerance.
+
+    The final value is the mean of the last `final` samples. Raises ValueError for samples that are not finite, too
+    few, or that have not settled before the final block begins, where the final value would judge itself.
+    """
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size < window + final + 1:
+        raise ValueError(f"{values.size} samples are too few for a {window}-cycle mean and a {final}-cycle final value")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the samples are not all finite")
+    if not tolerance > 0:
+        raise ValueError(f"the tolerance must be positive, not {tolerance}")
+    final_value = float(values[-final:].mean())
+    means = np.convolve(values, np.ones(window) / window, mode="valid")
+    outside = np.nonzero(np.abs(means - final_value) > tolerance)[0]
+    tail = int(outside[-1]) + 1 if outside.size else 0
+    if tail > values.size - final - window:
+        raise ValueError(f"the {window}-cycle mean is still more than {tolerance:g} from its final value "
+                         f"{final_value:.6g} at cycle {tail - 1}, inside the last {final} samples")
+    return tail
+
+
+def startup_targets(text):
+    """Targets as 'N' for integer mode or 'N/A' for fractional, separated by commas."""
+    targets = []
+    for item in (part.strip() for part in text.split(",")):
+        try:
+            if "/" in item:
+                n_integer, word = (int(part) for part in item.split("/"))
+                fractional = True
+            else:
+                n_integer, word, fractional = int(item), 0, False
+        except ValueError:
+            raise ValueError(f"target {item!r} is neither N nor N/A") from None
+        if not loop.LOWEST_RATIO <= n_integer <= loop.HIGHEST_RATIO or not 0 <= word < 1 << loop.WORD_BITS:
+            raise ValueError(f"target {item!r} is outside N 9..24 and A 0..1023")
+        if fractional and word % 2 == 0:
+            raise ValueError(f"target {item!r} has an even A, but A[0] always reads 1")
+        targets.append((n_integer, word, fractional))
+    return targets
+
+
+@cocotb.test()
+async def startup_timing(dut):
+    """Cold start at each target of STARTUP_TARGETS, each step of the sequence timed, and the tail after locked."""
+    parameters = load_case()
+    checks = Checks(dut, "startup")
+    targets = startup_targets(os.environ.get("STARTUP_TARGETS", ""))
+    for n_integer, word, fractional in targets:
+        label = f"{n_integer}/{word}" if fractional else f"{n_integer}"
+        bench = Loop(dut, parameters, "startup")
+        samples = []
+
+        def follow(b, samples=samples):
+            if b.state in (RETURN, LOCKED):
+                samples.append(b.model.state()["vctrl"])
+
+        bench.on_reference = follow
+        await bench.start()
+        program(bench, n_integer, word, fractional)
+        await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
+        locked = bench.locked()
+        steps, locked_cycle, restarts = step_durations(bench.history, bench.reference_count)
+        band, code, trim = int(dut.band.value), int(dut.icp.value), trim_value(int(dut.trim.value))
+        vctrl = bench.model.state()["vctrl"]
+        checks.check(locked and locked_cycle is not None, f"{label}: locked after {bench.reference_count} reference "
+                     f"cycles, the sequencer locked from cycle {locked_cycle}")
+        checks.check(not bench.failed(), f"{label}: no cal_fail")
+        checks.check(restarts == 0, f"{label}: {restarts} restarts")
+        checks.check(bench.control_errors == 0,
+                     f"{label}: {bench.control_errors} control values outside the model's range")
+
+        # Follow vctrl from the return to the fraction until well after locked
+        tail = return_tail = None
+        if locked and restarts == 0:
+            await bench.run(TAIL_CYCLES)
+            try:
+                return_tail = settling_tail(samples, TAIL_TOLERANCE_V)
+            except ValueError as error:
+                text = f"{label}: no tail after the return: {error}"
+            else:
+                tail = max(0, return_tail - (locked_cycle - bench.entered(RETURN)))
+                final = float(np.mean(samples[-TAIL_FINAL:]))
+                means = np.convolve(samples, np.ones(TAIL_WINDOW) / TAIL_WINDOW, mode="valid")
+                text = (f"{label}: the 16-cycle mean of vctrl within 1 mV of its final {final:.4f} V from "
+                        f"{return_tail} cycles after the return, {tail} after locked, at most "
+                        f"{1e3 * float(np.max(np.abs(means - final))):.1f} mV from it after the return")
+            checks.check(return_tail is not None, text)
+            checks.check(bench.locked() and bench.restarts() == 0, f"{label}: still locked {TAIL_CYCLES} cycles later")
+        bench.on_reference = None
+        checks.figure("startup_target", dict(n_integer=n_integer, word=word, fractional=fractional, steps=steps,
+                                             locked_cycles=locked_cycle, tail_cycles=tail,
+                                             return_tail_cycles=return_tail, band=band, pump_code=code, trim=trim,
+                                             vctrl_v=vctrl, locked=locked, cal_fail=bench.failed(),
+                                             restarts=restarts, history=bench.history))
+        dut._log.info("startup: %s %s, steps %s, band %d, code %d, trim %d, vctrl %.4f V, tail %s (%.1f CPU s)", label,
+                      f"locked at cycle {locked_cycle}" if locked else "NOT LOCKED", steps, band, code, trim, vctrl,
+                      tail, time.process_time() - bench.started)
