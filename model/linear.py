@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from model.loop import ParameterError, check_pump_code, check_ratio, kvco, lock_voltage
+from .loop import ParameterError, check_pump_code, check_ratio, kvco, lock_voltage
 
 # Loop symbols: Icp pump current, Z filter impedance from vcp current to vctrl, Kvco ring gain (Hz/V),
 # N divider ratio, T reference period, G open-loop gain of the output phase

@@ -134,7 +134,7 @@ def check_word(word):
 
 def fractional_ratios(n_integer, word, cycles, dither=True):
     """One ratio a divided period from the modulator, after checking N_int and the word."""
-    from model import mash
+    from . import mash
     check_ratio(n_integer)
     return mash.ratios(n_integer, check_word(word), cycles, dither)
 

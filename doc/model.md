@@ -1,0 +1,141 @@
+# The packaged model
+
+The loop model of `model/` installs as the Python package `alcmash_model`, with the recorded data it needs beside it: the model's parameters at each corner, the noise spectra of the jitter estimate and the start-up timing of the RTL sequencer. Its command `alcmash-model` gives the lock time, the jitter and the largest spur of one speed bin, mode and corner. Beside it, `model/alcmash_behavioural.sv` is a behavioural model of the whole IP in SystemVerilog for your digital simulations: the reference in, four quadrature phases out, and the logic's own register port. You need neither the kit, ngspice nor the project's benches to use them.
+
+## Installing
+
+You need Python 3.11 or later. From a clone of the project, install into a virtual environment:
+
+```
+python3 -m venv alcmash-env
+alcmash-env/bin/pip install .
+alcmash-env/bin/alcmash-model --bin 8.0 --mode integer --corner tt
+```
+
+pip takes numpy, scipy and numba from PyPI, and nothing else. The install test (`tests/test_install.py`) builds the wheel, installs it into a fresh environment of the project's Python 3.13 and runs the line above. A plain install under Python 3.11.7 ran the same way by hand. Inside the project, `python -m model.command` runs the same command without installing.
+
+## The command
+
+| Option | Values |
+|---|---|
+| `--bin` | the data rate in Gb/s: 6.4, 7.2, 8.0, 9.2 or 9.6 |
+| `--mode` | integer or fractional |
+| `--corner` | tt, ss or ff |
+| `--list` | prints the bins, modes and corners |
+| `--data FOLDER` | reads the recorded data from another folder |
+
+| Bin (Gb/s) | Output (GHz) | Integer mode | Fractional mode |
+|---|---|---|---|
+| 6.4 | 3.2 | none | N_int 12, A 819 |
+| 7.2 | 3.6 | none | N_int 14, A 409 |
+| 8.0 | 4.0 | N_int 16 | N_int 16, A 1 |
+| 9.2 | 4.6 | none | N_int 18, A 409 |
+| 9.6 | 4.8 | none | N_int 19, A 205 |
+
+A bin with no whole ratio of 250 MHz runs in fractional mode only, and the command refuses integer mode there. It prints one figure a line, and each line names where its figure comes from:
+
+| Line | Figure | From |
+|---|---|---|
+| calibration | band, pump code and trim code | the RTL sequencer around the model at the corner |
+| lock time | µs and reference cycles from the rising edge that writes run to the rise of locked | the same runs |
+| settling tail after locked | cycles until vctrl's 16-cycle mean holds within 1 mV of its final value | the same runs |
+| jitter | ps rms from 100 kHz to 100 MHz, an estimate from simulated sensitivities and device noise | the corner's recorded spectra through the linear model at the bin's ratio, band and pump code |
+| jitter treatment | how the spectra move to another bin | the record's own statement |
+| largest spur | dBc, its offset and what it is | a model run (below) |
+| reference spur, fractional spur | the other spur in fractional mode | a model run (below) |
+| jitter with the modulator's quantisation | the estimate with the quantisation lines inside the band, fractional mode | the same model run |
+
+The exit status is 0 when every figure is given, 1 when one is not (its line says why) or a data file is missing or garbled, and 2 for an argument it refuses.
+
+### How each figure is made
+
+The lock time counts from the write of run, two edges before the sequencer's move to settle in the record's own count from reset release, to the rise of locked, one edge after the sequencer enters locked.
+
+The jitter estimate was made once at each corner, in integer mode at 4.0 GHz with the corner's calibration, and each source's spectrum is recorded where it enters the loop. At another bin the ring's free-running phase noise, from its own devices and from the converter and bias on the starving rails, is scaled by (f/4.0 GHz)² at the same offset. R1's and R3's thermal noise, the pump's current noise and the detector paths' timing noise are kept as estimated, the clock buffers' timing noise is turned into phase at the bin's frequency, and the loop's transfers are recomputed at the bin's ratio, band and pump code. At 8.0 Gb/s integer at tt the command gives the estimate's own total, 5.22 ps.
+
+The fractional spur comes from a run of the edge model at the bin's N_int and A with dither, in the recorded band, pump code and trim: one modulator period of 2^14 reference cycles to settle, then the ring's excess phase at each reference edge over four periods and its largest line. Lines above fref/2 fold below it. The reference spur is 20·log10(Kvco·|Z(fref)|·I/fref), where I is the static current that the pump cancels each cycle (the leakage and the trim bleed at the recorded trim code), Z the filter's transimpedance and Kvco the ring's gain at the lock point, for a pump pulse much shorter than a period.
+
+## Results
+
+These are the command's figures for every bin, mode and corner, from the data that `tools/model_data.py` recorded (runs in `build/model_data/`) and the start-up record of `make startup-timing` (runs in `build/startup_timing/`), model with parameters from block simulations (schematic) at each corner. The jitter is an estimate from simulated sensitivities and device noise, and the figure in brackets adds the modulator's quantisation.
+
+| Corner | Bin, mode | Band, code, trim | Lock time (µs) | Jitter (ps rms) | Largest spur (dBc at MHz) | Reference spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 6.4 fractional | 9, 21, +1 | 194.912 | 5.21 (5.37) | −63.2 at 16.83 | −87.3 |
+| tt | 7.2 fractional | 11, 21, +1 | 194.908 | 5.22 (5.35) | −63.1 at 19.15 | −86.3 |
+| tt | 8.0 integer | 12, 21, +1 | 194.916 | 5.22 | −85.4 at 250, reference | −85.4 |
+| tt | 8.0 fractional | 12, 21, +1 | 194.908 | 5.22 (5.32) | −63.2 at 18.23 | −85.4 |
+| tt | 9.2 fractional | 14, 22, +1 | 190.800 | 5.16 (5.24) | −63.1 at 19.15 | −84.4 |
+| tt | 9.6 fractional | 14, 22, +1 | 190.804 | 5.19 (5.26) | −63.4 at 22.14 | −84.3 |
+| ss | 6.4 fractional | 9, 33, −1 | 194.912 | 5.06 (5.14) | −65.0 at 10.24 | −95.9 |
+| ss | 7.2 fractional | 11, 33, −1 | 194.900 | 5.07 (5.14) | −64.4 at 4.99 | −95.0 |
+| ss | 8.0 integer | 12, 34, −1 | 194.912 | 5.03 | −94.2 at 250, reference | −94.2 |
+| ss | 8.0 fractional | 12, 34, −1 | 194.912 | 5.03 (5.08) | −63.4 at 0.24 | −94.2 |
+| ss | 9.2 fractional | 14, 36, −1 | 194.904 | 4.98 (5.02) | −65.2 at 4.99 | −93.5 |
+| ss | 9.6 fractional | 14, 36, −1 | 194.904 | 5.00 (5.04) | −64.6 at 10.12 | −93.3 |
+| ff | 6.4 fractional | 6, 16, +1 | 194.916 | not given | −60.1 at 30.87 | −77.3 |
+| ff | 7.2 fractional | 9, 16, +1 | 190.792 | not given | −60.3 at 19.15 | −76.3 |
+| ff | 8.0 integer | 11, 16, +1 | 190.796 | not given | −75.5 at 250, reference | −75.5 |
+| ff | 8.0 fractional | 11, 16, +1 | 190.788 | not given | −60.1 at 35.81 | −75.5 |
+| ff | 9.2 fractional | 13, 16, +1 | 194.912 | not given | −60.6 at 39.23 | −74.4 |
+| ff | 9.6 fractional | 14, 17, +1 | 194.912 | not given | −59.7 at 28.37 | −74.1 |
+
+Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail. At ff the jitter estimate failed: ngspice could not find the operating point of the buffers' DC sweep (`buffer_edges`, stopping at vdrive_divbuf = 0.5685 V with "Timestep too small" at node in_refbuf), so `model/data/noise_ff.json` holds that cause and the command gives no jitter at ff and exits with status 1. The whole table took 19 CPU-seconds.
+
+## The recorded data
+
+| File | What it holds | Made by |
+|---|---|---|
+| `model/data/parameters_tt.json`, `_ss`, `_ff` | the loop model's parameters and the 4.0 GHz calibration | `tools/model_data.py`, copied from `tests/cases/loop_typical.json`, `loop_slow.json` and `loop_fast.json`, which `tools/loop_case.py --corner` fits to block simulations at each corner |
+| `model/data/noise_tt.json`, `_ss` | each source's spectrum where it enters the loop, and the estimate's figures | `tools/model_data.py --steps parameters,noise --corners tt` and the same for ss, as `make model-data` runs them: `benches/noise.py`'s estimate at 4.0 GHz integer, 4.7 CPU-minutes at tt and 4.9 at ss, runs in `build/model_data/<corner>/noise` |
+| `model/data/noise_ff.json` | the cause of the failed estimate | the same at ff, 4.5 CPU-minutes before it stopped |
+| `model/data/startup_timing.json` | each step, band, code and trim of a cold start at the six bins and the worst preset | `make startup-timing` |
+| `model/alcmash_timing.svh` | the behavioural model's start-up table and band ranges | `tools/model_data.py --steps include`, from the two records above |
+
+Run `make model-data` again after `tools/loop_case.py` changes a case file, and `tools/model_data.py --steps include` after a new start-up record. `tests/test_model_data.py` fails while the include or a parameter copy is stale. The estimate needs ngspice and the kit under `$PDK_ROOT`, and runs two ngspice processes at a time.
+
+## The behavioural model
+
+Compile `rtl/regs.sv` and `model/alcmash_behavioural.sv` with `model/` on the include path, for example `iverilog -g2012 -I model rtl/regs.sv model/alcmash_behavioural.sv your_bench.sv`. Its time unit is 1 fs.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| vdd, vss | in | 1 each | Power: every output is unknown unless vdd is 1 and vss is 0 |
+| reference | in | 1 | The 250 MHz reference, the analog top level's ref (ref is a keyword of SystemVerilog) |
+| ck0, ck90, ck180, ck270 | out | 1 each | The four phases |
+| reset_n | in | 1 | Asynchronous reset of the registers and the sequence |
+| address, write_data, write_enable | in | 5, 16, 1 | Register port, written on the rising reference edge |
+| read_data | out | 16 | Register read |
+| locked, cal_fail | out | 1 each | Status |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| CORNER | "tt" | the corner whose start-up times and band range it uses: "tt", "ss" or "ff" |
+
+The registers are the logic's own module, so the map is the one under The logic in the project overview. Write the ratio and the mode with run low, then set run. The model then behaves as below.
+
+| Case | What it does |
+|---|---|
+| a recorded setting (the six bins and the corner's worst preset) | runs the phases at once at (N_int + A/1024)·fref in fractional mode or N_int·fref in integer mode, fref measured from the last reference period before run. The status register's state follows the recorded steps, locked rises the recorded lock time after the write of run, and the result register then gives the recorded band, pump code and trim |
+| another setting within the bands' reach | the same, with the corner's longest recorded start, and a message naming the setting |
+| a ratio the divider cannot hold | the range flag, state failed at the next edge and cal_fail at the one after, with no clock, as the logic does |
+| a frequency outside what band 0 to band 15 reach at the corner (1.824 to 5.846 GHz at tt, 1.802 to 5.558 at ss, 2.025 to 6.391 at ff, model fit) | runs the phases at the nearer end of that range, goes through settle, the longest recorded search and gain and the close step's limit of 16384 cycles, and then fails in close with cal_fail, 54822 cycles after run at tt |
+| run cleared | stops the phases low and clears locked and cal_fail |
+| vdd or vss lost | makes every output unknown, and the phases start again when power returns |
+
+ck180 is ck0 inverted and ck270 is ck90 inverted, with ck90 a quarter period after ck0. Each edge lies on the femtosecond grid within 64 fs of its exact place, so the frequency holds over any stretch and the quarter-period spacing within 1 fs.
+
+| Not modelled | |
+|---|---|
+| the clocks before locked | they run at the programmed frequency from run, where the ring itself settles its bias and searches the bands |
+| noise, jitter and spurs | every edge is ideal, so take these figures from the command |
+| the overrides, pump table, gain target and dither bit | held and read back, but the timing is always the recorded one |
+| a change of ratio or reference while running | the frequency and timing are fixed when run is seen, so clear and set run again |
+| a restart on loss of lock | locked stays high until run is cleared |
+| Verilator | it cannot disable a block from another process, so the model is for event-driven simulators, and it is tested under Icarus Verilog 13 |
+
+`tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each 190 µs start and a start costs about 10 CPU-seconds. The whole test took 2.3 CPU-minutes here, with other runs sharing the machine.
+
+## Limits
+
+The parameters at each corner were measured at the 4.0 GHz calibration, so a bin in another band keeps the pump's currents and the divider's delay of 4.0 GHz, and only the ring's curve changes with the band. The jitter scaling to another bin is stated above and was not checked against an estimate made at that bin. The reference spur covers the static current only: the pump's up and down mismatch during the reset pulse and the shape of the pump's pulse are left out, and the pump bench's figure at ss from the schematic ripple, −84.8 dBc (the overview's Results), lies 9.4 dB above the −94.2 dBc that the command gives there. The lock times are of cold starts in the model around the RTL at each corner's fitted parameters, with no noise and no restart.
