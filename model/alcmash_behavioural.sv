@@ -28,7 +28,7 @@ module alcmash_behavioural #(
     localparam real LOWEST_HZ = CORNER_INDEX == 1 ? LOWEST_HZ_SS : CORNER_INDEX == 2 ? LOWEST_HZ_FF : LOWEST_HZ_TT;
     localparam real HIGHEST_HZ = CORNER_INDEX == 1 ? HIGHEST_HZ_SS : CORNER_INDEX == 2 ? HIGHEST_HZ_FF : HIGHEST_HZ_TT;
     localparam real NOMINAL_PERIOD_FS = 4.0e6;
-    localparam int BIAS_CYCLES = 32768;
+    localparam int BIAS_CYCLES = 65536;
     localparam int CLOSE_LIMIT = 16384;
     localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, GAIN = 4'd3, CLOSE = 4'd4, TRIM = 4'd5,
                            RETURN = 4'd6, LOCKED = 4'd7, FAILED = 4'd8;

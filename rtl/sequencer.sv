@@ -1,9 +1,10 @@
 // Start-up sequencer
 `timescale 1ps / 1ps
 
-// The bias waits 131 us, because the ring converter's fixed share settles with a time constant of 20 us.
+// The bias waits 262 us, because the ring converter's filtered fixed share settles slowest at ss, where the
+// starving current comes within one count in 2048 of its final value 237 us after the enable (make bias-settle).
 module sequencer #(
-    parameter int BIAS_CYCLES = 32768,
+    parameter int BIAS_CYCLES = 65536,
     parameter int SEARCH_LIMIT = 4096,
     parameter int GAIN_LIMIT = 8192,
     parameter int CLOSE_LIMIT = 16384,

@@ -35,7 +35,7 @@ STATES = ("idle", "settle", "search", "gain", "close", "trim", "return", "locked
 SEARCH, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED = 2, 3, 4, 5, 6, 7, 8
 
 # Sequencer limits in reference cycles, as rtl/sequencer.sv sets them
-BIAS_CYCLES = 32768
+BIAS_CYCLES = 65536
 LIMITS = {SEARCH: 4096, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384}
 LOCK_WINDOW = 1024
 RETURN_TIMEOUT = 16

@@ -22,7 +22,7 @@ RUN, FRACTIONAL, DITHER = 1, 2, 4
 LOCKED_STATE, FAILED_STATE, CLOSE_STATE = 7, 8, 4
 MEASURED_CYCLES = 20000
 COUNTED_CYCLES = 640
-BIAS_CYCLES = 32768
+BIAS_CYCLES = 65536
 CLOSE_LIMIT = 16384
 # Each edge is placed to the femtosecond, so a spacing may be off by one either way
 EDGE_TOLERANCE_FS = 2

@@ -61,24 +61,24 @@ These are the command's figures for every bin, mode and corner, from the data th
 
 | Corner | Bin, mode | Band, code, trim | Lock time (µs) | Jitter (ps rms) | Largest spur (dBc at MHz) | Reference spur (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 6.4 fractional | 9, 21, +1 | 194.912 | 5.21 (5.37) | −63.2 at 16.83 | −87.3 |
-| tt | 7.2 fractional | 11, 21, +1 | 194.908 | 5.22 (5.35) | −63.1 at 19.15 | −86.3 |
-| tt | 8.0 integer | 12, 21, +1 | 194.916 | 5.22 | −85.4 at 250, reference | −85.4 |
-| tt | 8.0 fractional | 12, 21, +1 | 194.908 | 5.22 (5.32) | −63.2 at 18.23 | −85.4 |
-| tt | 9.2 fractional | 14, 22, +1 | 190.800 | 5.16 (5.24) | −63.1 at 19.15 | −84.4 |
-| tt | 9.6 fractional | 14, 22, +1 | 190.804 | 5.19 (5.26) | −63.4 at 22.14 | −84.3 |
-| ss | 6.4 fractional | 9, 33, −1 | 194.912 | 5.06 (5.14) | −65.0 at 10.24 | −95.9 |
-| ss | 7.2 fractional | 11, 33, −1 | 194.900 | 5.07 (5.14) | −64.4 at 4.99 | −95.0 |
-| ss | 8.0 integer | 12, 34, −1 | 194.912 | 5.03 | −94.2 at 250, reference | −94.2 |
-| ss | 8.0 fractional | 12, 34, −1 | 194.912 | 5.03 (5.08) | −63.4 at 0.24 | −94.2 |
-| ss | 9.2 fractional | 14, 36, −1 | 194.904 | 4.98 (5.02) | −65.2 at 4.99 | −93.5 |
-| ss | 9.6 fractional | 14, 36, −1 | 194.904 | 5.00 (5.04) | −64.6 at 10.12 | −93.3 |
-| ff | 6.4 fractional | 6, 16, +1 | 194.916 | not given | −60.1 at 30.87 | −77.3 |
-| ff | 7.2 fractional | 9, 16, +1 | 190.792 | not given | −60.3 at 19.15 | −76.3 |
-| ff | 8.0 integer | 11, 16, +1 | 190.796 | not given | −75.5 at 250, reference | −75.5 |
-| ff | 8.0 fractional | 11, 16, +1 | 190.788 | not given | −60.1 at 35.81 | −75.5 |
-| ff | 9.2 fractional | 13, 16, +1 | 194.912 | not given | −60.6 at 39.23 | −74.4 |
-| ff | 9.6 fractional | 14, 17, +1 | 194.912 | not given | −59.7 at 28.37 | −74.1 |
+| tt | 6.4 fractional | 9, 21, +1 | 325.988 | 5.21 (5.37) | −63.2 at 16.83 | −87.3 |
+| tt | 7.2 fractional | 10, 21, +1 | 325.976 | 5.23 (5.35) | −63.2 at 19.15 | −86.4 |
+| tt | 8.0 integer | 12, 21, +1 | 325.992 | 5.22 | −85.4 at 250, reference | −85.4 |
+| tt | 8.0 fractional | 12, 21, +1 | 325.984 | 5.22 (5.32) | −63.2 at 18.23 | −85.4 |
+| tt | 9.2 fractional | 14, 22, +1 | 325.984 | 5.16 (5.24) | −63.1 at 19.15 | −84.4 |
+| tt | 9.6 fractional | 14, 22, +1 | 325.988 | 5.19 (5.26) | −63.4 at 22.14 | −84.3 |
+| ss | 6.4 fractional | 9, 33, −1 | 325.976 | 5.06 (5.14) | −65.0 at 10.24 | −95.9 |
+| ss | 7.2 fractional | 11, 33, −1 | 325.980 | 5.07 (5.14) | −64.4 at 4.99 | −95.0 |
+| ss | 8.0 integer | 12, 34, −1 | 321.872 | 5.03 | −94.2 at 250, reference | −94.2 |
+| ss | 8.0 fractional | 12, 34, −1 | 321.872 | 5.03 (5.08) | −63.4 at 0.24 | −94.2 |
+| ss | 9.2 fractional | 14, 36, −1 | 325.976 | 4.98 (5.02) | −65.2 at 4.99 | −93.5 |
+| ss | 9.6 fractional | 14, 36, −1 | 321.860 | 5.00 (5.04) | −64.6 at 10.12 | −93.3 |
+| ff | 6.4 fractional | 6, 16, +1 | 325.980 | not given | −60.1 at 30.87 | −77.3 |
+| ff | 7.2 fractional | 9, 16, +1 | 325.980 | not given | −60.3 at 19.15 | −76.3 |
+| ff | 8.0 integer | 11, 16, +1 | 325.984 | not given | −75.5 at 250, reference | −75.5 |
+| ff | 8.0 fractional | 11, 16, +1 | 325.976 | not given | −60.1 at 35.81 | −75.5 |
+| ff | 9.2 fractional | 13, 16, +1 | 325.984 | not given | −60.6 at 39.23 | −74.4 |
+| ff | 9.6 fractional | 14, 17, +1 | 325.980 | not given | −59.7 at 28.37 | −74.1 |
 
 Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail. At ff the jitter estimate failed: ngspice could not find the operating point of the buffers' DC sweep (`buffer_edges`, stopping at vdrive_divbuf = 0.5685 V with "Timestep too small" at node in_refbuf), so `model/data/noise_ff.json` holds that cause and the command gives no jitter at ff and exits with status 1. The whole table took 19 CPU-seconds.
 
@@ -134,7 +134,7 @@ ck180 is ck0 inverted and ck270 is ck90 inverted, with ck90 a quarter period aft
 | a restart on loss of lock | locked stays high until run is cleared |
 | Verilator | it cannot disable a block from another process, so the model is for event-driven simulators, and it is tested under Icarus Verilog 13 |
 
-`tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each 190 µs start and a start costs about 10 CPU-seconds. The whole test took 2.3 CPU-minutes here, with other runs sharing the machine.
+`tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each 326 µs start and a start costs about 17 CPU-seconds. The whole test took about 2.8 CPU-minutes here, with other runs sharing the machine.
 
 ## Limits
 

@@ -6,7 +6,7 @@ The sequencer in the logic takes alcmash from reset to a locked clock by itself.
 
 1. Hold run (control bit 0) low and write the integer (0x01), the fraction (0x02) and the mode bits of control (bit 1 fractional, bit 2 dither).
 2. Set run. It may share a write with the mode bits, as the bench's write does.
-3. Wait for locked or cal_fail. The longest start below, RTL around the model, took 48,732 reference cycles (195 µs at 250 MHz).
+3. Wait for locked or cal_fail. The longest start below, RTL around the model, took 81,501 reference cycles (326 µs at 250 MHz).
 4. On cal_fail, read status (0x07): bits 11:8 give the state that failed. Clear run to leave the failure, then start again from step 1.
 
 Once locked, the logic watches every lock window. A window more than two counts from 1024, a slip or a divided clock that stops sends it back to the band search by itself, and status bits 15:12 count these restarts.
@@ -16,7 +16,7 @@ Once locked, the logic watches every lock window. A window more than two counts 
 | Step | What the logic does | Ends when | Limit (reference cycles) |
 |---|---|---|---|
 | reset | Nothing until you set run | Your write of run | none |
-| settle | Enables the bias and waits for the ring converter's filtered bias | The wait is over | 32768, a fixed wait |
+| settle | Enables the bias and waits for the ring converter's filtered bias | The wait is over | 65536, a fixed wait |
 | search | Searches four band bits with vcp preset and the detector off, then counts the neighbouring band | The band is kept | 4096 |
 | gain | Counts at psel high and low and sets the pump code | The code is set | 8192 |
 | close | Closes the loop at the integer nearest the ratio | Four good lock windows | 16384 |
@@ -31,18 +31,18 @@ Each figure is from RTL around the model: one cold start at each speed bin, the 
 | Step (reference cycles) | 6.4 Gb/s | 7.2 Gb/s | 8.0 Gb/s integer | 8.0 Gb/s fractional | 9.2 Gb/s | 9.6 Gb/s |
 |---|---|---|---|---|---|---|
 | reset | 5 | 5 | 5 | 5 | 5 | 5 |
-| settle | 32768 | 32768 | 32768 | 32768 | 32768 | 32768 |
-| search | 1481 | 1482 | 1483 | 1483 | 1484 | 1484 |
-| gain | 4184 | 4184 | 4184 | 4184 | 4184 | 4185 |
-| close | 5147 | 5147 | 5147 | 5147 | 4118 | 4118 |
+| settle | 65536 | 65536 | 65536 | 65536 | 65536 | 65536 |
+| search | 1482 | 1481 | 1483 | 1483 | 1483 | 1484 |
+| gain | 4184 | 4184 | 4185 | 4185 | 4184 | 4184 |
+| close | 5147 | 5147 | 5147 | 5147 | 5147 | 5147 |
 | trim | 514 | 514 | 514 | 514 | 514 | 514 |
 | return | 4632 | 4630 | 4631 | 4629 | 4630 | 4630 |
-| whole start, to locked | 48731 | 48730 | 48732 | 48730 | 47703 | 47704 |
-| whole start (µs) | 194.92 | 194.92 | 194.93 | 194.92 | 190.81 | 190.82 |
-| band, pump code, trim | 9, 21, +1 | 11, 21, +1 | 12, 21, +1 | 12, 21, +1 | 14, 22, +1 | 14, 22, +1 |
-| vctrl at locked (V) | 0.3212 | 0.3165 | 0.3551 | 0.3559 | 0.3472 | 0.3949 |
+| whole start, to locked | 81500 | 81497 | 81501 | 81499 | 81499 | 81500 |
+| whole start (µs) | 326.00 | 325.99 | 326.00 | 326.00 | 326.00 | 326.00 |
+| band, pump code, trim | 9, 21, +1 | 10, 21, +1 | 12, 21, +1 | 12, 21, +1 | 14, 22, +1 | 14, 22, +1 |
+| vctrl at locked (V) | 0.3212 | 0.3828 | 0.3551 | 0.3559 | 0.3472 | 0.3949 |
 
-The reset step is the bench's own: it writes the integer, the fraction and control on successive reference edges after reset release, so yours lasts as long as your writes. The bias wait is 67% of the whole start. The close takes 4118 cycles where the first four windows after closing are good, and one window more, 5147, where one of them is not. The return is the rest of the lock window running when the ratio changes, which the lock detector discards, and four good windows in the final mode. The trim moved the code by one step in every start.
+The reset step is the bench's own: it writes the integer, the fraction and control on successive reference edges after reset release, so yours lasts as long as your writes. The bias wait is 80% of the whole start. The close takes 4118 cycles where the first four windows after closing are good, and one window more, 5147, where one of them is not. The return is the rest of the lock window running when the ratio changes, which the lock detector discards, and four good windows in the final mode. The trim moved the code by one step in every start.
 
 ![Start-up timing diagram](startup_timing.png)
 
@@ -54,15 +54,15 @@ The same cold starts at ss (0.665 V, 125 °C, resistors and capacitors ×1.2) an
 
 | Target | tt | ss | ff | Longest (reference cycles) | Longest (µs) |
 |---|---|---|---|---|---|
-| 6.4 Gb/s | 48731 | 48731 | 48732 | 48732 | 194.93 |
-| 7.2 Gb/s | 48730 | 48728 | 47701 | 48730 | 194.92 |
-| 8.0 Gb/s integer | 48732 | 48731 | 47702 | 48732 | 194.93 |
-| 8.0 Gb/s fractional | 48730 | 48731 | 47700 | 48731 | 194.92 |
-| 9.2 Gb/s | 47703 | 48729 | 48731 | 48731 | 194.92 |
-| 9.6 Gb/s | 47704 | 48729 | 48731 | 48731 | 194.92 |
-| worst preset | 47703 | 48731 | 48731 | 48731 | 194.92 |
+| 6.4 Gb/s | 81500 | 81497 | 81498 | 81500 | 326.00 |
+| 7.2 Gb/s | 81497 | 81498 | 81498 | 81498 | 325.99 |
+| 8.0 Gb/s integer | 81501 | 80471 | 81499 | 81501 | 326.00 |
+| 8.0 Gb/s fractional | 81499 | 80471 | 81497 | 81499 | 326.00 |
+| 9.2 Gb/s | 81499 | 81497 | 81499 | 81499 | 326.00 |
+| 9.6 Gb/s | 81500 | 80468 | 81498 | 81500 | 326.00 |
+| worst preset | 81499 | 81500 | 81499 | 81500 | 326.00 |
 
-Each step stays within a few cycles of its typical figure at every corner: search 1481 to 1484, gain 4184 to 4185, close 4118 or 5147, trim 514, return 4629 to 4632. The corners change only which starts need the fifth close window. The pump code is 33 to 36 at ss and 16 to 17 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
+Each step stays within a few cycles of its typical figure at every corner: search 1480 to 1484, gain 4184 to 4185, close 4118 or 5147, trim 514, return 4629 to 4632. The corners change only which starts need the fifth close window. The pump code is 33 to 36 at ss and 16 to 17 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
 
 ## Worst preset
 
@@ -70,9 +70,9 @@ The band search runs with vcp preset at vpreset, so the loop closes up to about 
 
 | Corner | Target | Lock point on the model's counts | Band kept by the logic | vctrl at locked, from vpreset | Whole start (reference cycles) |
 |---|---|---|---|---|---|
-| tt | 4.79 GHz, N_int 19, A 163 | band 15, −46.4 mV | 14 | 0.3925 V, +43.0 mV | 47703 |
-| ss | 4.49 GHz, N_int 17, A 983 | band 14, −68.6 mV | 13 | 0.3985 V, +66.0 mV | 48731 |
-| ff | 4.69 GHz, N_int 18, A 779 | band 14, −28.5 mV | 13 | 0.3937 V, +26.8 mV | 48731 |
+| tt | 4.79 GHz, N_int 19, A 163 | band 15, −46.4 mV | 14 | 0.3925 V, +43.0 mV | 81499 |
+| ss | 4.49 GHz, N_int 17, A 983 | band 14, −68.6 mV | 13 | 0.3985 V, +66.0 mV | 81500 |
+| ff | 4.69 GHz, N_int 18, A 779 | band 14, −28.5 mV | 13 | 0.3937 V, +26.8 mV | 81499 |
 
 A lock point 66 mV from vpreset did not lengthen the start: the close still took four or five windows.
 
@@ -90,7 +90,7 @@ The move settles within 0.7 µs of the return, and locked comes 4629 to 4632 cyc
 
 ## The run behind these figures
 
-Every figure on this page is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The tail figures and the worst-preset lock points are the tool's and the test's printed lines in those logs. The run took 8.9 CPU-minutes, 192 s on three cores.
+Every figure on this page is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The tail figures and the worst-preset lock points are the tool's and the test's printed lines in those logs. The run took 16.0 CPU-minutes, 336 s on three cores beside other runs.
 
 | Argument of `tools/startup_timing.py` | Use |
 |---|---|
@@ -100,4 +100,14 @@ Every figure on this page is from one run of `make startup-timing`, which runs `
 
 The test takes its targets from `STARTUP_TARGETS`, as `N` for integer mode or `N/A` for fractional separated by commas, and its case file from `LOGIC_CASE`. For each target it checks that the loop locked, with no cal_fail, no restart and no control value outside the model's range, that the tail was measured, and that the loop was still locked 4096 cycles later. A target that does not lock stays in the record with locked false. The step extraction, the tail and the worst picks are tested in `tests/test_startup_timing.py`.
 
-The bias wait is the logic's fixed count: the model has no bias block, so these runs do not show whether the converter's bias has settled when the wait ends.
+## The bias wait
+
+The model has no bias block, so the bias wait is the logic's count in these runs. `make bias-settle` (`tools/bias_settle.py`) checks it on transistors: it enables the bias block, the filter held at its preset and the ring's converter at each corner, and reads the starving current through copies of one stage's starving devices, the current that sets the ring's frequency. The figures are from the schematic, from one run of `make bias-settle`.
+
+| Corner | Current at the end of the 262 µs wait, from its final value (%) | Within one count in 256 (µs after the enable) | Within one count in 2048 (µs after the enable) |
+|---|---|---|---|
+| tt | 0.000 | 127.9 | 169.5 |
+| ss | 0.020 | 177.8 | 237.4 |
+| ff | 0.000 | 83.4 | 110.0 |
+
+The band search counts 256 cycles and the gain measurement 2048, so the current must have settled within one count in 2048 before the counts begin. With the earlier wait of 131 µs the current was still 0.33% from its final value at tt and 1.97% at ss when the search began (`doc/failures/startup-bias-wait.md`), and it is now 262 µs, 25 µs beyond the slow corner's settling.
