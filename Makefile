@@ -91,11 +91,12 @@ frequency-spread: venv
 benchmark-model: venv
 	$(PYTHON) tools/benchmark_model.py
 
-# Draw the lock transient, the step response and the phase noise
+# Draw the lock transient, the step response, the phase noise and the tuning curves
 plots: venv
 	$(PYTHON) tools/plot_lock.py
 	$(PYTHON) tools/plot_step.py
 	$(PYTHON) tools/plot_noise.py
+	$(PYTHON) tools/plot_tuning.py
 
 # Run the unit tests
 test: venv rtl
@@ -110,3 +111,32 @@ check: test tables
 
 clean:
 	rm -rf build
+
+# Time the start-up sequence at every corner, then draw it, about 10 CPU-minutes
+.PHONY: startup-timing startup-plot
+startup-timing: venv
+	$(PYTHON) tools/startup_timing.py
+	$(PYTHON) tools/plot_startup.py
+
+# Draw the start-up timing diagram from the last record
+startup-plot: venv
+	$(PYTHON) tools/plot_startup.py
+
+# Record the packaged model's data: parameters, noise spectra at each corner and the behavioural model's include, about 15 CPU-minutes
+.PHONY: model-data
+model-data: venv
+	$(PYTHON) tools/model_data.py
+
+# Settle the bias and the ring converter from the enable at every corner, about 2 CPU-minutes
+.PHONY: bias-settle
+bias-settle: venv
+	$(PYTHON) tools/bias_settle.py
+
+# Run the logic through the kit's stock flow and time the routed layout, about 35 CPU-minutes
+.PHONY: flow flow-record
+flow: venv
+	signoff sim signoff/alcmash.toml flow --corner tt --out build/flow/signoff
+
+# Run the flow and record the routed logic's power in flow/logic_power.json, about 35 CPU-minutes
+flow-record: venv
+	$(PYTHON) benches/flow.py --record

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import blocks  # noqa: E402
+from benches import flow  # noqa: E402
 from benches import loop_measure as measure  # noqa: E402
 from benches import power_measure  # noqa: E402
 from benches.blocks import StalledStep, codes, includes, logic_level, ring_start  # noqa: E402
@@ -283,6 +284,15 @@ def simulate(folder, name, deck):
         return log, None
 
 
+def logic_power(path=flow.RECORD):
+    """The routed logic's power in mW from the flow bench's record, and where it comes from."""
+    try:
+        power_mw, record = flow.read_record(path)
+    except flow.FlowError as error:
+        raise BenchError(f"the logic's power: {error}") from None
+    return power_mw, f"{flow.RECORD_NAME}, the routed logic at {record['corner']}; activity {record['activity']}"
+
+
 def power_run(corner, band, code, vlock):
     """The whole IP on transistors with the loop open, at the first step and solver that run through."""
     nodesets = blocks.converter_nodesets(corner, vlock)
@@ -311,6 +321,7 @@ def power_run(corner, band, code, vlock):
 def main():
     corner = blocks.corner_from_environment()
     say(f"corner {corner.name} at {corner.vdd} V, target {TARGET_HZ / 1e9:.6f} GHz (N = {N_INTEGER}, A = {WORD:010b})")
+    logic_mw, logic_source = logic_power()
 
     # Find the band, pump code and lock voltage as the logic does
     band, _ = blocks.band_search(corner, N_INTEGER, WORD)
@@ -336,12 +347,12 @@ def main():
     totals = [sum(values) for values in zip(*halves.values())]
     say(f"analog power by half cycles: {', '.join(f'{value * 1e3:.4f}' for value in totals)} mW")
     power_measure.settled(totals, SETTLED_TOLERANCE)
-    say(f"logic: {BUDGETS['logic']:g} mW, the plan's budget, stands in until the logic's OpenROAD flow gives its power")
+    say(f"logic: {logic_mw:.4f} mW against a budget of {BUDGETS['logic']:g} mW, from {logic_source}")
     frequency = power_measure.mean_frequency(time_points, waves["ck0"], corner.vdd / 2, FIRST_REFERENCE, STOP)
     say(f"ck0 runs at {frequency / 1e9:.6f} GHz over the window, {(frequency / TARGET_HZ - 1) * 100:+.3f}% from the target")
     power_measure.frequency_within(frequency, TARGET_HZ, FREQUENCY_TOLERANCE)
     analog = sum(powers.values())
-    total = analog * 1e3 + BUDGETS["logic"]
+    total = analog * 1e3 + logic_mw
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"power run {seconds:.0f} s at a {step * 1e12:.0f} ps step with the {solver} solver; CPU time of all runs {cpu.ru_utime + cpu.ru_stime:.0f} s")
 
@@ -354,7 +365,7 @@ def main():
     print(f"clock_buffers_mw = {powers['clock_buffers'] * 1e3:.4f}")
     print(f"divider_mw = {powers['divider'] * 1e3:.4f}")
     print(f"pump_detector_bias_mw = {powers['pump_detector_bias'] * 1e3:.4f}")
-    print(f"logic_budget_mw = {BUDGETS['logic']:g}")
+    print(f"logic_mw = {logic_mw:.4f}")
     print(f"analog_mw = {analog * 1e3:.4f}")
     print(f"total_mw = {total:.4f}")
     print(f"power_run_seconds = {seconds:.0f}")

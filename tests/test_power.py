@@ -1,5 +1,6 @@
 """Power bench measurements and deck on known answers"""
 
+import json
 import math
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import blocks
+from benches import flow
 from benches import loop_measure as measure
 from benches import power
 from benches import power_measure
@@ -251,3 +253,29 @@ def test_simulate_passes_singular_warnings_only_before_the_operating_point(tmp_p
     fake_run(monkeypatch, tmp_path, late, blocks.BlockError("ngspice failed"))
     with pytest.raises(blocks.BlockError):
         power.simulate(tmp_path, "run", "")
+
+
+def test_logic_power_from_the_flow_record(tmp_path):
+    print("logic power: the flow bench's record gives 0.3744 mW and names its source")
+    path = tmp_path / "logic_power.json"
+    flow.write_record(path, 0.37442, 1657.9, 574.0)
+    power_mw, source = power.logic_power(path)
+    assert power_mw == pytest.approx(0.3744)
+    assert source.startswith(flow.RECORD_NAME) and "typical" in source
+
+
+def test_logic_power_refuses_a_missing_record(tmp_path):
+    with pytest.raises(power.BenchError, match="missing"):
+        power.logic_power(tmp_path / "logic_power.json")
+
+
+def test_logic_power_refuses_a_garbled_record(tmp_path):
+    print("logic power: broken JSON, a record by hand or no power must raise")
+    path = tmp_path / "logic_power.json"
+    flow.write_record(path, 0.37442, 1657.9, 574.0)
+    good = json.loads(path.read_text())
+    for text in ("{\"power_mw\": 0.4", json.dumps({**good, "generated": "by hand"}),
+                 json.dumps({key: value for key, value in good.items() if key != "power_mw"})):
+        path.write_text(text)
+        with pytest.raises(power.BenchError):
+            power.logic_power(path)

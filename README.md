@@ -96,6 +96,7 @@ The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run
 | ngspice 45 with OSDI and XSPICE d_cosim | Every bench |
 | The ASAP7 kit under `$PDK_ROOT` | Device models (`models/ngspice`, `models/osdi/bsimcmg.osdi`) |
 | Icarus Verilog, Verilator | The modulator in the loop (d_cosim), the logic and modulator benches under cocotb, lint |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | The logic's flow on the asap7 platform |
 | Python 3 with numpy, scipy, numba, cocotb, matplotlib, pytest | Installed into `build/venv` by `make` |
 
 ## Building and testing
@@ -115,7 +116,12 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make loop-corners` | The loop bench at every corner |
 | `make logic-sweep` | The whole loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, in the logic bench around the model (over an hour) |
 | `make benchmark-model` | Times 1 ms of loop in the model on one core |
-| `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches |
+| `make plots` | The lock transient, the step response and the phase noise into `doc/`, from the last typical runs of the loop and model benches, and the tuning curves from the case files |
+| `make flow` | The logic's OpenROAD flow alone, as the flow bench runs it |
+| `make flow-record` | The same, also writing the routed logic's power into `flow/logic_power.json` for the power bench |
+| `make startup-timing` | A cold start at each speed bin and at the worst preset at tt, ss and ff, in the logic bench around the model, into `model/data/startup_timing.json` and `doc/startup_timing.png` (about 10 CPU-minutes) |
+| `make bias-settle` | The bias block, the filter at its preset and the ring's converter from the enable at every corner, with the starving current's settling against the sequencer's wait (about 2 CPU-minutes) |
+| `make model-data` | The packaged model's data: parameters and jitter spectra at each corner and the behavioural model's start-up table (about 16 CPU-minutes) |
 | `make crossings` | Each block's shortest bench at the four corner crossings, into `doc/crossings.md` (about 100 CPU-minutes) |
 | `make wire-load-study` | Every analog bench at every corner with 0.3 fF of wire, against the last `make check`, into `doc/wire_loads.md` (about 200 CPU-minutes) |
 | `make quadrature-sigma` | The quadrature spacing's sigma over 64 seeds at tt |
@@ -126,6 +132,20 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 The clean-clone `.ci/run` that gave the results above took 30 minutes on eight cores and 162.2 CPU-minutes in all, as `.ci/run` printed them. The slowest benches are the loop bench at its three corners, about 17 minutes each, with its ten-cycle run (432 to 577 s) beside its settling run (773 to 897 s), and a loop corner costs 24 to 28 CPU-minutes with its block runs. The seeded benches come next: the quadrature bench took 3.2 to 3.5 CPU-minutes at tt and ss and 8.2 at ff, where more seeds need a second move to the target, and the pump bench 12 minutes at ss, where every seed measures, and 2 to 3 at tt and ff, where it stops at seed 2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time. The three planted faults, which rerun the model, modulator and pump_block benches, added 6 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
+
+## Datasheet and models
+
+`doc/datasheet.md` is the datasheet for a PHY team: pins, register map, modes, the frequency of every speed bin, the start-up timing, the results at every corner and the power by block.
+
+The loop model installs from a clone as the Python package `alcmash_model`, with the data recorded at each corner, and its command prints the lock time, integrated jitter and largest spur of a speed bin, mode and corner:
+
+```
+python3 -m venv alcmash-env
+alcmash-env/bin/pip install .
+alcmash-env/bin/alcmash-model --bin 9.6 --mode fractional --corner tt
+```
+
+`model/alcmash_behavioural.sv` is a behavioural model of the whole IP for digital simulations, with the reference in, the four phases out, and the logic's register port, `locked` and `cal_fail`. `doc/model.md` describes both. `tests/test_install.py` installs the package into a fresh virtual environment and runs the command, and `tests/test_behavioural.py` checks the behavioural model's frequency and lock time against the Python model's for the six speed bins under cocotb on Icarus.
 
 ## Blocks
 
@@ -146,9 +166,9 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 
 The top level adds `bias_enable` (the bias) and `detector_enable` (the detector's en) as separate ports, because the band search runs the ring with the detector held in reset. Register codes are binary: band 0 is the lowest frequency, and the divider ratio is the value of r4..r0. The trim code is sign and magnitude: trim4 high bleeds current into vcp.
 
-The ring converter's fixed share settles with a time constant of 20 µs after the bias starts, because its gate is filtered to keep the bias block's noise off the starving rails. The sequencer therefore waits 131 µs before the band search.
+The ring converter's fixed share settles with a time constant of 20 µs at typical and about 29 µs at ss after the bias starts, because its gate is filtered to keep the bias block's noise off the starving rails. The sequencer therefore waits 262 µs before the band search, which `make bias-settle` checks on transistors at every corner.
 
-`benches/blocks.py` holds the block measurements that the model and loop benches share: the ring at a band and control voltage on the IP's own bias, the band search and pump code by the logic's rules (`model/calibration.py`), vpreset, the pump, the detector's reset pulse, the divider's delay and a fit of the filter's values, each a short ngspice run of 6 to 45 s. `tools/loop_case.py` makes `tests/cases/loop_typical.json` for the logic bench from these runs at typical. Run it again after a change to any analog block.
+`benches/blocks.py` holds the block measurements that the model and loop benches share: the ring at a band and control voltage on the IP's own bias, the band search and pump code by the logic's rules (`model/calibration.py`), vpreset, the pump, the detector's reset pulse, the divider's delay and a fit of the filter's values, each a short ngspice run of 6 to 45 s. `tools/loop_case.py --corner tt` makes `tests/cases/loop_typical.json` for the logic bench from these runs at typical, and `--corner ss` and `--corner ff` make `loop_slow.json` and `loop_fast.json` for the start-up timing and the packaged model (5.5 and 11.9 minutes on two cores). Run it again after a change to any analog block, then `make startup-timing` and `make model-data`.
 
 ## The logic
 
@@ -192,38 +212,55 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `alc
 
 States are 0 idle, 1 settle, 2 search, 3 gain, 4 close, 5 trim, 6 return, 7 locked and 8 failed. The ratio flag is set for N_int outside 12..20 in fractional mode, or outside 9..24 in integer mode, and the sequencer then fails at once with the bias off.
 
-You write the ratio and the mode with run low, then set run. The sequencer enables the bias and waits 32768 reference cycles (131 µs) for the ring converter's filtered bias. It then searches the band with vcp preset and the detector off, with the divider at N_int in integer mode, and sets the pump code from two counts at psel high and low: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), which is 32 × 0.6/κ for the 100 mV between the two preset levels. It closes the loop at the integer nearest the programmed ratio (N_int, or N_int + 1 when A ≥ 512), waits for four good lock windows, trims there in integer mode, returns to the programmed ratio, and asserts locked after four good windows in the final mode. Slips are ignored across both mode changes. Once locked, a window more than two counts from 1024, a slip, or a count that does not return restarts the search.
+You write the ratio and the mode with run low, then set run. The sequencer enables the bias and waits 65536 reference cycles (262 µs) for the ring converter's filtered bias, which at ss comes within one count in 2048 of its final current 237 µs after the enable (`make bias-settle`, schematic, `doc/startup.md`). It then searches the band with vcp preset and the detector off, with the divider at N_int in integer mode, and sets the pump code from two counts at psel high and low: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), which is 32 × 0.6/κ for the 100 mV between the two preset levels. It closes the loop at the integer nearest the programmed ratio (N_int, or N_int + 1 when A ≥ 512), waits for four good lock windows, trims there in integer mode, returns to the programmed ratio, and asserts locked after four good windows in the final mode. Slips are ignored across both mode changes. Once locked, a window more than two counts from 1024, a slip, or a count that does not return restarts the search.
 
-| Step | Limit (reference cycles) | At typical (model) |
+| Step | Limit (reference cycles) | Six speed bins at tt, ss and ff (RTL around the model) |
 |---|---|---|
-| bias settle | 32768 | 32768 |
-| band search | 4096 | 1481 to 1484 |
+| bias settle | 65536 | 65536 |
+| band search | 4096 | 1480 to 1484 |
 | gain | 8192 | 4184 to 4185 |
 | close, four good windows | 16384 | 4118 to 5147 |
 | trim | 8192 | 514 |
 | return, four good windows | 16384 | 4629 to 4632 |
-| whole start, to locked | | 47705 to 48733 (191 to 195 µs) |
+| whole start, from reset release to locked | | 80468 to 81501 (321.9 to 326.0 µs) |
 
-The step durations come from the logic bench's cold starts around the model at typical in the clean-clone run named under Results.
+The step durations come from the run of `make startup-timing` recorded in `model/data/startup_timing.json`: a cold start at each speed bin and at the worst preset, in the logic bench around the model fitted at each corner (`doc/startup.md`).
 
 `benches/logic.py` (bench `logic`) lints every module with Verilator, runs the reset test, sweeps the band search alone over 161 targets from 3.2 to 4.8 GHz in 10 MHz steps with counts from the model, and closes the loop around `model.loop.EdgeModel`, edge by edge, for these cases: cold starts at 3.2, 4.0 and 4.8 GHz in integer and fractional modes, the overrides, a ratio the divider cannot hold, a target above the highest band, a ring that does not run, a ring that drifts until vctrl rails 0.3% off, and a stopped divided clock. It prints `failures` and `unknown_outputs`. Its model parameters are `tests/cases/loop_typical.json`. `tests/test_regs.py` checks the frequency of every speed bin against exact arithmetic.
 
 | Bin | Output | Mode | N_int | A | Error |
 |---|---|---|---|---|---|
-| 6.4 Gb/s | 3.2 GHz | fractional | 12 | 819 | 48.8 kHz |
-| 7.2 Gb/s | 3.6 GHz | fractional | 14 | 409 | 146.5 kHz |
+| 6.4 Gb/s | 3.199951 GHz | fractional | 12 | 819 | −48.8 kHz |
+| 7.2 Gb/s | 3.599854 GHz | fractional | 14 | 409 | −146.5 kHz |
 | 8.0 Gb/s | 4.0 GHz | integer | 16 | | 0 |
-| 8.0 Gb/s | 4.000244 GHz | fractional | 16 | 1 | 244.1 kHz |
-| 9.2 Gb/s | 4.6 GHz | fractional | 18 | 409 | 146.5 kHz |
-| 9.6 Gb/s | 4.8 GHz | fractional | 19 | 205 | 48.8 kHz |
+| 8.0 Gb/s | 4.000244 GHz | fractional | 16 | 1 | +244.1 kHz |
+| 9.2 Gb/s | 4.599854 GHz | fractional | 18 | 409 | −146.5 kHz |
+| 9.6 Gb/s | 4.800049 GHz | fractional | 19 | 205 | +48.8 kHz |
 
-`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the case file of the version before the bias block and converter were drawn as copies and the present bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
+`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the case file of the version before the bias block and converter were drawn as copies and the present bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset at typical, and the worst-preset cold starts of `make startup-timing` put it 43, 66 and 27 mV from vpreset at tt, ss and ff. That is far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
 
 ## The modulator
 
 `rtl/mash111.sv` is the modulator: a 10-bit first accumulator on A with A[0] held at 1, second and third accumulators of 12 and 14 bits fed with the last stage's sum and two dither bits, the noise-cancelling network, and the ratio N_int + y held to 9..24. The dither input clears the extra bits for test, which leaves only the first stage dithered by A[0]. `model/mash.py` is the same modulator in Python.
 
 The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only -Wall`, where any warning fails the bench. It then runs the RTL under cocotb on Icarus for ten odd words, each with and without dither, from reset at N_int = 16. It counts cycles where RTL and model differ, runs whose ratio over a period of 2^14 cycles is not N_int·2^14 + 16·A, cycles outside −3..+4, and runs with fewer than three ratios. For the word 0101000001 it takes the RTL's output over whole periods and counts spectral lines within 200 dB of the largest that lie off n·fref/2^11 with the first stage dithered, and off n·fref/2^14 with all three, as "11 GHz CMOS sigma-delta frequency synthesiser" (Electronics Letters 42(21), 2006) shows in its Experimental results. The tone counter is `benches/tones.py`. The planted fault `tests/faults/dither_bits.patch` ties stage 2's dither bits low. mash_bit_exact catches it, while the tone counts stay at zero, because the period stays 2^14.
+
+## The logic's flow
+
+`benches/flow.py` (bench `flow`) takes `alcmash_logic` through the kit's stock OpenROAD flow for the asap7 platform on one core, with the constraints of `flow/alcmash_logic.sdc` and the settings of `flow/config.mk`: synthesis at the slow corner, repair at the slow and fast corners together, hold repaired to a margin after the clock tree. It then times the routed layout in its own OpenROAD sessions, one Liberty corner at a time with every delay derated by 5% early and late, and prints the worst setup and hold slack over the slow and fast corners, the router's and the antenna check's violations, the logic's area and its power. The reference clock is timed at 250 MHz and the divided clock at 1875 ps, 4.8 GHz over the least ratio of 9. The ratio outputs are held to the window in which the divider bench shows that the chain takes a new ratio, and every crossing between the two clocks carries a bound of one divided cycle. `doc/flow.md` gives the constraints, the ratio's window and the results.
+
+| Figure | Limit | Routed logic |
+|---|---|---|
+| worst setup slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.175, at the slow corner |
+| worst hold slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.027, at the fast corner |
+| router and antenna violations | 0 | 0 |
+| die area, cell area (µm²) | | 1654, 582 |
+| power at the typical corner, vectorless (mW) | | 0.423 |
+| cost on one core (CPU-minutes) | | 38.5, of which routing 32 |
+
+These are from two runs of `make flow-record` on this version, which gave the same figures to the last digit. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the fast corner, so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 38 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
+
+The power bench adds the routed logic's power from `flow/logic_power.json`, which `make flow-record` writes, in place of the plan's 1 mW budget, and the flow bench's own row `flow_power_record` fails when a run's power moves more than 10% from that record.
 
 ## The loop model
 

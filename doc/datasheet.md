@@ -1,0 +1,160 @@
+# alcmash datasheet
+
+alcmash is a fractional-N ring PLL for the clock of a wide stacked-memory PHY on ASAP7. It takes a 250 MHz reference and gives four quadrature phases at any frequency from 3.2 to 4.8 GHz, each able to drive 20 fF of clock tree, so one PHY serves every speed bin from 6.4 to 9.6 Gb/s per pin. The loop is a charge-pump PLL around a four-stage pseudo-differential current-starved ring with a 4-bit band bank. Its divider is steered by a MASH 1-1-1 modulator that carries a constant DC dither in every stage, which moves its residual tones to multiples of fref/2^14. The IP calibrates itself after you set run: it settles its bias, searches the band, measures the ring's gain and sets the pump current from it, closes the loop, trims the detector and pump offset, and then asserts `locked`.
+
+The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% from −40 to 125 °C, with ideal resistors and capacitors that spread ±20% over corners and 0.15 fF on every local net. Every figure below says where it comes from: the schematic (a transistor simulation of the netlists in `circuits/`), the model (the loop model in `model/` with parameters measured on the schematic at the same corner), RTL (the logic under Icarus), or the routed logic (the OpenROAD flow). Nothing analog is drawn, so no figure comes from an extracted layout.
+
+## Block diagram
+
+```
+ ref ──► refbuf ──► pfd ──up/dn──► pump ──vcp──► filter ──vctrl──► ring (4 stages, 4-bit bank) ──► clkbuf x4 ──► ck0 ck90 ck180 ck270
+                     ▲                ▲ trim, icp                 │ ▲ band                          (20 fF each)
+                     │                │                           ▼ │
+                  divbuf ◄── retime ◄── divider 9..24 ◄────────── tapbuf (dummies on the other phases)
+                                 ▲ ratio
+  bias (beta multiplier) ──► ring, pump, vpreset
+
+  logic (reference clock): regs, sequencer, band_search, cp_trim, lock_detect
+  logic (divided clock):   mash111
+```
+
+## Pins
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| ref | in | 1 | 250 MHz reference clock |
+| ck0, ck90, ck180, ck270 | out | 1 each | The four phases, each buffered for 20 fF of clock tree. ck90 lags ck0 by a quarter period. |
+| reset_n | in | 1 | Asynchronous reset of the logic, active low. Every register resets to a known value. |
+| address | in | 5 | Register address |
+| write_data | in | 16 | Register write data, taken on the rising reference edge while write_enable is high |
+| write_enable | in | 1 | Register write strobe |
+| read_data | out | 16 | Register read data, combinational from address |
+| locked | out | 1 | High once the start-up sequence has finished and the loop holds lock, synchronous to ref |
+| cal_fail | out | 1 | High when a step of the start-up failed or the ratio cannot be held, until you clear run |
+| vdd, vss | supply | | 0.7 V ±5% and ground |
+
+Inside the IP the logic drives the analog top level (`circuits/alcmash.sp`) through these nets. You need them only to simulate the parts apart.
+
+| Net | From | To | Function |
+|---|---|---|---|
+| band3..band0 | logic | ring | Band bank code, band 0 the lowest frequency |
+| icp5..icp0 | logic | pump | Pump code, 0.5 µA a step |
+| trim4..trim0 | logic | pump | Trim bleed, sign and magnitude, trim4 high bleeds into vcp |
+| r4..r0 | logic | divider | Divider ratio, 9 to 24 |
+| bias_enable | logic | bias | Bias on |
+| detector_enable | logic | pfd | Detector on, low holds both flops in reset |
+| preset | logic | filter | Holds vcp at vpreset |
+| psel1, psel0 | logic | bias | vpreset level, 00 or 11 middle, 01 high, 10 low |
+| divout | divider | logic, pfd | Divided clock |
+| up, dn, bbpd | pfd | logic | Detector outputs for the slip sampler and the trim. bbpd high means that the divided edge is early. |
+| vcp, vctrl | pump, filter | ring | Loop filter nodes, brought out for test |
+
+## Operation
+
+You program the output frequency as a ratio of the reference. In fractional mode the output is (N_int + A/1024)·fref, where A is a 10-bit word whose LSB the modulator holds at 1, so A is always odd. In integer mode the output is N_int·fref. The modulator swings the divider from N_int − 3 to N_int + 4, so fractional mode takes N_int from 12 to 20 and integer mode N_int from 9 to 24. Any other N_int sets the ratio flag, and the IP refuses to start.
+
+To start the IP:
+
+1. Hold `reset_n` low, then release it. The IP comes up idle with the bias off.
+2. With run low, write N_int to `integer`, A to `fraction` and the mode to `control`.
+3. Write `control` again with run set. The start-up sequence below runs on its own.
+4. Wait for `locked` or `cal_fail`. Read `status` for the state that failed and `result` for the band, pump code and trim that calibration kept.
+
+To change the frequency, clear run, write the new ratio, and set run again. The whole sequence then runs again. Once locked, a lock window more than two counts from 1024, a cycle slip or a divided clock that stops restarts the search, and `locked` falls until lock is found again. The restarts are counted in `status`.
+
+### Modes
+
+| Mode | How you set it | What it does |
+|---|---|---|
+| Integer | control bit 1 low | The divider holds N_int. The modulator is idle. Use it for 4.0 GHz. |
+| Fractional | control bit 1 high | The modulator steers the divider about N_int with the word A. |
+| Dither off, for test | control bit 2 low | Clears the extra bits of the second and third accumulators. Only the first stage stays dithered through A's LSB, and the tones move to multiples of fref/2^11. Keep dither on in use. It is on after reset. |
+| Pump table | control bit 3 high | Skips the gain measurement and takes the pump code from the table entry of the band that the search keeps. |
+| Band override | control bit 4 high | Skips the band search and uses the `band` register. |
+| Pump override | control bit 5 high | Skips the gain measurement and uses the `pump` register. |
+| Trim override | control bit 6 high | Skips the trim and uses the `trim` register. |
+
+The calibration is written for you to leave on. The overrides serve bring-up, test and a fast restart from codes you saved from `result`.
+
+### Register map
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table, 4 band override, 5 pump override, 6 trim override | 0x0004 |
+| 0x01 | integer | 4:0 N_int | 16 |
+| 0x02 | fraction | 9:1 A[9:1], bit 0 reads 1 | 0x0001 |
+| 0x03 | band | 3:0 band override | 8 |
+| 0x04 | pump | 5:0 pump code override | 32 |
+| 0x05 | trim | 4 sign, 3:0 magnitude, override | 0 |
+| 0x06 | gain | 7:0 gain target in units of 1/128 | 123 |
+| 0x07 | status, read only | 0 locked, 1 cal_fail, 2 ratio out of range, 7:4 state, 11:8 state that failed, 15:12 restarts | |
+| 0x08 | result, read only | 3:0 band, 9:4 pump code, 14:10 trim | |
+| 0x10 to 0x1F | pump table | 5:0 code for band (address − 0x10) | 32 |
+
+Writes to other addresses are ignored, and reads of them return 0. Bits 15 to 10 of every write are reserved. The states are 0 idle, 1 settle, 2 search, 3 gain, 4 close, 5 trim, 6 return, 7 locked and 8 failed.
+
+The gain measurement sets the pump code from two counts of 2048 reference cycles at vpreset 50 mV above and below the middle: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), rounded and held to 1..63. The reset gain of 123 puts the closed-loop bandwidth near 5 MHz. You should leave it.
+
+## Frequency plan
+
+| Bin | Output | Mode | N_int | A | Error from nominal |
+|---|---|---|---|---|---|
+| 6.4 Gb/s | 3.199951 GHz | fractional | 12 | 819 | −48.8 kHz |
+| 7.2 Gb/s | 3.599854 GHz | fractional | 14 | 409 | −146.5 kHz |
+| 8.0 Gb/s | 4.000000 GHz | integer | 16 | | 0 |
+| 8.0 Gb/s | 4.000244 GHz | fractional | 16 | 1 | +244.1 kHz |
+| 9.2 Gb/s | 4.599854 GHz | fractional | 18 | 409 | −146.5 kHz |
+| 9.6 Gb/s | 4.800049 GHz | fractional | 19 | 205 | +48.8 kHz |
+
+Because A is always odd, the resolution is fref/512 and a target lands within fref/1024 (244.1 kHz, 76 ppm at 3.2 GHz) of any frequency. Fractions near .2 and .8 land within 50 kHz. Use integer mode for 4.0 GHz. The errors are exact arithmetic, checked against the register block by `tests/test_regs.py`.
+
+<!-- startup: begin -->
+## Start-up timing
+
+After you set run, the sequencer settles the bias, searches the band with the filter preset, measures the gain, closes the loop at the integer nearest your ratio, trims there in integer mode, returns to your ratio and asserts `locked`. Each step has a limit in reference cycles, and a step that reaches it ends in `cal_fail`.
+
+| Step | Limit (reference cycles) | At tt, six bins (reference cycles) | Longest over tt, ss, ff and every target (reference cycles) |
+|---|---|---|---|
+| reset, to your write of run | none | 5 | 5 |
+| bias settle | 65536, a fixed wait | 65536 | 65536 |
+| preset and band search | 4096 | 1481 to 1484 | 1484 |
+| gain measurement | 8192 | 4184 to 4185 | 4185 |
+| loop close and lock, four good windows | 16384 | 4118 to 5147 | 5147 |
+| trim | 8192 | 514 | 514 |
+| return to your ratio, four good windows | 16384 | 4629 to 4632 | 4632 |
+| whole start, to locked | | 81497 to 81501 (326.0 µs) | 81501 (326.0 µs) |
+
+The worst preset, a target whose lock point lies half a band step from vpreset (up to 66 mV at ss), took 81499, 81500 and 81499 reference cycles at tt, ss and ff, no longer than the bins. The return to the fraction moves vctrl by up to 40 mV (7.2 Gb/s at ss), which settles within 1 mV in 175 reference cycles, well before `locked`. If every step ran to its limit, one attempt would end in `cal_fail` after 118784 reference cycles (475 µs) plus your register writes.
+
+![Start-up timing diagram](startup_timing.png)
+
+These figures are RTL around the model: the logic under Icarus around the edge-by-edge loop model fitted to schematic block simulations at each corner, from one run of `make startup-timing`, which records them in `model/data/startup_timing.json` and draws the diagram with `tools/plot_startup.py`. The model has no bias block, so the bias wait is the logic's count there. A transistor run of the bias block, the filter and the ring's converter from the enable (`make bias-settle`, schematic) puts the stages' starving current within one count in 2048 of its final value 170, 237 and 110 µs after the enable at tt, ss and ff, inside the 262 µs wait. `doc/startup.md` gives every bin at every corner.
+<!-- startup: end -->
+
+## Results
+
+Each row of the specification and each of the project's own rows ("own") at each corner, with its limit and the worst margin over the corners at which it is judged. A negative margin is a row not met, and every such row stands on `signoff/pending` with its reason. The corners are tt (0.7 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%). The logic, modulator and flow rows are judged once.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+## Power
+
+<!-- power: begin -->
+<!-- power: end -->
+
+## Plots
+
+![Tuning curves over the bands at each corner](tuning_curves.png)
+
+`tools/plot_tuning.py` draws the ring's frequency against vctrl in every band at each corner from the case files that `tools/loop_case.py --corner` measures on the schematic (`tests/cases/loop_typical.json`, `loop_slow.json`, `loop_fast.json`). The dashed lines are 3.2 and 4.8 GHz.
+
+![Lock transient at typical](lock_transient.png)
+
+![Step response, model against schematic, at typical](step_response.png)
+
+![Phase noise by source at typical](phase_noise.png)
+
+## Models for your simulations
+
+`doc/model.md` tells you how to install the Python model and run its command, which prints the lock time, integrated jitter and largest spur of a bin, mode and corner, and how to use the SystemVerilog behavioural model of the whole IP in your digital simulations.
