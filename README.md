@@ -27,7 +27,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 43.85 | not measured | schematic, pump, unmet |
 | trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.013, 95.0 | not measured | schematic, pump, unmet |
 | reference_spur (dBc) | at most −35, at ss | | −84.8 | | schematic with the fitted oscillator gain, pump |
-| power at 4.8 GHz, the logic at its 1 mW budget (mW) | at most 20, at tt | 3.78 | | | schematic, power |
+| power at 4.8 GHz, with the routed logic's 0.42 mW (mW) | at most 20, at tt | 3.20 | | | schematic and routed logic, power |
 | lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 38.0 | 15.8 | 31.6 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
 | step_agreement, model against transistors on the settling run (%) | at most 20 | 7.71 | 4.46 | 4.72 | model and schematic, loop |
@@ -49,10 +49,14 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | mash_bit_exact, cycles where RTL and model differ | 0 | 0 | | | RTL, mash |
 | mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
 | mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
+| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.175 | | | routed logic, flow |
+| flow_hold, worst hold slack, the same (ns) | at least 0 | 0.027 | | | routed logic, flow |
+| flow_violations, router and antenna violations | 0 | 0 | | | routed logic, flow |
+| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 0.00 | | | routed logic, flow |
 
-The logic and modulator rows are judged once, at tt, since no corner bears on RTL. The power row includes 1 mW for the logic, the plan's budget, until the logic's OpenROAD flow gives its own figure. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). The flow rows are not built yet. Each unmet row stands on `signoff/pending` with its reason.
+The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.423 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
 
-The three planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching.
+Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 38 CPU-minutes; in a copy with the patch the flow inserted no hold buffer where it had inserted 115, and the flow bench gave −0.0226 ns of hold slack at the slow corner, so it fails flow_hold.
 
 Other figures of the same run:
 
@@ -258,7 +262,7 @@ The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only 
 | power at the typical corner, vectorless (mW) | | 0.423 |
 | cost on one core (CPU-minutes) | | 38.5, of which routing 32 |
 
-These are from two runs of `make flow-record` on this version, which gave the same figures to the last digit. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the fast corner, so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 38 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
+These are from two runs of `make flow-record` on this version, which gave the same figures to the last digit. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the slow corner (−0.0135 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 38 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
 
 The power bench adds the routed logic's power from `flow/logic_power.json`, which `make flow-record` writes, in place of the plan's 1 mW budget, and the flow bench's own row `flow_power_record` fails when a run's power moves more than 10% from that record.
 
@@ -340,7 +344,7 @@ The pump's own checks (matching over vcp, trim sign and bias start-up) run in th
 
 The power bench (`benches/power.py`, bench `power`) runs every analog block as transistors at 4.8 GHz, in the band and at the lock voltage that the band search and the oscillator curve give for N_int = 19 and A = 205. The loop is opened at the filter: the filter stays on vcp, and a source through 10 kΩ holds the ring's vctrl at the lock voltage. The divider is held at 19, and the 250 MHz reference drives the IP through a clock driver. Each group of blocks has its own supply source at the same level, so that the bench reads each share. It averages the supply power over one whole reference cycle from 1 ns, checks that the cycle's two halves agree within 1%, and checks that ck0 runs within 0.5% of 4.80005 GHz.
 
-`total_mw` is the analog blocks' power from the schematic plus 1 mW for the logic. The 1 mW is the plan's budget for the logic, and it stands in until the logic's OpenROAD flow gives its own power (`logic_budget_mw`).
+`total_mw` is the analog blocks' power from the schematic plus the routed logic's power (`logic_mw`), which the power bench reads from `flow/logic_power.json`. `make flow-record` writes that file from the flow bench's routed layout at the kit's typical Liberty, with both clocks at 250 MHz and every input toggling 0.1 times a reference cycle (OpenSTA's vectorless estimate), and the flow bench's row `flow_power_record` holds each run within 10% of it.
 
 | Share at 4.8 GHz, tt | Power (mW) | Plan's budget (mW) |
 |---|---|---|
@@ -348,8 +352,8 @@ The power bench (`benches/power.py`, bench `power`) runs every analog block as t
 | clock buffers into 20 fF | 0.25 | 2 |
 | divider, tap and dummy loads | 0.05 | 1.5 |
 | pump, detector, input buffers and bias | 0.47 | 1 |
-| logic, the budget standing in | 1 | 1 |
-| `total_mw` | 3.78 | 20 |
+| logic, routed, vectorless | 0.42 | 1 |
+| `total_mw` | 3.20 | 20 |
 
 These are from the power bench at tt in the clean-clone run named under Results (schematic), with the ring at 4.807 GHz in band 15.
 
@@ -362,3 +366,15 @@ At the crossings, bandwidth and peaking hold everywhere, with the pump code one 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every bench, logic block, fault and study that is not built, each with its reason. CI prints it. The design review of the plan and of the later cases is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/failures/`.
+
+Every part of the specification is now built: the blocks, the benches, the logic with its flow, the model, the four faults, the crossings and wire-load studies, the datasheet, the start-up timing and the packaged model. What stands on `signoff/pending` falls in three groups.
+
+| Keys | Why they stand |
+|---|---|
+| jitter_integer, bandwidth_cold_to_hot, peaking_cold_to_hot, bandwidth_hot_to_cold, peaking_hot_to_cold | Rows with three or more recorded attempts and their best figures (`doc/failures/noise-jitter.md`, `doc/failures/blocks-temperature-gain.md`). Each waits for a preset near the lock point and the temperature-flat ring that it allows. |
+| quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
+| crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls, model_jitter_ff | Failures of the recorded studies and of the packaged model's jitter estimate at ff, listed and not mended |
+
+No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.
+
+The release check, `signoff run signoff/alcmash.toml --release`, was started once on this version in a clean clone beside the clean-clone `.ci/run` and stopped before its verdict, to leave the machine to CI. On top of every bench it runs the flow twice, once for its own row and once for `fault_hold_margin`, about 80 CPU-minutes of routing after the benches, more than this session had left. So its output is not recorded here. By signoff's rules it must end in SIGNOFF FAIL while `signoff/pending` holds an open row, and it does not sign off this version.

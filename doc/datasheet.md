@@ -140,8 +140,18 @@ Each row of the specification and each of the project's own rows ("own") at each
 
 ## Power
 
-<!-- power: begin -->
-<!-- power: end -->
+The IP draws 3.20 mW at 4.8 GHz at tt, against the specification's 20 mW.
+
+| Share at 4.8 GHz, tt | Power (mW) | Source |
+|---|---|---|
+| ring and converter | 2.00 | schematic |
+| clock buffers into 20 fF each | 0.25 | schematic |
+| divider, tap and dummy loads | 0.05 | schematic |
+| pump, detector, input buffers and bias | 0.47 | schematic |
+| logic | 0.42 | routed logic, vectorless |
+| total | 3.20 | |
+
+The analog shares are from the power bench (`benches/power.py`): every analog block as transistors with the loop opened at the filter, vctrl held at the 4.8 GHz lock voltage (N_int 19, A 205) and each group on its own supply, in the clean-clone run named under Results. The logic's share is OpenSTA's vectorless estimate on the routed layout at the kit's typical Liberty, with both clocks at 250 MHz and every input toggling 0.1 times a reference cycle, from the flow bench's run recorded in `flow/logic_power.json`.
 
 ## Plots
 

@@ -21,9 +21,9 @@ Nothing of the stock flow is copied into the repository. The bench works in `$SI
 | placement | Global placement at a density of 0.55, then resizing and legalisation |
 | clock tree | The tree for both clocks, then `flow/post_cts.tcl` in place of the stock repair (SKIP_CTS_REPAIR_TIMING = 1), which reads the SDC again with the tree built, so that the port budgets follow it, and repairs setup, and hold to a margin of 40 ps |
 | routing | Global routing with the stock incremental repair, then detailed routing with OR_SEED = 1 |
-| final layout and extraction | Fill, the GDS, and parasitics from OpenRCX in `6_final.spef` |
+| final layout and extraction | Fill, the GDS, and parasitics from OpenRCX in `6_final.spef`, with the platform's one set of RC rules, which serves both corners |
 | timing at the slow corner | The kit's SS Liberty (0.63 V, 100 °C) on the routed layout and its parasitics, the SDC with the tree built, derates 0.95 early and 1.05 late |
-| timing at the fast corner | The same with the kit's FF Liberty (0.77 V, 25 °C) |
+| timing at the fast corner | The same with the kit's FF Liberty (0.77 V, 0 °C) |
 | power | The kit's TT Liberty (0.70 V, 25 °C), both clocks at 250 MHz as in lock at 4.8 GHz, every input toggling 0.1 times a reference cycle with a duty of 0.5, carried through the logic by OpenSTA's report_power (vectorless) |
 
 The flow repairs setup and hold at the slow and fast corners together (CORNERS = slow fast). The bench's sessions load one corner each, as signoff does. It reads the router's last violation count from `5_2_route.log` and the same count from the router's DRC report, and the antenna check that follows routing, and stops with a message if a report, a section of one or a line in it is missing or cannot be read, or if the clocks it finds are not the specification's.
@@ -84,19 +84,37 @@ Every path between the two clocks carries a bound of one divided cycle, 1875 ps,
 | lock_detect.counter.divided_count | lock_detect.counter.count | None, as the bus is read only after the return synchroniser shows that the divided side has stopped counting |
 | reset_n | every divided-clock register | None, the release is bounded to one divided cycle after the host's latest release (3475 ps) |
 
-The last three rows are crossings outside the synchronisers. The settings and the count are safe by protocol, not by structure, and the reset's release is safe only while the divided clock is stopped, as it is after a reset long enough for the ring to stop with the bias off.
+The mode request is an AND of trimming with the fractional bit and fraction[9] ahead of its synchroniser's first stage. It cannot glitch in use, since only trimming moves while the loop runs. The last three rows are crossings outside the synchronisers. The settings and the count are safe by protocol, not by structure, and the reset's release is safe only while the divided clock is stopped, as it is after a reset long enough for the ring to stop with the bias off.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+These figures are from `signoff sim signoff/alcmash.toml flow --corner tt --out build/flow_runs/sim`, whose bench output lies in `build/flow_runs/sim/spec/flow/tt/command.log` with the flow's logs and reports beside it (routed logic). The run of `benches/flow.py --record` that wrote `flow/logic_power.json`, in `build/flow`, gave the same figures.
+
+| Row or figure | Limit | Routed logic |
+|---|---|---|
+| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1752, at slow |
+| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0272, at fast |
+| flow_violations, router DRC violations and antenna nets | 0 | 0 |
+| flow_power_record, power against the record (%) | at most 10 (own) | 0.00 |
+| setup slack at slow and at fast (ns) | | 0.1752, 0.3317 |
+| hold slack at slow and at fast (ns) | | 0.0724, 0.0272 |
+| paths between the clocks, undeclared groups | | 996, 0 |
+| die, core and cell area (µm²) | | 1654.2, 1334.5, 582.0 |
+| power at typical, both clocks at 250 MHz (mW) | | 0.4230 |
+
+The worst setup paths are the modulator's, into its ratio register through the three accumulators and the noise-cancelling network at the slow corner, 175.2 ps from the fraction register under its 1875 ps bound and 176.3 ps from the first accumulator on the divided clock. The worst hold paths are the register port's inputs at the fast corner, from write_data into the settings. After the tree the flow put in 115 hold buffers to reach its 40 ps margin. At the slow corner ratio[4:0] reaches its port 256 ps after the divided edge, 224 ps inside the window less the clock's uncertainty.
 
 ## Cost
 
-COST_PLACEHOLDER
+With NUM_CORES = 1 the bench took 36.7 CPU-minutes and 37.2 minutes of wall time in the run named under Results, and 38.5 CPU-minutes in the recording run, on a machine that other jobs shared. In the recording run routing took 32.4 of them: global routing 4.3, of which the stock flow's pin access took 3.5, and detailed routing 28.1, with its own pin access (3.1) and four passes from 985 violations down to none (9.1, 10.1, 4.0 and 1.0). Synthesis, floorplan, placement, the tree and the final steps took under 6 minutes together, and the bench's three OpenROAD sessions about 1 minute.
+
+CI runs the flow once. The fault's entry has release = true, so it is planted only in the release check, where it costs one more flow run (39.5 CPU-minutes for the planted run below).
 
 ## The planted fault
 
-FAULT_PLACEHOLDER
+`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). Without the margin the flow's own repair, which sees no derate, found no hold violation after the tree or after global routing and inserted no hold buffer, where with the margin it inserted 115. The bench's derated timing of that layout then gave a worst hold slack of −22.6 ps at the slow corner and −13.5 ps at the fast one, so flow_hold fails.
+
+It was tried with `signoff run build/flow_runs/fault_check.toml --only faults -j 1 --out build/flow_runs/fault_check`, a scratch configuration in `build/` that holds only the flow bench, its four rows and this fault, because `--only` takes whole checks and the other faults would have rerun the model, modulator and pump benches. Its faults check passed, with "caught by spec:flow_hold: -0.0226 ns (at least 0) at tt". The planted run lies in `build/flow_runs/fault_check/faults/fault_hold_margin/run/spec/flow/tt/` and the clean one beside it in `clean-spec`.
 
 ## Not done
 
