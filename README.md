@@ -133,7 +133,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make quadrature-expanded` | Expanded fingers against collapsed ones over the same seeds |
 | `make frequency-spread` | The ring's starving currents and the pump reference over 64 seeds at each corner |
 
-The clean-clone `.ci/run` that gave the results above took 30 minutes on eight cores and 162.2 CPU-minutes in all, as `.ci/run` printed them. The slowest benches are the loop bench at its three corners, about 17 minutes each, with its ten-cycle run (432 to 577 s) beside its settling run (773 to 897 s), and a loop corner costs 24 to 28 CPU-minutes with its block runs. The seeded benches come next: the quadrature bench took 3.2 to 3.5 CPU-minutes at tt and ss and 8.2 at ff, where more seeds need a second move to the target, and the pump bench 12 minutes at ss, where every seed measures, and 2 to 3 at tt and ff, where it stops at seed 2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time. The three planted faults, which rerun the model, modulator and pump_block benches, added 6 minutes after the benches.
+The clean-clone `.ci/run` that gave the results above (commit 8de16b9) took 68 minutes on eight cores and 222.6 CPU-minutes in all, as `.ci/run` printed them. That is over CI's limits of 45 minutes and 200 CPU-minutes. For its first 45 minutes the machine also ran two flow runs of other checks and a release run, so the wall time is longer than CI alone would take, but the CPU time is CI's own. The flow bench took 38.0 CPU-minutes of it on one core, about 32 of them in routing, the logic bench 6.4 with the 262 µs bias wait, and the unit tests 4.7 minutes of wall time, the behavioural model's cocotb test the largest at nearly 3. The clean-clone run of the version before, with no flow and the shorter wait, took 162.2 CPU-minutes. The overrun stands on `signoff/pending` as `ci_budget`. The slowest benches are the loop bench at its three corners, about 17 minutes each, with its ten-cycle run (432 to 577 s) beside its settling run (773 to 897 s), and a loop corner costs 24 to 28 CPU-minutes with its block runs. The seeded benches come next: the quadrature bench took 3.2 to 3.5 CPU-minutes at tt and ss and 8.2 at ff, where more seeds need a second move to the target, and the pump bench 12 minutes at ss, where every seed measures, and 2 to 3 at tt and ff, where it stops at seed 2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time. The three planted faults, which rerun the model, modulator and pump_block benches, added 6 minutes after the benches.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -374,6 +374,7 @@ Every part of the specification is now built: the blocks, the benches, the logic
 | jitter_integer, bandwidth_cold_to_hot, peaking_cold_to_hot, bandwidth_hot_to_cold, peaking_hot_to_cold | Rows with three or more recorded attempts and their best figures (`doc/failures/noise-jitter.md`, `doc/failures/blocks-temperature-gain.md`). Each waits for a preset near the lock point and the temperature-flat ring that it allows. |
 | quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
 | crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls, model_jitter_ff | Failures of the recorded studies and of the packaged model's jitter estimate at ff, listed and not mended |
+| ci_budget | CI's cost with the logic's flow in it, over its 200 CPU-minutes |
 
 No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.
 
