@@ -753,6 +753,8 @@ def buffer_deck(corner, ring_rise):
                   f"Rdrive_{name} drive_{name} in_{name} 100",
                   f"x{name} in_{name} out_{name} vdd vss {cell}",
                   f"Cwire_in_{name} in_{name} vss {{cwire}}"]
+    # At ff and -40 C the DC sweeps stopped at random points on "Timestep too small" with ngspice's default
+    # current tolerance of 1 pA, and ran through at 0.01 pA.
     deck = f"""* alcmash buffer noise
 {blocks.includes(corner, None)}
 Vsupply vdd 0 {vdd}
@@ -777,7 +779,7 @@ Ndivider_up divider_load out_tapbuf vdd vdd pmos_rvt l=21n nfin=4 $ the divider'
 Cdivider divider_load vss {{1f*cap_scale}}
 Croute out_tapbuf vss {{2f*cap_scale}}
 Cload out_clkbuf vss {RING_LOAD}
-.options rshunt=1e11 itl1=1000
+.options rshunt=1e11 itl1=1000 abstol=1e-14
 """
     return deck, chains
 

@@ -373,7 +373,7 @@ Every part of the specification is now built: the blocks, the benches, the logic
 |---|---|
 | jitter_integer, bandwidth_cold_to_hot, peaking_cold_to_hot, bandwidth_hot_to_cold, peaking_hot_to_cold | Rows with three or more recorded attempts and their best figures (`doc/failures/noise-jitter.md`, `doc/failures/blocks-temperature-gain.md`). Each waits for a preset near the lock point and the temperature-flat ring that it allows. |
 | quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
-| crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls, model_jitter_ff | Failures of the recorded studies and of the packaged model's jitter estimate at ff, listed and not mended |
+| crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls | Failures of the recorded studies, listed and not mended |
 | ci_budget | CI's cost with the logic's flow in it, over its 200 CPU-minutes |
 
 No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.

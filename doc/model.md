@@ -73,22 +73,21 @@ These are the command's figures for every bin, mode and corner, from the data th
 | ss | 8.0 fractional | 12, 34, −1 | 321.872 | 5.03 (5.08) | −63.4 at 0.24 | −94.2 |
 | ss | 9.2 fractional | 14, 36, −1 | 325.976 | 4.98 (5.02) | −65.2 at 4.99 | −93.5 |
 | ss | 9.6 fractional | 14, 36, −1 | 321.860 | 5.00 (5.04) | −64.6 at 10.12 | −93.3 |
-| ff | 6.4 fractional | 6, 16, +1 | 325.980 | not given | −60.1 at 30.87 | −77.3 |
-| ff | 7.2 fractional | 9, 16, +1 | 325.980 | not given | −60.3 at 19.15 | −76.3 |
-| ff | 8.0 integer | 11, 16, +1 | 325.984 | not given | −75.5 at 250, reference | −75.5 |
-| ff | 8.0 fractional | 11, 16, +1 | 325.976 | not given | −60.1 at 35.81 | −75.5 |
-| ff | 9.2 fractional | 13, 16, +1 | 325.984 | not given | −60.6 at 39.23 | −74.4 |
-| ff | 9.6 fractional | 14, 17, +1 | 325.980 | not given | −59.7 at 28.37 | −74.1 |
+| ff | 6.4 fractional | 6, 16, +1 | 325.980 | 4.96 (5.39) | −60.1 at 30.87 | −77.3 |
+| ff | 7.2 fractional | 9, 16, +1 | 325.980 | 4.96 (5.30) | −60.3 at 19.15 | −76.3 |
+| ff | 8.0 integer | 11, 16, +1 | 325.984 | 4.98 | −75.5 at 250, reference | −75.5 |
+| ff | 8.0 fractional | 11, 16, +1 | 325.976 | 4.98 (5.25) | −60.1 at 35.81 | −75.5 |
+| ff | 9.2 fractional | 13, 16, +1 | 325.984 | 5.00 (5.20) | −60.6 at 39.23 | −74.4 |
+| ff | 9.6 fractional | 14, 17, +1 | 325.980 | 4.88 (5.09) | −59.7 at 28.37 | −74.1 |
 
-Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail. At ff the jitter estimate failed: ngspice could not find the operating point of the buffers' DC sweep (`buffer_edges`, stopping at vdrive_divbuf = 0.5685 V with "Timestep too small" at node in_refbuf), so `model/data/noise_ff.json` holds that cause and the command gives no jitter at ff and exits with status 1. The whole table took 19 CPU-seconds.
+Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail. The whole table took 19 CPU-seconds.
 
 ## The recorded data
 
 | File | What it holds | Made by |
 |---|---|---|
 | `model/data/parameters_tt.json`, `_ss`, `_ff` | the loop model's parameters and the 4.0 GHz calibration | `tools/model_data.py`, copied from `tests/cases/loop_typical.json`, `loop_slow.json` and `loop_fast.json`, which `tools/loop_case.py --corner` fits to block simulations at each corner |
-| `model/data/noise_tt.json`, `_ss` | each source's spectrum where it enters the loop, and the estimate's figures | `tools/model_data.py --steps parameters,noise --corners tt` and the same for ss, as `make model-data` runs them: `benches/noise.py`'s estimate at 4.0 GHz integer, 4.7 CPU-minutes at tt and 4.9 at ss, runs in `build/model_data/<corner>/noise` |
-| `model/data/noise_ff.json` | the cause of the failed estimate | the same at ff, 4.5 CPU-minutes before it stopped |
+| `model/data/noise_tt.json`, `_ss`, `_ff` | each source's spectrum where it enters the loop, and the estimate's figures | `tools/model_data.py --steps parameters,noise --corners tt` and the same for ss and ff, as `make model-data` runs them: `benches/noise.py`'s estimate at 4.0 GHz integer, 4.7 CPU-minutes at tt, 4.9 at ss and 6.7 at ff, runs in `build/model_data/<corner>/noise` |
 | `model/data/startup_timing.json` | each step, band, code and trim of a cold start at the six bins and the worst preset | `make startup-timing` |
 | `model/alcmash_timing.svh` | the behavioural model's start-up table and band ranges | `tools/model_data.py --steps include`, from the two records above |
 
