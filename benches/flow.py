@@ -27,6 +27,9 @@ VARIANT = "base"
 # Stock flow targets, in order
 STAGES = (("synth", "synthesis"), ("floorplan", "floorplan"), ("place", "placement"), ("cts", "clock tree"),
           ("route", "routing"), ("finish", "final layout and extraction"))
+# Routing is two thirds of the flow's time, so it runs on two threads. Global and detailed routing on two
+# threads gave the same violations at every pass, the same slack and the same power as on one.
+THREADS = {"route": 2}
 WORK_FOLDERS = ("logs", "objects", "reports", "results", "rtl")
 # Yosys keeps each source's path in the netlist, and the same RTL read from two places gave netlists of
 # 4379 and 4391 cells. The bench therefore reads a copy of the RTL at the same place beside every run.
@@ -259,7 +262,7 @@ def difference_pct(power, recorded):
 
 def flow_command(flow_home, work, target):
     return ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-            f"RTL_FOLDER={RTL_COPY}", target]
+            f"RTL_FOLDER={RTL_COPY}", f"NUM_CORES={THREADS.get(target, 1)}", target]
 
 
 def environment():
@@ -385,7 +388,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     flow_home, env = environment()
     started = time.monotonic()
-    say(f"{DESIGN} on {PLATFORM} in {work}, one core")
+    say(f"{DESIGN} on {PLATFORM} in {work}, one core, routing on {THREADS['route']} threads")
 
     # Run the flow
     run_flow(flow_home, env, work)

@@ -28,7 +28,8 @@ module band_search #(
     output logic        fail
 );
 
-    localparam logic [1:0] IDLE = 2'd0, SETTLING = 2'd1, COUNTING = 2'd2, DIVIDING = 2'd3;
+    localparam logic [2:0] IDLE = 3'd0, SETTLING = 3'd1, COUNTING = 3'd2, MULTIPLYING = 3'd3, DECIDING = 3'd4,
+                           DIVIDING = 3'd5;
     localparam logic [2:0] TRIAL = 3'd0, ZERO = 3'd1, NEIGHBOUR = 3'd2, HIGH = 3'd3, LOW = 3'd4;
     localparam logic [11:0] LAST_SETTLE = 12'(SETTLE - 1);
     localparam logic [3:0] HIGHEST_BAND = 4'd15;
@@ -38,50 +39,64 @@ module band_search #(
     // Select vpreset's level as the bias block decodes psel1, psel0
     localparam logic [1:0] MIDDLE = 2'b00, HIGH_LEVEL = 2'b01, LOW_LEVEL = 2'b10;
 
-    logic [1:0]  state;
+    logic [2:0]  state;
     logic [2:0]  step;
     logic [1:0]  bit_index;
     logic [11:0] timer;
     logic [3:0]  kept;
     logic        kept_valid;
-    logic [13:0] count_high;
+    logic [21:0] kept_distance;
     logic [1:0]  psel;
-    logic [2:0]  quotient_bit;
-    logic [28:0] remainder, divisor;
-    logic [5:0]  quotient;
+
+    // Hold the high count, then its difference from the low count with the borrow on top
+    logic [14:0] count_high;
+
+    // Share one accumulator and one operand between the product and the quotient
+    // The product is taken a bit a cycle, multiplier first, since a multiplier array would be half the logic.
+    logic [24:0] accumulator;
+    logic [26:0] operand;
+    logic [7:0]  multiplier;
+    logic [2:0]  bit_count;
+    logic [4:0]  quotient;
+
+    // Add the operand for each multiplier bit
+    logic [24:0] accumulated;
+
+    assign accumulated = {accumulator[23:0], 1'b0} + (multiplier[7] ? 25'(operand[14:0]) : 25'd0);
 
     // Compare count * n * 1024 with 256 * (n * 1024 + word), both divided by 256
-    logic [21:0] scaled, target, distance, kept_distance;
+    logic [21:0] scaled, target, distance;
+    logic [22:0] difference;
     logic        at_most;
     logic [3:0]  kept_next;
     logic        kept_valid_next;
 
-    assign scaled = 22'(count) * 22'(n_integer) * 22'd4;
-    assign target = 22'(n_integer) * 22'd1024 + 22'(word);
-    assign at_most = scaled <= target;
-    assign distance = scaled > target ? scaled - target : target - scaled;
+    assign scaled = {accumulator[19:0], 2'b00};
+    assign target = 22'({n_integer, word});
+    assign difference = {1'b0, scaled} - {1'b0, target};
+    assign at_most = difference[22] || difference == '0;
+    assign distance = difference[22] ? 22'(-difference) : difference[21:0];
     assign kept_next = at_most ? band : kept;
     assign kept_valid_next = kept_valid | at_most;
 
     // Form the pump code's dividend and divisor
     // code = floor((2 G (H + L) + 128 D) / (256 D)) with D = H - L rounds G (H + L) / (128 D) half up.
     logic [14:0] count_sum;
-    logic [13:0] count_difference;
-    logic [28:0] dividend, gain_divisor;
+    logic [14:0] count_difference;
+    logic [13:0] gain_difference;
+    logic        no_gain;
+    logic [24:0] dividend;
 
-    assign count_sum = 15'(count_high) + 15'(count);
-    assign count_difference = count_high - count;
-    assign dividend = 29'(gain_target) * 29'(count_sum) * 29'd2 + 29'(count_difference) * 29'd128;
-    assign gain_divisor = 29'(count_difference) * 29'd256;
+    assign count_sum = 15'(count_high[13:0]) + 15'(count);
+    assign count_difference = {1'b0, count_high[13:0]} - {1'b0, count};
+    assign gain_difference = count_high[13:0];
+    assign no_gain = count_high[14] || gain_difference == '0;
+    assign dividend = {accumulator[23:0], 1'b0} + {4'b0, gain_difference, 7'b0};
 
     // Take one quotient bit
-    logic [28:0] shifted_divisor;
-    logic        takes;
-    logic [5:0]  next_quotient;
+    logic takes;
 
-    assign shifted_divisor = divisor << quotient_bit;
-    assign takes = remainder >= shifted_divisor;
-    assign next_quotient = takes ? quotient | 6'(1 << quotient_bit) : quotient;
+    assign takes = 27'(accumulator) >= operand;
 
     assign {psel1, psel0} = psel;
     assign count_window = step == HIGH || step == LOW ? 12'(GAIN_WINDOW) : 12'(BAND_WINDOW);
@@ -98,9 +113,10 @@ module band_search #(
             kept_distance <= '0;
             count_high <= '0;
             psel <= MIDDLE;
-            quotient_bit <= '0;
-            remainder <= '0;
-            divisor <= '0;
+            accumulator <= '0;
+            operand <= '0;
+            multiplier <= '0;
+            bit_count <= '0;
             quotient <= '0;
             pump_code <= 6'd32;
             count_start <= 1'b0;
@@ -141,94 +157,120 @@ module band_search #(
                     end
                 end
 
+                // Keep the high count, or start the product of the count
                 COUNTING: begin
                     if (count_stopped) begin
                         state <= IDLE;
                         psel <= MIDDLE;
                         fail <= 1'b1;
                     end else if (count_done) begin
-                        state <= SETTLING;
-                        timer <= LAST_SETTLE;
-                        case (step)
-
-                            // Keep a trial at or below the target
-                            TRIAL: begin
-                                kept <= kept_next;
-                                kept_valid <= kept_valid_next;
-                                if (at_most)
-                                    kept_distance <= distance;
-                                if (bit_index != 2'd0) begin
-                                    bit_index <= bit_index - 2'd1;
-                                    band <= kept_next | (4'b0001 << (bit_index - 2'd1));
-                                end else if (!kept_valid_next) begin
-                                    step <= ZERO;
-                                    band <= 4'd0;
-                                end else if (kept_next == HIGHEST_BAND) begin
-                                    state <= IDLE;
-                                    band <= HIGHEST_BAND;
-                                    done <= 1'b1;
-                                end else begin
-                                    step <= NEIGHBOUR;
-                                    band <= kept_next + 4'd1;
-                                end
-                            end
-
-                            // Count band 0 when no trial was kept
-                            ZERO: begin
-                                kept_distance <= distance;
-                                step <= NEIGHBOUR;
-                                band <= 4'd1;
-                            end
-
-                            // Keep the nearer of the band and its neighbour
-                            NEIGHBOUR: begin
-                                state <= IDLE;
-                                done <= 1'b1;
-                                if (!(distance < kept_distance))
-                                    band <= kept;
-                            end
-
-                            // Measure the gain at both preset levels
-                            HIGH: begin
-                                count_high <= count;
-                                step <= LOW;
-                                psel <= LOW_LEVEL;
-                            end
-
-                            default: begin
-                                psel <= MIDDLE;
-                                if (count_high <= count) begin
-                                    state <= IDLE;
-                                    pump_code <= HIGHEST_CODE;
-                                    done <= 1'b1;
-                                end else if (dividend >= gain_divisor << 6) begin
-                                    state <= IDLE;
-                                    pump_code <= HIGHEST_CODE;
-                                    done <= 1'b1;
-                                end else begin
-                                    state <= DIVIDING;
-                                    remainder <= dividend;
-                                    divisor <= gain_divisor;
-                                    quotient <= '0;
-                                    quotient_bit <= 3'd5;
-                                end
-                            end
-                        endcase
+                        accumulator <= '0;
+                        if (step == HIGH) begin
+                            state <= SETTLING;
+                            timer <= LAST_SETTLE;
+                            count_high <= 15'(count);
+                            step <= LOW;
+                            psel <= LOW_LEVEL;
+                        end else if (step == LOW) begin
+                            state <= MULTIPLYING;
+                            count_high <= count_difference;
+                            operand <= 27'(count_sum);
+                            multiplier <= gain_target;
+                            bit_count <= 3'd7;
+                        end else begin
+                            state <= MULTIPLYING;
+                            operand <= 27'(count);
+                            multiplier <= {n_integer, 3'b000};
+                            bit_count <= 3'd4;
+                        end
                     end
+                end
+
+                // Add one multiplier bit a cycle
+                MULTIPLYING: begin
+                    accumulator <= accumulated;
+                    multiplier <= {multiplier[6:0], 1'b0};
+                    bit_count <= bit_count - 3'd1;
+                    if (bit_count == '0)
+                        state <= DECIDING;
+                end
+
+                DECIDING: begin
+                    state <= SETTLING;
+                    timer <= LAST_SETTLE;
+                    case (step)
+
+                        // Keep a trial at or below the target
+                        TRIAL: begin
+                            kept <= kept_next;
+                            kept_valid <= kept_valid_next;
+                            if (at_most)
+                                kept_distance <= distance;
+                            if (bit_index != 2'd0) begin
+                                bit_index <= bit_index - 2'd1;
+                                band <= kept_next | (4'b0001 << (bit_index - 2'd1));
+                            end else if (!kept_valid_next) begin
+                                step <= ZERO;
+                                band <= 4'd0;
+                            end else if (kept_next == HIGHEST_BAND) begin
+                                state <= IDLE;
+                                band <= HIGHEST_BAND;
+                                done <= 1'b1;
+                            end else begin
+                                step <= NEIGHBOUR;
+                                band <= kept_next + 4'd1;
+                            end
+                        end
+
+                        // Count band 0 when no trial was kept
+                        ZERO: begin
+                            kept_distance <= distance;
+                            step <= NEIGHBOUR;
+                            band <= 4'd1;
+                        end
+
+                        // Keep the nearer of the band and its neighbour
+                        NEIGHBOUR: begin
+                            state <= IDLE;
+                            done <= 1'b1;
+                            if (!(distance < kept_distance))
+                                band <= kept;
+                        end
+
+                        // Divide the gain counts into the pump code
+                        default: begin
+                            psel <= MIDDLE;
+                            if (no_gain) begin
+                                state <= IDLE;
+                                pump_code <= HIGHEST_CODE;
+                                done <= 1'b1;
+                            end else if (28'(dividend) >= {gain_difference, 14'b0}) begin
+                                state <= IDLE;
+                                pump_code <= HIGHEST_CODE;
+                                done <= 1'b1;
+                            end else begin
+                                state <= DIVIDING;
+                                accumulator <= dividend;
+                                operand <= {gain_difference, 13'b0};
+                                quotient <= '0;
+                                bit_count <= 3'd5;
+                            end
+                        end
+                    endcase
                 end
 
                 // Divide one quotient bit a cycle
                 default: begin
-                    if (takes) begin
-                        remainder <= remainder - shifted_divisor;
-                        quotient <= next_quotient;
-                    end
-                    if (quotient_bit == 3'd0) begin
+                    if (takes)
+                        accumulator <= accumulator - operand[24:0];
+                    operand <= operand >> 1;
+                    quotient <= {quotient[3:0], takes};
+                    if (bit_count == 3'd0) begin
                         state <= IDLE;
                         done <= 1'b1;
-                        pump_code <= next_quotient == '0 ? LOWEST_CODE : next_quotient;
+                        pump_code <= {quotient, takes} == '0 ? LOWEST_CODE : {quotient, takes};
                     end else begin
-                        quotient_bit <= quotient_bit - 3'd1;
+                        bit_count <= bit_count - 3'd1;
                     end
                 end
             endcase

@@ -221,12 +221,12 @@ You write the ratio and the mode with run low, then set run. The sequencer enabl
 | Step | Limit (reference cycles) | Six speed bins at tt, ss and ff (RTL around the model) |
 |---|---|---|
 | bias settle | 65536 | 65536 |
-| band search | 4096 | 1480 to 1484 |
-| gain | 8192 | 4184 to 4185 |
+| band search | 4096 | 1510 to 1513 |
+| gain | 8192 | 4192 to 4193 |
 | close, four good windows | 16384 | 4118 to 5147 |
 | trim | 8192 | 514 |
 | return, four good windows | 16384 | 4629 to 4632 |
-| whole start, from reset release to locked | | 80468 to 81501 (321.9 to 326.0 µs) |
+| whole start, from reset release to locked | | 80507 to 81539 (322.0 to 326.2 µs) |
 
 The step durations come from the run of `make startup-timing` recorded in `model/data/startup_timing.json`: a cold start at each speed bin and at the worst preset, in the logic bench around the model fitted at each corner (`doc/startup.md`).
 

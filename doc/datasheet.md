@@ -117,14 +117,14 @@ After you set run, the sequencer settles the bias, searches the band with the fi
 |---|---|---|---|
 | reset, to your write of run | none | 5 | 5 |
 | bias settle | 65536, a fixed wait | 65536 | 65536 |
-| preset and band search | 4096 | 1481 to 1484 | 1484 |
-| gain measurement | 8192 | 4184 to 4185 | 4185 |
+| preset and band search | 4096 | 1511 to 1513 | 1513 |
+| gain measurement | 8192 | 4192 to 4193 | 4194 |
 | loop close and lock, four good windows | 16384 | 4118 to 5147 | 5147 |
 | trim | 8192 | 514 | 514 |
 | return to your ratio, four good windows | 16384 | 4629 to 4632 | 4632 |
-| whole start, to locked | | 81497 to 81501 (326.0 µs) | 81501 (326.0 µs) |
+| whole start, to locked | | 80507 to 81539 (322.0 to 326.2 µs) | 81539 (326.2 µs) |
 
-The worst preset, a target whose lock point lies half a band step from vpreset (up to 66 mV at ss), took 81499, 81500 and 81499 reference cycles at tt, ss and ff, no longer than the bins. The return to the fraction moves vctrl by up to 40 mV (7.2 Gb/s at ss), which settles within 1 mV in 175 reference cycles, well before `locked`. If every step ran to its limit, one attempt would end in `cal_fail` after 118784 reference cycles (475 µs) plus your register writes.
+The worst preset, a target whose lock point lies half a band step from vpreset (up to 66 mV at ss), took 81538, 81539 and 81537 reference cycles at tt, ss and ff, no longer than the bins. The return to the fraction moves vctrl by up to 40 mV (7.2 Gb/s at ss), which settles within 1 mV in 175 reference cycles, well before `locked`. If every step ran to its limit, one attempt would end in `cal_fail` after 118784 reference cycles (475 µs) plus your register writes.
 
 ![Start-up timing diagram](startup_timing.png)
 

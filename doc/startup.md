@@ -6,7 +6,7 @@ The sequencer in the logic takes alcmash from reset to a locked clock by itself.
 
 1. Hold run (control bit 0) low and write the integer (0x01), the fraction (0x02) and the mode bits of control (bit 1 fractional, bit 2 dither).
 2. Set run. It may share a write with the mode bits, as the bench's write does.
-3. Wait for locked or cal_fail. The longest start below, RTL around the model, took 81,501 reference cycles (326 µs at 250 MHz).
+3. Wait for locked or cal_fail. The longest start below, RTL around the model, took 81,539 reference cycles (326 µs at 250 MHz).
 4. On cal_fail, read status (0x07): bits 11:8 give the state that failed. Clear run to leave the failure, then start again from step 1.
 
 Once locked, the logic watches every lock window. A window more than two counts from 1024, a slip or a divided clock that stops sends it back to the band search by itself, and status bits 15:12 count these restarts.
@@ -32,15 +32,15 @@ Each figure is from RTL around the model: one cold start at each speed bin, the 
 |---|---|---|---|---|---|---|
 | reset | 5 | 5 | 5 | 5 | 5 | 5 |
 | settle | 65536 | 65536 | 65536 | 65536 | 65536 | 65536 |
-| search | 1482 | 1481 | 1483 | 1483 | 1483 | 1484 |
-| gain | 4184 | 4184 | 4185 | 4185 | 4184 | 4184 |
-| close | 5147 | 5147 | 5147 | 5147 | 5147 | 5147 |
+| search | 1512 | 1511 | 1512 | 1512 | 1512 | 1513 |
+| gain | 4193 | 4193 | 4193 | 4193 | 4193 | 4192 |
+| close | 5147 | 4118 | 4118 | 4118 | 4118 | 5147 |
 | trim | 514 | 514 | 514 | 514 | 514 | 514 |
 | return | 4632 | 4630 | 4631 | 4629 | 4630 | 4630 |
-| whole start, to locked | 81500 | 81497 | 81501 | 81499 | 81499 | 81500 |
-| whole start (µs) | 326.00 | 325.99 | 326.00 | 326.00 | 326.00 | 326.00 |
-| band, pump code, trim | 9, 21, +1 | 10, 21, +1 | 12, 21, +1 | 12, 21, +1 | 14, 22, +1 | 14, 22, +1 |
-| vctrl at locked (V) | 0.3212 | 0.3828 | 0.3551 | 0.3559 | 0.3472 | 0.3949 |
+| whole start, to locked | 81539 | 80507 | 80509 | 80507 | 80508 | 81537 |
+| whole start (µs) | 326.16 | 322.03 | 322.04 | 322.03 | 322.03 | 326.15 |
+| band, pump code, trim | 8, 21, +1 | 10, 21, +1 | 12, 21, +1 | 12, 21, +1 | 14, 22, +1 | 15, 23, +1 |
+| vctrl at locked (V) | 0.3798 | 0.3828 | 0.3551 | 0.3559 | 0.3472 | 0.3058 |
 
 The reset step is the bench's own: it writes the integer, the fraction and control on successive reference edges after reset release, so yours lasts as long as your writes. The bias wait is 80% of the whole start. The close takes 4118 cycles where the first four windows after closing are good, and one window more, 5147, where one of them is not. The return is the rest of the lock window running when the ratio changes, which the lock detector discards, and four good windows in the final mode. The trim moved the code by one step in every start.
 
@@ -54,15 +54,15 @@ The same cold starts at ss (0.665 V, 125 °C, resistors and capacitors ×1.2) an
 
 | Target | tt | ss | ff | Longest (reference cycles) | Longest (µs) |
 |---|---|---|---|---|---|
-| 6.4 Gb/s | 81500 | 81497 | 81498 | 81500 | 326.00 |
-| 7.2 Gb/s | 81497 | 81498 | 81498 | 81498 | 325.99 |
-| 8.0 Gb/s integer | 81501 | 80471 | 81499 | 81501 | 326.00 |
-| 8.0 Gb/s fractional | 81499 | 80471 | 81497 | 81499 | 326.00 |
-| 9.2 Gb/s | 81499 | 81497 | 81499 | 81499 | 326.00 |
-| 9.6 Gb/s | 81500 | 80468 | 81498 | 81500 | 326.00 |
-| worst preset | 81499 | 81500 | 81499 | 81500 | 326.00 |
+| 6.4 Gb/s | 81539 | 81537 | 81537 | 81539 | 326.16 |
+| 7.2 Gb/s | 80507 | 81537 | 81537 | 81537 | 326.15 |
+| 8.0 Gb/s integer | 80509 | 80509 | 80509 | 80509 | 322.04 |
+| 8.0 Gb/s fractional | 80507 | 80509 | 80507 | 80509 | 322.04 |
+| 9.2 Gb/s | 80508 | 81537 | 81537 | 81537 | 326.15 |
+| 9.6 Gb/s | 81537 | 81535 | 80508 | 81537 | 326.15 |
+| worst preset | 81538 | 81539 | 81537 | 81539 | 326.16 |
 
-Each step stays within a few cycles of its typical figure at every corner: search 1480 to 1484, gain 4184 to 4185, close 4118 or 5147, trim 514, return 4629 to 4632. The corners change only which starts need the fifth close window. The pump code is 33 to 36 at ss and 16 to 17 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
+Each step stays within a few cycles of its typical figure at every corner: search 1510 to 1513, gain 4192 to 4194, close 4118 or 5147, trim 514, return 4629 to 4632. The corners change only which starts need the fifth close window. The pump code is 33 to 36 at ss and 16 to 17 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
 
 ## Worst preset
 
@@ -70,9 +70,9 @@ The band search runs with vcp preset at vpreset, so the loop closes up to about 
 
 | Corner | Target | Lock point on the model's counts | Band kept by the logic | vctrl at locked, from vpreset | Whole start (reference cycles) |
 |---|---|---|---|---|---|
-| tt | 4.79 GHz, N_int 19, A 163 | band 15, −46.4 mV | 14 | 0.3925 V, +43.0 mV | 81499 |
-| ss | 4.49 GHz, N_int 17, A 983 | band 14, −68.6 mV | 13 | 0.3985 V, +66.0 mV | 81500 |
-| ff | 4.69 GHz, N_int 18, A 779 | band 14, −28.5 mV | 13 | 0.3937 V, +26.8 mV | 81499 |
+| tt | 4.79 GHz, N_int 19, A 163 | band 15, −46.4 mV | 14 | 0.3925 V, +43.0 mV | 81538 |
+| ss | 4.49 GHz, N_int 17, A 983 | band 14, −68.6 mV | 13 | 0.3985 V, +66.0 mV | 81539 |
+| ff | 4.69 GHz, N_int 18, A 779 | band 14, −28.5 mV | 13 | 0.3937 V, +26.8 mV | 81537 |
 
 A lock point 66 mV from vpreset did not lengthen the start: the close still took four or five windows.
 
@@ -90,7 +90,7 @@ The move settles within 0.7 µs of the return, and locked comes 4629 to 4632 cyc
 
 ## The run behind these figures
 
-Every figure on this page is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The tail figures and the worst-preset lock points are the tool's and the test's printed lines in those logs. The run took 16.0 CPU-minutes, 336 s on three cores beside other runs.
+Every figure on this page is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The tail figures and the worst-preset lock points are the tool's and the test's printed lines in those logs. The run took 16.9 CPU-minutes, 390 s on three cores beside other runs.
 
 | Argument of `tools/startup_timing.py` | Use |
 |---|---|
