@@ -1,5 +1,6 @@
 """Band search under cocotb"""
 
+import random
 from pathlib import Path
 
 import cocotb
@@ -74,6 +75,23 @@ async def pump_code_rounds_and_holds(dut):
     for high, low, target, expected in cases:
         band, code, counts = await search(dut, counts_from(lambda b: 200 + 8 * b, high, low), gain_target=target)
         assert code == expected == calibration.pump_code(high, low, target), (high, low, target, code)
+
+
+@cocotb.test()
+async def random_counts_follow_the_rules(dut):
+    """Random ratios, gain targets and counts give the rules' band and code, wide products included."""
+    await start_search_block(dut)
+    generator = random.Random(7)
+    for case in range(40):
+        n_integer = generator.randint(9, 24)
+        word = generator.choice((0, 2 * generator.randint(0, 511) + 1))
+        gain_target = generator.randint(1, 255)
+        base, slope = generator.randint(60, 400), generator.randint(0, 40)
+        high = generator.randint(1, 16383)
+        low = generator.choice((high, min(high + generator.randint(1, 50), 16383), max(high - generator.randint(1, 4000), 0)))
+        dut._log.info("case %d: N %d, A %d, gain %d, counts %d + %d b, high %d, low %d", case, n_integer, word, gain_target,
+                      base, slope, high, low)
+        await search(dut, counts_from(lambda b: base + slope * b, high, low), n_integer, word, gain_target)
 
 
 @cocotb.test()
