@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 
 The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.423 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
 
-Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 38 CPU-minutes; in a copy with the patch the flow inserted no hold buffer where it had inserted 115, and the flow bench gave −0.0226 ns of hold slack at the slow corner, so it fails flow_hold.
+Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 40 CPU-minutes. In a copy of the version before with the patch, the flow inserted no hold buffer where it had inserted 115, and the flow bench gave −0.0226 ns of hold slack at the slow corner, so it fails flow_hold.
 
 Other figures of the same run:
 
@@ -251,18 +251,18 @@ The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only 
 
 ## The logic's flow
 
-`benches/flow.py` (bench `flow`) takes `alcmash_logic` through the kit's stock OpenROAD flow for the asap7 platform on one core, with the constraints of `flow/alcmash_logic.sdc` and the settings of `flow/config.mk`: synthesis at the slow corner, repair at the slow and fast corners together, hold repaired to a margin after the clock tree. It then times the routed layout in its own OpenROAD sessions, one Liberty corner at a time with every delay derated by 5% early and late, and prints the worst setup and hold slack over the slow and fast corners, the router's and the antenna check's violations, the logic's area and its power. The reference clock is timed at 250 MHz and the divided clock at 1875 ps, 4.8 GHz over the least ratio of 9. The ratio outputs are held to the window in which the divider bench shows that the chain takes a new ratio, and every crossing between the two clocks carries a bound of one divided cycle. `doc/flow.md` gives the constraints, the ratio's window and the results.
+`benches/flow.py` (bench `flow`) takes `alcmash_logic` through the kit's stock OpenROAD flow for the asap7 platform on one core, with routing on two threads, with the constraints of `flow/alcmash_logic.sdc` and the settings of `flow/config.mk`: synthesis at the slow corner, repair at the slow and fast corners together, hold repaired to a margin after the clock tree. It then times the routed layout in its own OpenROAD sessions, one Liberty corner at a time with every delay derated by 5% early and late, and prints the worst setup and hold slack over the slow and fast corners, the router's and the antenna check's violations, the logic's area and its power. The reference clock is timed at 250 MHz and the divided clock at 1875 ps, 4.8 GHz over the least ratio of 9. The ratio outputs are held to the window in which the divider bench shows that the chain takes a new ratio, and every crossing between the two clocks carries a bound of one divided cycle. `doc/flow.md` gives the constraints, the ratio's window and the results.
 
 | Figure | Limit | Routed logic |
 |---|---|---|
-| worst setup slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.175, at the slow corner |
+| worst setup slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.138, at the slow corner |
 | worst hold slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.027, at the fast corner |
 | router and antenna violations | 0 | 0 |
-| die area, cell area (µm²) | | 1654, 582 |
-| power at the typical corner, vectorless (mW) | | 0.423 |
-| cost on one core (CPU-minutes) | | 38.5, of which routing 32 |
+| die area, cell area (µm²) | | 1526, 540 |
+| power at the typical corner, vectorless (mW) | | 0.409 |
+| cost (CPU-minutes) | | 42.1, of which routing 35.9 in 19.3 minutes on two threads |
 
-These are from two runs of `make flow-record` on this version, which gave the same figures to the last digit. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the slow corner (−0.0135 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 38 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
+These are from the run of `make flow-record` on this version (`benches/flow.py --record`, in `build/flow`). The band search now takes its two products a multiplier bit a cycle, which cut the logic from 4391 to 3768 cells, but routing costs as much as before. `doc/flow.md` gives the trials of cheaper routing, none of which saved more than 6%. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the slow corner (−0.0135 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 40 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
 
 The power bench adds the routed logic's power from `flow/logic_power.json`, which `make flow-record` writes, in place of the plan's 1 mW budget, and the flow bench's own row `flow_power_record` fails when a run's power moves more than 10% from that record.
 

@@ -1,10 +1,10 @@
 # Logic flow
 
-The logic, `alcmash_logic` with every module in `rtl/`, goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform asap7) from SystemVerilog to a routed layout. The flow bench (`benches/flow.py`, bench `flow`) runs that flow on one core and then times the routed layout in OpenROAD sessions of its own, one Liberty corner at a time, with every delay derated by 5% early and late. It prints the worst setup and hold slack over the slow and fast corners, the router's violations, the logic's area and its power. Every figure on this page is from the routed logic unless it says otherwise.
+The logic, `alcmash_logic` with every module in `rtl/`, goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform asap7) from SystemVerilog to a routed layout. The flow bench (`benches/flow.py`, bench `flow`) runs that flow on one core, with routing on two threads, and then times the routed layout in OpenROAD sessions of its own, one Liberty corner at a time, with every delay derated by 5% early and late. It prints the worst setup and hold slack over the slow and fast corners, the router's violations, the logic's area and its power. Every figure on this page is from the routed logic unless it says otherwise.
 
 | Input | What it holds |
 |---|---|
-| `flow/config.mk` | The flow's settings, with the design, corners, floorplan, hold margin, one core and the seed |
+| `flow/config.mk` | The flow's settings, with the design, corners, floorplan, hold margin, one core (two for routing) and the seed |
 | `flow/alcmash_logic.sdc` | The constraints, in ps and fF |
 | `flow/post_cts.tcl` | The repair after the clock tree, with the SDC read again |
 | `flow/routed_check.tcl` | The bench's own timing and power sessions on the routed layout |
@@ -88,31 +88,45 @@ The mode request is an AND of trimming with the fractional bit and fraction[9] a
 
 ## Results
 
-These figures are from `signoff sim signoff/alcmash.toml flow --corner tt --out build/flow_runs/sim`, whose bench output lies in `build/flow_runs/sim/spec/flow/tt/command.log` with the flow's logs and reports beside it (routed logic). The run of `benches/flow.py --record` that wrote `flow/logic_power.json`, in `build/flow`, gave the same figures.
+These figures are from the run of `benches/flow.py --record` that wrote `flow/logic_power.json`, in `build/flow`, with the flow's logs and reports there (routed logic).
 
 | Row or figure | Limit | Routed logic |
 |---|---|---|
-| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1752, at slow |
-| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0272, at fast |
+| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1377, at slow |
+| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0267, at fast |
 | flow_violations, router DRC violations and antenna nets | 0 | 0 |
 | flow_power_record, power against the record (%) | at most 10 (own) | 0.00 |
-| setup slack at slow and at fast (ns) | | 0.1752, 0.3317 |
-| hold slack at slow and at fast (ns) | | 0.0724, 0.0272 |
-| paths between the clocks, undeclared groups | | 996, 0 |
-| die, core and cell area (µm²) | | 1654.2, 1334.5, 582.0 |
-| power at typical, both clocks at 250 MHz (mW) | | 0.4230 |
+| setup slack at slow and at fast (ns) | | 0.1377, 0.3313 |
+| hold slack at slow and at fast (ns) | | 0.0651, 0.0267 |
+| paths between the clocks, undeclared groups | | 988, 0 |
+| die, core and cell area (µm²) | | 1525.8, 1218.8, 540.0 |
+| power at typical, both clocks at 250 MHz (mW) | | 0.4094 |
 
-The worst setup paths are the modulator's, into its ratio register through the three accumulators and the noise-cancelling network at the slow corner, 175.2 ps from the fraction register under its 1875 ps bound and 176.3 ps from the first accumulator on the divided clock. The worst hold paths are the register port's inputs at the fast corner, from write_data into the settings. After the tree the flow put in 115 hold buffers to reach its 40 ps margin. At the slow corner ratio[4:0] reaches its port 256 ps after the divided edge, 224 ps inside the window less the clock's uncertainty.
+Synthesis gave 3768 cells. The worst hold paths are the register port's inputs at the fast corner, from reset_n and write_enable into the settings and the band search's registers. After the tree the flow put in 141 hold buffers, and 2 more after global routing, to reach its 40 ps margin.
 
 ## Cost
 
-With NUM_CORES = 1 the bench took 36.7 CPU-minutes and 37.2 minutes of wall time in the run named under Results, and 38.5 CPU-minutes in the recording run, on a machine that other jobs shared. In the recording run routing took 32.4 of them: global routing 4.3, of which the stock flow's pin access took 3.5, and detailed routing 28.1, with its own pin access (3.1) and four passes from 985 violations down to none (9.1, 10.1, 4.0 and 1.0). Synthesis, floorplan, placement, the tree and the final steps took under 6 minutes together, and the bench's three OpenROAD sessions about 1 minute.
+The bench runs every stage on one core except routing, which runs on two threads (`THREADS` in `benches/flow.py`). In the recording run the bench took 42.1 CPU-minutes and 25.7 minutes of wall time, on a machine that other jobs shared: routing 35.9 CPU-minutes in 19.3 minutes, of which detailed routing took 27.7 CPU-minutes in 14.5 minutes, and the other stages 5.7 CPU-minutes together.
 
-CI runs the flow once. The fault's entry has release = true, so it is planted only in the release check, where it costs one more flow run (39.5 CPU-minutes for the planted run below).
+Routing is where the time goes, and these trials of the version before, each a whole run of the bench in `/tmp` on this machine beside the others, did not make it much cheaper. Every figure is the routed logic's.
+
+| Trial | Detailed routing (CPU-minutes) | Whole bench (CPU-minutes) | Layout |
+|---|---|---|---|
+| as built, one core | 26.8 | 42.1 | the rows above of that version, 0.1752 ns setup and 0.0272 ns hold |
+| global routing with half of each layer kept spare, in place of the platform's quarter | 26.4 | 41.4 | met, 0.1739 and 0.0275 ns |
+| the same with the CUGR global router | | stopped | global routing failed in its incremental repair (RSZ-0074) |
+| rails on M1 alone, with stacked vias to the M5 straps, in place of the platform's M1 and M2 rails | 25.0 | 39.9 | met, 0.1859 and 0.0267 ns |
+| ABC in area mode, 1.5% fewer cells | 10.5 for the first pass, against 9.8 | stopped | |
+| ABC in area mode, 65% utilisation and 0.75 density | 9.6 for the first pass | stopped | |
+| as built, routing on two threads | 27.5 in 15.6 minutes of wall time | | the same DEF and SPEF as on one core |
+
+The band search then took its two products a multiplier bit a cycle and its quotient from a shifting divisor, which cut synthesis from 4391 to 3768 cells and the cell area from 582 to 540 µm², but detailed routing still took 27.7 CPU-minutes. So the flow keeps the stock platform's power grid and routing settings, and the two threads only shorten its wall time.
+
+CI runs the flow once. The fault's entry has release = true, so it is planted only in the release check, where it costs one more flow run.
 
 ## The planted fault
 
-`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). Without the margin the flow's own repair, which sees no derate, found no hold violation after the tree or after global routing and inserted no hold buffer, where with the margin it inserted 115. The bench's derated timing of that layout then gave a worst hold slack of −22.6 ps at the slow corner and −13.5 ps at the fast one, so flow_hold fails.
+`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). In the version before the band search took its products a bit a cycle, without the margin the flow's own repair, which sees no derate, found no hold violation after the tree or after global routing and inserted no hold buffer, where with the margin it inserted 115. The bench's derated timing of that layout then gave a worst hold slack of −22.6 ps at the slow corner and −13.5 ps at the fast one, so flow_hold fails.
 
 It was tried with `signoff run build/flow_runs/fault_check.toml --only faults -j 1 --out build/flow_runs/fault_check`, a scratch configuration in `build/` that holds only the flow bench, its four rows and this fault, because `--only` takes whole checks and the other faults would have rerun the model, modulator and pump benches. Its faults check passed, with "caught by spec:flow_hold: -0.0226 ns (at least 0) at tt". The planted run lies in `build/flow_runs/fault_check/faults/fault_hold_margin/run/spec/flow/tt/` and the clean one beside it in `clean-spec`.
 
