@@ -19,7 +19,7 @@ SOURCES = {
     "pump_block": "schematic, pump_block bench",
     "pump": "schematic, pump bench",
     "divider": "schematic, divider bench",
-    "power": "schematic, power bench",
+    "power": "schematic and routed logic, power bench",
     "model": "model fitted to schematic blocks, model bench",
     "loop": "schematic, loop bench",
     "logic": "RTL around the model, logic bench",

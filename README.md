@@ -27,7 +27,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 43.85 | not measured | schematic, pump, unmet |
 | trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.013, 95.0 | not measured | schematic, pump, unmet |
 | reference_spur (dBc) | at most −35, at ss | | −84.8 | | schematic with the fitted oscillator gain, pump |
-| power at 4.8 GHz, with the routed logic's 0.42 mW (mW) | at most 20, at tt | 3.20 | | | schematic and routed logic, power |
+| power at 4.8 GHz, with the routed logic's 0.41 mW (mW) | at most 20, at tt | 3.18 | | | schematic and routed logic, power |
 | lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 38.0 | 15.8 | 31.6 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
 | step_agreement, model against transistors on the settling run (%) | at most 20 | 7.71 | 4.46 | 4.72 | model and schematic, loop |
@@ -49,12 +49,12 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | mash_bit_exact, cycles where RTL and model differ | 0 | 0 | | | RTL, mash |
 | mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
 | mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
-| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.175 | | | routed logic, flow |
+| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.138 | | | routed logic, flow |
 | flow_hold, worst hold slack, the same (ns) | at least 0 | 0.027 | | | routed logic, flow |
 | flow_violations, router and antenna violations | 0 | 0 | | | routed logic, flow |
 | flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 0.00 | | | routed logic, flow |
 
-The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.423 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
+The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.409 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
 
 Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 40 CPU-minutes. In a copy of the version before with the patch, the flow inserted no hold buffer where it had inserted 115, and the flow bench gave −0.0226 ns of hold slack at the slow corner, so it fails flow_hold.
 
@@ -133,7 +133,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make quadrature-expanded` | Expanded fingers against collapsed ones over the same seeds |
 | `make frequency-spread` | The ring's starving currents and the pump reference over 64 seeds at each corner |
 
-The clean-clone `.ci/run` that gave the results above (commit 8de16b9) took 68 minutes on eight cores and 222.6 CPU-minutes in all, as `.ci/run` printed them. That is over CI's limits of 45 minutes and 200 CPU-minutes. For its first 45 minutes the machine also ran two flow runs of other checks and a release run, so the wall time is longer than CI alone would take, but the CPU time is CI's own. The flow bench took 38.0 CPU-minutes of it on one core, about 32 of them in routing, the logic bench 6.4 with the 262 µs bias wait, and the unit tests 4.7 minutes of wall time, the behavioural model's cocotb test the largest at nearly 3. The clean-clone run of the version before, with no flow and the shorter wait, took 162.2 CPU-minutes. The overrun stands on `signoff/pending` as `ci_budget`. The slowest benches are the loop bench at its three corners, about 17 minutes each, with its ten-cycle run (432 to 577 s) beside its settling run (773 to 897 s), and a loop corner costs 24 to 28 CPU-minutes with its block runs. The seeded benches come next: the quadrature bench took 3.2 to 3.5 CPU-minutes at tt and ss and 8.2 at ff, where more seeds need a second move to the target, and the pump bench 12 minutes at ss, where every seed measures, and 2 to 3 at tt and ff, where it stops at seed 2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time. The three planted faults, which rerun the model, modulator and pump_block benches, added 6 minutes after the benches.
+The clean-clone `.ci/run` that gave the results above (commit 80b0ebb, with nothing else running on the machine) took 48 minutes on eight cores and 232.9 CPU-minutes in all, as `.ci/run` printed them. That is over CI's limits of 45 minutes and 200 CPU-minutes, and the overrun stands on `signoff/pending` as `ci_budget`. The unit tests took 5.2 minutes, signoff's benches 35.0 and its three faults 6.6, which rerun the model bench at every corner, the modulator bench and the pump_block deck. The flow bench took 39.9 CPU-minutes and 26.4 minutes, with routing on two threads (35.9 CPU-minutes in 19 minutes), and it sets the wall time, since signoff started it 9 minutes into its run, after 17 other jobs, whatever the order of the benches in `signoff/alcmash.toml`. The loop bench is the largest cost after it: at each corner its ten-cycle run (590 to 648 s) runs beside its settling run (1083 to 1299 s), with the corner's block runs before them. The model bench took 8.8 CPU-minutes at tt, 5.1 of them in the jitter estimate, and 3.1 and 3.4 at ss and ff. The quadrature bench took 3.7 CPU-minutes at tt and ss and 8.0 at ff, where more seeds need a second move to the target, the pump bench 9.9 at ss, where every seed measures, and the logic bench 6.7 with the 262 µs bias wait. The clean-clone run of 8de16b9 took 222.6 CPU-minutes on a machine that other runs shared, and the run before the flow was added 162.2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -352,8 +352,8 @@ The power bench (`benches/power.py`, bench `power`) runs every analog block as t
 | clock buffers into 20 fF | 0.25 | 2 |
 | divider, tap and dummy loads | 0.05 | 1.5 |
 | pump, detector, input buffers and bias | 0.47 | 1 |
-| logic, routed, vectorless | 0.42 | 1 |
-| `total_mw` | 3.20 | 20 |
+| logic, routed, vectorless | 0.41 | 1 |
+| `total_mw` | 3.18 | 20 |
 
 These are from the power bench at tt in the clean-clone run named under Results (schematic), with the ring at 4.807 GHz in band 15.
 
