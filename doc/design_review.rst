@@ -71,6 +71,24 @@ Plan review
      - None in the circuit, since the resolution is fref/512. Integer bins use integer mode, and the bound is fref/1024.
      - ``tests/test_regs.py``: the register block's frequency for every speed bin against exact arithmetic, and its flag for a ratio the divider cannot hold.
 
+Found since the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - With stage 2's two extra bits tied low and stage 3's still set, the output for the word 0101000001 keeps its period of 2^14 cycles and no line leaves the fref/2^14 grid, so ``stray_tones_all`` stays at zero with the fault in.
+     - minor
+     - The fault is caught where the RTL differs from the model, cycle by cycle.
+     - ``fault_dither_bits`` (``tests/faults/dither_bits.patch``), failing ``mash_bit_exact`` in the ``mash`` bench.
+
 Second review
 -------------
 
