@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 
 The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.409 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
 
-Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 40 CPU-minutes. In a copy of the version before with the patch, the flow inserted no hold buffer where it had inserted 115, and the flow bench gave −0.0226 ns of hold slack at the slow corner, so it fails flow_hold.
+Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 40 CPU-minutes. In the release check of this version it took the hold slack to −0.0135 ns at the slow corner, so it fails flow_hold (under Open items).
 
 Other figures of the same run:
 
@@ -262,7 +262,7 @@ The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only 
 | power at the typical corner, vectorless (mW) | | 0.409 |
 | cost (CPU-minutes) | | 42.1, of which routing 35.9 in 19.3 minutes on two threads |
 
-These are from the run of `make flow-record` on this version (`benches/flow.py --record`, in `build/flow`). The band search now takes its two products a multiplier bit a cycle, which cut the logic from 4391 to 3768 cells, but routing costs as much as before. `doc/flow.md` gives the trials of cheaper routing, none of which saved more than 6%. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in a copy with the patch the flow bench gave −0.0226 ns of hold slack at the slow corner (−0.0135 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 40 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
+These are from the run of `make flow-record` on this version (`benches/flow.py --record`, in `build/flow`). The band search now takes its two products a multiplier bit a cycle, which cut the logic from 4391 to 3768 cells, but routing costs as much as before. `doc/flow.md` gives the trials of cheaper routing, none of which saved more than 6%. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in the release check of this version the flow bench then gave −0.0135 ns of hold slack at the slow corner (−0.0118 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 40 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
 
 The power bench adds the routed logic's power from `flow/logic_power.json`, which `make flow-record` writes, in place of the plan's 1 mW budget, and the flow bench's own row `flow_power_record` fails when a run's power moves more than 10% from that record.
 
@@ -374,8 +374,18 @@ Every part of the specification is now built: the blocks, the benches, the logic
 | jitter_integer, bandwidth_cold_to_hot, peaking_cold_to_hot, bandwidth_hot_to_cold, peaking_hot_to_cold | Rows with three or more recorded attempts and their best figures (`doc/failures/noise-jitter.md`, `doc/failures/blocks-temperature-gain.md`). Each waits for a preset near the lock point and the temperature-flat ring that it allows. |
 | quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
 | crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls | Failures of the recorded studies, listed and not mended |
-| ci_budget | CI's cost with the logic's flow in it, over its 200 CPU-minutes |
+| ci_budget | CI's cost with the logic's flow in it, 232.9 CPU-minutes and 48 minutes against 200 and 45, with the flow's fault planted only in the release check |
 
 No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.
 
-The release check, `signoff run signoff/alcmash.toml --release`, was started once on this version in a clean clone beside the clean-clone `.ci/run` and stopped before its verdict, to leave the machine to CI. On top of every bench it runs the flow twice, once for its own row and once for `fault_hold_margin`, about 80 CPU-minutes of routing after the benches, more than this session had left. So its output is not recorded here. By signoff's rules it must end in SIGNOFF FAIL while `signoff/pending` holds an open row, and it does not sign off this version.
+The release check, `signoff run signoff/alcmash.toml --release`, ran once on commit 80b0ebb in the clean clone of the `.ci/run` named above, after that run, and ended as signoff's rules require while rows stand open. Its last lines were these.
+
+```
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         39 of 48 items passed, 1959 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       4 of 4 items passed, 1300 s
+SIGNOFF FAIL alcmash (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The spec check failed on the nine rows that stand on `signoff/pending` (quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, jitter_integer and the four crossed temperature rows), with the same figures as the `.ci/run`. All four planted faults were caught, `fault_hold_margin` among them: without the hold margin the flow inserted 3 hold buffers after the tree, where with it the flow inserts 141 and 2 more after global routing, and the bench gave −0.0135 ns of hold slack at the slow corner and −0.0118 ns at the fast one, so flow_hold failed. This version is not signed off.

@@ -126,9 +126,9 @@ CI runs the flow once. The fault's entry has release = true, so it is planted on
 
 ## The planted fault
 
-`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). In the version before the band search took its products a bit a cycle, without the margin the flow's own repair, which sees no derate, found no hold violation after the tree or after global routing and inserted no hold buffer, where with the margin it inserted 115. The bench's derated timing of that layout then gave a worst hold slack of −22.6 ps at the slow corner and −13.5 ps at the fast one, so flow_hold fails.
+`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). Without the margin the flow's own repair, which sees no derate, inserted 3 hold buffers after the tree, where with the margin it inserts 141 and 2 more after global routing. The bench's derated timing of that layout then gave a worst hold slack of −13.5 ps at the slow corner and −11.8 ps at the fast one, so flow_hold fails.
 
-It was tried with `signoff run build/flow_runs/fault_check.toml --only faults -j 1 --out build/flow_runs/fault_check`, a scratch configuration in `build/` that holds only the flow bench, its four rows and this fault, because `--only` takes whole checks and the other faults would have rerun the model, modulator and pump benches. Its faults check passed, with "caught by spec:flow_hold: -0.0226 ns (at least 0) at tt". The planted run lies in `build/flow_runs/fault_check/faults/fault_hold_margin/run/spec/flow/tt/` and the clean one beside it in `clean-spec`.
+These figures are from the release check of commit 80b0ebb (`signoff run signoff/alcmash.toml --release` in a clean clone), which reported "caught by spec:flow_hold: -0.0135 ns (at least 0) at tt". The planted run took 36.9 CPU-minutes and 21.6 minutes of wall time. In the version before the band search took its products a bit a cycle, the same patch gave −22.6 ps at the slow corner with no hold buffer inserted.
 
 ## Not done
 
