@@ -27,8 +27,8 @@ VARIANT = "base"
 # Stock flow targets, in order
 STAGES = (("synth", "synthesis"), ("floorplan", "floorplan"), ("place", "placement"), ("cts", "clock tree"),
           ("route", "routing"), ("finish", "final layout and extraction"))
-# Routing is two thirds of the flow's time, so it runs on two threads. Global and detailed routing on two
-# threads gave the same violations at every pass, the same slack and the same power as on one.
+# Routing is most of the flow's time, so it runs on two threads. Routing the same tree on two threads gave
+# the same violations at every pass and the same DEF and SPEF as on one.
 THREADS = {"route": 2}
 WORK_FOLDERS = ("logs", "objects", "reports", "results", "rtl")
 # Yosys keeps each source's path in the netlist, and the same RTL read from two places gave netlists of

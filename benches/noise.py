@@ -753,8 +753,8 @@ def buffer_deck(corner, ring_rise):
                   f"Rdrive_{name} drive_{name} in_{name} 100",
                   f"x{name} in_{name} out_{name} vdd vss {cell}",
                   f"Cwire_in_{name} in_{name} vss {{cwire}}"]
-    # At ff and -40 C the DC sweeps stopped at random points on "Timestep too small" with ngspice's default
-    # current tolerance of 1 pA, and ran through at 0.01 pA.
+    # At ff and -40 C the DC sweeps stopped on "Timestep too small", at points that moved with the sweep step,
+    # with ngspice's default current tolerance of 1 pA, and ran through at 0.01 pA.
     deck = f"""* alcmash buffer noise
 {blocks.includes(corner, None)}
 Vsupply vdd 0 {vdd}

@@ -52,7 +52,7 @@ module band_search #(
     logic [14:0] count_high;
 
     // Share one accumulator and one operand between the product and the quotient
-    // The product is taken a bit a cycle, multiplier first, since a multiplier array would be half the logic.
+    // The product is taken a bit a cycle, multiplier first, since the two multiplier arrays were a quarter of the logic.
     logic [24:0] accumulator;
     logic [26:0] operand;
     logic [7:0]  multiplier;

@@ -15,7 +15,7 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in one clean-clone `.ci/run` with an empty HOME, which ended SIGNOFF OPEN and passed. The plots are drawn from that run's typical corner. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in one clean-clone `.ci/run` with an empty HOME, which ended SIGNOFF OPEN and passed. The lock transient, step response and phase noise plots were drawn from the typical corner of the clean-clone run of 068e029, and no circuit or loop bench has changed since (this run gave the same lock figure, 37.96 ps at tt). The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|

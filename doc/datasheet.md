@@ -224,7 +224,7 @@ The analog shares are from the power bench (`benches/power.py`): every analog bl
 
 ![Phase noise by source at typical](phase_noise.png)
 
-The lock transient (schematic with the fitted oscillator and divider, loop bench settling run), the step response of the model against that run, and the phase noise by source (an estimate from simulated sensitivities and device noise, model bench) are drawn by `tools/plot_lock.py`, `tools/plot_step.py` and `tools/plot_noise.py` from the typical corner of the clean-clone run of the version before this one (commit 068e029). No analog block has changed since, and this version's run gave the same lock figure, 37.96 ps at tt.
+The lock transient (schematic with the fitted oscillator and divider, loop bench settling run), the step response of the model against that run, and the phase noise by source (an estimate from simulated sensitivities and device noise, model bench) are drawn by `tools/plot_lock.py`, `tools/plot_step.py` and `tools/plot_noise.py` from the typical corner of the clean-clone run of commit 068e029. No analog block has changed since, and the run of 80b0ebb named under Results gave the same lock figure, 37.96 ps at tt.
 
 ## Models for your simulations
 

@@ -108,7 +108,7 @@ Synthesis gave 3768 cells. The worst hold paths are the register port's inputs a
 
 The bench runs every stage on one core except routing, which runs on two threads (`THREADS` in `benches/flow.py`). In the recording run the bench took 42.1 CPU-minutes and 25.7 minutes of wall time, on a machine that other jobs shared: routing 35.9 CPU-minutes in 19.3 minutes, of which detailed routing took 27.7 CPU-minutes in 14.5 minutes, and the other stages 5.7 CPU-minutes together.
 
-Routing is where the time goes, and these trials of the version before, each a whole run of the bench in `/tmp` on this machine beside the others, did not make it much cheaper. Every figure is the routed logic's.
+Routing is where the time goes, and these trials of the version before did not make it much cheaper. Each was a whole run of the bench on this machine beside the others, except the two-thread trial, which routed the as-built run's tree again. Every figure is the routed logic's.
 
 | Trial | Detailed routing (CPU-minutes) | Whole bench (CPU-minutes) | Layout |
 |---|---|---|---|
@@ -118,7 +118,7 @@ Routing is where the time goes, and these trials of the version before, each a w
 | rails on M1 alone, with stacked vias to the M5 straps, in place of the platform's M1 and M2 rails | 25.0 | 39.9 | met, 0.1859 and 0.0267 ns |
 | ABC in area mode, 1.5% fewer cells | 10.5 for the first pass, against 9.8 | stopped | |
 | ABC in area mode, 65% utilisation and 0.75 density | 9.6 for the first pass | stopped | |
-| as built, routing on two threads | 27.5 in 15.6 minutes of wall time | | the same DEF and SPEF as on one core |
+| as built, global and detailed routing again from its tree, on two threads | 27.5 in 15.6 minutes of wall time | | the same violations at every pass, DEF and SPEF as on one core |
 
 The band search then took its two products a multiplier bit a cycle and its quotient from a shifting divisor, which cut synthesis from 4391 to 3768 cells and the cell area from 582 to 540 µm², but detailed routing still took 27.7 CPU-minutes. So the flow keeps the stock platform's power grid and routing settings, and the two threads only shorten its wall time.
 
