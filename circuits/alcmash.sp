@@ -1,9 +1,9 @@
 * alcmash analog top level
 .subckt alcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable psel1 psel0 preset vcp vctrl vdd vss
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl vdd vss
 
 * Bias the loop
-xbias vdd vss bias_enable psel1 psel0 nbias pbias icp_ref vpreset bias
+xbias vdd vss bias_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 
 * Buffer both detector inputs alike
 xrefbuf ref refbuf_out vdd vss inbuf

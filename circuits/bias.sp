@@ -1,5 +1,5 @@
 * Bias and pump reference
-.subckt bias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset
+.subckt bias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset
 
 * Invert the enable
 Nen_p enb en vdd vdd pmos_rvt l=21n nfin=1 $ logic only, 1 fin (delay.csv, 1 fin)
@@ -79,44 +79,76 @@ Cwire_mirror_ref mirror_ref vss {cwire}
 Cwire_drive_ref drive_ref vss {cwire}
 Cwire_sense_ref sense_ref vss {cwire}
 
-* Tap the preset ladder
-Nladder_on ladder_bottom en vss vss nmos_lvt l=21n nfin=8 $ under 1 mV of offset on the taps
-Rladder_top vdd high {120k*res_scale} $ six of fourteen parts, 2.5 uA
-Rladder_high high middle {20k*res_scale} $ one part, vdd/14 or 50 mV
-Rladder_low middle low {20k*res_scale} $ one part
-Rladder_bottom low ladder_bottom {120k*res_scale} $ six parts
-Cwire_high high vss {cwire}
-Cwire_middle middle vss {cwire}
-Cwire_low low vss {cwire}
+* Divide vdd into thirds for the preset ladder
+Nladder_on ladder_bottom en vss vss nmos_lvt l=21n nfin=24 $ about 2 mV at 10 uA, which moves every tap alike
+Rladder_top vdd ladder_high {23.333k*res_scale} $ a third of vdd, 10 uA at 0.7 V
+Rladder_middle ladder_high ladder_low {23.333k*res_scale} $ a third, the ladder's span
+Rladder_bottom ladder_low ladder_bottom {23.333k*res_scale} $ a third
+Cwire_ladder_high ladder_high vss {cwire}
+Cwire_ladder_low ladder_low vss {cwire}
 Cwire_ladder_bottom ladder_bottom vss {cwire}
 
-* Invert the preset selects
-Nsel1_p psel1b psel1 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
-Nsel1_n psel1b psel1 vss vss nmos_rvt l=21n nfin=1 $ logic only
-Nsel0_p psel0b psel0 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
-Nsel0_n psel0b psel0 vss vss nmos_rvt l=21n nfin=1 $ logic only
-Cwire_psel1b psel1b vss {cwire}
-Cwire_psel0b psel0b vss {cwire}
+* Tap the middle third by pcode with an R-2R ladder
+* Tap k lies at vdd/3 + k vdd/192, 3.6 mV a step at 0.7 V, so tap 32 is vdd/2. Its 4 Mohm output drives only
+* the buffer's gate, and the thirds are stiff enough that the ladder's own load moves no step by more than 5%.
+* A string of 64 taps would have needed 84 pass devices, and each costs the loop benches time, against these 24.
+Rrung_end rung0 ladder_low {8meg*res_scale} $ 2R, ends the ladder at tap 0
+Rleg0 rung0 leg0 {8meg*res_scale} $ 2R
+Rrung0 rung0 rung1 {4meg*res_scale} $ R
+Rleg1 rung1 leg1 {8meg*res_scale} $ 2R
+Rrung1 rung1 rung2 {4meg*res_scale} $ R
+Rleg2 rung2 leg2 {8meg*res_scale} $ 2R
+Rrung2 rung2 rung3 {4meg*res_scale} $ R
+Rleg3 rung3 leg3 {8meg*res_scale} $ 2R
+Rrung3 rung3 rung4 {4meg*res_scale} $ R
+Rleg4 rung4 leg4 {8meg*res_scale} $ 2R
+Rrung4 rung4 target {4meg*res_scale} $ R
+Rleg5 target leg5 {8meg*res_scale} $ 2R
 
-* Select by psel1 for psel0 high
-Nmux_a0_n high psel1b choice_a vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_a0_p high psel1 choice_a vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_a1_n middle psel1 choice_a vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_a1_p middle psel1b choice_a vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Cwire_choice_a choice_a vss {cwire}
+* Switch each leg to the high or low third
+Npcode5_p pcode5b pcode5 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode5_n pcode5b pcode5 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg5_high leg5 pcode5b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg5_low leg5 pcode5b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
+Npcode4_p pcode4b pcode4 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode4_n pcode4b pcode4 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg4_high leg4 pcode4b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg4_low leg4 pcode4b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
+Npcode3_p pcode3b pcode3 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode3_n pcode3b pcode3 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg3_high leg3 pcode3b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg3_low leg3 pcode3b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
+Npcode2_p pcode2b pcode2 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode2_n pcode2b pcode2 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg2_high leg2 pcode2b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg2_low leg2 pcode2b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
+Npcode1_p pcode1b pcode1 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode1_n pcode1b pcode1 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg1_high leg1 pcode1b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg1_low leg1 pcode1b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
+Npcode0_p pcode0b pcode0 vdd vdd pmos_rvt l=21n nfin=1 $ logic only
+Npcode0_n pcode0b pcode0 vss vss nmos_rvt l=21n nfin=1 $ logic only
+Nleg0_high leg0 pcode0b ladder_high vdd pmos_lvt l=21n nfin=1 $ passes the high third, 1 fin against an 8 Mohm leg
+Nleg0_low leg0 pcode0b ladder_low vss nmos_lvt l=21n nfin=1 $ passes the low third, 1 fin against an 8 Mohm leg
 
-* Select by psel1 for psel0 low
-Nmux_b0_n middle psel1b choice_b vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_b0_p middle psel1 choice_b vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_b1_n low psel1 choice_b vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_b1_p low psel1b choice_b vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Cwire_choice_b choice_b vss {cwire}
-
-* Select by psel0
-Nmux_c0_n choice_a psel0 target vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_c0_p choice_a psel0b target vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_c1_n choice_b psel0b target vss nmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
-Nmux_c1_p choice_b psel0 target vdd pmos_lvt l=21n nfin=1 $ gate-only load, 1 fin
+* Add the ladder's wire loads
+Cwire_pcode5b pcode5b vss {cwire}
+Cwire_pcode4b pcode4b vss {cwire}
+Cwire_pcode3b pcode3b vss {cwire}
+Cwire_pcode2b pcode2b vss {cwire}
+Cwire_pcode1b pcode1b vss {cwire}
+Cwire_pcode0b pcode0b vss {cwire}
+Cwire_leg0 leg0 vss {cwire}
+Cwire_leg1 leg1 vss {cwire}
+Cwire_leg2 leg2 vss {cwire}
+Cwire_leg3 leg3 vss {cwire}
+Cwire_leg4 leg4 vss {cwire}
+Cwire_leg5 leg5 vss {cwire}
+Cwire_rung0 rung0 vss {cwire}
+Cwire_rung1 rung1 vss {cwire}
+Cwire_rung2 rung2 vss {cwire}
+Cwire_rung3 rung3 vss {cwire}
+Cwire_rung4 rung4 vss {cwire}
 Cwire_target target vss {cwire}
 
 * Buffer the preset voltage
