@@ -25,7 +25,9 @@ Np_div_driver divout div_source drive drive pmos_rvt l=21n nfin=1 $ 1 fin: slow 
 Croute_divout divout 0 1f
 
 * Drive the enable like a logic output
-Venable_source enable_source 0 {vdd*(1-enable)}
+* Start every run enabled and take en low at 0.1 ns, before the first edge at 0.3 ns, because with en low from the start
+* the DC point leaves four more nodes between two off devices and Newton diverged to NaN at ss, 0.665 V and -40 C.
+Venable_source enable_source 0 pwl(0 0 0.1n 0 0.115n {vdd*(1-enable)})
 Nn_enable_driver en enable_source 0 0 nmos_rvt l=21n nfin=1 $ 1 fin: logic output
 Np_enable_driver en enable_source drive drive pmos_rvt l=21n nfin=1 $ 1 fin: logic output
 
@@ -45,7 +47,7 @@ Cload_bbpd bbpd 0 0.5f
 
 * Shunt every node with 100 Gohm, allow more DC iterations and hint the enable level, because the stacked and dynamic nodes leave the DC point singular at -40 C. The shunt moves a dynamic node by under 50 mV in a half period.
 .options method=trap rshunt=1e11 itl1=1000
-.nodeset v(en)={vdd*enable}
+.nodeset v(en)={vdd}
 
 .control
 let dead_zone_errors = 0

@@ -107,6 +107,8 @@ let code = 0
 let end = 0
 let drive = 0
 let step_max = 3e-12
+let attempt = 0
+let rise_count = 0
 
 * Start latched at both ends of bands 0 and 15
 while code < 16
@@ -179,19 +181,39 @@ while code < 16
       alter vcontrol dc = vhigh
       let period_guess = period_low[code]/1.15
     end
-    let step_max = period_guess/50
-    if step_max > 5e-12
-      let step_max = 5e-12
-    end
-    let settle = 0.2e-9+2*period_guess
-    let stop = settle+4.5*period_guess
-    tran 1e-12 $&stop 0 $&step_max
-    if v(nbias)[0] < bias_least
-      echo "band $&code, vctrl end $&end: bias off"
-      let bias_failures = bias_failures+1
+
+    * Run until ck0 rises four times after settling
+    * Count the rises before measuring, and run again with the guess doubled at most twice, because a slow band at ss and
+    * -40 C rises fewer than four times in the first window and a measure that finds nothing voids the whole run.
+    let attempt = 0
+    let rise_count = 0
+    while rise_count < 3.5 & attempt < 3
+      let step_max = period_guess/50
+      if step_max > 5e-12
+        let step_max = 5e-12
+      end
+      let settle = 0.2e-9+2*period_guess
+      let stop = settle+4.5*period_guess
+      tran 1e-12 $&stop 0 $&step_max
+      if v(nbias)[0] < bias_least
+        echo "band $&code, vctrl end $&end: bias off"
+        let bias_failures = bias_failures+1
+      end
+      let above = v(ck0) ge half
+      let late = time ge settle
+      let points = length(above)
+      let rising = above[1,points-1]*(1-above[0,points-2])*late[0,points-2]
+      let rise_count = mean(rising)*length(rising)
+      if rise_count < 3.5
+        echo "band $&code, vctrl end $&end: $&rise_count rises after $&settle s, running longer"
+        let period_guess = 2*period_guess
+      end
+      let attempt = attempt+1
     end
     let period = 0
-    meas tran period trig v(ck0) val=$&half rise=1 td=$&settle targ v(ck0) val=$&half rise=4 td=$&settle
+    if rise_count > 3.5
+      meas tran period trig v(ck0) val=$&half rise=1 td=$&settle targ v(ck0) val=$&half rise=4 td=$&settle
+    end
     if period > 0
       let frequency = 3e-9/period
     else
@@ -216,7 +238,7 @@ while code < 16
   let code = code+1
 end
 
-* Compute range, overlap and gain
+* Find the narrower of each pair of bands
 let width = f_high-f_low
 let narrower = width[0,14]
 let width_next = width[1,15]
@@ -227,8 +249,6 @@ while index < 15
   end
   let index = index+1
 end
-let overlap = 100*(f_high[0,14]-f_low[1,15])/narrower
-let kappa = 2*width/((f_high+f_low)*(vhigh-vlow))
 
 * Void every figure if the bias was ever off
 if bias_failures > 0
@@ -238,7 +258,12 @@ end
 if bad_runs > 0
   echo "frequency measurement failed in $&bad_runs runs"
 end
+
+* Take overlap and gain only when every run measured
+* A band whose two runs both failed has zero width, and dividing by it is an ngspice error that voids every figure.
 if bad_runs = 0 & bias_failures = 0
+  let overlap = 100*(f_high[0,14]-f_low[1,15])/narrower
+  let kappa = 2*width/((f_high+f_low)*(vhigh-vlow))
   let fmin_ghz = f_low[0]
   let fmax_ghz = f_high[15]
   let overlap_pct = vecmin(overlap)
