@@ -46,7 +46,7 @@ loop: venv rtl
 loop-corners: venv rtl
 	signoff sim signoff/alcmash.toml loop
 
-# Start the loop from cold at every target from 3.2 to 4.8 GHz, about 25 CPU-minutes
+# Start the loop from cold at every target from 3.2 to 4.8 GHz at each corner into doc/lock_sweep.csv, about 110 CPU-minutes
 logic-sweep: venv
 	$(PYTHON) benches/logic.py --full-sweep
 

@@ -30,15 +30,22 @@ SAME_POINT_V = 0.01
 # At ff and -40 C the 5 ps run stalls within 0.7 ns, so a stalled run tries 4 ps, then 4 ps at 0.01 fC.
 # Once a run at a corner and temperature stalls, the later ones there start at the level that went through.
 RING_STEP = 5e-12
-RING_TRIES = ((RING_STEP, ""), (4e-12, ""), (4e-12, ".option chgtol=1e-17"))
+# The last try solves with KLU. At ss, 125 C, band 3 and 0.15 V ngspice's own solver ended its operating point
+# with 1e19 A in the supply and stopped at the first step, where KLU found the ring's operating point.
+RING_TRIES = ((RING_STEP, ""), (4e-12, ""), (4e-12, ".option chgtol=1e-17"), (4e-12, ".option chgtol=1e-17 klu"))
 RING_STOP = 2.0e-9
 RING_SETTLE = 0.5e-9
 # Five edges, four periods; a slower ring runs again for longer
 RING_LEAST_EDGES = 5
 # Divider delays of one run that differ by more than this mean a wrongly paired or ratio-dependent edge
 DELAY_SPREAD = 3e-12
-# Psel levels as (psel1, psel0): psel0 alone selects the tap above, psel1 alone the tap below
-PSEL_LEVELS = {0: (0, 0), 1: (0, 1), -1: (1, 0)}
+# The preset ladder's taps as the logic numbers them: tap 32 lies at vdd/2, and tap 0 and tap 63 near vdd/3 and 2 vdd/3
+MIDDLE_TAP = calibration.MIDDLE_TAP
+HIGHEST_TAP = calibration.HIGHEST_TAP
+# The plan's largest step between neighbouring taps
+LARGEST_TAP_STEP = 4e-3
+# Every node's shunt in the ladder run and the settling runs, whose vpreset must lie where the ladder's 8 MOhm legs put it
+LADDER_SHUNT = 1e10
 TRIM_LARGEST = 15
 FILTER_FREQUENCIES = (1e4, 1e9, 10)
 
@@ -170,14 +177,29 @@ def window_count(frequency_hz, ratio, cycles):
     return int(math.floor(cycles * frequency_hz / (ratio * REFERENCE_HZ)))
 
 
-def lock_point(voltages, frequencies, vdd, target_hz):
-    """Lock voltage and kappa (Kvco/f per volt) on the cubic least-squares fit about vdd/2."""
+def curve_fit(voltages, frequencies, vdd):
+    """The cubic least-squares fit of a band's curve about vdd/2, highest power first."""
     voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
     if voltages.size < 4 or voltages.shape != frequencies.shape or np.any(np.diff(voltages) <= 0):
         raise BlockError(f"a curve needs four or more ascending points, not {voltages.tolist()}")
     if np.any(np.diff(frequencies) <= 0):
         raise BlockError(f"the frequency does not rise with the control voltage: {(frequencies / 1e9).round(4).tolist()} GHz")
-    coefficients = np.polyfit(voltages - vdd / 2, frequencies, 3)
+    return np.polyfit(voltages - vdd / 2, frequencies, 3)
+
+
+def curve_frequency(voltages, frequencies, vdd, vctrl):
+    """The ring's frequency at one control voltage, on the same fit as the lock point."""
+    coefficients = curve_fit(voltages, frequencies, vdd)
+    voltages = np.asarray(voltages, dtype=float)
+    if not (math.isfinite(vctrl) and voltages[0] <= vctrl <= voltages[-1]):
+        raise BlockError(f"{vctrl} V lies outside the curve's {voltages[0]:.4f} to {voltages[-1]:.4f} V")
+    return float(np.polyval(coefficients, vctrl - vdd / 2))
+
+
+def lock_point(voltages, frequencies, vdd, target_hz):
+    """Lock voltage and kappa (Kvco/f per volt) on the cubic least-squares fit about vdd/2."""
+    coefficients = curve_fit(voltages, frequencies, vdd)
+    voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
     grid = np.linspace(voltages[0], voltages[-1], 4001)
     curve = np.polyval(coefficients, grid - vdd / 2)
     if not curve[0] <= target_hz <= curve[-1] or np.any(np.diff(curve) <= 0):
@@ -254,6 +276,13 @@ def simulate(folder, name, deck):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+
+    # Pass singular-matrix warnings given while gmin or source stepping found the operating point of a run that
+    # went on to its data. ngspice gives them at a device's internal node that only gmin holds at first: a ring
+    # run at -40 C did so at the converter, and its operating point and waveform were whole.
+    if done.returncode == 0 and trouble and measure.warnings_only_at_operating_point(log, TROUBLE):
+        say(f"{name}: singular-matrix warnings while gmin stepping found the operating point; the run then went through")
+        trouble = []
     if done.returncode != 0 or trouble:
         cause = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         text = f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)"
@@ -348,9 +377,9 @@ def run_name(stem, corner, temp):
     return f"{stem}_{temperature_name(corner.temp if temp is None else temp)}"
 
 
-def includes(corner, temp, parts=()):
+def includes(corner, temp, parts=(), shunt=1e9):
     # Give the divider's dynamic nodes a DC path, or the operating point fails. At 1 GOhm the leak on vcp is below 1 nA.
-    lines = [f".include {header_at(corner, temp)}", f".include {corner.netlist}", ".option rshunt=1e9"]
+    lines = [f".include {header_at(corner, temp)}", f".include {corner.netlist}", f".option rshunt={shunt:g}"]
     lines += [f".include {ROOT / part}" for part in parts]
     return "\n".join(lines)
 
@@ -371,9 +400,11 @@ def logic_level(name, level):
     return "\n".join([f"V{name}_driver {name}_driver vss {level}", f"R{name} {name}_driver {name} 1k", f".nodeset v({name})={level}"])
 
 
-def psel_lines(psel, vdd):
-    psel1, psel0 = PSEL_LEVELS[psel]
-    return "\n".join([logic_level("psel1", psel1 * vdd), logic_level("psel0", psel0 * vdd)])
+def tap_lines(tap, vdd):
+    """The preset ladder's tap code, held as register outputs."""
+    if not 0 <= tap <= HIGHEST_TAP:
+        raise BlockError(f"tap {tap} lies outside the ladder's 0..{HIGHEST_TAP}")
+    return codes("pcode", tap, 6, vdd)
 
 
 def ring_start(prefix):
@@ -474,8 +505,8 @@ def converter_run(corner, vctrl, temp):
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {logic_level("en", vdd)}
-{psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{tap_lines(MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 Vcontrol control vss {vctrl}
 Rcontrol control vctrl 10k
 {instance} vctrl nbias {nstarve} {pstarve} vdd vss ring_vi
@@ -537,8 +568,8 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {codes("band", band, 4, vdd)}
 {logic_level("en", vdd)}
-{psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{tap_lines(MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 Vcontrol control vss {vctrl}
 Rcontrol control vctrl 10k
 xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator
@@ -569,37 +600,78 @@ wrdata {run}.data v(tap)
 
 
 def vpreset_levels(corner, temp=None):
-    """vpreset at psel middle, high and low, and the step, from the bias block's operating point."""
+    """vpreset at every tap of the ladder, from the bias block's operating points, with the middle tap and one tap's step."""
     return remembered(("vpreset", *corner_key(corner, temp)), lambda: vpreset_run(corner, temp))
+
+
+def tap_alters(tap, vdd):
+    """ngspice control lines that move the held pcode to one tap."""
+    if not (isinstance(tap, int) and 0 <= tap <= HIGHEST_TAP):
+        raise BlockError(f"tap {tap!r} lies outside the ladder's 0..{HIGHEST_TAP}")
+    return [f"alter vpcode{bit}_driver dc = {vdd if tap >> bit & 1 else 0}" for bit in range(6)]
 
 
 def vpreset_run(corner, temp):
     name = run_name("vpreset", corner, temp)
     vdd = corner.vdd
     steps = []
-    for psel in (0, 1, -1):
-        psel1, psel0 = PSEL_LEVELS[psel]
-        label = {0: "middle", 1: "high", -1: "low"}[psel]
-        steps += [f"alter vpsel1_driver dc = {psel1 * vdd}", f"alter vpsel0_driver dc = {psel0 * vdd}", "op",
-                  "let value = v(vpreset)", f'echo "vpreset_{label} = $&value"']
-    deck = f"""* alcmash preset levels {name}
-{includes(corner, temp)}
+    for tap in range(HIGHEST_TAP + 1):
+        steps += tap_alters(tap, vdd)
+        steps += ["op", "let value = v(vpreset)", f'echo "vpreset_tap_{tap} = $&value"']
+    # Shunt every node with 10 GOhm, not 1 GOhm. On a ladder of 8 MOhm legs 1 GOhm moved tap 32 down by 2.5 mV at tt
+    # and made one step 4.02 mV, and 10 GOhm moves it by 0.3 mV. With no shunt the operating point was singular at
+    # ff and -40 C, and with 100 GOhm at tt and -40 C.
+    deck = f"""* alcmash preset ladder {name}
+{includes(corner, temp, shunt=LADDER_SHUNT)}
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {logic_level("en", vdd)}
-{psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{tap_lines(MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 .control
 {chr(10).join(steps)}
 .endc
 .end
 """
     log, _ = simulate(corner.folder / "blocks", name, deck)
-    levels = printed_figures(log, ["vpreset_middle", "vpreset_high", "vpreset_low"])
-    middle, high, low = levels["vpreset_middle"], levels["vpreset_high"], levels["vpreset_low"]
-    if not low < middle < high:
-        raise BlockError(f"{name}: vpreset is {low:.4f}, {middle:.4f} and {high:.4f} V at psel low, middle and high, out of order")
-    return dict(middle=middle, high=high, low=low, step=(high - low) / 2)
+    try:
+        levels = ladder_from_log(log)
+    except BlockError as error:
+        raise BlockError(f"{name}: {error} (log {corner.folder / 'blocks' / name}.log)") from None
+    steps = np.diff(levels["taps"])
+    say(f"{name}: taps 0, {MIDDLE_TAP} and {HIGHEST_TAP} at {levels['taps'][0]:.4f}, {levels['middle']:.4f} and "
+        f"{levels['taps'][-1]:.4f} V, steps {steps.min() * 1e3:.2f} to {steps.max() * 1e3:.2f} mV")
+    return levels
+
+
+def ladder_from_log(log):
+    """The taps' levels that a ladder run echoed, checked as the plan asks."""
+    found = printed_figures(log, [f"vpreset_tap_{tap}" for tap in range(HIGHEST_TAP + 1)])
+    return ladder_levels([found[f"vpreset_tap_{tap}"] for tap in range(HIGHEST_TAP + 1)])
+
+
+def ladder_levels(taps):
+    """The ladder's levels with vpreset at the middle tap and one tap's step, (tap 63 - tap 0) / 63.
+
+    Every tap must lie above the one below it by no more than the plan's largest step.
+    """
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (HIGHEST_TAP + 1,):
+        raise BlockError(f"the ladder gives {taps.size} levels, not {HIGHEST_TAP + 1}")
+    if not np.all(np.isfinite(taps)):
+        raise BlockError(f"the ladder's level at tap {int(np.argmin(np.isfinite(taps)))} is not a number")
+    steps = np.diff(taps)
+    falling = np.nonzero(steps <= 0)[0]
+    if falling.size:
+        tap = int(falling[0])
+        raise BlockError(f"vpreset does not rise from tap {tap} to tap {tap + 1}: {taps[tap]:.5f} V, then {taps[tap + 1]:.5f} V")
+    large = np.nonzero(steps > LARGEST_TAP_STEP)[0]
+    if large.size:
+        tap = int(large[np.argmax(steps[large])])
+        raise BlockError(f"vpreset steps {steps[tap] * 1e3:.2f} mV from tap {tap} to tap {tap + 1}, over the plan's "
+                         f"{LARGEST_TAP_STEP * 1e3:g} mV ({large.size} steps over it)")
+    return dict(taps=tuple(float(value) for value in taps), middle=float(taps[MIDDLE_TAP]),
+                step=float((taps[-1] - taps[0]) / HIGHEST_TAP))
 
 
 def band_search(corner, n_integer, word, temp=None):
@@ -632,14 +704,55 @@ def oscillator_curve(corner, band, temp=None):
     return voltages, tuple(oscillator_frequency(corner, band, vctrl, temp) for vctrl in voltages)
 
 
-def calibrated_code(corner, band, n_integer, temp=None):
-    """The pump code from counts over the gain window at vpreset plus and minus its step."""
-    levels = vpreset_levels(corner, temp)
-    high = window_count(oscillator_frequency(corner, band, levels["high"], temp), n_integer, calibration.GAIN_WINDOW)
-    low = window_count(oscillator_frequency(corner, band, levels["low"], temp), n_integer, calibration.GAIN_WINDOW)
+def preset_search(corner, band, n_integer, word, temp=None):
+    """The tap that the logic keeps, from counts on the band's curve at each tap's measured vpreset.
+
+    Gives the tap, whether the search ended at tap 0 or tap 63, and each count by tap and window.
+    """
+    ratio = calibration.closing_ratio(n_integer, word)
+    taps = vpreset_levels(corner, temp)["taps"]
+    voltages, frequencies = oscillator_curve(corner, band, temp)
+    counts = {}
+
+    def count_of(tap, window):
+        if not (isinstance(tap, int) and 0 <= tap <= HIGHEST_TAP):
+            raise BlockError(f"the preset search asks for tap {tap!r}, outside the ladder's 0..{HIGHEST_TAP}")
+        frequency_hz = curve_frequency(voltages, frequencies, corner.vdd, taps[tap])
+        counts[(tap, window)] = window_count(frequency_hz, ratio, window)
+        return counts[(tap, window)]
+
+    tap, at_end = calibration.choose_tap(count_of, ratio)
+    if not (isinstance(tap, int) and 0 <= tap <= HIGHEST_TAP):
+        raise BlockError(f"the preset search keeps tap {tap!r}, outside the ladder's 0..{HIGHEST_TAP}")
+    say(f"{corner.name}: band {band}, ratio {ratio}: tap {tap} at {taps[tap]:.4f} V"
+        + (", at the ladder's end" if at_end else "") + f", from {len(counts)} counts on the band's curve")
+    return tap, bool(at_end), counts
+
+
+def calibrated_code(corner, band, ratio, temp=None, tap=MIDDLE_TAP):
+    """The pump code from counts over the gain window at the gain taps about the kept tap, with the divider at
+    `ratio`, the ratio at which the loop closes."""
+    taps = vpreset_levels(corner, temp)["taps"]
+    low_tap, high_tap = calibration.gain_taps(tap)
+    if not 0 <= low_tap < high_tap <= HIGHEST_TAP:
+        raise BlockError(f"the gain taps about tap {tap} are {low_tap} and {high_tap}, not two rising taps of the ladder")
+    high = window_count(oscillator_frequency(corner, band, taps[high_tap], temp), ratio, calibration.GAIN_WINDOW)
+    low = window_count(oscillator_frequency(corner, band, taps[low_tap], temp), ratio, calibration.GAIN_WINDOW)
     if high <= low:
-        raise BlockError(f"{corner.name}: band {band} counts {high} at psel high and {low} at psel low, so it shows no gain")
-    return calibration.pump_code(high, low), dict(count_high=high, count_low=low)
+        raise BlockError(f"{corner.name}: band {band} counts {high} at tap {high_tap} and {low} at tap {low_tap}, so it shows no gain")
+    return calibration.pump_code(high, low), dict(count_high=high, count_low=low, gain_taps=(low_tap, high_tap))
+
+
+def calibrate(corner, n_integer, word, temp=None):
+    """Band, preset tap and pump code as the logic keeps them: the band search at the middle tap, the preset
+    search, then the gain counts about the kept tap."""
+    band, band_counts = band_search(corner, n_integer, word, temp)
+    tap, at_end, tap_counts = preset_search(corner, band, n_integer, word, temp)
+    code, gain_counts = calibrated_code(corner, band, calibration.closing_ratio(n_integer, word), temp, tap)
+    say(f"{corner.name}: band {band}, tap {tap}, pump code {code} from counts {gain_counts['count_high']} and "
+        f"{gain_counts['count_low']} at taps {gain_counts['gain_taps'][1]} and {gain_counts['gain_taps'][0]}")
+    return dict(band=band, preset_tap=tap, tap_at_end=at_end, pump_code=code, band_counts=band_counts,
+                tap_counts=tap_counts, closing_ratio=calibration.closing_ratio(n_integer, word), **gain_counts)
 
 
 def pump_figures(corner, code, vcp, temp=None):
@@ -699,8 +812,8 @@ def pump_run(corner, code, vcp, temp):
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {logic_level("en", vdd)}
-{psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{tap_lines(MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 Cwire_icp_ref icp_ref vss {{cwire}}
 
 * Pulse up, then down, through logic drivers
@@ -942,9 +1055,9 @@ wrdata {name}.data v(vcp_a) v(vctrl_a) v(vctrl_b) v(vcp_b)
 
 
 def parameters_at_corner(corner, n_integer, word, temp=None, calibrate_temp=None):
-    """The loop model's parameters for one target, with the band and code that the logic would set.
+    """The loop model's parameters for one target, with the band, preset tap and code that the logic would keep.
 
-    The band and code come from calibrate_temp (default temp); every other figure from temp.
+    The band, tap and code come from calibrate_temp (default temp); every other figure from temp.
     """
     from model.loop import Parameters
 
@@ -953,9 +1066,8 @@ def parameters_at_corner(corner, n_integer, word, temp=None, calibrate_temp=None
     target_hz = (n_integer + word / WORD_STEPS) * REFERENCE_HZ
 
     # Calibrate as the logic does
-    band, band_counts = band_search(corner, n_integer, word, calibrate_temp)
-    code, gain_counts = calibrated_code(corner, band, n_integer, calibrate_temp)
-    say(f"{corner.name}: band {band}, pump code {code} from counts {gain_counts['count_high']} and {gain_counts['count_low']}")
+    kept = calibrate(corner, n_integer, word, calibrate_temp)
+    band, code, tap = kept["band"], kept["pump_code"], kept["preset_tap"]
 
     # Measure the blocks at the running temperature
     levels = vpreset_levels(corner, temp)
@@ -972,7 +1084,9 @@ def parameters_at_corner(corner, n_integer, word, temp=None, calibrate_temp=None
     passive = filter_values(corner, temp)
     running = corner.temp if temp is None else float(temp)
     calibrated = corner.temp if calibrate_temp is None else float(calibrate_temp)
-    say(f"{corner.name}: lock at {lock:.4f} V, kappa {kappa:.4f} per volt, Icp {pump['up_a'] * 1e6:.3f} uA at {running:g} C")
+    preset = levels["taps"][tap]
+    say(f"{corner.name}: lock at {lock:.4f} V, {(lock - preset) * 1e3:+.2f} mV from tap {tap} at {preset:.4f} V, "
+        f"kappa {kappa:.4f} per volt, Icp {pump['up_a'] * 1e6:.3f} uA at {running:g} C")
 
     source = f"block simulations at {corner.name}, {running:g} C"
     if calibrated != running:
@@ -983,8 +1097,8 @@ def parameters_at_corner(corner, n_integer, word, temp=None, calibrate_temp=None
         pump_mismatch=pump["pump_mismatch"], leakage_a=pump["leakage_a"], trim_step_a=pump["trim_step_a"],
         reset_pulse_s=pulse, r1_ohm=passive["r1"], c1_f=passive["c1"], c2_f=passive["c2"], r3_ohm=passive["r3"],
         c3_f=passive["c3"], vpreset_v=levels["middle"], vpreset_step_v=levels["step"])
-    details = dict(band=band, pump_code=code, kappa_per_volt=kappa, lock_voltage_v=lock, band_counts=band_counts,
-                   target_count=calibration.band_target_count(n_integer, word), **gain_counts,
-                   icp_a=pump["up_a"], icp_down_a=pump["down_a"], divider_output_delay_s=delays["to_output"],
-                   filter_fit_error=passive["fit_error"], temp=running, calibrate_temp=calibrated)
+    details = dict(kappa_per_volt=kappa, lock_voltage_v=lock, preset_v=preset, vpreset_taps_v=levels["taps"],
+                   target_count=calibration.band_target_count(n_integer, word), icp_a=pump["up_a"], icp_down_a=pump["down_a"],
+                   divider_output_delay_s=delays["to_output"], filter_fit_error=passive["fit_error"], temp=running,
+                   calibrate_temp=calibrated, **kept)
     return parameters, details

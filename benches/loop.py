@@ -160,12 +160,12 @@ TRANSISTOR_PARTS = ["circuits/oscillator.sp", "circuits/divider.sp"]
 FITTED_PARTS = ["benches/parts/oscillator_fit.sp", "benches/parts/divider_fit.sp"]
 
 
-def loop_deck(title, data, corner, parts, band, code, program, stop, starts, preset, extra="", fitted=False, step=2e-12, sources=None,
-              solver="klu"):
+def loop_deck(title, data, corner, parts, band, code, tap, program, stop, starts, preset, extra="", fitted=False, step=2e-12,
+              sources=None, solver="klu", shunt=1e9):
     """The whole loop around the top level, with the loop logic in d_cosim and register codes held."""
     vdd = corner.vdd
     return f"""* {title}
-{includes(corner, None, parts + ["circuits/alcmash.sp"])}
+{includes(corner, None, parts + ["circuits/alcmash.sp"], shunt)}
 {extra}
 {".option klu" if solver == "klu" else ""}
 Vsupply vdd 0 {vdd}
@@ -175,8 +175,7 @@ Vground vss 0 0
 {codes("band", band, 4, vdd)}
 {codes("icp", code, 6, vdd)}
 {codes("trim", 0, 5, vdd)}
-{logic_level("psel1", 0)}
-{logic_level("psel0", 0)}
+{blocks.tap_lines(tap, vdd)}
 {logic_level("bias_enable", vdd)}
 
 * Release the preset and enable the detector
@@ -194,7 +193,7 @@ Cwire_ref ref vss {{cwire}}
 
 * Place the loop
 xalcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable psel1 psel0 preset vcp vctrl vdd vss alcmash
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl vdd vss alcmash
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}
@@ -251,7 +250,7 @@ def run_loop(folder, name, corner, released=None, **settings):
     return log, seconds, time_points, waves, edges, placement
 
 
-def ten_cycle_run(folder, corner, band, code, vlock, kappa):
+def ten_cycle_run(folder, corner, band, code, tap, vlock, kappa):
     """Every block as transistors, started in lock with the divided edge 20 ps late."""
     # Stop ten cycles after the latest that the reference can be placed
     stop = RING_SETTLE + 3 * PERIOD + (TEN_CYCLES + 0.6) * PERIOD
@@ -261,8 +260,8 @@ def ten_cycle_run(folder, corner, band, code, vlock, kappa):
         say(f"ten-cycle run: {TEN_CYCLES} cycles on transistors, {step * 1e12:.0f} ps largest step, from {voltage:.5f} V")
         try:
             log, seconds, time_points, waves, edges, placement = run_loop(
-                folder, "ten_cycle", corner, parts=TRANSISTOR_PARTS, band=band, code=code, program="locked", stop=stop,
-                starts=starts, preset=False, step=step)
+                folder, "ten_cycle", corner, parts=TRANSISTOR_PARTS, band=band, code=code, tap=tap, program="locked",
+                stop=stop, starts=starts, preset=False, step=step)
             break
         except StalledStep as stall:
             kept = folder / f"ten_cycle_stalled_{step * 1e12:.0f}ps.log"
@@ -318,8 +317,12 @@ def expected_ratios(logged, divout, openings, latency=0):
     return np.array(found)
 
 
-def fitted_settling_run(folder, corner, band, code, coefficients, delay):
-    """Oscillator and divider fitted at this corner, every other block as transistors."""
+def fitted_settling_run(folder, corner, band, code, tap, preset_v, coefficients, delay):
+    """Oscillator and divider fitted at this corner, every other block as transistors, from the preset at the kept tap.
+
+    The settling runs shunt each node with the ladder run's 10 GOhm, so the preset lies where the ladder run
+    measured the tap: with the block runs' 1 GOhm, vpreset at tap 33 at tt read 1.2 mV low in this deck.
+    """
     preset_until = 2e-9
     reference_edge = 2.5e-9
     start_hz = coefficients[0]
@@ -333,14 +336,14 @@ def fitted_settling_run(folder, corner, band, code, coefficients, delay):
     extra = "\n".join([
         ".param " + " ".join(f"fit_f{k}={value:.9e}" for k, value in enumerate(coefficients)),
         f".param fit_v0={corner.vdd / 2} fit_cin={RING_CONTROL_CAPACITANCE} fit_vdd={corner.vdd} fit_delay_cycles={delay_cycles:.6f}"])
-    starts = f".ic v(xalcmash.tap)={phase:.6f}\n" + filter_start(corner.vdd / 2)
-    say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset")
+    starts = f".ic v(xalcmash.tap)={phase:.6f}\n" + filter_start(preset_v)
+    say(f"settling run: fitted oscillator and divider, {SETTLING_SECONDS * 1e6:.2f} us from preset at tap {tap}, {preset_v:.4f} V")
     for step, tolerance in FITTED_TRIALS:
         try:
-            found = run_loop(folder, "settling", corner, parts=FITTED_PARTS, band=band, code=code, program="settling",
+            found = run_loop(folder, "settling", corner, parts=FITTED_PARTS, band=band, code=code, tap=tap, program="settling",
                              stop=stop, starts=starts, preset=True, extra=extra + f"\n.option chgtol={tolerance}",
                              fitted=True, step=step, sources=analog_reference(corner.vdd, reference_edge, preset_until),
-                             released=preset_until)
+                             released=preset_until, shunt=blocks.LADDER_SHUNT)
             break
         except StalledStep as stall:
             # Keep ngspice's own words out of this output, where sign-off would take them for the final run's
@@ -354,13 +357,13 @@ def fitted_settling_run(folder, corner, band, code, coefficients, delay):
     return (*found, step)
 
 
-def transistor_settling_run(folder, corner, band, code):
-    """Every block as transistors, from preset with the reference 300 ps ahead."""
-    starts = ring_start("xalcmash.xoscillator") + "\n" + filter_start(corner.vdd / 2)
+def transistor_settling_run(folder, corner, band, code, tap, preset_v):
+    """Every block as transistors, from preset at the kept tap with the reference 300 ps ahead."""
+    starts = ring_start("xalcmash.xoscillator") + "\n" + filter_start(preset_v)
     stop = RING_SETTLE + 3 * PERIOD - STARTING_ERROR + SETTLING_SECONDS
     say(f"settling run: every block as transistors, {SETTLING_SECONDS * 1e6:.2f} us from preset")
-    return run_loop(folder, "settling", corner, parts=TRANSISTOR_PARTS, band=band, code=code, program="transistor_settling",
-                    stop=stop, starts=starts, preset=True, step=2e-12)
+    return run_loop(folder, "settling", corner, parts=TRANSISTOR_PARTS, band=band, code=code, tap=tap, program="transistor_settling",
+                    stop=stop, starts=starts, preset=True, step=2e-12, shunt=blocks.LADDER_SHUNT)
 
 
 def modulator_sequence(log, divout, opening, preload):
@@ -382,14 +385,19 @@ def modulator_sequence(log, divout, opening, preload):
     return sequence[nearest:].astype(int)
 
 
-def model_step(parameters, band, code, log, time_points, waves, edges, errors, released):
-    """The model from the settling run's release: same codes, voltages, ratios and first error."""
+def model_step(parameters, band, code, tap, log, time_points, waves, edges, errors, released):
+    """The model from the settling run's release: same codes, preset tap, voltages, ratios and first error.
+
+    vcp and the zero node start at the run's own vpreset at the kept tap, and vctrl at the run's vctrl.
+    """
     opening = int(np.argmin(np.abs(edges["divout"] - (edges["reference"][0] + errors[0]))))
     ratios = modulator_sequence(log, edges["divout"], opening, preload=False)
     vctrl = float(np.interp(released, time_points, waves["vctrl"]))
     vpreset = float(np.interp(released, time_points, waves["vpreset"]))
+    say(f"model: starts at tap {tap}, {vpreset:.4f} V in the settling run, {model.vpreset(parameters, tap):.4f} V "
+        f"on the model's even ladder")
     found = model.run(parameters, errors.size, band, code, ratios, start_error_s=float(errors[0]),
-                      vcp=vpreset, zero=vpreset, vctrl=vctrl)
+                      vcp=vpreset, zero=vpreset, vctrl=vctrl, tap=tap)
     return np.asarray(found.error_s)[:errors.size]
 
 
@@ -422,9 +430,11 @@ def main():
     # Measure the blocks at this corner
     parameters, details = blocks.parameters_at_corner(corner, N_INTEGER, WORD)
     band, code, vlock, kappa = details["band"], details["pump_code"], details["lock_voltage_v"], details["kappa_per_volt"]
+    tap, preset_v = details["preset_tap"], details["preset_v"]
     coefficients = model.fit_coefficients(parameters, band)[0][::-1]
     delay = parameters.divider_delay_s
     say(f"band {band}, lock at {vlock:.4f} V, kappa {kappa:.3f} per volt, pump code {code}, divider delay {delay * 1e12:.2f} ps")
+    say(f"preset tap {tap} at {preset_v:.4f} V, with the lock point {(vlock - preset_v) * 1e3:+.2f} mV from it")
 
     # Run ten cycles on transistors and the fitted settling run side by side
     # The ten-cycle run starts where the transistor ring runs at the target at the run's step. The fitted curve
@@ -432,8 +442,8 @@ def main():
     # Started there, the ten-cycle run's ring ran up to 0.3% fast, so its error drifted by several ps a cycle
     # and no longer started in lock.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, vlock, kappa)
-        settling_future = pool.submit(fitted_settling_run, folder, corner, band, code, coefficients, delay)
+        ten_future = pool.submit(ten_cycle_run, folder, corner, band, code, tap, vlock, kappa)
+        settling_future = pool.submit(fitted_settling_run, folder, corner, band, code, tap, preset_v, coefficients, delay)
         ten = ten_future.result()
         per_ns = ten["seconds"] / (ten["simulated"] * 1e9)
         projected = per_ns * SETTLING_SECONDS * 1e9 / 60
@@ -447,7 +457,7 @@ def main():
         form = 1
         say("settling run form: oscillator and dividers behavioural, fitted at this corner; every other block as transistors")
     else:
-        log, seconds, time_points, waves, edges, placement = transistor_settling_run(folder, corner, band, code)
+        log, seconds, time_points, waves, edges, placement = transistor_settling_run(folder, corner, band, code, tap, preset_v)
         settling_step = 2e-12
         form = 0
         say("settling run form: every block as transistors")
@@ -461,14 +471,14 @@ def main():
     np.savez(folder / "settling.npz", time=time_points, vctrl=waves["vctrl"], reference=edges["reference"], errors=errors)
 
     # Compare the model with both runs
-    modelled = model_step(parameters, band, code, log, time_points, waves, edges, errors, released)
+    modelled = model_step(parameters, band, code, tap, log, time_points, waves, edges, errors, released)
     step = measure.step_error(errors, modelled, STEP_WINDOW)
     bench_figures = measure.response_figures(errors, STEP_WINDOW, STEP_MARKS)
     model_figures = measure.response_figures(modelled, STEP_WINDOW, STEP_MARKS)
     for name, figures in (("settling run", bench_figures), ("model", model_figures)):
         say(f"{name}: " + ", ".join(f"{key} {value * 1e12:.1f} ps" for key, value in figures.items()))
     np.savez(folder / "step.npz", reference=edges["reference"][:errors.size] - edges["reference"][0], bench=errors, model=modelled,
-             corner=corner.name, band=band, code=code)
+             corner=corner.name, band=band, code=code, tap=tap)
     ten_modelled = model_ten_cycles(parameters, band, code, vlock, ten)
     ten_difference = measure.largest_difference(ten["errors"], ten_modelled)
     say(f"ten-cycle model: time errors {np.round(ten_modelled * 1e12, 1).tolist()} ps")
@@ -476,8 +486,12 @@ def main():
     # Print the figures
     print(f"band = {band}")
     print(f"pump_code = {code}")
+    print(f"preset_tap = {tap}")
+    print(f"preset_at_end = {int(details['tap_at_end'])}")
     print(f"kappa_per_volt = {kappa:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"preset_v = {preset_v:.4f}")
+    print(f"lock_from_preset_mv = {(vlock - preset_v) * 1e3:.3f}")
     print(f"vctrl_ten_cycle_v = {ten['voltage']:.5f}")
     print(f"divider_delay_ps = {delay * 1e12:.2f}")
     print(f"transistor_seconds_per_ns = {per_ns:.3f}")

@@ -20,6 +20,9 @@ N_INTEGER = 16
 WORD = 0b0101000001
 WORD_STEPS = 1024
 TEMPERATURE_ENDS = (-40.0, 125.0)
+# The ring's drift over temperature is read at one band and control voltage
+DRIFT_BAND = 12
+DRIFT_VCTRL = 0.35
 STEP_ERROR = 10e-12
 STEP_CYCLES = 500
 
@@ -67,11 +70,13 @@ def loop_figures(parameters, band, code):
     return linear.bandwidth_peaking(parameters, band, code, N_INTEGER)
 
 
-def print_calibration(parameters, band, code, lock, kappa, suffix=""):
+def print_calibration(parameters, band, code, tap, preset, lock, kappa, suffix=""):
     figure(f"band{suffix}", band)
+    figure(f"preset_tap{suffix}", tap)
     figure(f"pump_code{suffix}", code)
     figure(f"kappa_per_volt{suffix}", kappa)
     figure(f"lock_voltage_v{suffix}", lock)
+    figure(f"lock_from_preset_mv{suffix}", (lock - preset) * 1e3)
     figure(f"icp_ua{suffix}", code * parameters.pump_unit_a * 1e6)
     figure(f"kvco_ghz_per_volt{suffix}", linear.ring_gain(parameters, band, N_INTEGER, lock) / 1e9)
 
@@ -94,12 +99,13 @@ def print_blocks(parameters):
 def fractional_parameters(corner, integer):
     """Parameters for the word, calibrated as the logic does for its target.
 
-    Only the band, the code and the pump's figures at the new lock voltage differ from integer mode. The
-    divider's delay, measured at 4.0 GHz, is a constant shift of every divided edge and moves no spur.
+    Only the band, the tap, the code and the pump's figures at the new lock voltage differ from integer mode.
+    The divider's delay, measured at 4.0 GHz, is a constant shift of every divided edge and moves no spur.
     """
     target = (N_INTEGER + WORD / WORD_STEPS) * integer.reference_hz
-    band, _ = blocks.band_search(corner, N_INTEGER, WORD)
-    code, _ = blocks.calibrated_code(corner, band, N_INTEGER)
+    kept = blocks.calibrate(corner, N_INTEGER, WORD)
+    band, code, tap = kept["band"], kept["pump_code"], kept["preset_tap"]
+    preset = blocks.vpreset_levels(corner)["taps"][tap]
     voltages, frequencies = blocks.oscillator_curve(corner, band)
     lock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, target)
     pump = blocks.pump_figures(corner, code, lock)
@@ -107,16 +113,16 @@ def fractional_parameters(corner, integer):
         integer, source=integer.source + f", word {WORD:010b}", oscillator_vctrl=voltages,
         oscillator_hz={band: frequencies}, pump_unit_a=pump["pump_unit_a"], pump_mismatch=pump["pump_mismatch"],
         leakage_a=pump["leakage_a"], trim_step_a=pump["trim_step_a"])
-    return parameters, band, code, lock, kappa
+    return parameters, band, code, tap, preset, lock, kappa
 
 
 def crossed_parameters(corner, integer, calibrate, running):
-    """Band and code from the calibration temperature, then the loop at the running temperature.
+    """Band, preset tap and code from the calibration temperature, then the loop at the running temperature.
 
     Where the band cannot reach the target at the running temperature, gives None, the band and the
     frequencies at the ends of its control range (the far end only where the near one already misses).
     Bandwidth and peaking depend on Kvco, Icp and the filter alone, so the divider's delay and the reset
-    pulse stay at the corner's temperature.
+    pulse stay at the corner's temperature. The kept tap's level is read at the running temperature.
     """
     target = N_INTEGER * integer.reference_hz
     band, _ = blocks.band_search(corner, N_INTEGER, 0, calibrate)
@@ -130,8 +136,11 @@ def crossed_parameters(corner, integer, calibrate, running):
     if highest < target:
         return None, band, None, (lowest, highest)
 
+    # Keep the tap and code at the calibration temperature
+    kept = blocks.calibrate(corner, N_INTEGER, 0, calibrate)
+    code, tap = kept["pump_code"], kept["preset_tap"]
+
     # Measure the ring, pump, filter and preset at the running temperature
-    code, _ = blocks.calibrated_code(corner, band, N_INTEGER, calibrate)
     voltages, frequencies = blocks.oscillator_curve(corner, band, running)
     lock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, target)
     pump = blocks.pump_figures(corner, code, lock, running)
@@ -143,7 +152,7 @@ def crossed_parameters(corner, integer, calibrate, running):
         pump_mismatch=pump["pump_mismatch"], leakage_a=pump["leakage_a"], trim_step_a=pump["trim_step_a"],
         r1_ohm=passive["r1"], c1_f=passive["c1"], c2_f=passive["c2"], r3_ohm=passive["r3"], c3_f=passive["c3"],
         vpreset_v=levels["middle"], vpreset_step_v=levels["step"])
-    return parameters, band, code, (lock, kappa)
+    return parameters, band, code, (tap, levels["taps"][tap], lock, kappa)
 
 
 def jitter_figures(corner, parameters, band, code, lock):
@@ -157,6 +166,14 @@ def jitter_figures(corner, parameters, band, code, lock):
         figure(name, found[name])
     figure("noise_cpu_minutes", found["cpu_seconds"] / 60)
     return found["jitter_ps"]
+
+
+def ring_temperature_ratio(corner):
+    """The ring's frequency at 125 C over that at -40 C, at one band and control voltage, on the corner's process and supply."""
+    cold, hot = (blocks.oscillator_frequency(corner, DRIFT_BAND, DRIFT_VCTRL, temp) for temp in TEMPERATURE_ENDS)
+    say(f"band {DRIFT_BAND} at {DRIFT_VCTRL} V runs at {cold / 1e9:.4f} GHz at {TEMPERATURE_ENDS[0]:g} C "
+        f"and {hot / 1e9:.4f} GHz at {TEMPERATURE_ENDS[1]:g} C")
+    return hot / cold
 
 
 def cpu_seconds():
@@ -174,7 +191,8 @@ def main():
     loop.save_parameters(parameters, corner.folder / "parameters_integer.json",
                          f"generated by benches/model.py from block simulations at {corner.name}")
     band, code = details["band"], details["pump_code"]
-    print_calibration(parameters, band, code, details["lock_voltage_v"], details["kappa_per_volt"])
+    print_calibration(parameters, band, code, details["preset_tap"], details["preset_v"], details["lock_voltage_v"],
+                      details["kappa_per_volt"])
     print_blocks(parameters)
 
     # Give bandwidth and peaking, and the case rows one pump step either side
@@ -192,15 +210,15 @@ def main():
     figure("step_linear_difference_pct", 100 * step_difference(parameters, band, code))
 
     # Run the modulator's word through the edge model
-    fractional, fractional_band, fractional_code, lock, kappa = fractional_parameters(corner, parameters)
+    fractional, fractional_band, fractional_code, fractional_tap, preset, lock, kappa = fractional_parameters(corner, parameters)
     loop.save_parameters(fractional, corner.folder / "parameters_fractional.json",
                          f"generated by benches/model.py from block simulations at {corner.name}")
-    say(f"fractional run, band {fractional_band}, pump code {fractional_code}")
+    say(f"fractional run, band {fractional_band}, tap {fractional_tap}, pump code {fractional_code}")
     lines, _ = fractional_run(fractional, fractional_band, fractional_code, N_INTEGER, WORD)
     level, where = largest_line(lines, fractional.reference_hz)
     carrier = (N_INTEGER + WORD / WORD_STEPS) * fractional.reference_hz
     quantisation = band_jitter(lines, fractional.reference_hz, carrier)
-    print_calibration(fractional, fractional_band, fractional_code, lock, kappa, "_frac")
+    print_calibration(fractional, fractional_band, fractional_code, fractional_tap, preset, lock, kappa, "_frac")
     figure("frac_spur_dbc", level)
     figure("frac_spur_mhz", where / 1e6)
     figure("frac_quantisation_jitter_ps", quantisation * 1e12)
@@ -225,6 +243,9 @@ def main():
         bandwidth, peaking = loop_figures(crossed, crossed_band, crossed_code)
         figure(f"bandwidth_{name}_mhz", bandwidth / 1e6)
         figure(f"peaking_{name}_db", peaking)
+
+    # Give the ring's drift from -40 C to 125 C
+    figure("ring_temperature_ratio", ring_temperature_ratio(corner))
 
     # Estimate random jitter at typical, alone and with the modulator's quantisation phase
     # Both are estimates: the random part comes from simulated sensitivities and device noise.

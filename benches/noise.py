@@ -286,8 +286,8 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {blocks.codes("band", band, 4, vdd)}
 {blocks.logic_level("en", vdd)}
-{blocks.psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 
 * Hold vctrl at the lock voltage through the filter's output branch
 Vcontrol control vss dc {vctrl} ac 1
@@ -664,8 +664,8 @@ def pump_deck(corner, vcp, pump_code):
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {blocks.logic_level("en", vdd)}
-{blocks.psel_lines(0, vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+{blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 Cwire_icp_ref icp_ref vss {{cwire}}
 
 * Hold the switch levels and codes

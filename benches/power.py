@@ -209,8 +209,7 @@ Vground vss 0 0
 {codes("icp", code, 6, vdd)}
 {codes("trim", 0, 5, vdd)}
 {codes("r", N_INTEGER, 5, vdd)}
-{logic_level("psel1", 0)}
-{logic_level("psel0", 0)}
+{codes("pcode", blocks.MIDDLE_TAP, 6, vdd)}
 {logic_level("bias_enable", vdd)}
 {logic_level("detector_enable", vdd)}
 {logic_level("preset", 0)}
@@ -232,7 +231,7 @@ Rcontrol control vctrl 10k
 
 * Place the IP
 xalcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable psel1 psel0 preset vcp vctrl
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl
 + {supply_ports} vss alcmash{POWER_SUFFIX}
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
@@ -324,11 +323,11 @@ def main():
     logic_mw, logic_source = logic_power()
 
     # Find the band, pump code and lock voltage as the logic does
-    band, _ = blocks.band_search(corner, N_INTEGER, WORD)
-    code, counts = blocks.calibrated_code(corner, band, N_INTEGER)
+    kept = blocks.calibrate(corner, N_INTEGER, WORD)
+    band, code = kept["band"], kept["pump_code"]
     voltages, frequencies = blocks.oscillator_curve(corner, band)
     vlock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, TARGET_HZ)
-    say(f"band {band}, pump code {code} from counts {counts['count_high']} and {counts['count_low']}, "
+    say(f"band {band}, pump code {code} from counts {kept['count_high']} and {kept['count_low']}, "
         f"lock at {vlock:.4f} V, kappa {kappa:.3f} per volt")
 
     # Run the IP and read each supply

@@ -79,7 +79,7 @@ def clock_driver(name, node):
                       f"Cwire_{name} {node} vss {{cwire}}"])
 
 
-INSTANCES = ["xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias",
+INSTANCES = ["xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
              "xrefbuf ref refbuf_out vdd vss inbuf",
              "xdivbuf divout divbuf_out vdd vss inbuf",
              "xpfd refbuf_out divbuf_out detector_enable up upb dn dnb bbpd vdd vss pfd",
@@ -128,7 +128,7 @@ Vground vss 0 0
 {blocks.logic_level("en", vdd)}
 {blocks.logic_level("detector_enable", vdd)}
 {blocks.logic_level("preset", 0)}
-{blocks.psel_lines(0, vdd)}
+{blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
 {blocks.codes("icp", code, 6, vdd)}
 {trim_sources(trim_changes, vdd)}
 
@@ -371,23 +371,26 @@ RING_CELLS = ("ring_stage", "ring_vi", "clkbuf", "tapbuf", "div23_tspc", "div23"
 def lock_point(corner):
     """Band, pump code, lock voltage and Kvco at 4.0 GHz, from the ring as the logic would calibrate it.
 
-    The band search and the gain counts run the ring at vpreset and at its two neighbouring taps. Where 4.0 GHz
-    lies between the two taps, the parabola through those three points gives the lock voltage and Kvco, since the
-    curve is smooth over 100 mV; elsewhere the band's five-point curve does, at the cost of four more ring runs.
+    The band search runs the ring at the middle tap and the gain counts at the two gain taps about the kept tap.
+    Where 4.0 GHz lies between the gain taps and the middle tap lies between them too, the parabola through those
+    three points gives the lock voltage and Kvco, since the curve is smooth over 100 mV; elsewhere the band's
+    five-point curve, which the preset search has already run, does.
     """
     defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", corner.netlist.read_text()))
     missing = [cell for cell in RING_CELLS if cell not in {name.lower() for name in defined}]
     if missing:
         raise BenchError(f"the lock point needs the ring, and the cells lack {', '.join(missing)}")
-    band, _ = blocks.band_search(corner, N_INTEGER, 0)
-    code, _ = blocks.calibrated_code(corner, band, N_INTEGER)
-    levels = blocks.vpreset_levels(corner)
-    voltages = np.array([levels["low"], levels["middle"], levels["high"]])
-    frequencies = np.array([blocks.oscillator_frequency(corner, band, vctrl) for vctrl in voltages])
-    if np.all(np.diff(frequencies) > 0) and frequencies[0] <= TARGET_HZ <= frequencies[-1]:
-        lock, slope = parabola_crossing(voltages, frequencies, TARGET_HZ)
-        return band, code, lock, slope, "the three preset taps"
-    say(f"4.0 GHz lies outside {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz at the preset taps, so the band's curve sets the lock")
+    kept = blocks.calibrate(corner, N_INTEGER, 0)
+    band, code = kept["band"], kept["pump_code"]
+    taps = blocks.vpreset_levels(corner)["taps"]
+    low_tap, high_tap = kept["gain_taps"]
+    voltages = np.array([taps[low_tap], taps[blocks.MIDDLE_TAP], taps[high_tap]])
+    if low_tap < blocks.MIDDLE_TAP < high_tap:
+        frequencies = np.array([blocks.oscillator_frequency(corner, band, vctrl) for vctrl in voltages])
+        if np.all(np.diff(frequencies) > 0) and frequencies[0] <= TARGET_HZ <= frequencies[-1]:
+            lock, slope = parabola_crossing(voltages, frequencies, TARGET_HZ)
+            return band, code, lock, slope, f"the gain taps {low_tap} and {high_tap} and the middle tap"
+    say(f"4.0 GHz or the middle tap lies outside the gain taps {low_tap} and {high_tap}, so the band's curve sets the lock")
     voltages, frequencies = blocks.oscillator_curve(corner, band)
     lock, kappa = blocks.lock_point(voltages, frequencies, corner.vdd, TARGET_HZ)
     return band, code, lock, kappa * TARGET_HZ, "the band's five-point curve"

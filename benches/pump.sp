@@ -18,12 +18,24 @@ vdig vdig 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 cen en 0 1f
-vpsel1 psel1_src 0 0
-rpsel1 psel1_src psel1 1k
-cpsel1 psel1 0 1f
-vpsel0 psel0_src 0 0
-rpsel0 psel0_src psel0 1k
-cpsel0 psel0 0 1f
+vpcode5 pcode5_src 0 {vdd}
+rpcode5 pcode5_src pcode5 1k
+cpcode5 pcode5 0 1f
+vpcode4 pcode4_src 0 0
+rpcode4 pcode4_src pcode4 1k
+cpcode4 pcode4 0 1f
+vpcode3 pcode3_src 0 0
+rpcode3 pcode3_src pcode3 1k
+cpcode3 pcode3 0 1f
+vpcode2 pcode2_src 0 0
+rpcode2 pcode2_src pcode2 1k
+cpcode2 pcode2 0 1f
+vpcode1 pcode1_src 0 0
+rpcode1 pcode1_src pcode1 1k
+cpcode1 pcode1 0 1f
+vpcode0 pcode0_src 0 0
+rpcode0 pcode0_src pcode0 1k
+cpcode0 pcode0 0 1f
 vicp5 icp5_src 0 {vdd}
 vicp4 icp4_src 0 0
 vicp3 icp3_src 0 0
@@ -107,7 +119,7 @@ vtrim3 trim3_src 0 pwl(0n 0 10n 0 10.015n {vdd} 170n {vdd} 170.015n 0 470n 0 470
 vtrim4 trim4_src 0 pwl(0n 0 330n 0 330.015n {vdd} 630n {vdd} 630.015n 0)
 
 * Wire the blocks as in the loop
-xbias vdd 0 en psel1 psel0 nbias pbias icp_ref vpreset bias
+xbias vdd 0 en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 xpump up upb dn dnb vcp icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 icp_ref vdd 0 pump
 xfilter vcp vctrl idle vpreset vdd 0 filter
 vidle idle_src 0 0
@@ -145,8 +157,9 @@ ven_fast_late en_fast_late_src 0 pulse({vdd} 0 50n 15p 15p 1 2)
 xen_fast_late en_fast_late_src en_fast_late ramp_fast 0 driver
 ren_slow_with ramp_slow en_slow_with 1k
 cen_slow_with en_slow_with 0 1f
-xstart_fast_late ramp_fast 0 en_fast_late 0 0 nbias_fl pbias_fl icp_fl vpreset_fl bias
-xstart_slow_with ramp_slow 0 en_slow_with 0 0 nbias_sw pbias_sw icp_sw vpreset_sw bias
+* Each copy holds tap 32, pcode5 on its own ramping supply and the other bits low.
+xstart_fast_late ramp_fast 0 en_fast_late ramp_fast 0 0 0 0 0 nbias_fl pbias_fl icp_fl vpreset_fl bias
+xstart_slow_with ramp_slow 0 en_slow_with ramp_slow 0 0 0 0 0 nbias_sw pbias_sw icp_sw vpreset_sw bias
 
 .control
 set num_threads=1
@@ -187,22 +200,32 @@ let preset_taps[0] = v(vpreset)
 let supply = v(vdd)
 set supply = "$&supply"
 
-* Select each preset tap
-alter vpsel0 dc = $supply
+* Select the ladder's highest and lowest taps
+alter vpcode0 dc = $supply
+alter vpcode1 dc = $supply
+alter vpcode2 dc = $supply
+alter vpcode3 dc = $supply
+alter vpcode4 dc = $supply
+alter vpcode5 dc = $supply
 op
 let preset_taps[1] = v(vpreset)
-alter vpsel1 dc = $supply
-op
-let preset_taps[3] = v(vpreset)
-alter vpsel0 dc = 0
+alter vpcode0 dc = 0
+alter vpcode1 dc = 0
+alter vpcode2 dc = 0
+alter vpcode3 dc = 0
+alter vpcode4 dc = 0
+alter vpcode5 dc = 0
 op
 let preset_taps[2] = v(vpreset)
-alter vpsel1 dc = 0
+alter vpcode0 dc = 0
+alter vpcode1 dc = 0
+alter vpcode2 dc = 0
+alter vpcode3 dc = 0
+alter vpcode4 dc = 0
+alter vpcode5 dc = $supply
 let value = preset_taps[0]
 echo "vpreset_mid = $&value"
-let value = preset_taps[3]
-echo "vpreset_mid_11 = $&value"
-let value = (preset_taps[1] - preset_taps[2]) / 2 * 1000
+let value = (preset_taps[1] - preset_taps[2]) / 63 * 1000
 echo "vpreset_step_mv = $&value"
 if bias_point[5] le 0 or preset_taps[0] le 0 or preset_taps[1] le preset_taps[2]
   echo "error: an operating point failed"

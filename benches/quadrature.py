@@ -31,7 +31,7 @@ TUNE_NEAR = 0.01
 TUNE_TRIES = 3
 # Tighter charge tolerance for a run whose step stalls
 TRIES = ("", blocks.TIGHT_OPTIONS)
-INSTANCES = ("xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias",
+INSTANCES = ("xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
              "xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator")
 
 
@@ -77,7 +77,7 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {blocks.codes("band", band, 4, vdd)}
 {blocks.logic_level("en", vdd)}
-{blocks.psel_lines(0, vdd)}
+{blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
 Vcontrol control vss {vctrl}
 Rcontrol control vctrl 10k
 {chr(10).join(lines)}

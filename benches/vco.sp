@@ -24,16 +24,28 @@ Vsupply vdd 0 {vdd}
 Ven_driver en_driver 0 {vdd}
 Ren en_driver en 1k
 .nodeset v(en)={vdd}
-Vpsel1_driver psel1_driver 0 0
-Rpsel1 psel1_driver psel1 1k
-.nodeset v(psel1)=0
-Vpsel0_driver psel0_driver 0 0
-Rpsel0 psel0_driver psel0 1k
-.nodeset v(psel0)=0
+Vpcode5_driver pcode5_driver 0 {vdd}
+Rpcode5 pcode5_driver pcode5 1k
+.nodeset v(pcode5)={vdd}
+Vpcode4_driver pcode4_driver 0 0
+Rpcode4 pcode4_driver pcode4 1k
+.nodeset v(pcode4)=0
+Vpcode3_driver pcode3_driver 0 0
+Rpcode3 pcode3_driver pcode3 1k
+.nodeset v(pcode3)=0
+Vpcode2_driver pcode2_driver 0 0
+Rpcode2 pcode2_driver pcode2 1k
+.nodeset v(pcode2)=0
+Vpcode1_driver pcode1_driver 0 0
+Rpcode1 pcode1_driver pcode1 1k
+.nodeset v(pcode1)=0
+Vpcode0_driver pcode0_driver 0 0
+Rpcode0 pcode0_driver pcode0 1k
+.nodeset v(pcode0)=0
 
 * Bias the ring from the bias block
 * The bias stays on for the whole run, since the ring's filtered fixed share takes about 100 us to follow a bias step.
-xbias vdd 0 en psel1 psel0 nbias pbias icp_ref vpreset bias
+xbias vdd 0 en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 
 * Drive the control voltage through the filter's output
 Vcontrol control 0 0.35

@@ -15,7 +15,7 @@ Ncore_n1 ncore ncore vss vss nmos_lvt l=42n nfin=1 m=64 $ 0.6 uA/fin, gm/ID 28 (
 Ncore_p2 pcore pcore core_p2_source vdd pmos_lvt l=42n nfin=1 m=64 $ matches core_p1
 Rcore_p2 vdd core_p2_source {2.05k*res_scale} $ matches rcore_p1
 Ncore_n2 pcore ncore source vss nmos_lvt l=42n nfin=1 m=2048 $ 32 times core_n1 at 0.02 uA/fin, gm/ID 38 (gmid.csv, nmos_lvt tt 42 nm): 101 mV across the resistor, so each offset counts for less
-Rcore source vss {2.529k*res_scale} $ 40 uA a branch at tt, sized from simulation so the fixed share keeps its level
+Rcore source vss {2.529k*res_scale} $ 40 uA a branch at tt, sized from simulation
 Cwire_pcore pcore vss {cwire}
 Cwire_ncore ncore vss {cwire}
 Cwire_source source vss {cwire}
@@ -37,11 +37,30 @@ Cwire_kick kick vss {cwire}
 Noff_p pcore en vdd vdd pmos_rvt l=21n nfin=1 $ pull pcore to vdd
 Noff_n ncore enb vss vss nmos_rvt l=21n nfin=1 $ pull ncore to vss
 
+* Force a gate-source voltage across a resistor
+* The ring runs faster when hot at a fixed current, so its fixed share must fall with temperature. The
+* gate-source voltage of a device in weak inversion falls by about 0.12%/K, and this current with it.
+Nctat_bias ctat_drive pcore ctat_bias_source vdd pmos_lvt l=42n nfin=1 m=32 $ 20 uA at the core's density, 32 copies for matching
+Rctat_bias vdd ctat_bias_source {4.1k*res_scale} $ the core's drop at half its current
+Nctat_sense ctat_drive ctat_gate vss vss nmos_lvt l=42n nfin=1 m=64 $ 0.31 uA/fin, gm/ID 32 at 0.24 V (gmid.csv, nmos_lvt tt 42 nm): deep weak inversion for the steepest fall, 64 copies for matching
+Nctat_follow ctat_top ctat_drive ctat_gate vss nmos_slvt l=42n nfin=4 m=18 $ 72 fins at 0.45 uA/fin, 0.19 V (gmid.csv, nmos_slvt tt 42 nm), keeps ctat_drive near 0.43 V; it sets no current
+Rctat ctat_gate vss {7.375k*res_scale} $ 0.24 V over it gives 32 uA at tt
+Cctat_drive ctat_drive vss {160f*cap_scale} $ dominant pole of the two-device loop
+Noff_ctat ctat_drive enb vss vss nmos_rvt l=21n nfin=1 $ hold the follower off while disabled
+
+* Take a share of the core's current from it
+* Subtracting part of the PTAT current makes the rest fall faster than the CTAT current alone: nbias carries
+* 46, 42 and 35 uA at -40, 25 and 125 C at tt.
+Nctat_ptat ctat_top pcore ctat_ptat_source vdd pmos_lvt l=42n nfin=1 m=8 $ 5 uA at the core's density, a sixth of the CTAT current, chosen for the ring's slope
+Rctat_ptat vdd ctat_ptat_source {16.4k*res_scale} $ the core's drop at an eighth of its current
+Nctat_diode ctat_top ctat_top ctat_diode_source vdd pmos_slvt l=42n nfin=1 m=108 $ 27 uA at 0.25 uA/fin, gm/ID 28 (gmid.csv, pmos_slvt tt 42 nm), 108 copies for matching
+Rctat_diode vdd ctat_diode_source {3.33k*res_scale} $ 90 mV takes the mirror's gm/ID from 28 to 8 and leaves the follower 75 mV of drain at ss, 0.665 V and -40 C
+
 * Make nbias
-Nnbias_p nbias pcore nbias_p_source vdd pmos_lvt l=42n nfin=1 m=128 $ twice core_p1 for 80 uA
-Rnbias_p vdd nbias_p_source {1.025k*res_scale} $ the core's drop at twice its current
-Nnbias nbias nbias nbias_source vss nmos_rvt l=21n nfin=1 m=64 $ 1.25 uA/fin, gm/ID 24 (gmid.csv, nmos_rvt tt 21 nm), 64 copies for matching
-Rnbias nbias_source vss {930*res_scale} $ 74 mV takes gm/ID to 9, and this PTAT drop makes up the lower density, so nbias stays at 0.41 V
+Nnbias_p nbias ctat_top nbias_p_source vdd pmos_slvt l=42n nfin=1 m=162 $ 1.5 times ctat_diode for 40 uA
+Rnbias_p vdd nbias_p_source {2.22k*res_scale} $ ctat_diode's drop at 1.5 times its current
+Nnbias nbias nbias nbias_source vss nmos_slvt l=21n nfin=1 m=64 $ 0.63 uA/fin, gm/ID 30 (gmid.csv, nmos_slvt tt 21 nm), 64 copies for matching
+Rnbias nbias_source vss {3.2k*res_scale} $ 0.13 V, the degeneration that the ring's fixed share copies
 Nnbias_off nbias enb vss vss nmos_rvt l=21n nfin=1 $ pull nbias low while disabled
 
 * Make pbias
@@ -174,4 +193,12 @@ Cwire_core_p2_source core_p2_source vss {cwire}
 Cwire_nbias_p_source nbias_p_source vss {cwire}
 Cwire_nbias_source nbias_source vss {cwire}
 Cwire_tail_ref_source tail_ref_source vss {cwire}
+Cwire_ctat_bias_source ctat_bias_source vss {cwire}
+Cwire_ctat_ptat_source ctat_ptat_source vss {cwire}
+Cwire_ctat_diode_source ctat_diode_source vss {cwire}
+
+* Add the wire loads of the CTAT current
+Cwire_ctat_drive ctat_drive vss {cwire}
+Cwire_ctat_gate ctat_gate vss {cwire}
+Cwire_ctat_top ctat_top vss {cwire}
 .ends bias

@@ -28,8 +28,8 @@ Nselect3_down connect3 band3 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimu
 Nselect3_up connect3 band3 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
 
 * Load each output with the fixed capacitor
-Cfixed_p outp vss {10f*cap_scale}
-Cfixed_n outn vss {10f*cap_scale}
+Cfixed_p outp vss {8f*cap_scale} $ 8 fF, not 10, lifts band 15 by about 4% at ss for the temperature-flat fixed share and band 0 by under 2%
+Cfixed_n outn vss {8f*cap_scale} $ as the p side
 
 * Switch the binary bank on outp
 Cbank0_p outp plate0_p {6f*cap_scale}

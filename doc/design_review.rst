@@ -109,8 +109,8 @@ Second review
    * - 2
      - The pump code is set once. Warming from -40 to 125 C after start-up moves the loop gain to 0.59 of its calibrated value.
      - serious
-     - Not fixed. The model cases show a larger fault: the ring's frequency at a fixed band and control voltage rises about 0.3% a degree, so the band kept at one end cannot reach the target at the other, and the loop loses lock and searches again. A slope in the pump reference cannot help while the band is lost. The cause is the bias block's PTAT current in the ring's fixed share.
-     - ``model`` bench rows ``bandwidth_cold_to_hot``, ``peaking_cold_to_hot``, ``bandwidth_hot_to_cold`` and ``peaking_hot_to_cold``, unmet and on ``signoff/pending``.
+     - The model cases first showed a larger fault: the ring's frequency at a fixed band and control voltage rose about 0.3% a degree, so the band kept at one end could not reach the target at the other. The ring's fixed share is now temperature-flat, a CTAT current less a share of the core's PTAT current, and the band kept at one end holds the target at the other.
+     - ``model`` bench rows ``bandwidth_cold_to_hot``, ``peaking_cold_to_hot``, ``bandwidth_hot_to_cold`` and ``peaking_hot_to_cold`` at every corner, and the own row ``ring_temperature_flat`` (the ring at 125 C over -40 C, at most 1.10).
    * - 3
      - Trimming in integer mode at the programmed N_int and returning to a fraction far from it is a 6% frequency step, seen as a slip, so the search restarts forever.
      - serious
@@ -121,3 +121,37 @@ Second review
      - serious
      - Measured over 16 fixed seeds of 20 mV per device, trim sources, sampler, input buffers and bias included, with the search of ``cp_trim`` emulated on each seed's charge, sampler and bleed curves.
      - ``pump`` bench at every corner, row ``static_phase_error`` (``doc/pump.md``). It found the trim units and the pump's unit sources far too small for 20 mV a device, so the row stands on ``signoff/pending``.
+
+Review of the preset search and the temperature-flat ring
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 13
+     - A 256-cycle count resolves 0.39% of frequency, 6.2 mV of vctrl at ss, so the last taps of a binary search over 4 mV taps differ by less than one count, and 32 taps span too little for every lock point at ss.
+     - serious
+     - 64 taps of vdd/192 from an R-2R ladder over the middle third of vdd, 2.53 to 3.92 mV a step over tt, ss and ff at vpreset (schematic). Bits 5 to 2 are searched with 256-cycle counts, then the eight taps from four below that answer with three 2048-cycle counts. The gain counts are taken 14 taps either side of the kept tap.
+     - ``logic`` bench row ``preset_tap_distance`` (at most one tap), with cases at 4.0 and 4.8 GHz on the slow corner's fit, and ``loop`` bench row ``preset_near_lock`` at every corner. ``make logic-sweep`` records the span against the lock points at each corner (``doc/lock_sweep.csv``); at ss two lock points fell 1.4 mV outside it, on ``signoff/pending``.
+   * - 15
+     - Starving devices at gm/ID 10 need about 0.2 V, which leaves the drives too little at 0.665 V.
+     - serious
+     - The starving devices keep their 0.1 V. Their matching is not drawn yet.
+     - ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``) and at the slow-cold crossing (``make crossings``). The quadrature rows stay on ``signoff/pending``.
+   * - 16
+     - The calibration measures Kvco only, so an Icp sigma of 5% takes the bandwidth above 7 MHz when calibrated hot and run cold.
+     - serious
+     - Not fixed yet. Icp's sigma is set by the pump's unit sources.
+     - ``pump`` bench's Icp sigma and the model bench at Icp within three sigma are not built, on ``signoff/pending`` as ``icp_spread``.
+   * - 18
+     - In the 7.2 Gb/s bin the loop closes and trims at 3.5 GHz and returns to 3.6 GHz, so C1 charges with the R1·C1 tail after the return.
+     - minor
+     - The preset search aims at the ratio that the loop closes at, and the start-up timing states the settling after the return.
+     - ``make startup-timing``: vctrl's move after the return and the cycles until it lies within 1 mV (``doc/startup.md``), and the ``logic`` bench's cold start at 3.2 GHz through the return.
+

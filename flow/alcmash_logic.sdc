@@ -28,7 +28,7 @@ set_load 4 [all_outputs]
 source /opt/signoff/sdc.tcl
 set reference [at_mean_arrival reference_clock]
 set register_inputs [get_ports {address[*] write_data[*] write_enable reset_n}]
-set reference_outputs [get_ports {read_data[*] band[*] icp[*] trim[*] bias_enable detector_enable psel1 psel0 preset locked cal_fail}]
+set reference_outputs [get_ports {read_data[*] band[*] icp[*] trim[*] bias_enable detector_enable pcode[*] preset locked cal_fail}]
 set_input_delay {*}$reference -max 1600 $register_inputs
 set_input_delay {*}$reference -min 0 $register_inputs
 set_output_delay {*}$reference -max 1600 $reference_outputs

@@ -30,8 +30,8 @@ module alcmash_behavioural #(
     localparam real NOMINAL_PERIOD_FS = 4.0e6;
     localparam int BIAS_CYCLES = 65536;
     localparam int CLOSE_LIMIT = 16384;
-    localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, GAIN = 4'd3, CLOSE = 4'd4, TRIM = 4'd5,
-                           RETURN = 4'd6, LOCKED = 4'd7, FAILED = 4'd8;
+    localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, PRESET = 4'd3, GAIN = 4'd4, CLOSE = 4'd5,
+                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9;
 
     initial begin
         if (CORNER_INDEX < 0)
@@ -72,13 +72,13 @@ module alcmash_behavioural #(
     logic [9:1]  fraction;
     logic [15:0] register_data;
     logic [3:0]  state, fail_state, restarts, band;
-    logic [5:0]  pump_code;
+    logic [5:0]  pump_code, tap;
     logic [4:0]  trim;
-    logic        locked_flag, failed_flag;
+    logic        locked_flag, failed_flag, preset_error;
     // The overrides, pump table and gain target are held and read back, but do not change the model's timing
-    logic        dither, use_table, band_override, pump_override, trim_override;
+    logic        dither, use_table, band_override, pump_override, trim_override, preset_override;
     logic [3:0]  band_setting;
-    logic [5:0]  pump_setting, table_code;
+    logic [5:0]  pump_setting, table_code, tap_setting;
     logic [4:0]  trim_setting;
     logic [7:0]  gain_target;
 
@@ -97,6 +97,8 @@ module alcmash_behavioural #(
         .band(band),
         .pump_code(pump_code),
         .trim(trim),
+        .kept_tap(tap),
+        .tap_at_end(tap == 6'd0 || tap == 6'd63),
         .run(run),
         .fractional(fractional),
         .dither(dither),
@@ -104,15 +106,18 @@ module alcmash_behavioural #(
         .band_override(band_override),
         .pump_override(pump_override),
         .trim_override(trim_override),
+        .preset_override(preset_override),
         .n_integer(n_integer),
         .fraction(fraction),
         .band_setting(band_setting),
         .pump_setting(pump_setting),
         .trim_setting(trim_setting),
+        .tap_setting(tap_setting),
         .gain_target(gain_target),
         .table_band(band),
         .table_code(table_code),
-        .ratio_error(ratio_error)
+        .ratio_error(ratio_error),
+        .preset_error(preset_error)
     );
 
     // Measure the reference period
@@ -127,7 +132,7 @@ module alcmash_behavioural #(
     // Plan the start when run is first seen: the state at each reference edge after the write of run
     int   elapsed;
     int   row;
-    int   state_ends [6];
+    int   state_ends [7];
     int   locked_at;
     int   failed_at;
     logic [3:0] failing_state;
@@ -143,6 +148,7 @@ module alcmash_behavioural #(
             restarts <= 4'd0;
             band <= 4'd0;
             pump_code <= 6'd0;
+            tap <= 6'd32;
             trim <= 5'd0;
             locked_flag <= 1'b0;
             failed_flag <= 1'b0;
@@ -168,20 +174,21 @@ module alcmash_behavioural #(
                 // Time each state from the recorded steps
                 state_ends[0] = 1 + table_value(TARGET_SETTLE, row);
                 state_ends[1] = state_ends[0] + table_value(TARGET_SEARCH, row);
-                state_ends[2] = state_ends[1] + table_value(TARGET_GAIN, row);
-                state_ends[3] = state_ends[2] + table_value(TARGET_CLOSE, row);
-                state_ends[4] = state_ends[3] + table_value(TARGET_TRIM_CYCLES, row);
-                state_ends[5] = state_ends[4] + table_value(TARGET_RETURN_CYCLES, row);
+                state_ends[2] = state_ends[1] + table_value(TARGET_PRESET, row);
+                state_ends[3] = state_ends[2] + table_value(TARGET_GAIN, row);
+                state_ends[4] = state_ends[3] + table_value(TARGET_CLOSE, row);
+                state_ends[5] = state_ends[4] + table_value(TARGET_TRIM_CYCLES, row);
+                state_ends[6] = state_ends[5] + table_value(TARGET_RETURN_CYCLES, row);
                 locked_at = table_value(TARGET_RUN_TO_LOCKED, row);
                 failed_at = 0;
-                if (ratio_error) begin
+                if (ratio_error || preset_error) begin
                     failed_at = 2;
                     failing_state = IDLE;
                 end else if (output_hz < LOWEST_HZ || output_hz > HIGHEST_HZ) begin
                     // Out of range, the band search keeps band 0 or 15 and the loop never locks
                     state_ends[0] = 1 + BIAS_CYCLES;
-                    state_ends[3] = state_ends[2] + CLOSE_LIMIT + 1;
-                    failed_at = state_ends[3] + 1;
+                    state_ends[4] = state_ends[3] + CLOSE_LIMIT + 1;
+                    failed_at = state_ends[4] + 1;
                     failing_state = CLOSE;
                     output_hz = output_hz < LOWEST_HZ ? LOWEST_HZ : HIGHEST_HZ;
                 end
@@ -198,14 +205,15 @@ module alcmash_behavioural #(
                 locked_flag <= elapsed + 1 >= locked_at;
                 restarts <= 4'(table_value(TARGET_RESTARTS, row));
                 band <= 4'(table_value(TARGET_BAND, row));
+                tap <= 6'(table_value(TARGET_TAP, row));
                 pump_code <= 6'(table_value(TARGET_PUMP_CODE, row));
                 trim <= table_value(TARGET_TRIM, row) > 0 ? {1'b1, 4'(table_value(TARGET_TRIM, row))}
                                                             : {1'b0, 4'(-table_value(TARGET_TRIM, row))};
             end else begin
                 running <= 1'b1;
                 state <= elapsed + 1 < state_ends[0] ? SETTLE : elapsed + 1 < state_ends[1] ? SEARCH
-                         : elapsed + 1 < state_ends[2] ? GAIN : elapsed + 1 < state_ends[3] ? CLOSE
-                         : elapsed + 1 < state_ends[4] ? TRIM : RETURN;
+                         : elapsed + 1 < state_ends[2] ? PRESET : elapsed + 1 < state_ends[3] ? GAIN
+                         : elapsed + 1 < state_ends[4] ? CLOSE : elapsed + 1 < state_ends[5] ? TRIM : RETURN;
             end
         end
     end

@@ -1,4 +1,4 @@
-"""Band search and pump code"""
+"""Band search, preset search and pump code"""
 
 from fractions import Fraction
 from numbers import Integral
@@ -6,13 +6,21 @@ from numbers import Integral
 BAND_SETTLE = 32
 BAND_WINDOW = 256
 GAIN_WINDOW = 2048
-GAIN_TARGET = 123
+PRESET_WINDOW = 2048
+# The gain counts' taps lie 28 taps apart, 99.3 mV at tt about the middle tap on the schematic bias block, against
+# 97.6 mV between the two fixed preset levels for which the target was 123, so the target rose by that ratio to 125
+GAIN_TARGET = 125
 HIGHEST_BAND = 15
 LOWEST_CODE = 1
 HIGHEST_CODE = 63
 LOWEST_RATIO = 9
 HIGHEST_RATIO = 24
 WORD_STEPS = 1024
+MIDDLE_TAP = 32
+HIGHEST_TAP = 63
+GAIN_TAPS = 14
+COARSE_BITS = (5, 4, 3, 2)
+FINE_TAPS = 8
 
 
 def check_count(count, name="count"):
@@ -32,6 +40,18 @@ def check_target(n_integer, word):
     return int(n_integer), int(word)
 
 
+def check_ratio(ratio):
+    if isinstance(ratio, bool) or not isinstance(ratio, Integral) or not LOWEST_RATIO <= ratio <= HIGHEST_RATIO:
+        raise ValueError(f"ratio must be an integer {LOWEST_RATIO}..{HIGHEST_RATIO}, not {ratio!r}")
+    return int(ratio)
+
+
+def check_tap(tap, name="tap"):
+    if isinstance(tap, bool) or not isinstance(tap, Integral) or not 0 <= tap <= HIGHEST_TAP:
+        raise ValueError(f"{name} must be a ladder tap 0..{HIGHEST_TAP}, not {tap!r}")
+    return int(tap)
+
+
 def band_target_count(n_integer, word=0):
     """Divider cycles in BAND_WINDOW reference cycles at the target frequency."""
     n_integer, word = check_target(n_integer, word)
@@ -39,7 +59,7 @@ def band_target_count(n_integer, word=0):
 
 
 def choose_band(count_of, n_integer, word=0):
-    """The band that the logic keeps, with count_of(band) the divider cycles in BAND_WINDOW.
+    """The band that the logic keeps, with count_of(band) the divider cycles in BAND_WINDOW at MIDDLE_TAP.
 
     Counts are compared as the logic compares them, count * n_integer * 1024 against
     BAND_WINDOW * (n_integer * 1024 + word), so no rounding enters. When the search keeps no
@@ -71,14 +91,58 @@ def choose_band(count_of, n_integer, word=0):
     return band
 
 
-def pump_code(count_high, count_low, gain_target=GAIN_TARGET):
-    """The pump code from counts over GAIN_WINDOW at psel high and low, rounded half up, held to 1..63.
+def closing_ratio(n_integer, word=0):
+    """The integer ratio at which the loop closes and the preset is searched: N_int, or N_int + 1 when A >= 512."""
+    n_integer, word = check_target(n_integer, word)
+    ratio = n_integer + (word >= WORD_STEPS // 2)
+    if ratio > HIGHEST_RATIO:
+        raise ValueError(f"N_int {n_integer} with A {word} closes at ratio {ratio}, above {HIGHEST_RATIO}")
+    return ratio
 
-    A count at psel high that is not above the one at psel low means no measurable gain, and
+
+def choose_tap(count_of, ratio):
+    """The tap that the logic keeps, and whether it is tap 0 or HIGHEST_TAP, with count_of(tap, window) the
+    divider cycles in `window` reference cycles with the divider at `ratio`.
+
+    At an integer ratio the target count is the window itself, so a tap is at or below the lock point when its
+    count is at most the window. Bits 5 to 2 are searched with BAND_WINDOW counts, whose answer lies less than
+    four taps below the lock point, or less than 1/(BAND_WINDOW * kappa) of vctrl above it. The last three bits
+    then search the FINE_TAPS taps from four below that answer, held inside the ladder, with PRESET_WINDOW
+    counts, and the tap kept is the highest at or below the lock point on those counts. It lies within one tap
+    of the lock point wherever one tap moves a PRESET_WINDOW count by at least 2.
+    """
+    check_ratio(ratio)
+
+    # Search the upper bits with short counts
+    tap = 0
+    for bit in COARSE_BITS:
+        trial = tap | 1 << bit
+        if check_count(count_of(trial, BAND_WINDOW), f"count at tap {trial}") <= BAND_WINDOW:
+            tap = trial
+
+    # Search the window about it with long counts
+    tap = min(max(tap - FINE_TAPS // 2, 0), HIGHEST_TAP + 1 - FINE_TAPS)
+    for bit in (2, 1, 0):
+        trial = tap + (1 << bit)
+        if check_count(count_of(trial, PRESET_WINDOW), f"count at tap {trial}") <= PRESET_WINDOW:
+            tap = trial
+    return tap, tap in (0, HIGHEST_TAP)
+
+
+def gain_taps(tap):
+    """The taps of the gain counts, (low, high): GAIN_TAPS either side of the kept tap, moved inside the ladder."""
+    low = min(max(check_tap(tap) - GAIN_TAPS, 0), HIGHEST_TAP - 2 * GAIN_TAPS)
+    return low, low + 2 * GAIN_TAPS
+
+
+def pump_code(count_high, count_low, gain_target=GAIN_TARGET):
+    """The pump code from counts over GAIN_WINDOW at the high and low gain taps, rounded half up, held to 1..63.
+
+    A count at the high tap that is not above the one at the low tap means no measurable gain, and
     asks for the largest code.
     """
-    count_high = check_count(count_high, "count at psel high")
-    count_low = check_count(count_low, "count at psel low")
+    count_high = check_count(count_high, "count at the high gain tap")
+    count_low = check_count(count_low, "count at the low gain tap")
     gain_target = check_count(gain_target, "gain target")
     if count_high <= count_low:
         return HIGHEST_CODE

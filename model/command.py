@@ -129,8 +129,8 @@ def report(rate, mode, corner, folder=recorded.DATA):
     setting_text = f"N_int {n_integer}" + (f", A {word}" if word is not None else "")
     lines = [f"{NAME}: {rate} Gb/s, {mode} mode, {setting_text}, {ratio * parameters.reference_hz / 1e9:.6f} GHz, "
              f"corner {corner}",
-             f"calibration: band {target['band']}, pump code {target['pump_code']}, trim {target['trim']:+d}, from the "
-             f"RTL sequencer around the {source(corner)}"]
+             f"calibration: band {target['band']}, preset tap {target['tap']}, pump code {target['pump_code']}, trim "
+             f"{target['trim']:+d}, from the RTL sequencer around the {source(corner)}"]
     refused = []
 
     # Give the lock time

@@ -15,6 +15,8 @@ LOWEST_PUMP_CODE = 1
 HIGHEST_PUMP_CODE = 63
 HIGHEST_TRIM = 15
 HIGHEST_BAND = 15
+MIDDLE_TAP = 32
+HIGHEST_TAP = 63
 WORD_BITS = 10
 # The pump's output stage leaves the current to the switch, so up current stops once vcp is this near vdd
 # and down current once vcp is this near ground, judged at the start of each interval between events
@@ -79,6 +81,13 @@ def check_parameters(parameters):
     if not -0.5 < parameters.pump_mismatch < 0.5:
         raise ParameterError(f"pump_mismatch {parameters.pump_mismatch} is outside -0.5..0.5")
 
+    # Keep the ladder inside the supply
+    for tap in (0, HIGHEST_TAP):
+        level = parameters.vpreset_v + (tap - MIDDLE_TAP) * parameters.vpreset_step_v
+        if not 0 < level < parameters.vdd:
+            raise ParameterError(f"vpreset at tap {tap} is {level:.4f} V, outside 0..vdd ({parameters.vdd} V): "
+                                 f"vpreset_step_v {parameters.vpreset_step_v} must be one tap's step")
+
     # Check the oscillator's fit points
     points = parameters.oscillator_vctrl
     if len(points) < 2:
@@ -122,6 +131,15 @@ def check_pump_code(code):
 
 def check_trim_code(code):
     return check_integer(code, "trim_code", -HIGHEST_TRIM, HIGHEST_TRIM)
+
+
+def check_tap(tap):
+    return check_integer(tap, "tap", 0, HIGHEST_TAP)
+
+
+def vpreset(parameters, tap):
+    """vpreset (V) at a ladder tap: vpreset_v at MIDDLE_TAP and vpreset_step_v a tap."""
+    return parameters.vpreset_v + (check_tap(tap) - MIDDLE_TAP) * parameters.vpreset_step_v
 
 
 def check_word(word):
@@ -243,7 +261,7 @@ TIME, VCP, ZERO, VCTRL, PHASE, UP, DN, UP_TIME, DN_TIME, BBPD, REFERENCE_INDEX, 
 STATE_SIZE = 15
 
 # Places in the control array
-PUMP_CODE, TRIM_CODE, PRESET, PSEL, ENABLE, RATIO, RUNNING, SCALE = range(8)
+PUMP_CODE, TRIM_CODE, PRESET, TAP, ENABLE, RATIO, RUNNING, SCALE = range(8)
 CONTROL_SIZE = 8
 
 # Places in the constant array
@@ -321,7 +339,7 @@ def pump_current(state, controls, constants):
 
 @njit
 def held_voltage(controls, constants):
-    return constants[VPRESET] + controls[PSEL] * constants[VPRESET_STEP]
+    return constants[VPRESET] + (controls[TAP] - MIDDLE_TAP) * constants[VPRESET_STEP]
 
 
 @njit
@@ -521,6 +539,14 @@ def filter_after(parameters, vcp, zero, vctrl, current_a, time_s):
     return float(state[VCP]), float(state[ZERO]), float(state[VCTRL])
 
 
+@njit
+def pass_edges(state, controls, constants, fit, modes, edges):
+    seen = 0
+    while seen < edges:
+        if step(state, controls, constants, fit, modes) == REFERENCE:
+            seen += 1
+
+
 Event = namedtuple("Event", "kind time_s up dn bbpd")
 
 
@@ -534,7 +560,7 @@ class EdgeModel:
         self.pump_code = 32
         self.trim_code = 0
         self.preset = True
-        self.psel = 0
+        self.tap = MIDDLE_TAP
         self.detector_enable = False
         self.ratio = 16
         self.running = True
@@ -559,8 +585,6 @@ class EdgeModel:
         p = self.parameters
         if self.band not in self._fits:
             self._fits[check_band(self.band, p)] = fit_array(p, self.band)
-        if self.psel not in (-1, 0, 1):
-            raise ParameterError(f"psel must be -1, 0 or 1, not {self.psel!r}")
         scale = finite_number(self.frequency_scale, "frequency_scale")
         if scale < 0:
             raise ParameterError(f"frequency_scale must not be negative, not {scale}")
@@ -568,7 +592,7 @@ class EdgeModel:
         controls[PUMP_CODE] = check_pump_code(self.pump_code)
         controls[TRIM_CODE] = check_trim_code(self.trim_code)
         controls[PRESET] = 1.0 if self.preset else 0.0
-        controls[PSEL] = self.psel
+        controls[TAP] = check_tap(self.tap)
         controls[ENABLE] = 1.0 if self.detector_enable else 0.0
         controls[RATIO] = check_ratio(self.ratio)
         controls[RUNNING] = 1.0 if self.running else 0.0
@@ -580,6 +604,14 @@ class EdgeModel:
         kind = step(self._state, controls, self._constants, fit, self._modes)
         state = self._state
         return Event(KINDS[kind], float(state[TIME]), int(state[UP]), int(state[DN]), int(state[BBPD]))
+
+    def pass_reference_edges(self, edges):
+        """Take every event, with the controls held, until `edges` reference edges have passed; the last event
+        is the last of those edges."""
+        edges = check_integer(edges, "edges", 0, 10 ** 9)
+        controls, fit = self._control_array()
+        pass_edges(self._state, controls, self._constants, fit, self._modes, edges)
+        return self.state()
 
     def state(self):
         state = self._state
@@ -624,8 +656,11 @@ def run_kernel(state, controls, constants, fit, modes, ratios, cycles, first_ind
 
 
 def run(parameters, cycles, band, pump_code, ratios, trim_code=0, start_error_s=0.0,
-        vcp=None, zero=None, vctrl=None, preset_until_s=0.0):
-    """A long run: reference and divided edges, their errors, vctrl and ring cycles at each reference edge."""
+        vcp=None, zero=None, vctrl=None, preset_until_s=0.0, tap=MIDDLE_TAP):
+    """A long run: reference and divided edges, their errors, vctrl and ring cycles at each reference edge.
+
+    With preset_until_s, vcp is held at the tap's vpreset until then, and the loop then closes.
+    """
     check_parameters(parameters)
     band = check_band(band, parameters)
     cycles = check_integer(cycles, "cycles", 1, 10 ** 9)
@@ -667,6 +702,7 @@ def run(parameters, cycles, band, pump_code, ratios, trim_code=0, start_error_s=
     controls[PUMP_CODE] = check_pump_code(pump_code)
     controls[TRIM_CODE] = check_trim_code(trim_code)
     controls[PRESET] = 1.0 if preset_until_s > 0 else 0.0
+    controls[TAP] = check_tap(tap)
     controls[ENABLE] = 0.0 if preset_until_s > 0 else 1.0
     controls[RATIO] = ratios[0]
     controls[RUNNING] = 1.0

@@ -10,9 +10,9 @@ from . import jitter, loop
 
 DATA = Path(__file__).resolve().parent / "data"
 CORNERS = ("tt", "ss", "ff")
-STEPS = ("reset", "settle", "search", "gain", "close", "trim", "return")
+STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
 TARGET_FIELDS = ("name", "mode", "n_integer", "word", "steps", "locked", "locked_cycles", "locked_us", "tail_cycles",
-                 "band", "pump_code", "trim", "restarts")
+                 "band", "tap", "pump_code", "trim", "restarts")
 
 
 class RecordError(ValueError):
@@ -81,8 +81,10 @@ def check_target(target, where):
     where = f"{where} ({target['name']})"
     if target["mode"] not in ("integer", "fractional"):
         raise RecordError(f"{where}: mode {target['mode']!r} is neither integer nor fractional")
-    for field in ("n_integer", "word", "band", "pump_code", "restarts"):
+    for field in ("n_integer", "word", "band", "tap", "pump_code", "restarts"):
         check_count(target[field], f"{where}: {field}")
+    if target["tap"] > loop.HIGHEST_TAP:
+        raise RecordError(f"{where}: tap {target['tap']} is off the ladder's 0..{loop.HIGHEST_TAP}")
     trim = target["trim"]
     if isinstance(trim, bool) or not isinstance(trim, int) or abs(trim) > loop.HIGHEST_TRIM:
         raise RecordError(f"{where}: trim {trim!r} is not a signed code within ±{loop.HIGHEST_TRIM}")

@@ -19,8 +19,7 @@ module alcmash_logic (
     output logic [4:0]  trim,
     output logic        bias_enable,
     output logic        detector_enable,
-    output logic        psel1,
-    output logic        psel0,
+    output logic [5:0]  pcode,
     output logic        preset,
     output logic [4:0]  ratio,
     output logic        locked,
@@ -28,21 +27,23 @@ module alcmash_logic (
 );
 
     logic        run, fractional, dither, use_table, band_override, pump_override, trim_override, ratio_error;
+    logic        preset_override, preset_error, tap_at_end;
     logic [4:0]  n_integer;
     logic [9:1]  fraction;
     logic [3:0]  band_setting;
     logic [5:0]  pump_setting, table_code, measured_code;
     logic [4:0]  trim_setting, trimmed;
+    logic [5:0]  tap_setting;
     logic [7:0]  gain_target;
     logic [3:0]  state, restarts, fail_state;
 
-    logic        search_start, gain_start, load_band, search_done, search_fail;
+    logic        search_start, preset_start, gain_start, load_band, load_tap, search_done, search_fail;
     logic        count_start, count_done, count_stopped;
     logic [11:0] count_window;
     logic [13:0] count;
     logic        trim_start, trim_done, trim_fail;
     logic        lock_enable, lock_clear, lock, window_bad, stopped, slip;
-    logic        trimming, fraction_on;
+    logic        at_closing_ratio, fraction_on;
 
     regs registers (
         .clock(reference_clock),
@@ -59,6 +60,8 @@ module alcmash_logic (
         .band(band),
         .pump_code(icp),
         .trim(trim),
+        .kept_tap(pcode),
+        .tap_at_end(tap_at_end),
         .run(run),
         .fractional(fractional),
         .dither(dither),
@@ -66,15 +69,18 @@ module alcmash_logic (
         .band_override(band_override),
         .pump_override(pump_override),
         .trim_override(trim_override),
+        .preset_override(preset_override),
         .n_integer(n_integer),
         .fraction(fraction),
         .band_setting(band_setting),
         .pump_setting(pump_setting),
         .trim_setting(trim_setting),
+        .tap_setting(tap_setting),
         .gain_target(gain_target),
         .table_band(band),
         .table_code(table_code),
-        .ratio_error(ratio_error)
+        .ratio_error(ratio_error),
+        .preset_error(preset_error)
     );
 
     sequencer sequencer (
@@ -82,15 +88,19 @@ module alcmash_logic (
         .reset_n(reset_n),
         .run(run),
         .ratio_error(ratio_error),
+        .preset_error(preset_error),
         .use_table(use_table),
         .band_override(band_override),
+        .preset_override(preset_override),
         .pump_override(pump_override),
         .trim_override(trim_override),
         .pump_setting(pump_setting),
         .table_code(table_code),
         .search_start(search_start),
+        .preset_start(preset_start),
         .gain_start(gain_start),
         .load_band(load_band),
+        .load_tap(load_tap),
         .search_done(search_done),
         .search_fail(search_fail),
         .measured_code(measured_code),
@@ -106,7 +116,7 @@ module alcmash_logic (
         .bias_enable(bias_enable),
         .preset(preset),
         .detector_enable(detector_enable),
-        .trimming(trimming),
+        .at_closing_ratio(at_closing_ratio),
         .fraction_on(fraction_on),
         .pump_code(icp),
         .locked(locked),
@@ -116,14 +126,17 @@ module alcmash_logic (
         .fail_state(fail_state)
     );
 
-    // Search at N_int with the fraction as the target
+    // Search the band at N_int with the fraction as the target, and the preset at the closing ratio
     band_search band_search (
         .clock(reference_clock),
         .reset_n(reset_n),
         .start_search(search_start),
+        .start_preset(preset_start),
         .start_gain(gain_start),
         .load_band(load_band),
+        .load_tap(load_tap),
         .band_preset(band_setting),
+        .tap_preset(tap_setting),
         .n_integer(n_integer),
         .word(fractional ? {fraction, 1'b1} : 10'd0),
         .gain_target(gain_target),
@@ -133,8 +146,8 @@ module alcmash_logic (
         .count_stopped(count_stopped),
         .count(count),
         .band(band),
-        .psel1(psel1),
-        .psel0(psel0),
+        .tap(pcode),
+        .tap_at_end(tap_at_end),
         .pump_code(measured_code),
         .done(search_done),
         .fail(search_fail)
@@ -178,7 +191,7 @@ module alcmash_logic (
     logic step_divided, fraction_divided;
     logic [4:0] modulator_integer;
 
-    assign step_request = trimming && fractional && fraction[9];
+    assign step_request = at_closing_ratio && fractional && fraction[9];
 
     synchroniser step_synchroniser (
         .clock(divided_clock),
@@ -210,7 +223,7 @@ module alcmash_logic (
         end
     end
 
-    // Trim at the integer nearest the programmed ratio
+    // Search the preset, measure the gain and trim at the integer nearest the programmed ratio
     assign modulator_integer = n_integer + {4'd0, step_divided};
 
     mash111 modulator (

@@ -1,17 +1,21 @@
-// Band search and gain measurement
+// Band search, preset search and gain measurement
 `timescale 1ps / 1ps
 
 module band_search #(
     parameter int SETTLE = 32,
     parameter int BAND_WINDOW = 256,
+    parameter int PRESET_WINDOW = 2048,
     parameter int GAIN_WINDOW = 2048
 ) (
     input  logic        clock,
     input  logic        reset_n,
     input  logic        start_search,
+    input  logic        start_preset,
     input  logic        start_gain,
     input  logic        load_band,
+    input  logic        load_tap,
     input  logic [3:0]  band_preset,
+    input  logic [5:0]  tap_preset,
     input  logic [4:0]  n_integer,
     input  logic [9:0]  word,
     input  logic [7:0]  gain_target,
@@ -21,8 +25,8 @@ module band_search #(
     input  logic        count_stopped,
     input  logic [13:0] count,
     output logic [3:0]  band,
-    output logic        psel1,
-    output logic        psel0,
+    output logic [5:0]  tap,
+    output logic        tap_at_end,
     output logic [5:0]  pump_code,
     output logic        done,
     output logic        fail
@@ -30,14 +34,16 @@ module band_search #(
 
     localparam logic [2:0] IDLE = 3'd0, SETTLING = 3'd1, COUNTING = 3'd2, MULTIPLYING = 3'd3, DECIDING = 3'd4,
                            DIVIDING = 3'd5;
-    localparam logic [2:0] TRIAL = 3'd0, ZERO = 3'd1, NEIGHBOUR = 3'd2, HIGH = 3'd3, LOW = 3'd4;
+    localparam logic [2:0] TRIAL = 3'd0, ZERO = 3'd1, NEIGHBOUR = 3'd2, HIGH = 3'd3, LOW = 3'd4, COARSE = 3'd5,
+                           FINE = 3'd6;
     localparam logic [11:0] LAST_SETTLE = 12'(SETTLE - 1);
     localparam logic [3:0] HIGHEST_BAND = 4'd15;
     localparam logic [5:0] HIGHEST_CODE = 6'd63;
     localparam logic [5:0] LOWEST_CODE = 6'd1;
-
-    // Select vpreset's level as the bias block decodes psel1, psel0
-    localparam logic [1:0] MIDDLE = 2'b00, HIGH_LEVEL = 2'b01, LOW_LEVEL = 2'b10;
+    localparam logic [5:0] MIDDLE_TAP = 6'd32;
+    localparam logic [5:0] HIGHEST_TAP = 6'd63;
+    localparam logic [5:0] GAIN_TAPS = 6'd14;
+    localparam logic [5:0] GAIN_SPAN = 2 * GAIN_TAPS;
 
     logic [2:0]  state;
     logic [2:0]  step;
@@ -46,7 +52,7 @@ module band_search #(
     logic [3:0]  kept;
     logic        kept_valid;
     logic [21:0] kept_distance;
-    logic [1:0]  psel;
+    logic [5:0]  kept_tap;
 
     // Hold the high count, then its difference from the low count with the borrow on top
     logic [14:0] count_high;
@@ -98,8 +104,31 @@ module band_search #(
 
     assign takes = 27'(accumulator) >= operand;
 
-    assign {psel1, psel0} = psel;
-    assign count_window = step == HIGH || step == LOW ? 12'(GAIN_WINDOW) : 12'(BAND_WINDOW);
+    // Keep a tap whose count is at most the window
+    // At the integer ratio where the loop closes, the target count is the window itself.
+    logic       fits;
+    logic [5:0] tap_next;
+    logic [3:0] window_base;
+
+    assign fits = step == FINE ? count <= 14'(PRESET_WINDOW) : count <= 14'(BAND_WINDOW);
+    assign tap_next = fits ? tap : kept_tap;
+
+    // Open the long counts' window four taps below the short counts' answer, a multiple of four
+    assign window_base = tap_next[5:2] == '0 ? '0 : tap_next[5:2] - 4'd1;
+
+    // Place the high gain tap above the kept tap, inside the ladder, and the low one the span below it
+    logic [5:0] gain_high;
+
+    assign gain_high = kept_tap < GAIN_TAPS ? GAIN_SPAN
+                     : kept_tap > HIGHEST_TAP - GAIN_TAPS ? HIGHEST_TAP : kept_tap + GAIN_TAPS;
+
+    always_comb begin
+        case (step)
+            HIGH, LOW: count_window = 12'(GAIN_WINDOW);
+            FINE: count_window = 12'(PRESET_WINDOW);
+            default: count_window = 12'(BAND_WINDOW);
+        endcase
+    end
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -111,8 +140,10 @@ module band_search #(
             kept <= '0;
             kept_valid <= 1'b0;
             kept_distance <= '0;
+            kept_tap <= MIDDLE_TAP;
+            tap <= MIDDLE_TAP;
+            tap_at_end <= 1'b0;
             count_high <= '0;
-            psel <= MIDDLE;
             accumulator <= '0;
             operand <= '0;
             multiplier <= '0;
@@ -136,14 +167,27 @@ module band_search #(
                         band <= 4'b1000;
                         kept <= '0;
                         kept_valid <= 1'b0;
-                        psel <= MIDDLE;
+                        tap <= MIDDLE_TAP;
+                    end else if (start_preset) begin
+                        // The first trial is the middle tap, where the band search or its override left vpreset.
+                        state <= SETTLING;
+                        timer <= LAST_SETTLE;
+                        step <= COARSE;
+                        kept_tap <= '0;
+                        bit_index <= 2'd3;
+                        tap_at_end <= 1'b0;
                     end else if (start_gain) begin
                         state <= SETTLING;
                         timer <= LAST_SETTLE;
                         step <= HIGH;
-                        psel <= HIGH_LEVEL;
+                        tap <= gain_high;
                     end else if (load_band) begin
                         band <= band_preset;
+                        tap <= MIDDLE_TAP;
+                    end else if (load_tap) begin
+                        kept_tap <= tap_preset;
+                        tap <= tap_preset;
+                        tap_at_end <= 1'b0;
                     end
                 end
 
@@ -161,16 +205,17 @@ module band_search #(
                 COUNTING: begin
                     if (count_stopped) begin
                         state <= IDLE;
-                        psel <= MIDDLE;
                         fail <= 1'b1;
                     end else if (count_done) begin
                         accumulator <= '0;
-                        if (step == HIGH) begin
+                        if (step == COARSE || step == FINE) begin
+                            state <= DECIDING;
+                        end else if (step == HIGH) begin
                             state <= SETTLING;
                             timer <= LAST_SETTLE;
                             count_high <= 15'(count);
                             step <= LOW;
-                            psel <= LOW_LEVEL;
+                            tap <= tap - GAIN_SPAN;
                         end else if (step == LOW) begin
                             state <= MULTIPLYING;
                             count_high <= count_difference;
@@ -195,10 +240,39 @@ module band_search #(
                         state <= DECIDING;
                 end
 
+                // Judge the preset trials on the count itself, which the counter holds until its next window
                 DECIDING: begin
                     state <= SETTLING;
                     timer <= LAST_SETTLE;
                     case (step)
+
+                        // Search tap bits 5 to 2 with short counts, then the eight taps from four below
+                        COARSE: begin
+                            if (bit_index != 2'd0) begin
+                                kept_tap <= tap_next;
+                                bit_index <= bit_index - 2'd1;
+                                tap <= tap_next | (6'd2 << bit_index);
+                            end else begin
+                                step <= FINE;
+                                bit_index <= 2'd2;
+                                kept_tap <= {window_base, 2'b00};
+                                tap <= tap_next[5:2] == '0 ? 6'd4 : tap_next;
+                            end
+                        end
+
+                        // Search the last three bits with long counts
+                        FINE: begin
+                            kept_tap <= tap_next;
+                            if (bit_index != 2'd0) begin
+                                bit_index <= bit_index - 2'd1;
+                                tap <= tap_next + {4'd0, 2'd1 << (bit_index - 2'd1)};
+                            end else begin
+                                state <= IDLE;
+                                tap <= tap_next;
+                                tap_at_end <= tap_next == '0 || tap_next == HIGHEST_TAP;
+                                done <= 1'b1;
+                            end
+                        end
 
                         // Keep a trial at or below the target
                         TRIAL: begin
@@ -239,7 +313,7 @@ module band_search #(
 
                         // Divide the gain counts into the pump code
                         default: begin
-                            psel <= MIDDLE;
+                            tap <= kept_tap;
                             if (no_gain) begin
                                 state <= IDLE;
                                 pump_code <= HIGHEST_CODE;

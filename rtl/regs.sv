@@ -20,6 +20,8 @@ module regs (
     input  logic [3:0]  band,
     input  logic [5:0]  pump_code,
     input  logic [4:0]  trim,
+    input  logic [5:0]  kept_tap,
+    input  logic        tap_at_end,
 
     output logic        run,
     output logic        fractional,
@@ -28,25 +30,35 @@ module regs (
     output logic        band_override,
     output logic        pump_override,
     output logic        trim_override,
+    output logic        preset_override,
     output logic [4:0]  n_integer,
     output logic [9:1]  fraction,
     output logic [3:0]  band_setting,
     output logic [5:0]  pump_setting,
     output logic [4:0]  trim_setting,
+    output logic [5:0]  tap_setting,
     output logic [7:0]  gain_target,
     input  logic [3:0]  table_band,
     output logic [5:0]  table_code,
-    output logic        ratio_error
+    output logic        ratio_error,
+    output logic        preset_error
 );
 
     localparam logic [4:0] CONTROL = 5'h00, INTEGER = 5'h01, FRACTION = 5'h02, BAND = 5'h03, PUMP = 5'h04,
-                           TRIM = 5'h05, GAIN = 5'h06, STATUS = 5'h07, RESULT = 5'h08;
+                           TRIM = 5'h05, GAIN = 5'h06, STATUS = 5'h07, RESULT = 5'h08, PRESET = 5'h09,
+                           TAP = 5'h0A;
 
     logic [5:0] pump_table [16];
-    logic [6:0] control;
+    logic [7:0] control;
+    logic [6:0] preset_setting;
 
-    assign {trim_override, pump_override, band_override, use_table, dither, fractional, run} = control;
+    assign {preset_override, trim_override, pump_override, band_override, use_table, dither, fractional, run} = control;
     assign table_code = pump_table[table_band];
+
+    // Flag a preset override off the ladder
+    // The field holds up to 127, so a tap above 63 is seen and refused rather than wrapped onto the ladder.
+    assign tap_setting = preset_setting[5:0];
+    assign preset_error = preset_override && preset_setting[6];
 
     // Flag a ratio that the divider cannot hold
     // The modulator swings the ratio from N_int - 3 to N_int + 4, and the divider holds 9 to 24.
@@ -56,24 +68,26 @@ module regs (
     // Write the settings
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            control <= 7'b0000100;
+            control <= 8'b00000100;
             n_integer <= 5'd16;
             fraction <= '0;
             band_setting <= 4'd8;
             pump_setting <= 6'd32;
             trim_setting <= '0;
-            gain_target <= 8'd123;
+            gain_target <= 8'd125;
+            preset_setting <= 7'd32;
             for (int band_index = 0; band_index < 16; band_index++)
                 pump_table[band_index] <= 6'd32;
         end else if (write_enable) begin
             case (address)
-                CONTROL: control <= write_data[6:0];
+                CONTROL: control <= write_data[7:0];
                 INTEGER: n_integer <= write_data[4:0];
                 FRACTION: fraction <= write_data[9:1];
                 BAND: band_setting <= write_data[3:0];
                 PUMP: pump_setting <= write_data[5:0];
                 TRIM: trim_setting <= write_data[4:0];
                 GAIN: gain_target <= write_data[7:0];
+                PRESET: preset_setting <= write_data[6:0];
                 default:
                     if (address[4])
                         pump_table[address[3:0]] <= write_data[5:0];
@@ -90,15 +104,17 @@ module regs (
 
     always_comb begin
         case (address)
-            CONTROL: read_data = {9'd0, control};
+            CONTROL: read_data = {8'd0, control};
             INTEGER: read_data = {11'd0, n_integer};
             FRACTION: read_data = {6'd0, fraction, 1'b1};
             BAND: read_data = {12'd0, band_setting};
             PUMP: read_data = {10'd0, pump_setting};
             TRIM: read_data = {11'd0, trim_setting};
             GAIN: read_data = {8'd0, gain_target};
-            STATUS: read_data = {restarts, fail_state, state, 1'b0, ratio_error, cal_fail, locked};
+            STATUS: read_data = {restarts, fail_state, state, tap_at_end, ratio_error, cal_fail, locked};
             RESULT: read_data = {1'b0, trim, pump_code, band};
+            PRESET: read_data = {9'd0, preset_setting};
+            TAP: read_data = {8'd0, preset_error, tap_at_end, kept_tap};
             default: read_data = in_table ? {10'd0, table_entry} : 16'd0;
         endcase
     end

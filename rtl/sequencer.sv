@@ -6,6 +6,7 @@
 module sequencer #(
     parameter int BIAS_CYCLES = 65536,
     parameter int SEARCH_LIMIT = 4096,
+    parameter int PRESET_LIMIT = 16384,
     parameter int GAIN_LIMIT = 8192,
     parameter int CLOSE_LIMIT = 16384,
     parameter int TRIM_LIMIT = 8192,
@@ -17,16 +18,20 @@ module sequencer #(
 
     input  logic       run,
     input  logic       ratio_error,
+    input  logic       preset_error,
     input  logic       use_table,
     input  logic       band_override,
+    input  logic       preset_override,
     input  logic       pump_override,
     input  logic       trim_override,
     input  logic [5:0] pump_setting,
     input  logic [5:0] table_code,
 
     output logic       search_start,
+    output logic       preset_start,
     output logic       gain_start,
     output logic       load_band,
+    output logic       load_tap,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [5:0] measured_code,
@@ -45,7 +50,7 @@ module sequencer #(
     output logic       bias_enable,
     output logic       preset,
     output logic       detector_enable,
-    output logic       trimming,
+    output logic       at_closing_ratio,
     output logic       fraction_on,
     output logic [5:0] pump_code,
     output logic       locked,
@@ -55,8 +60,8 @@ module sequencer #(
     output logic [3:0] fail_state
 );
 
-    localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, GAIN = 4'd3, CLOSE = 4'd4, TRIM = 4'd5,
-                           RETURN = 4'd6, LOCKED = 4'd7, FAILED = 4'd8;
+    localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, PRESET = 4'd3, GAIN = 4'd4, CLOSE = 4'd5,
+                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9;
 
     logic [15:0] timer, limit;
     logic        entering, expired, loss, measure;
@@ -68,6 +73,7 @@ module sequencer #(
         case (state)
             SETTLE: limit = 16'(BIAS_CYCLES - 1);
             SEARCH: limit = 16'(SEARCH_LIMIT);
+            PRESET: limit = 16'(PRESET_LIMIT);
             GAIN: limit = 16'(GAIN_LIMIT);
             CLOSE: limit = 16'(CLOSE_LIMIT);
             TRIM: limit = 16'(TRIM_LIMIT);
@@ -81,6 +87,8 @@ module sequencer #(
     assign measure = !(use_table || pump_override);
     assign search_start = state == SEARCH && entering && !band_override;
     assign load_band = state == SEARCH && entering && band_override;
+    assign preset_start = state == PRESET && entering && !preset_override;
+    assign load_tap = state == PRESET && entering && preset_override;
     assign gain_start = state == GAIN && entering && measure;
     assign trim_start = state == TRIM && entering;
     assign lock_clear = (state == CLOSE || state == RETURN) && entering;
@@ -104,9 +112,9 @@ module sequencer #(
             end else begin
                 case (state)
 
-                    // Refuse a ratio that the divider cannot hold
+                    // Refuse a ratio that the divider cannot hold, or a tap off the ladder
                     IDLE: begin
-                        state <= ratio_error ? FAILED : SETTLE;
+                        state <= ratio_error || preset_error ? FAILED : SETTLE;
                         timer <= '0;
                         restarts <= '0;
                         fail_state <= '0;
@@ -123,11 +131,29 @@ module sequencer #(
                     // Find the band
                     SEARCH: begin
                         if (band_override && entering) begin
-                            state <= GAIN;
+                            state <= PRESET;
                             timer <= '0;
                         end else if (search_fail || expired) begin
                             state <= FAILED;
                             fail_state <= SEARCH;
+                        end else if (search_done) begin
+                            state <= PRESET;
+                            timer <= '0;
+                        end
+                    end
+
+                    // Search the preset tap at the closing ratio
+                    // An override written off the ladder after the start fails here, as it would have at the start.
+                    PRESET: begin
+                        if (preset_override && entering && preset_error) begin
+                            state <= FAILED;
+                            fail_state <= PRESET;
+                        end else if (preset_override && entering) begin
+                            state <= GAIN;
+                            timer <= '0;
+                        end else if (search_fail || expired) begin
+                            state <= FAILED;
+                            fail_state <= PRESET;
                         end else if (search_done) begin
                             state <= GAIN;
                             timer <= '0;
@@ -219,7 +245,7 @@ module sequencer #(
             bias_enable <= 1'b0;
             preset <= 1'b1;
             detector_enable <= 1'b0;
-            trimming <= 1'b0;
+            at_closing_ratio <= 1'b0;
             fraction_on <= 1'b0;
             locked <= 1'b0;
             cal_fail <= 1'b0;
@@ -227,7 +253,7 @@ module sequencer #(
             bias_enable <= state != IDLE && state != FAILED;
             preset <= !lock_enable;
             detector_enable <= lock_enable;
-            trimming <= state == CLOSE || state == TRIM;
+            at_closing_ratio <= state == PRESET || state == GAIN || state == CLOSE || state == TRIM;
             fraction_on <= state == RETURN || state == LOCKED;
             locked <= state == LOCKED;
             cal_fail <= state == FAILED;

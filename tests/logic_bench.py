@@ -20,6 +20,7 @@ from model import calibration, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILE = Path(os.environ.get("LOGIC_CASE", ROOT / "tests" / "cases" / "loop_typical.json"))
+SLOW_CASE_FILE = Path(os.environ.get("LOGIC_SLOW_CASE", ROOT / "tests" / "cases" / "loop_slow.json"))
 RESULTS_FILE = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 
 REFERENCE_HZ = 250e6
@@ -28,28 +29,25 @@ HALF_PS = PERIOD_PS // 2
 DIVIDED_HIGH_PS = 500
 
 # Registers
-CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT = range(9)
+CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT, PRESET, TAP = range(11)
 TABLE = 0x10
-RUN, FRACTIONAL, DITHER, USE_TABLE, BAND_OVERRIDE, PUMP_OVERRIDE, TRIM_OVERRIDE = (1 << k for k in range(7))
-STATES = ("idle", "settle", "search", "gain", "close", "trim", "return", "locked", "failed")
-SEARCH, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED = 2, 3, 4, 5, 6, 7, 8
+RUN, FRACTIONAL, DITHER, USE_TABLE, BAND_OVERRIDE, PUMP_OVERRIDE, TRIM_OVERRIDE, PRESET_OVERRIDE = (
+    1 << k for k in range(8))
+STATES = ("idle", "settle", "search", "preset", "gain", "close", "trim", "return", "locked", "failed")
+SEARCH, PRESET_STATE, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED = range(2, 10)
+COUNT_KINDS = {SEARCH: "band", PRESET_STATE: "preset", GAIN_STATE: "gain"}
 
 # Sequencer limits in reference cycles, as rtl/sequencer.sv sets them
 BIAS_CYCLES = 65536
-LIMITS = {SEARCH: 4096, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384}
+LIMITS = {SEARCH: 4096, PRESET_STATE: 16384, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384}
 LOCK_WINDOW = 1024
 RETURN_TIMEOUT = 16
 HANDSHAKE = 8
+SETTLE_STATE = 1
+# The bias wait is clocked without the model until this many reference cycles before its end
+SKIPPED_WAIT_MARGIN = 64
 FREQUENCY_PPM = 10
 SWEEP_SEED = 5
-
-
-def psel_value(psel1, psel0):
-    """The model's psel from the two select bits as the bias block decodes them: 00 and 11 middle, 01 high, 10 low."""
-    try:
-        return {(0, 1): 1, (1, 1): 0, (1, 0): -1, (0, 0): 0}[(psel1, psel0)]
-    except KeyError:
-        raise ValueError(f"psel bits {psel1}, {psel0} are not bits") from None
 
 
 def trim_value(bits):
@@ -95,8 +93,8 @@ class Checks:
             results.write(json.dumps(dict(case=self.case, figure=name, value=value)) + "\n")
 
 
-def load_case():
-    return loop.load_parameters(CASE_FILE)
+def load_case(path=None):
+    return loop.load_parameters(CASE_FILE if path is None else path)
 
 
 class Loop:
@@ -123,6 +121,8 @@ class Loop:
         self.on_reference = None
         self.loss_causes = []
         self.preset_release = None
+        self.wait_skipped = False
+        self.detector = (0, 0, 0)
 
     async def start(self):
         """Reset the logic with both clocks low, and release reset between reference edges."""
@@ -177,9 +177,10 @@ class Loop:
         elif event.kind == "divided":
             dut.divided_clock.value = 1
             heapq.heappush(self.falls, (moment + DIVIDED_HIGH_PS, "divided"))
-        dut.up.value = event.up
-        dut.dn.value = event.dn
-        dut.bbpd.value = event.bbpd
+        detector = (event.up, event.dn, event.bbpd)
+        if detector != self.detector:
+            dut.up.value, dut.dn.value, dut.bbpd.value = detector
+            self.detector = detector
         await ReadOnly()
 
         if event.kind == "reference":
@@ -211,7 +212,7 @@ class Loop:
         if model.preset and not preset and self.preset_release is None:
             self.preset_release = model.state()["vctrl"]
         model.preset = preset
-        model.psel = psel_value(int(dut.psel1.value), int(dut.psel0.value))
+        model.tap = int(dut.pcode.value)
         model.detector_enable = bool(int(dut.detector_enable.value))
         self.bias = bool(int(dut.bias_enable.value))
         model.running = self.ring_runs and self.bias
@@ -229,7 +230,8 @@ class Loop:
             if causes:
                 self.loss_causes.append((self.reference_count, causes))
         if int(dut.count_done.value):
-            self.counts.append((model.band, model.psel, int(dut.count_window.value), int(dut.count.value)))
+            self.counts.append((COUNT_KINDS.get(state), model.band, model.tap, int(dut.count_window.value),
+                                int(dut.count.value), model.ratio))
 
     async def run(self, cycles, until=None):
         """Step for up to `cycles` reference cycles, or until until(self) holds at a reference edge."""
@@ -238,7 +240,43 @@ class Loop:
             event = await self.step()
             if event.kind == "reference" and until is not None and until(self):
                 return True
+            if event.kind == "reference" and self.state == SETTLE_STATE and not self.wait_skipped:
+                await self.skip_bias_wait(last)
         return False
+
+    async def skip_bias_wait(self, last):
+        """Clock the reference alone through most of the bias wait, and step the model to the same edge.
+
+        Nothing in the logic or the model acts while the sequencer waits for the bias, so the logic sees no divided
+        edge then, and a free-running clock takes the place of four fifths of a cold start's events.
+        """
+        dut = self.dut
+        self.wait_skipped = True
+        cycles = min(self.entered(SETTLE_STATE) + BIAS_CYCLES - SKIPPED_WAIT_MARGIN, last) - self.reference_count
+        if cycles <= 0 or self.writes:
+            return
+
+        # Let the clocks fall, then run the reference from its next rising edge
+        while self.falls:
+            fall, kind = heapq.heappop(self.falls)
+            await self.advance(fall)
+            if kind == "reference":
+                dut.reference_clock.value = 0
+                dut.write_enable.value = 0
+            else:
+                dut.divided_clock.value = 0
+        now = int(get_sim_time("ps"))
+        clock = Clock(dut.reference_clock, PERIOD_PS, unit="ps", impl="gpi")
+        clock.start(start_high=False)
+        await Timer(cycles * PERIOD_PS - HALF_PS // 2, "ps")
+        clock.stop()
+        heapq.heappush(self.falls, (now + cycles * PERIOD_PS, "reference"))
+
+        # Step the model over the same reference edges
+        self.model.pass_reference_edges(cycles)
+        self.reference_count += cycles
+        await ReadOnly()
+        self.copy_controls()
 
     def locked(self):
         return int(self.dut.locked.value) == 1
@@ -263,38 +301,83 @@ def program(bench, n_integer, word, fractional, extra=0):
     bench.write(CONTROL, RUN | DITHER | (FRACTIONAL if fractional else 0) | extra)
 
 
-def ideal_count(parameters, band, psel, window, n_integer, scale=1.0):
-    """Divider cycles in `window` reference cycles with vcp held at its preset level, from the model's fit."""
-    vctrl = parameters.vpreset_v + psel * parameters.vpreset_step_v
-    return window * float(loop.frequency(parameters, band, vctrl)) * scale / (n_integer * parameters.reference_hz)
+def ideal_count(parameters, band, tap, window, ratio, scale=1.0):
+    """Divider cycles in `window` reference cycles with vcp held at the tap's vpreset, from the model's fit."""
+    vctrl = loop.vpreset(parameters, tap)
+    return window * float(loop.frequency(parameters, band, vctrl)) * scale / (ratio * parameters.reference_hz)
 
 
-def check_calibration(checks, parameters, counts, n_integer, word, band, code, scale=1.0):
-    """Counts within one of the model's, and the band and code that model/calibration.py gives for them."""
-    for counted_band, psel, window, count in counts:
-        exact = ideal_count(parameters, counted_band, psel, window, n_integer, scale)
-        checks.check(abs(count - exact) < 1 + 1e-9,
-                     f"count of band {counted_band} at psel {psel} over {window} is {count}, model {exact:.2f}")
+def lock_tap(parameters, band, ratio, scale=1.0):
+    """The model's lock point at an integer ratio as a tap of the ladder, fractional and possibly off its ends."""
+    vctrl = loop.lock_voltage(parameters, band, ratio * parameters.reference_hz / scale)
+    return calibration.MIDDLE_TAP + (vctrl - parameters.vpreset_v) / parameters.vpreset_step_v
+
+
+def model_counts(parameters, n_integer, word, scale=1.0):
+    """Band, tap and code that model/calibration.py keeps on the model's own counts, each floored."""
+    band = calibration.choose_band(
+        lambda b: math.floor(ideal_count(parameters, b, calibration.MIDDLE_TAP, calibration.BAND_WINDOW, n_integer,
+                                         scale)), n_integer, word)
+    ratio = calibration.closing_ratio(n_integer, word)
+    tap, _ = calibration.choose_tap(
+        lambda t, window: math.floor(ideal_count(parameters, band, t, window, ratio, scale)), ratio)
+    low, high = calibration.gain_taps(tap)
+    code = calibration.pump_code(
+        math.floor(ideal_count(parameters, band, high, calibration.GAIN_WINDOW, ratio, scale)),
+        math.floor(ideal_count(parameters, band, low, calibration.GAIN_WINDOW, ratio, scale)))
+    return band, tap, code
+
+
+def check_calibration(checks, parameters, counts, n_integer, word, band, tap, code, scale=1.0):
+    """Counts within one of the model's, the choices of model/calibration.py on them, and the kept tap's place."""
+    ratio = calibration.closing_ratio(n_integer, word)
+    for kind, counted_band, counted_tap, window, count, counted_ratio in counts:
+        exact = ideal_count(parameters, counted_band, counted_tap, window, counted_ratio, scale)
+        checks.check(abs(count - exact) < 1 + 1e-9, f"{kind} count of band {counted_band} at tap {counted_tap} over "
+                     f"{window} at ratio {counted_ratio} is {count}, model {exact:.2f}")
+    ratios = {kind: sorted({entry[5] for entry in counts if entry[0] == kind}) for kind in ("band", "preset", "gain")}
+    checks.check(ratios["band"] in ([], [n_integer]) and ratios["preset"] in ([], [ratio])
+                 and ratios["gain"] in ([], [ratio]), f"counted at ratios {ratios}, the band at {n_integer} and the "
+                 f"preset and gain at {ratio}")
 
     # Take the calibration's choice from the logic's own counts
-    chosen, expected = calibration_choice(counts, n_integer, word)
+    chosen, chosen_tap, expected = calibration_choice(counts, n_integer, word)
     checks.check(chosen == band, f"band {band}, calibration.choose_band gives {chosen} from the same counts")
+    checks.check(chosen_tap == tap, f"tap {tap}, calibration.choose_tap gives {chosen_tap} from the same counts")
     checks.check(expected == code, f"pump code {code}, calibration.pump_code gives {expected} from the same counts")
 
     # Take the choice from the model's counts
-    ideal = calibration.choose_band(
-        lambda b: math.floor(ideal_count(parameters, b, 0, calibration.BAND_WINDOW, n_integer, scale)),
-        n_integer, word)
-    ideal_code = calibration.pump_code(
-        math.floor(ideal_count(parameters, band, 1, calibration.GAIN_WINDOW, n_integer, scale)),
-        math.floor(ideal_count(parameters, band, -1, calibration.GAIN_WINDOW, n_integer, scale)))
+    ideal, _, _ = model_counts(parameters, n_integer, word, scale)
     # Accept the other band only at a tie, where a count's quantisation of one cycle decides between the two
-    target = calibration.BAND_WINDOW * (n_integer * calibration.WORD_STEPS + word) / (n_integer * calibration.WORD_STEPS)
-    distance = {b: abs(ideal_count(parameters, b, 0, calibration.BAND_WINDOW, n_integer, scale) - target) for b in {ideal, band}}
+    target = calibration.band_target_count(n_integer, word)
+    distance = {b: abs(ideal_count(parameters, b, calibration.MIDDLE_TAP, calibration.BAND_WINDOW, n_integer, scale)
+                       - target) for b in {ideal, band}}
     tied = abs(distance[ideal] - distance[band]) <= 1
     tie_note = f", a tie: {distance[band]:.2f} and {distance[ideal]:.2f} counts from the target" if ideal != band and tied else ""
     checks.check(ideal == band or tied, f"band {band}, calibration.choose_band gives {ideal} from the model's counts{tie_note}")
+    low, high = calibration.gain_taps(tap)
+    ideal_code = calibration.pump_code(
+        math.floor(ideal_count(parameters, band, high, calibration.GAIN_WINDOW, ratio, scale)),
+        math.floor(ideal_count(parameters, band, low, calibration.GAIN_WINDOW, ratio, scale)))
     checks.check(abs(ideal_code - code) <= 1, f"pump code {code}, {ideal_code} from the model's counts")
+
+    # Place the kept tap against the lock point
+    return check_tap(checks, parameters, band, tap, ratio, scale)
+
+
+def check_tap(checks, parameters, band, tap, ratio, scale=1.0):
+    """The kept tap within one tap of the model's lock point, or at the ladder's end beyond which it lies."""
+    try:
+        point = lock_tap(parameters, band, ratio, scale)
+    except loop.ParameterError as error:
+        checks.check(False, f"tap {tap}: band {band} has no lock point at ratio {ratio} ({error})")
+        return None
+    distance = tap - point
+    beyond = point > calibration.HIGHEST_TAP and tap == calibration.HIGHEST_TAP or point < 0 and tap == 0
+    checks.check(abs(distance) < 1 or beyond,
+                 f"tap {tap}, the model's lock point at ratio {ratio} at tap {point:.2f}, {distance:+.2f} taps "
+                 f"({1e3 * distance * parameters.vpreset_step_v:+.2f} mV)" + (", beyond the ladder" if beyond else ""))
+    return distance
 
 
 def measure_frequency(edges):
@@ -313,26 +396,30 @@ def measure_frequency(edges):
     return float(slope)
 
 
-async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=BIAS_CYCLES + 40000):
-    parameters = load_case()
+async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=BIAS_CYCLES + 40000, case_file=None):
+    parameters = load_case(case_file)
     n_integer, word, fractional = plan(target_hz, integer)
     checks = Checks(dut, case)
     bench = Loop(dut, parameters, case)
     await bench.start()
     program(bench, n_integer, word, fractional)
-    dut._log.info("%s: N_int %d, A %d, %s mode", case, n_integer, word, "fractional" if fractional else "integer")
+    dut._log.info("%s: N_int %d, A %d, %s mode, %s", case, n_integer, word, "fractional" if fractional else "integer",
+                  (CASE_FILE if case_file is None else case_file).name)
 
     reached = await bench.run(cycles, until=lambda b: b.locked() or b.failed())
     checks.check(reached and bench.locked(), f"locked after {bench.reference_count} reference cycles")
     checks.check(not bench.failed(), "no cal_fail")
     checks.check(bench.control_errors == 0, f"{bench.control_errors} control values outside the model's range")
-    band = int(dut.band.value)
-    code = int(dut.icp.value)
-    check_calibration(checks, parameters, bench.counts, n_integer, word if fractional else 0, band, code)
+    band, tap, code = int(dut.band.value), int(dut.pcode.value), int(dut.icp.value)
+    distance = check_calibration(checks, parameters, bench.counts, n_integer, word if fractional else 0, band, tap,
+                                 code)
+    if distance is not None:
+        checks.figure(f"{case}_tap_distance", distance)
     release = bench.preset_release
-    checks.check(release is not None and abs(release - parameters.vpreset_v) <= 0.02,
+    level = loop.vpreset(parameters, tap)
+    checks.check(release is not None and abs(release - level) <= 0.002,
                  f"vctrl {'none' if release is None else f'{release:.4f}'} V when the preset opens, "
-                 f"vpreset {parameters.vpreset_v:.4f} V")
+                 f"vpreset {level:.4f} V at tap {tap}")
 
     # Measure the locked frequency
     if bench.locked():
@@ -356,12 +443,15 @@ async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycl
 
 @cocotb.test()
 async def cold_start_3200_fractional(dut):
-    """3.2 GHz: trim at 13, the integer nearest 12.8, and return to the fraction with no restart."""
+    """3.2 GHz: the preset searched and the trim run at 13, the integer nearest 12.8, then the return to the fraction."""
 
+    # The divider takes the closing ratio a few cycles into the preset search, well before its first count, whose
+    # ratio check_calibration checks
     def trim_and_return(checks, bench, n_integer, word, fractional):
-        trim_ratios = bench.ratios_seen.get(TRIM_STATE, set())
-        checks.check(trim_ratios == {n_integer + 1}, f"ratios while trimming {sorted(trim_ratios)}, "
-                     f"expected only {n_integer + 1}")
+        for state in (GAIN_STATE, TRIM_STATE):
+            seen = bench.ratios_seen.get(state, set())
+            checks.check(seen == {n_integer + 1}, f"ratios in the {STATES[state]} state {sorted(seen)}, "
+                         f"expected only {n_integer + 1}")
         final_ratios = bench.ratios_seen.get(LOCKED, set())
         checks.check(len(final_ratios) >= 3 and min(final_ratios) >= n_integer - 3 and max(final_ratios) <= n_integer + 4,
                      f"ratios once locked {sorted(final_ratios)}, the fraction's swing about {n_integer}")
@@ -392,30 +482,138 @@ async def cold_start_4800_fractional(dut):
 
 
 @cocotb.test()
+async def cold_start_4000_slow(dut):
+    """4.0 GHz in integer mode with the model fitted at ss: the kept tap within one tap of the lock point."""
+    await cold_start(dut, "cold_4000_slow", 4.0e9, case_file=SLOW_CASE_FILE)
+
+
+@cocotb.test()
+async def cold_start_4800_slow(dut):
+    """4.8 GHz with the model fitted at ss: the kept tap within one tap of the lock point."""
+    await cold_start(dut, "cold_4800_slow", 4.8e9, case_file=SLOW_CASE_FILE)
+
+
+async def off_the_ladder(dut, case, beyond_v):
+    """The ring slowed or sped once the band is kept, so that the lock point lies beyond_v past the ladder's end."""
+    parameters = load_case()
+    checks = Checks(dut, case)
+    n_integer, word, fractional = plan(4.0e9)
+    ratio = calibration.closing_ratio(n_integer, 0)
+    end_tap = calibration.HIGHEST_TAP if beyond_v > 0 else 0
+    target_v = loop.vpreset(parameters, end_tap) + beyond_v
+    bench = Loop(dut, parameters, case)
+    moved = []
+
+    # Move the ring's frequency as the preset search begins
+    def move(b):
+        if b.state == PRESET_STATE and not moved:
+            scale = ratio * parameters.reference_hz / float(loop.frequency(parameters, int(dut.band.value), target_v))
+            b.model.frequency_scale = scale
+            moved.append(scale)
+            dut._log.info("%s: ring scaled by %.4f, lock point at %.4f V, vpreset %.4f V at tap %d", case, scale,
+                          target_v, loop.vpreset(parameters, end_tap), end_tap)
+
+    bench.on_reference = move
+    await bench.start()
+    program(bench, n_integer, word, fractional)
+    limit = 8 + BIAS_CYCLES + sum(LIMITS.values()) + 64
+    ended = await bench.run(limit, until=lambda b: b.locked() or b.failed())
+    bench.on_reference = None
+    checks.check(ended, f"{'locked' if bench.locked() else 'cal_fail' if bench.failed() else 'neither'} after "
+                 f"{bench.reference_count} reference cycles, limit {limit}")
+    checks.check(bool(moved), "the ring was scaled as the preset search began")
+    if not moved:
+        return
+    scale = moved[0]
+    band, tap = int(dut.band.value), int(dut.pcode.value)
+    checks.check(tap == end_tap, f"tap {tap}, the ladder's end {end_tap}")
+    check_tap(checks, parameters, band, tap, ratio, scale)
+    gains = [entry[2] for entry in bench.counts if entry[0] == "gain"]
+    checks.check(gains == list(calibration.gain_taps(tap))[::-1],
+                 f"gain counts at taps {gains}, expected {list(calibration.gain_taps(tap))[::-1]}")
+    status = await read_register(bench, STATUS)
+    result = await read_register(bench, TAP)
+    checks.check(status & 8 and result & 0x40 and result & 0x3F == tap and not result & 0x80,
+                 f"status {status:016b} and preset result {result:08b} show tap {tap} at the ladder's end")
+    if bench.locked():
+        first = len(bench.divided_edges)
+        await bench.run(2 * LOCK_WINDOW)
+        measured = measure_frequency(bench.divided_edges[first:])
+        error_ppm = (measured / (n_integer * REFERENCE_HZ) - 1) * 1e6
+        vctrl = bench.model.state()["vctrl"]
+        checks.check(abs(error_ppm) <= FREQUENCY_PPM and abs(vctrl - target_v) < 0.005,
+                     f"locked at {error_ppm:+.2f} ppm, vctrl {vctrl:.4f} V against the lock point {target_v:.4f} V")
+    else:
+        fail_state = (int(await read_register(bench, STATUS)) >> 8) & 0xF
+        failed = bench.entered(FAILED)
+        entered = bench.entered(fail_state)
+        checks.check(failed is not None and entered is not None and failed - entered <= LIMITS.get(fail_state, 0) + 4,
+                     f"failed in {STATES[fail_state]} after {None if failed is None or entered is None else failed - entered} "
+                     "cycles there")
+    dut._log.info("%s: %.1f CPU s", case, time.process_time() - bench.started)
+
+
+@cocotb.test()
+async def preset_above_ladder(dut):
+    """A lock point 30 mV above tap 63: the search ends there, flags it, and the loop closes from it."""
+    await off_the_ladder(dut, "above_ladder", 0.03)
+
+
+@cocotb.test()
+async def preset_below_ladder(dut):
+    """A lock point 30 mV below tap 0: the search ends there, flags it, and the loop closes from it."""
+    await off_the_ladder(dut, "below_ladder", -0.03)
+
+
+@cocotb.test()
 async def overrides(dut):
-    """Band and trim overrides and the pump table in place of the search, the gain and the trim."""
+    """Band, preset and trim overrides and the pump table in place of the searches, the gain and the trim."""
     parameters = load_case()
     checks = Checks(dut, "overrides")
     n_integer, word, fractional = plan(4.0e9)
-    band = calibration.choose_band(
-        lambda b: math.floor(ideal_count(parameters, b, 0, calibration.BAND_WINDOW, n_integer)), n_integer, 0)
-    code = calibration.pump_code(
-        math.floor(ideal_count(parameters, band, 1, calibration.GAIN_WINDOW, n_integer)),
-        math.floor(ideal_count(parameters, band, -1, calibration.GAIN_WINDOW, n_integer)))
+    band, tap, code = model_counts(parameters, n_integer, 0)
+    tap = max(tap - 2, 0)
     trim_bits = 0b10010
     bench = Loop(dut, parameters, "overrides")
     await bench.start()
     bench.write(BAND, band)
+    bench.write(PRESET, tap)
     bench.write(TABLE + band, code)
     bench.write(TRIM, trim_bits)
-    program(bench, n_integer, word, fractional, USE_TABLE | BAND_OVERRIDE | TRIM_OVERRIDE)
+    program(bench, n_integer, word, fractional, USE_TABLE | BAND_OVERRIDE | TRIM_OVERRIDE | PRESET_OVERRIDE)
     await bench.run(BIAS_CYCLES + 30000, until=lambda b: b.locked() or b.failed())
     checks.check(bench.locked(), f"locked after {bench.reference_count} reference cycles")
     checks.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, override {band}")
+    checks.check(int(dut.pcode.value) == tap, f"tap {int(dut.pcode.value)}, override {tap}")
     checks.check(int(dut.icp.value) == code, f"pump code {int(dut.icp.value)}, table entry {code}")
     checks.check(int(dut.trim.value) == trim_bits, f"trim {int(dut.trim.value):05b}, override {trim_bits:05b}")
     checks.check(not bench.counts, f"{len(bench.counts)} counts taken, none expected")
     checks.check(bench.entered(TRIM_STATE) is None, "no trim search")
+    result = await read_register(bench, TAP)
+    checks.check(result == tap, f"preset result {result:08b}, the override's tap {tap} and no flag")
+
+
+@cocotb.test()
+async def preset_override_refused(dut):
+    """A preset override above tap 63 is flagged, and the sequencer refuses to start on it."""
+    parameters = load_case()
+    checks = Checks(dut, "preset_refused")
+    bench = Loop(dut, parameters, "preset_refused")
+    await bench.start()
+    bench.write(PRESET, 64)
+    program(bench, 16, 0, False, PRESET_OVERRIDE)
+    biased = []
+    bench.on_reference = lambda b: biased.append(b.bias)
+    await bench.run(64, until=lambda b: b.failed())
+    status = await read_register(bench, STATUS)
+    result = await read_register(bench, TAP)
+    setting = await read_register(bench, PRESET)
+    checks.check(bench.failed(), f"cal_fail after {bench.reference_count} reference cycles for a preset override of 64")
+    checks.check(result & 0x80 and not status & 4 and (status >> 8) & 0xF == 0,
+                 f"override flag set in the preset result ({result:08b}), no ratio flag and idle as the failed state "
+                 f"in the status ({status:016b})")
+    checks.check(setting == 64, f"the preset register reads {setting}, as written")
+    checks.check(not any(biased), "bias never enabled")
 
 
 @cocotb.test()
@@ -443,9 +641,13 @@ async def target_out_of_range(dut):
     top = max(float(loop.frequency(parameters, band, parameters.oscillator_vctrl[-1]))
               for band in parameters.oscillator_hz)
     n_integer = min(math.floor(top / REFERENCE_HZ) + 1, loop.HIGHEST_RATIO)
-    checks.check(n_integer * REFERENCE_HZ > top, f"N_int {n_integer} asks {n_integer * 0.25:.2f} GHz, "
-                 f"above the top band's {top / 1e9:.3f} GHz")
+
+    # Slow the ring to 2% below the divider's highest ratio where its top band reaches that ratio
+    scale = min(1.0, 0.98 * n_integer * REFERENCE_HZ / top)
+    checks.check(n_integer * REFERENCE_HZ > top * scale, f"N_int {n_integer} asks {n_integer * 0.25:.2f} GHz, "
+                 f"above the top band's {top * scale / 1e9:.3f} GHz with the ring scaled by {scale:.4f}")
     bench = Loop(dut, parameters, "out_of_range")
+    bench.model.frequency_scale = scale
     await bench.start()
     program(bench, n_integer, 1, False)
     await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.failed() or b.locked())
@@ -563,12 +765,14 @@ async def divided_clock_stops(dut):
     dut._log.info("stopped: loss seen as %s", bench.loss_causes[-1][1] if bench.loss_causes else "nothing")
 
 
-# Band search alone, its counts taken from the model's frequencies
+# Band and preset search alone, their counts taken from the model's frequencies
 
 async def search_once(dut, count_of, n_integer, word, gain_target=calibration.GAIN_TARGET):
-    """Run the band search and gain measurement, answering each count request with count_of(band, psel, window).
+    """Run the band search, the preset search and the gain measurement, answering each count request with
+    count_of(kind, band, tap, window), kind being "band", "preset" or "gain".
 
-    Returns the band, the code, the counts as (band, psel, window, count), and whether it failed.
+    Returns the band, the tap, whether the tap is at the ladder's end, the code, the counts as
+    (kind, band, tap, window, count, None), and whether it failed.
     """
     await FallingEdge(dut.clock)
     dut.n_integer.value = n_integer
@@ -576,8 +780,7 @@ async def search_once(dut, count_of, n_integer, word, gain_target=calibration.GA
     dut.gain_target.value = gain_target
     counts = []
     failed = False
-    band = None
-    for start in (dut.start_search, dut.start_gain):
+    for kind, start in (("band", dut.start_search), ("preset", dut.start_preset), ("gain", dut.start_gain)):
         await FallingEdge(dut.clock)
         start.value = 1
         await FallingEdge(dut.clock)
@@ -592,10 +795,8 @@ async def search_once(dut, count_of, n_integer, word, gain_target=calibration.GA
                 break
             if int(dut.done.value):
                 break
-            counted = int(dut.band.value)
-            psel = psel_value(int(dut.psel1.value), int(dut.psel0.value))
-            window = int(dut.count_window.value)
-            count = count_of(counted, psel, window)
+            band, tap, window = int(dut.band.value), int(dut.tap.value), int(dut.count_window.value)
+            count = count_of(kind, band, tap, window)
             await Timer((window + HANDSHAKE) * PERIOD_PS, "ps")
             await FallingEdge(dut.clock)
             if count is None:
@@ -603,23 +804,24 @@ async def search_once(dut, count_of, n_integer, word, gain_target=calibration.GA
             else:
                 dut.count.value = count
                 dut.count_done.value = 1
-                counts.append((counted, psel, window, count))
+                counts.append((kind, band, tap, window, count, None))
             await FallingEdge(dut.clock)
             dut.count_done.value = 0
             dut.count_stopped.value = 0
         if failed:
             break
-        await FallingEdge(dut.clock)
-        band = int(dut.band.value)
+    await FallingEdge(dut.clock)
     await ReadOnly()
-    return band, int(dut.pump_code.value), counts, failed
+    return (int(dut.band.value), int(dut.tap.value), bool(int(dut.tap_at_end.value)), int(dut.pump_code.value), counts,
+            failed)
 
 
 async def start_search_block(dut):
-    for name in ("start_search", "start_gain", "load_band", "count_done", "count_stopped"):
+    for name in ("start_search", "start_preset", "start_gain", "load_band", "load_tap", "count_done", "count_stopped"):
         getattr(dut, name).value = 0
     dut.count.value = 0
     dut.band_preset.value = 0
+    dut.tap_preset.value = 0
     dut.n_integer.value = 16
     dut.word.value = 0
     dut.gain_target.value = calibration.GAIN_TARGET
@@ -631,58 +833,81 @@ async def start_search_block(dut):
 
 
 def calibration_choice(counts, n_integer, word, gain_target=calibration.GAIN_TARGET):
-    """Band and code that model/calibration.py gives for the logic's own counts, taken in the logic's order.
+    """Band, tap and code that model/calibration.py gives for the logic's own counts, taken in the logic's order.
 
-    Either is None when the logic counted a band the rules do not ask for, or left one out.
+    Each count is (kind, band, tap, window, count, ratio). A choice is None when the logic counted a band or tap
+    that the rules do not ask for, or left one out, and the code is None when the gain counts were not taken at
+    the gain taps about the tap.
     """
-    searched = deque((band, count) for band, psel, window, count in counts if window == calibration.BAND_WINDOW)
-    gains = {psel: count for band, psel, window, count in counts if window == calibration.GAIN_WINDOW}
+    searched = deque((band, count) for kind, band, tap, window, count, _ in counts if kind == "band")
+    presets = deque((tap, window, count) for kind, band, tap, window, count, _ in counts if kind == "preset")
+    gains = [(tap, count) for kind, band, tap, window, count, _ in counts if kind == "gain"]
 
-    def count_of(band):
+    def band_count_of(band):
         if not searched or searched[0][0] != band:
             raise LookupError(band)
         return searched.popleft()[1]
 
+    def tap_count_of(tap, window):
+        if not presets or presets[0][:2] != (tap, window):
+            raise LookupError(tap)
+        return presets.popleft()[2]
+
     try:
-        band = calibration.choose_band(count_of, n_integer, word)
+        band = calibration.choose_band(band_count_of, n_integer, word)
         band = None if searched else band
     except LookupError:
         band = None
-    code = calibration.pump_code(gains[1], gains[-1], gain_target) if 1 in gains and -1 in gains else None
-    return band, code
+    try:
+        tap, _ = calibration.choose_tap(tap_count_of, calibration.closing_ratio(n_integer, word))
+        tap = None if presets else tap
+    except LookupError:
+        tap = None
+    code = None
+    if tap is not None and [entry[0] for entry in gains] == list(calibration.gain_taps(tap))[::-1]:
+        code = calibration.pump_code(gains[0][1], gains[1][1], gain_target)
+    return band, tap, code
 
 
 @cocotb.test()
-async def band_sweep(dut):
-    """Every target from 3.2 to 4.8 GHz in 10 MHz steps: the kept band reaches it inside the control range."""
+async def search_sweep(dut):
+    """Every target from 3.2 to 4.8 GHz in 10 MHz steps: the kept band reaches it, and the kept tap lies within one
+    tap of the lock point at the closing ratio."""
     parameters = load_case()
     checks = Checks(dut, "sweep")
     generator = random.Random(SWEEP_SEED)
     await start_search_block(dut)
     started = time.process_time()
     misses = 0
+    worst = 0.0
     for step in range(161):
         target_hz = 3.2e9 + step * 10e6
         n_integer, word, fractional = plan(round(target_hz))
         programmed = float(programmed_hz(n_integer, word, fractional))
         word = word if fractional else 0
+        ratio = calibration.closing_ratio(n_integer, word)
 
         # Count with a random phase against the window
-        def count_of(band, psel, window):
-            exact = ideal_count(parameters, band, psel, window, n_integer)
+        def count_of(kind, band, tap, window):
+            exact = ideal_count(parameters, band, tap, window, n_integer if kind == "band" else ratio)
             return math.floor(exact + generator.random())
 
-        band, code, counts, failed = await search_once(dut, count_of, n_integer, word)
-        expected_band, expected_code = calibration_choice(counts, n_integer, word)
+        band, tap, at_end, code, counts, failed = await search_once(dut, count_of, n_integer, word)
+        expected_band, expected_tap, expected_code = calibration_choice(counts, n_integer, word)
         try:
             vctrl = loop.lock_voltage(parameters, band, programmed)
+            point = lock_tap(parameters, band, ratio)
         except loop.ParameterError:
-            vctrl = None
+            vctrl = point = None
         reaches = vctrl is not None and 0.15 <= vctrl <= parameters.vdd - 0.15
-        passed = not failed and band == expected_band and code == expected_code and reaches
+        near = point is not None and abs(tap - point) < 1
+        worst = max(worst, abs(tap - point)) if point is not None else worst
+        passed = (not failed and band == expected_band and tap == expected_tap and code == expected_code and reaches
+                  and near and at_end == (tap in (0, calibration.HIGHEST_TAP)))
         misses += not passed
-        text = (f"{programmed / 1e9:.5f} GHz: band {band} (expected {expected_band}), code {code} "
-                f"(expected {expected_code}), lock at {'none' if vctrl is None else f'{vctrl:.3f} V'}")
+        text = (f"{programmed / 1e9:.5f} GHz: band {band} (expected {expected_band}), tap {tap} (expected "
+                f"{expected_tap}, lock point {'none' if point is None else f'{point:.2f}'}), code {code} (expected "
+                f"{expected_code}), lock at {'none' if vctrl is None else f'{vctrl:.3f} V'}")
         if not passed:
             text += f", counts {counts}"
         if passed:
@@ -692,37 +917,57 @@ async def band_sweep(dut):
             checks.check(False, text)
     checks.check(misses == 0, f"{misses} of 161 targets missed")
     checks.figure("sweep_misses", misses)
-    dut._log.info("sweep: 161 targets in %.1f CPU s", time.process_time() - started)
+    checks.figure("sweep_worst_tap_distance", worst)
+    dut._log.info("sweep: 161 targets in %.1f CPU s, the kept tap at most %.2f taps from the lock point",
+                  time.process_time() - started, worst)
 
 
 @cocotb.test()
 async def full_lock_sweep(dut):
-    """Every target from 3.2 to 4.8 GHz in 10 MHz steps, from cold start to locked, with vctrl inside its range."""
+    """Every target from 3.2 to 4.8 GHz in 10 MHz steps, from cold start to locked, with vctrl inside its range and
+    the kept tap within one tap of the lock point."""
     parameters = load_case()
     checks = Checks(dut, "full_sweep")
     started = time.process_time()
     misses = 0
     steps = int(os.environ.get("LOGIC_SWEEP_STEPS", "161"))
+    lowest_v, highest_v = loop.vpreset(parameters, 0), loop.vpreset(parameters, calibration.HIGHEST_TAP)
     for step in range(steps):
         target_hz = 3.2e9 + step * 10e6
         n_integer, word, fractional = plan(round(target_hz))
         programmed = float(programmed_hz(n_integer, word, fractional))
+        ratio = calibration.closing_ratio(n_integer, word if fractional else 0)
         bench = Loop(dut, parameters, "full_sweep")
         await bench.start()
         program(bench, n_integer, word, fractional)
         await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
+        band, tap = int(dut.band.value), int(dut.pcode.value)
         vctrl = bench.model.state()["vctrl"]
         inside = 0.15 <= vctrl <= parameters.vdd - 0.15
-        passed = bench.locked() and inside and bench.restarts() == 0
+        try:
+            point = lock_tap(parameters, band, ratio)
+        except loop.ParameterError:
+            point = None
+        point_v = None if point is None else (parameters.vpreset_v
+                                              + (point - calibration.MIDDLE_TAP) * parameters.vpreset_step_v)
+        on_ladder = point is not None and 0 <= point <= calibration.HIGHEST_TAP
+        near = point is not None and abs(tap - point) < 1
+        passed = bench.locked() and inside and bench.restarts() == 0 and near
         misses += not passed
+        steps_taken, _, _ = step_durations(bench.history, bench.reference_count)
         text = (f"{programmed / 1e9:.5f} GHz: {'locked' if bench.locked() else 'not locked'} after "
-                f"{bench.reference_count} cycles in band {int(dut.band.value)}, code {int(dut.icp.value)}, trim "
-                f"{trim_value(int(dut.trim.value))}, vctrl {vctrl:.3f} V, {bench.restarts()} restarts")
+                f"{bench.reference_count} cycles in band {band}, tap {tap}, code {int(dut.icp.value)}, trim "
+                f"{trim_value(int(dut.trim.value))}, lock point at ratio {ratio} at tap "
+                f"{'none' if point is None else f'{point:.2f}'}{'' if on_ladder else ' (off the ladder)'}, vctrl "
+                f"{vctrl:.3f} V, {bench.restarts()} restarts")
         dut._log.info("full_sweep: %s%s (%.0f CPU s so far)", "" if passed else "MISS ", text,
                       time.process_time() - started)
-        checks.figure("full_sweep_target", dict(hz=programmed, locked=bench.locked(), vctrl=vctrl,
-                                                 band=int(dut.band.value), code=int(dut.icp.value),
-                                                 cycles=bench.reference_count, restarts=bench.restarts()))
+        checks.figure("full_sweep_target", dict(
+            hz=programmed, n_integer=n_integer, word=word if fractional else 0, closing_ratio=ratio,
+            locked=bench.locked(), vctrl=vctrl, band=band, tap=tap, at_end=tap in (0, calibration.HIGHEST_TAP),
+            lock_tap=point, lock_v=point_v, ladder_lowest_v=lowest_v, ladder_highest_v=highest_v,
+            tap_distance=None if point is None else tap - point, code=int(dut.icp.value),
+            preset_cycles=steps_taken["preset"], cycles=bench.reference_count, restarts=bench.restarts()))
         if not passed:
             checks.check(False, text)
     checks.check(misses == 0, f"{misses} of {steps} targets missed")
@@ -732,13 +977,13 @@ async def full_lock_sweep(dut):
 
 # Start-up sequence and its timing
 
-STARTUP_STEPS = ("reset", "settle", "search", "gain", "close", "trim", "return")
-STEP_OF_STATE = {0: "reset", 1: "settle", SEARCH: "search", GAIN_STATE: "gain", CLOSE: "close", TRIM_STATE: "trim",
-                 RETURN: "return"}
+STARTUP_STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
+STEP_OF_STATE = {0: "reset", 1: "settle", SEARCH: "search", PRESET_STATE: "preset", GAIN_STATE: "gain", CLOSE: "close",
+                 TRIM_STATE: "trim", RETURN: "return"}
 # The sequencer's moves with run held high; close goes straight to return under the trim override
-NEXT_STATES = {0: {1, FAILED}, 1: {SEARCH}, SEARCH: {GAIN_STATE, FAILED}, GAIN_STATE: {CLOSE, FAILED},
-               CLOSE: {TRIM_STATE, RETURN, FAILED}, TRIM_STATE: {RETURN, SEARCH, FAILED}, RETURN: {LOCKED, FAILED},
-               LOCKED: {SEARCH}, FAILED: set()}
+NEXT_STATES = {0: {1, FAILED}, 1: {SEARCH}, SEARCH: {PRESET_STATE, FAILED}, PRESET_STATE: {GAIN_STATE, FAILED},
+               GAIN_STATE: {CLOSE, FAILED}, CLOSE: {TRIM_STATE, RETURN, FAILED}, TRIM_STATE: {RETURN, SEARCH, FAILED},
+               RETURN: {LOCKED, FAILED}, LOCKED: {SEARCH}, FAILED: set()}
 TAIL_WINDOW = 16
 TAIL_TOLERANCE_V = 1e-3
 TAIL_CYCLES = 4096
@@ -857,17 +1102,26 @@ async def startup_timing(dut):
         await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
         locked = bench.locked()
         steps, locked_cycle, restarts = step_durations(bench.history, bench.reference_count)
-        band, code, trim = int(dut.band.value), int(dut.icp.value), trim_value(int(dut.trim.value))
+        band, tap, code = int(dut.band.value), int(dut.pcode.value), int(dut.icp.value)
+        trim = trim_value(int(dut.trim.value))
         vctrl = bench.model.state()["vctrl"]
+        ratio = calibration.closing_ratio(n_integer, word if fractional else 0)
+        try:
+            distance = tap - lock_tap(parameters, band, ratio)
+        except loop.ParameterError:
+            distance = None
         checks.check(locked and locked_cycle is not None, f"{label}: locked after {bench.reference_count} reference "
                      f"cycles, the sequencer locked from cycle {locked_cycle}")
+        checks.check(distance is not None and abs(distance) < 1,
+                     f"{label}: tap {tap}, {'no lock point' if distance is None else f'{distance:+.2f} taps'} from the "
+                     f"lock point at ratio {ratio}")
         checks.check(not bench.failed(), f"{label}: no cal_fail")
         checks.check(restarts == 0, f"{label}: {restarts} restarts")
         checks.check(bench.control_errors == 0,
                      f"{label}: {bench.control_errors} control values outside the model's range")
 
         # Follow vctrl from the return to the fraction until well after locked
-        tail = return_tail = None
+        tail = return_tail = move = None
         if locked and restarts == 0:
             await bench.run(TAIL_CYCLES)
             try:
@@ -878,17 +1132,19 @@ async def startup_timing(dut):
                 tail = max(0, return_tail - (locked_cycle - bench.entered(RETURN)))
                 final = float(np.mean(samples[-TAIL_FINAL:]))
                 means = np.convolve(samples, np.ones(TAIL_WINDOW) / TAIL_WINDOW, mode="valid")
+                move = 1e3 * float(np.max(np.abs(means - final)))
                 text = (f"{label}: the 16-cycle mean of vctrl within 1 mV of its final {final:.4f} V from "
-                        f"{return_tail} cycles after the return, {tail} after locked, at most "
-                        f"{1e3 * float(np.max(np.abs(means - final))):.1f} mV from it after the return")
+                        f"{return_tail} cycles after the return, {tail} after locked, at most {move:.1f} mV from it "
+                        "after the return")
             checks.check(return_tail is not None, text)
             checks.check(bench.locked() and bench.restarts() == 0, f"{label}: still locked {TAIL_CYCLES} cycles later")
         bench.on_reference = None
         checks.figure("startup_target", dict(n_integer=n_integer, word=word, fractional=fractional, steps=steps,
                                              locked_cycles=locked_cycle, tail_cycles=tail,
-                                             return_tail_cycles=return_tail, band=band, pump_code=code, trim=trim,
-                                             vctrl_v=vctrl, locked=locked, cal_fail=bench.failed(),
-                                             restarts=restarts, history=bench.history))
-        dut._log.info("startup: %s %s, steps %s, band %d, code %d, trim %d, vctrl %.4f V, tail %s (%.1f CPU s)", label,
-                      f"locked at cycle {locked_cycle}" if locked else "NOT LOCKED", steps, band, code, trim, vctrl,
-                      tail, time.process_time() - bench.started)
+                                             return_tail_cycles=return_tail, return_move_mv=move, band=band, tap=tap,
+                                             tap_distance=distance, pump_code=code, trim=trim, vctrl_v=vctrl,
+                                             locked=locked, cal_fail=bench.failed(), restarts=restarts,
+                                             history=bench.history))
+        dut._log.info("startup: %s %s, steps %s, band %d, tap %d, code %d, trim %d, vctrl %.4f V, tail %s (%.1f CPU s)",
+                      label, f"locked at cycle {locked_cycle}" if locked else "NOT LOCKED", steps, band, tap, code,
+                      trim, vctrl, tail, time.process_time() - bench.started)

@@ -9,8 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, ReadOnly, Timer
 
 RESULTS_FILE = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
-OUTPUTS = ("read_data", "band", "icp", "trim", "bias_enable", "detector_enable", "psel1", "psel0", "preset", "ratio",
-           "locked", "cal_fail")
+OUTPUTS = ("read_data", "band", "icp", "trim", "bias_enable", "detector_enable", "pcode", "preset", "ratio", "locked",
+           "cal_fail")
 
 
 def unknown_bits(dut):

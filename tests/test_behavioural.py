@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT))
 from model import command, recorded  # noqa: E402
 
 PERIOD_PS = 4000
-CONTROL, INTEGER, FRACTION, STATUS, RESULT = 0x00, 0x01, 0x02, 0x07, 0x08
+CONTROL, INTEGER, FRACTION, STATUS, RESULT, TAP = 0x00, 0x01, 0x02, 0x07, 0x08, 0x0A
 RUN, FRACTIONAL, DITHER = 1, 2, 4
-LOCKED_STATE, FAILED_STATE, CLOSE_STATE = 7, 8, 4
+LOCKED_STATE, FAILED_STATE, CLOSE_STATE = 8, 9, 5
 MEASURED_CYCLES = 20000
 COUNTED_CYCLES = 640
 BIAS_CYCLES = 65536
@@ -179,9 +179,12 @@ async def bins_lock_at_the_model_time(dut):
         # Read the status and the result that the record gives
         status = await read(dut, STATUS)
         result = await read(dut, RESULT)
-        assert status & 0x3 == 1 and (status >> 4) & 0xF == LOCKED_STATE, f"{label}: status {status:016b}"
+        preset = await read(dut, TAP)
+        at_end = target["tap"] in (0, 63)
+        assert status & 0xB == 1 | at_end << 3 and (status >> 4) & 0xF == LOCKED_STATE, f"{label}: status {status:016b}"
         assert result == (trim_bits(target["trim"]) << 10) | (target["pump_code"] << 4) | target["band"], \
             f"{label}: result {result:016b}"
+        assert preset == target["tap"] | at_end << 6, f"{label}: preset result {preset:08b}"
 
         # Stop on clearing run
         await write(dut, CONTROL, DITHER)
@@ -226,7 +229,8 @@ async def fails_out_of_range(dut, above):
     timing = recorded.startup_timing(data_folder())
     rows = [target for target in timing["corners"][corner]["targets"] if target["locked"]]
     longest = max(rows, key=recorded.run_to_locked)
-    expected = 1 + BIAS_CYCLES + longest["steps"]["search"] + longest["steps"]["gain"] + CLOSE_LIMIT + 2
+    expected = (1 + BIAS_CYCLES + longest["steps"]["search"] + longest["steps"]["preset"] + longest["steps"]["gain"]
+                + CLOSE_LIMIT + 2)
     written = await program(dut, n_integer, 0, False)
     rise = await wait_rise(dut.cal_fail, (expected + 10) * period_ps)
     assert rise is not None, f"cal_fail did not rise within {expected + 10} cycles"

@@ -263,6 +263,35 @@ def test_an_abort_with_exit_code_0_fails(tmp_path, monkeypatch):
     assert (tmp_path / "ring.log").exists()
 
 
+GMIN_LOG = """Circuit: * alcmash oscillator point ring_b15_v3717_m40c
+No. of Data Rows : 411
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xoscillator.xconverter.ncontrol#t
+Note: Dynamic gmin stepping completed"""
+
+
+def test_singular_warnings_while_gmin_stepping_pass(tmp_path, monkeypatch):
+    print("simulate: a singular-matrix warning before gmin stepping completes, then 411 data rows")
+    fake_ngspice(tmp_path, monkeypatch, GMIN_LOG, 0)
+    log, _ = blocks.simulate(tmp_path, "ring", "* deck\n.end\n")
+    assert "No. of Data Rows" in log
+
+
+@pytest.mark.parametrize("change", [("Note: Dynamic gmin stepping completed", ""), ("No. of Data Rows : 411", ""),
+                                    ("Note: Dynamic gmin stepping completed", "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node vcp"),
+                                    ("Warning: singular matrix", "Error: singular matrix")])
+def test_singular_warnings_elsewhere_fail(tmp_path, monkeypatch, change):
+    fake_ngspice(tmp_path, monkeypatch, GMIN_LOG.replace(*change), 0)
+    with pytest.raises(blocks.BlockError):
+        blocks.simulate(tmp_path, "ring", "* deck\n.end\n")
+
+
+def test_singular_warnings_with_a_failed_exit_fail(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, GMIN_LOG, 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.simulate(tmp_path, "ring", "* deck\n.end\n")
+
+
 def test_the_filter_run_shows_a_halved_r1(tmp_path):
     print("filter run: ngspice AC runs of the filter as drawn and with R1 halved, at typical")
     corner = loop_case.build_corner(tmp_path, "tt")
@@ -326,3 +355,209 @@ def test_window_mean_of_a_pulse():
     for start, stop in [(-1e-9, 1e-9), (13e-9, 15e-9), (6e-9, 5e-9)]:
         with pytest.raises(blocks.BlockError):
             blocks.window_mean(time, current, start, stop)
+
+
+# The preset ladder
+
+EVEN_LADDER = [0.7 / 3 + tap * 0.7 / 192 for tap in range(64)]
+
+
+def ladder_log(levels):
+    return "\n".join(["Circuit: alcmash preset ladder"] + [f"vpreset_tap_{tap} = {value:.6e}" for tap, value in enumerate(levels)])
+
+
+def test_an_even_ladder_gives_the_middle_tap_and_one_step():
+    print("ladder: vdd/3 + k vdd/192 at 0.7 V, so tap 32 at 0.35 V and 3.646 mV a tap")
+    levels = blocks.ladder_from_log(ladder_log(EVEN_LADDER))
+    assert levels["middle"] == pytest.approx(0.35, abs=1e-6)
+    assert levels["step"] == pytest.approx(0.7 / 192, rel=1e-5)
+    assert levels["taps"][46] == pytest.approx(0.35 + 14 * 0.7 / 192, abs=1e-6)
+    assert len(levels["taps"]) == 64
+
+
+def test_the_step_is_the_span_over_63_taps():
+    print("ladder: steps of 3.3 mV below tap 32 and 3.7 mV above")
+    uneven = [0.24 + 0.0033 * min(tap, 32) + 0.0037 * max(tap - 32, 0) for tap in range(64)]
+    levels = blocks.ladder_levels(uneven)
+    assert levels["middle"] == pytest.approx(0.24 + 32 * 0.0033)
+    assert levels["step"] == pytest.approx((32 * 0.0033 + 31 * 0.0037) / 63)
+
+
+def test_a_step_over_4_mv_fails():
+    print("ladder: one step of 4.55 mV from tap 40 to tap 41")
+    ladder = np.array(EVEN_LADDER)
+    ladder[41:] += 0.0009
+    with pytest.raises(blocks.BlockError, match="4.55 mV from tap 40 to tap 41"):
+        blocks.ladder_levels(ladder)
+    ladder = np.array(EVEN_LADDER)
+    ladder[41:] += 0.0003
+    assert blocks.ladder_levels(ladder)["middle"] == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.0009, 0.0015), (0.0015, 0.0009)])
+def test_the_largest_step_over_4_mv_is_named_in_either_order(first, second):
+    ladder = np.array(EVEN_LADDER)
+    ladder[11:] += first
+    ladder[51:] += second
+    larger = 10 if first > second else 50
+    with pytest.raises(blocks.BlockError, match=rf"from tap {larger} to tap {larger + 1}.*2 steps over it"):
+        blocks.ladder_levels(ladder)
+
+
+def test_a_falling_or_flat_tap_fails():
+    print("ladder: tap 20 below tap 19, then tap 20 equal to tap 19")
+    ladder = list(EVEN_LADDER)
+    ladder[20] = ladder[19] - 0.001
+    with pytest.raises(blocks.BlockError, match="does not rise from tap 19 to tap 20"):
+        blocks.ladder_levels(ladder)
+    ladder[20] = ladder[19]
+    with pytest.raises(blocks.BlockError, match="does not rise from tap 19 to tap 20"):
+        blocks.ladder_levels(ladder)
+
+
+def test_a_missing_or_garbled_tap_fails():
+    print("ladder: tap 17 missing, garbled, not a number, twice; 63 levels")
+    lines = ladder_log(EVEN_LADDER).splitlines()
+    with pytest.raises(blocks.BlockError, match="vpreset_tap_17 0 times"):
+        blocks.ladder_from_log("\n".join(line for line in lines if not line.startswith("vpreset_tap_17 ")))
+    for bad in ("vpreset_tap_17 = 0.29x", "vpreset_tap_17 = nan"):
+        with pytest.raises(blocks.BlockError, match="vpreset_tap_17"):
+            blocks.ladder_from_log("\n".join(bad if line.startswith("vpreset_tap_17 ") else line for line in lines))
+    with pytest.raises(blocks.BlockError, match="vpreset_tap_17 2 times"):
+        blocks.ladder_from_log("\n".join(lines + ["vpreset_tap_17 = 0.3"]))
+    with pytest.raises(blocks.BlockError, match="63 levels"):
+        blocks.ladder_levels(EVEN_LADDER[:63])
+    with pytest.raises(blocks.BlockError, match="tap 5 is not a number"):
+        blocks.ladder_levels(EVEN_LADDER[:5] + [math.nan] + EVEN_LADDER[6:])
+
+
+def test_tap_codes_hold_the_tap_in_binary():
+    print("tap codes: tap 46 is 101110")
+    alters = blocks.tap_alters(46, 0.7)
+    assert alters == [f"alter vpcode{bit}_driver dc = {0.7 if bit in (1, 2, 3, 5) else 0}" for bit in range(6)]
+    lines = blocks.tap_lines(37, 0.7)
+    for bit in range(6):
+        assert f"Vpcode{bit}_driver pcode{bit}_driver vss {0.7 if bit in (0, 2, 5) else 0}" in lines
+    for bad in (-1, 64, 32.0):
+        with pytest.raises(blocks.BlockError):
+            blocks.tap_alters(bad, 0.7)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_lines(64, 0.7)
+
+
+def test_curve_frequency_is_the_lock_points_fit():
+    print("curve frequency: a known cubic read between its points")
+    voltages = np.linspace(0.15, 0.55, 5)
+
+    def curve(v):
+        return 4e9 + 3.6e9 * (v - 0.35) + 2e9 * (v - 0.35) ** 2
+
+    assert blocks.curve_frequency(voltages, curve(voltages), 0.7, 0.3123) == pytest.approx(curve(0.3123), rel=1e-9)
+    lock, _ = blocks.lock_point(voltages, curve(voltages), 0.7, curve(0.3123))
+    assert lock == pytest.approx(0.3123, abs=1e-4)
+    for outside in (0.149, 0.551, math.nan):
+        with pytest.raises(blocks.BlockError):
+            blocks.curve_frequency(voltages, curve(voltages), 0.7, outside)
+
+
+# The logic's rules, through a stand-in for model/calibration.py's preset search
+
+BENT_LADDER = [0.24 + 0.0033 * min(tap, 32) + 0.0037 * max(tap - 32, 0) for tap in range(64)]
+CURVE_VOLTAGES = tuple(np.linspace(0.15, 0.55, 5))
+
+
+def nearest_count_search(count_of, ratio):
+    """A stand-in preset search: the tap whose 2048-cycle count lies nearest the target, the lower of two."""
+    counts = [count_of(tap, 2048) for tap in range(64)]
+    tap = min(range(64), key=lambda k: (abs(counts[k] - 2048), k))
+    return tap, tap in (0, 63)
+
+
+@pytest.fixture
+def logic_rules(monkeypatch):
+    """Stand-ins for the logic's closing ratio, preset search and gain taps."""
+    monkeypatch.setattr(blocks.calibration, "closing_ratio", lambda n_integer, word: n_integer + (word >= 512), raising=False)
+    monkeypatch.setattr(blocks.calibration, "choose_tap", nearest_count_search, raising=False)
+    monkeypatch.setattr(blocks.calibration, "gain_taps", lambda tap: (max(tap - 14, 0), min(tap + 14, 63)), raising=False)
+
+
+def ring_through(voltage, frequency_hz, kappa=0.9):
+    """A band whose frequency meets frequency_hz at voltage, rising by kappa per volt."""
+    return lambda v: frequency_hz * (1 + kappa * (v - voltage))
+
+
+def fake_blocks(monkeypatch, ring, seen=None):
+    corner = blocks.Corner("tt", Path("header.spice"), Path("cells.spice"), Path("."), 0.7, 25.0)
+    monkeypatch.setattr(blocks, "vpreset_levels", lambda corner, temp=None: blocks.ladder_levels(BENT_LADDER))
+    monkeypatch.setattr(blocks, "oscillator_curve",
+                        lambda corner, band, temp=None: (CURVE_VOLTAGES, tuple(ring(v) for v in CURVE_VOLTAGES)))
+
+    def frequency(corner, band, vctrl, temp=None):
+        if seen is not None:
+            seen.append(round(vctrl, 6))
+        return ring(vctrl)
+
+    monkeypatch.setattr(blocks, "oscillator_frequency", frequency)
+    return corner
+
+
+def test_the_preset_search_counts_at_each_measured_tap(monkeypatch, logic_rules):
+    print("preset search: 4.0 GHz just above tap 37 of a bent ladder, so tap 37 is kept")
+    ring = ring_through(BENT_LADDER[37] + 0.0001, 4.0e9)
+    corner = fake_blocks(monkeypatch, ring)
+    tap, at_end, counts = blocks.preset_search(corner, 12, 16, 0)
+    assert (tap, at_end) == (37, False)
+    assert counts[(37, 2048)] == 2047 and counts[(38, 2048)] > 2050
+    assert all(count == blocks.window_count(ring(BENT_LADDER[k]), 16, window) for (k, window), count in counts.items())
+
+
+def test_the_preset_search_aims_at_the_closing_ratio(monkeypatch, logic_rules):
+    print("preset search: word 600 closes at 17, so 4.25 GHz sets the tap")
+    corner = fake_blocks(monkeypatch, ring_through(BENT_LADDER[30], 4.25e9))
+    assert blocks.preset_search(corner, 12, 16, 600)[0] == 30
+    assert blocks.preset_search(corner, 12, 16, 100)[0] != 30
+
+
+def test_a_search_at_the_ladders_end_says_so(monkeypatch, logic_rules):
+    corner = fake_blocks(monkeypatch, ring_through(0.52, 4.0e9))
+    assert blocks.preset_search(corner, 12, 16, 0)[:2] == (63, True)
+
+
+def test_a_tap_outside_the_ladder_fails(monkeypatch, logic_rules):
+    corner = fake_blocks(monkeypatch, ring_through(0.35, 4.0e9))
+    monkeypatch.setattr(blocks.calibration, "choose_tap", lambda count_of, ratio: (64, True))
+    with pytest.raises(blocks.BlockError, match="tap 64"):
+        blocks.preset_search(corner, 12, 16, 0)
+    monkeypatch.setattr(blocks.calibration, "choose_tap", lambda count_of, ratio: (count_of(64, 256), False))
+    with pytest.raises(blocks.BlockError, match="tap 64"):
+        blocks.preset_search(corner, 12, 16, 0)
+
+
+def test_calibration_counts_the_gain_about_the_kept_tap(monkeypatch, logic_rules):
+    print("calibration: band search at tap 32, tap 40 kept, gain counts at taps 26 and 54")
+    seen = []
+    corner = fake_blocks(monkeypatch, ring_through(BENT_LADDER[40] + 0.0001, 4.0e9), seen)
+    monkeypatch.setattr(blocks, "band_search", lambda corner, n_integer, word, temp=None:
+                        (seen.append(round(blocks.vpreset_levels(corner)["middle"], 6)) or 12, {12: 256}))
+    kept = blocks.calibrate(corner, 16, 0)
+    assert (kept["band"], kept["preset_tap"], kept["gain_taps"]) == (12, 40, (26, 54))
+    assert seen == [round(BENT_LADDER[32], 6), round(BENT_LADDER[54], 6), round(BENT_LADDER[26], 6)]
+    ring = ring_through(BENT_LADDER[40] + 0.0001, 4.0e9)
+    high, low = (blocks.window_count(ring(BENT_LADDER[k]), 16, 2048) for k in (54, 26))
+    assert (kept["count_high"], kept["count_low"]) == (high, low)
+    assert kept["pump_code"] == blocks.calibration.pump_code(high, low)
+
+
+def test_gain_taps_out_of_order_fail(monkeypatch, logic_rules):
+    corner = fake_blocks(monkeypatch, ring_through(0.35, 4.0e9))
+    monkeypatch.setattr(blocks.calibration, "gain_taps", lambda tap: (tap + 14, tap - 14))
+    with pytest.raises(blocks.BlockError, match="not two rising taps"):
+        blocks.calibrated_code(corner, 12, 16, tap=32)
+
+
+def test_the_logic_rules_keep_a_tap_beside_the_lock_point(monkeypatch):
+    print("calibration: model/calibration.py's own rules on a bent ladder, lock 1 mV above tap 21")
+    corner = fake_blocks(monkeypatch, ring_through(BENT_LADDER[21] + 0.001, 4.0e9))
+    tap, at_end, counts = blocks.preset_search(corner, 12, 16, 0)
+    assert tap == 21 and not at_end
+    assert {window for _, window in counts} == {blocks.calibration.BAND_WINDOW, blocks.calibration.PRESET_WINDOW}

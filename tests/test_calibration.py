@@ -1,4 +1,7 @@
-"""Band search and pump code rules"""
+"""Band search, preset search and pump code rules"""
+
+import math
+import random
 
 import pytest
 
@@ -99,18 +102,20 @@ def test_band_search_refuses_garbled_counts():
 
 
 def test_pump_code_on_known_counts():
-    print("pump code: kappa 0.6 per volt gives 32")
+    print("pump code: kappa 0.6 per volt over 0.1 V gives 33 at the reset target, 32 at 123")
     middle = 2048 * 16
     high, low = round(middle * 1.03), round(middle * 0.97)
-    assert calibration.pump_code(high, low) == 32
+    assert calibration.pump_code(high, low) == 33
+    assert calibration.pump_code(high, low, gain_target=123) == 32
     high, low = round(middle * 1.06), round(middle * 0.94)
     assert calibration.pump_code(high, low) == 16
-    assert calibration.pump_code(2100, 1900) == round(123 * 4000 / (128 * 200))
+    assert calibration.pump_code(2100, 1900) == round(125 * 4000 / (128 * 200))
+    assert calibration.pump_code(2100, 1900, gain_target=123) == round(123 * 4000 / (128 * 200))
 
 
 def test_pump_code_rounds_half_up():
     print("pump code: exact halves go up")
-    # 123 * 2 * 80 / (128 * 2 * 20) = 3.84375
+    # 125 * 180 / (128 * 40) = 4.39
     assert calibration.pump_code(110, 70) == 4
     # 128 * 40 / (128 * 16) = 2.5
     assert calibration.pump_code(28, 12, gain_target=128) == 3
@@ -133,3 +138,114 @@ def test_pump_code_refuses_garbled_counts():
     for high, low in [(1000.5, 900), (None, 900), (1000, -1), ("1000", 900)]:
         with pytest.raises(ValueError):
             calibration.pump_code(high, low)
+
+
+def test_gain_target_follows_the_gain_taps_spacing():
+    print("gain target: 123 scaled by 99.3 mV over 97.6 mV, and by the nominal 28/192 over 2/14")
+    assert calibration.GAIN_TARGET == round(123 * 99.29 / 97.56)
+    assert abs(calibration.GAIN_TARGET - 123 * (28 / 192) / (2 / 14)) < 1
+
+
+def test_closing_ratio_is_the_integer_nearest_the_ratio():
+    print("closing ratio: N_int, or N_int + 1 from A = 512")
+    assert calibration.closing_ratio(16, 0) == 16
+    assert calibration.closing_ratio(16, 1) == 16
+    assert calibration.closing_ratio(16, 511) == 16
+    assert calibration.closing_ratio(16, 512) == 17
+    assert calibration.closing_ratio(12, 819) == 13
+    assert calibration.closing_ratio(14, 409) == 14
+    assert calibration.closing_ratio(24, 0) == 24
+
+
+def test_closing_ratio_refuses_bad_targets():
+    for n_integer, word, text in [(24, 513, "ratio 25"), (8, 0, "n_integer"), (16, 1024, "word"), (16.0, 0, "n_integer"),
+                                  (16, True, "word")]:
+        with pytest.raises(ValueError, match=text):
+            calibration.closing_ratio(n_integer, word)
+
+
+def linear_counts(lock_tap, slope=4.0, short_bias=0.0):
+    """count_of for choose_tap: counts rise by slope a tap over 2048 cycles and cross the window at lock_tap.
+
+    Short counts read short_bias counts low, as a count of one more cycle in 256 would leave them.
+    """
+    asked = []
+
+    def count_of(tap, window):
+        asked.append((tap, window))
+        exact = window * (1 + slope * (tap - lock_tap) / 2048)
+        if window == calibration.BAND_WINDOW:
+            exact -= short_bias
+        return max(0, math.floor(exact))
+
+    return count_of, asked
+
+
+def test_preset_search_on_known_counts():
+    print("preset search: lock point at tap 37.4")
+    count_of, asked = linear_counts(37.4)
+    assert calibration.choose_tap(count_of, 16) == (37, False)
+    assert asked == [(32, 256), (48, 256), (40, 256), (36, 256), (36, 2048), (38, 2048), (37, 2048)]
+
+
+def test_preset_search_mends_a_short_count_above_the_lock_point():
+    print("preset search: short counts keep tap 40 for a lock point at 37.4")
+    count_of, asked = linear_counts(37.4, short_bias=2)
+    assert calibration.choose_tap(count_of, 16) == (37, False)
+    assert asked[:4] == [(32, 256), (48, 256), (40, 256), (44, 256)]
+    assert asked[4:] == [(40, 2048), (38, 2048), (37, 2048)]
+
+
+def test_preset_search_ends_and_its_window_at_the_ends():
+    print("preset search: the ladder's ends")
+    count_of, asked = linear_counts(70.0)
+    assert calibration.choose_tap(count_of, 16) == (63, True)
+    assert [tap for tap, window in asked if window == calibration.PRESET_WINDOW] == [60, 62, 63]
+    count_of, asked = linear_counts(-5.0)
+    assert calibration.choose_tap(count_of, 16) == (0, True)
+    assert [tap for tap, window in asked if window == calibration.PRESET_WINDOW] == [4, 2, 1]
+    assert calibration.choose_tap(linear_counts(0.5)[0], 16) == (0, True)
+    assert calibration.choose_tap(linear_counts(1.2)[0], 16) == (1, False)
+    assert calibration.choose_tap(linear_counts(62.7)[0], 16) == (62, False)
+    assert calibration.choose_tap(linear_counts(63.5)[0], 16) == (63, True)
+
+
+def test_preset_search_keeps_a_tap_within_one_of_the_lock_point():
+    print("preset search: random phases and slopes from 2 to 8 counts a tap over 2048 cycles")
+    generator = random.Random(3)
+    for case in range(6000):
+        lock_tap = generator.uniform(0, 63)
+        slope = generator.uniform(2, 8)
+        phases = {}
+
+        def count_of(tap, window):
+            phase = phases.setdefault((tap, window), generator.random())
+            return math.floor(window * (1 + slope * (tap - lock_tap) / 2048) + phase)
+
+        tap, at_end = calibration.choose_tap(count_of, 16)
+        assert abs(tap - lock_tap) < 1, (lock_tap, slope, tap)
+        assert at_end == (tap in (0, 63))
+
+
+def test_preset_search_refuses_garbled_counts_and_ratios():
+    for bad in [None, 256.0, -1, "256", True]:
+        with pytest.raises(ValueError, match="count at tap 32"):
+            calibration.choose_tap(lambda tap, window: bad, 16)
+    for ratio in [8, 25, 16.0, True, None]:
+        with pytest.raises(ValueError, match="ratio"):
+            calibration.choose_tap(linear_counts(30)[0], ratio)
+
+
+def test_gain_taps_about_the_kept_tap():
+    print("gain taps: 14 either side, moved inside the ladder")
+    assert calibration.gain_taps(32) == (18, 46)
+    assert calibration.gain_taps(14) == (0, 28)
+    assert calibration.gain_taps(5) == (0, 28)
+    assert calibration.gain_taps(49) == (35, 63)
+    assert calibration.gain_taps(60) == (35, 63)
+    for tap in range(64):
+        low, high = calibration.gain_taps(tap)
+        assert high - low == 28 and 0 <= low and high <= 63
+    for bad in [64, -1, 3.0, True, None]:
+        with pytest.raises(ValueError, match="tap"):
+            calibration.gain_taps(bad)

@@ -108,7 +108,7 @@ def test_contribution_divides_by_the_root_of_the_copies():
 
 CELLS = "\n".join([
     "* Bias and converter",
-    ".subckt bias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset",
+    ".subckt bias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset",
     "Ncore_p1 ncore pcore vdd vdd pmos_lvt l=42n nfin=1 m=64 $ reason",
     "Nicp_ref icp_ref icp_ref vdd vdd pmos_rvt l=42n nfin=1 m=8 $ reason",
     "Rref sense_ref vss 7k",

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from logic_bench import calibration_choice, measure_frequency, plan, psel_value, trim_value
-from model import mash
+from logic_bench import calibration_choice, lock_tap, measure_frequency, plan, trim_value
+from model import calibration, loop, mash
+from test_model_linear import nominal
 
 
 def edges_at(frequency_hz, ratios, start_s=1e-6):
@@ -41,13 +42,10 @@ def test_frequency_refuses_too_few_or_garbled_edges():
 
 
 def test_control_decoding():
-    print("trim sign and magnitude, psel bits")
+    print("trim sign and magnitude")
     assert trim_value(0b10011) == 3 and trim_value(0b00011) == -3 and trim_value(0) == 0
-    assert psel_value(0, 1) == 1 and psel_value(1, 0) == -1 and psel_value(1, 1) == 0 and psel_value(0, 0) == 0
     with pytest.raises(ValueError):
         trim_value(32)
-    with pytest.raises(ValueError):
-        psel_value(2, 0)
 
 
 def test_plan_of_the_speed_bins():
@@ -61,10 +59,30 @@ def test_plan_of_the_speed_bins():
 
 
 def test_calibration_choice_replays_counts_in_order():
-    print("a recounted band keeps both counts, and a band the rules never ask for is refused")
-    counts = [(8, 0, 256, 270), (4, 0, 256, 240), (6, 0, 256, 250), (7, 0, 256, 257), (7, 0, 256, 256),
-              (7, 1, 2048, 2200), (7, -1, 2048, 2000)]
-    band, code = calibration_choice(counts, 16, 0)
-    assert band == 7 and code == 20
+    print("a recounted band keeps both counts, a band the rules never ask for is refused, and the taps follow choose_tap")
+    band_counts = [(8, 270), (4, 240), (6, 250), (7, 257), (7, 256)]
+    counts = [("band", band, 32, 256, count, 16) for band, count in band_counts]
+    presets = [(32, 256, 255), (48, 256, 269), (40, 256, 262), (36, 256, 256), (36, 2048, 2049), (34, 2048, 2041),
+               (35, 2048, 2045)]
+    counts += [("preset", 7, tap, window, count, 16) for tap, window, count in presets]
+    counts += [("gain", 7, 49, 2048, 2200, 16), ("gain", 7, 21, 2048, 2000, 16)]
+    band, tap, code = calibration_choice(counts, 16, 0)
+    assert (band, tap, code) == (7, 35, 21)
+    assert calibration.gain_taps(35) == (21, 49)
+
+    # Drop or swap a count
     assert calibration_choice(counts[:1] + counts[2:], 16, 0)[0] is None
-    assert calibration_choice(counts[:5], 16, 0) == (7, None)
+    assert calibration_choice(counts[:5], 16, 0) == (7, None, None)
+    swapped = counts[:5] + [counts[6], counts[5]] + counts[7:]
+    assert calibration_choice(swapped, 16, 0)[1:] == (None, None)
+    assert calibration_choice(counts[:-2] + [counts[-1], counts[-2]], 16, 0) == (7, 35, None)
+
+
+def test_lock_tap_on_a_known_ring():
+    print("lock point of a ring of kappa 0.6 at 4 GHz and 0.35 V, 3.5 mV a tap")
+    parameters = nominal(vpreset_v=0.35, vpreset_step_v=0.0035)
+    assert lock_tap(parameters, 12, 16) == pytest.approx(32, abs=1e-6)
+    assert lock_tap(parameters, 12, 16.0 * (1 + 0.6 * 0.007)) == pytest.approx(34, abs=1e-6)
+    assert lock_tap(parameters, 12, 16, scale=1 / (1 + 0.6 * 0.0035)) == pytest.approx(33, abs=1e-6)
+    with pytest.raises(loop.ParameterError):
+        lock_tap(parameters, 12, 20)

@@ -74,7 +74,7 @@ def test_a_stalled_settling_run_is_run_again_in_order(tmp_path, monkeypatch, cap
     print("stall: the settling run stalls once, then runs through")
     seen = []
     monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, 1, seen))
-    found = loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
+    found = loop.fitted_settling_run(tmp_path, CORNER, 12, 21, 33, 0.3562, COEFFICIENTS, DELAY)
     assert found[0] == "log"
     assert seen == [(step, f".option chgtol={tolerance}") for step, tolerance in loop.FITTED_TRIALS[:2]]
     step, tolerance = loop.FITTED_TRIALS[0]
@@ -88,7 +88,7 @@ def test_a_settling_run_that_always_stalls_fails(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, len(loop.FITTED_TRIALS), seen))
     with pytest.raises(loop.BenchError, match="stalls at every step"):
-        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
+        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, 33, 0.3562, COEFFICIENTS, DELAY)
     assert [step for step, _ in seen] == [step for step, _ in loop.FITTED_TRIALS]
 
 
@@ -105,7 +105,7 @@ def test_a_ten_cycle_run_that_always_stalls_fails_after_each_step(tmp_path, monk
     monkeypatch.setattr(loop, "run_loop", run)
     monkeypatch.setattr(loop, "ten_cycle_voltage", lambda corner, band, vlock, kappa, step: voltages.append(step) or vlock)
     with pytest.raises(loop.BenchError, match="stalls at every step"):
-        loop.ten_cycle_run(tmp_path, CORNER, 12, 21, 0.36, 0.93)
+        loop.ten_cycle_run(tmp_path, CORNER, 12, 21, 33, 0.36, 0.93)
     assert seen == list(loop.TEN_CYCLE_STEPS)
     assert voltages == list(loop.TEN_CYCLE_STEPS)
     for step in loop.TEN_CYCLE_STEPS:
@@ -194,14 +194,14 @@ def solver_runs(folder, monkeypatch, failing):
     return decks
 
 
-SETTINGS = dict(parts=[], band=12, code=21, program="settling", stop=20e-9, starts="", preset=True, step=20e-12,
+SETTINGS = dict(parts=[], band=12, code=21, tap=33, program="settling", stop=20e-9, starts="", preset=True, step=20e-12,
                 sources="* sources")
 
 
 def test_an_operating_point_that_klu_misses_runs_again_without_it(tmp_path, monkeypatch, capsys):
     print("stall: KLU finds no operating point, ngspice's own solver does")
     decks = solver_runs(tmp_path, monkeypatch, {"klu"})
-    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts, shunt: "* includes")
     loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
     assert decks == ["klu", "sparse"]
     assert (tmp_path / "settling_klu_operating_point.log").read_text().startswith("Warning")
@@ -210,7 +210,7 @@ def test_an_operating_point_that_klu_misses_runs_again_without_it(tmp_path, monk
 
 def test_an_operating_point_that_neither_solver_finds_fails(tmp_path, monkeypatch):
     decks = solver_runs(tmp_path, monkeypatch, {"klu", "sparse"})
-    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts, shunt: "* includes")
     with pytest.raises(loop.StalledStep):
         loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
     assert decks == ["klu", "sparse"]
@@ -225,7 +225,7 @@ def test_a_stall_after_the_start_is_not_run_again_without_klu(tmp_path, monkeypa
         raise loop.StalledStep(f"ngspice failed on {name}: {STALL}", 6.7425e-9)
 
     monkeypatch.setattr(loop, "simulate", simulate)
-    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts: "* includes")
+    monkeypatch.setattr(loop, "includes", lambda corner, temp, parts, shunt: "* includes")
     with pytest.raises(loop.StalledStep):
         loop.run_loop(tmp_path, "settling", CORNER, released=1e-9, **SETTINGS)
     assert len(decks) == 1
@@ -237,5 +237,26 @@ def test_the_fitted_start_lies_below_the_count_of_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_loop", stalling(tmp_path, 0, seen))
     monkeypatch.setattr(loop, "FIRST_COUNT", 64)
     with pytest.raises(loop.BenchError, match="count of zero"):
-        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, COEFFICIENTS, DELAY)
+        loop.fitted_settling_run(tmp_path, CORNER, 12, 21, 33, 0.3562, COEFFICIENTS, DELAY)
     assert seen == []
+
+
+def test_the_settling_run_starts_from_the_kept_tap(tmp_path, monkeypatch):
+    print("preset: tap 37 held in the deck, and the filter started at its 0.3662 V")
+    seen = []
+
+    def run(folder_given, name, corner, **settings):
+        seen.append(settings)
+        return ("log", 1.0, None, None, None, None)
+
+    monkeypatch.setattr(loop, "run_loop", run)
+    loop.fitted_settling_run(tmp_path, CORNER, 12, 21, 37, 0.3662, COEFFICIENTS, DELAY)
+    assert seen[0]["tap"] == 37 and seen[0]["shunt"] == blocks.LADDER_SHUNT
+    assert "v(vcp)=0.366200 v(vctrl)=0.366200" in seen[0]["starts"]
+    assert "0.350000" not in seen[0]["starts"]
+    deck = loop.loop_deck("title", "data", CORNER, **{**SETTINGS, "tap": 37, "starts": seen[0]["starts"]})
+    for bit in range(6):
+        assert f"Vpcode{bit}_driver pcode{bit}_driver vss {0.7 if bit in (0, 2, 5) else 0}" in deck
+    assert "pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl vdd vss alcmash" in deck
+    assert ".option rshunt=1e+09" in deck
+    assert ".option rshunt=1e+10" in loop.loop_deck("title", "data", CORNER, **{**SETTINGS, "shunt": blocks.LADDER_SHUNT})

@@ -68,3 +68,31 @@ def test_bad_input_is_refused():
         bench.band_jitter(np.ones(9), 1e6, 4e9)
     with pytest.raises(bench.BenchError, match="not a number"):
         bench.figure("bandwidth_mhz", float("nan"))
+
+
+@pytest.mark.parametrize("cold, hot", [(4.0e9, 4.2e9), (4.2e9, 4.0e9)])
+def test_ring_temperature_ratio_is_hot_over_cold(monkeypatch, cold, hot):
+    print(f"ring drift: {cold / 1e9:.1f} GHz at -40 C and {hot / 1e9:.1f} GHz at 125 C")
+    asked = []
+
+    def frequency(corner, band, vctrl, temp=None):
+        asked.append((band, vctrl, temp))
+        return {-40.0: cold, 125.0: hot}[temp]
+
+    monkeypatch.setattr(bench.blocks, "oscillator_frequency", frequency)
+    assert bench.ring_temperature_ratio("corner") == pytest.approx(hot / cold)
+    assert sorted(asked) == [(12, 0.35, -40.0), (12, 0.35, 125.0)]
+
+
+def test_the_lock_is_printed_against_the_kept_tap(capsys):
+    print("calibration figures: lock 6 mV above tap 34")
+    from model import loop
+    parameters = loop.Parameters(
+        source="made up", vdd=0.7, reference_hz=250e6, oscillator_vctrl=(0.15, 0.25, 0.35, 0.45, 0.55),
+        oscillator_hz={12: (3.3e9, 3.65e9, 4.0e9, 4.35e9, 4.7e9)}, divider_delay_s=25e-12, pump_unit_a=0.5e-6,
+        pump_mismatch=0.0, leakage_a=0.0, trim_step_a=40e-9, reset_pulse_s=45e-12, r1_ohm=8.6e3, c1_f=39e-12,
+        c2_f=1e-12, r3_ohm=8.6e3, c3_f=0.46e-12, vpreset_v=0.35, vpreset_step_v=0.0036)
+    bench.print_calibration(parameters, 12, 21, 34, 0.3572, 0.3632, 0.93, "_frac")
+    output = capsys.readouterr().out
+    assert "preset_tap_frac = 34\n" in output
+    assert "lock_from_preset_mv_frac = 6\n" in output

@@ -85,11 +85,12 @@ def test_every_bin_gives_its_figures(data, capsys, corner):
 
 
 def test_lock_time_counts_from_the_write_of_run(data, capsys):
-    """The record counts from reset release: reset step 5 and locked_cycles 47897 give 47894 cycles from run."""
+    """The record counts from reset release: reset step 5 and locked_cycles 88123 give 88120 cycles from run."""
     target = recorded.target(recorded.startup_timing(data), "tt", "8.0 Gb/s integer")
-    assert (target["steps"]["reset"], target["locked_cycles"]) == (5, 47897)
+    assert (target["steps"]["reset"], target["locked_cycles"]) == (5, 88123)
     status, output, _ = run(["--bin", "8.0", "--mode", "integer", "--corner", "tt", "--data", str(data)], capsys)
-    assert "lock time: 191.576 us from the write of run to locked (47894 reference cycles)" in output
+    assert "lock time: 352.480 us from the write of run to locked (88120 reference cycles)" in output
+    assert "calibration: band 11, preset tap 32, pump code 21, trim +0, from the RTL sequencer" in output
     assert "settling tail after locked: 1.29 us (322 reference cycles)" in output
 
 
@@ -171,11 +172,12 @@ def test_a_failed_estimate_is_refused_with_its_cause(data, capsys):
 # Jitter
 
 def test_jitter_at_the_estimate_bin_is_the_recorded_total(data, capsys):
-    """8.0 Gb/s integer at tt, band 12 and pump code 21 as in the estimate, gives the estimate's own total."""
+    """8.0 Gb/s integer at tt, at the estimate's own band and pump code (11 and 21), gives the estimate's own total."""
     record = recorded.noise("tt")
-    assert (record["calibration"]["band"], record["calibration"]["pump_code"]) == (12, 21)
+    band, code = record["calibration"]["band"], record["calibration"]["pump_code"]
+    assert (band, code) == (11, 21)
     parameters = recorded.parameters("tt")
-    found = jitter.bin_jitter(record, parameters, 12, 21, 16)["total"]
+    found = jitter.bin_jitter(record, parameters, band, code, 16)["total"]
     assert found == pytest.approx(record["jitter_ps"]["jitter_ps"], rel=1e-9)
     status, output, _ = run(["--bin", "8.0", "--mode", "integer", "--corner", "tt", "--data", str(data)], capsys)
     assert line_of(output, "jitter:").startswith(f"jitter: {record['jitter_ps']['jitter_ps']:.2f} ps rms")
@@ -249,7 +251,7 @@ def straight_parameters(leakage_a, trim_step_a=40e-9, c2_f=None):
         oscillator_hz={band: tuple(3.5e9 + 1e9 * (v - 0.35) for v in points) for band in range(16)},
         divider_delay_s=25e-12, pump_unit_a=0.5e-6, pump_mismatch=0.0, leakage_a=leakage_a, trim_step_a=trim_step_a,
         reset_pulse_s=45e-12, r1_ohm=1e15, c1_f=1e-9, c2_f=c2_f, r3_ohm=1e-3, c3_f=1e-21, vpreset_v=0.35,
-        vpreset_step_v=0.05)
+        vpreset_step_v=0.0036)
 
 
 def test_reference_spur_of_a_known_filter():

@@ -16,7 +16,7 @@ def nominal(**changes):
                   oscillator_hz={12: tuple(4e9 * (1 + KAPPA * (v - 0.35)) for v in POINTS)},
                   divider_delay_s=17e-12, pump_unit_a=0.5e-6, pump_mismatch=0.0, leakage_a=0.0,
                   trim_step_a=40e-9, reset_pulse_s=45e-12, r1_ohm=8.6e3, c1_f=39e-12, c2_f=1e-12,
-                  r3_ohm=8.6e3, c3_f=0.46e-12, vpreset_v=0.35, vpreset_step_v=0.05)
+                  r3_ohm=8.6e3, c3_f=0.46e-12, vpreset_v=0.35, vpreset_step_v=0.0036)
     values.update(changes)
     return Parameters(**values)
 

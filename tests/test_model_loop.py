@@ -248,6 +248,59 @@ def test_refuses_bad_controls_by_name():
     model.band, model.ratio = 12, 25
     with pytest.raises(ParameterError, match="ratio"):
         model.next_event()
-    model.ratio, model.psel = 16, 2
-    with pytest.raises(ParameterError, match="psel"):
-        model.next_event()
+    for tap in (64, -1, 3.0, True):
+        model.ratio, model.tap = 16, tap
+        with pytest.raises(ParameterError, match=f"tap must be an integer 0..63, not {tap!r}"):
+            model.next_event()
+    with pytest.raises(ParameterError, match="tap must be an integer 0..63, not 64"):
+        loop.vpreset(p, 64)
+    with pytest.raises(ParameterError, match="tap"):
+        loop.run(p, 10, 12, 32, 16, preset_until_s=8e-9, tap=-1)
+
+
+def test_preset_holds_the_tap_level():
+    print("preset: vcp held at vpreset_v + (tap - 32) * step, vctrl relaxing through R3 C3")
+    p = nominal(vpreset_v=0.35, vpreset_step_v=0.0035)
+    assert loop.vpreset(p, 32) == pytest.approx(0.35)
+    assert loop.vpreset(p, 0) == pytest.approx(0.35 - 32 * 0.0035)
+    assert loop.vpreset(p, 63) == pytest.approx(0.35 + 31 * 0.0035)
+    for tap in (0, 18, 46, 63):
+        model = EdgeModel(p, vcp=0.3, zero=0.3, vctrl=0.3)
+        model.band, model.tap, model.running = 12, tap, False
+        while model.next_event().time_s < 40e-9:
+            pass
+        state = model.state()
+        assert state["vcp"] == pytest.approx(loop.vpreset(p, tap), abs=1e-12)
+        assert state["zero"] == pytest.approx(loop.vpreset(p, tap), abs=1e-12)
+        decay = math.exp(-state["time_s"] / (p.r3_ohm * p.c3_f))
+        expected = loop.vpreset(p, tap) + (0.3 - loop.vpreset(p, tap)) * decay
+        assert state["vctrl"] == pytest.approx(expected, abs=1e-9)
+
+    # Start the long run from the tap's level
+    tap = 40
+    result = loop.run(p, 20, 12, 32, 16, vcp=0.3, zero=0.3, vctrl=0.3, preset_until_s=60e-9, tap=tap)
+    assert result.vctrl_v[0] == pytest.approx(loop.vpreset(p, tap), abs=2e-4)
+
+
+def test_refuses_a_ladder_outside_the_supply():
+    print("parameters: the old 50 mV step puts tap 0 below ground")
+    with pytest.raises(ParameterError, match="vpreset at tap 0 is -1.2500 V"):
+        nominal(vpreset_v=0.35, vpreset_step_v=0.05)
+    with pytest.raises(ParameterError, match="vpreset at tap 63"):
+        nominal(vpreset_v=0.6, vpreset_step_v=0.004)
+
+
+def test_passing_reference_edges_matches_stepping_them():
+    print("pass_reference_edges: 300 reference edges at once against one event at a time")
+    p = nominal()
+    stepped, passed = EdgeModel(p, vctrl=0.34), EdgeModel(p, vctrl=0.34)
+    for model in (stepped, passed):
+        model.band, model.tap, model.ratio = 12, 40, 16
+    seen = 0
+    while seen < 300:
+        seen += stepped.next_event().kind == "reference"
+    assert passed.pass_reference_edges(300) == stepped.state()
+    assert passed.state()["time_s"] == pytest.approx(299 * PERIOD, abs=1e-15)
+    assert passed.next_event() == stepped.next_event()
+    with pytest.raises(ParameterError, match="edges"):
+        passed.pass_reference_edges(-1)

@@ -10,9 +10,9 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = Fraction(250_000_000)
-CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT = range(9)
+CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT, PRESET, TAP = range(11)
 TABLE = 0x10
-RUN, FRACTIONAL, DITHER = 1, 2, 4
+RUN, FRACTIONAL, DITHER, PRESET_OVERRIDE = 1, 2, 4, 0x80
 
 # Speed bins: output, mode, N_int, A, and the error that the frequency plan gives
 BINS = (
@@ -38,7 +38,8 @@ async def start(dut):
     dut.write_enable.value = 0
     dut.address.value = 0
     dut.write_data.value = 0
-    for name in ("locked", "cal_fail", "state", "restarts", "fail_state", "band", "pump_code", "trim", "table_band"):
+    for name in ("locked", "cal_fail", "state", "restarts", "fail_state", "band", "pump_code", "trim", "table_band",
+                 "kept_tap", "tap_at_end"):
         getattr(dut, name).value = 0
     cocotb.start_soon(Clock(dut.clock, 4000, unit="ps").start())
     await Timer(10, "ns")
@@ -64,12 +65,15 @@ async def read(dut, address):
 
 @cocotb.test()
 async def reset_values(dut):
-    """Integer mode at N_int 16, A reading 1, gain target 123, pump table at 32."""
+    """Integer mode at N_int 16, A reading 1, gain target 125, preset override off at tap 32, pump table at 32."""
     await start(dut)
     assert await read(dut, CONTROL) == DITHER
     assert await read(dut, INTEGER) == 16
     assert await read(dut, FRACTION) == 1
-    assert await read(dut, GAIN) == 123
+    assert await read(dut, GAIN) == 125
+    assert await read(dut, PRESET) == 32
+    assert await read(dut, TAP) == 0
+    assert int(dut.preset_override.value) == 0 and int(dut.tap_setting.value) == 32
     for band in range(16):
         assert await read(dut, TABLE + band) == 32
     assert int(dut.ratio_error.value) == 0
@@ -132,13 +136,40 @@ async def status_and_results(dut):
     dut.band.value = 11
     dut.pump_code.value = 21
     dut.trim.value = 0b10011
+    dut.kept_tap.value = 45
+    dut.tap_at_end.value = 0
     assert await read(dut, STATUS) == (3 << 12) | (5 << 8) | (7 << 4) | 1
     assert await read(dut, RESULT) == (0b10011 << 10) | (21 << 4) | 11
+    assert await read(dut, TAP) == 45
+    await FallingEdge(dut.clock)
+    dut.kept_tap.value = 63
+    dut.tap_at_end.value = 1
+    assert await read(dut, STATUS) == (3 << 12) | (5 << 8) | (7 << 4) | 8 | 1
+    assert await read(dut, TAP) == 0x40 | 63
     await write(dut, TABLE + 11, 45)
     await FallingEdge(dut.clock)
     dut.table_band.value = 11
     await ReadOnly()
     assert int(dut.table_code.value) == 45
+
+
+@cocotb.test()
+async def preset_override_outside_the_ladder(dut):
+    """A preset override reads back as written, and one above 63 with the override on is flagged."""
+    await start(dut)
+    cases = [(0, False, False), (63, True, False), (64, False, False), (64, True, True), (127, True, True),
+             (0xFF, True, True), (0x1A0, True, False)]
+    for value, enabled, flagged in cases:
+        await write(dut, CONTROL, DITHER | (PRESET_OVERRIDE if enabled else 0))
+        await write(dut, PRESET, value)
+        setting = await read(dut, PRESET)
+        result = await read(dut, TAP)
+        dut._log.info("preset %d, override %s: reads %d, flag %d", value, enabled, setting, (result >> 7) & 1)
+        assert setting == value & 0x7F
+        assert int(dut.preset_override.value) == enabled
+        assert int(dut.tap_setting.value) == value & 0x3F
+        assert int(dut.preset_error.value) == flagged and (result >> 7) & 1 == flagged
+        assert (await read(dut, CONTROL)) & PRESET_OVERRIDE == (PRESET_OVERRIDE if enabled else 0)
 
 
 def test_regs(tmp_path):

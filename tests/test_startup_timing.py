@@ -13,56 +13,59 @@ from logic_bench import STARTUP_STEPS, settling_tail, startup_targets, step_dura
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import startup_timing  # noqa: E402
 
-IDLE, SETTLE, SEARCH, GAIN, CLOSE, TRIM, RETURN, LOCKED, FAILED = range(9)
-CLEAN = [(5, SETTLE), (32773, SEARCH), (34254, GAIN), (38438, CLOSE), (43585, TRIM), (44099, RETURN),
-         (48731, LOCKED)]
+IDLE, SETTLE, SEARCH, PRESET, GAIN, CLOSE, TRIM, RETURN, LOCKED, FAILED = range(10)
+CLEAN = [(5, SETTLE), (65541, SEARCH), (67053, PRESET), (74510, GAIN), (78703, CLOSE), (82821, TRIM), (83335, RETURN),
+         (87966, LOCKED)]
 
 
 def test_steps_of_a_clean_start():
     print("step_durations: a clean start at the bench's own cycles")
     steps, locked, restarts = step_durations(CLEAN)
-    assert steps == dict(reset=5, settle=32768, search=1481, gain=4184, close=5147, trim=514, **{"return": 4632})
-    assert locked == 48731 and restarts == 0
+    assert steps == dict(reset=5, settle=65536, search=1512, preset=7457, gain=4193, close=4118, trim=514,
+                         **{"return": 4631})
+    assert locked == 87966 and restarts == 0
     assert sum(steps.values()) == locked
 
 
 def test_steps_follow_the_entries_not_their_order_in_time():
-    print("step_durations: a longer search and a shorter gain move cycles between the two, not to the others")
-    history = [(5, SETTLE), (32773, SEARCH), (36000, GAIN), (38438, CLOSE), (43585, TRIM), (44099, RETURN),
-               (48731, LOCKED)]
+    print("step_durations: a longer preset search and a shorter gain move cycles between the two, not to the others")
+    history = CLEAN[:3] + [(76000, GAIN)] + CLEAN[4:]
     steps, locked, _ = step_durations(history)
-    assert steps["search"] == 3227 and steps["gain"] == 2438
-    assert steps["close"] == 5147 and locked == 48731
+    assert steps["preset"] == 8947 and steps["gain"] == 2703
+    assert steps["search"] == 1512 and steps["close"] == 4118 and locked == 87966
 
 
 def test_steps_of_a_restart_are_summed():
     print("step_durations: a loss in the trim searches again, each step summed over its visits")
-    history = CLEAN[:5] + [(43600, SEARCH), (45000, GAIN), (49000, CLOSE), (54000, TRIM), (54500, RETURN),
-                           (59000, LOCKED)]
+    history = CLEAN[:6] + [(82900, SEARCH), (84400, PRESET), (91800, GAIN), (96000, CLOSE), (100100, TRIM),
+                           (100600, RETURN), (105200, LOCKED)]
     steps, locked, restarts = step_durations(history)
-    assert restarts == 1 and locked == 59000
-    assert steps["search"] == 1481 + 1400 and steps["gain"] == 4184 + 4000
-    assert steps["close"] == 5147 + 5000 and steps["trim"] == 15 + 500 and steps["return"] == 4500
+    assert restarts == 1 and locked == 105200
+    assert steps["search"] == 1512 + 1500 and steps["preset"] == 7457 + 7400 and steps["gain"] == 4193 + 4200
+    assert steps["close"] == 4118 + 4100 and steps["trim"] == 79 + 500 and steps["return"] == 4600
 
 
 def test_steps_of_a_failed_start():
-    print("step_durations: cal_fail in the close, and a run that ends in the close")
-    steps, locked, _ = step_durations(CLEAN[:4] + [(54822, FAILED)], end_cycle=60000)
+    print("step_durations: cal_fail in the preset search and in the close, and a run that ends in the close")
+    steps, locked, _ = step_durations(CLEAN[:3] + [(83437, FAILED)], end_cycle=90000)
+    assert locked is None and steps["preset"] == 16384 and steps["gain"] is None
+    steps, locked, _ = step_durations(CLEAN[:5] + [(95087, FAILED)], end_cycle=100000)
     assert locked is None and steps["close"] == 16384
     assert steps["trim"] is None and steps["return"] is None
-    steps, locked, _ = step_durations(CLEAN[:4], end_cycle=50000)
-    assert locked is None and steps["close"] == 50000 - 38438
+    steps, locked, _ = step_durations(CLEAN[:5], end_cycle=90000)
+    assert locked is None and steps["close"] == 90000 - 78703
 
 
 @pytest.mark.parametrize("history, cause", [
     ([], "empty"),
     ([(5, SETTLE), (100, GAIN)], "moves from settle to gain"),
-    ([(5, SETTLE), (32773, SEARCH), (32773, GAIN)], "does not come after"),
+    ([(5, SETTLE), (65541, SEARCH), (67053, GAIN)], "moves from search to gain"),
+    ([(5, SETTLE), (65541, SEARCH), (65541, PRESET)], "does not come after"),
     ([(5, SETTLE), (4, SEARCH)], "does not come after"),
-    ([(5, SETTLE), (32773, 12)], "names no sequencer state"),
-    ([(5, SETTLE), (32773, SEARCH, 1)], "is not"),
+    ([(5, SETTLE), (65541, 12)], "names no sequencer state"),
+    ([(5, SETTLE), (65541, SEARCH, 1)], "is not"),
     ([(5.5, SETTLE)], "pair of integers"),
-    (CLEAN + [(50000, RETURN)], "moves from locked to return"),
+    (CLEAN + [(90000, RETURN)], "moves from locked to return"),
 ])
 def test_garbled_history_fails(history, cause):
     print(f"step_durations: garbled history, {cause}")
@@ -72,9 +75,9 @@ def test_garbled_history_fails(history, cause):
 
 def test_end_before_the_last_entry_fails():
     with pytest.raises(ValueError, match="end cycle"):
-        step_durations(CLEAN[:3], end_cycle=34000)
+        step_durations(CLEAN[:3], end_cycle=67000)
     with pytest.raises(ValueError, match="ends in close with no end cycle"):
-        step_durations(CLEAN[:4])
+        step_durations(CLEAN[:5])
 
 
 def exponential(offset_v, tau_cycles, cycles=6000, final_v=0.35):
@@ -159,8 +162,9 @@ def test_worst_corner_in_both_orders():
 def figure(n_integer=19, word=205, fractional=True, locked=True):
     steps, locked_cycles, _ = step_durations(CLEAN)
     return dict(n_integer=n_integer, word=word, fractional=fractional, steps=steps,
-                locked_cycles=locked_cycles if locked else None, tail_cycles=0, return_tail_cycles=300, band=14,
-                pump_code=21, trim=1, vctrl_v=0.33, locked=locked, cal_fail=not locked, restarts=0, history=CLEAN)
+                locked_cycles=locked_cycles if locked else None, tail_cycles=0, return_tail_cycles=300,
+                return_move_mv=2.5, band=14, tap=40, tap_distance=-0.6, pump_code=21, trim=1, vctrl_v=0.33,
+                locked=locked, cal_fail=not locked, restarts=0, history=CLEAN)
 
 
 TARGET = dict(name="9.6 Gb/s", rate_gbps=9.6, output_hz=4800048828.125, mode="fractional", n_integer=19, word=205)
@@ -170,9 +174,11 @@ def test_entry_from_a_figure():
     print("entry_of: the record's form, and lock time in microseconds at 250 MHz")
     entry = startup_timing.entry_of(TARGET, figure())
     assert list(entry) == ["name", "rate_gbps", "output_hz", "mode", "n_integer", "word", "steps", "locked_cycles",
-                           "locked_us", "tail_cycles", "band", "pump_code", "trim", "vctrl_v", "locked", "restarts"]
+                           "locked_us", "tail_cycles", "return_tail_cycles", "return_move_mv", "band", "tap",
+                           "tap_distance", "pump_code", "trim", "vctrl_v", "locked", "restarts"]
     assert list(entry["steps"]) == list(STARTUP_STEPS)
-    assert entry["locked_us"] == pytest.approx(194.924)
+    assert entry["steps"]["preset"] == 7457 and entry["tap"] == 40
+    assert entry["locked_us"] == pytest.approx(351.864)
     missed = startup_timing.entry_of(TARGET, figure(locked=False))
     assert missed["locked"] is False and missed["locked_us"] is None
 

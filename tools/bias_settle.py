@@ -84,9 +84,9 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 Venable_driver en_driver vss pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 10e-9:g} {vdd})
 Renable en_driver en 1k
-{blocks.psel_lines(0, vdd)}
+{blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
 {blocks.logic_level("preset", vdd)}
-xbias vdd vss en psel1 psel0 nbias pbias icp_ref vpreset bias
+xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 xfilter vcp vctrl preset vpreset vdd vss filter
 {instance} vctrl nbias {nstarve} {pstarve} vdd vss ring_vi
 * Sense the starving current with one stage's devices, drains held at mid supply

@@ -24,7 +24,7 @@ CORNERS = {
 CWIRE = 0.15e-15
 OFFSET_V = 0.02
 TEMPERATURES = (-40, 25, 125)
-INSTANCES = ["xbias vdd 0 en 0 0 nbias pbias icp_ref vpreset bias",
+INSTANCES = ["xbias vdd 0 en vdd 0 0 0 0 0 nbias pbias icp_ref vpreset bias",
              "xconv vctrl nbias nstarve pstarve vdd 0 ring_vi"]
 PREFIXES = (("bias", "xbias"), ("ring_vi", "xconv"))
 FIGURES = ("i(vdown)", "i(vup)", "i(vicp)", "i(vdd)", "v(nbias)", "v(pbias)", "v(icp_ref)", "v(vpreset)")

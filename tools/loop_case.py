@@ -45,7 +45,8 @@ def build_corner(folder, name):
     for path in (models, osdi):
         if not path.is_file():
             raise blocks.BlockError(f"{path} is missing")
-    folder = Path(folder) / name
+    # Name every file by its whole path, since ngspice runs in the blocks folder below
+    folder = Path(folder).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write the header
@@ -95,7 +96,7 @@ def main():
 
     # Measure the oscillator in every band
     levels = blocks.vpreset_levels(corner)
-    say(f"vpreset {levels['middle']:.4f} V, {levels['low']:.4f} V low and {levels['high']:.4f} V high")
+    say(f"vpreset {levels['middle']:.4f} V at tap {blocks.MIDDLE_TAP}, {levels['step'] * 1e3:.3f} mV a tap")
     voltages = blocks.curve_voltages(corner)
     table = measure_bands(corner, voltages)
 
@@ -110,14 +111,22 @@ def main():
             f"{corner.temp:g} C, res and cap scale {settings['res_scale']:g}, cwire 0.15 fF): {len(runs)} ngspice runs, the ring in every band at five control "
             f"voltages (ring_b*) each started from the operating point of the bias and control converter "
             f"(converter_*), and the bias (vpreset_*), pump (pump_*), detector (reset_*), divider (divider_*) and "
-            f"filter (filter_*) blocks; band {details['band']} and pump code {details['pump_code']} are the calibration "
-            f"for N = {N_INTEGER}, word {WORD}.")
+            f"filter (filter_*) blocks; vpreset_v is vpreset at tap {blocks.MIDDLE_TAP} and vpreset_step_v one tap's step, "
+            f"(tap {blocks.HIGHEST_TAP} - tap 0) / {blocks.HIGHEST_TAP}, from the ladder run, which gives every tap "
+            f"(vpreset_taps_v); band {details['band']}, preset tap {details['preset_tap']} and pump code "
+            f"{details['pump_code']} are the calibration for N = {N_INTEGER}, word {WORD}, by the rules of "
+            f"model/calibration.py on the measured blocks.")
     model.save_parameters(parameters, out, note)
     data = json.loads(Path(out).read_text())
-    data["calibration"] = {key: details[key] for key in ("band", "pump_code", "kappa_per_volt", "lock_voltage_v",
-                                                          "count_high", "count_low", "icp_a")}
+    data["calibration"] = {key: details[key] for key in ("band", "preset_tap", "pump_code", "kappa_per_volt", "lock_voltage_v",
+                                                          "preset_v", "closing_ratio", "count_high", "count_low", "icp_a")}
+    data["calibration"]["tap_at_end"] = details["tap_at_end"]
+    data["calibration"]["gain_taps"] = list(details["gain_taps"])
     data["calibration"]["band_counts"] = {str(band): count for band, count in sorted(details["band_counts"].items())}
+    data["calibration"]["tap_counts"] = [{"tap": tap, "window": window, "count": count}
+                                         for (tap, window), count in details["tap_counts"].items()]
     data["calibration"]["n_integer"], data["calibration"]["word"] = N_INTEGER, WORD
+    data["vpreset_taps_v"] = list(details["vpreset_taps_v"])
     data["runs"] = runs
     Path(out).write_text(json.dumps(data, indent=1) + "\n")
     model.load_parameters(out)

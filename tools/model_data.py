@@ -196,18 +196,18 @@ def make_include(data=DATA, include=INCLUDE):
 
     # Write one column a field, one row a recorded target
     columns = {"corner": [], "fractional": [], "n_integer": [], "word": [], "locked": [], "run_to_locked": [],
-               "settle": [], "search": [], "gain": [], "close": [], "trim_cycles": [], "return_cycles": [],
-               "band": [], "pump_code": [], "trim": [], "restarts": []}
+               "settle": [], "search": [], "preset": [], "gain": [], "close": [], "trim_cycles": [],
+               "return_cycles": [], "band": [], "tap": [], "pump_code": [], "trim": [], "restarts": []}
     names = []
     for corner in CORNERS:
         for target in timing["corners"][corner]["targets"]:
             steps = target["steps"]
             row = dict(corner=CORNERS.index(corner), fractional=int(target["mode"] == "fractional"),
                        n_integer=target["n_integer"], word=target["word"], locked=int(target["locked"]),
-                       run_to_locked=recorded.run_to_locked(target) or 0, band=target["band"], pump_code=target["pump_code"],
-                       trim=target["trim"], restarts=target["restarts"])
-            for step, column in (("settle", "settle"), ("search", "search"), ("gain", "gain"), ("close", "close"),
-                                 ("trim", "trim_cycles"), ("return", "return_cycles")):
+                       run_to_locked=recorded.run_to_locked(target) or 0, band=target["band"], tap=target["tap"],
+                       pump_code=target["pump_code"], trim=target["trim"], restarts=target["restarts"])
+            for step, column in (("settle", "settle"), ("search", "search"), ("preset", "preset"), ("gain", "gain"),
+                                 ("close", "close"), ("trim", "trim_cycles"), ("return", "return_cycles")):
                 row[column] = steps.get(step) or 0
             for column in columns:
                 columns[column].append(row[column])

@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STEPS = ("reset", "settle", "search", "gain", "close", "trim", "return")
-LANES = (*STEPS, "locked")
+STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
+LANES = (*STEPS, "settling", "locked")
 BINS = ("6.4 Gb/s", "7.2 Gb/s", "8.0 Gb/s integer", "8.0 Gb/s fractional", "9.2 Gb/s", "9.6 Gb/s")
 SPLIT_US = 128.0
 LOCKED_SHOWN_US = 6.0
@@ -32,6 +32,11 @@ def spans(entry, reference_hz):
             continue
         found[name] = (moment * period_us, (moment + cycles) * period_us)
         moment += cycles
+
+    # Show vctrl's settling from the return to within 1 mV
+    if "return" in found and entry.get("return_tail_cycles") is not None:
+        start = found["return"][0]
+        found["settling"] = (start, start + entry["return_tail_cycles"] * period_us)
     if entry["locked"]:
         found["locked"] = (entry["locked_cycles"] * period_us, entry["locked_cycles"] * period_us + LOCKED_SHOWN_US)
     return found

@@ -41,21 +41,24 @@ def say(text):
 
 
 def kept_band(parameters, n_integer, word):
-    """The band that the band search keeps on the model's counts at vpreset."""
+    """The band that the band search keeps on the model's counts at the middle tap."""
     return calibration.choose_band(
-        lambda band: math.floor(ideal_count(parameters, band, 0, calibration.BAND_WINDOW, n_integer)), n_integer, word)
+        lambda band: math.floor(ideal_count(parameters, band, calibration.MIDDLE_TAP, calibration.BAND_WINDOW,
+                                            n_integer)), n_integer, word)
 
 
 def preset_offsets(parameters):
-    """Each 10 MHz target's lock point in its kept band against vpreset, as (target_hz, band, lock_v, offset_v)."""
+    """Each 10 MHz target's lock point at its closing ratio, in its kept band, against the middle tap's vpreset, as
+    (target_hz, band, lock_v, offset_v)."""
     offsets = []
     for step in range(STEPS):
         target_hz = LOWEST_HZ + step * STEP_HZ
         n_integer, word, fractional = plan(round(target_hz))
-        band = kept_band(parameters, n_integer, word if fractional else 0)
-        programmed = float(programmed_hz(n_integer, word, fractional))
+        word = word if fractional else 0
+        band = kept_band(parameters, n_integer, word)
+        closing_hz = calibration.closing_ratio(n_integer, word) * parameters.reference_hz
         try:
-            lock_v = loop.lock_voltage(parameters, band, programmed)
+            lock_v = loop.lock_voltage(parameters, band, closing_hz)
         except loop.ParameterError as error:
             raise TimingError(f"{target_hz / 1e9:.2f} GHz: band {band} has no lock point ({error})") from None
         offsets.append((target_hz, band, lock_v, lock_v - parameters.vpreset_v))
@@ -63,12 +66,12 @@ def preset_offsets(parameters):
 
 
 def worst_offset(offsets):
-    """The entry whose lock point lies furthest from vpreset, either side; the first of equals."""
+    """The entry whose lock point lies furthest from the middle tap, either side; the first of equals."""
     if not offsets:
         raise TimingError("no targets to choose the worst preset from")
     for entry in offsets:
         if not math.isfinite(entry[3]):
-            raise TimingError(f"{entry[0] / 1e9:.2f} GHz has no finite offset from vpreset")
+            raise TimingError(f"{entry[0] / 1e9:.2f} GHz has no finite offset from the middle tap")
     return max(offsets, key=lambda entry: abs(entry[3]))
 
 
@@ -128,8 +131,10 @@ def entry_of(target, figure):
     locked = bool(figure["locked"]) and locked_cycles is not None
     return dict(target, steps={name: steps[name] for name in STARTUP_STEPS}, locked_cycles=locked_cycles,
                 locked_us=None if locked_cycles is None else locked_cycles / REFERENCE_HZ * 1e6,
-                tail_cycles=figure["tail_cycles"], band=figure["band"], pump_code=figure["pump_code"],
-                trim=figure["trim"], vctrl_v=figure["vctrl_v"], locked=locked, restarts=figure["restarts"])
+                tail_cycles=figure["tail_cycles"], return_tail_cycles=figure["return_tail_cycles"],
+                return_move_mv=figure["return_move_mv"], band=figure["band"], tap=figure["tap"],
+                tap_distance=figure["tap_distance"], pump_code=figure["pump_code"], trim=figure["trim"],
+                vctrl_v=figure["vctrl_v"], locked=locked, restarts=figure["restarts"])
 
 
 def worst_over_corners(corners):
@@ -229,8 +234,9 @@ def main():
         parameters = loop.load_parameters(ROOT / CASE_FILES[corner])
         targets[corner], worst[corner] = corner_targets(parameters)
         chosen = worst[corner]
-        say(f"{corner}: worst preset {chosen['target_hz'] / 1e9:.2f} GHz, band {chosen['band']}, lock point "
-            f"{chosen['lock_v']:.4f} V, {1e3 * chosen['offset_v']:+.1f} mV from vpreset {parameters.vpreset_v:.4f} V")
+        say(f"{corner}: worst preset {chosen['target_hz'] / 1e9:.2f} GHz, band {chosen['band']}, lock point at the "
+            f"closing ratio {chosen['lock_v']:.4f} V, {1e3 * chosen['offset_v']:+.1f} mV from the middle tap's "
+            f"{parameters.vpreset_v:.4f} V")
 
     # Run the corners
     failed = launch(corners, targets, arguments.jobs)
@@ -249,10 +255,13 @@ def main():
         entries = [entry_of(target, figure) for target, figure in zip(targets[corner], figures)]
         record["corners"][corner] = dict(case_file=CASE_FILES[corner], targets=entries)
         for entry, figure in zip(entries, figures):
+            distance, move = entry["tap_distance"], entry["return_move_mv"]
             say(f"{corner} {entry['name']}: {'locked' if entry['locked'] else 'NOT LOCKED'} at "
-                f"{entry['locked_cycles']} cycles, steps {entry['steps']}, band {entry['band']}, code "
+                f"{entry['locked_cycles']} cycles, steps {entry['steps']}, band {entry['band']}, tap {entry['tap']} "
+                f"({'no lock point' if distance is None else f'{distance:+.2f} taps from the lock point'}), code "
                 f"{entry['pump_code']}, trim {entry['trim']}, vctrl {entry['vctrl_v']:.4f} V, tail "
-                f"{entry['tail_cycles']} after locked, {figure['return_tail_cycles']} after the return")
+                f"{entry['tail_cycles']} after locked, {entry['return_tail_cycles']} after the return, which moved "
+                f"vctrl by up to {'none' if move is None else f'{move:.1f}'} mV")
         misses += [f"{corner}: {check['text']}" for check in checks if not check["passed"]]
     worst_corners = worst_over_corners(record["corners"])
     for name, corner in worst_corners.items():
@@ -265,10 +274,14 @@ def main():
         f"{', '.join(corners)} in build/startup_timing/<corner>. The model's parameters at each corner are the "
         "case file named there, fitted to schematic block simulations at that corner by tools/loop_case.py --corner. "
         "Steps are reference cycles from reset release, each from its state's entry to the next state's, and "
-        "locked_cycles is the entry into locked; the locked output rises one reference cycle later. tail_cycles is "
-        "the reference cycles from locked until the 16-cycle mean of the model's vctrl stays within 1 mV of its "
-        "mean over the last 1024 of 4096 cycles after locked. The worst preset is the 10 MHz target from 3.2 to "
-        "4.8 GHz whose lock point, in the band kept on the model's counts, lies furthest from vpreset.")
+        "locked_cycles is the entry into locked; the locked output rises one reference cycle later. The bench clocks "
+        "the reference alone through the bias wait, with the model stepped to the same edge. return_tail_cycles is "
+        "the reference cycles from the return to the programmed ratio until the 16-cycle mean of the model's vctrl "
+        "stays within 1 mV of its mean over the last 1024 of 4096 cycles after locked, tail_cycles the same from "
+        "locked, and return_move_mv the largest distance of that mean from the final value after the return. "
+        "tap_distance is the kept tap less the model's lock point at the closing ratio, in taps. The worst preset "
+        "is the 10 MHz target from 3.2 to 4.8 GHz whose lock point at its closing ratio, in the band kept on the "
+        "model's counts, lies furthest from the middle tap.")
     path = Path(arguments.record)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")

@@ -157,7 +157,7 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias | vdd vss en psel1 psel0 nbias pbias icp_ref vpreset | Beta multiplier with start-up, its matched devices drawn as one-fin copies, a 32 to 1 core pair and degenerated mirrors, so that threshold mismatch moves its currents little. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset is vdd/2 from a ladder and buffer, or 50 mV either side as psel selects (psel1, psel0 = 00 or 11 middle, 01 high, 10 low). |
+| bias | vdd vss en pcode5..pcode0 nbias pbias icp_ref vpreset | Beta multiplier with start-up, its matched devices drawn as one-fin copies, a 32 to 1 core pair and degenerated mirrors, so that threshold mismatch moves its currents little. The ring's fixed share on nbias is temperature-flat, a CTAT current less a share of the core's PTAT current. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset comes through one buffer from a 64-tap R-2R ladder over the middle third of vdd, vdd/192 a tap (3.6 mV at 0.7 V) with tap 32 at vdd/2, as pcode selects. |
 | inbuf | in out vdd vss | Two inverters. One instance buffers the reference and one the divider output, so both detector paths match. |
 | pfd | ref div en up upb dn dnb bbpd vdd vss | Tri-state detector on TSPC flops with a latch, reset of about 45 ps, and an early-late sampler (bbpd high when the divider edge is early). |
 | pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
@@ -182,8 +182,8 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `alc
 |---|---|
 | alcmash_logic | Top level. Holds the modules below, and carries the ratio's mode (search, trim integer, final) to the divided clock through two synchronisers that must agree for two cycles. |
 | regs | Register port and map, the pump table, and the flag for a ratio the divider cannot hold. |
-| sequencer | Bias settle, band search, gain, close, trim, return to the programmed ratio, locked, failed. Each step has a limit in reference cycles that ends in cal_fail. |
-| band_search | Binary search over four band bits with one more count at the neighbouring band, then two gain counts at psel high and low and the pump code, by the rules of `model/calibration.py`. |
+| sequencer | Bias settle, band search, preset search, gain, close, trim, return to the programmed ratio, locked, failed. Each step has a limit in reference cycles that ends in cal_fail. |
+| band_search | Binary search over four band bits with one more count at the neighbouring band, then the preset search over the ladder's 64 taps at the closing ratio, then two gain counts 14 taps either side of the kept tap and the pump code, by the rules of `model/calibration.py`. |
 | cp_trim | Averages the early-late sign over 64 reference cycles after 192 cycles of settling, and steps the trim code by one until the sign turns. |
 | lock_detect | Lock windows of 1024 reference cycles, the slip detector, and the divided-clock counter that the band search also uses. |
 | divided_counter | Counts divided-clock cycles over a window of reference cycles and returns the count through two-flop synchronisers. A count that does not return within 16 reference cycles of the window's end reads as a stopped clock. |
@@ -197,38 +197,42 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `alc
 | address, write_data, write_enable | in | 5, 16, 1 | Register port, written on the rising reference edge |
 | read_data | out | 16 | Register read |
 | band, icp, trim | out | 4, 6, 5 | To the bank, the pump code and the trim bleed |
-| bias_enable, detector_enable, preset, psel1, psel0 | out | 1 each | To the bias, the detector and the filter's preset |
+| bias_enable, detector_enable, preset | out | 1 each | To the bias, the detector and the filter's preset |
+| pcode | out | 6 | vpreset's tap on the ladder |
 | ratio | out | 5 | r4..r0 to the divider |
 | locked, cal_fail | out | 1 each | Status |
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table (no gain measurement), 4 band override, 5 pump override, 6 trim override | 0x0004 |
+| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table (no gain measurement), 4 band override, 5 pump override, 6 trim override, 7 preset override | 0x0004 |
 | 0x01 | integer | 4:0 N_int | 16 |
 | 0x02 | fraction | 9:1 A[9:1], bit 0 reads 1 | 0x0001 |
 | 0x03 | band | 3:0 band override | 8 |
 | 0x04 | pump | 5:0 pump code override | 32 |
 | 0x05 | trim | 4 sign, 3:0 magnitude (override) | 0 |
-| 0x06 | gain | 7:0 gain target in units of 1/128 | 123 |
-| 0x07 | status (read only) | 0 locked, 1 cal_fail, 2 ratio out of range, 7:4 state, 11:8 state that failed, 15:12 restarts | |
+| 0x06 | gain | 7:0 gain target in units of 1/128 | 125 |
+| 0x07 | status (read only) | 0 locked, 1 cal_fail, 2 ratio out of range, 3 preset at the ladder's end, 7:4 state, 11:8 state that failed, 15:12 restarts | |
 | 0x08 | result (read only) | 3:0 band, 9:4 pump code, 14:10 trim | |
+| 0x09 | preset | 6:0 preset tap override, 0 to 63 | 32 |
+| 0x0A | preset result (read only) | 5:0 preset tap, 6 preset at the ladder's end, 7 preset override off the ladder | |
 | 0x10 to 0x1F | pump table | 5:0 code for band (address − 0x10) | 32 |
 
-States are 0 idle, 1 settle, 2 search, 3 gain, 4 close, 5 trim, 6 return, 7 locked and 8 failed. The ratio flag is set for N_int outside 12..20 in fractional mode, or outside 9..24 in integer mode, and the sequencer then fails at once with the bias off.
+States are 0 idle, 1 settle, 2 search, 3 preset, 4 gain, 5 close, 6 trim, 7 return, 8 locked and 9 failed. A preset override above 63 is refused as a ratio out of range is, with cal_fail and idle as the state that failed. The ratio flag is set for N_int outside 12..20 in fractional mode, or outside 9..24 in integer mode, and the sequencer then fails at once with the bias off.
 
-You write the ratio and the mode with run low, then set run. The sequencer enables the bias and waits 65536 reference cycles (262 µs) for the ring converter's filtered bias, which at ss comes within one count in 2048 of its final current 237 µs after the enable (`make bias-settle`, schematic, `doc/startup.md`). It then searches the band with vcp preset and the detector off, with the divider at N_int in integer mode, and sets the pump code from two counts at psel high and low: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), which is 32 × 0.6/κ for the 100 mV between the two preset levels. It closes the loop at the integer nearest the programmed ratio (N_int, or N_int + 1 when A ≥ 512), waits for four good lock windows, trims there in integer mode, returns to the programmed ratio, and asserts locked after four good windows in the final mode. Slips are ignored across both mode changes. Once locked, a window more than two counts from 1024, a slip, or a count that does not return restarts the search.
+You write the ratio and the mode with run low, then set run. The sequencer enables the bias and waits 65536 reference cycles (262 µs) for the ring converter's filtered bias, which at ss comes within one count in 2048 of its final current 237 µs after the enable (`make bias-settle`, schematic, `doc/startup.md`). It then searches the band with vcp preset at the middle tap and the detector off, with the divider at N_int in integer mode. The preset search then keeps the tap just below the lock point at the closing ratio, the integer nearest the programmed ratio (N_int, or N_int + 1 when A ≥ 512), with four counts of 256 cycles and three of 2048, and the pump code comes from two counts 14 taps either side of that tap: code = gain × (count_high + count_low) / (128 × (count_high − count_low)). It closes the loop from the kept tap at the closing ratio, waits for four good lock windows, trims there in integer mode, returns to the programmed ratio, and asserts locked after four good windows in the final mode. Slips are ignored across both mode changes. Once locked, a window more than two counts from 1024, a slip, or a count that does not return restarts the search.
 
 | Step | Limit (reference cycles) | Six speed bins at tt, ss and ff (RTL around the model) |
 |---|---|---|
 | bias settle | 65536 | 65536 |
-| band search | 4096 | 1510 to 1513 |
-| gain | 8192 | 4192 to 4193 |
+| band search | 4096 | 1211 to 1814 |
+| preset search | 16384 | 7457 or 7458 |
+| gain | 8192 | 4193 or 4194 |
 | close, four good windows | 16384 | 4118 to 5147 |
 | trim | 8192 | 514 |
 | return, four good windows | 16384 | 4629 to 4632 |
-| whole start, from reset release to locked | | 80507 to 81539 (322.0 to 326.2 µs) |
+| whole start, from reset release to locked | | 87663 to 89298 (350.7 to 357.2 µs) |
 
-The step durations come from the run of `make startup-timing` recorded in `model/data/startup_timing.json`: a cold start at each speed bin and at the worst preset, in the logic bench around the model fitted at each corner (`doc/startup.md`).
+The step durations come from the run of `make startup-timing` recorded in `model/data/startup_timing.json`: a cold start at each speed bin and at the worst preset, in the logic bench around the model fitted to schematic block runs at each corner (`doc/startup.md`). The band search takes about 1512 cycles, one count less (1211 and 1213 at ss) where it keeps band 15, which has no neighbour above, and one count more (1814 at ff for 6.4 Gb/s) where it keeps no trial band and counts band 0. The kept tap lay from 0.98 taps below to 0.11 taps above the model's lock point in every start of that run.
 
 `benches/logic.py` (bench `logic`) lints every module with Verilator, runs the reset test, sweeps the band search alone over 161 targets from 3.2 to 4.8 GHz in 10 MHz steps with counts from the model, and closes the loop around `model.loop.EdgeModel`, edge by edge, for these cases: cold starts at 3.2, 4.0 and 4.8 GHz in integer and fractional modes, the overrides, a ratio the divider cannot hold, a target above the highest band, a ring that does not run, a ring that drifts until vctrl rails 0.3% off, and a stopped divided clock. It prints `failures` and `unknown_outputs`. Its model parameters are `tests/cases/loop_typical.json`. `tests/test_regs.py` checks the frequency of every speed bin against exact arithmetic.
 
@@ -241,7 +245,7 @@ The step durations come from the run of `make startup-timing` recorded in `model
 | 9.2 Gb/s | 4.599854 GHz | fractional | 18 | 409 | −146.5 kHz |
 | 9.6 Gb/s | 4.800049 GHz | fractional | 19 | 205 | +48.8 kHz |
 
-`make logic-sweep` starts the whole loop from cold at all 161 targets. In its recorded run at typical, with the case file of the version before the bias block and converter were drawn as copies and the present bias wait, every target locked with no restart, in bands 9 to 15 with codes 21 and 22, the longest start taking 48,736 reference cycles, and vctrl at lock from 0.305 to 0.394 V (model). It took 58 CPU-minutes. So the lock point lies up to 45 mV from vpreset at typical, and the worst-preset cold starts of `make startup-timing` put it 43, 66 and 27 mV from vpreset at tt, ss and ff. That is far outside the 13 mV or so within which the 0.7 µs settling run settles at typical, and a loop started at such a target settles more slowly than the loop bench's target does; a preset near the lock point would remove this (`doc/failures/loop-preset-offset.md`).
+`make logic-sweep` starts the whole loop from cold at all 161 targets at tt, ss and ff, the RTL around the model fitted to schematic block runs at each corner, and records each start's band, kept tap, the model's lock point and cycles in `doc/lock_sweep.csv`. The band search alone leaves the lock point up to tens of millivolts from the middle tap, and a loop closed there settles slowly through R1 (`doc/failures/loop-preset-offset.md`), so the preset search closes the loop from the tap just below the lock point at the closing ratio, within one tap of it. In the sweep's recorded run all 483 starts locked with no restart and no cal_fail, the kept tap lay from 0.98 taps below to 0.45 taps above the model's lock point, the preset search took 7457 or 7458 reference cycles and each start 87963 to 89001. At ss two lock points lay 1.4 mV below tap 0, and those two starts ended the search at tap 0 with the end flag set, closed 0.45 taps from the lock point and locked, while the highest lay 1.1 mV below tap 63. The sweep was not run again on the present case files, so these figures are from its run on the case files made before the ring's fixed share became temperature-flat and the converter quieter, at ss on an older `tests/cases/loop_slow.json` still (`doc/startup.md`). It took 112 CPU-minutes.
 
 ## The modulator
 
@@ -280,7 +284,7 @@ The power bench adds the routed logic's power from `flow/logic_power.json`, whic
 | pump unit, mismatch, leakage, trim step | The pump on its bias at the lock voltage, pulsed for the currents and at DC for the leakage and trim |
 | reset pulse | The detector with two aligned edges through the input buffers |
 | R1, C1, C2, R3, C3 | An AC run of the filter and a fit of the five values |
-| vpreset and its step | The bias block's operating point at each psel |
+| vpreset and its step | The bias block's operating point at each of the ladder's 64 taps |
 
 The model bench (`benches/model.py`, bench `model`) makes these measurements at each corner and prints bandwidth and peaking at N = 16, 4.0 GHz, the same with the pump code one step either side, the edge model's agreement with the linear one on a 10 ps step, and the largest fractional spur for the word 0101000001 at N_int = 16 (4.078 GHz) from one modulator period of settling and four measured periods. The spur comes from the ring's excess phase sampled at each reference edge, so lines above fref/2 fold below it. It also calibrates at one end of the temperature range and runs at the other, both ways. At typical it adds the jitter estimate below.
 

@@ -44,7 +44,7 @@ Inside the IP the logic drives the analog top level (`circuits/alcmash.sp`) thro
 | bias_enable | logic | bias | Bias on |
 | detector_enable | logic | pfd | Detector on, low holds both flops in reset |
 | preset | logic | filter | Holds vcp at vpreset |
-| psel1, psel0 | logic | bias | vpreset level, 00 or 11 middle, 01 high, 10 low |
+| pcode5..pcode0 | logic | bias | vpreset's tap on the 64-tap ladder, tap 32 at vdd/2 |
 | divout | divider | logic, pfd | Divided clock |
 | up, dn, bbpd | pfd | logic | Detector outputs for the slip sampler and the trim. bbpd high means that the divided edge is early. |
 | vcp, vctrl | pump, filter | ring | Loop filter nodes, brought out for test |
@@ -73,6 +73,7 @@ To change the frequency, clear run, write the new ratio, and set run again. The 
 | Band override | control bit 4 high | Skips the band search and uses the `band` register. |
 | Pump override | control bit 5 high | Skips the gain measurement and uses the `pump` register. |
 | Trim override | control bit 6 high | Skips the trim and uses the `trim` register. |
+| Preset override | control bit 7 high | Skips the preset search and uses the tap in the `preset` register. |
 
 The calibration is written for you to leave on. The overrides serve bring-up, test and a fast restart from codes you saved from `result`.
 
@@ -80,20 +81,24 @@ The calibration is written for you to leave on. The overrides serve bring-up, te
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table, 4 band override, 5 pump override, 6 trim override | 0x0004 |
+| 0x00 | control | 0 run, 1 fractional, 2 dither, 3 use the pump table, 4 band override, 5 pump override, 6 trim override, 7 preset override | 0x0004 |
 | 0x01 | integer | 4:0 N_int | 16 |
 | 0x02 | fraction | 9:1 A[9:1], bit 0 reads 1 | 0x0001 |
 | 0x03 | band | 3:0 band override | 8 |
 | 0x04 | pump | 5:0 pump code override | 32 |
 | 0x05 | trim | 4 sign, 3:0 magnitude, override | 0 |
-| 0x06 | gain | 7:0 gain target in units of 1/128 | 123 |
-| 0x07 | status, read only | 0 locked, 1 cal_fail, 2 ratio out of range, 7:4 state, 11:8 state that failed, 15:12 restarts | |
+| 0x06 | gain | 7:0 gain target in units of 1/128 | 125 |
+| 0x07 | status, read only | 0 locked, 1 cal_fail, 2 ratio out of range, 3 preset at the ladder's end, 7:4 state, 11:8 state that failed, 15:12 restarts | |
 | 0x08 | result, read only | 3:0 band, 9:4 pump code, 14:10 trim | |
+| 0x09 | preset | 6:0 preset tap override, 0 to 63 | 32 |
+| 0x0A | preset result, read only | 5:0 preset tap, 6 preset at the ladder's end, 7 preset override off the ladder | |
 | 0x10 to 0x1F | pump table | 5:0 code for band (address − 0x10) | 32 |
 
-Writes to other addresses are ignored, and reads of them return 0. Bits 15 to 10 of every write are reserved. The states are 0 idle, 1 settle, 2 search, 3 gain, 4 close, 5 trim, 6 return, 7 locked and 8 failed.
+Writes to other addresses are ignored, and reads of them return 0. Bits 15 to 10 of every write are reserved. The states are 0 idle, 1 settle, 2 search, 3 preset, 4 gain, 5 close, 6 trim, 7 return, 8 locked and 9 failed.
 
-The gain measurement sets the pump code from two counts of 2048 reference cycles at vpreset 50 mV above and below the middle: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), rounded and held to 1..63. The reset gain of 123 puts the closed-loop bandwidth near 5 MHz. You should leave it.
+The preset tap is the one that the preset search kept, or your override. The preset field holds 7 bits, so a tap you write above 63 is kept as written rather than wrapped onto the ladder. With the preset override on, such a tap sets bit 7 of the preset result, and the IP refuses to start: `cal_fail` rises with idle as the state that failed, as for a ratio out of range. Such a tap written while the IP runs fails the next preset step instead, with preset as the state that failed. Bits 9 to 7 of a write to `preset` are ignored. Status bit 3 and preset result bit 6 are set when the search kept tap 0 or tap 63, which means that the lock point may lie beyond the ladder. The loop still closes from that tap.
+
+The gain measurement sets the pump code from two counts of 2048 reference cycles at the taps 14 below and 14 above the preset tap, moved together inside the ladder near its ends: code = gain × (count_high + count_low) / (128 × (count_high − count_low)), rounded and held to 1..63. The reset gain of 125 puts the closed-loop bandwidth near 5 MHz. You should leave it.
 
 ## Frequency plan
 
@@ -111,20 +116,21 @@ Because A is always odd, the resolution is fref/512 and a target lands within fr
 <!-- startup: begin -->
 ## Start-up timing
 
-After you set run, the sequencer settles the bias, searches the band with the filter preset, measures the gain, closes the loop at the integer nearest your ratio, trims there in integer mode, returns to your ratio and asserts `locked`. Each step has a limit in reference cycles, and a step that reaches it ends in `cal_fail`.
+After you set run, the sequencer settles the bias, searches the band with the filter preset at the ladder's middle tap, searches the ladder for the tap just below the lock point at the integer nearest your ratio, measures the gain about that tap, closes the loop from that tap at the same integer, trims there in integer mode, returns to your ratio and asserts `locked`. Each step has a limit in reference cycles, and a step that reaches it ends in `cal_fail`.
 
 | Step | Limit (reference cycles) | At tt, six bins (reference cycles) | Longest over tt, ss, ff and every target (reference cycles) |
 |---|---|---|---|
 | reset, to your write of run | none | 5 | 5 |
 | bias settle | 65536, a fixed wait | 65536 | 65536 |
-| preset and band search | 4096 | 1511 to 1513 | 1513 |
-| gain measurement | 8192 | 4192 to 4193 | 4194 |
+| band search at the middle tap | 4096 | 1511 to 1513 | 1814 |
+| preset search | 16384 | 7457 or 7458 | 7458 |
+| gain measurement about the preset tap | 8192 | 4193 | 4194 |
 | loop close and lock, four good windows | 16384 | 4118 to 5147 | 5147 |
 | trim | 8192 | 514 | 514 |
-| return to your ratio, four good windows | 16384 | 4629 to 4632 | 4632 |
-| whole start, to locked | | 80507 to 81539 (322.0 to 326.2 µs) | 81539 (326.2 µs) |
+| return to your ratio, four good windows | 16384 | 4629 to 4632 | 4633 |
+| whole start, to locked | | 87964 to 88997 (351.9 to 356.0 µs) | 89298 (357.2 µs) |
 
-The worst preset, a target whose lock point lies half a band step from vpreset (up to 66 mV at ss), took 81538, 81539 and 81537 reference cycles at tt, ss and ff, no longer than the bins. The return to the fraction moves vctrl by up to 40 mV (7.2 Gb/s at ss), which settles within 1 mV in 175 reference cycles, well before `locked`. If every step ran to its limit, one attempt would end in `cal_fail` after 118784 reference cycles (475 µs) plus your register writes.
+The longest start, 89298 cycles, is 6.4 Gb/s at ff, where the band search counts one band more because it keeps no trial band. The preset search kept a tap from 0.98 taps below to 0.11 taps above the model's lock point in every start, at most 3.2 mV from it, and no start ended the search at an end of the ladder. The worst preset, the target at each corner whose lock point on the model's counts lies furthest from the middle tap (3.36, 4.38 and 4.37 GHz at tt, ss and ff), took 88992, 89000 and 87964 reference cycles, within the longest start of the bins. The return to the fraction moves vctrl by up to 32 mV (the worst preset at ss), which settles within 1 mV in 141 reference cycles, well before `locked`. If every step ran to its limit, one attempt would end in `cal_fail` after 135168 reference cycles (541 µs) plus your register writes.
 
 ![Start-up timing diagram](startup_timing.png)
 

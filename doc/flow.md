@@ -49,7 +49,7 @@ The flow repairs setup and hold at the slow and fast corners together (CORNERS =
 | every input | Driven by BUFx2 |
 | every output | 4 fF |
 | address, write_data, write_enable, reset_n | Input delay from 0 to 1600 ps after the reference clock's mean arrival at the registers |
-| read_data, band, icp, trim, bias_enable, detector_enable, psel1, psel0, preset, locked, cal_fail | Output delay from 0 to 1600 ps against the same arrival |
+| read_data, band, icp, trim, bias_enable, detector_enable, pcode, preset, locked, cal_fail | Output delay from 0 to 1600 ps against the same arrival |
 | ratio[4:0] | The divider's window, below |
 | up, dn, bbpd | Asynchronous, at most 1875 ps to the register that samples each, with no hold check |
 

@@ -17,7 +17,7 @@ build/venv/bin/python tools/frequency_spread.py tt
 | `--record` | JSON file of the results, `spread.json` in the run folder by default |
 | `--circuits` | Folder of `bias.sp`, `ring_vi.sp` and `ring_stage.sp`, `circuits/` by default |
 
-Each run is an operating point of the bias block and the converter with vctrl at vdd/2 and psel at 00. A copy of one stage's two starving devices, with no offsets and their drains held at vdd/2, carries the down and up starving currents of a stage. A copy of the icp_ref diode, with its drain at 0.35 V, carries the pump's reference current as a pump mirror sees it.
+Each run is an operating point of the bias block and the converter with vctrl at vdd/2 and the preset at tap 32. A copy of one stage's two starving devices, with no offsets and their drains held at vdd/2, carries the down and up starving currents of a stage. A copy of the icp_ref diode, with its drain at 0.35 V, carries the pump's reference current as a pump mirror sees it.
 
 | Step | Runs | What you get |
 |---|---|---|

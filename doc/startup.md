@@ -1,15 +1,15 @@
 # Start-up sequence
 
-The sequencer in the logic takes alcmash from reset to a locked clock by itself. Once you set run, it enables the bias, searches the ring's band with the filter preset, measures the ring's gain to set the pump code, closes the loop at the integer nearest your ratio, trims the pump's offset there in integer mode, returns to your ratio and mode, and asserts locked. Every step has a limit in reference cycles, and a step that reaches its limit ends in cal_fail.
+The sequencer in the logic takes alcmash from reset to a locked clock by itself. Once you set run, it enables the bias, searches the ring's band with the filter preset at the ladder's middle tap, searches the ladder for the tap nearest below the lock point at the integer nearest your ratio, measures the ring's gain about that tap to set the pump code, closes the loop from that tap at the same integer, trims the pump's offset there in integer mode, returns to your ratio and mode, and asserts locked. Every step has a limit in reference cycles, and a step that reaches its limit ends in cal_fail.
 
 ## What you do
 
 1. Hold run (control bit 0) low and write the integer (0x01), the fraction (0x02) and the mode bits of control (bit 1 fractional, bit 2 dither).
 2. Set run. It may share a write with the mode bits, as the bench's write does.
-3. Wait for locked or cal_fail. The longest start below, RTL around the model, took 81,539 reference cycles (326 µs at 250 MHz).
+3. Wait for locked or cal_fail. The longest start below, RTL around the model in the run of `make startup-timing`, took 89,298 reference cycles (357 µs at 250 MHz).
 4. On cal_fail, read status (0x07): bits 11:8 give the state that failed. Clear run to leave the failure, then start again from step 1.
 
-Once locked, the logic watches every lock window. A window more than two counts from 1024, a slip or a divided clock that stops sends it back to the band search by itself, and status bits 15:12 count these restarts.
+Once locked, the logic watches every lock window. A window more than two counts from 1024, a slip or a divided clock that stops sends it back to the band search by itself, and status bits 15:12 count these restarts. Each restart searches the band and the preset again.
 
 ## The steps
 
@@ -17,80 +17,110 @@ Once locked, the logic watches every lock window. A window more than two counts 
 |---|---|---|---|
 | reset | Nothing until you set run | Your write of run | none |
 | settle | Enables the bias and waits for the ring converter's filtered bias | The wait is over | 65536, a fixed wait |
-| search | Searches four band bits with vcp preset and the detector off, then counts the neighbouring band | The band is kept | 4096 |
-| gain | Counts at psel high and low and sets the pump code | The code is set | 8192 |
-| close | Closes the loop at the integer nearest the ratio | Four good lock windows | 16384 |
+| search | Searches four band bits with vcp held at the middle tap and the detector off, then counts the neighbouring band | The band is kept | 4096 |
+| preset | Searches the ladder's tap with vcp held at each trial tap and the divider at the closing ratio | The tap is kept | 16384 |
+| gain | Counts at the taps 14 above and 14 below the kept tap and sets the pump code | The code is set | 8192 |
+| close | Closes the loop from the kept tap at the closing ratio | Four good lock windows | 16384 |
 | trim | Steps the trim code until the early-late sign turns | The sign turns | 8192 |
 | return | Returns to the programmed ratio and mode, ignoring slips | Four good lock windows in the final mode | 16384 |
 | locked | Asserts locked, one reference cycle after the state begins | A loss of lock | none |
 
+The closing ratio is the integer nearest your ratio: N_int, or N_int + 1 when A is 512 or more. The divider takes it for the preset search, the gain counts, the close and the trim.
+
+## The preset search
+
+The band search leaves the lock point anywhere within about half a band step of the middle tap, tens of millivolts. Closed there, C1 would charge by that offset through R1 with its slow R1·C1 tail. The preset search finds the tap just below the lock point instead, so the loop closes within one tap of it, and because it counts at the buffered tap, the buffer's offset is calibrated with it.
+
+Each trial holds vcp at a tap, waits 32 reference cycles and counts divider cycles over a window with the divider at the closing ratio. At that integer ratio the lock point gives exactly one divider cycle per reference cycle, so a tap is at or below the lock point when its count is at most the window. The search keeps the highest such tap, in two parts:
+
+1. Four counts of 256 reference cycles settle tap bits 5 to 2, starting at tap 32. A 256-cycle count resolves 0.39% of frequency, about 6 mV of vctrl at ss, which is two taps, so this answer can lie up to about two taps above the lock point, and always lies less than four taps below it.
+2. Three counts of 2048 reference cycles then search the eight taps from four below that answer, moved inside the ladder at its ends. A 2048-cycle count resolves under 1 mV.
+
+The tap kept lies within one tap of the lock point wherever one tap moves a 2048-cycle count by at least two cycles. On the model's ladder the least is 3.4 cycles, in band 15 at ss (kappa 0.52 per volt at 3.21 mV a tap). A plain binary search with only its last bits on long counts missed by up to 3.3 taps (`doc/failures/logic-preset-binary-search.md`). The search took 7457 reference cycles (29.8 µs) in the starts of the timing run below and 7458 in two of them (6.4 Gb/s at tt and the worst preset at ss). The lock sweep below, run on the case files made before the present ones, took 7458 in 33 of its 483 starts. It ends at tap 0 or tap 63 when the lock point lies beyond the ladder, and then sets status bit 3 and bit 6 of the preset result (0x0A), and the loop still closes from that tap. The preset override (control bit 7 with the tap in 0x09) skips the search.
+
+The gain counts are taken about the kept tap, 28 taps apart, so kappa is measured where the loop runs. Near an end of the ladder both taps move together to stay on it (taps 0 and 28, or 35 and 63). The taps 18 and 46 lie 99.3 mV apart at tt on the schematic bias block (`vpreset_taps_v` in `tests/cases/loop_typical.json`), against 97.6 mV between the two fixed preset levels that the gain counts used before, so the reset gain target rose in that ratio, from 123 to 125 (125.2 exactly), to keep the calibrated loop gain. The nominal ladder gives 125.6, from 28/192 of vdd against 2/14. A step of the target moves the pump code by 0.8%, a sixth of one code step at code 21, so either figure leaves the calibrated loop gain within a rounding step of the code.
+
 ## Timing at typical
 
-Each figure is from RTL around the model: one cold start at each speed bin, the logic under Icarus around the edge-by-edge loop model, whose parameters are fitted to schematic block simulations at tt. A step runs from the reference cycle at which its state begins to the one at which the next begins. Times are counted from reset release, and µs are reference cycles times 4 ns.
+Each figure is from RTL around the model, from the run of `make startup-timing` described at the end: one cold start at each speed bin, the logic under Icarus around the edge-by-edge loop model, whose parameters are fitted to schematic block simulations at tt. A step runs from the reference cycle at which its state begins to the one at which the next begins. Times are counted from reset release, and µs are reference cycles times 4 ns.
 
 | Step (reference cycles) | 6.4 Gb/s | 7.2 Gb/s | 8.0 Gb/s integer | 8.0 Gb/s fractional | 9.2 Gb/s | 9.6 Gb/s |
 |---|---|---|---|---|---|---|
 | reset | 5 | 5 | 5 | 5 | 5 | 5 |
 | settle | 65536 | 65536 | 65536 | 65536 | 65536 | 65536 |
-| search | 1512 | 1511 | 1512 | 1512 | 1512 | 1513 |
-| gain | 4193 | 4193 | 4193 | 4193 | 4193 | 4192 |
-| close | 5147 | 4118 | 4118 | 4118 | 4118 | 5147 |
+| search | 1512 | 1511 | 1513 | 1513 | 1513 | 1512 |
+| preset | 7458 | 7457 | 7457 | 7457 | 7457 | 7457 |
+| gain | 4193 | 4193 | 4193 | 4193 | 4193 | 4193 |
+| close | 5147 | 4118 | 5147 | 5147 | 5147 | 5147 |
 | trim | 514 | 514 | 514 | 514 | 514 | 514 |
 | return | 4632 | 4630 | 4631 | 4629 | 4630 | 4630 |
-| whole start, to locked | 81539 | 80507 | 80509 | 80507 | 80508 | 81537 |
-| whole start (µs) | 326.16 | 322.03 | 322.04 | 322.03 | 322.03 | 326.15 |
-| band, pump code, trim | 8, 21, +1 | 10, 21, +1 | 12, 21, +1 | 12, 21, +1 | 14, 22, +1 | 15, 23, +1 |
-| vctrl at locked (V) | 0.3798 | 0.3828 | 0.3551 | 0.3559 | 0.3472 | 0.3058 |
+| whole start, to locked | 88997 | 87964 | 88996 | 88994 | 88995 | 88994 |
+| whole start (µs) | 355.99 | 351.86 | 355.98 | 355.98 | 355.98 | 355.98 |
+| band, preset tap, pump code, trim | 8, 30, 21, +1 | 10, 17, 21, +1 | 11, 38, 21, +1 | 11, 38, 21, +1 | 13, 31, 21, +1 | 14, 24, 21, +1 |
+| preset tap less the lock point (taps) | −0.29 | −0.84 | −0.52 | −0.52 | −0.30 | +0.004 |
+| vctrl at locked (V) | 0.3284 | 0.3292 | 0.3733 | 0.3740 | 0.3712 | 0.3333 |
 
-The reset step is the bench's own: it writes the integer, the fraction and control on successive reference edges after reset release, so yours lasts as long as your writes. The bias wait is 80% of the whole start. The close takes 4118 cycles where the first four windows after closing are good, and one window more, 5147, where one of them is not. The return is the rest of the lock window running when the ratio changes, which the lock detector discards, and four good windows in the final mode. The trim moved the code by one step in every start.
+The reset step is the bench's own: it writes the integer, the fraction and control on successive reference edges after reset release, so yours lasts as long as your writes. The bias wait is 74% of the whole start. The close takes 4118 cycles where the first four windows after closing are good, and one window more, 5147, where one of them is not. The return is the rest of the lock window running when the ratio changes, which the lock detector discards, and four good windows in the final mode. The trim moved the code by one step in every start. The lock point is the model's, at the closing ratio in the kept band, and the preset tap lies from 0.84 taps below it to 0.004 taps above it.
 
 ![Start-up timing diagram](startup_timing.png)
 
-The diagram is drawn by `tools/plot_startup.py` from the record of the run named at the end. It shows each bin's steps at tt, one lane a step, and marks the latest end of each step over the three corners and every target.
+The diagram is drawn by `tools/plot_startup.py` from the record of the run named at the end. It shows each bin's steps at tt, one lane a step, with vctrl's settling after the return in its own lane, and marks the latest end of each step over the three corners and every target.
 
 ## Over the corners
 
-The same cold starts at ss (0.665 V, 125 °C, resistors and capacitors ×1.2) and ff (0.735 V, −40 °C, ×0.8), each with the model fitted at its corner. Every start locked, with no cal_fail and no restart.
+The same cold starts at ss (0.665 V, 125 °C, resistors and capacitors ×1.2) and ff (0.735 V, −40 °C, ×0.8), in the same run of `make startup-timing`, RTL around the model fitted to schematic block simulations at each corner. Every start locked, with no cal_fail and no restart, and was still locked 4096 cycles later.
 
 | Target | tt | ss | ff | Longest (reference cycles) | Longest (µs) |
 |---|---|---|---|---|---|
-| 6.4 Gb/s | 81539 | 81537 | 81537 | 81539 | 326.16 |
-| 7.2 Gb/s | 80507 | 81537 | 81537 | 81537 | 326.15 |
-| 8.0 Gb/s integer | 80509 | 80509 | 80509 | 80509 | 322.04 |
-| 8.0 Gb/s fractional | 80507 | 80509 | 80507 | 80509 | 322.04 |
-| 9.2 Gb/s | 80508 | 81537 | 81537 | 81537 | 326.15 |
-| 9.6 Gb/s | 81537 | 81535 | 80508 | 81537 | 326.15 |
-| worst preset | 81538 | 81539 | 81537 | 81539 | 326.16 |
+| 6.4 Gb/s | 88997 | 87966 | 89298 | 89298 | 357.19 |
+| 7.2 Gb/s | 87964 | 88993 | 87965 | 88993 | 355.97 |
+| 8.0 Gb/s integer | 88996 | 87967 | 87967 | 88996 | 355.98 |
+| 8.0 Gb/s fractional | 88994 | 87967 | 87965 | 88994 | 355.98 |
+| 9.2 Gb/s | 88995 | 87663 | 88993 | 88995 | 355.98 |
+| 9.6 Gb/s | 88994 | 87665 | 88994 | 88994 | 355.98 |
+| worst preset | 88992 | 89000 | 87964 | 89000 | 356.00 |
 
-Each step stays within a few cycles of its typical figure at every corner: search 1510 to 1513, gain 4192 to 4194, close 4118 or 5147, trim 514, return 4629 to 4632. The corners change only which starts need the fifth close window. The pump code is 33 to 36 at ss and 16 to 17 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
+Most steps stay within a few cycles of their typical figure at every corner: preset 7457 or 7458, gain 4193 or 4194, close 4118 or 5147, trim 514, return 4629 to 4633. The band search took 1510 to 1514 cycles in all but three starts. It takes one count less when it keeps band 15, which has no neighbour above to count (1211 and 1213 cycles at ss for 9.2 and 9.6 Gb/s), and one count more when it keeps no trial band and counts band 0 before its neighbour (1814 cycles at ff for 6.4 Gb/s, which kept band 1). That start is the longest of the run, 89298 cycles. The corners change which starts need the fifth close window. The preset tap lies from 0.98 taps below to 0.11 taps above the lock point over every start, the widest at ss for 9.2 Gb/s (3.2 mV at 3.21 mV a tap on the model's ladder). The kept taps run from 17 to 46 over the speed bins and from 14 to 59 with the worst presets, so no start ended the search at an end of the ladder. The pump code is 21 at tt, 24 to 29 at ss and 19 or 20 at ff, and the trim settles at −1 at ss and +1 at tt and ff.
 
 ## Worst preset
 
-The band search runs with vcp preset at vpreset, so the loop closes up to about half a band step from its lock point. The worst preset target at each corner is the one of the 161 targets from 3.2 to 4.8 GHz in 10 MHz steps whose lock point, in the band kept on the model's counts, lies furthest from vpreset. Such a target sits about midway between two bands, whose counts lie within about one count of the same distance from the target, so the count's quantisation of one cycle decides between them. The logic's own counts kept the other band of the pair in all three runs, with its lock point about as far from vpreset on the other side.
+The worst preset target at each corner is the one of the 161 targets from 3.2 to 4.8 GHz in 10 MHz steps whose lock point at its closing ratio, in the band kept on the model's counts, lies furthest from the middle tap. Such a target sits about midway between two bands, whose counts lie within about one count of the same distance from the target, so the count's quantisation of one cycle decides between them, and the logic may keep either band of the pair. The table gives the lock point in the band the logic kept, as the kept tap less its recorded distance, and its distance from the middle tap on the model's ladder (3.54, 3.21 and 3.75 mV a tap at tt, ss and ff).
 
-| Corner | Target | Lock point on the model's counts | Band kept by the logic | vctrl at locked, from vpreset | Whole start (reference cycles) |
-|---|---|---|---|---|---|
-| tt | 4.79 GHz, N_int 19, A 163 | band 15, −46.4 mV | 14 | 0.3925 V, +43.0 mV | 81538 |
-| ss | 4.49 GHz, N_int 17, A 983 | band 14, −68.6 mV | 13 | 0.3985 V, +66.0 mV | 81539 |
-| ff | 4.69 GHz, N_int 18, A 779 | band 14, −28.5 mV | 13 | 0.3937 V, +26.8 mV | 81537 |
+| Corner | Target | Closing ratio | Band and tap kept by the logic | Lock point in that band | Preset tap less the lock point | Whole start (reference cycles) |
+|---|---|---|---|---|---|---|
+| tt | 3.36 GHz, N_int 13, A 451 | 13 | 9, tap 14 | tap 14.02, 63.6 mV below the middle tap | −0.02 taps | 88992 |
+| ss | 4.38 GHz, N_int 17, A 533 | 18 | 14, tap 59 | tap 59.16, 87.2 mV above the middle tap | −0.16 taps | 89000 |
+| ff | 4.37 GHz, N_int 17, A 491 | 17 | 8, tap 30 | tap 30.60, 5.3 mV below the middle tap | −0.60 taps | 87964 |
 
-A lock point 66 mV from vpreset did not lengthen the start: the close still took four or five windows.
+At ss the worst preset kept tap 59, four taps from the top of the ladder. At ff the logic's counts kept a band whose lock point lies only 1.4 taps below the middle tap.
 
-## The tail after locked
+## The settling after the return
 
-The trim runs in integer mode, and the return to the fraction moves the lock point, by up to 2.8% of frequency for the speed bins (7.2 Gb/s, trimmed at 14 and locked at 14.4), which C1 must follow through R1. The tail is judged on the model's vctrl: the number of reference cycles from locked until the 16-cycle mean of vctrl stays within 1 mV of its mean over the last 1024 of 4096 cycles after locked. The 16-cycle mean of the detector's time error was not used: in trial runs of the test at tt and ss for 7.2 Gb/s, and at ss for 8.0 Gb/s fractional, it was still more than 10 ps from its final value within the last 1024 cycles, because in fractional mode the modulator's quantisation scatters it.
+The trim runs in integer mode at the closing ratio, and the return to the fraction moves the lock point, by up to 2.8% of frequency for the speed bins (7.2 Gb/s, trimmed at 14 and locked at 14.4), which C1 must follow through R1. The settling is judged on the model's vctrl: the number of reference cycles from the return until the 16-cycle mean of vctrl stays within 1 mV of its mean over the last 1024 of 4096 cycles after locked. The 16-cycle mean of the detector's time error was not used, because in fractional mode the modulator's quantisation scatters it by more than 10 ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| Largest move of the 16-cycle mean of vctrl after the return (mV) | 31.1 (worst preset) | 31.7 (worst preset) | 25.6 (worst preset) |
+| Within 1 mV of its final value, cycles after the return, worst target | 130 (worst preset) | 141 (worst preset) | 109 (worst preset) |
 | Tail after locked, worst target (reference cycles) | 0 | 0 | 0 |
-| Largest move of the 16-cycle mean of vctrl after the return (mV) | 27.6 (7.2 Gb/s) | 40.3 (7.2 Gb/s) | 21.2 (7.2 Gb/s) |
-| Within 1 mV of its final value, cycles after the return, worst target | 125 (7.2 Gb/s) | 175 (7.2 Gb/s) | 96 (7.2 Gb/s) |
 
-The move settles within 0.7 µs of the return, and locked comes 4629 to 4632 cycles (18.5 µs) after the return, so vctrl has no tail left at locked at any corner or target. At 8.0 Gb/s the return changes the ratio by at most 1/1024, and vctrl moves by at most 0.1 mV.
+Over the speed bins alone the largest move is 28.4 mV and the slowest settling 127 cycles, both at ss for 7.2 Gb/s. The move settles within 0.6 µs of the return, and locked comes 4629 to 4633 cycles (18.5 µs) after the return, so vctrl has no tail left at locked at any corner or target. At 8.0 Gb/s the closing ratio is the programmed one in integer mode and 1/1024 from it in fractional mode, and vctrl moves by at most 0.15 mV.
+
+## The lock sweep at each corner
+
+`make logic-sweep` (`benches/logic.py --full-sweep`) starts the loop from cold at every target from 3.2 to 4.8 GHz in 10 MHz steps, 161 targets, at each corner with its case file, the RTL under Icarus around the model. It records each target's band, kept tap, the model's lock point at the closing ratio in the kept band, the ladder's two ends on the model's ladder, the kept tap's distance from the lock point and the start's cycles in `doc/lock_sweep.csv`, which it generates. The sweep was not run again on the present case files, so every figure in this section is from its recorded run on the case files made before the ring's fixed share became temperature-flat and the converter quieter, at ss on an older `tests/cases/loop_slow.json` still, and not from the timing run above. In that run every one of the 483 starts locked, with no restart and no cal_fail.
+
+| Corner | Lock points (V) | Lock points (taps) | Ladder, tap 0 to tap 63 (V) | Room below and above (mV) | Taps kept | Kept tap less the lock point (taps) | Starts at a ladder's end |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2857 to 0.4173 | 13.75 to 50.97 | 0.2370 to 0.4599 | 48.6, 42.6 | 13 to 51 | −0.90 to +0.03 | 0 |
+| ss | 0.2291 to 0.4316 | −0.45 to 62.64 | 0.2305 to 0.4327 | −1.4, 1.1 | 0 to 62 | −0.90 to +0.45 | 2 |
+| ff | 0.3288 to 0.4095 | 21.65 to 43.17 | 0.2475 to 0.4839 | 81.2, 74.4 | 21 to 43 | −0.98 to +0.05 | 0 |
+
+In that run the ladder did not quite hold every lock point at ss. Band 12 was kept there from 3.86 to 4.16 GHz, and the preset search aims at the closing ratio, which lies up to half a ratio step from the programmed one, so its lock point moves further than the band search's half band step. For 3.86 and 3.87 GHz the closing ratio is 15 (3.75 GHz), and the lock point lay 1.4 mV below tap 0. For 4.13 GHz it is 17 (4.25 GHz), and the lock point lay 1.1 mV below tap 63. The two starts below the ladder ended the search at tap 0 with the end flag set, closed the loop 0.45 taps from the lock point, and locked. The preset search took 7457 or 7458 reference cycles, and every start took 87963 to 89001 cycles. The ss case file of that run predates even the regeneration before the present one, which changed the pump's measured unit current by 0.2% and its leakage from 2.49 to 2.81 nA. The run took 112 CPU-minutes, 75 minutes on two cores beside other runs, 35.7 to 38.3 CPU-minutes a corner. That is more than the 30 CPU-minutes that a sweep of the three corners ought to take: each start still steps about 22,000 reference cycles of model and logic event by event after the bias wait, at about 14 CPU-seconds a start.
 
 ## The run behind these figures
 
-Every figure on this page is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The tail figures and the worst-preset lock points are the tool's and the test's printed lines in those logs. The run took 16.9 CPU-minutes, 390 s on three cores beside other runs.
+Every figure on this page but the lock sweep's is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The worst-preset lock points above are the kept tap less its recorded distance. The three corners ran at once, and each corner's log gives its test 80 to 82 CPU-seconds and 87 to 90 s of wall time.
 
 | Argument of `tools/startup_timing.py` | Use |
 |---|---|
@@ -98,11 +128,11 @@ Every figure on this page is from one run of `make startup-timing`, which runs `
 | `--jobs` | Corners run at once, 1 to 3, 3 by default |
 | `--record` | The record to write, `model/data/startup_timing.json` by default |
 
-The test takes its targets from `STARTUP_TARGETS`, as `N` for integer mode or `N/A` for fractional separated by commas, and its case file from `LOGIC_CASE`. For each target it checks that the loop locked, with no cal_fail, no restart and no control value outside the model's range, that the tail was measured, and that the loop was still locked 4096 cycles later. A target that does not lock stays in the record with locked false. The step extraction, the tail and the worst picks are tested in `tests/test_startup_timing.py`.
+The test takes its targets from `STARTUP_TARGETS`, as `N` for integer mode or `N/A` for fractional separated by commas, and its case file from `LOGIC_CASE`. For each target it checks that the loop locked, with no cal_fail, no restart and no control value outside the model's range, that the preset tap lies within one tap of the model's lock point, that the settling was measured, and that the loop was still locked 4096 cycles later. A target that does not lock stays in the record with locked false. The step extraction, the settling and the worst picks are tested in `tests/test_startup_timing.py`.
 
 ## The bias wait
 
-The model has no bias block, so the bias wait is the logic's count in these runs. `make bias-settle` (`tools/bias_settle.py`) checks it on transistors: it enables the bias block, the filter held at its preset and the ring's converter at each corner, and reads the starving current through copies of one stage's starving devices, the current that sets the ring's frequency. The figures are from the schematic, from one run of `make bias-settle`.
+The model has no bias block, so the bias wait is the logic's count in these runs, and the bench clocks the reference alone through it, the model stepped to the same edge. `make bias-settle` (`tools/bias_settle.py`) checks it on transistors: it enables the bias block, the filter held at its preset and the ring's converter at each corner, and reads the starving current through copies of one stage's starving devices, the current that sets the ring's frequency. The figures are from the schematic, from one run of `make bias-settle`.
 
 | Corner | Current at the end of the 262 µs wait, from its final value (%) | Within one count in 256 (µs after the enable) | Within one count in 2048 (µs after the enable) |
 |---|---|---|---|

@@ -118,3 +118,75 @@ The model says how far from vpreset the preset may start: with the lock figure n
 
 So the bias block and converter went back to those before the attempts, and the four crossed rows and the jitter row stay unmet until the preset is fixed. Attempt 3's netlists are in the project's history, in the commit that adds the CTAT current to `circuits/bias.sp`.
 
+
+## Attempts on the one-fin-copy drawing
+
+The preset search over the 64-tap ladder now closes the loop within one tap of its lock point wherever the band search leaves it, so the reason attempt 3 left the tree is gone. The bias block and the converter had meanwhile been drawn as one-fin copies with a core at 16 times its current (the note "Bias and converter offsets that moved the ring's current by tens of percent"). Attempt 3's CTAT current and the quieter converter were therefore merged with that drawing, not pasted over it.
+
+The merged bias block works as attempt 3 at eight times its current. A copy of the core's p mirror biases a sense device of 64 one-fin copies of nmos_lvt at 0.31 µA/fin, and a follower forces its gate-source voltage, about 0.24 V, across 7.375 kΩ, which gives 32 µA at tt. A degenerated copy of the core's p mirror supplies 5 µA of the core's PTAT current into the pmos diode that carries the CTAT current, so the diode carries the difference, and a mirror of 1.5 into a degenerated diode of 64 one-fin copies of nmos_slvt gives nbias 46, 42 and 35 µA at −40, 25 and 125 °C at tt. Attempt 3 subtracted the PTAT share at nbias through an nmos copy of the core's diode instead. Drawn as copies, that sink would run at gm/ID 28 with no degeneration, and by a hand estimate it alone would spread nbias by about 3% (one sigma) under 20 mV a device, against about 1% for the degenerated p copy. Every mirror of the new current is degenerated: 90 mV in the pmos mirror and 0.13 V in the nbias diode.
+
+The converter is attempt 9 of the note "Integer-mode jitter far above its row". Its fixed share is a copy of the nbias diode, 912 one-fin copies at its density with its 0.13 V drop, so the bias block's diode is the matched reference that attempt 8 of that note drew inside the converter.
+
+The ring figures below are from the schematic, from `oscillator_frequency` in `benches/blocks.py` called from a scratch script outside the project, at each corner's process, supply and passives. The ratio is the ring's frequency in band 12 at 0.35 V at 125 °C over that at −40 °C, which the model bench also prints as ring_temperature_ratio. The top is band 15 at vdd − 0.15 V and the bottom band 0 at 0.15 V, the oscillator bench's two ends.
+
+| Attempt | Change | Ratio at tt, ss, ff | Top at ss (GHz) | Bottom at ff (GHz) | Kept |
+|---|---|---|---|---|---|
+| 4 | The merged bias block and converter, with the stage's fixed capacitors at 10 fF as before | 1.049, 1.042, 1.047 | 4.981 | 2.574 | no, the top at ss lies 1.2% below 5.04 GHz |
+| 5 | 4 with the fixed share 5% larger (958 copies over 213.8 Ω) | not run, 1.033, 1.039 | 5.060 | 2.668 | no, 0.4% of margin, and the bottom rises with the top |
+| 6 | 4 with the control share 20% larger (132 copies over 576 Ω) | not run, 1.049, 1.052 | 5.190 | 2.578 | no, κ and with it the filter's share of the jitter rise, where attempt 7 leaves κ alone |
+| 7 | 4 with the stage's fixed capacitors at 8 fF | not run | 5.170 | 2.603 | yes, in 8 |
+| 8 | 7 with the CTAT mirror at 0.25 µA/fin in 108 and 162 copies over 90 mV (was 0.5 µA/fin in 54 and 81 copies over 60 mV) | 1.049, 1.041, 1.047 | 5.169 | 2.597 | yes |
+
+The 5% margin of the range rows is 3.04 GHz at the bottom and 5.04 GHz at the top. The fixed share alone moves both ends together, so it buys little margin at one end for what it costs at the other. The fixed capacitor is the larger part of band 15's load and a small part of band 0's, so taking it from 10 to 8 fF lifted the top at ss by 3.8% and the bottom at ff by 1.1%. Attempt 8's mirror took the two mirror devices' share of the down starving current's sigma from 1.63% and 1.41% to 0.94% and 0.80% at tt, and the root sum of every device's share from 4.03% to 3.63% (the sensitivity step of the spread tool below), and moved no frequency by more than 0.1%.
+
+Attempt 8 first had a follower of 56 fins. The pump bench and then the model bench stopped on singular-matrix warnings in gmin stepping, with 56 and with 64 fins, and the follower now has 72 fins (the note "Bench operating points stopped by singular-matrix warnings with the CTAT current"). It sets no current, and the figures below are from runs with 72 fins.
+
+## Attempt 8 in the tree
+
+The model bench (`signoff sim signoff/alcmash.toml model --corner X`, model on schematic block simulations) meets every row that it is judged on at each corner. The preset search's rules chose the band, pump code and tap. Bandwidth in MHz and peaking in dB, with the band and pump code of the crossed cases in brackets:
+
+| Corner | bandwidth, peaking | code −1 | code +1 | cold to hot | hot to cold | ring_temperature_ratio | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 5.41, 1.06 | 5.12, 1.09 | 5.70, 1.04 | 5.07, 1.10 (11, 20) | 6.19, 1.00 (11, 23) | 1.049 | 11.0 |
+| ss | 6.00, 0.96 | 5.79, 0.93 | 6.21, 1.01 | 5.21, 0.91 (14, 22) | 6.36, 1.05 (13, 27) | 1.041 | 5.4 |
+| ff | 5.43, 1.40 | 5.13, 1.44 | 5.73, 1.35 | 5.02, 1.46 (7, 20) | 5.74, 1.35 (5, 23) | 1.047 | 6.1 |
+
+The crossed cases keep at least 0.64 MHz of margin on bandwidth (ss, hot to cold) and 0.54 dB on peaking (ff, cold to hot). The same runs give a fractional spur of −62.8, −65.3 and −59.5 dBc and an edge-to-linear step difference of 2.22, 2.78 and 2.66%. The jitter estimate at tt is 3.30 ps (the jitter note's attempt 9).
+
+The oscillator bench (`signoff sim signoff/alcmash.toml vco --corner X`) and the same bench at the crossings (`signoff sim tools/crossings.toml vco --corner X`), schematic:
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap | Latched starts | Before |
+|---|---|---|---|---|---|
+| tt | 1.902 | 6.141 | 77.0% | 0 | 1.828, 5.856 GHz |
+| ss | 1.507 | 5.176 | 69.1% | 0 | 1.805, 5.571 GHz |
+| ff | 2.601 | 7.429 | 83.1% | 0 | 2.031, 6.397 GHz |
+| ss_cold (ss, 0.665 V, −40 °C) | 1.419 | 5.253 | 66.9% | 0 | 4.14 GHz at the top |
+| ff_hot_low (ff, 0.665 V, 125 °C) | 2.734 | 6.996 | 79.8% | 0 | 3.403, 7.813 GHz |
+| ss_passives_low (ss, passives ×0.8) | 2.564 | 6.715 | 72.2% | 0 | 2.907, 7.078 GHz |
+| ff_passives_high (ff, passives ×1.2) | 1.468 | 5.406 | 78.4% | 0 | 1.163, 4.635 GHz |
+
+Every corner keeps the 5% margin, with 0.136 GHz at the top at ss and 0.439 GHz at the bottom at ff, and every crossing meets both tuning rows. The figures before are the tree's before these attempts, from the clean-clone run under Results in the project's guide "alcmash" for the corners, and from "Corner crossings" for the crossings, where the bench at ss_cold gave only the top of the range.
+
+The ring moves by 4.1 to 4.9% from −40 to 125 °C at the signed-off corners. With the passives against the devices it moves by 0.976 at ss with passives ×0.8 and 1.126 at ff with passives ×1.2 (ratio as above), since the resistors set the fixed share and the capacitors part of the ring's load. Those two are not signed-off corners, and their ranges above meet their rows.
+
+The bias rows of the pump block bench (`signoff sim signoff/alcmash.toml pump_block --corner X`, schematic) are met at every corner, and the pump bench at ss ran all 16 seeds.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bias_start_errors | 0 | 0 | 0 |
+| pump mismatch | 0.23% | 1.12% | 0.17% |
+| trim sign errors | 0 | 0 | 0 |
+| bias and pump power | 489 µW | 479 µW | 547 µW |
+| vpreset at tap 32 | 0.3502 V | 0.3333 V | 0.3676 V |
+
+The spread of the stages' starving current under 20 mV of threshold offset a device, over seeds 1 to 64 (schematic, the tool of "Ring starving current spread", run from a scratch copy whose bias instance has the ladder's six pcode ports, since the tool's own instance line still has the two psel ports), fell with the merged block and converter:
+
+| Corner | Down sigma | Down worst | Up sigma | Up worst | Before, down and up sigma |
+|---|---|---|---|---|---|
+| tt | 3.15% | +7.1% | 2.53% | −5.7% | 5.68%, 5.16% |
+| ss | 2.68% | +6.2% | 2.21% | −4.9% | 4.11%, 3.46% |
+| ff | 3.42% | +7.4% | 2.71% | −6.1% | 6.86%, 6.41% |
+
+The bias block and converter draw 1.57 mW at tt in that tool's operating point, against 1.08 mW before, since both shares now flow through the up reference at ratio 1. A transistor run of the bias block, the filter and the converter from the enable (`tools/bias_settle.py`, the script of `make bias-settle`, schematic) puts the starving current within one count in 2048 of its final value 159, 221 and 103 µs after the enable at tt, ss and ff, inside the sequencer's 262 µs wait.
+
+The pump bench (`signoff sim signoff/alcmash.toml pump --corner ss`) gives a static error of 38.5 ps (43.85 ps before), trim steps from 0.066 to 115.9 ps, an Icp sigma of 50.9% and a reference spur of −86.9 dBc. Those rows follow the pump's own mismatch, which is later work. At tt and ff it stops at seed 2, whose pump gives no charge curve, as before. The power bench (`signoff sim signoff/alcmash.toml power --corner tt`) gives 3.77 mW, with the ring at 2.57 mW (3.18 and 2.00 mW before), against 20 mW.

@@ -34,3 +34,26 @@ Attempt 6 was taken out once. Its larger fixed share moved the typical lock poin
 With attempt 8 the typical lock point lay 3.4 mV below vpreset, at 0.3461 V (band 12, pump code 20, κ 0.976 per volt), and the estimate gave 3.43 ps: the converter and bias 2.04 ps, the ring's devices 1.61 ps, R1 1.32 ps, R3 1.42 ps, the pump 1.13 ps, the buffers 0.05 ps, and 3.57 ps in fractional mode. It met the row with 0.57 ps of margin. But at ss its lock point lay 21.8 mV above vpreset, and the loop bench's settling run there ended at 226.0 ps against 100 ps, so attempt 8 was taken out with the temperature-flat bias. The converter in the tree is that of attempt 4 again, at 6.5 ps. Both wait for a preset near the lock point, and attempt 8's netlists are in the project's history.
 
 The bias block and converter were later drawn as one-fin copies with a stronger core, to bring the ring's current spread under threshold mismatch from 58% to about 5% (`bias-mismatch-spread.md`). That was not a jitter attempt, but it lowered the converter and bias share to 4.48 ps and the estimate to 5.22 ps at tt in the clean-clone run named in the README's results (model, from schematic sensitivities and device noise).
+
+## Attempt 9, on the one-fin-copy drawing
+
+The preset search now closes the loop within one tap of its lock point wherever that lies, so a lock point far from the middle tap no longer costs a settling tail, and attempt 8 went back in. The converter was merged with the one-fin-copy drawing rather than pasted over it. The bias block's nbias diode is now 64 one-fin copies of nmos_slvt at 0.63 µA/fin with 0.13 V of degeneration, so the fixed share is drawn as a copy of that diode (912 one-fin copies at its density and its drop, about 600 µA at tt) through the same 1 MΩ and 20 pF filter. The local reference that attempt 8 drew inside the converter, a sink, a pmos mirror and a degenerated slvt diode, is gone, and its mismatch with it. The control device and the three references are one-fin copies (110 and 208 each). nbias comes from the temperature-flat bias block of attempt 8 in the note "Loop gain when the temperature moves after calibration". The ring stages' fixed capacitors are 8 fF there, not 10, for the range's margin.
+
+| Attempt | Converter and bias (ps) | Total (ps) | Kept |
+|---|---|---|---|
+| 9. Attempt 8 merged with the one-fin-copy drawing, the fixed share a degenerated copy of the bias block's nbias diode | 1.98 | 3.30 | yes |
+
+These are estimates from simulated sensitivities and device noise on the schematic, from `signoff sim signoff/alcmash.toml model --corner tt` (band 11, pump code 21, lock at 0.373 V, κ 0.938 per volt, ring at 4.002 GHz).
+
+| Source | Jitter (ps) |
+|---|---|
+| converter and bias on the starving rails | 1.98 |
+| ring devices | 1.49 |
+| R1 | 1.27 |
+| R3 | 1.36 |
+| pump | 1.13 |
+| buffers and detector | 0.05 |
+| total, integer mode | 3.30 |
+| fractional mode, with the modulator's quantisation | 3.46 |
+
+The row is met with 0.70 ps of margin. The pstarve reference at twice its current (attempt 7), R3 smaller with C3 larger, and κ were not needed and were not tried on this drawing. The model bench's run took 11.0 CPU-minutes, 5.0 of them in the estimate, on a machine shared with other runs.
