@@ -51,7 +51,7 @@ The exit status is 0 when every figure is given, 1 when one is not (its line say
 
 The lock time counts from the write of run, two edges before the sequencer's move to settle in the record's own count from reset release, to the rise of locked, one edge after the sequencer enters locked.
 
-The jitter estimate was made once at each corner, in integer mode at 4.0 GHz with the corner's calibration, and each source's spectrum is recorded where it enters the loop. At another bin the ring's free-running phase noise, from its own devices and from the converter and bias on the starving rails, is scaled by (f/4.0 GHz)² at the same offset. R1's and R3's thermal noise, the pump's current noise and the detector paths' timing noise are kept as estimated, the clock buffers' timing noise is turned into phase at the bin's frequency, and the loop's transfers are recomputed at the bin's ratio, band and pump code. At 8.0 Gb/s integer at tt the command gives the estimate's own total, 5.22 ps.
+The jitter estimate was made once at each corner, in integer mode at 4.0 GHz with the corner's calibration, and each source's spectrum is recorded where it enters the loop. At another bin the ring's free-running phase noise, from its own devices and from the converter and bias on the starving rails, is scaled by (f/4.0 GHz)² at the same offset. R1's and R3's thermal noise, the pump's current noise and the detector paths' timing noise are kept as estimated, the clock buffers' timing noise is turned into phase at the bin's frequency, and the loop's transfers are recomputed at the bin's ratio, band and pump code. At 8.0 Gb/s integer at tt the command gives the estimate's own total, 3.30 ps.
 
 The fractional spur comes from a run of the edge model at the bin's N_int and A with dither, in the recorded band, pump code and trim: one modulator period of 2^14 reference cycles to settle, then the ring's excess phase at each reference edge over four periods and its largest line. Lines above fref/2 fold below it. The reference spur is 20·log10(Kvco·|Z(fref)|·I/fref), where I is the static current that the pump cancels each cycle (the leakage and the trim bleed at the recorded trim code), Z the filter's transimpedance and Kvco the ring's gain at the lock point, for a pump pulse much shorter than a period.
 
@@ -59,28 +59,28 @@ The fractional spur comes from a run of the edge model at the bin's N_int and A 
 
 These are the command's figures for every bin, mode and corner, from the data that `tools/model_data.py` recorded (runs in `build/model_data/`) and the start-up record of `make startup-timing` (runs in `build/startup_timing/`), model with parameters from block simulations (schematic) at each corner. The jitter is an estimate from simulated sensitivities and device noise, and the figure in brackets adds the modulator's quantisation.
 
-| Corner | Bin, mode | Band, code, trim | Lock time (µs) | Jitter (ps rms) | Largest spur (dBc at MHz) | Reference spur (dBc) |
+| Corner | Bin, mode | Band, preset tap, code, trim | Lock time (µs) | Jitter (ps rms) | Largest spur (dBc at MHz) | Reference spur (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 6.4 fractional | 8, 21, +1 | 326.144 | 5.22 (5.38) | −63.3 at 16.83 | −87.3 |
-| tt | 7.2 fractional | 10, 21, +1 | 322.016 | 5.23 (5.35) | −63.2 at 19.15 | −86.4 |
-| tt | 8.0 integer | 12, 21, +1 | 322.024 | 5.22 | −85.4 at 250, reference | −85.4 |
-| tt | 8.0 fractional | 12, 21, +1 | 322.016 | 5.22 (5.32) | −63.2 at 18.23 | −85.4 |
-| tt | 9.2 fractional | 14, 22, +1 | 322.020 | 5.16 (5.24) | −63.1 at 19.15 | −84.4 |
-| tt | 9.6 fractional | 15, 23, +1 | 326.136 | 5.11 (5.18) | −63.0 at 10.12 | −84.3 |
-| ss | 6.4 fractional | 9, 33, −1 | 326.136 | 5.06 (5.14) | −65.0 at 10.24 | −95.9 |
-| ss | 7.2 fractional | 11, 33, −1 | 326.136 | 5.07 (5.14) | −64.4 at 4.99 | −95.0 |
-| ss | 8.0 integer | 12, 34, −1 | 322.024 | 5.03 | −94.2 at 250, reference | −94.2 |
-| ss | 8.0 fractional | 12, 34, −1 | 322.024 | 5.03 (5.08) | −63.4 at 0.24 | −94.2 |
-| ss | 9.2 fractional | 14, 36, −1 | 326.136 | 4.98 (5.02) | −65.2 at 4.99 | −93.5 |
-| ss | 9.6 fractional | 14, 36, −1 | 326.128 | 5.00 (5.04) | −64.6 at 10.12 | −93.3 |
-| ff | 6.4 fractional | 6, 16, +1 | 326.136 | 4.96 (5.39) | −60.1 at 30.87 | −77.3 |
-| ff | 7.2 fractional | 9, 16, +1 | 326.136 | 4.96 (5.30) | −60.3 at 19.15 | −76.3 |
-| ff | 8.0 integer | 11, 16, +1 | 322.024 | 4.98 | −75.5 at 250, reference | −75.5 |
-| ff | 8.0 fractional | 11, 16, +1 | 322.016 | 4.98 (5.25) | −60.1 at 35.81 | −75.5 |
-| ff | 9.2 fractional | 13, 16, +1 | 326.136 | 5.00 (5.20) | −60.6 at 39.23 | −74.4 |
-| ff | 9.6 fractional | 14, 17, +1 | 322.020 | 4.88 (5.09) | −59.7 at 28.37 | −74.1 |
+| tt | 6.4 fractional | 8, 30, 21, +1 | 355.976 | 3.30 (3.57) | −62.9 at 16.83 | −87.0 |
+| tt | 7.2 fractional | 10, 17, 21, +1 | 351.844 | 3.30 (3.51) | −62.8 at 19.15 | −86.0 |
+| tt | 8.0 integer | 11, 38, 21, +1 | 355.972 | 3.30 | −85.4 at 250, reference | −85.4 |
+| tt | 8.0 fractional | 11, 38, 21, +1 | 355.964 | 3.30 (3.46) | −63.1 at 18.23 | −85.4 |
+| tt | 9.2 fractional | 13, 31, 21, +1 | 355.968 | 3.30 (3.42) | −63.4 at 19.15 | −84.3 |
+| tt | 9.6 fractional | 14, 24, 21, +1 | 355.964 | 3.30 (3.41) | −63.3 at 10.12 | −83.8 |
+| ss | 6.4 fractional | 11, 30, 24, −1 | 351.852 | 3.99 (4.10) | −64.8 at 10.24 | −92.4 |
+| ss | 7.2 fractional | 12, 27, 25, −1 | 355.960 | 3.91 (4.01) | −63.9 at 4.99 | −91.7 |
+| ss | 8.0 integer | 13, 46, 26, −1 | 351.856 | 3.84 | −91.3 at 250, reference | −91.3 |
+| ss | 8.0 fractional | 13, 46, 26, −1 | 351.856 | 3.84 (3.92) | −61.9 at 0.24 | −91.3 |
+| ss | 9.2 fractional | 15, 24, 27, −1 | 350.640 | 3.78 (3.84) | −64.8 at 4.99 | −90.2 |
+| ss | 9.6 fractional | 15, 46, 29, −1 | 350.648 | 3.67 (3.72) | −64.1 at 10.12 | −90.6 |
+| ff | 6.4 fractional | 1, 34, 19, +1 | 357.180 | 2.80 (3.47) | −60.3 at 30.87 | −78.9 |
+| ff | 7.2 fractional | 4, 24, 19, +1 | 351.848 | 2.80 (3.34) | −60.5 at 19.15 | −77.9 |
+| ff | 8.0 integer | 7, 27, 19, +1 | 351.856 | 2.80 | −77.0 at 250, reference | −77.0 |
+| ff | 8.0 fractional | 7, 27, 19, +1 | 351.848 | 2.80 (3.25) | −60.2 at 35.81 | −77.0 |
+| ff | 9.2 fractional | 10, 19, 19, +1 | 355.960 | 2.80 (3.14) | −60.6 at 39.23 | −75.8 |
+| ff | 9.6 fractional | 10, 34, 20, +1 | 355.964 | 2.74 (3.07) | −59.8 at 28.37 | −75.6 |
 
-Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail. The whole table took 19 CPU-seconds.
+Every start locked with no restart, and vctrl held within 1 mV of its final value from locked on, so no bin has a settling tail.
 
 ## The recorded data
 
@@ -133,8 +133,8 @@ ck180 is ck0 inverted and ck270 is ck90 inverted, with ck90 a quarter period aft
 | a restart on loss of lock | locked stays high until run is cleared |
 | Verilator | it cannot disable a block from another process, so the model is for event-driven simulators, and it is tested under Icarus Verilog 13 |
 
-`tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each 326 µs start and a start costs about 17 CPU-seconds. The whole test took about 2.8 CPU-minutes here, with other runs sharing the machine.
+`tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each start of about 356 µs and a start costs about 17 CPU-seconds. The whole test took about 2.8 CPU-minutes here, with other runs sharing the machine.
 
 ## Limits
 
-The parameters at each corner were measured at the 4.0 GHz calibration, so a bin in another band keeps the pump's currents and the divider's delay of 4.0 GHz, and only the ring's curve changes with the band. The jitter scaling to another bin is stated above and was not checked against an estimate made at that bin. The reference spur covers the static current only: the pump's up and down mismatch during the reset pulse and the shape of the pump's pulse are left out, and the pump bench's figure at ss from the schematic ripple, −84.8 dBc (the overview's Results), lies 9.4 dB above the −94.2 dBc that the command gives there. The lock times are of cold starts in the model around the RTL at each corner's fitted parameters, with no noise and no restart.
+The parameters at each corner were measured at the 4.0 GHz calibration, so a bin in another band keeps the pump's currents and the divider's delay of 4.0 GHz, and only the ring's curve changes with the band. The jitter scaling to another bin is stated above and was not checked against an estimate made at that bin. The reference spur covers the static current only: the pump's up and down mismatch during the reset pulse and the shape of the pump's pulse are left out, and the pump bench's figure at ss from the schematic ripple, −84.8 dBc (the overview's Results), lies 6.5 dB above the −91.3 dBc that the command gives there for 8.0 Gb/s. The lock times are of cold starts in the model around the RTL at each corner's fitted parameters, with no noise and no restart.
