@@ -29,8 +29,9 @@ PROBE_STRETCH = (1, 4)
 PROBE_LEAST_EDGES = 3
 TUNE_NEAR = 0.01
 TUNE_TRIES = 3
-# Tighter charge tolerance for a run whose step stalls
-TRIES = ("", blocks.TIGHT_OPTIONS)
+# Tighter charge tolerance for a run whose step stalls, then KLU
+# At ss seed 16's operating point failed on ngspice's own solver at both tolerances, and KLU found it.
+TRIES = ("", blocks.TIGHT_OPTIONS, blocks.TIGHT_OPTIONS + " klu")
 INSTANCES = ("xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
              "xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator")
 
