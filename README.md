@@ -15,82 +15,93 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in one clean-clone `.ci/run` with an empty HOME, which ended SIGNOFF OPEN and passed. The lock transient, step response and phase noise plots were drawn from the typical corner of the clean-clone run of 068e029, and no circuit or loop bench has changed since (this run gave the same lock figure, 37.96 ps at tt). The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` of commit 5006c55 with an empty HOME. Its 417 unit tests passed, and signoff ended SIGNOFF FAIL on one row alone, `flow_power_record`, because `flow/logic_power.json` still held the routed logic's power from before the preset search grew the logic (under Power). The lock transient, step response and phase noise plots are drawn from the typical corner of this run. The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.828 | 1.805 | 2.031 | schematic, vco |
-| tuning_high, highest frequency (GHz) | at least 4.8 | 5.856 | 5.571 | 6.397 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.7 | 60.7 | 87.0 | schematic, vco |
+| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.902 | 1.507 | 2.601 | schematic, vco |
+| tuning_high, highest frequency (GHz) | at least 4.8 | 6.141 | 5.176 | 7.429 | schematic, vco |
+| tuning_low_margin and tuning_high_margin, the range with 5% margin (GHz) | at most 3.04, at least 5.04 (own) | 1.902, 6.141 | 1.507, 5.176 | 2.601, 7.429 | schematic, vco |
+| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.0 | 69.1 | 83.1 | schematic, vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
-| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.70 | 4.44 | 8.32 | schematic, quadrature, unmet |
-| static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 43.85 | not measured | schematic, pump, unmet |
-| trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.013, 95.0 | not measured | schematic, pump, unmet |
-| reference_spur (dBc) | at most −35, at ss | | −84.8 | | schematic with the fitted oscillator gain, pump |
-| power at 4.8 GHz, with the routed logic's 0.41 mW (mW) | at most 20, at tt | 3.18 | | | schematic and routed logic, power |
-| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 38.0 | 15.8 | 31.6 | schematic with the fitted oscillator and divider, loop |
+| ring_temperature_flat, ring at band 12 and 0.35 V, 125 °C over −40 °C | at most 1.10 (own) | 1.049 | 1.041 | 1.047 | schematic block runs, model |
+| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.97 | no value | 5.89 | schematic, quadrature, unmet |
+| static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 38.5 | not measured | schematic, pump, unmet |
+| trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.066, 115.9 | not measured | schematic, pump, unmet |
+| reference_spur (dBc) | at most −35, at ss | | −86.9 | | schematic with the fitted oscillator gain, pump |
+| power at 4.8 GHz, with the recorded logic power of 0.41 mW (mW) | at most 20, at tt | 3.77 | | | schematic and routed logic, power |
+| preset_near_lock, lock point at 4.0 GHz above vpreset at the kept tap (mV) | −4 to 4 (own) | 1.87 | 1.33 | 1.40 | schematic block runs with the logic's rules, loop |
+| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 19.2 | 26.6 | 13.6 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| step_agreement, model against transistors on the settling run (%) | at most 20 | 7.71 | 4.46 | 4.72 | model and schematic, loop |
-| bandwidth (MHz) | 3.5 to 7 | 5.37 | 5.76 | 5.20 | model |
-| peaking (dB) | at most 2 | 1.07 | 0.93 | 1.43 | model |
-| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.08, 5.65 | 5.60, 5.93 | 4.85, 5.56 | model |
-| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.10, 1.04 | 0.92, 0.95 | 1.49, 1.38 | model |
-| bandwidth and peaking calibrated at one temperature end and run at the other | 3.5 to 7 MHz, 2 dB (own) | not measured | not measured | not measured | model, unmet |
-| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.23 | 2.87 | 2.47 | model |
-| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 5.22 | | | model estimate from schematic sensitivities and device noise, unmet |
-| jitter_fractional (ps rms) | at most 15 (stretch) | 5.32 | | | model estimate |
-| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −63.1 | −65.7 | −59.8 | model |
+| step_agreement, model against transistors on the settling run (%) | at most 20 | 7.41 | 5.38 | 6.25 | model and schematic, loop |
+| bandwidth (MHz) | 3.5 to 7 | 5.41 | 6.00 | 5.43 | model |
+| peaking (dB) | at most 2 | 1.06 | 0.96 | 1.40 | model |
+| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.12, 5.70 | 5.79, 6.21 | 5.13, 5.73 | model |
+| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.09, 1.04 | 0.93, 1.01 | 1.44, 1.35 | model |
+| bandwidth_cold_to_hot and bandwidth_hot_to_cold, calibrated at one temperature end and run at the other (MHz) | 3.5 to 7 (own) | 5.07, 6.19 | 5.21, 6.36 | 5.02, 5.74 | model |
+| peaking_cold_to_hot and peaking_hot_to_cold (dB) | at most 2 (own) | 1.10, 1.00 | 0.91, 1.05 | 1.46, 1.35 | model |
+| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.22 | 2.78 | 2.66 | model |
+| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 3.30 | | | model estimate from schematic sensitivities and device noise |
+| jitter_fractional (ps rms) | at most 15 (stretch) | 3.46 | | | model estimate |
+| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −62.8 | −65.3 | −59.5 | model |
 | detector_dead_zone, detector_sampler, detector_hold, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
 | pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 0.23 | 1.12 | 0.17 | schematic, pump_block |
 | pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump_block |
 | divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | schematic, divider |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model, logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL, logic |
+| preset_tap_distance, kept tap's largest distance from the model's lock point (taps) | at most 1 (own) | 0.976 | | | RTL around the model, logic |
 | mash_bit_exact, cycles where RTL and model differ | 0 | 0 | | | RTL, mash |
 | mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
 | mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
-| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.138 | | | routed logic, flow |
-| flow_hold, worst hold slack, the same (ns) | at least 0 | 0.027 | | | routed logic, flow |
+| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.112 | | | routed logic, flow |
+| flow_hold, worst hold slack, the same (ns) | at least 0 | 0.025 | | | routed logic, flow |
 | flow_violations, router and antenna violations | 0 | 0 | | | routed logic, flow |
-| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 0.00 | | | routed logic, flow |
+| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 50.12 | | | routed logic, flow, unmet against the old record |
 
-The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power from the flow (0.409 mW, vectorless) to the analog blocks' power from the schematic. The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device, and the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there (under Mismatch). The temperature cases are not measured because the band that calibration keeps at one end cannot reach 4.0 GHz at the other, as the ring's frequency follows the bias block's PTAT current. A temperature-flat nbias with the quieter converter met all four cases at every corner (worst 4.67 MHz and 1.53 dB) and the jitter row (3.43 ps) in an earlier version, but put the slow corner's lock point 21.8 mV above vpreset, where the loop bench's settling run ended at 226.0 ps against 100, so it is not in the tree (`doc/failures/blocks-temperature-gain.md`). Each unmet row stands on `signoff/pending` with its reason.
+The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power as recorded in `flow/logic_power.json` (0.409 mW, vectorless) to the analog blocks' 3.36 mW from the schematic. That record predates the preset search, which grew the logic: the same run's flow bench gave 0.6146 mW for the routed logic, 50.12% above it, so `flow_power_record` failed, and the record is made again with `make flow-record` (under Power).
 
-Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) fails pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since a run of the flow costs about 40 CPU-minutes. In the release check of this version it took the hold slack to −0.0135 ns at the slow corner, so it fails flow_hold (under Open items).
+The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device (under Mismatch). The pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there. The quadrature bench gave 5.97 and 5.89 ps at tt and ff but no value at ss, where seed 16's operating point failed with ngspice's own solver, so signoff kept no value for the row. The bench now tries KLU last for such a seed, and a later `signoff sim signoff/alcmash.toml quadrature --corner ss` gave 5.14 ps there, still unmet (`doc/failures/quadrature-seed-operating-point.md`). Each unmet row stands on `signoff/pending` with its reason.
+
+The four crossed temperature rows and the jitter row are measured and met in this run. The ring's fixed share is temperature-flat, so the band that calibration keeps at one temperature end still reaches 4.0 GHz at the other (`ring_temperature_flat`), and its converter is quieter. The preset search keeps the ladder tap just below the lock point, so the loop closes 1.3 to 1.9 mV from where it locks at every corner, where a fixed vpreset left it tens of millivolts away. Why earlier versions missed these rows is recorded in `doc/failures/blocks-temperature-gain.md` and `doc/failures/loop-preset-offset.md`.
+
+Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth to 2.82 MHz at tt, out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) takes pump_matching to 3.88% at ss. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since it needs a second run of the flow. In the release check of 80b0ebb it took the hold slack to −0.0135 ns at the slow corner, so it failed flow_hold (under Open items). It has not been planted on this version.
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band, pump code at 4.0 GHz | 12, 21 | 12, 34 | 11, 16 | schematic, model and loop |
-| Kvco/f at the lock point (per volt) | 0.931 | 0.631 | 1.162 | schematic, model |
-| lock point at 4.0 GHz against vpreset (mV) | +5.7 | +0.6 | −10.5 | schematic, loop |
-| least Kvco/f over the bands (per volt) | 0.790 | 0.522 | 0.973 | schematic, vco |
-| Icp at the calibrated code (µA) | 10.74 | 14.13 | 10.72 | schematic, model |
+| band, pump code at 4.0 GHz | 11, 21 | 13, 27 | 7, 20 | schematic, model and loop |
+| preset tap kept at 4.0 GHz, and its vpreset (V) | 38, 0.3715 | 46, 0.3788 | 27, 0.3489 | schematic, loop |
+| lock point at 4.0 GHz (V) | 0.3734 | 0.3802 | 0.3503 | schematic, loop |
+| Kvco/f at the lock point (per volt) | 0.938 | 0.818 | 0.972 | schematic, model |
+| least Kvco/f over the bands (per volt) | 0.778 | 0.718 | 0.767 | schematic, vco |
+| Icp at the calibrated code (µA) | 10.74 | 11.39 | 13.34 | schematic, model |
 | fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
-| ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 1 | −13 | 79 | schematic, loop |
-| ten-cycle run, model against transistors (ps) | 4.6 | 12.8 | 3.0 | model and schematic, loop |
-| whole transistor deck, seconds per simulated ns at 3 ps | 9.0 | 9.0 | 9.9 | schematic, loop |
-| quadrature spacing sigma over 16 seeds (ps) | 2.92 | 2.00 | 4.02 | schematic, quadrature |
-| ring, clock buffers, divider, pump with detector and bias, at 4.8 GHz (mW) | 2.00, 0.25, 0.05, 0.47 | | | schematic, power |
+| ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 3 | 14 | −14 | schematic, loop |
+| ten-cycle run, model against transistors (ps) | 1.4 | 11.8 | 5.6 | model and schematic, loop |
+| whole transistor deck, seconds per simulated ns at 3 ps | 7.1 | 6.7 | 7.2 | schematic, loop |
+| quadrature spacing sigma over 16 seeds (ps) | 2.83 | no value | 2.93 | schematic, quadrature |
+| Icp's sigma over 16 seeds (%) | | 50.9 | | schematic, pump |
+| ring, clock buffers, divider, pump with detector and bias, at 4.8 GHz (mW) | 2.57, 0.25, 0.05, 0.49 | | | schematic, power |
 | Icp at code 32 (µA) | 16.11 | 13.33 | 21.06 | schematic, pump_block |
 | trim step (nA) | 40.8 | 36.0 | 53.2 | schematic, pump_block |
-| vpreset (V) | 0.350 | 0.333 | 0.368 | schematic, pump_block |
+| vpreset at tap 32 (V), and one tap's step (mV) | 0.350, 3.54 | 0.333, 3.21 | 0.368, 3.75 | schematic, pump_block |
 | detector reset pulse (ps) | 44.6 | 60.7 | 33.9 | schematic, pfd |
 | divider input to output (ps) | 17.1 | 22.5 | 13.2 | schematic, divider |
-| bias and pump power (µW) | 474 | 480 | 510 | schematic, pump_block |
+| bias and pump power (µW) | 489 | 479 | 547 | schematic, pump_block |
 
-The lock figures are of the settling run with the oscillator and divider fitted at each corner. Each is the slow tail of the loop's settling, not a static offset: the lock point sits a few millivolts from vpreset, and C1 charges through R1 with a time constant of 335 ns at tt. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
+The lock figures are of the settling run with the oscillator and divider fitted at each corner. The loop closes from the kept tap, and the loop bench prints that tap (`preset_tap`), its voltage (`preset_v`) and the lock point's distance from it (`lock_from_preset_mv`): 1.87, 1.33 and 1.40 mV at tt, ss and ff. Each lock figure is the slow tail of the loop's settling from a phase error of 192 to 354 ps, not a static offset, and C1 charges through R1 with a time constant of 335 ns at tt. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
 
 The loop bench always settles with the oscillator and divider fitted at the corner, because the whole transistor deck would take over an hour for the settling run (seconds per ns above, times 700 ns). Its ten-cycle run has every block as transistors.
 
 ![Lock transient at typical](doc/lock_transient.png)
 
-The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench.
+The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench in the clean-clone run of 5006c55.
 
 ![Step response, model against schematic, at typical](doc/step_response.png)
 
-`tools/plot_step.py` draws the settling run's 16-cycle-mean time error against the model's from the same start.
+`tools/plot_step.py` draws the settling run's 16-cycle-mean time error against the model's from the same start, from the same run.
 
 ## What you need
 
@@ -133,7 +144,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | `make quadrature-expanded` | Expanded fingers against collapsed ones over the same seeds |
 | `make frequency-spread` | The ring's starving currents and the pump reference over 64 seeds at each corner |
 
-The clean-clone `.ci/run` that gave the results above (commit 80b0ebb, with nothing else running on the machine) took 48 minutes on eight cores and 232.9 CPU-minutes in all, as `.ci/run` printed them. That is over CI's limits of 45 minutes and 200 CPU-minutes, and the overrun stands on `signoff/pending` as `ci_budget`. The unit tests took 5.2 minutes, signoff's benches 35.0 and its three faults 6.6, which rerun the model bench at every corner, the modulator bench and the pump_block deck. The flow bench took 39.9 CPU-minutes and 26.4 minutes, with routing on two threads (35.9 CPU-minutes in 19 minutes), and it sets the wall time, since signoff started it 9 minutes into its run, after 17 other jobs, whatever the order of the benches in `signoff/alcmash.toml`. The loop bench is the largest cost after it: at each corner its ten-cycle run (590 to 648 s) runs beside its settling run (1083 to 1299 s), with the corner's block runs before them. The model bench took 8.8 CPU-minutes at tt, 5.1 of them in the jitter estimate, and 3.1 and 3.4 at ss and ff. The quadrature bench took 3.7 CPU-minutes at tt and ss and 8.0 at ff, where more seeds need a second move to the target, the pump bench 9.9 at ss, where every seed measures, and the logic bench 6.7 with the 262 µs bias wait. The clean-clone run of 8de16b9 took 222.6 CPU-minutes on a machine that other runs shared, and the run before the flow was added 162.2. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time.
+The clean-clone `.ci/run` that gave the results above (commit 5006c55, with nothing else running on the machine) took 34 minutes on eight cores and 151.9 CPU-minutes in all, as `.ci/run` printed them, inside CI's limits of 45 minutes and 200 CPU-minutes. The unit tests took 3.4 minutes (417 tests in 202 s), signoff's benches 23.9 minutes (1433 s) and its three faults 6.7 (404 s), which rerun the model bench at every corner, the modulator bench and the pump_block deck. The flow bench took 27.3 CPU-minutes and 18.0 minutes, routing on two threads 23.5 CPU-minutes of it in 12.9 minutes. The loop bench is the largest cost after it: at each corner its ten-cycle run (370 to 395 s) runs beside its settling run (620 to 765 s), with the corner's block runs before them. The model bench took 7.0 CPU-minutes at tt, 3.2 of them in the jitter estimate, and 3.4 and 3.6 at ss and ff. The quadrature bench took 2.2 CPU-minutes at tt and 4.2 at ff, where more seeds need a tighter second run, the pump bench 5.7 at ss, where every seed measures, and the logic bench 3.6 with the 262 µs bias wait. The flow's fault, `fault_hold_margin`, stays planted only in the release check: signoff runs the faults after the benches, so a second flow there would take CI to about 52 minutes. The clean-clone run of 80b0ebb took 48 minutes and 232.9 CPU-minutes, with ten-cycle runs of 590 to 648 s, settling runs of 1083 to 1299 s and a flow of 39.9 CPU-minutes. The divider and detector benches run their sweeps at a largest step of 2 ps, which gave the same counts and widths within 0.1 ps of 1 ps at all three corners in about half the time.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/alcmash.toml vco --corner tt`.
 
@@ -259,14 +270,14 @@ The modulator bench `benches/mash.py` lints the RTL with `verilator --lint-only 
 
 | Figure | Limit | Routed logic |
 |---|---|---|
-| worst setup slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.138, at the slow corner |
-| worst hold slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.027, at the fast corner |
+| worst setup slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.1118, at the slow corner |
+| worst hold slack over the slow and fast corners, 5% derate (ns) | at least 0 | 0.0252, at the fast corner |
 | router and antenna violations | 0 | 0 |
-| die area, cell area (µm²) | | 1526, 540 |
-| power at the typical corner, vectorless (mW) | | 0.409 |
-| cost (CPU-minutes) | | 42.1, of which routing 35.9 in 19.3 minutes on two threads |
+| die area, cell area (µm²) | | 1638.1, 582.0 |
+| power at the typical corner, vectorless (mW) | | 0.6146 |
+| cost | | 27.3 CPU-minutes in 18.0 minutes, of which routing 23.5 CPU-minutes in 12.9 minutes on two threads |
 
-These are from the run of `make flow-record` on this version (`benches/flow.py --record`, in `build/flow`). The band search now takes its two products a multiplier bit a cycle, which cut the logic from 4391 to 3768 cells, but routing costs as much as before. `doc/flow.md` gives the trials of cheaper routing, none of which saved more than 6%. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in the release check of this version the flow bench then gave −0.0135 ns of hold slack at the slow corner (−0.0118 ns at the fast one), so `fault_hold_margin` fails `flow_hold`. Because the flow costs about 40 CPU-minutes, CI runs it once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`).
+These are from the flow bench in the clean-clone `.ci/run` of 5006c55 named under Results (routed logic). The preset search grew the logic, so its power rose from the 0.4094 mW recorded in `flow/logic_power.json` before it, and the record is made again with `make flow-record`. In an earlier version the band search came to take its two products a multiplier bit a cycle, which cut the logic from 4391 to 3768 cells with no saving in routing. `doc/flow.md` gives the trials of cheaper routing, none of which saved more than 6%. The hold margin of 40 ps is what holds the hold row: `tests/faults/hold_margin.patch` drops it, and in the release check of 80b0ebb the flow bench then gave −0.0135 ns of hold slack at the slow corner (−0.0118 ns at the fast one), so `fault_hold_margin` failed `flow_hold`. That fault has not been planted on this version. CI runs the flow once and plants this fault only in the release check (`signoff run signoff/alcmash.toml --release`), because signoff runs the faults after the benches and a second flow there would take CI to about 52 minutes.
 
 The power bench adds the routed logic's power from `flow/logic_power.json`, which `make flow-record` writes, in place of the plan's 1 mW budget, and the flow bench's own row `flow_power_record` fails when a run's power moves more than 10% from that record.
 
@@ -294,26 +305,26 @@ The model bench (`benches/model.py`, bench `model`) makes these measurements at 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise. `benches/noise.py` makes it for the model bench at typical, in integer mode at 4.0 GHz. Charge kicks of 2 fC in one transient of the transistor ring give the sensitivity of each kind of node over one cycle, and `.noise` at 16 bias points of that cycle gives each device's noise, flicker included. White noise goes through the rms and flicker through the mean of each device's sensitivity. The converter's and bias block's noise reaches the ring through the measured frequency gains of nstarve and pstarve. R1 and R3 give 4kTR, the pump its noise during its on-time share, and each buffer inverter its noise at the switching point over its slew. The linear model carries each source to the output, and the jitter is integrated from 100 kHz to 100 MHz.
 
-At typical the estimate misses the 4 ps row. These figures are from the model bench at tt in the clean-clone run named under Results (schematic sensitivities and device noise, through the model).
+At typical the estimate meets the 4 ps row. These figures are from the model bench at tt in the clean-clone run of 5006c55 named under Results (an estimate from schematic sensitivities and device noise, through the model).
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring, all | 4.75 |
-| of which the converter and bias on the starving rails | 4.48 |
-| of which the ring's own devices | 1.59 |
-| R1 | 1.26 |
-| R3 | 1.35 |
-| R1 and R3 together | 1.85 |
+| ring, all | 2.48 |
+| of which the converter and bias on the starving rails | 1.98 |
+| of which the ring's own devices | 1.49 |
+| R1 | 1.27 |
+| R3 | 1.36 |
+| R1 and R3 together | 1.86 |
 | pump and bias | 1.13 |
 | detector paths and clock buffers | 0.05 |
-| total, `jitter_ps` | 5.22 |
-| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 5.32 |
+| total, `jitter_ps` | 3.30 |
+| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 3.46 |
 
-The converter and bias set the figure. Drawing their matched devices as one-fin copies with a stronger core, for mismatch, took their share from 5.91 to 4.48 ps. A converter that draws both shares straight from the up reference at mirror ratio 1, with a degenerated fixed share, gave 3.41 ps, but it moved the typical lock point 25.6 mV from vpreset and the settling run's lock figure past its row. On a temperature-flat nbias it gave 3.43 ps with the typical lock point 3.4 mV from vpreset, but the slow corner's 21.8 mV, with a lock figure of 226.0 ps there. Both wait for a preset near the lock point, which needs preset taps finer than the present 50 mV, chosen by the logic from its gain counts (`doc/failures/noise-jitter.md`, `doc/failures/loop-preset-offset.md`).
+The ring still gives the largest share, but the converter and bias on the starving rails now give 1.98 ps, against 4.48 ps in the clean-clone run of 80b0ebb. The converter's fixed share is now a degenerated copy of the bias block's temperature-flat nbias diode, as attempt 9 in `doc/failures/noise-jitter.md` gives it. Such a converter moved the lock point tens of millivolts from the fixed vpreset of earlier versions, and it came into the tree with the preset search over the 64-tap ladder, which closes the loop within one tap of the lock point (`doc/failures/loop-preset-offset.md`).
 
 ![Phase noise by source at typical](doc/phase_noise.png)
 
-`tools/plot_noise.py` draws the plot from the spectra that the estimate saves in the model bench's run folder.
+`tools/plot_noise.py` draws the plot from the spectra that the estimate saves in the model bench's run folder, here those of the clean-clone run of 5006c55.
 
 ## The loop bench
 
@@ -340,7 +351,7 @@ The kit has no mismatch models, so the seeded benches draw their own. `benches/m
 
 The quadrature bench (`benches/quadrature.py`) runs the oscillator on its own bias block with each clock into 20 fF and the tap into the divider's clock gates. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205) as the band search does, tunes each seed to the target as the band search and the loop would, and measures each quarter-period spacing at the clocks' vdd/2 crossings over 6 cycles. The pump bench (`benches/pump.py`) finds the 4.0 GHz lock point as the logic calibrates the loop, and sweeps the detector, pump and filter with both input buffers and the bias on transistors, the offset between reference and divided edge and the trim code stepped each cycle. From each seed's charge, sampler and bleed curves it emulates the search of `cp_trim` and gives the static error where the search stops. Both benches stop at the first seed that gives no oscillation at the target or no charge curve, name it and exit with an error, so the rows they feed read as not measured.
 
-With 20 mV a device, the first design fell far short. The bias block's single devices moved the ring's current by 58% sigma, so 7 of 16 quadrature seeds could not reach 4.8 GHz in any band. Drawn as one-fin copies with a stronger core, the bias block and converter now move it by 5.7% at tt (`doc/frequency_spread.md`), and every seed reaches the target. The quadrature error is still set by the ring's starving devices, and the static error by the pump's single-fin unit sources and trim units. Both rows stand on `signoff/pending` with their figures.
+With 20 mV a device, the first design fell far short. The bias block's single devices moved the ring's current by 58% sigma, so 7 of 16 quadrature seeds could not reach 4.8 GHz in any band. Drawn as one-fin copies with a stronger core, the bias block and converter now move it by 5.7% at tt (`doc/frequency_spread.md`), and every seed reaches the target. The quadrature error is still set by the ring's starving devices, and the static error by the pump's single-fin unit sources and trim units. In the clean-clone run of 5006c55 (schematic) the quadrature bench gave 5.97 and 5.89 ps at tt and ff, with one spacing's sigma at 2.83 and 2.93 ps, and no value at ss, where seed 16's operating point failed. The pump bench stopped at seed 2 at tt and ff, and at ss gave 38.5 ps of static error after the trim, untrimmed errors up to 114 ps, a trim that ran out on seeds 2 and 5, and Icp's sigma at 50.9%. These rows stand on `signoff/pending` with their figures.
 
 The pump's own checks (matching over vcp, trim sign and bias start-up) run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down mirror's largest unit group one fin short) fails on pump_matching.
 
@@ -352,20 +363,24 @@ The power bench (`benches/power.py`, bench `power`) runs every analog block as t
 
 | Share at 4.8 GHz, tt | Power (mW) | Plan's budget (mW) |
 |---|---|---|
-| ring and converter | 2.00 | 6 |
+| ring and converter | 2.57 | 6 |
 | clock buffers into 20 fF | 0.25 | 2 |
 | divider, tap and dummy loads | 0.05 | 1.5 |
-| pump, detector, input buffers and bias | 0.47 | 1 |
-| logic, routed, vectorless | 0.41 | 1 |
-| `total_mw` | 3.18 | 20 |
+| pump, detector, input buffers and bias | 0.49 | 1 |
+| logic, routed, vectorless, as recorded in `flow/logic_power.json` | 0.41 | 1 |
+| `total_mw` | 3.77 | 20 |
 
-These are from the power bench at tt in the clean-clone run named under Results (schematic), with the ring at 4.807 GHz in band 15.
+These are from the power bench at tt in the clean-clone run of 5006c55 named under Results (schematic, and the routed logic's recorded power), with the ring at 4.806 GHz in band 14 at pump code 21 and vctrl 0.3331 V. The analog blocks drew 3.36 mW. The ring and converter drew 2.57 mW, against 2.00 mW in the run of 80b0ebb, on the converter of attempt 9 in `doc/failures/noise-jitter.md`.
+
+The logic's 0.41 mW is the record made before the preset search grew the logic. In the same run the flow bench gave 0.6146 mW for the routed logic (die 1638.1 µm², cell area 582.0 µm², setup slack 0.1118 ns, hold slack 0.0252 ns, no violations), 50.12% above the record, so `flow_power_record` failed, the one row on which that run's signoff failed. The record is made again with `make flow-record`. With the flow bench's figure in place of the record, the total would be 3.97 mW, still far inside 20 mW.
 
 ## Corner crossings and wire loads
 
 The signed-off corners pair slow devices with low supply, hot and high passives, and fast devices with high supply, cold and low passives. `make crossings` runs each block's shortest bench once at four other pairings that the specification's ranges allow (`tools/crossings.toml`), and `tools/crossings.py` writes the results into `doc/crossings.md`. On ASAP7 nothing analog is drawn, so the layout step is a study: `make wire-load-study` runs every analog bench at every corner with 0.3 fF on every local net in place of 0.15 fF, which also refits the loop model, and `tools/wire_loads.py` writes each row's value and margin at both loads into `doc/wire_loads.md`. Both are recorded runs outside CI.
 
-At the crossings, bandwidth and peaking hold everywhere, with the pump code one step either side too. The ring's range does not: at ss and −40 °C its top is 4.14 GHz, at ff, 125 °C and 0.665 V its bottom is 3.40 GHz, and at ff with capacitors at 1.2 its top is 4.635 GHz (schematic). These and two benches that stop at ss and −40 °C are listed on `signoff/pending` (the `make crossings` run recorded in `doc/crossings.md`). With the wire loads doubled, every row met at 0.15 fF is still met (the `make wire-load-study` run recorded in `doc/wire_loads.md`). The ring runs about 1% slower, and the loop's lock figure moves most, from 15.8 to 77.4 ps at ss, because the settling run carries the lock point's offset from vpreset in its slow tail.
+The crossings in `doc/crossings.md` ran on the circuits of this version: the temperature-flat fixed share, the quieter converter and the preset ladder (schematic, the model's rows from the loop model fitted to block runs at each crossing). The ring's range holds at every crossing, the 5% margin rows too, the closest being the top at ss and −40 °C, 5.253 GHz against 5.04. The oscillator deck and the detector bench now run through at ss and −40 °C. Bandwidth and peaking hold at every crossing, for the calibrated loop, the pump code one step either side, and the loop calibrated at one temperature end and run at the other. One new case fails: at ff with capacitors at 1.2 (ff_passives_high) the ring at 125 °C runs 1.126 times as fast as at −40 °C, against the own row's 1.10, though the crossed bandwidth and peaking rows hold there. It is listed on `signoff/pending` as `crossing_ring_temperature`, and its cause is not yet studied. The seeded rows fail at the crossings as at the signed-off corners, and the pump bench stops at seed 2 at ss and −40 °C and at ff_passives_high.
+
+The wire-load study has not been run on this version. Its recorded run in `doc/wire_loads.md` is on the circuits of 80b0ebb and against that run's figures: with the wire loads doubled, every row met at 0.15 fF stayed met, the ring ran about 1% slower, and the loop's lock figure moved most, from 15.8 to 77.4 ps at ss, because the settling run then started from a fixed vpreset and carried the lock point's offset from it in its slow tail. Its two simulator stops are listed on `signoff/pending` as `wire_load_stalls`.
 
 ## Open items
 
@@ -375,14 +390,13 @@ Every part of the specification is now built: the blocks, the benches, the logic
 
 | Keys | Why they stand |
 |---|---|
-| jitter_integer, bandwidth_cold_to_hot, peaking_cold_to_hot, bandwidth_hot_to_cold, peaking_hot_to_cold | Rows with three or more recorded attempts and their best figures (`doc/failures/noise-jitter.md`, `doc/failures/blocks-temperature-gain.md`). Each waits for a preset near the lock point and the temperature-flat ring that it allows. |
 | quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
-| crossing_range, crossing_vco_bench, crossing_detector_operating_point, wire_load_stalls | Failures of the recorded studies, listed and not mended |
-| ci_budget | CI's cost with the logic's flow in it, 232.9 CPU-minutes and 48 minutes against 200 and 45, with the flow's fault planted only in the release check |
+| crossing_ring_temperature, wire_load_stalls, ladder_span | Failures of the recorded studies (`make crossings`, `make wire-load-study`, `make logic-sweep`), listed and not mended |
+| ci_budget | The flow's fault planted only in the release check. The clean-clone run of 5006c55 took 34 minutes and 151.9 CPU-minutes, inside CI's 45 and 200, but a second flow among the faults would take CI to about 52 minutes. |
 
 No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.
 
-The release check, `signoff run signoff/alcmash.toml --release`, ran once on commit 80b0ebb in the clean clone of the `.ci/run` named above, after that run, and ended as signoff's rules require while rows stand open. Its last lines were these.
+The release check, `signoff run signoff/alcmash.toml --release`, ran once on commit 80b0ebb in the clean clone of that commit's `.ci/run`, after that run, before the preset search and the temperature-flat ring went in, and ended as signoff's rules require while rows stand open. Its last lines were these.
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
