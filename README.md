@@ -15,7 +15,7 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` of commit 5006c55 with an empty HOME. Its 417 unit tests passed, and signoff ended SIGNOFF FAIL on one row alone, `flow_power_record`, because `flow/logic_power.json` still held the routed logic's power from before the preset search grew the logic (under Power). The lock transient, step response and phase noise plots are drawn from the typical corner of this run. The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` of commit 5006c55 with an empty HOME. Its 417 unit tests passed, and signoff ended SIGNOFF FAIL on one row alone, `flow_power_record`, because `flow/logic_power.json` still held the routed logic's power from before the preset search grew the logic (under Power). A second clean-clone `.ci/run`, of commit a320fcf, followed with that file recorded again (`make flow-record`) and the quadrature bench's last try on KLU, and no circuit or other bench changed. Its 417 unit tests passed, signoff ended SIGNOFF OPEN with 49 of 53 spec items and 3 of 3 faults, everything that failed standing on `signoff/pending`, and CI passed in 34 minutes and 146.8 CPU-minutes. Its figures equal those of 5006c55 except where a row names it. The lock transient, step response and phase noise plots are drawn from the typical corner of this run. The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -25,11 +25,11 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.0 | 69.1 | 83.1 | schematic, vco |
 | ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
 | ring_temperature_flat, ring at band 12 and 0.35 V, 125 °C over −40 °C | at most 1.10 (own) | 1.049 | 1.041 | 1.047 | schematic block runs, model |
-| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.97 | no value | 5.89 | schematic, quadrature, unmet |
+| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.97 | 5.14 (run of a320fcf; no value in this run) | 5.89 | schematic, quadrature, unmet |
 | static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 38.5 | not measured | schematic, pump, unmet |
 | trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.066, 115.9 | not measured | schematic, pump, unmet |
 | reference_spur (dBc) | at most −35, at ss | | −86.9 | | schematic with the fitted oscillator gain, pump |
-| power at 4.8 GHz, with the recorded logic power of 0.41 mW (mW) | at most 20, at tt | 3.77 | | | schematic and routed logic, power |
+| power at 4.8 GHz, with the recorded logic power (mW) | at most 20, at tt | 3.97 (run of a320fcf, logic 0.61 mW recorded again) | | | schematic and routed logic, power |
 | preset_near_lock, lock point at 4.0 GHz above vpreset at the kept tap (mV) | −4 to 4 (own) | 1.87 | 1.33 | 1.40 | schematic block runs with the logic's rules, loop |
 | lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 19.2 | 26.6 | 13.6 | schematic with the fitted oscillator and divider, loop |
 | lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/alcmash.toml` (the run that `ma
 | flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.112 | | | routed logic, flow |
 | flow_hold, worst hold slack, the same (ns) | at least 0 | 0.025 | | | routed logic, flow |
 | flow_violations, router and antenna violations | 0 | 0 | | | routed logic, flow |
-| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 50.12 | | | routed logic, flow, unmet against the old record |
+| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 0.00 (run of a320fcf; 50.12 in this run, against the record made before the preset search) | | | routed logic, flow |
 
 The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power as recorded in `flow/logic_power.json` (0.409 mW, vectorless) to the analog blocks' 3.36 mW from the schematic. That record predates the preset search, which grew the logic: the same run's flow bench gave 0.6146 mW for the routed logic, 50.12% above it, so `flow_power_record` failed, and the record is made again with `make flow-record` (under Power).
 
@@ -368,11 +368,11 @@ The power bench (`benches/power.py`, bench `power`) runs every analog block as t
 | divider, tap and dummy loads | 0.05 | 1.5 |
 | pump, detector, input buffers and bias | 0.49 | 1 |
 | logic, routed, vectorless, as recorded in `flow/logic_power.json` | 0.41 | 1 |
-| `total_mw` | 3.77 | 20 |
+| `total_mw` | 3.77, and 3.97 in the run of a320fcf with the logic recorded again | 20 |
 
 These are from the power bench at tt in the clean-clone run of 5006c55 named under Results (schematic, and the routed logic's recorded power), with the ring at 4.806 GHz in band 14 at pump code 21 and vctrl 0.3331 V. The analog blocks drew 3.36 mW. The ring and converter drew 2.57 mW, against 2.00 mW in the run of 80b0ebb, on the converter of attempt 9 in `doc/failures/noise-jitter.md`.
 
-The logic's 0.41 mW is the record made before the preset search grew the logic. In the same run the flow bench gave 0.6146 mW for the routed logic (die 1638.1 µm², cell area 582.0 µm², setup slack 0.1118 ns, hold slack 0.0252 ns, no violations), 50.12% above the record, so `flow_power_record` failed, the one row on which that run's signoff failed. The record is made again with `make flow-record`. With the flow bench's figure in place of the record, the total would be 3.97 mW, still far inside 20 mW.
+In the run of 5006c55 the logic's 0.41 mW was the record made before the preset search grew the logic, and in the run of a320fcf it was the record made again, 0.61 mW. In the run of 5006c55 the flow bench gave 0.6146 mW for the routed logic (die 1638.1 µm², cell area 582.0 µm², setup slack 0.1118 ns, hold slack 0.0252 ns, no violations), 50.12% above the old record, so `flow_power_record` failed there. `make flow-record` then gave the same figures and wrote them to the record, and the power row of the run of a320fcf is 3.97 mW, far inside 20 mW.
 
 ## Corner crossings and wire loads
 
