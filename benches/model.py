@@ -25,6 +25,10 @@ DRIFT_BAND = 12
 DRIFT_VCTRL = 0.35
 STEP_ERROR = 10e-12
 STEP_CYCLES = 500
+# The calibration measures Kvco only, so Icp's spread goes straight into the loop gain. Icp's sigma is held to
+# 3.5% by the pump bench's own row, and the loop is run at three sigma either side of the measured Icp.
+ICP_SIGMA = 0.035
+ICP_CASES = (("icp_low", 1 - 3 * ICP_SIGMA), ("icp_high", 1 + 3 * ICP_SIGMA))
 
 
 def say(text):
@@ -68,6 +72,43 @@ def step_difference(parameters, band, code):
 
 def loop_figures(parameters, band, code):
     return linear.bandwidth_peaking(parameters, band, code, N_INTEGER)
+
+
+def icp_scaled(parameters, factor):
+    """The parameters with Icp, the pump's unit current, scaled by factor, and every other figure kept."""
+    return dataclasses.replace(parameters, source=f"{parameters.source}, Icp x {factor:g}",
+                               pump_unit_a=parameters.pump_unit_a * factor)
+
+
+def icp_cases(parameters, band, code, name=""):
+    """Bandwidth (Hz) and peaking (dB) at each Icp case, printed and kept under the case's name."""
+    found = {}
+    for suffix, factor in ICP_CASES:
+        case = f"{name}_{suffix}" if name else suffix
+        bandwidth, peaking = loop_figures(icp_scaled(parameters, factor), band, code)
+        figure(f"bandwidth_{case}_mhz", bandwidth / 1e6)
+        figure(f"peaking_{case}_db", peaking)
+        found[case] = (bandwidth, peaking)
+    return found
+
+
+def icp_worst(cases, expected):
+    """(least bandwidth, most bandwidth, most peaking) over the Icp cases, naming the case of each.
+
+    cases maps each case's name to (bandwidth Hz, peaking dB), or to None where the case could not run.
+    Every expected case must be there with finite figures, since a case left out could be the worst.
+    """
+    for name in expected:
+        if cases.get(name) is None:
+            raise BenchError(f"the Icp case {name} was not run, so its worst cannot be given")
+        if not all(math.isfinite(value) for value in cases[name]):
+            raise BenchError(f"the Icp case {name} gives {cases[name]}, not numbers")
+
+    # Pick each worst over the expected cases
+    least = min(expected, key=lambda name: cases[name][0])
+    most = max(expected, key=lambda name: cases[name][0])
+    peaked = max(expected, key=lambda name: cases[name][1])
+    return (cases[least][0], least), (cases[most][0], most), (cases[peaked][1], peaked)
 
 
 def print_calibration(parameters, band, code, tap, preset, lock, kappa, suffix=""):
@@ -205,6 +246,11 @@ def main():
         figure(f"bandwidth_code_{suffix}_mhz", bandwidth / 1e6)
         figure(f"peaking_code_{suffix}_db", peaking)
 
+    # Give bandwidth and peaking at Icp three sigma either side
+    icp_started = time.process_time()
+    icp = icp_cases(parameters, band, code)
+    icp_cpu = time.process_time() - icp_started
+
     # Check the edge model's step response against the linear model
     say("edge model step response")
     figure("step_linear_difference_pct", 100 * step_difference(parameters, band, code))
@@ -224,7 +270,8 @@ def main():
     figure("frac_quantisation_jitter_ps", quantisation * 1e12)
 
     # Calibrate at one end of the temperature range and run at the other
-    for name, calibrate, running in (("cold_to_hot", *TEMPERATURE_ENDS), ("hot_to_cold", *TEMPERATURE_ENDS[::-1])):
+    crossings = (("cold_to_hot", *TEMPERATURE_ENDS), ("hot_to_cold", *TEMPERATURE_ENDS[::-1]))
+    for name, calibrate, running in crossings:
         crossed, crossed_band, crossed_code, found = crossed_parameters(corner, parameters, calibrate, running)
         if crossed is None:
             span = f"{found[0] / 1e9:.4f} GHz at the lowest control voltage"
@@ -243,6 +290,21 @@ def main():
         bandwidth, peaking = loop_figures(crossed, crossed_band, crossed_code)
         figure(f"bandwidth_{name}_mhz", bandwidth / 1e6)
         figure(f"peaking_{name}_db", peaking)
+        icp_started = time.process_time()
+        icp.update(icp_cases(crossed, crossed_band, crossed_code, name))
+        icp_cpu += time.process_time() - icp_started
+
+    # Give the worst of the Icp cases, or leave their rows without a figure where a case is missing
+    expected = [f"{name}_{suffix}" if name else suffix for name, *_ in (("",), *crossings) for suffix, _ in ICP_CASES]
+    try:
+        (least, least_case), (most, most_case), (peak, peaked_case) = icp_worst(icp, expected)
+        say(f"Icp cases: least bandwidth at {least_case}, most at {most_case}, most peaking at {peaked_case}")
+        figure("bandwidth_icp_least_mhz", least / 1e6)
+        figure("bandwidth_icp_most_mhz", most / 1e6)
+        figure("peaking_icp_most_db", peak)
+    except BenchError as error:
+        say(f"no worst Icp figures: {error}")
+    figure("icp_cases_cpu_s", icp_cpu)
 
     # Give the ring's drift from -40 C to 125 C
     figure("ring_temperature_ratio", ring_temperature_ratio(corner))

@@ -84,15 +84,77 @@ def test_ring_temperature_ratio_is_hot_over_cold(monkeypatch, cold, hot):
     assert sorted(asked) == [(12, 0.35, -40.0), (12, 0.35, 125.0)]
 
 
-def test_the_lock_is_printed_against_the_kept_tap(capsys):
-    print("calibration figures: lock 6 mV above tap 34")
+def made_up_parameters():
     from model import loop
-    parameters = loop.Parameters(
+    return loop.Parameters(
         source="made up", vdd=0.7, reference_hz=250e6, oscillator_vctrl=(0.15, 0.25, 0.35, 0.45, 0.55),
         oscillator_hz={12: (3.3e9, 3.65e9, 4.0e9, 4.35e9, 4.7e9)}, divider_delay_s=25e-12, pump_unit_a=0.5e-6,
         pump_mismatch=0.0, leakage_a=0.0, trim_step_a=40e-9, reset_pulse_s=45e-12, r1_ohm=8.6e3, c1_f=39e-12,
         c2_f=1e-12, r3_ohm=8.6e3, c3_f=0.46e-12, vpreset_v=0.35, vpreset_step_v=0.0036)
+
+
+def test_the_lock_is_printed_against_the_kept_tap(capsys):
+    print("calibration figures: lock 6 mV above tap 34")
+    parameters = made_up_parameters()
     bench.print_calibration(parameters, 12, 21, 34, 0.3572, 0.3632, 0.93, "_frac")
     output = capsys.readouterr().out
     assert "preset_tap_frac = 34\n" in output
     assert "lock_from_preset_mv_frac = 6\n" in output
+
+
+ICP_NAMES = ["icp_low", "icp_high", "cold_to_hot_icp_low", "cold_to_hot_icp_high"]
+
+
+def test_icp_cases_run_at_three_sigma_either_side(monkeypatch, capsys):
+    print("Icp cases: the unit current at 0.895 and 1.105 of its value, nothing else moved")
+    parameters = made_up_parameters()
+    asked = []
+
+    def figures(scaled, band, code):
+        asked.append((scaled, band, code))
+        return scaled.pump_unit_a * 1e13, scaled.pump_unit_a * 1e6
+
+    monkeypatch.setattr(bench, "loop_figures", figures)
+    found = bench.icp_cases(parameters, 12, 21, "cold_to_hot")
+    assert sorted(found) == ["cold_to_hot_icp_high", "cold_to_hot_icp_low"]
+    assert [scaled.pump_unit_a / parameters.pump_unit_a for scaled, _, _ in asked] == pytest.approx([0.895, 1.105])
+    assert all((band, code) == (12, 21) for _, band, code in asked)
+    for scaled, _, _ in asked:
+        assert scaled.r1_ohm == parameters.r1_ohm and scaled.oscillator_hz == parameters.oscillator_hz
+    output = capsys.readouterr().out
+    assert "bandwidth_cold_to_hot_icp_low_mhz = 4.475\n" in output
+    assert "peaking_cold_to_hot_icp_high_db = 0.5525\n" in output
+
+
+def test_icp_moves_the_linear_bandwidth_its_own_way():
+    print("Icp cases on the linear model: more current, more bandwidth")
+    parameters = made_up_parameters()
+    found = bench.icp_cases(parameters, 12, 21)
+    nominal, _ = bench.loop_figures(parameters, 12, 21)
+    assert found["icp_low"][0] < nominal < found["icp_high"][0]
+    assert found["icp_high"][0] / found["icp_low"][0] > 1.1
+
+
+@pytest.mark.parametrize("first, second", [((4.0e6, 1.5), (6.0e6, 0.9)), ((6.0e6, 0.9), (4.0e6, 1.5))])
+def test_icp_worst_is_found_in_both_orders(first, second):
+    print(f"Icp worst of {first} and {second}")
+    cases = {"icp_low": first, "icp_high": second, "cold_to_hot_icp_low": (5.0e6, 1.0),
+             "cold_to_hot_icp_high": (5.5e6, 1.2)}
+    (least, least_case), (most, most_case), (peak, peaked_case) = bench.icp_worst(cases, ICP_NAMES)
+    assert (least, most, peak) == (4.0e6, 6.0e6, 1.5)
+    low_first = first[0] < second[0]
+    assert least_case == ("icp_low" if low_first else "icp_high")
+    assert most_case == ("icp_high" if low_first else "icp_low")
+    assert peaked_case == least_case
+
+
+def test_icp_worst_refuses_a_missing_or_garbled_case():
+    print("Icp worst: a case not run, left out or not a number fails")
+    cases = {name: (5.0e6, 1.0) for name in ICP_NAMES}
+    with pytest.raises(bench.BenchError, match="cold_to_hot_icp_high was not run"):
+        bench.icp_worst({**cases, "cold_to_hot_icp_high": None}, ICP_NAMES)
+    with pytest.raises(bench.BenchError, match="icp_low was not run"):
+        bench.icp_worst({name: cases[name] for name in ICP_NAMES[1:]}, ICP_NAMES)
+    for garbled in ((float("nan"), 1.0), (5.0e6, float("inf"))):
+        with pytest.raises(bench.BenchError, match="not numbers"):
+            bench.icp_worst({**cases, "icp_high": garbled}, ICP_NAMES)
