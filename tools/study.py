@@ -59,6 +59,49 @@ def values(folder):
     return found
 
 
+def corner_of_run(name):
+    """The corner of a run's folder, its name up to the first character that is not a letter (tt_wire gives tt)."""
+    corner = re.split(r"[^a-z]", name)[0]
+    if not corner:
+        raise StudyError(f"the run folder {name!r} names no corner")
+    return corner
+
+
+def logged_figures(folder, bench, names):
+    """Each named figure at each corner, as the bench printed it in its command.log under spec/BENCH/CORNER.
+
+    signoff's values.csv keeps no value for a row that some corner did not give, so a seeded bench that stops at one
+    corner leaves the others out there. Its log still holds what each corner printed. A corner that printed a figure
+    twice with two values, or as something that is not a finite number, cannot be read.
+    """
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/command.log"))
+    if not runs:
+        raise StudyError(f"{Path(folder) / 'spec' / bench} holds no command.log: the bench did not run there")
+    found, seen = {}, set()
+    for path in runs:
+        corner = corner_of_run(path.parent.name)
+        if corner in seen:
+            raise StudyError(f"{path}: a second run of {bench} at {corner}")
+        seen.add(corner)
+        printed = {}
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if not match or match[1] not in names:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise StudyError(f"{path}: {match[1]} reads {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise StudyError(f"{path}: {match[1]} is not finite")
+            if printed.get(match[1], value) != value:
+                raise StudyError(f"{path}: {match[1]} is printed as {printed[match[1]]:g} and as {value:g}")
+            printed[match[1]] = value
+        for name, value in printed.items():
+            found[(name, corner)] = value
+    return found
+
+
 def statuses(folder):
     """signoff's own verdict on each row of one run, by the row's words in its table."""
     path = Path(folder) / "spec" / "table.md"
