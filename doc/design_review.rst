@@ -139,19 +139,34 @@ Review of the preset search and the temperature-flat ring
      - serious
      - 64 taps of vdd/192 from an R-2R ladder over the middle third of vdd, 2.53 to 3.92 mV a step over tt, ss and ff at vpreset (schematic). Bits 5 to 2 are searched with 256-cycle counts, then the eight taps from four below that answer with three 2048-cycle counts. The gain counts are taken 14 taps either side of the kept tap.
      - ``logic`` bench row ``preset_tap_distance`` (at most one tap), with cases at 4.0 and 4.8 GHz on the slow corner's fit, and ``loop`` bench row ``preset_near_lock`` at every corner. ``make logic-sweep`` records the span against the lock points at each corner (``doc/lock_sweep.csv``); at ss two lock points fell 1.4 mV outside it, on ``signoff/pending``.
+   * - 14
+     - The trim's bleed was mirrored from the pump's reference, so a step was 40.8, 36.0 and 53.2 nA at tt, ss and ff, while Icp followed the calibrated codes 21, 34 and 16. A step of fixed current then moves the static error by 15.2, 10.2 and 19.9 ps, and the pump bench measured steps from 6.7 to 17.0 ps with no mismatch, so a residual near a whole step at ff plus the sampler's offset passes 20 ps.
+     - serious
+     - The pump's redraw makes the bleed a fixed share of the coded Icp, so that a step moves the static error by 10 ps at every pump code.
+     - ``pump`` bench: the trim steps with no mismatch at pump codes 16 and 34, then over 16 seeds, and rows ``static_phase_error``, ``trim_slope_least`` and ``trim_slope_most`` at every corner. Figures: to be filled from the pump bench's runs of the redrawn pump.
    * - 15
-     - Starving devices at gm/ID 10 need about 0.2 V, which leaves the drives too little at 0.665 V.
+     - Starving devices at gm/ID 10 need about 0.2 V to saturate, against their present 0.1 V. That leaves at most 0.265 V for the drives at ss, where the drives would carry about 0.84 and 0.72 mA against a stage current of 0.77 mA, so the ring becomes drive-limited and loses 4.8 GHz.
      - serious
-     - The starving devices keep their 0.1 V. Their matching is not drawn yet.
-     - ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``) and at the slow-cold crossing (``make crossings``). The quadrature rows stay on ``signoff/pending``.
+     - The starving devices keep their 0.1 V. Their matching comes from one-fin copies or from one starved rail pair shared by the four stages. Which of the two is drawn: to be filled from the ring's redraw.
+     - ``make quadrature-sensitivity`` (ps per mV of each device), then the ``quadrature`` and ``vco`` benches at every corner, with the ``vco`` bench's range margin rows ``tuning_low_margin`` and ``tuning_high_margin``, and the slow-cold crossing of ``make crossings``. Figures: to be filled from those runs on the redrawn ring. Until then the quadrature rows stay on ``signoff/pending``.
    * - 16
-     - The calibration measures Kvco only, so an Icp sigma of 5% takes the bandwidth above 7 MHz when calibrated hot and run cold.
+     - The calibration measures Kvco only, so an error in Icp goes straight into the loop gain. Calibrated at 125 C and run at -40 C, the first temperature-flat ring gave 6.10 MHz at tt, and 15% more gain, three sigma at an Icp sigma of 5%, takes that to about 7.1 MHz. On the low side the slow-cold case falls to about 3.6 MHz, and one code step lower to 3.3 MHz.
      - serious
-     - Not fixed yet. Icp's sigma is set by the pump's unit sources.
-     - ``pump`` bench's Icp sigma and the model bench at Icp within three sigma are not built, on ``signoff/pending`` as ``icp_spread``.
+     - Icp's sigma under 20 mV a device is held to at most 3.5% by the pump bench's own row ``icp_sigma``, which the pump's unit sources must meet.
+     - ``pump`` bench row ``icp_sigma`` at every corner (figures: to be filled from the pump bench's runs of the redrawn pump), and the ``model`` bench's own rows ``bandwidth_icp_least``, ``bandwidth_icp_most`` and ``peaking_icp_most``: the worst bandwidth and peaking with Icp at 1 - 3 x 3.5% and 1 + 3 x 3.5% of its measured value, calibrated at the corner and in the two crossed temperature cases, at every corner (``doc/model.md``). On the present pump and filter, with Icp's sigma taken at 3.5%, the model bench gave a least bandwidth of 4.48, 4.65 and 4.46 MHz, a most bandwidth of 6.89, 6.95 and 6.43 MHz and a most peaking of 1.17, 1.25 and 1.57 dB at tt, ss and ff, all met (model, ``signoff sim`` of the model bench at each corner on this version). They hold for the design only once the pump bench's ``icp_sigma`` is met, which the present pump's unit sources do not reach.
+   * - 17
+     - A 40 nA trim unit at gm/ID 10 needs a series stack of about 100 to 280 devices, and holding every step within 20% under mismatch needs about 140 draws a unit. That is 1,400 to 2,100 instances against about 280 in the pump deck, 50 to 75 CPU-minutes a corner and about 300 to 370 CPU-minutes for CI, against its limit of 200.
+     - serious
+     - In the pump's redraw the small steps come from µA cells drawn as one-fin copies and a ratio of resistors. Each set of copies is collapsed into one instance with one draw, and one sweep of the new pump deck is timed before the redraw is kept.
+     - The pump's trim from µA cells and a resistor ratio in the ``pump`` bench, and the CPU time that ``.ci/run`` prints, with each bench's cost in the README. Figures: to be filled from the timed sweep and the next clean-clone ``.ci/run``.
    * - 18
      - In the 7.2 Gb/s bin the loop closes and trims at 3.5 GHz and returns to 3.6 GHz, so C1 charges with the R1·C1 tail after the return.
      - minor
      - The preset search aims at the ratio that the loop closes at, and the start-up timing states the settling after the return.
      - ``make startup-timing``: vctrl's move after the return and the cycles until it lies within 1 mV (``doc/startup.md``), and the ``logic`` bench's cold start at 3.2 GHz through the return.
+   * - 19
+     - Six one-fin copies in the clock buffers' first stage give about 1.2 ps of one spacing's sigma, against the buffers' share of 0.75 ps. With the ring at 0.8 ps, one spacing's sigma is 1.44 ps at tt, and the worst of 16 seeds at ff about 4.1 ps.
+     - minor
+     - About 15 one-fin copies in the first stage, with their load on the ring counted in the range margin.
+     - ``quadrature`` bench at every corner, row ``quadrature_error`` and the figure ``spacing_sigma_ps``. Figures: to be filled from the quadrature bench's runs of the redrawn buffers.
 

@@ -135,6 +135,42 @@ ck180 is ck0 inverted and ck270 is ck90 inverted, with ck90 a quarter period aft
 
 `tests/test_behavioural.py` runs it under cocotb on Icarus against the Python model: at tt every bin's ck0 over 20,000 cycles within 1 ppm of the model's frequency, ck90, ck180 and ck270 a quarter, half and three quarters of a period after ck0 within 2 fs, locked within one reference cycle of the command's lock time, the result register, the stop on clearing run, unknown outputs without power, cal_fail two edges after run for N_int 21 in fractional mode, and cal_fail in close for 2% above band 15's reach and 2% below band 0's. At ss and ff it runs the 6.4 Gb/s bin only, since the clocks run through each start of about 356 µs and a start costs about 17 CPU-seconds. The whole test took about 2.8 CPU-minutes here, with other runs sharing the machine.
 
+## Icp cases of the model bench
+
+The gain calibration measures Kvco only, so an error in Icp goes straight into the loop gain. The model bench (`benches/model.py`) therefore runs the linear loop's bandwidth and peaking with Icp at 1 − 3 × 0.035 and 1 + 3 × 0.035 of its measured value, three sigma either side at the design's Icp sigma of at most 3.5%, which the pump bench's own row `icp_sigma` holds. It scales the pump's unit current and keeps the band, the pump code and every other figure of the case, so the runs reuse the block measurements the bench has already made and add no transistor run.
+
+It runs both Icp cases for the calibrated case at the corner and for the two crossed temperature cases, calibrated at −40 °C and run at 125 °C, and calibrated at 125 °C and run at −40 °C, six cases in all. Each prints its bandwidth and peaking, for example `bandwidth_hot_to_cold_icp_high_mhz` and `peaking_icp_low_db`, and the worst of the six stand on the own rows below. A case that cannot run, such as a crossed case whose band cannot reach the target, or a figure that is not a number, leaves these three rows without a figure, so they fail. `tests/test_model_bench.py` covers the scaling and the choice of each worst.
+
+| Own row | Figure | Limit |
+|---|---|---|
+| bandwidth_icp_least | model.bandwidth_icp_least_mhz | at least 3.5 MHz |
+| bandwidth_icp_most | model.bandwidth_icp_most_mhz | at most 7 MHz |
+| peaking_icp_most | model.peaking_icp_most_db | at most 2 dB |
+
+These figures are from the model, with its parameters measured on the schematic, in `signoff sim signoff/alcmash.toml model` at tt, ss and ff on this version. The pump and filter are the present ones, with a unit current of about 0.5 µA, so the figures will move when the pump is redrawn. The rows stand only while Icp's sigma is at most 3.5%, which the present pump's unit sources do not reach (`icp_spread` on `signoff/pending`).
+
+| Corner | Case | Bandwidth at Icp × 0.895 (MHz) | Peaking at Icp × 0.895 (dB) | Bandwidth at Icp × 1.105 (MHz) | Peaking at Icp × 1.105 (dB) | Bandwidth at the measured Icp (MHz) |
+|---|---|---|---|---|---|---|
+| tt | calibrated at the corner | 4.78 | 1.13 | 6.04 | 1.01 | 5.41 |
+| tt | calibrated at −40 °C, run at 125 °C | 4.48 | 1.17 | 5.67 | 1.04 | 5.07 |
+| tt | calibrated at 125 °C, run at −40 °C | 5.48 | 1.06 | 6.89 | 0.96 | 6.19 |
+| ss | calibrated at the corner | 5.39 | 0.91 | 6.57 | 1.11 | 6.00 |
+| ss | calibrated at −40 °C, run at 125 °C | 4.65 | 0.94 | 5.75 | 0.93 | 5.21 |
+| ss | calibrated at 125 °C, run at −40 °C | 5.74 | 0.93 | 6.95 | 1.25 | 6.36 |
+| ff | calibrated at the corner | 4.81 | 1.50 | 6.07 | 1.31 | 5.43 |
+| ff | calibrated at −40 °C, run at 125 °C | 4.46 | 1.57 | 5.60 | 1.37 | 5.02 |
+| ff | calibrated at 125 °C, run at −40 °C | 5.08 | 1.45 | 6.43 | 1.27 | 5.74 |
+
+The worst of the six cases at each corner, every one met:
+
+| Corner | bandwidth_icp_least (MHz, at least 3.5) | bandwidth_icp_most (MHz, at most 7) | peaking_icp_most (dB, at most 2) |
+|---|---|---|---|
+| tt | 4.48 | 6.89 | 1.17 |
+| ss | 4.65 | 6.95 | 1.25 |
+| ff | 4.46 | 6.43 | 1.57 |
+
+The six cases took 0.06, 0.05, 0.06 CPU-seconds at tt, ss and ff (the bench's figure icp_cases_cpu_s), against 8.9, 4.1, 4.0 CPU-minutes for the whole bench in the same runs, of which 3.7 at tt were the jitter estimate. At ss the most bandwidth, 6.95 MHz calibrated hot and run cold at Icp × 1.105, leaves 0.05 MHz to the limit.
+
 ## Limits
 
 The parameters at each corner were measured at the 4.0 GHz calibration, so a bin in another band keeps the pump's currents and the divider's delay of 4.0 GHz, and only the ring's curve changes with the band. The jitter scaling to another bin is stated above and was not checked against an estimate made at that bin. The reference spur covers the static current only: the pump's up and down mismatch during the reset pulse and the shape of the pump's pulse are left out, and the pump bench's figure at ss from the schematic ripple, −84.8 dBc (the overview's Results), lies 6.5 dB above the −91.3 dBc that the command gives there for 8.0 Gb/s. The lock times are of cold starts in the model around the RTL at each corner's fitted parameters, with no noise and no restart.

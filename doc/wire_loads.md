@@ -12,7 +12,9 @@ Every row that is met at 0.15 fF is still met at 0.3 fF. The ring runs about 1% 
 
 The loop's lock figures move most. The slower ring moves each corner's lock point away from vpreset or towards it, and the 0.7 µs settling run carries that offset in its slow tail: at ss the lock figure rises from 15.8 to 77.4 ps, leaving 22.6 ps of margin, and at tt from 38.0 to 70.1 ps, while at ff it falls from 31.6 to 22.0 ps. This is the row that a drawn layout puts at risk, and the preset near the lock point that the jitter and temperature rows wait for (`doc/failures/loop-preset-offset.md`) would also take it off the ring's wire load.
 
-The seeded benches' rows do not appear in the table, because signoff keeps no value for a row that some corner did not give:
+signoff keeps no value for a row that some corner did not give, so a seeded bench that stops at one corner leaves its rows out of `values.csv` at every corner. The study therefore reads the seeded figures from each corner's log of its bench (`spec/BENCH/CORNER/command.log` in each run folder): the quadrature bench's error_ps and spacing_sigma_ps, and the pump bench's static_error_ps, trim_slope_least_ps, trim_slope_most_ps and icp_sigma_pct. Each of these rows stands at every corner, with "no value" where the bench printed nothing, and a value missing at 0.3 fF makes the study fail. A figure with no row of its own is held to the design's budget, spacing_sigma_ps to 1.1 ps and icp_sigma_pct to 3.5%, and a row that holds the figure takes the budget's place. A garbled figure, a figure printed twice with two values, or a bench with no log fails the study. `tests/test_study.py` covers the reading and the table.
+
+The table below is from the run before this change, and `make wire-load-study` has not been run since, so it does not hold the seeded rows yet. That run's seeded figures were:
 
 | Row | At 0.15 fF | At 0.3 fF |
 |---|---|---|
