@@ -32,6 +32,10 @@ TUNE_TRIES = 3
 # Tighter charge tolerance for a run whose step stalls, then KLU
 # At ss seed 16's operating point failed on ngspice's own solver at both tolerances, and KLU found it.
 TRIES = ("", blocks.TIGHT_OPTIONS, blocks.TIGHT_OPTIONS + " klu")
+# Give every node 1 TOhm to ground, not the block runs' 1 GOhm
+# With the clock buffers' first stage at 15 copies, 1 GOhm let the operating point of 4 of the 16 seeds at tt and 2 at
+# ff land on a false solution (about 1e8 A from the supply), which cost two stalled runs before KLU found it.
+SHUNT = 1e12
 INSTANCES = ("xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
              "xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator")
 
@@ -72,7 +76,7 @@ def instances(corner, seed, expand=False, offsets=None):
 def deck(corner, band, vctrl, run, lines, definitions, stop, step, options):
     vdd = corner.vdd
     return f"""* alcmash quadrature {run}
-{blocks.includes(corner, None, ["circuits/oscillator.sp"])}
+{blocks.includes(corner, None, ["circuits/oscillator.sp"], shunt=SHUNT)}
 {definitions}
 Vsupply vdd 0 {vdd}
 Vground vss 0 0

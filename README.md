@@ -174,8 +174,8 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 | pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
 | filter | vcp vctrl preset vpreset vdd vss | C1 39 pF with R1 8.6 kΩ, C2 1 pF, R3 8.6 kΩ with C3 0.46 pF, and preset switches on vcp and on the zero node. |
 | ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl, summed and mirrored to the starving rails, the up rail through its own degenerated mirror from the sum, so Kvco/f stays nearly equal in every band. |
-| ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. |
-| clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF, its first stage 6 one-fin copies so that mismatch moves the quadrature less. One tapbuf drives the divider, three drive dummy loads. |
+| ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. Its starving devices are 208 one-fin copies each, so that mismatch moves the quadrature less. |
+| clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF, its first stage 15 one-fin copies so that mismatch moves the quadrature less. One tapbuf drives the divider, three drive dummy loads. |
 | div23_tspc, div23 | fin fout modin modout p (extend) vdd vss | Extended-range 2/3 cells, all TSPC. r4 low makes stage 3 end the chain, for ratios 8 to 15. |
 | retime | clock data q vdd vss | Retimes the chain on the ring edge, so the output delay does not depend on the ratio. |
 
