@@ -8,6 +8,29 @@ You run it at one corner with
 signoff sim signoff/alcmash.toml quadrature --corner tt
 ```
 
+## The design
+
+Two kinds of device set the spacings, because a device whose threshold moves one stage's delay, or one clock buffer's, moves one spacing and not the period alone.
+
+| Part | Drawn as | Why |
+|---|---|---|
+| Each ring stage's starving devices, `Nstarve_down` and `Nstarve_up` in `circuits/ring_stage.sp` | 208 copies of one fin each, at about 3 µA a fin | A starving device sets its own stage's current, so its offset moves that stage's delay at about 0.37 ps/mV. The offset falls with the root of the copies, and 208 copies of one fin give half the offset of the 52 copies of four fins drawn before, at the same fins and current density, so each keeps its gm/ID near 25 and its 0.1 V of headroom at ss and −40 °C. |
+| Each clock buffer's first stage, `Nfirst_down` and `Nfirst_up` in `circuits/clkbuf.sp` | 15 copies of one fin each | Its threshold against the ring's slow edge sets the buffer's delay at about 0.08 ps/mV. 15 copies bring the buffers' share of one spacing's sigma to 0.67 ps, inside their 0.75 ps, where 6 copies gave about 1.2 ps. |
+
+The ring's other devices, the tap buffers and the dummy loads are as they were, and the four tap buffers still load the four phases alike. The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each, and the ring runs about 1% slower at every band, which the oscillator bench counts in its range rows (under Results).
+
+### The options for the starving devices
+
+The plan allows two ways to take the starving devices' offsets off the spacings: one starved rail pair shared by the four stages, with its decoupling capacitor, so that their offsets move only the frequency, or each starving device drawn as one-fin copies. The sensitivity run (`tools/quadrature_sensitivity.py`, under Sensitivity) ran at tt on each, with the clock buffers' first stage at 15 copies in both.
+
+| Starving devices | Ring's share of one spacing's sigma (ps) | of which the starving devices (ps) | of which the drives and cross-coupled devices (ps) | Clock buffers' share (ps) | Predicted sigma (ps) | Calibrated band and vctrl at 4.8 GHz |
+|---|---|---|---|---|---|---|
+| 52 copies of four fins, a rail pair a stage (before, 6 buffer copies) | 2.73 | 2.71 | 0.30 | about 1.2 by scaling | about 3.0 | 15, 0.3469 V |
+| 208 copies of one fin, a rail pair a stage (in the tree) | 1.454 | 1.422 | 0.30 | 0.673 | 1.602 | 14, 0.3435 V |
+| 52 copies of four fins on one rail pair shared by the four stages, 2 pF from each rail to its supply (not kept) | 0.742 | 0.002 | 0.741 | 0.744 | 1.051 | 0, 0.2411 V |
+
+The first row is the earlier run of the same tool on the version before (under Sensitivity), the other two are runs on this version's clock buffers, at tt (schematic). The shared rail pair took the starving devices off the spacings entirely and met the plan's 1.1 ps on the slopes, but the drives and cross-coupled devices then set each stage's current from the shared rails, and their share rose from 0.30 to 0.74 ps. It also changed the ring as a whole. Band 0, the slowest, reached 4.8 GHz at 0.2411 V, where the ring in the tree needs band 14 at 0.3435 V, most likely because the capacitors on the shared rails no longer hold each stage to its starving current while it switches. The whole range moved far upward, against the 3.04 GHz to which tuning_low_margin holds the lowest frequency, and Kvco/f fell from 0.93 to 0.76 per volt. The oscillator bench was not run on it. The jitter estimate of `benches/noise.py` models the ring as four equal stages, each with its own starved rails brought out as ports and kicked, so a shared pair would also need that estimate rebuilt before the jitter row could be run. The one-fin copies keep the ring's frequency within about 1%, its gain, its temperature behaviour and its noise model, and meet the row at every corner, so they are in the tree. The shared rail pair remains the way to the plan's 1.1 ps, with the ring resized for its range and the noise estimate rebuilt.
+
 ## What the bench runs
 
 1. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205, the 9.6 Gb/s bin) as the logic does, with the band search, the oscillator curve and the lock point of `benches/blocks.py`.
@@ -36,98 +59,111 @@ The ring turns from ck0 to ck90, ck180 and ck270. Ring1p feeds ring3p through tw
 
 ## Results
 
-The bench ran once at each corner in `signoff sim` (schematic, the circuits of this version: the bias block and converter drawn as one-fin copies, `doc/frequency_spread.md`, and the clock buffers' first stage as 6 one-fin copies). Every seed reached the target at every corner, and `error_ps` misses the row's 4 ps at every corner.
+The bench ran once at each corner in `signoff sim` on the circuits of this version (schematic: the starving devices as 208 one-fin copies, the clock buffers' first stage as 15 one-fin copies, the bench's 1 TΩ shunt). Every seed reached the target at every corner with ngspice's own solver, and `error_ps` meets the row's 4 ps at every corner.
 
 | Corner | Calibrated band and vctrl | systematic_ps | error_ps | spacing_sigma_ps | CPU (minutes) |
 |---|---|---|---|---|---|
-| tt | 15, 0.3056 V | 0.094 | 5.70 (seed 11) | 2.92 | 3.3 |
-| ss | 14, 0.3770 V | 0.107 | 4.44 (seed 2) | 2.00 | 3.5 |
-| ff | 14, 0.3589 V | 0.047 | 8.32 (seed 11) | 4.02 | 7.8 |
+| tt | 14, 0.3435 V | 0.065 | 3.36 (seed 14) | 1.27 | 2.9 |
+| ss | 15, 0.4064 V | 0.153 | 3.28 (seed 4) | 1.24 | 3.0 |
+| ff | 11, 0.3459 V | 0.054 | 3.16 (seed 14) | 1.17 | 4.9 |
 
-The ring's starving devices set the figure, as the sensitivity run below shows. Seeds 1, 2, 11 and 15, the worst at every corner, have the four spacings alternating in sign, the mark of one stage slow or fast against the others.
+The row is met with 0.64 ps to spare at tt, the least at any corner. One spacing's sigma, 1.17 to 1.27 ps, is still above the plan's 1.1 ps, because the ring's share from the sensitivity run is 1.45 ps against its 0.8 ps (under Sensitivity). Seeds 4 and 14 are the worst at every corner. Seed 14's four spacings alternate in sign, the mark of one stage slow or fast against the others, and seed 4's largest error is always on the spacing from ck0.
+
+Before this version, with the starving devices as 52 copies of four fins and the clock buffers' first stage as 6 copies of one fin, the clean-clone run of a320fcf gave 5.97 and 5.89 ps at tt and ff with one spacing's sigma 2.83 and 2.93 ps, and a later `signoff sim` at ss gave 5.14 ps and 2.41 ps (schematic). The first runs of this version, with the bench's shunt still at 1 GΩ, gave 3.36, 3.32 and 3.18 ps at tt, ss and ff, with one spacing's sigma 1.27, 1.24 and 1.16 ps, and took 5.1, 3.2 and 4.2 CPU-minutes, the tt run slowed by false operating points (`doc/failures/quadrature-buffer-copies-operating-point.md`).
 
 ### tt, 0.7 V, 25 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.79870 | 15 | 0.3406 | +5.073 −2.937 +3.108 −5.243 | 5.24 |
-| 2 | 4.83200 | 14 | 0.3760 | −5.670 +4.749 −3.618 +4.539 | 5.67 |
-| 3 | 4.81934 | 15 | 0.3707 | −4.285 +4.019 −4.077 +4.343 | 4.34 |
-| 4 | 4.79504 | 15 | 0.3210 | −0.909 −1.085 +1.995 −0.002 | 2.00 |
-| 5 | 4.81663 | 15 | 0.3056 | −0.773 +0.698 −1.423 +1.498 | 1.50 |
-| 6 | 4.79527 | 15 | 0.3188 | +2.329 −2.471 +3.050 −2.908 | 3.05 |
-| 7 | 4.79783 | 15 | 0.3981 | +0.610 +0.809 +0.904 −2.323 | 2.32 |
-| 8 | 4.82506 | 14 | 0.3608 | −2.368 +1.233 −1.069 +2.205 | 2.37 |
-| 9 | 4.82514 | 14 | 0.3821 | −1.644 +1.267 −1.660 +2.037 | 2.04 |
-| 10 | 4.82213 | 15 | 0.3771 | −0.903 −0.004 +0.172 +0.735 | 0.90 |
-| 11 | 4.80063 | 15 | 0.3375 | +5.017 −5.702 +5.199 −4.514 | 5.70 |
-| 12 | 4.80010 | 15 | 0.3616 | +1.457 −2.204 +1.858 −1.111 | 2.20 |
-| 13 | 4.82807 | 15 | 0.3056 | +0.663 −1.171 +1.182 −0.675 | 1.18 |
-| 14 | 4.80068 | 15 | 0.3233 | −2.183 +4.315 −3.488 +1.356 | 4.32 |
-| 15 | 4.83071 | 14 | 0.3761 | +3.636 −2.266 +2.841 −4.211 | 4.21 |
-| 16 | 4.80786 | 15 | 0.3185 | +0.193 −0.904 +2.710 −2.000 | 2.71 |
+| 1 | 4.79643 | 14 | 0.3281 | +1.280 −0.351 +0.557 −1.485 | 1.49 |
+| 2 | 4.79730 | 14 | 0.3327 | −0.883 +1.352 −0.908 +0.439 | 1.35 |
+| 3 | 4.80232 | 14 | 0.3928 | −0.848 −0.032 +0.578 +0.301 | 0.85 |
+| 4 | 4.80495 | 14 | 0.3435 | −3.166 +2.204 −1.235 +2.197 | 3.17 |
+| 5 | 4.79523 | 14 | 0.3857 | +0.869 −0.482 +0.834 −1.222 | 1.22 |
+| 6 | 4.81200 | 14 | 0.3435 | +0.470 −0.965 +1.537 −1.042 | 1.54 |
+| 7 | 4.76922 | 14 | 0.3435 | +0.254 +0.543 +0.632 −1.430 | 1.43 |
+| 8 | 4.79523 | 14 | 0.3570 | +0.251 −0.590 +0.354 −0.015 | 0.59 |
+| 9 | 4.76586 | 14 | 0.3435 | +0.246 −0.192 −0.996 +0.943 | 1.00 |
+| 10 | 4.79532 | 14 | 0.3899 | −0.231 −0.067 −0.738 +1.036 | 1.04 |
+| 11 | 4.76958 | 14 | 0.3435 | +0.043 −0.071 +0.398 −0.371 | 0.40 |
+| 12 | 4.79722 | 14 | 0.3632 | +0.197 −0.535 +0.554 −0.216 | 0.55 |
+| 13 | 4.81032 | 14 | 0.3435 | −0.952 +0.244 −0.329 +1.037 | 1.04 |
+| 14 | 4.79655 | 14 | 0.3561 | −2.993 +3.361 −3.047 +2.680 | 3.36 |
+| 15 | 4.80895 | 13 | 0.3925 | −0.460 +0.514 −0.930 +0.876 | 0.93 |
+| 16 | 4.78558 | 15 | 0.3252 | +1.166 −1.693 +2.267 −1.740 | 2.27 |
 
 ### ss, 0.665 V, 125 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.79521 | 14 | 0.4022 | +3.405 −0.930 +1.011 −3.485 | 3.48 |
-| 2 | 4.79592 | 14 | 0.3427 | −4.438 +3.787 −2.471 +3.121 | 4.44 |
-| 3 | 4.79864 | 15 | 0.2807 | −3.269 +2.977 −2.909 +3.201 | 3.27 |
-| 4 | 4.82324 | 14 | 0.3770 | −1.646 −0.673 +1.759 +0.560 | 1.76 |
-| 5 | 4.80051 | 14 | 0.3770 | −0.471 +0.470 −1.325 +1.326 | 1.33 |
-| 6 | 4.77065 | 14 | 0.3770 | +1.672 −1.591 +1.972 −2.053 | 2.05 |
-| 7 | 4.79746 | 15 | 0.3233 | +0.087 +1.342 +0.639 −2.068 | 2.07 |
-| 8 | 4.79936 | 14 | 0.3368 | −2.233 +0.911 −0.626 +1.948 | 2.23 |
-| 9 | 4.79695 | 14 | 0.3589 | −1.217 +0.699 −1.112 +1.630 | 1.63 |
-| 10 | 4.79879 | 15 | 0.2884 | −0.811 +0.140 −0.088 +0.760 | 0.81 |
-| 11 | 4.75779 | 14 | 0.3770 | +2.457 −3.227 +2.524 −1.753 | 3.23 |
-| 12 | 4.79836 | 15 | 0.2898 | +0.939 −1.990 +1.599 −0.547 | 1.99 |
-| 13 | 4.81386 | 14 | 0.3770 | +0.267 −0.847 +0.845 −0.264 | 0.85 |
-| 14 | 4.75931 | 14 | 0.3770 | −1.139 +3.482 −2.460 +0.116 | 3.48 |
-| 15 | 4.79779 | 14 | 0.3459 | +2.367 −0.461 +1.029 −2.934 | 2.93 |
-| 16 | 4.80662 | 14 | 0.3770 | +0.041 −0.918 +2.591 −1.714 | 2.59 |
+| 1 | 4.81338 | 15 | 0.4064 | +1.523 −0.237 +0.393 −1.679 | 1.68 |
+| 2 | 4.84029 | 15 | 0.4064 | −0.903 +1.691 −1.028 +0.239 | 1.69 |
+| 3 | 4.80899 | 15 | 0.4453 | −1.029 +0.059 +0.761 +0.209 | 1.03 |
+| 4 | 4.80307 | 15 | 0.4064 | −3.284 +2.176 −1.074 +2.182 | 3.28 |
+| 5 | 4.80458 | 15 | 0.4469 | +0.838 −0.334 +0.813 −1.317 | 1.32 |
+| 6 | 4.80844 | 15 | 0.4064 | +0.097 −0.372 +1.108 −0.833 | 1.11 |
+| 7 | 4.77976 | 15 | 0.4064 | +0.027 +0.872 +0.626 −1.524 | 1.52 |
+| 8 | 4.80182 | 15 | 0.4209 | +0.161 −0.522 +0.447 −0.087 | 0.52 |
+| 9 | 4.78013 | 15 | 0.4064 | +0.531 −0.346 −0.819 +0.634 | 0.82 |
+| 10 | 4.80291 | 15 | 0.4518 | −0.035 −0.109 −0.918 +1.061 | 1.06 |
+| 11 | 4.77642 | 15 | 0.4064 | −0.375 +0.466 −0.184 +0.094 | 0.47 |
+| 12 | 4.80037 | 15 | 0.4256 | +0.286 −0.684 +0.696 −0.298 | 0.70 |
+| 13 | 4.80498 | 15 | 0.4064 | −1.095 +0.243 −0.264 +1.115 | 1.11 |
+| 14 | 4.75652 | 15 | 0.4064 | −2.772 +3.260 −2.975 +2.487 | 3.26 |
+| 15 | 4.80040 | 15 | 0.3632 | −0.538 +0.890 −1.396 +1.043 | 1.40 |
+| 16 | 4.80706 | 15 | 0.4692 | +0.804 −1.345 +2.001 −1.459 | 2.00 |
 
 ### ff, 0.735 V, −40 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.80315 | 15 | 0.3580 | +6.836 −4.943 +5.304 −7.197 | 7.20 |
-| 2 | 4.80413 | 14 | 0.3437 | −7.154 +6.024 −5.009 +6.139 | 7.15 |
-| 3 | 4.80233 | 15 | 0.4041 | −5.322 +4.942 −4.961 +5.340 | 5.34 |
-| 4 | 4.80905 | 15 | 0.3865 | +0.132 −1.856 +2.531 −0.808 | 2.53 |
-| 5 | 4.79960 | 14 | 0.3589 | −0.848 +0.849 −1.398 +1.397 | 1.40 |
-| 6 | 4.80005 | 14 | 0.3754 | +2.648 −3.038 +3.610 −3.220 | 3.61 |
-| 7 | 4.77827 | 15 | 0.4032 | +1.335 +0.156 +1.383 −2.874 | 2.87 |
-| 8 | 4.79805 | 13 | 0.3775 | −2.609 +1.572 −1.468 +2.505 | 2.61 |
-| 9 | 4.78952 | 14 | 0.3469 | −2.315 +2.117 −2.360 +2.559 | 2.56 |
-| 10 | 4.80201 | 15 | 0.4054 | −1.245 +0.167 +0.099 +0.979 | 1.25 |
-| 11 | 4.80514 | 15 | 0.3606 | +7.661 −8.317 +8.016 −7.360 | 8.32 |
-| 12 | 4.77177 | 15 | 0.3625 | +2.210 −2.635 +2.235 −1.811 | 2.63 |
-| 13 | 4.79239 | 14 | 0.3500 | +0.812 −1.329 +1.308 −0.791 | 1.33 |
-| 14 | 4.79403 | 14 | 0.3753 | −3.135 +5.105 −4.298 +2.329 | 5.11 |
-| 15 | 4.78199 | 14 | 0.3589 | +5.960 −4.953 +5.559 −6.566 | 6.57 |
-| 16 | 4.82231 | 14 | 0.3922 | +0.026 −0.592 +2.306 −1.740 | 2.31 |
+| 1 | 4.80594 | 10 | 0.3769 | +0.935 −0.297 +0.508 −1.146 | 1.15 |
+| 2 | 4.79646 | 10 | 0.3894 | −0.696 +0.995 −0.745 +0.446 | 0.99 |
+| 3 | 4.80470 | 12 | 0.3489 | −0.898 +0.119 +0.354 +0.426 | 0.90 |
+| 4 | 4.81001 | 11 | 0.3459 | −2.792 +1.937 −1.053 +1.907 | 2.79 |
+| 5 | 4.79465 | 11 | 0.3931 | +0.762 −0.480 +0.802 −1.084 | 1.08 |
+| 6 | 4.80554 | 11 | 0.3459 | +0.566 −1.175 +1.703 −1.094 | 1.70 |
+| 7 | 4.76304 | 11 | 0.3459 | +0.274 +0.445 +0.502 −1.220 | 1.22 |
+| 8 | 4.79863 | 11 | 0.3615 | +0.403 −0.678 +0.389 −0.115 | 0.68 |
+| 9 | 4.76341 | 11 | 0.3459 | +0.301 −0.269 −1.014 +0.982 | 1.01 |
+| 10 | 4.81460 | 12 | 0.3426 | −0.316 −0.095 −0.578 +0.988 | 0.99 |
+| 11 | 4.76951 | 11 | 0.3459 | +0.266 −0.329 +0.707 −0.644 | 0.71 |
+| 12 | 4.79577 | 11 | 0.3657 | +0.315 −0.489 +0.417 −0.243 | 0.49 |
+| 13 | 4.82167 | 11 | 0.3459 | −0.774 +0.155 −0.157 +0.776 | 0.78 |
+| 14 | 4.80161 | 11 | 0.3600 | −2.882 +3.163 −2.912 +2.631 | 3.16 |
+| 15 | 4.80690 | 10 | 0.3624 | −0.466 +0.253 −0.549 +0.763 | 0.76 |
+| 16 | 4.81745 | 12 | 0.3721 | +0.918 −1.505 +1.958 −1.371 | 1.96 |
 
-### Before the bias block was drawn as copies
+### Twice the wire load
 
-With the bias block and converter as they were before, and the clock buffers' first stage at 16 fingers of 2 fins, 7, 6 and 9 of the 16 seeds at tt, ss and ff could not reach 4.8 GHz in any band (the bias block's offsets moved the ring's current by up to 37%), and a few stopped ngspice, so the bench gave no `error_ps`. Over the seeds that reached the target, the worst was 3.29, 2.76 and 3.95 ps and one spacing's sigma 1.82, 1.52 and 2.55 ps, and the bench took 5.6, 5.0 and 7.9 CPU-minutes (schematic, one run a corner). `doc/failures/quadrature-seed-frequency.md` gives the seed-by-seed account.
+The bench ran again at tt with 0.3 fF on every local net, twice the corners' 0.15 fF (`signoff sim signoff/alcmash.toml quadrature --corner tt --at cwire=3e-16`, schematic, this version). With the version before, seed 4 stopped there on ngspice's "Timestep too small". On this version every seed ran through on the first try, seed 4 at 4.80616 GHz in band 14 at 0.3524 V with a worst spacing of 3.15 ps, and the bench gave the following.
 
-### The oscillator bench with the larger clock buffers
+| Figure | Value |
+|---|---|
+| calibrated band and vctrl | 14, 0.3524 V |
+| systematic_ps | 0.059 |
+| error_ps | 3.34 (seed 14) |
+| spacing_sigma_ps | 1.27 |
+| stalled runs | none |
+| CPU (minutes) | 3.2 |
 
-A first stage of 16 fingers of 2 fins (32 fins) in `circuits/clkbuf.sp` loaded ring1 and ring3 more and lowered the ring's frequency by about 3%, so the oscillator bench ran again at each corner with it (`signoff sim signoff/alcmash.toml vco --corner X`, schematic). The figures before are those of the earlier clean-clone run.
+### The oscillator bench with 15 buffer copies
 
-| Corner | fmin (GHz), before and with 32 fins | fmax (GHz), before and with 32 fins | Least band overlap (%), before and with 32 fins | Least Kvco/f (per volt) with 32 fins | Latched starts with 32 fins | CPU (minutes) |
-|---|---|---|---|---|---|---|
-| tt | 1.817, 1.793 | 5.829, 5.661 | 77.7, 78.6 | 0.800 | 0 | 3.5 |
-| ss | 1.813, 1.794 | 5.573, 5.436 | 60.0, 60.5 | 0.515 | 0 | 3.7 |
-| ff | 2.043, 2.008 | 6.436, 6.224 | 87.1, 87.6 | 0.983 | 0 | 2.6 |
+The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each than the 6 copies before, so the oscillator bench ran again at each corner on the circuits of this version (`signoff sim signoff/alcmash.toml vco --corner X`, schematic). The figures before are those of the clean-clone run of 5006c55, with the starving devices as 52 copies of four fins and the first stage as 6 copies.
 
-Every vco row still passed, but the 3% moved the typical 4.0 GHz lock point from 12 mV above vpreset to 35 mV below it, far outside the 13 mV or so within which the 0.7 µs settling run settles at typical (`doc/failures/loop-preset-offset.md`); the loop bench was not run with it. The first stage is therefore 6 copies of one fin: the ring sees the 6 fins of gate it was sized for, and each copy draws its own offset. Scaled from the sensitivity run's slopes, that gives the clock buffers about 1.2 ps of one spacing's sigma against their 0.75 ps budget; this was not run on its own.
+| Corner | fmin (GHz), before and now | fmax (GHz), before and now | Least band overlap (%), before and now | Least Kvco/f now (per volt) | Latched starts now |
+|---|---|---|---|---|---|
+| tt | 1.902, 1.893 | 6.141, 6.082 | 77.0, 77.1 | 0.779 | 0 |
+| ss | 1.507, 1.501 | 5.176, 5.130 | 69.1, 69.3 | 0.720 | 0 |
+| ff | 2.601, 2.585 | 7.429, 7.351 | 83.1, 83.3 | 0.771 | 0 |
+
+Every row of the bench is met at every corner: tuning_low_margin (at most 3.04 GHz), tuning_high_margin (at least 5.04 GHz), band_overlap (at least 20%) and ring_start (no latched start). The ring runs 0.5% to 1.1% slower, and the least margin is fmax at ss, 5.130 GHz against 5.04, 1.8% above the row. The band search's runs in the quadrature bench show the same shift at vpreset: at tt band 8 runs at 3.2453 GHz, band 12 at 4.1643 GHz and band 14 at 4.8320 GHz, 0.7%, 0.9% and 0.9% below the ring runs at the same points in `tests/cases/loop_typical.json`, and at ss and ff the shift is 0.6% to 1.1%.
+
+An earlier try with a first stage of 16 fingers of 2 fins (32 fins) lowered the ring's frequency by about 3% and moved the typical 4.0 GHz lock point 35 mV below vpreset, when vpreset was fixed (`doc/failures/quadrature-buffer-load.md`). The preset search over the 64-tap ladder now keeps the tap nearest the lock point, and the model bench at tt on this version put the lock point 0.16 mV from the kept tap's vpreset (under Other rows).
 
 ## Step, cycles and settling
 
-The bench settles the ring's start for 0.8 ns, then times 6 cycles at a largest step of 5 ps. `tools/quadrature_step.py` runs the same point at finer steps, more cycles and longer settling, with no offsets and with seed 11 (the largest error of the tt run), at tt (schematic, band 15 at 0.3469 V and band 13 at 0.3129 V, the circuit in the tree).
+The bench settles the ring's start for 0.8 ns, then times 6 cycles at a largest step of 5 ps. `tools/quadrature_step.py` runs the same point at finer steps, more cycles and longer settling, with no offsets and with seed 11 (then the largest error at tt), at tt (schematic, band 15 at 0.3469 V and band 13 at 0.3129 V, on an earlier version with the starving devices as 52 copies of four fins). It was not run again on this version.
 
 | Seed | Settling (ns) | Cycles | Step (ps) | Spacings (ps) | Worst (ps) | Change of worst (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -149,7 +185,7 @@ No setting moved the worst spacing by 0.1 ps: the largest change is 0.057 ps wit
 
 ## Tap and dummy loads
 
-The tap buffer on ring1p drives the divider's clock input, 14 nmos and 7 pmos fins of gate in its first cell and retiming flop (`blocks.divider_clock_fins()`), and the bench loads the tap with those gates as `blocks.tap_load()` models them. The tap buffers on the other three phases drive dummy inverters of 4 and 4 fins with a 2 fF route and a 1 fF inner node. The bench ran the no-offset case with both dummy forms at tt (schematic, band 15 at 0.3124 V, 0.8 ns of settling, 6 cycles at a 5 ps step, the clock buffers as they were before the change below).
+The tap buffer on ring1p drives the divider's clock input, 14 nmos and 7 pmos fins of gate in its first cell and retiming flop (`blocks.divider_clock_fins()`), and the bench loads the tap with those gates as `blocks.tap_load()` models them. The tap buffers on the other three phases drive dummy inverters of 4 and 4 fins with a 2 fF route and a 1 fF inner node. The bench ran the no-offset case with both dummy forms at tt (schematic, band 15 at 0.3124 V, 0.8 ns of settling, 6 cycles at a 5 ps step, the clock buffers of an earlier version with a first stage of 3 fingers of 2 fins).
 
 | Dummy load | ck0 to ck90 (ps) | ck90 to ck180 (ps) | ck180 to ck270 (ps) | ck270 to ck0 (ps) |
 |---|---|---|---|---|
@@ -161,39 +197,43 @@ Matching the dummies moved no spacing by more than 0.001 ps, because the tap buf
 
 ## Sensitivity
 
-`tools/quadrature_sensitivity.py` (run it with `build/venv/bin/python tools/quadrature_sensitivity.py`) shifts the threshold of each device in turn by +20 mV and -20 mV, with no other offset, at the calibrated band and control voltage, and gives the central difference of each spacing and of the period in ps per mV. Stage 1 stands for the four ring stages, clock buffer 0 for the four clock buffers, and the divider's tap buffer for the four tap buffers, since the circuit is symmetric. The converter and the bias block are left out, because they feed all four stages alike and move only the frequency. A device's share of one spacing's sigma is 20 mV over the root of its m, times the root of the sum of its four slopes squared: each of the four alike parts moves one spacing by one of the four slopes.
+`tools/quadrature_sensitivity.py` (run it with `build/venv/bin/python tools/quadrature_sensitivity.py`, or `make quadrature-sensitivity`) shifts the threshold of each device in turn by +20 mV and -20 mV, with no other offset, at the calibrated band and control voltage, and gives the central difference of each spacing and of the period in ps per mV. Stage 1 stands for the four ring stages, clock buffer 0 for the four clock buffers, and the divider's tap buffer for the four tap buffers, since the circuit is symmetric. The converter and the bias block are left out, because they feed all four stages alike and move only the frequency. A device's share of one spacing's sigma is 20 mV over the root of its m, times the root of the sum of its four slopes squared: each of the four alike parts moves one spacing by one of the four slopes.
 
-The table is from one run at tt (schematic, band 15 at 0.3469 V, 4.805 GHz, with the clock buffers at 16 fingers of 2 fins, before the bias block was drawn as copies), 68 runs and a no-offset run, 455 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the bank switches and the tap buffer's second stage) are left out of the table.
+The table is from one run at tt on the circuits of this version (schematic, band 14 at 0.3435 V, 4.801 GHz, with the block runs' 1 GΩ shunt that the bench used before its change under Results), 68 runs and a no-offset run, two at a time, 359 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the larger bank switches and the tap buffer's second stage) are left out of the table.
 
 | Device | m | ck0 to ck90 (ps/mV) | ck90 to ck180 (ps/mV) | ck180 to ck270 (ps/mV) | ck270 to ck0 (ps/mV) | Period (ps/mV) | Share of one spacing's sigma (ps) |
 |---|---|---|---|---|---|---|---|
-| xclock0.nfirst_down | 16 | +0.0718 | -0.0012 | -0.0003 | -0.0704 | +0.0034 | 0.503 |
-| xclock0.nfirst_up | 16 | -0.0300 | -0.0013 | +0.0025 | +0.0289 | +0.0009 | 0.209 |
-| xclock0.nlast_down | 8 | -0.0039 | +0.0001 | -0.0000 | +0.0038 | -0.0003 | 0.039 |
-| xclock0.nlast_up | 8 | +0.0217 | +0.0002 | +0.0000 | -0.0219 | -0.0005 | 0.218 |
-| xstage1.ncouple_ndown | 36 | -0.0010 | +0.0073 | -0.0029 | -0.0034 | +0.0151 | 0.029 |
-| xstage1.ncouple_nup | 36 | -0.0034 | -0.0049 | -0.0013 | +0.0097 | +0.0198 | 0.038 |
-| xstage1.ncouple_pdown | 36 | -0.0031 | -0.0046 | +0.0001 | +0.0075 | +0.0165 | 0.031 |
-| xstage1.ncouple_pup | 36 | +0.0001 | +0.0088 | -0.0034 | -0.0056 | +0.0205 | 0.037 |
-| xstage1.ndrive_ndown | 50 | +0.0053 | +0.0239 | +0.0100 | -0.0392 | -0.0574 | 0.134 |
-| xstage1.ndrive_nup | 50 | +0.0165 | -0.0492 | +0.0200 | +0.0127 | -0.0416 | 0.161 |
-| xstage1.ndrive_pdown | 50 | +0.0099 | -0.0402 | +0.0068 | +0.0234 | -0.0577 | 0.136 |
-| xstage1.ndrive_pup | 50 | +0.0196 | +0.0132 | +0.0154 | -0.0481 | -0.0394 | 0.158 |
-| xstage1.nstarve_down | 52 | -0.3902 | +0.3820 | -0.3771 | +0.3853 | -0.4931 | 2.128 |
-| xstage1.nstarve_up | 52 | +0.3044 | -0.3058 | +0.3033 | -0.3018 | -0.4217 | 1.685 |
+| xclock0.nfirst_down | 15 | +0.0835 | -0.0009 | -0.0003 | -0.0823 | +0.0014 | 0.606 |
+| xclock0.nfirst_up | 15 | -0.0241 | -0.0009 | +0.0009 | +0.0241 | +0.0008 | 0.176 |
+| xclock0.nlast_down | 8 | -0.0062 | +0.0001 | -0.0000 | +0.0061 | -0.0002 | 0.062 |
+| xclock0.nlast_up | 8 | +0.0227 | +0.0000 | -0.0000 | -0.0227 | -0.0000 | 0.227 |
+| xstage1.ncouple_ndown | 36 | -0.0032 | +0.0109 | -0.0053 | -0.0024 | +0.0193 | 0.043 |
+| xstage1.ncouple_nup | 36 | -0.0039 | -0.0031 | -0.0017 | +0.0087 | +0.0179 | 0.034 |
+| xstage1.ncouple_pdown | 36 | -0.0053 | -0.0024 | -0.0035 | +0.0113 | +0.0198 | 0.044 |
+| xstage1.ncouple_pup | 36 | -0.0019 | +0.0094 | -0.0045 | -0.0030 | +0.0185 | 0.037 |
+| xstage1.ndrive_ndown | 50 | +0.0065 | +0.0244 | +0.0103 | -0.0411 | -0.0616 | 0.139 |
+| xstage1.ndrive_nup | 50 | +0.0160 | -0.0454 | +0.0167 | +0.0127 | -0.0396 | 0.149 |
+| xstage1.ndrive_pdown | 50 | +0.0097 | -0.0401 | +0.0057 | +0.0248 | -0.0610 | 0.137 |
+| xstage1.ndrive_pup | 50 | +0.0169 | +0.0129 | +0.0158 | -0.0456 | -0.0393 | 0.149 |
+| xstage1.nstarve_down | 208 | -0.3793 | +0.3740 | -0.3701 | +0.3753 | -0.4781 | 1.039 |
+| xstage1.nstarve_up | 208 | +0.3510 | -0.3518 | +0.3495 | -0.3487 | -0.3910 | 0.971 |
+| xstage1.nswitch0_n | 1 | +0.0003 | +0.0005 | -0.0004 | -0.0004 | +0.0003 | 0.016 |
+| xstage1.nswitch0_p | 1 | -0.0003 | -0.0004 | +0.0001 | +0.0006 | +0.0003 | 0.016 |
+| xtap0.nfirst_down | 1 | -0.0001 | -0.0001 | -0.0000 | +0.0002 | +0.0002 | 0.006 |
+| xtap0.nfirst_up | 1 | -0.0000 | -0.0001 | +0.0001 | +0.0000 | +0.0001 | 0.003 |
 
-| Part | Sigma of one spacing from the slopes (ps) | Budget (ps) |
-|---|---|---|
-| ring stages | 2.73 | 0.8 |
-| clock buffers | 0.59 | 0.75 |
-| tap buffers | 0.005 | |
-| all | 2.79 | 1.1 |
+| Part | Sigma of one spacing from the slopes (ps), this version | The same, the version before | Budget (ps) |
+|---|---|---|---|
+| ring stages | 1.454 | 2.73 | 0.8 |
+| clock buffers | 0.673 | 0.59 with 16 fingers of 2 fins, about 1.2 with 6 copies by scaling | 0.75 |
+| tap buffers | 0.006 | 0.005 | |
+| all | 1.602 | 2.79 with 16 fingers of 2 fins | 1.1 |
 
-Two mechanisms set the spacing.
+The starving devices still set the figure. Their slopes are as before, about 0.37 ps/mV for the pull-down and 0.35 for the pull-up, since each still sits near gm/ID 25 at 3 µA a fin, and four times the copies halve their share, from 2.71 to 1.42 ps. The ring stays above its 0.8 ps. More copies at the same current would raise gm/ID further into weak inversion and the slope with it, so the ring's share comes down further only with the shared rail pair of The design, which takes the starving devices off the spacings and leaves the drives and cross-coupled devices at 0.74 ps. The drives and cross-coupled devices give 0.30 ps with a rail pair a stage, not enough to redraw them.
 
-The starving devices set it in the ring. Each sits near gm/ID 25 at 3 µA a fin, so even over 52 fingers (2.8 mV sigma) its current moves by about 7% a sigma, and a stage's delay with it. A stage that is slow by δ moves every spacing by about δ, with alternating signs. More fingers cannot mend this. At this current density 0.8 ps needs about 12 times the fingers, some 600 a device, which would also push the devices further into weak inversion. The starving devices need a lower gm/ID (more overdrive, which the 0.665 V slow supply leaves little room for) or one shared starving pair for all four stages, and either changes the ring's frequency, gain and noise, so the loop, model and noise figures follow. That is not done here.
+The clock buffers' first nmos sets their share, at 0.083 ps/mV with 15 copies against 0.072 with 16 fingers of 2 fins and 0.099 with 3 fingers. The second stage's pmos gives 0.23 ps of the 0.67, which a larger second stage could lower, but it is inside the buffers' budget as it stands. The slopes read higher than the seeds, since a 20 mV shift of a whole device is far outside its sigma: the 16 seeds of the bench gave 1.27 ps of one spacing's sigma at tt against 1.60 predicted.
 
-The first inverter of each clock buffer sets it in the buffers. Its threshold against the ring's slow edge sets when it switches, at 0.07 to 0.1 ps/mV for its nmos. With 3 fingers (11.5 mV sigma) the clock buffers gave 1.66 ps of one spacing's sigma in an earlier run of the same tool (0.6 ns of settling and 8 cycles, the dummy loads in the tree). With 16 fingers of 2 fins, as in the table above, the buffers gave 0.59 ps, inside their 0.75 ps, but the larger first stage loaded ring1 and ring3 by 52 more fins of gate each and lowered the ring's frequency by about 3% (under Results). Its first nmos's slope was 0.099 ps/mV with 3 fingers against 0.072 with 16. The first stage is now 6 copies of one fin, the ring's old load, at about 1.2 ps by scaling.
+An earlier run of the same tool on the version before (band 15 at 0.3469 V, 4.805 GHz, the clock buffers at 16 fingers of 2 fins, 455 CPU-seconds) gave the starving devices 0.3902 and 0.3044 ps/mV on the first spacing with 52 copies of four fins, 2.128 and 1.685 ps of share, and the clock buffers' first nmos 0.0718 ps/mV with 16 copies. With 3 fingers of 2 fins the clock buffers gave 1.66 ps in a still earlier run (0.6 ns of settling and 8 cycles, the dummy loads in the tree).
 
 
 ## Collapsed and expanded fingers
@@ -231,11 +271,13 @@ It writes its record, with each seed's spacings and point, to `build/quadrature_
 | mean of each spacing over the 34 (ps) | +0.016, -0.032, +0.090, -0.074 |
 | CPU | 20.8 minutes, 11.0 minutes on the clock |
 
-The sigma is 2.11 ps against the plan's 1.1 ps, and the slopes of the sensitivity run put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its 2.8 mV sigma and the delay bends with it. The worst of 16 seeds and four spacings lies near 2.5 sigma, so with this ring the row needs a sigma near 1.6 ps or less to pass 4 ps, and the plan's 1.1 ps leaves room. The bench's own seeds that reached the target already gave up to 3.95 ps at ff, and seed 32 of the 64 gave 4.81 ps at tt, so the ring alone puts the row at risk even once every seed reaches the target.
+The sigma is 2.11 ps against the plan's 1.1 ps, and the slopes of the sensitivity run on that version put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its 2.8 mV sigma and the delay bends with it. The worst of 16 seeds and four spacings lies near 2.5 sigma, so with this ring the row needs a sigma near 1.6 ps or less to pass 4 ps, and the plan's 1.1 ps leaves room. The bench's own seeds that reached the target already gave up to 3.95 ps at ff, and seed 32 of the 64 gave 4.81 ps at tt, so the ring alone puts the row at risk even once every seed reaches the target.
 
 ## Cost
 
-The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 3.3 CPU-minutes at tt, 3.5 at ss and 7.8 at ff (its own `cpu_s`, with other benches running on the machine's other cores). Before the bias block was drawn as copies it took 5.6, 5.0 and 7.9 CPU-minutes, split at tt as below.
+The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 2.9 CPU-minutes at tt, 3.0 at ss and 4.9 at ff (its own `cpu_s`, with two other runs on the machine's other cores). At tt and ss no run stalled, and each seed's probe and measured runs took 6 to 12 s in all. At ff seeds 1, 7, 11, 15 and 16 stalled once in their measured run and seeds 2 and 12 in their probe, between 0.15 and 1.6 ns, and each went through on the second try with the tighter charge tolerance. Those seeds took 16 to 28 s against 7 to 11 s for the others. The version before took 2.2 CPU-minutes at tt and 4.2 at ff in the clean-clone run of a320fcf, so this version adds about 0.7 CPU-minutes at each of tt and ff to CI.
+
+Before the bias block was drawn as copies the bench took 5.6, 5.0 and 7.9 CPU-minutes, split at tt as below.
 
 | Part, at tt | CPU (seconds) |
 |---|---|
@@ -244,4 +286,4 @@ The bench aims at 3 CPU-minutes a corner. On the circuits of this version it too
 | the 9 seeds that reached the target, each a probe and one to four measured runs | 8 to 29 each, 149 in all |
 | the 7 seeds that failed | about 120 in all |
 
-The cost comes from tuning each seed. With the bias block drawn as copies every seed at tt and ss takes a probe and one measured run. At ff more seeds need a second move, since Kvco/f is highest there. The measured cycles were not cut below 6, since that would not save the budget and the step table above shows 6 cycles within 0.05 ps of 12.
+The cost comes from tuning each seed and from the runs that stall. The measured cycles were not cut below 6, since that would not save the budget and the step table above shows 6 cycles within 0.05 ps of 12.
