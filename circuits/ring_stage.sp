@@ -2,9 +2,9 @@
 .subckt ring_stage inp inn outp outn band3 band2 band1 band0 nstarve pstarve vdd vss
 
 * Starve the stage from both rails
-* Each starving device's offset sets its own stage's delay, and so one spacing, at about 0.4 ps/mV; the offset
-* falls with the root of the copies, so these are drawn as one-fin copies at the same fins and current density.
-Nstarve_down bottom nstarve vss vss nmos_lvt l=21n nfin=1 m=208 $ 208 one-fin copies at about 3 uA/fin: gm/ID 25 at 0.30 V keeps Vdsat near 0.1 V (gmid.csv, nmos_lvt tt 21 nm), and 208 copies halve the offset of 52 four-fin ones
+* Each starving device's offset moves its own stage's delay, and so one quadrature spacing, by about 0.37 ps/mV.
+* The offset falls with the root of the copies, so both are drawn as one-fin copies, at the fins and current density that keep their headroom.
+Nstarve_down bottom nstarve vss vss nmos_lvt l=21n nfin=1 m=208 $ 208 one-fin copies at about 3 uA/fin: gm/ID 25 at 0.30 V keeps Vdsat near 0.1 V (gmid.csv, nmos_lvt tt 21 nm), and 208 copies give 1.4 mV of offset sigma, half that of 52 four-fin copies
 Nstarve_up top pstarve vdd vdd pmos_lvt l=21n nfin=1 m=208 $ 208 one-fin copies at about 3 uA/fin: gm/ID 17 at 0.30 V keeps Vdsat near 0.1 V (gmid.csv, pmos_lvt tt 21 nm), 208 copies as the pull-down
 
 * Invert each input

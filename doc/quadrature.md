@@ -14,7 +14,7 @@ Two kinds of device set the spacings, because a device whose threshold moves one
 
 | Part | Drawn as | Why |
 |---|---|---|
-| Each ring stage's starving devices, `Nstarve_down` and `Nstarve_up` in `circuits/ring_stage.sp` | 208 copies of one fin each, at about 3 µA a fin | A starving device sets its own stage's current, so its offset moves that stage's delay at about 0.37 ps/mV. The offset falls with the root of the copies, and 208 copies of one fin give half the offset of the 52 copies of four fins drawn before, at the same fins and current density, so each keeps its gm/ID near 25 and its 0.1 V of headroom at ss and −40 °C. |
+| Each ring stage's starving devices, `Nstarve_down` and `Nstarve_up` in `circuits/ring_stage.sp` | 208 copies of one fin each, at about 3 µA a fin | A starving device sets its own stage's current, so its offset moves that stage's delay at about 0.37 ps/mV. The offset falls with the root of the copies, and 208 copies of one fin give half the offset of the 52 copies of four fins drawn before, at the same fins and current density, so each keeps the gm/ID near 25 and the 0.1 V of headroom that it had at every corner and temperature (its current with no offsets is unchanged, under Other rows). |
 | Each clock buffer's first stage, `Nfirst_down` and `Nfirst_up` in `circuits/clkbuf.sp` | 15 copies of one fin each | Its threshold against the ring's slow edge sets the buffer's delay at about 0.08 ps/mV. 15 copies bring the buffers' share of one spacing's sigma to 0.67 ps, inside their 0.75 ps, where 6 copies gave about 1.2 ps. |
 
 The ring's other devices, the tap buffers and the dummy loads are as they were, and the four tap buffers still load the four phases alike. The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each, and the ring runs about 1% slower at every band, which the oscillator bench counts in its range rows (under Results).
