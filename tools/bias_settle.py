@@ -90,9 +90,9 @@ xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref v
 xfilter vcp vctrl preset vpreset vdd vss filter
 {instance} vctrl nbias {nstarve} {pstarve} vdd vss ring_vi
 * Sense the starving current with one stage's devices, drains held at mid supply
-Nsense_down sense_down {nstarve} vss vss nmos_lvt l=21n nfin=4 m=52
+Nsense_down sense_down {nstarve} vss vss nmos_lvt l=21n nfin=1 m=208
 Vsense_down half sense_down 0
-Nsense_up sense_up {pstarve} vdd vdd pmos_lvt l=21n nfin=4 m=52
+Nsense_up sense_up {pstarve} vdd vdd pmos_lvt l=21n nfin=1 m=208
 Vsense_up sense_up half 0
 Vhalf half 0 {vdd / 2}
 .option chgtol=1e-18 trtol=5 method=gear
