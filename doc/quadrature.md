@@ -17,7 +17,7 @@ Two kinds of device set the spacings, because a device whose threshold moves one
 | Each ring stage's starving devices, `Nstarve_down` and `Nstarve_up` in `circuits/ring_stage.sp` | 208 copies of one fin each, at about 3 µA a fin | A starving device sets its own stage's current, so its offset moves that stage's delay at about 0.37 ps/mV. The offset falls with the root of the copies, and 208 copies of one fin give half the offset of the 52 copies of four fins drawn before, at the same fins and current density, so each keeps the gm/ID near 25 and the 0.1 V of headroom that it had at every corner and temperature (its current with no offsets is unchanged, under Other rows). |
 | Each clock buffer's first stage, `Nfirst_down` and `Nfirst_up` in `circuits/clkbuf.sp` | 15 copies of one fin each | Its threshold against the ring's slow edge sets the buffer's delay at about 0.08 ps/mV. 15 copies bring the buffers' share of one spacing's sigma to 0.67 ps, inside their 0.75 ps, where 6 copies gave about 1.2 ps. |
 
-The ring's other devices, the tap buffers and the dummy loads are as they were, and the four tap buffers still load the four phases alike. The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each, and the ring runs about 1% slower at every band, which the oscillator bench counts in its range rows (under Results).
+The ring's other devices, the tap buffers and the dummy loads are as they were, and the four tap buffers still load the four phases alike. The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each, and the ring runs 0.4% to 1.1% slower, which the oscillator bench counts in its range rows (under Results).
 
 ### The options for the starving devices
 
@@ -157,9 +157,40 @@ The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each tha
 | ss | 1.507, 1.501 | 5.176, 5.130 | 69.1, 69.3 | 0.720 | 0 |
 | ff | 2.601, 2.585 | 7.429, 7.351 | 83.1, 83.3 | 0.771 | 0 |
 
-Every row of the bench is met at every corner: tuning_low_margin (at most 3.04 GHz), tuning_high_margin (at least 5.04 GHz), band_overlap (at least 20%) and ring_start (no latched start). The ring runs 0.5% to 1.1% slower, and the least margin is fmax at ss, 5.130 GHz against 5.04, 1.8% above the row. The band search's runs in the quadrature bench show the same shift at vpreset: at tt band 8 runs at 3.2453 GHz, band 12 at 4.1643 GHz and band 14 at 4.8320 GHz, 0.7%, 0.9% and 0.9% below the ring runs at the same points in `tests/cases/loop_typical.json`, and at ss and ff the shift is 0.6% to 1.1%.
+Every row of the bench is met at every corner: tuning_low_margin (at most 3.04 GHz), tuning_high_margin (at least 5.04 GHz), band_overlap (at least 20%) and ring_start (no latched start). The ring runs 0.4% to 1.1% slower, and the least margin is fmax at ss, 5.130 GHz against 5.04, 1.8% above the row. The band search's runs in the quadrature bench show the same shift at vpreset: at tt band 8 runs at 3.2453 GHz, band 12 at 4.1643 GHz and band 14 at 4.8320 GHz, 0.7%, 0.9% and 0.9% below the ring runs at the same points in `tests/cases/loop_typical.json`, and at ss and ff the shift is 0.6% to 1.1%.
 
-An earlier try with a first stage of 16 fingers of 2 fins (32 fins) lowered the ring's frequency by about 3% and moved the typical 4.0 GHz lock point 35 mV below vpreset, when vpreset was fixed (`doc/failures/quadrature-buffer-load.md`). The preset search over the 64-tap ladder now keeps the tap nearest the lock point, and the model bench at tt on this version put the lock point 0.16 mV from the kept tap's vpreset (under Other rows).
+An earlier try with a first stage of 16 fingers of 2 fins (32 fins) lowered the ring's frequency by about 3% and moved the typical 4.0 GHz lock point 35 mV below vpreset, when vpreset was fixed (`doc/failures/quadrature-buffer-load.md`). The preset search over the 64-tap ladder now keeps the tap nearest the lock point, and on this version the loop bench at tt put the lock point 0.095 mV below the kept tap's vpreset (under Other rows).
+
+## Other rows
+
+The redraw keeps each starving device's fins and current density, so the starving currents are unchanged: `tools/frequency_spread.py tt` gave 806.4 µA down and 786.0 µA up with no offsets on both the old and the new `circuits/ring_stage.sp` (schematic, its nominal run). The ring's slowdown therefore comes from the clock buffers' added gate load and the copies' own capacitance on the starved rails, which were not told apart. The model bench ran at tt and ss on this version (`signoff sim signoff/alcmash.toml model --corner X`, schematic block runs and the model; the jitter is an estimate from simulated sensitivities and device noise, made at tt only). The figures before are those of the clean-clone run of 5006c55.
+
+| Row | Limit | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|---|
+| ring_temperature_flat | at most 1.10 (own) | 1.049 | 1.049 | 1.041 | 1.041 |
+| jitter_integer (ps rms) | at most 4 | 3.30 | 3.28 | | not estimated at ss |
+| jitter_fractional (ps rms) | at most 15 | 3.46 | 3.44 | | not estimated at ss |
+| bandwidth (MHz) | 3.5 to 7 | 5.41 | 5.38 | 6.00 | 5.88 |
+| bandwidth_code_low and bandwidth_code_high (MHz) | 3.5 to 7 (own) | 5.12, 5.70 | 5.09, 5.66 | 5.79, 6.21 | 5.66, 6.11 |
+| bandwidth_cold_to_hot and bandwidth_hot_to_cold (MHz) | 3.5 to 7 (own) | 5.07, 6.19 | 5.05, 6.14 | 5.21, 6.36 | 5.01, 6.22 |
+| fractional_spur (dBc) | at most −35 | −62.8 | −62.7 | −65.3 | −65.2 |
+
+Every model row is met at both corners. Of the jitter estimate at tt the ring gives 2.46 ps (1.97 ps through the starving rails, 1.47 ps from its own devices), R1 and R3 1.85 ps, the pump 1.13 ps and the detector paths and clock buffers 0.045 ps, against 2.48, 1.98, 1.49, 1.86, 1.13 and 0.05 ps before. At tt the calibration keeps band 11 at 4.0 GHz with Kvco/f 0.933 per volt and the lock point 0.16 mV below the kept tap's vpreset, and at ss band 14 with the lock point 1.27 mV above it. The model bench took 8.0 CPU-minutes at tt and 3.8 at ss.
+
+The loop bench ran once at tt on this version (`signoff sim signoff/alcmash.toml loop --corner tt`, schematic, with the oscillator and divider fitted for the settling run as the bench gives). Every row is met, and the lock point lies nearer the kept tap than before.
+
+| Row | Limit | tt before | tt now |
+|---|---|---|---|
+| preset_near_lock (mV) | −4 to 4 (own) | 1.87 | −0.095 |
+| lock_typical (ps) | at most 100 | 19.2 | 12.2 |
+| lock_cycles_typical, wrong counts or signs in ten cycles | 0 | 0 | 0 |
+| step_agreement (%) | at most 20 | 7.41 | 6.97 |
+
+The bench kept band 11 and tap 41 with the lock point at 0.382 V. Its ten-cycle run took 319 s and its settling run 711 s, against 370 to 395 s and 620 to 765 s in the clean-clone run of 5006c55. The loop bench was not run at ss or ff.
+
+### The loop's case files
+
+`tools/loop_case.py` writes `tests/cases/loop_typical.json`, `loop_slow.json` and `loop_fast.json` from block runs at each corner, among them the ring in every band at five control voltages. The logic bench runs the logic around the loop model fitted to them, `make logic-sweep` sweeps every target on them, and `tools/model_data.py` copies them into the packaged model's `model/data/parameters_*.json`, which `tests/test_model_data.py` holds equal to the case files. On this version the ring runs 0.6% to 1.1% slower than those files give at vpreset (under The oscillator bench with 15 buffer copies), so they are stale. They were not made again here, because the packaged model's copies must follow them in the same change, and any change to the pump or the filter moves the same files. Each case file costs one run of `tools/loop_case.py --corner X` with two ngspice runs at a time, then `tools/model_data.py` and the logic sweep follow.
 
 ## Step, cycles and settling
 
