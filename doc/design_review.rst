@@ -44,7 +44,7 @@ Plan review
      - One quadrature spacing has a sigma of 2.3 ps, so the worst of 16 seeds fails.
      - serious
      - Sigma budget of 1.1 ps, delay-setting devices written as parallel fingers for the seeded bench.
-     - ``quadrature`` bench at every corner (16 seeds, row ``quadrature_error``), ``make quadrature-sensitivity`` (ps per mV of each device), ``make quadrature-sigma`` (64 seeds) and ``make quadrature-expanded`` (expanded against collapsed fingers, 6.1% apart in sigma), recorded in ``doc/quadrature.md``. The clock buffers' first stage now has 16 fingers. The ring's starving devices still give 2.73 ps of one spacing's sigma, so the row stands on ``signoff/pending``.
+     - ``quadrature`` bench at every corner (16 seeds, row ``quadrature_error``), ``make quadrature-sensitivity`` (ps per mV of each device), ``make quadrature-sigma`` (64 seeds) and ``make quadrature-expanded`` (expanded against collapsed fingers, 6.1% apart in sigma), recorded in ``doc/quadrature.md``. The ring's starving devices are drawn as 208 one-fin copies and the clock buffers' first stage as 15, and the row is met at every corner, but one spacing's sigma is 1.17 to 1.27 ps, still above the 1.1 ps budget, because the ring's share is 1.45 ps by the sensitivity run.
    * - 7
      - A whole-transistor settling run may take 25 to 60 minutes a corner.
      - serious
@@ -142,8 +142,8 @@ Review of the preset search and the temperature-flat ring
    * - 15
      - Starving devices at gm/ID 10 need about 0.2 V, which leaves the drives too little at 0.665 V.
      - serious
-     - The starving devices keep their 0.1 V. Their matching is not drawn yet.
-     - ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``) and at the slow-cold crossing (``make crossings``). The quadrature rows stay on ``signoff/pending``.
+     - The starving devices keep their 0.1 V. Each is drawn as 208 one-fin copies at the fins and current density it had, which halves its offset. A starved rail pair shared by the four stages took the starving devices off the spacings in the sensitivity run, but moved the ring's range far upward and needs the jitter estimate rebuilt, so it is not drawn.
+     - ``make quadrature-sensitivity`` (the ring's share of one spacing's sigma 1.45 ps with the copies, 0.74 ps with the shared pair, against 0.8 ps), then the ``quadrature`` bench at every corner (3.36, 3.28 and 3.16 ps at tt, ss and ff against 4 ps) and the ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``), recorded in ``doc/quadrature.md``. The slow-cold crossing (``make crossings``) was not run again.
    * - 16
      - The calibration measures Kvco only, so an Icp sigma of 5% takes the bandwidth above 7 MHz when calibrated hot and run cold.
      - serious
@@ -154,4 +154,9 @@ Review of the preset search and the temperature-flat ring
      - minor
      - The preset search aims at the ratio that the loop closes at, and the start-up timing states the settling after the return.
      - ``make startup-timing``: vctrl's move after the return and the cycles until it lies within 1 mV (``doc/startup.md``), and the ``logic`` bench's cold start at 3.2 GHz through the return.
+   * - 19
+     - Six one-fin copies in the clock buffers' first stage give about 1.2 ps of one spacing's sigma against the buffers' 0.75 ps share.
+     - serious
+     - The first stage is 15 one-fin copies, 0.67 ps by the sensitivity run. Its 18 more fins of gate on ring1 and ring3 slow the ring by 0.4% to 1.1%.
+     - ``quadrature`` bench at every corner, and the ``vco`` bench at every corner, where the least range margin is fmax at ss, 5.130 GHz against 5.04 GHz (``doc/quadrature.md``).
 
