@@ -291,18 +291,20 @@ The expanded sigma is 6.1% below the collapsed one, inside 10%, and a spacing di
 build/venv/bin/python tools/quadrature_sigma.py --seeds 64
 ```
 
-It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. One run at tt with seeds 1 to 64, two at a time (schematic, before the bias block was drawn as copies and with the clock buffers at 16 fingers of 2 fins), gave the following. It was not run again on the circuits of this version.
+It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. It ran with seeds 1 to 64 at tt on the circuits of this version, three at a time (schematic, with the bench's 1 TΩ shunt), and once on an earlier version (schematic, before the bias block was drawn as copies, with the starving devices as 52 copies of four fins and the clock buffers at 16 fingers of 2 fins, two at a time).
 
-| Figure | Value |
-|---|---|
-| seeds at the target | 34 |
-| seeds that failed | 30 (28 that no band reaches, 1 left 3.6% low after three moves, 1 that stopped ngspice at its first time point) |
-| sigma of one spacing over the 34 (ps) | 2.11 |
-| worst spacing over the 34 (ps) | 4.81 (seed 32) |
-| mean of each spacing over the 34 (ps) | +0.016, -0.032, +0.090, -0.074 |
-| CPU | 20.8 minutes, 11.0 minutes on the clock |
+| Figure | This version | Earlier version |
+|---|---|---|
+| seeds at the target | 64 | 34 |
+| seeds that failed | none | 30 (28 that no band reaches, 1 left 3.6% low after three moves, 1 that stopped ngspice at its first time point) |
+| sigma of one spacing over the seeds at the target (ps) | 1.28 | 2.11 |
+| worst spacing over them (ps) | 3.43 (seed 17) | 4.81 (seed 32) |
+| mean of each spacing over them (ps) | -0.031, +0.064, -0.106, +0.072 | +0.016, -0.032, +0.090, -0.074 |
+| CPU | 10.4 minutes, 4.0 minutes on the clock | 20.8 minutes, 11.0 minutes on the clock |
 
-The sigma is 2.11 ps against the plan's 1.1 ps, and the slopes of the sensitivity run on that version put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its 2.8 mV sigma and the delay bends with it. The worst of 16 seeds and four spacings lies near 2.5 sigma, so with this ring the row needs a sigma near 1.6 ps or less to pass 4 ps, and the plan's 1.1 ps leaves room. The bench's own seeds that reached the target already gave up to 3.95 ps at ff, and seed 32 of the 64 gave 4.81 ps at tt, so the ring alone puts the row at risk even once every seed reaches the target.
+Over 64 seeds the worst spacing at tt is 3.43 ps, inside the row's 4 ps with 0.57 ps to spare, and the sigma, 1.28 ps, is the 16-seed bench's 1.27 ps. The worst of 64 seeds and four spacings lies 2.7 sigma out. So the row holds with this ring, but a worst near 2.5 to 3 sigma needs a sigma near 1.4 ps or less, and the margin comes from the plan's budget only once the ring's share falls from 1.45 ps by the slopes toward its 0.8 ps (under The design). Seeds 19 and 44 found their operating points only on the KLU try, as in `doc/failures/quadrature-buffer-copies-operating-point.md`, and every other seed went through on the first.
+
+On the earlier version the sigma was 2.11 ps, and the slopes of the sensitivity run on that version put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its sigma and the delay bends with it.
 
 ## Cost
 
