@@ -29,13 +29,12 @@ PROBE_STRETCH = (1, 4)
 PROBE_LEAST_EDGES = 3
 TUNE_NEAR = 0.01
 TUNE_TRIES = 3
-# Tighter charge tolerance for a run whose step stalls, then KLU
+# Give every node 1 TOhm to ground for a run whose step stalls, then a tighter charge tolerance, then KLU
+# With the clock buffers' first stage at 15 copies, the 1 GOhm of the block runs let the operating point of 4 of the
+# 16 seeds at tt land on a false solution (about 1e8 A from the supply), and 1 TOhm found it. 1 TOhm on every run
+# failed the no-offset run at ss and -40 C instead, and stalled more runs at ff, so it is a try of its own.
 # At ss seed 16's operating point failed on ngspice's own solver at both tolerances, and KLU found it.
-TRIES = ("", blocks.TIGHT_OPTIONS, blocks.TIGHT_OPTIONS + " klu")
-# Give every node 1 TOhm to ground, not the block runs' 1 GOhm
-# With the clock buffers' first stage at 15 copies, 1 GOhm let the operating point of 4 of the 16 seeds at tt and 2 at
-# ff land on a false solution (about 1e8 A from the supply), which cost two stalled runs before KLU found it.
-SHUNT = 1e12
+TRIES = ("", ".option rshunt=1e12", blocks.TIGHT_OPTIONS, blocks.TIGHT_OPTIONS + " klu")
 INSTANCES = ("xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
              "xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator")
 
@@ -76,7 +75,7 @@ def instances(corner, seed, expand=False, offsets=None):
 def deck(corner, band, vctrl, run, lines, definitions, stop, step, options):
     vdd = corner.vdd
     return f"""* alcmash quadrature {run}
-{blocks.includes(corner, None, ["circuits/oscillator.sp"], shunt=SHUNT)}
+{blocks.includes(corner, None, ["circuits/oscillator.sp"])}
 {definitions}
 Vsupply vdd 0 {vdd}
 Vground vss 0 0

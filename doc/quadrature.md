@@ -59,80 +59,82 @@ The ring turns from ck0 to ck90, ck180 and ck270. Ring1p feeds ring3p through tw
 
 ## Results
 
-The bench ran once at each corner in `signoff sim` on the circuits of this version (schematic: the starving devices as 208 one-fin copies, the clock buffers' first stage as 15 one-fin copies, the bench's 1 TΩ shunt). Every seed reached the target at every corner with ngspice's own solver, and `error_ps` meets the row's 4 ps at every corner.
+The bench ran once at each corner in `signoff sim` on the circuits of this version (schematic: the starving devices as 208 one-fin copies, the clock buffers' first stage as 15 one-fin copies). Every seed reached the target at every corner, and `error_ps` meets the row's 4 ps at every corner.
 
 | Corner | Calibrated band and vctrl | systematic_ps | error_ps | spacing_sigma_ps | CPU (minutes) |
 |---|---|---|---|---|---|
-| tt | 14, 0.3435 V | 0.065 | 3.36 (seed 14) | 1.27 | 2.9 |
-| ss | 15, 0.4064 V | 0.153 | 3.28 (seed 4) | 1.24 | 3.0 |
-| ff | 11, 0.3459 V | 0.054 | 3.16 (seed 14) | 1.17 | 4.9 |
+| tt | 14, 0.3435 V | 0.066 | 3.36 (seed 14) | 1.27 | 3.7 |
+| ss | 15, 0.4064 V | 0.172 | 3.32 (seed 14) | 1.24 | 3.2 |
+| ff | 11, 0.3459 V | 0.017 | 3.18 (seed 14) | 1.16 | 4.4 |
 
-The row is met with 0.64 ps to spare at tt, the least at any corner. One spacing's sigma, 1.17 to 1.27 ps, is still above the plan's 1.1 ps, because the ring's share from the sensitivity run is 1.45 ps against its 0.8 ps (under Sensitivity). Seeds 4 and 14 are the worst at every corner. Seed 14's four spacings alternate in sign, the mark of one stage slow or fast against the others, and seed 4's largest error is always on the spacing from ck0.
+The row is met with 0.64 ps to spare at tt, the least at any corner. One spacing's sigma, 1.16 to 1.27 ps, is still above the plan's 1.1 ps, because the ring's share from the sensitivity run is 1.45 ps against its 0.8 ps (under Sensitivity). Seeds 4 and 14 are the worst at every corner. Seed 14's four spacings alternate in sign, the mark of one stage slow or fast against the others.
 
-Before this version, with the starving devices as 52 copies of four fins and the clock buffers' first stage as 6 copies of one fin, the clean-clone run of a320fcf gave 5.97 and 5.89 ps at tt and ff with one spacing's sigma 2.83 and 2.93 ps, and a later `signoff sim` at ss gave 5.14 ps and 2.41 ps (schematic). The first runs of this version, with the bench's shunt still at 1 GΩ, gave 3.36, 3.32 and 3.18 ps at tt, ss and ff, with one spacing's sigma 1.27, 1.24 and 1.16 ps, and took 5.1, 3.2 and 4.2 CPU-minutes, the tt run slowed by false operating points (`doc/failures/quadrature-buffer-copies-operating-point.md`).
+Before this version, with the starving devices as 52 copies of four fins and the clock buffers' first stage as 6 copies of one fin, the clean-clone run of a320fcf gave 5.97 and 5.89 ps at tt and ff with one spacing's sigma 2.83 and 2.93 ps, and a later `signoff sim` at ss gave 5.14 ps and 2.41 ps (schematic).
+
+A run of the bench with 1 TΩ from every node to ground on every try, in place of 1 GΩ on the first, gave 3.36, 3.28 and 3.16 ps at tt, ss and ff with one spacing's sigma 1.27, 1.24 and 1.17 ps, in 2.9, 3.0 and 4.9 CPU-minutes (schematic, the same circuits). Its spacings differ from those below by up to 0.10 ps at tt and ss, and by up to 0.38 ps at ff, where seed 9 ran at the same band and vctrl both times. Why the shunt moves that seed's spacings so far was not studied. The bench keeps 1 GΩ on its first try and 1 TΩ as the second (`doc/failures/quadrature-buffer-copies-operating-point.md`).
 
 ### tt, 0.7 V, 25 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.79643 | 14 | 0.3281 | +1.280 −0.351 +0.557 −1.485 | 1.49 |
-| 2 | 4.79730 | 14 | 0.3327 | −0.883 +1.352 −0.908 +0.439 | 1.35 |
-| 3 | 4.80232 | 14 | 0.3928 | −0.848 −0.032 +0.578 +0.301 | 0.85 |
-| 4 | 4.80495 | 14 | 0.3435 | −3.166 +2.204 −1.235 +2.197 | 3.17 |
+| 1 | 4.79667 | 14 | 0.3292 | +1.280 −0.351 +0.559 −1.489 | 1.49 |
+| 2 | 4.83990 | 14 | 0.3435 | −0.861 +1.318 −0.882 +0.426 | 1.32 |
+| 3 | 4.80181 | 14 | 0.3937 | −0.844 −0.035 +0.585 +0.295 | 0.84 |
+| 4 | 4.80030 | 14 | 0.3435 | −3.173 +2.213 −1.242 +2.201 | 3.17 |
 | 5 | 4.79523 | 14 | 0.3857 | +0.869 −0.482 +0.834 −1.222 | 1.22 |
-| 6 | 4.81200 | 14 | 0.3435 | +0.470 −0.965 +1.537 −1.042 | 1.54 |
+| 6 | 4.80761 | 14 | 0.3435 | +0.461 −0.962 +1.543 −1.043 | 1.54 |
 | 7 | 4.76922 | 14 | 0.3435 | +0.254 +0.543 +0.632 −1.430 | 1.43 |
-| 8 | 4.79523 | 14 | 0.3570 | +0.251 −0.590 +0.354 −0.015 | 0.59 |
-| 9 | 4.76586 | 14 | 0.3435 | +0.246 −0.192 −0.996 +0.943 | 1.00 |
-| 10 | 4.79532 | 14 | 0.3899 | −0.231 −0.067 −0.738 +1.036 | 1.04 |
+| 8 | 4.79590 | 14 | 0.3582 | +0.252 −0.592 +0.357 −0.017 | 0.59 |
+| 9 | 4.76152 | 14 | 0.3435 | +0.291 −0.256 −0.900 +0.865 | 0.90 |
+| 10 | 4.79502 | 14 | 0.3908 | −0.231 −0.068 −0.739 +1.038 | 1.04 |
 | 11 | 4.76958 | 14 | 0.3435 | +0.043 −0.071 +0.398 −0.371 | 0.40 |
 | 12 | 4.79722 | 14 | 0.3632 | +0.197 −0.535 +0.554 −0.216 | 0.55 |
-| 13 | 4.81032 | 14 | 0.3435 | −0.952 +0.244 −0.329 +1.037 | 1.04 |
-| 14 | 4.79655 | 14 | 0.3561 | −2.993 +3.361 −3.047 +2.680 | 3.36 |
-| 15 | 4.80895 | 13 | 0.3925 | −0.460 +0.514 −0.930 +0.876 | 0.93 |
-| 16 | 4.78558 | 15 | 0.3252 | +1.166 −1.693 +2.267 −1.740 | 2.27 |
+| 13 | 4.80585 | 14 | 0.3435 | −0.965 +0.258 −0.332 +1.039 | 1.04 |
+| 14 | 4.79698 | 14 | 0.3572 | −2.990 +3.357 −3.045 +2.678 | 3.36 |
+| 15 | 4.80868 | 13 | 0.3934 | −0.460 +0.513 −0.931 +0.877 | 0.93 |
+| 16 | 4.78555 | 15 | 0.3262 | +1.166 −1.693 +2.267 −1.740 | 2.27 |
 
 ### ss, 0.665 V, 125 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.81338 | 15 | 0.4064 | +1.523 −0.237 +0.393 −1.679 | 1.68 |
-| 2 | 4.84029 | 15 | 0.4064 | −0.903 +1.691 −1.028 +0.239 | 1.69 |
-| 3 | 4.80899 | 15 | 0.4453 | −1.029 +0.059 +0.761 +0.209 | 1.03 |
-| 4 | 4.80307 | 15 | 0.4064 | −3.284 +2.176 −1.074 +2.182 | 3.28 |
-| 5 | 4.80458 | 15 | 0.4469 | +0.838 −0.334 +0.813 −1.317 | 1.32 |
-| 6 | 4.80844 | 15 | 0.4064 | +0.097 −0.372 +1.108 −0.833 | 1.11 |
-| 7 | 4.77976 | 15 | 0.4064 | +0.027 +0.872 +0.626 −1.524 | 1.52 |
-| 8 | 4.80182 | 15 | 0.4209 | +0.161 −0.522 +0.447 −0.087 | 0.52 |
-| 9 | 4.78013 | 15 | 0.4064 | +0.531 −0.346 −0.819 +0.634 | 0.82 |
-| 10 | 4.80291 | 15 | 0.4518 | −0.035 −0.109 −0.918 +1.061 | 1.06 |
-| 11 | 4.77642 | 15 | 0.4064 | −0.375 +0.466 −0.184 +0.094 | 0.47 |
-| 12 | 4.80037 | 15 | 0.4256 | +0.286 −0.684 +0.696 −0.298 | 0.70 |
-| 13 | 4.80498 | 15 | 0.4064 | −1.095 +0.243 −0.264 +1.115 | 1.11 |
-| 14 | 4.75652 | 15 | 0.4064 | −2.772 +3.260 −2.975 +2.487 | 3.26 |
-| 15 | 4.80040 | 15 | 0.3632 | −0.538 +0.890 −1.396 +1.043 | 1.40 |
-| 16 | 4.80706 | 15 | 0.4692 | +0.804 −1.345 +2.001 −1.459 | 2.00 |
+| 1 | 4.81030 | 15 | 0.4064 | +1.514 −0.227 +0.399 −1.686 | 1.69 |
+| 2 | 4.83682 | 15 | 0.4064 | −0.916 +1.683 −1.018 +0.250 | 1.68 |
+| 3 | 4.80885 | 15 | 0.4463 | −1.030 +0.060 +0.760 +0.209 | 1.03 |
+| 4 | 4.79997 | 15 | 0.4064 | −3.288 +2.183 −1.069 +2.175 | 3.29 |
+| 5 | 4.80496 | 15 | 0.4479 | +0.837 −0.331 +0.811 −1.317 | 1.32 |
+| 6 | 4.80453 | 15 | 0.4064 | +0.124 −0.395 +1.115 −0.844 | 1.11 |
+| 7 | 4.77595 | 15 | 0.4064 | +0.017 +0.866 +0.644 −1.527 | 1.53 |
+| 8 | 4.80138 | 15 | 0.4217 | +0.158 −0.521 +0.453 −0.089 | 0.52 |
+| 9 | 4.77714 | 15 | 0.4064 | +0.510 −0.327 −0.807 +0.624 | 0.81 |
+| 10 | 4.80305 | 15 | 0.4528 | −0.034 −0.108 −0.919 +1.061 | 1.06 |
+| 11 | 4.77330 | 15 | 0.4064 | −0.321 +0.412 −0.130 +0.038 | 0.41 |
+| 12 | 4.80106 | 15 | 0.4267 | +0.293 −0.687 +0.690 −0.296 | 0.69 |
+| 13 | 4.80166 | 15 | 0.4064 | −1.099 +0.247 −0.262 +1.114 | 1.11 |
+| 14 | 4.75255 | 15 | 0.4064 | −2.796 +3.320 −3.007 +2.484 | 3.32 |
+| 15 | 4.80024 | 15 | 0.3641 | −0.538 +0.892 −1.395 +1.042 | 1.40 |
+| 16 | 4.80781 | 15 | 0.4704 | +0.802 −1.346 +2.002 −1.457 | 2.00 |
 
 ### ff, 0.735 V, −40 °C
 
 | Seed | Frequency (GHz) | Band | vctrl (V) | Spacings from ck0, ck90, ck180, ck270 (ps) | Worst (ps) |
 |---|---|---|---|---|---|
-| 1 | 4.80594 | 10 | 0.3769 | +0.935 −0.297 +0.508 −1.146 | 1.15 |
-| 2 | 4.79646 | 10 | 0.3894 | −0.696 +0.995 −0.745 +0.446 | 0.99 |
-| 3 | 4.80470 | 12 | 0.3489 | −0.898 +0.119 +0.354 +0.426 | 0.90 |
-| 4 | 4.81001 | 11 | 0.3459 | −2.792 +1.937 −1.053 +1.907 | 2.79 |
-| 5 | 4.79465 | 11 | 0.3931 | +0.762 −0.480 +0.802 −1.084 | 1.08 |
-| 6 | 4.80554 | 11 | 0.3459 | +0.566 −1.175 +1.703 −1.094 | 1.70 |
-| 7 | 4.76304 | 11 | 0.3459 | +0.274 +0.445 +0.502 −1.220 | 1.22 |
-| 8 | 4.79863 | 11 | 0.3615 | +0.403 −0.678 +0.389 −0.115 | 0.68 |
-| 9 | 4.76341 | 11 | 0.3459 | +0.301 −0.269 −1.014 +0.982 | 1.01 |
-| 10 | 4.81460 | 12 | 0.3426 | −0.316 −0.095 −0.578 +0.988 | 0.99 |
-| 11 | 4.76951 | 11 | 0.3459 | +0.266 −0.329 +0.707 −0.644 | 0.71 |
-| 12 | 4.79577 | 11 | 0.3657 | +0.315 −0.489 +0.417 −0.243 | 0.49 |
-| 13 | 4.82167 | 11 | 0.3459 | −0.774 +0.155 −0.157 +0.776 | 0.78 |
-| 14 | 4.80161 | 11 | 0.3600 | −2.882 +3.163 −2.912 +2.631 | 3.16 |
-| 15 | 4.80690 | 10 | 0.3624 | −0.466 +0.253 −0.549 +0.763 | 0.76 |
-| 16 | 4.81745 | 12 | 0.3721 | +0.918 −1.505 +1.958 −1.371 | 1.96 |
+| 1 | 4.80129 | 10 | 0.3774 | +0.939 −0.244 +0.448 −1.143 | 1.14 |
+| 2 | 4.79585 | 10 | 0.3901 | −0.650 +0.937 −0.691 +0.403 | 0.94 |
+| 3 | 4.80300 | 12 | 0.3493 | −0.889 +0.102 +0.376 +0.411 | 0.89 |
+| 4 | 4.80533 | 11 | 0.3459 | −2.814 +1.960 −1.077 +1.931 | 2.81 |
+| 5 | 4.79356 | 11 | 0.3935 | +0.688 −0.377 +0.708 −1.020 | 1.02 |
+| 6 | 4.80083 | 11 | 0.3459 | +0.564 −1.165 +1.686 −1.086 | 1.69 |
+| 7 | 4.75562 | 11 | 0.3459 | +0.044 +0.670 +0.336 −1.050 | 1.05 |
+| 8 | 4.79878 | 11 | 0.3618 | +0.346 −0.630 +0.389 −0.106 | 0.63 |
+| 9 | 4.75792 | 11 | 0.3459 | +0.503 −0.477 −0.630 +0.604 | 0.63 |
+| 10 | 4.81418 | 12 | 0.3433 | −0.330 −0.080 −0.551 +0.961 | 0.96 |
+| 11 | 4.76554 | 11 | 0.3459 | +0.265 −0.319 +0.715 −0.661 | 0.71 |
+| 12 | 4.79648 | 11 | 0.3669 | +0.327 −0.489 +0.377 −0.215 | 0.49 |
+| 13 | 4.81533 | 11 | 0.3459 | −0.809 +0.230 −0.290 +0.869 | 0.87 |
+| 14 | 4.79899 | 11 | 0.3602 | −2.925 +3.184 −2.906 +2.646 | 3.18 |
+| 15 | 4.80374 | 10 | 0.3634 | −0.450 +0.261 −0.584 +0.773 | 0.77 |
+| 16 | 4.81572 | 12 | 0.3725 | +0.948 −1.486 +1.899 −1.361 | 1.90 |
 
 ### Twice the wire load
 
@@ -308,7 +310,7 @@ On the earlier version the sigma was 2.11 ps, and the slopes of the sensitivity 
 
 ## Cost
 
-The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 2.9 CPU-minutes at tt, 3.0 at ss and 4.9 at ff (its own `cpu_s`, with two other runs on the machine's other cores). At tt and ss no run stalled, and each seed's probe and measured runs took 6 to 12 s in all. At ff seeds 1, 7, 11, 15 and 16 stalled once in their measured run and seeds 2 and 12 in their probe, between 0.15 and 1.6 ns, and each went through on the second try with the tighter charge tolerance. Those seeds took 16 to 28 s against 7 to 11 s for the others. The version before took 2.2 CPU-minutes at tt and 4.2 at ff in the clean-clone run of a320fcf, so this version adds about 0.7 CPU-minutes at each of tt and ff to CI.
+The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 3.7 CPU-minutes at tt, 3.2 at ss and 4.4 at ff (its own `cpu_s`, with two other runs on the machine's other cores). At ss no run stalled, and each seed took 6 to 12 s. At tt seeds 5, 7, 11 and 12 found their operating points only on the 1 TΩ try, in 12 to 14 s a seed against 6 to 12 s for the others. At ff seeds 8 and 11 went on to the later tries and took 31 and 33 s, and seed 16 stalled once. The version before took 2.2 CPU-minutes at tt and 4.2 at ff in the clean-clone run of a320fcf, so this version adds about 1.5 CPU-minutes at tt and 0.2 at ff to CI.
 
 Before the bias block was drawn as copies the bench took 5.6, 5.0 and 7.9 CPU-minutes, split at tt as below.
 
