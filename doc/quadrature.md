@@ -138,16 +138,17 @@ A run of the bench with 1 TΩ from every node to ground on every try, in place o
 
 ### Twice the wire load
 
-The bench ran again at tt with 0.3 fF on every local net, twice the corners' 0.15 fF (`signoff sim signoff/alcmash.toml quadrature --corner tt --at cwire=3e-16`, schematic, this version). With the version before, seed 4 stopped there on ngspice's "Timestep too small". On this version every seed ran through on the first try, seed 4 at 4.80616 GHz in band 14 at 0.3524 V with a worst spacing of 3.15 ps, and the bench gave the following.
+The bench ran again at tt with 0.3 fF on every local net, twice the corners' 0.15 fF (`signoff sim signoff/alcmash.toml quadrature --corner tt --at cwire=3e-16`, schematic, this version). With the version before, seed 4 stopped there at its first time point on ngspice's "Timestep too small" (`doc/wire_loads.md`). On this version seed 4 ran on the first try, at 4.80196 GHz in band 14 at 0.3524 V with a worst spacing of 3.15 ps. Seeds 5, 7, 11 and 12 found their operating points on the 1 TΩ try, as at 0.15 fF, and every seed measured.
 
 | Figure | Value |
 |---|---|
 | calibrated band and vctrl | 14, 0.3524 V |
-| systematic_ps | 0.059 |
+| systematic_ps | 0.070 |
 | error_ps | 3.34 (seed 14) |
 | spacing_sigma_ps | 1.27 |
-| stalled runs | none |
-| CPU (minutes) | 3.2 |
+| CPU (minutes) | 3.4 |
+
+A first run with 1 TΩ on every try gave 3.34 ps and 1.27 ps too, with no stalled run.
 
 ### The oscillator bench with 15 buffer copies
 
