@@ -143,7 +143,7 @@ Review of the preset search and the temperature-flat ring
      - Starving devices at gm/ID 10 need about 0.2 V, which leaves the drives too little at 0.665 V.
      - serious
      - The starving devices keep their 0.1 V. Each is drawn as 208 one-fin copies at the fins and current density it had, which halves its offset. A starved rail pair shared by the four stages took the starving devices off the spacings in the sensitivity run, but moved the ring's range far upward and needs the jitter estimate rebuilt, so it is not drawn.
-     - ``make quadrature-sensitivity`` (the ring's share of one spacing's sigma 1.45 ps with the copies, 0.74 ps with the shared pair, against 0.8 ps), then the ``quadrature`` bench at every corner (3.36, 3.28 and 3.16 ps at tt, ss and ff against 4 ps) and the ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``), recorded in ``doc/quadrature.md``. The slow-cold crossing (``make crossings``) was not run again.
+     - ``make quadrature-sensitivity`` (the ring's share of one spacing's sigma 1.45 ps with the copies, 0.74 ps with the shared pair, against 0.8 ps), then the ``quadrature`` bench at every corner (3.36, 3.28 and 3.16 ps at tt, ss and ff against 4 ps) and the ``vco`` bench at every corner with 5% of range margin (rows ``tuning_low_margin`` and ``tuning_high_margin``), recorded in ``doc/quadrature.md``. At the slow-cold crossing of ``tools/crossings.toml`` the ``vco`` bench's top is 5.206 GHz against 5.04 and the ``quadrature`` bench gives 3.35 ps (``signoff sim``, schematic).
    * - 16
      - The calibration measures Kvco only, so an Icp sigma of 5% takes the bandwidth above 7 MHz when calibrated hot and run cold.
      - serious

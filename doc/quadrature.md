@@ -150,6 +150,18 @@ The bench ran again at tt with 0.3 fF on every local net, twice the corners' 0.1
 
 A first run with 1 TΩ on every try gave 3.34 ps and 1.27 ps too, with no stalled run.
 
+### Corner crossings
+
+The bench ran at three of the corner crossings of `tools/crossings.toml` on this version (`signoff sim tools/crossings.toml quadrature --corner X`, schematic), and the oscillator bench at ss_cold, the slow-cold crossing where the starving devices have least headroom. The figures before are those of the recorded run in `doc/crossings.md`, on the version before.
+
+| Crossing | Calibrated band and vctrl | error_ps before | error_ps now | spacing_sigma_ps now | CPU now (minutes) |
+|---|---|---|---|---|---|
+| ss_cold (ss, 0.665 V, −40 °C, passives ×1.2) | 15, 0.4053 V | 5.63 | 3.35 (seed 14) | 1.22 | 3.4 |
+| ff_hot_low (ff, 0.665 V, 125 °C, passives ×0.8) | 10, 0.3585 V | 5.52 | 3.36 (seed 14) | 1.27 | 3.5 |
+| ff_passives_high (ff, 0.735 V, −40 °C, passives ×1.2) | 15, 0.4481 V | 8.03 | 4.46 (seed 14), missed | 1.60 | 4.2 |
+
+At ff_passives_high the row's 4 ps is missed by seed 14 alone, whose spacings are −3.991, +4.463, −4.177 and +3.704 ps in band 15 at 0.4641 V, one stage against the others; the next worst is seed 4 at 3.40 ps. There the ring needs band 15 near the top of its control range, and one spacing's sigma is 1.60 ps against 1.16 at ff. That crossing is a recorded study outside the specification's corners, and only the shared rail pair of The design would take the starving devices off the spacings there. At ss_cold the oscillator bench gave fmin 1.414 GHz, fmax 5.206 GHz (5.253 before), least band overlap 67.2% and no latched start, so the range keeps its 5% margin there.
+
 ### The oscillator bench with 15 buffer copies
 
 The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each than the 6 copies before, so the oscillator bench ran again at each corner on the circuits of this version (`signoff sim signoff/alcmash.toml vco --corner X`, schematic). The figures before are those of the clean-clone run of 5006c55, with the starving devices as 52 copies of four fins and the first stage as 6 copies.
