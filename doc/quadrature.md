@@ -160,7 +160,7 @@ The bench ran at three of the corner crossings of `tools/crossings.toml` on this
 | ff_hot_low (ff, 0.665 V, 125 °C, passives ×0.8) | 10, 0.3585 V | 5.52 | 3.36 (seed 14) | 1.27 | 3.5 |
 | ff_passives_high (ff, 0.735 V, −40 °C, passives ×1.2) | 15, 0.4481 V | 8.03 | 4.46 (seed 14), missed | 1.60 | 4.2 |
 
-At ff_passives_high the row's 4 ps is missed by seed 14 alone, whose spacings are −3.991, +4.463, −4.177 and +3.704 ps in band 15 at 0.4641 V, one stage against the others; the next worst is seed 4 at 3.40 ps. There the ring needs band 15 near the top of its control range, and one spacing's sigma is 1.60 ps against 1.16 at ff. That crossing is a recorded study outside the specification's corners, and only the shared rail pair of The design would take the starving devices off the spacings there. At ss_cold the oscillator bench gave fmin 1.414 GHz, fmax 5.206 GHz (5.253 before), least band overlap 67.2% and no latched start, so the range keeps its 5% margin there.
+At ff_passives_high the row's 4 ps is missed by seed 14 alone, whose spacings are −3.991, +4.463, −4.177 and +3.704 ps in band 15 at 0.4641 V, one stage against the others; the next worst is seed 4 at 3.40 ps. There the ring needs band 15 near the top of its control range, and one spacing's sigma is 1.60 ps against 1.16 at ff. That crossing is a recorded study outside the specification's corners, and the shared rail pair of The design is the way to take the starving devices off the spacings there. At ss_cold the oscillator bench gave fmin 1.414 GHz, fmax 5.206 GHz (5.253 before), least band overlap 67.2% and no latched start, so the range keeps its 5% margin there.
 
 ### The oscillator bench with 15 buffer copies
 
@@ -245,7 +245,7 @@ Matching the dummies moved no spacing by more than 0.001 ps, because the tap buf
 
 `tools/quadrature_sensitivity.py` (run it with `build/venv/bin/python tools/quadrature_sensitivity.py`, or `make quadrature-sensitivity`) shifts the threshold of each device in turn by +20 mV and -20 mV, with no other offset, at the calibrated band and control voltage, and gives the central difference of each spacing and of the period in ps per mV. Stage 1 stands for the four ring stages, clock buffer 0 for the four clock buffers, and the divider's tap buffer for the four tap buffers, since the circuit is symmetric. The converter and the bias block are left out, because they feed all four stages alike and move only the frequency. A device's share of one spacing's sigma is 20 mV over the root of its m, times the root of the sum of its four slopes squared: each of the four alike parts moves one spacing by one of the four slopes.
 
-The table is from one run at tt on the circuits of this version (schematic, band 14 at 0.3435 V, 4.801 GHz, with the block runs' 1 GΩ shunt that the bench used before its change under Results), 68 runs and a no-offset run, two at a time, 359 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the larger bank switches and the tap buffer's second stage) are left out of the table.
+The table is from one run at tt on the circuits of this version (schematic, band 14 at 0.3435 V, 4.801 GHz, before the bench gained its 1 TΩ try, with 1 GΩ from every node to ground), 68 runs and a no-offset run, two at a time, 359 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the larger bank switches and the tap buffer's second stage) are left out of the table.
 
 | Device | m | ck0 to ck90 (ps/mV) | ck90 to ck180 (ps/mV) | ck180 to ck270 (ps/mV) | ck270 to ck0 (ps/mV) | Period (ps/mV) | Share of one spacing's sigma (ps) |
 |---|---|---|---|---|---|---|---|
@@ -306,7 +306,7 @@ The expanded sigma is 6.1% below the collapsed one, inside 10%, and a spacing di
 build/venv/bin/python tools/quadrature_sigma.py --seeds 64
 ```
 
-It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. It ran with seeds 1 to 64 at tt on the circuits of this version, three at a time (schematic, with the bench's 1 TΩ shunt), and once on an earlier version (schematic, before the bias block was drawn as copies, with the starving devices as 52 copies of four fins and the clock buffers at 16 fingers of 2 fins, two at a time).
+It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. It ran with seeds 1 to 64 at tt on the circuits of this version, three at a time (schematic, with 1 TΩ from every node to ground on every try, a first form of the bench's fix under Results), and once on an earlier version (schematic, before the bias block was drawn as copies, with the starving devices as 52 copies of four fins and the clock buffers at 16 fingers of 2 fins, two at a time).
 
 | Figure | This version | Earlier version |
 |---|---|---|
