@@ -25,7 +25,7 @@ The plan allows two ways to take the starving devices' offsets off the spacings:
 
 | Starving devices | Ring's share of one spacing's sigma (ps) | of which the starving devices (ps) | of which the drives and cross-coupled devices (ps) | Clock buffers' share (ps) | Predicted sigma (ps) | Calibrated band and vctrl at 4.8 GHz |
 |---|---|---|---|---|---|---|
-| 52 copies of four fins, a rail pair a stage (before, 6 buffer copies) | 2.73 | 2.71 | 0.30 | about 1.2 by scaling | about 3.0 | 15, 0.3469 V |
+| 52 copies of four fins, a rail pair a stage (the version before, run with 16 fingers of 2 fins in the buffers, their share scaled to 6 copies) | 2.73 | 2.71 | 0.30 | about 1.2 by scaling | about 3.0 | 15, 0.3469 V |
 | 208 copies of one fin, a rail pair a stage (in the tree) | 1.454 | 1.422 | 0.30 | 0.673 | 1.602 | 14, 0.3435 V |
 | 52 copies of four fins on one rail pair shared by the four stages, 2 pF from each rail to its supply (not kept) | 0.742 | 0.002 | 0.741 | 0.744 | 1.051 | 0, 0.2411 V |
 
