@@ -49,8 +49,8 @@ xbias vdd 0 en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpr
 
 * Drive the control voltage through the filter's output
 Vcontrol control 0 0.35
-Rcontrol control vctrl {8.6k*res_scale} $ the filter's R3
-Ccontrol vctrl 0 {0.46p*cap_scale} $ the filter's C3
+Rcontrol control vctrl {4.3k*res_scale} $ the filter's R3
+Ccontrol vctrl 0 {0.92p*cap_scale} $ the filter's C3
 
 * Drive the band bits through 1 kOhm
 Vband3 band3_drive 0 0

@@ -68,35 +68,39 @@ Npbias_n pbias ncore vss vss nmos_lvt l=42n nfin=16 $ 16 fins at core_n1's densi
 Npbias pbias pbias vdd vdd pmos_rvt l=21n nfin=2 $ 5 uA/fin, 0.43 V (gmid.csv, pmos_rvt tt 21 nm)
 Npbias_off pbias en vdd vdd pmos_rvt l=21n nfin=1 $ pull pbias high while disabled
 
-* Divide vdd by six for the pump reference
+* Divide vdd by three for the pump reference
 Ndivide_on divide_top enb vdd vdd pmos_lvt l=21n nfin=2 $ under 0.5% of the divider resistance
-Rdivide_top divide_top reference {1meg*res_scale} $ five parts of six, 0.6 uA
-Rdivide_bottom reference vss {200k*res_scale} $ one part of six
+Rdivide_top divide_top reference {800k*res_scale} $ two parts of three, 0.6 uA
+Rdivide_bottom reference vss {400k*res_scale} $ one part of three
 Creference reference vss {1p*cap_scale} $ filters divider noise below 1 MHz
 Cwire_reference reference vss {cwire}
 Cwire_divide_top divide_top vss {cwire}
 
-* Force vdd/6 across the reference resistor
-Ntail_ref tail_ref pcore tail_ref_source vdd pmos_lvt l=42n nfin=1 m=16 $ 10 uA tail at the core's density
-Rtail_ref vdd tail_ref_source {8.2k*res_scale} $ the core's drop at a quarter of its current
-Nin_ref_a mirror_ref reference tail_ref vdd pmos_rvt l=42n nfin=1 m=8 $ 8 copies for matching, 0.6 uA/fin, gm/ID 22 (gmid.csv, pmos_rvt tt 42 nm), rvt keeps the tail above the output
-Nin_ref_b drive_ref sense_ref tail_ref vdd pmos_rvt l=42n nfin=1 m=8 $ matches in_ref_a
-Nload_ref_a mirror_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=8 $ 0.33 V diode, near the output level, 8 copies for matching
-Nload_ref_b drive_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=8 $ matches load_ref_a
-Ccomp_ref drive_ref vss {200f*cap_scale} $ dominant pole of the reference loop, scaled with the pair's gm
-Nfollow_ref icp_ref drive_ref sense_ref vss nmos_slvt l=42n nfin=4 m=4 $ 16 fins for 16 uA, 1 uA/fin, 0.22 V (gmid.csv, nmos_slvt tt 42 nm)
-Rref sense_ref vss {7.29k*res_scale} $ vdd/6 over it gives 16 uA at tt
-Nicp_ref icp_ref icp_ref vdd vdd pmos_rvt l=42n nfin=1 m=8 $ 8 copies for matching, 2 uA/fin, 0.40 V (gmid.csv, pmos_rvt tt 42 nm)
+* Force vdd/3 across the reference resistor
+* The pair's offset moves Icp by its share of vdd/3, so the pair and its load are 256 copies a side, 1.8 mV
+* (sigma) in all, 0.8% of Icp. vdd/3 rather than vdd/6 halves that share.
+Ntail_ref tail_ref pcore tail_ref_source vdd pmos_lvt l=42n nfin=1 m=32 $ 20 uA tail at the core's density
+Rtail_ref vdd tail_ref_source {4.1k*res_scale} $ the core's drop at half its current
+Nin_ref_a mirror_ref reference tail_ref vdd pmos_rvt l=42n nfin=1 m=256 $ 256 copies for matching, 39 nA/fin, 0.235 V (gmid.csv, pmos_rvt tt 42 nm), rvt keeps the tail above the output
+Nin_ref_b drive_ref sense_ref tail_ref vdd pmos_rvt l=42n nfin=1 m=256 $ matches in_ref_a
+Nload_ref_a mirror_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=256 $ 39 nA/fin diode, 256 copies for matching
+Nload_ref_b drive_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=256 $ matches load_ref_a
+Ccomp_ref drive_ref vss {500f*cap_scale} $ dominant pole of the reference loop, scaled with the pair's gm
+Nfollow_ref icp_ref drive_ref sense_ref vss nmos_slvt l=42n nfin=1 m=1024 $ 15.6 nA/fin, 0.1 V (gmid.csv, nmos_slvt tt 42 nm), leaves the pair's output 60 mV at ss
+Rref sense_ref vss {14.58k*res_scale} $ vdd/3 over it gives 16 uA at tt
+Nicp_ref icp_ref icp_ref icp_ref_source vdd pmos_lvt l=42n nfin=1 m=256 $ 256 copies for matching, 62.5 nA/fin, gm/ID 34 (gmid.csv, pmos_lvt tt 42 nm)
+Ricp_ref vdd icp_ref_source {6.25k*res_scale} $ 0.1 V, which every copy of icp_ref in the pump repeats
 Noff_drive drive_ref enb vss vss nmos_rvt l=21n nfin=1 $ hold the follower off while disabled
 Noff_icp icp_ref en vdd vdd pmos_rvt l=21n nfin=1 $ pull icp_ref high while disabled
 
 * Decouple icp_ref to vdd
 * Without it the enable edge kicks an unloaded icp_ref above vdd through noff_icp, where nothing pulls it back.
-Cicp_ref icp_ref vdd {200f*cap_scale} $ about 10 times the gate load of one pump
+Cicp_ref icp_ref vdd {200f*cap_scale} $ several times the gate load of one pump
 Cwire_tail_ref tail_ref vss {cwire}
 Cwire_mirror_ref mirror_ref vss {cwire}
 Cwire_drive_ref drive_ref vss {cwire}
 Cwire_sense_ref sense_ref vss {cwire}
+Cwire_icp_ref_source icp_ref_source vss {cwire}
 
 * Divide vdd into thirds for the preset ladder
 Nladder_on ladder_bottom en vss vss nmos_lvt l=21n nfin=24 $ about 2 mV at 10 uA, which moves every tap alike

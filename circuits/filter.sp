@@ -2,11 +2,11 @@
 .subckt filter vcp vctrl preset vpreset vdd vss
 
 * Place the zero and the poles
-R1 vcp zero {8.6k*res_scale} $ zero at fc/7
-C1 zero vss {39p*cap_scale} $ integrating capacitor
-C2 vcp vss {1p*cap_scale} $ C1/40
-R3 vcp vctrl {8.6k*res_scale} $ pole near 40 MHz with C3
-C3 vctrl vss {0.46p*cap_scale} $ pole near 40 MHz with R3
+R1 vcp zero {4.3k*res_scale} $ zero at fc/7
+C1 zero vss {78p*cap_scale} $ integrating capacitor
+C2 vcp vss {2p*cap_scale} $ C1/39
+R3 vcp vctrl {4.3k*res_scale} $ pole near 40 MHz with C3
+C3 vctrl vss {0.92p*cap_scale} $ pole near 40 MHz with R3
 Cwire_zero zero vss {cwire}
 
 * Invert the preset

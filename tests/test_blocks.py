@@ -14,7 +14,7 @@ from benches import blocks
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import loop_case  # noqa: E402
 
-FILTER = dict(r1=8.6e3, c1=39e-12, c2=1e-12, r3=8.6e3, c3=0.46e-12)
+FILTER = dict(r1=4.3e3, c1=78e-12, c2=2e-12, r3=4.3e3, c3=0.92e-12)
 
 
 def square(edges, stop, width, step=1e-12, rise=10e-12, high=0.7):
@@ -299,8 +299,8 @@ def test_the_filter_run_shows_a_halved_r1(tmp_path):
     for name in blocks.FILTER_NAMES:
         assert drawn[name] == pytest.approx(FILTER[name], rel=0.03)
     text = corner.netlist.read_text()
-    assert text.count("R1 vcp zero {8.6k*res_scale}") == 1
-    corner.netlist.write_text(text.replace("R1 vcp zero {8.6k*res_scale}", "R1 vcp zero {4.3k*res_scale}"))
+    assert text.count("R1 vcp zero {4.3k*res_scale}") == 1
+    corner.netlist.write_text(text.replace("R1 vcp zero {4.3k*res_scale}", "R1 vcp zero {2.15k*res_scale}"))
     halved = blocks.filter_values(blocks.Corner("tt", corner.header, corner.netlist, tmp_path / "halved", corner.vdd, corner.temp))
     assert halved["r1"] == pytest.approx(drawn["r1"] / 2, rel=0.02)
     assert halved["c1"] == pytest.approx(drawn["c1"], rel=0.02)
