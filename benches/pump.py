@@ -36,6 +36,8 @@ QUIET_WINDOW = (2.9e-9, 3.7e-9)
 # Read the sampler 1 ns after the reference edge, while the reference is still high
 DECISION_DELAY = 1e-9
 TRIM_LARGEST = 15
+# Pump codes at which the no-mismatch trim steps are printed: the calibrated codes at ff and ss
+STEP_CODES = (16, 34)
 # The ripple run settles for 5 cycles (C2 gives its charge to C1 through R1 in 8.6 ns) and reads the next 2
 RIPPLE_SETTLE = 5
 RIPPLE_CYCLES = 2
@@ -296,10 +298,13 @@ def code_currents(states, quiet):
     return np.array(currents)
 
 
-def seed_case(corner, seed, code, lock):
-    """Offsets, charges, decisions and bleeds of one seed's sweep, and what the trim search makes of them."""
-    label = "nominal" if seed is None else f"seed {seed}"
-    name = "sweep_nominal" if seed is None else f"sweep_s{seed}"
+def seed_case(corner, seed, code, lock, suffix=""):
+    """Offsets, charges, decisions and bleeds of one seed's sweep, and what the trim search makes of them.
+
+    A suffix names a further sweep of the same seed, such as the no-mismatch sweep at another pump code.
+    """
+    label = ("nominal" if seed is None else f"seed {seed}") + (f" {suffix}" if suffix else "")
+    name = ("sweep_nominal" if seed is None else f"sweep_s{seed}") + (f"_{suffix}" if suffix else "")
     deck, reference_edges, stop = sweep_deck(corner, seed, code, lock, name)
     log, seconds = run(corner, name, deck)
     try:
@@ -462,6 +467,16 @@ def main():
     icp_mean, icp_sigma = measure.spread([case["icp"] for case in seeded])
     print(f"icp_mean_ua = {icp_mean * 1e6:.4g}")
     print(f"icp_sigma_pct = {icp_sigma:.4g}")
+
+    # Sweep the trim with no mismatch at the pump codes that ff and ss calibrate to, to show a step follows Icp
+    for step_code in STEP_CODES:
+        case = nominal if step_code == code else seed_case(corner, None, step_code, lock, f"c{step_code}")
+        if case is not nominal:
+            cost[f"sweep at code {step_code}"] = case["seconds"]
+        say(f"no mismatch at pump code {step_code}: Icp {case['icp'] * 1e6:.3f} uA, bleed step {case['bleed_step'] * 1e9:.2f} nA, "
+            f"steps {case['steps'].min() * 1e12:.2f} to {case['steps'].max() * 1e12:.2f} ps")
+        print(f"trim_steps_code{step_code}_least_ps = {case['steps'].min() * 1e12:.4g}")
+        print(f"trim_steps_code{step_code}_most_ps = {case['steps'].max() * 1e12:.4g}")
 
     # Turn the ripple at lock into the reference spur, for no mismatch and the worst seed
     worst_key, worst = measure.worst_magnitude({case["label"]: case["residual"] for case in cases})
