@@ -70,9 +70,9 @@ Npbias_off pbias en vdd vdd pmos_rvt l=21n nfin=1 $ pull pbias high while disabl
 
 * Divide vdd by three for the pump reference
 Ndivide_on divide_top enb vdd vdd pmos_lvt l=21n nfin=2 $ under 0.5% of the divider resistance
-Rdivide_top divide_top reference {400k*res_scale} $ two parts of three, 1.2 uA
-Rdivide_bottom reference vss {200k*res_scale} $ one part of three, 133 kohm with the top against creference: a bias copy on a 1 us ramp settles by 1.55 us
-Creference reference vss {1p*cap_scale} $ filters divider noise below 1 MHz
+Rdivide_top divide_top reference {800k*res_scale} $ two parts of three, 0.6 uA
+Rdivide_bottom reference vss {400k*res_scale} $ one part of three
+Creference reference vss {0.5p*cap_scale} $ filters divider noise above 1.2 MHz; with 267 kohm it settles a bias copy on a 1 us ramp by 1.55 us
 Cwire_reference reference vss {cwire}
 Cwire_divide_top divide_top vss {cwire}
 

@@ -113,12 +113,14 @@ Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=512 $ 32 units
 Rdn5 dn_s5 vss {3.125k*res_scale} $ 0.1 V
 
 * Set the down unit current
-Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=128 $ copies icp_ref, 8 uA
-Rdn_fixed vdd dn_fixed_source {12.5k*res_scale} $ 0.1 V
-Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=32 $ steering density at code 32, 0.25 uA/fin
-Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=8 $ copies the code switches
-Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $ 8 down units, the balance loop trims it
-Rdn_master dn_master_source vss {12.5k*res_scale} $ 0.1 V
+* dnbias carries only two units, so the balance loop's current moves it far: where the up units leave
+* saturation near the rails, 8 uA here left the replica 10 mV off vcp at ss.
+Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=32 $ copies icp_ref, 2 uA
+Rdn_fixed vdd dn_fixed_source {50k*res_scale} $ 0.1 V
+Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=8 $ steering density at code 32, 0.25 uA/fin
+Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
+Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=32 $ 2 down units, the balance loop trims it
+Rdn_master dn_master_source vss {50k*res_scale} $ 0.1 V
 
 * Replicate two up and two down units
 * The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 32 copies a
@@ -147,7 +149,8 @@ Nbal_nb bal_nright vcp bal_ntail vss nmos_slvt l=42n nfin=8 $ matches bal_na
 Nbal_nload_a bal_nleft bal_nleft vdd vdd pmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
 Nbal_nload_b bal_nright bal_nright vdd vdd pmos_lvt l=42n nfin=4 $ matches bal_nload_a
 Nbal_nout_a dnbias bal_nleft vdd vdd pmos_lvt l=42n nfin=4 $ sources the replica side into dnbias
-Nbal_nout_b bal_nfold bal_nright vdd vdd pmos_lvt l=42n nfin=4 $ folds the vcp side down
+Nbal_nout_b bal_nfold_top bal_nright vdd vdd pmos_lvt l=42n nfin=4 $ folds the vcp side down
+Rbal_nfold bal_nfold_top bal_nfold {40k*res_scale} $ 80 mV lifts nout_b's drain to the dnbias level that nout_a sees, which took 10 mV off the loop's offset at ss
 Nbal_nfold bal_nfold bal_nfold vss vss nmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
 Nbal_nsink dnbias bal_nfold vss vss nmos_lvt l=42n nfin=4 $ sinks the vcp side from dnbias
 
@@ -314,6 +317,7 @@ Cwire_bal_ntail_source bal_ntail_source vss {cwire}
 Cwire_bal_nleft bal_nleft vss {cwire}
 Cwire_bal_nright bal_nright vss {cwire}
 Cwire_bal_nfold bal_nfold vss {cwire}
+Cwire_bal_nfold_top bal_nfold_top vss {cwire}
 Cwire_follow_ptail follow_ptail vss {cwire}
 Cwire_follow_ptail_source follow_ptail_source vss {cwire}
 Cwire_follow_pmirror follow_pmirror vss {cwire}
