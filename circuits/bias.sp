@@ -88,7 +88,7 @@ Nload_ref_b drive_ref mirror_ref vss vss nmos_rvt l=42n nfin=1 m=256 $ matches l
 Ccomp_ref drive_ref vss {500f*cap_scale} $ dominant pole of the reference loop, scaled with the pair's gm
 Nfollow_ref icp_ref drive_ref sense_ref vss nmos_slvt l=42n nfin=1 m=1024 $ 15.6 nA/fin, 0.1 V (gmid.csv, nmos_slvt tt 42 nm), leaves the pair's output 60 mV at ss
 Rref sense_ref vss {14.58k*res_scale} $ vdd/3 over it gives 16 uA at tt
-Nicp_ref icp_ref icp_ref icp_ref_source vdd pmos_lvt l=42n nfin=1 m=256 $ 256 copies for matching, 62.5 nA/fin, gm/ID 34 (gmid.csv, pmos_lvt tt 42 nm)
+Nicp_ref icp_ref icp_ref icp_ref_source vdd pmos_lvt l=42n nfin=1 m=1024 $ 1024 copies for matching, 15.6 nA/fin, gm/ID 37 (gmid.csv, pmos_lvt tt 42 nm)
 Ricp_ref vdd icp_ref_source {6.25k*res_scale} $ 0.1 V, which every copy of icp_ref in the pump repeats
 Noff_drive drive_ref enb vss vss nmos_rvt l=21n nfin=1 $ hold the follower off while disabled
 Noff_icp icp_ref en vdd vdd pmos_rvt l=21n nfin=1 $ pull icp_ref high while disabled

@@ -39,40 +39,40 @@ Cwire_trim4b trim4b vss {cwire}
 * Mirror icp_ref into the bias branches
 * Every copy of icp_ref is one-fin copies at 62.5 nA a fin with 0.1 V across its source resistor, like the
 * reference's own diode, so that a ratio of copies and of resistors sets each current.
-Nmid_feed mid icp_ref mid_feed_source vdd pmos_lvt l=42n nfin=1 m=64 $ 4 uA
+Nmid_feed mid icp_ref mid_feed_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA
 Rmid_feed vdd mid_feed_source {25k*res_scale} $ 0.1 V, as the reference's diode
-Nmid mid mid mid_source vss nmos_lvt l=42n nfin=1 m=64 $ 62.5 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm), 0.1 V below it
+Nmid mid mid mid_source vss nmos_lvt l=42n nfin=1 m=1024 $ 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm), 0.1 V below it
 Rmid mid_source vss {25k*res_scale} $ 0.1 V, so the nmos copies of mid follow the same rule
-Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=32 $ 2 uA
+Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
 Rncas_feed vdd ncas_feed_source {50k*res_scale} $ 0.1 V
-Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm)
-Rncas ncas_source vss {105k*res_scale} $ 0.21 V: the unit's 0.1 V, 0.1 V of drain and the switch
-Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=32 $ 2 uA from mid
+Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm)
+Rncas ncas_source vss {115k*res_scale} $ 0.23 V: the unit's 0.1 V, 0.125 V of drain and the switch
+Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 uA from mid
 Rpcas_feed pcas_feed_source vss {50k*res_scale} $ 0.1 V
-Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm)
-Rpcas vdd pcas_source {105k*res_scale} $ 0.21 V, as rncas
+Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm)
+Rpcas vdd pcas_source {115k*res_scale} $ 0.23 V, as rncas
 Cncas ncas vss {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 Cpcas pcas vdd {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 
 * Switch the up units by code
 * A unit is 16 one-fin copies of icp_ref's device with 0.1 V of degeneration, 1 uA. The switch sits at the drain,
 * so its drop does not move the unit's current.
-Nup_unit0 up_d0 icp_ref up_s0 vdd pmos_lvt l=42n nfin=1 m=16 $ 1 unit, 62.5 nA/fin, gm/ID 34 (gmid.csv, pmos_lvt tt 42 nm)
+Nup_unit0 up_d0 icp_ref up_s0 vdd pmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 34 (gmid.csv, pmos_lvt tt 42 nm)
 Rup0 vdd up_s0 {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 34 to 7.5
 Nup_on0 up_y icp0b up_d0 vdd pmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
-Nup_unit1 up_d1 icp_ref up_s1 vdd pmos_lvt l=42n nfin=1 m=32 $ 2 units
+Nup_unit1 up_d1 icp_ref up_s1 vdd pmos_lvt l=42n nfin=1 m=128 $ 2 units
 Rup1 vdd up_s1 {50k*res_scale} $ 0.1 V
 Nup_on1 up_y icp1b up_d1 vdd pmos_lvt l=21n nfin=1 m=2 $ 1 uA a fin
-Nup_unit2 up_d2 icp_ref up_s2 vdd pmos_lvt l=42n nfin=1 m=64 $ 4 units
+Nup_unit2 up_d2 icp_ref up_s2 vdd pmos_lvt l=42n nfin=1 m=256 $ 4 units
 Rup2 vdd up_s2 {25k*res_scale} $ 0.1 V
 Nup_on2 up_y icp2b up_d2 vdd pmos_lvt l=21n nfin=1 m=4 $ 1 uA a fin
-Nup_unit3 up_d3 icp_ref up_s3 vdd pmos_lvt l=42n nfin=1 m=128 $ 8 units
+Nup_unit3 up_d3 icp_ref up_s3 vdd pmos_lvt l=42n nfin=1 m=512 $ 8 units
 Rup3 vdd up_s3 {12.5k*res_scale} $ 0.1 V
 Nup_on3 up_y icp3b up_d3 vdd pmos_lvt l=21n nfin=1 m=8 $ 1 uA a fin
-Nup_unit4 up_d4 icp_ref up_s4 vdd pmos_lvt l=42n nfin=1 m=256 $ 16 units
+Nup_unit4 up_d4 icp_ref up_s4 vdd pmos_lvt l=42n nfin=1 m=1024 $ 16 units
 Rup4 vdd up_s4 {6.25k*res_scale} $ 0.1 V
 Nup_on4 up_y icp4b up_d4 vdd pmos_lvt l=21n nfin=1 m=16 $ 1 uA a fin
-Nup_unit5 up_d5 icp_ref up_s5 vdd pmos_lvt l=42n nfin=1 m=512 $ 32 units
+Nup_unit5 up_d5 icp_ref up_s5 vdd pmos_lvt l=42n nfin=1 m=2048 $ 32 units
 Rup5 vdd up_s5 {3.125k*res_scale} $ 0.1 V
 Nup_on5 up_y icp5b up_d5 vdd pmos_lvt l=21n nfin=1 m=32 $ 1 uA a fin
 
@@ -81,68 +81,68 @@ Nup_gate_p up_gate up vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
 Nup_gate_n up_gate up pcas vss nmos_slvt l=21n nfin=8 $ on level pcas, only 0.27 V of drive, 8 fins for 20 ps
 Nupb_gate_p upb_gate upb vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
 Nupb_gate_n upb_gate upb pcas vss nmos_slvt l=21n nfin=8 $ on level pcas, matches up_gate_n
-Nup_steer vcp up_gate up_y vdd pmos_slvt l=42n nfin=128 $ 0.16 uA/fin at code 21, 0.18 V (gmid.csv, pmos_slvt tt 42 nm), 42 nm doubles the cascode gain
-Nup_dummy dummy upb_gate up_y vdd pmos_slvt l=42n nfin=128 $ matches up_steer
+Nup_steer vcp up_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at code 21, 0.18 V (gmid.csv, pmos_slvt tt 42 nm), 42 nm doubles the cascode gain
+Nup_dummy dummy upb_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ matches up_steer
 
 * Steer the down current
 Ndn_gate_p dn_gate dnb ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, 14 fins turn the steer on near the up side's time at every corner
 Ndn_gate_n dn_gate dnb vss vss nmos_rvt l=21n nfin=1 $ off level vss
 Ndnb_gate_p dnb_gate dn ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, matches dn_gate_p
 Ndnb_gate_n dnb_gate dn vss vss nmos_rvt l=21n nfin=1 $ off level vss
-Ndn_steer vcp dn_gate dn_x vss nmos_slvt l=42n nfin=128 $ 0.16 uA/fin at code 21, 0.16 V (gmid.csv, nmos_slvt tt 42 nm), 42 nm doubles the cascode gain
-Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=128 $ matches dn_steer
+Ndn_steer vcp dn_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at code 21, 0.16 V (gmid.csv, nmos_slvt tt 42 nm), 42 nm doubles the cascode gain
+Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ matches dn_steer
 
 * Switch the down units by code
 Ndn_on0 dn_x icp0 dn_d0 vss nmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
-Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=16 $ 1 unit, 62.5 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm)
+Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm)
 Rdn0 dn_s0 vss {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 37 to 7.5
 Ndn_on1 dn_x icp1 dn_d1 vss nmos_lvt l=21n nfin=1 m=2 $ 1 uA a fin
-Ndn_unit1 dn_d1 dnbias dn_s1 vss nmos_lvt l=42n nfin=1 m=32 $ 2 units
+Ndn_unit1 dn_d1 dnbias dn_s1 vss nmos_lvt l=42n nfin=1 m=128 $ 2 units
 Rdn1 dn_s1 vss {50k*res_scale} $ 0.1 V
 Ndn_on2 dn_x icp2 dn_d2 vss nmos_lvt l=21n nfin=1 m=4 $ 1 uA a fin
-Ndn_unit2 dn_d2 dnbias dn_s2 vss nmos_lvt l=42n nfin=1 m=64 $ 4 units
+Ndn_unit2 dn_d2 dnbias dn_s2 vss nmos_lvt l=42n nfin=1 m=256 $ 4 units
 Rdn2 dn_s2 vss {25k*res_scale} $ 0.1 V
 Ndn_on3 dn_x icp3 dn_d3 vss nmos_lvt l=21n nfin=1 m=8 $ 1 uA a fin
-Ndn_unit3 dn_d3 dnbias dn_s3 vss nmos_lvt l=42n nfin=1 m=128 $ 8 units
+Ndn_unit3 dn_d3 dnbias dn_s3 vss nmos_lvt l=42n nfin=1 m=512 $ 8 units
 Rdn3 dn_s3 vss {12.5k*res_scale} $ 0.1 V
 Ndn_on4 dn_x icp4 dn_d4 vss nmos_lvt l=21n nfin=1 m=16 $ 1 uA a fin
-Ndn_unit4 dn_d4 dnbias dn_s4 vss nmos_lvt l=42n nfin=1 m=256 $ 16 units
+Ndn_unit4 dn_d4 dnbias dn_s4 vss nmos_lvt l=42n nfin=1 m=1024 $ 16 units
 Rdn4 dn_s4 vss {6.25k*res_scale} $ 0.1 V
 Ndn_on5 dn_x icp5 dn_d5 vss nmos_lvt l=21n nfin=1 m=32 $ 1 uA a fin
-Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=512 $ 32 units
+Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=2048 $ 32 units
 Rdn5 dn_s5 vss {3.125k*res_scale} $ 0.1 V
 
 * Set the down unit current
 * dnbias carries only two units, so the balance loop's current moves it far: where the up units leave
 * saturation near the rails, 8 uA here left the replica 10 mV off vcp at ss.
-Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=32 $ copies icp_ref, 2 uA
+Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=128 $ copies icp_ref, 2 uA
 Rdn_fixed vdd dn_fixed_source {50k*res_scale} $ 0.1 V
-Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=8 $ steering density at code 32, 0.25 uA/fin
+Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
 Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=32 $ 2 down units, the balance loop trims it
+Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 down units, the balance loop trims it
 Rdn_master dn_master_source vss {50k*res_scale} $ 0.1 V
 
 * Replicate two up and two down units
 * The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 32 copies a
 * side: with the arrays it leaves the down current within 3.4% of the up current (sigma), 1.7% of Icp.
-Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=32 $ two up units
+Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=128 $ two up units
 Rrep_up vdd rep_up_source {50k*res_scale} $ 0.1 V
 Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=8 $ steering density at code 32, 0.25 uA/fin
-Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=8 $ steering density at code 32, 0.25 uA/fin
+Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
+Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
 Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=32 $ two down units
+Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=128 $ two down units
 Rrep_dn rep_dn_source vss {50k*res_scale} $ 0.1 V
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
-Nbal_ptail bal_ptail icp_ref bal_ptail_source vdd pmos_lvt l=42n nfin=1 m=64 $ 4 uA, so the loop can move dnbias's 8 uA by half where the units leave saturation
+Nbal_ptail bal_ptail icp_ref bal_ptail_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA, so the loop can move dnbias's 8 uA by half where the units leave saturation
 Rbal_ptail vdd bal_ptail_source {25k*res_scale} $ 0.1 V
 Nbal_pa bal_pmirror replica bal_ptail vdd pmos_slvt l=42n nfin=8 $ 0.25 uA/fin, 0.175 V (gmid.csv, pmos_slvt tt 42 nm)
 Nbal_pb dnbias vcp bal_ptail vdd pmos_slvt l=42n nfin=8 $ matches bal_pa
 Nbal_pload_a bal_pmirror bal_pmirror vss vss nmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
 Nbal_pload_b dnbias bal_pmirror vss vss nmos_lvt l=42n nfin=4 $ matches bal_pload_a
-Nbal_ntail bal_ntail mid bal_ntail_source vss nmos_lvt l=42n nfin=1 m=64 $ 4 uA from mid, as bal_ptail
+Nbal_ntail bal_ntail mid bal_ntail_source vss nmos_lvt l=42n nfin=1 m=256 $ 4 uA from mid, as bal_ptail
 Rbal_ntail bal_ntail_source vss {25k*res_scale} $ 0.1 V
 Nbal_na bal_nleft replica bal_ntail vss nmos_slvt l=42n nfin=8 $ 0.25 uA/fin, 0.15 V (gmid.csv, nmos_slvt tt 42 nm)
 Nbal_nb bal_nright vcp bal_ntail vss nmos_slvt l=42n nfin=8 $ matches bal_na
@@ -156,13 +156,13 @@ Nbal_nsink dnbias bal_nfold vss vss nmos_lvt l=42n nfin=4 $ sinks the vcp side f
 
 * Follow vcp on the dummy with two 5T amplifiers
 * Both halves share the dummy, so each one drives it where its pair has headroom and floats where it starves.
-Nfollow_ptail follow_ptail icp_ref follow_ptail_source vdd pmos_lvt l=42n nfin=1 m=32 $ 2 uA
+Nfollow_ptail follow_ptail icp_ref follow_ptail_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
 Rfollow_ptail vdd follow_ptail_source {50k*res_scale} $ 0.1 V
 Nfollow_pa follow_pmirror vcp follow_ptail vdd pmos_slvt l=42n nfin=4 $ 0.25 uA/fin, 0.175 V (gmid.csv, pmos_slvt tt 42 nm), works for vcp low
 Nfollow_pb dummy dummy follow_ptail vdd pmos_slvt l=42n nfin=4 $ matches follow_pa
 Nfollow_pload_a follow_pmirror follow_pmirror vss vss nmos_lvt l=42n nfin=2 $ 0.5 uA/fin diode
 Nfollow_pload_b dummy follow_pmirror vss vss nmos_lvt l=42n nfin=2 $ matches follow_pload_a
-Nfollow_ntail follow_ntail mid follow_ntail_source vss nmos_lvt l=42n nfin=1 m=32 $ 2 uA from mid
+Nfollow_ntail follow_ntail mid follow_ntail_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 uA from mid
 Rfollow_ntail follow_ntail_source vss {50k*res_scale} $ 0.1 V
 Nfollow_na follow_nmirror vcp follow_ntail vss nmos_slvt l=42n nfin=4 $ 0.25 uA/fin, 0.15 V (gmid.csv, nmos_slvt tt 42 nm), works for vcp high
 Nfollow_nb dummy dummy follow_ntail vss nmos_slvt l=42n nfin=4 $ matches follow_na
@@ -171,37 +171,39 @@ Nfollow_nload_b dummy follow_nmirror vdd vdd pmos_lvt l=42n nfin=2 $ matches fol
 Cdummy dummy vss {2p*cap_scale} $ a lone 2 ns pulse moves the dummy by 16 mV
 
 * Bias the trim cells
-* The cells run at 7.8 nA a fin with 0.12 V across their source resistors, so that 128 copies a step hold a
-* step within 1.2% (sigma). Cascodes hold trim_n and trim_turn at one drain level, so the pmos cells copy
+* The cells run at 7.8 nA a fin with 0.1 V across their source resistors, so that 128 copies a step hold a
+* step within 1.4% (sigma). Cascodes hold trim_n and trim_turn at one drain level, so the pmos cells copy
 * the nmos cells' current and the park node carries little of either.
-Ntrim_feed trim_n icp_ref trim_feed_source vdd pmos_lvt l=42n nfin=1 m=32 $ 2 uA
+Ntrim_feed trim_n icp_ref trim_feed_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
 Rtrim_feed vdd trim_feed_source {50k*res_scale} $ 0.1 V
-Ntrim_n_cas trim_n ncas trim_n_d vss nmos_slvt l=42n nfin=8 $ 0.25 uA/fin, holds trim_n_d near 0.2 V
+Ntrim_n_cas trim_n ncas trim_n_d vss nmos_slvt l=42n nfin=1 m=8 $ 0.25 uA/fin, holds trim_n_d near 0.2 V
 Ntrim_n trim_n_d trim_n trim_n_source vss nmos_lvt l=42n nfin=1 m=256 $ 7.8 nA/fin, gm/ID 38 (gmid.csv, nmos_lvt tt 42 nm)
-Rtrim_n trim_n_source vss {60k*res_scale} $ 0.12 V takes gm/ID from 38 to 6.8
-Ntrim_turn_cas trim_p ncas trim_turn_d vss nmos_slvt l=42n nfin=8 $ matches trim_n_cas
+Rtrim_n trim_n_source vss {50k*res_scale} $ 0.1 V takes gm/ID from 38 to 7.9
+Ntrim_turn_cas trim_p ncas trim_turn_d vss nmos_slvt l=42n nfin=1 m=8 $ matches trim_n_cas
 Ntrim_turn trim_turn_d trim_n trim_turn_source vss nmos_lvt l=42n nfin=1 m=256 $ copies trim_n, 2 uA
-Rtrim_turn trim_turn_source vss {60k*res_scale} $ 0.12 V
+Rtrim_turn trim_turn_source vss {50k*res_scale} $ 0.1 V
 Ntrim_p trim_p trim_p trim_p_source vdd pmos_lvt l=42n nfin=1 m=256 $ 7.8 nA/fin, gm/ID 38 (gmid.csv, pmos_lvt tt 42 nm)
-Rtrim_p vdd trim_p_source {60k*res_scale} $ 0.12 V
+Rtrim_p vdd trim_p_source {50k*res_scale} $ 0.1 V
+Ctrim_n trim_n vss {2p*cap_scale} $ the cells' drains kick their gates at each code change, and the bias nodes alone settle in 4 ns
+Ctrim_p trim_p vdd {2p*cap_scale} $ as ctrim_n
 
 * Source 1 uA a step into the split node for positive codes
 * Each cell always runs: its bit sends it to source_sum or else to the park node, and the sign sends source_sum
 * to the split node or else to the park node, so the park node's current moves only by the bleed.
 Nsource_cell0 source_d0 trim_p source_cell0_source vdd pmos_lvt l=42n nfin=1 m=128 $ 1 step of 1 uA
-Rsource_cell0 vdd source_cell0_source {120k*res_scale} $ 0.12 V
+Rsource_cell0 vdd source_cell0_source {100k*res_scale} $ 0.1 V
 Nsource_on0 source_sum trim0b source_d0 vdd pmos_lvt l=21n nfin=1 m=1 $ on for trim0 high, 1 uA a fin
 Nsource_off0 park trim0 source_d0 vdd pmos_lvt l=21n nfin=1 m=1 $ on for trim0 low
 Nsource_cell1 source_d1 trim_p source_cell1_source vdd pmos_lvt l=42n nfin=1 m=256 $ 2 steps of 1 uA
-Rsource_cell1 vdd source_cell1_source {60k*res_scale} $ 0.12 V
+Rsource_cell1 vdd source_cell1_source {50k*res_scale} $ 0.1 V
 Nsource_on1 source_sum trim1b source_d1 vdd pmos_lvt l=21n nfin=1 m=2 $ on for trim1 high, 1 uA a fin
 Nsource_off1 park trim1 source_d1 vdd pmos_lvt l=21n nfin=1 m=2 $ on for trim1 low
 Nsource_cell2 source_d2 trim_p source_cell2_source vdd pmos_lvt l=42n nfin=1 m=512 $ 4 steps of 1 uA
-Rsource_cell2 vdd source_cell2_source {30k*res_scale} $ 0.12 V
+Rsource_cell2 vdd source_cell2_source {25k*res_scale} $ 0.1 V
 Nsource_on2 source_sum trim2b source_d2 vdd pmos_lvt l=21n nfin=1 m=4 $ on for trim2 high, 1 uA a fin
 Nsource_off2 park trim2 source_d2 vdd pmos_lvt l=21n nfin=1 m=4 $ on for trim2 low
 Nsource_cell3 source_d3 trim_p source_cell3_source vdd pmos_lvt l=42n nfin=1 m=1024 $ 8 steps of 1 uA
-Rsource_cell3 vdd source_cell3_source {15k*res_scale} $ 0.12 V
+Rsource_cell3 vdd source_cell3_source {12.5k*res_scale} $ 0.1 V
 Nsource_on3 source_sum trim3b source_d3 vdd pmos_lvt l=21n nfin=1 m=8 $ on for trim3 high, 1 uA a fin
 Nsource_off3 park trim3 source_d3 vdd pmos_lvt l=21n nfin=1 m=8 $ on for trim3 low
 Nsource_sign split trim4b source_sum vdd pmos_lvt l=21n nfin=1 m=16 $ on for trim4 high
@@ -209,19 +211,19 @@ Nsource_unsigned park trim4 source_sum vdd pmos_lvt l=21n nfin=1 m=16 $ on for t
 
 * Sink 1 uA a step from the split node for negative codes
 Nsink_cell0 sink_d0 trim_n sink_cell0_source vss nmos_lvt l=42n nfin=1 m=128 $ 1 step of 1 uA
-Rsink_cell0 sink_cell0_source vss {120k*res_scale} $ 0.12 V
+Rsink_cell0 sink_cell0_source vss {100k*res_scale} $ 0.1 V
 Nsink_on0 sink_sum trim0 sink_d0 vss nmos_lvt l=21n nfin=1 m=1 $ on for trim0 high, 1 uA a fin
 Nsink_off0 park trim0b sink_d0 vss nmos_lvt l=21n nfin=1 m=1 $ on for trim0 low
 Nsink_cell1 sink_d1 trim_n sink_cell1_source vss nmos_lvt l=42n nfin=1 m=256 $ 2 steps of 1 uA
-Rsink_cell1 sink_cell1_source vss {60k*res_scale} $ 0.12 V
+Rsink_cell1 sink_cell1_source vss {50k*res_scale} $ 0.1 V
 Nsink_on1 sink_sum trim1 sink_d1 vss nmos_lvt l=21n nfin=1 m=2 $ on for trim1 high, 1 uA a fin
 Nsink_off1 park trim1b sink_d1 vss nmos_lvt l=21n nfin=1 m=2 $ on for trim1 low
 Nsink_cell2 sink_d2 trim_n sink_cell2_source vss nmos_lvt l=42n nfin=1 m=512 $ 4 steps of 1 uA
-Rsink_cell2 sink_cell2_source vss {30k*res_scale} $ 0.12 V
+Rsink_cell2 sink_cell2_source vss {25k*res_scale} $ 0.1 V
 Nsink_on2 sink_sum trim2 sink_d2 vss nmos_lvt l=21n nfin=1 m=4 $ on for trim2 high, 1 uA a fin
 Nsink_off2 park trim2b sink_d2 vss nmos_lvt l=21n nfin=1 m=4 $ on for trim2 low
 Nsink_cell3 sink_d3 trim_n sink_cell3_source vss nmos_lvt l=42n nfin=1 m=1024 $ 8 steps of 1 uA
-Rsink_cell3 sink_cell3_source vss {15k*res_scale} $ 0.12 V
+Rsink_cell3 sink_cell3_source vss {12.5k*res_scale} $ 0.1 V
 Nsink_on3 sink_sum trim3 sink_d3 vss nmos_lvt l=21n nfin=1 m=8 $ on for trim3 high, 1 uA a fin
 Nsink_off3 park trim3b sink_d3 vss nmos_lvt l=21n nfin=1 m=8 $ on for trim3 low
 Nsink_sign split trim4b sink_sum vss nmos_lvt l=21n nfin=1 m=16 $ on for trim4 low
@@ -246,15 +248,19 @@ Nshare_on5 vcp icp5 share5 vss nmos_slvt l=21n nfin=1 m=8 $ about 2% of its resi
 
 * Hold the park node at vcp
 * A 5T follower with 40 uA of tail gives the park node about 1.5 kohm, 3% of the split's vcp side at code 21.
-* Its pair and load are 1024 copies, so its offset leaks under one step into vcp (sigma).
-Npark_tail park_tail icp_ref park_tail_source vdd pmos_lvt l=42n nfin=1 m=640 $ 40 uA
-Rpark_tail vdd park_tail_source {2.5k*res_scale} $ 0.1 V
-Npark_a park_mirror vcp park_tail vdd pmos_lvt l=42n nfin=1 m=256 $ 78 nA/fin, gm/ID 33 (gmid.csv, pmos_lvt tt 42 nm); slvt sat near zero gate drive at ss and lost 17 mV to its drain levels
-Npark_b park park park_tail vdd pmos_lvt l=42n nfin=1 m=256 $ matches park_a
+* Its tail has no source resistor and its own diode, since at ss the pair's source sits 0.1 V under vdd.
+Npark_feed park_bias mid park_feed_source vss nmos_lvt l=42n nfin=1 m=256 $ 4 uA from mid
+Rpark_feed park_feed_source vss {25k*res_scale} $ 0.1 V
+Npark_diode park_bias park_bias vdd vdd pmos_lvt l=42n nfin=1 m=32 $ 0.125 uA/fin, 0.215 V (gmid.csv, pmos_lvt tt 42 nm)
+Npark_tail park_tail park_bias vdd vdd pmos_lvt l=42n nfin=1 m=320 $ ten times park_diode, 40 uA
+Npark_a park_mirror vcp park_tail vdd pmos_lvt l=42n nfin=1 m=512 $ 39 nA/fin, gm/ID 36 (gmid.csv, pmos_lvt tt 42 nm); slvt sat near zero gate drive at ss and lost 17 mV to its drain levels
+Npark_b park park park_tail vdd pmos_lvt l=42n nfin=1 m=512 $ matches park_a
 Npark_load_a park_mirror park_mirror park_load_a_source vss nmos_lvt l=42n nfin=1 m=1024 $ 19.5 nA/fin diode
 Rpark_load_a park_load_a_source vss {10k*res_scale} $ 0.2 V lifts park_mirror near vcp, so both sides of the pair and load see the same drain levels
 Npark_load_b park park_mirror park_load_b_source vss nmos_lvt l=42n nfin=1 m=1024 $ matches park_load_a
 Rpark_load_b park_load_b_source vss {10k*res_scale} $ matches rpark_load_a
+Cpark_load_a park_load_a_source vss {1p*cap_scale} $ bypasses the load's resistor above 80 MHz: degenerated there, the mirror pole near 200 MHz rang the follower
+Cpark_load_b park_load_b_source vss {1p*cap_scale} $ matches cpark_load_a
 
 * Load the local nets
 Cwire_mid mid vss {cwire}
@@ -359,7 +365,8 @@ Cwire_share3 share3 vss {cwire}
 Cwire_share4 share4 vss {cwire}
 Cwire_share5 share5 vss {cwire}
 Cwire_park_tail park_tail vss {cwire}
-Cwire_park_tail_source park_tail_source vss {cwire}
+Cwire_park_feed_source park_feed_source vss {cwire}
+Cwire_park_bias park_bias vss {cwire}
 Cwire_park_mirror park_mirror vss {cwire}
 Cwire_park_load_a_source park_load_a_source vss {cwire}
 Cwire_park_load_b_source park_load_b_source vss {cwire}
