@@ -113,14 +113,12 @@ Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=2048 $ 32 units
 Rdn5 dn_s5 vss {3.125k*res_scale} $ 0.1 V
 
 * Set the down unit current
-* dnbias carries only two units, so the balance loop's current moves it far: where the up units leave
-* saturation near the rails, 8 uA here left the replica 10 mV off vcp at ss.
-Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=128 $ copies icp_ref, 2 uA
-Rdn_fixed vdd dn_fixed_source {50k*res_scale} $ 0.1 V
-Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
-Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 down units, the balance loop trims it
-Rdn_master dn_master_source vss {50k*res_scale} $ 0.1 V
+Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=512 $ copies icp_ref, 8 uA
+Rdn_fixed vdd dn_fixed_source {12.5k*res_scale} $ 0.1 V
+Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
+Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=8 $ copies the code switches
+Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=512 $ 8 down units, the balance loop trims it
+Rdn_master dn_master_source vss {12.5k*res_scale} $ 0.1 V
 
 * Replicate two up and two down units
 * The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 32 copies a
@@ -261,6 +259,7 @@ Npark_load_b park park_mirror park_load_b_source vss nmos_lvt l=42n nfin=1 m=102
 Rpark_load_b park_load_b_source vss {10k*res_scale} $ matches rpark_load_a
 Cpark_load_a park_load_a_source vss {1p*cap_scale} $ bypasses the load's resistor above 80 MHz: degenerated there, the mirror pole near 200 MHz rang the follower
 Cpark_load_b park_load_b_source vss {1p*cap_scale} $ matches cpark_load_a
+Cpark park vss {0.3p*cap_scale} $ holds the follower's unity gain near 400 MHz, under its mirror pole; with wiring alone it rang at 2.5 GHz
 
 * Load the local nets
 Cwire_mid mid vss {cwire}
