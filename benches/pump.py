@@ -36,7 +36,7 @@ QUIET_WINDOW = (2.9e-9, 3.7e-9)
 # Read the sampler 1 ns after the reference edge, while the reference is still high
 DECISION_DELAY = 1e-9
 TRIM_LARGEST = 15
-# Pump codes at which the no-mismatch trim steps are printed: the calibrated codes at ff and ss
+# Pump codes at which the no-mismatch trim steps are printed, about the ends of the codes that calibration keeps
 STEP_CODES = (16, 34)
 # The ripple run settles for 5 cycles (C2 gives its charge to C1 through R1 in 8.6 ns) and reads the next 2
 RIPPLE_SETTLE = 5
@@ -298,6 +298,25 @@ def code_currents(states, quiet):
     return np.array(currents)
 
 
+def step_figures(steps_by_code):
+    """The printed figures of the no-mismatch trim steps: least and most ps a code at each pump code.
+
+    steps_by_code maps a pump code to the steps between adjacent trim codes, in seconds.
+    """
+    if not steps_by_code:
+        raise BenchError("no pump code has trim steps")
+    figures = {}
+    for code, steps in sorted(steps_by_code.items()):
+        steps = np.asarray(steps, dtype=float)
+        if not (isinstance(code, int) and 1 <= code <= 63):
+            raise BenchError(f"pump code {code!r} is not 1..63")
+        if steps.size != 2 * TRIM_LARGEST or not np.all(np.isfinite(steps)) or np.any(steps < 0):
+            raise BenchError(f"pump code {code}: {steps.size} steps, not {2 * TRIM_LARGEST} finite magnitudes")
+        figures[f"trim_steps_code{code}_least_ps"] = float(steps.min() * 1e12)
+        figures[f"trim_steps_code{code}_most_ps"] = float(steps.max() * 1e12)
+    return figures
+
+
 def seed_case(corner, seed, code, lock, suffix=""):
     """Offsets, charges, decisions and bleeds of one seed's sweep, and what the trim search makes of them.
 
@@ -468,15 +487,17 @@ def main():
     print(f"icp_mean_ua = {icp_mean * 1e6:.4g}")
     print(f"icp_sigma_pct = {icp_sigma:.4g}")
 
-    # Sweep the trim with no mismatch at the pump codes that ff and ss calibrate to, to show a step follows Icp
+    # Sweep the trim with no mismatch at pump codes 16 and 34, to show that a step follows Icp
+    step_cases = {}
     for step_code in STEP_CODES:
         case = nominal if step_code == code else seed_case(corner, None, step_code, lock, f"c{step_code}")
         if case is not nominal:
             cost[f"sweep at code {step_code}"] = case["seconds"]
         say(f"no mismatch at pump code {step_code}: Icp {case['icp'] * 1e6:.3f} uA, bleed step {case['bleed_step'] * 1e9:.2f} nA, "
             f"steps {case['steps'].min() * 1e12:.2f} to {case['steps'].max() * 1e12:.2f} ps")
-        print(f"trim_steps_code{step_code}_least_ps = {case['steps'].min() * 1e12:.4g}")
-        print(f"trim_steps_code{step_code}_most_ps = {case['steps'].max() * 1e12:.4g}")
+        step_cases[step_code] = case["steps"]
+    for name, value in step_figures(step_cases).items():
+        print(f"{name} = {value:.4g}")
 
     # Turn the ripple at lock into the reference spur, for no mismatch and the worst seed
     worst_key, worst = measure.worst_magnitude({case["label"]: case["residual"] for case in cases})

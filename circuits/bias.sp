@@ -100,7 +100,6 @@ Cwire_tail_ref tail_ref vss {cwire}
 Cwire_mirror_ref mirror_ref vss {cwire}
 Cwire_drive_ref drive_ref vss {cwire}
 Cwire_sense_ref sense_ref vss {cwire}
-Cwire_icp_ref_source icp_ref_source vss {cwire}
 
 * Divide vdd into thirds for the preset ladder
 Nladder_on ladder_bottom en vss vss nmos_lvt l=21n nfin=24 $ about 2 mV at 10 uA, which moves every tap alike
@@ -200,6 +199,7 @@ Cwire_tail_ref_source tail_ref_source vss {cwire}
 Cwire_ctat_bias_source ctat_bias_source vss {cwire}
 Cwire_ctat_ptat_source ctat_ptat_source vss {cwire}
 Cwire_ctat_diode_source ctat_diode_source vss {cwire}
+Cwire_icp_ref_source icp_ref_source vss {cwire}
 
 * Add the wire loads of the CTAT current
 Cwire_ctat_drive ctat_drive vss {cwire}

@@ -113,12 +113,12 @@ Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=2048 $ 32 units
 Rdn5 dn_s5 vss {3.125k*res_scale} $ 0.1 V
 
 * Set the down unit current
-Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=512 $ copies icp_ref, 8 uA
-Rdn_fixed vdd dn_fixed_source {12.5k*res_scale} $ 0.1 V
-Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
-Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=8 $ copies the code switches
-Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=512 $ 8 down units, the balance loop trims it
-Rdn_master dn_master_source vss {12.5k*res_scale} $ 0.1 V
+Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=128 $ copies icp_ref, 2 uA
+Rdn_fixed vdd dn_fixed_source {50k*res_scale} $ 0.1 V
+Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
+Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
+Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 down units, the balance loop trims it
+Rdn_master dn_master_source vss {50k*res_scale} $ 0.1 V
 
 * Replicate two up and two down units
 * The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 32 copies a
@@ -131,6 +131,7 @@ Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=8 $ steering dens
 Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
 Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=128 $ two down units
 Rrep_dn rep_dn_source vss {50k*res_scale} $ 0.1 V
+Creplica replica vss {0.5p*cap_scale} $ dominant pole of the balance loop, which with two units on dnbias rang against dnbias without it
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
@@ -228,9 +229,9 @@ Nsink_sign split trim4b sink_sum vss nmos_lvt l=21n nfin=1 m=16 $ on for trim4 l
 Nsink_unsigned park trim4 sink_sum vss nmos_lvt l=21n nfin=1 m=16 $ on for trim4 high
 
 * Split the trim current between vcp and the park node
-* The share into vcp is the conductance that the code switches in over the total, code/(code + 357), so a step is
+* The share into vcp is the conductance that the code switches in over the total, code/(code + 339), so a step is
 * 1 uA times it, near 0.25% of Icp whatever the code. The share is a ratio of resistors.
-Rsplit_park split park {2.8k*res_scale} $ holds the split node within 45 mV of the park node at 15 steps
+Rsplit_park split park {2.95k*res_scale} $ holds the split node within 45 mV of the park node at 15 steps; 5% over 2.8k, to centre the steps between ff and tt
 Rshare0 split share0 {1meg*res_scale} $ 1 unit of conductance
 Nshare_on0 vcp icp0 share0 vss nmos_slvt l=21n nfin=1 m=1 $ under 0.5% of its resistor
 Rshare1 split share1 {500k*res_scale} $ 2 units

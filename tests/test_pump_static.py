@@ -240,3 +240,31 @@ def test_parabola_crossing_finds_the_lock_and_its_slope():
         pump.parabola_crossing(voltages, frequencies, 4.5e9)
     with pytest.raises(pump.BenchError):
         pump.parabola_crossing(voltages, frequencies[::-1], 4.0e9)
+
+
+def test_step_figures_give_least_and_most_at_each_code():
+    print("static: printed trim steps at two pump codes")
+    low = np.full(30, 10e-12)
+    low[3], low[17] = 8.5e-12, 11.5e-12
+    high = np.linspace(9e-12, 10.5e-12, 30)
+    figures = pump.step_figures({34: high, 16: low})
+    assert figures["trim_steps_code16_least_ps"] == pytest.approx(8.5)
+    assert figures["trim_steps_code16_most_ps"] == pytest.approx(11.5)
+    assert figures["trim_steps_code34_least_ps"] == pytest.approx(9.0)
+    assert figures["trim_steps_code34_most_ps"] == pytest.approx(10.5)
+    # The same steps in reverse order give the same figures
+    assert pump.step_figures({16: low[::-1], 34: high[::-1]}) == figures
+
+
+def test_step_figures_refuse_missing_or_garbled_steps():
+    print("static: refused trim steps")
+    with pytest.raises(pump.BenchError):
+        pump.step_figures({})
+    with pytest.raises(pump.BenchError):
+        pump.step_figures({16: np.full(29, 10e-12)})
+    with pytest.raises(pump.BenchError):
+        pump.step_figures({16: np.concatenate([np.full(29, 10e-12), [np.nan]])})
+    with pytest.raises(pump.BenchError):
+        pump.step_figures({16: np.concatenate([np.full(29, 10e-12), [-1e-12]])})
+    with pytest.raises(pump.BenchError):
+        pump.step_figures({"16": np.full(30, 10e-12)})
