@@ -78,9 +78,9 @@ Nup_on5 up_y icp5b up_d5 vdd pmos_lvt l=21n nfin=1 m=32 $ 1 uA a fin
 
 * Steer the up current
 Nup_gate_p up_gate up vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
-Nup_gate_n up_gate up pcas vss nmos_slvt l=21n nfin=8 $ on level pcas, only 0.27 V of drive, 8 fins for 20 ps
+Nup_gate_n up_gate up pcas vss nmos_slvt l=21n nfin=16 $ on level pcas, 16 fins: with 8 a 30 ps up pulse gave a third of a down pulse's charge at ss
 Nupb_gate_p upb_gate upb vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
-Nupb_gate_n upb_gate upb pcas vss nmos_slvt l=21n nfin=8 $ on level pcas, matches up_gate_n
+Nupb_gate_n upb_gate upb pcas vss nmos_slvt l=21n nfin=16 $ on level pcas, matches up_gate_n
 Nup_steer vcp up_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at code 21, 0.18 V (gmid.csv, pmos_slvt tt 42 nm), 42 nm doubles the cascode gain
 Nup_dummy dummy upb_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ matches up_steer
 

@@ -168,11 +168,11 @@ Each block is one hand-written ngspice subcircuit in `circuits/`, sized from the
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias | vdd vss en pcode5..pcode0 nbias pbias icp_ref vpreset | Beta multiplier with start-up, its matched devices drawn as one-fin copies, a 32 to 1 core pair and degenerated mirrors, so that threshold mismatch moves its currents little. The ring's fixed share on nbias is temperature-flat, a CTAT current less a share of the core's PTAT current. The pump reference is vdd/6 across a resistor of the filter's kind. vpreset comes through one buffer from a 64-tap R-2R ladder over the middle third of vdd, vdd/192 a tap (3.6 mV at 0.7 V) with tap 32 at vdd/2, as pcode selects. |
+| bias | vdd vss en pcode5..pcode0 nbias pbias icp_ref vpreset | Beta multiplier with start-up, its matched devices drawn as one-fin copies, a 32 to 1 core pair and degenerated mirrors, so that threshold mismatch moves its currents little. The ring's fixed share on nbias is temperature-flat, a CTAT current less a share of the core's PTAT current. The pump reference is vdd/3 across a resistor of the filter's kind. vpreset comes through one buffer from a 64-tap R-2R ladder over the middle third of vdd, vdd/192 a tap (3.6 mV at 0.7 V) with tap 32 at vdd/2, as pcode selects. |
 | inbuf | in out vdd vss | Two inverters. One instance buffers the reference and one the divider output, so both detector paths match. |
 | pfd | ref div en up upb dn dnb bbpd vdd vss | Tri-state detector on TSPC flops with a latch, reset of about 45 ps, and an early-late sampler (bbpd high when the divider edge is early). |
-| pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 0.5 µA a code step, replica-held dummy node, up-down balance loop, and a signed trim bleed of 0.25% of Icp a step that always flows. |
-| filter | vcp vctrl preset vpreset vdd vss | C1 39 pF with R1 8.6 kΩ, C2 1 pF, R3 8.6 kΩ with C3 0.46 pF, and preset switches on vcp and on the zero node. |
+| pump | up upb dn dnb vcp icp5..icp0 trim4..trim0 icp_ref vdd vss | Current steering, 1 µA a code step from degenerated one-fin copies, replica-held dummy node, up-down balance loop, and a signed trim bleed that always flows, 0.25% of the coded Icp a step, split from µA cells by a ratio of resistors. |
+| filter | vcp vctrl preset vpreset vdd vss | C1 78 pF with R1 4.3 kΩ, C2 2 pF, R3 4.3 kΩ with C3 0.92 pF, and preset switches on vcp and on the zero node. |
 | ring_vi | vctrl nbias nstarve pstarve vdd vss | A fixed current from nbias, filtered at 8 kHz, plus a degenerated transconductance from vctrl, summed and mirrored to the starving rails, the up rail through its own degenerated mirror from the sum, so Kvco/f stays nearly equal in every band. |
 | ring_stage | inp inn outp outn band3..band0 nstarve pstarve vdd vss | Pseudo-differential starved stage with cross-coupled inverters and a binary bank on each output. |
 | clkbuf, tapbuf | in out vdd vss | Inverter chains. clkbuf drives 20 fF, its first stage 6 one-fin copies so that mismatch moves the quadrature less. One tapbuf drives the divider, three drive dummy loads. |

@@ -38,7 +38,7 @@ Inside the IP the logic drives the analog top level (`circuits/alcmash.sp`) thro
 | Net | From | To | Function |
 |---|---|---|---|
 | band3..band0 | logic | ring | Band bank code, band 0 the lowest frequency |
-| icp5..icp0 | logic | pump | Pump code, 0.5 µA a step |
+| icp5..icp0 | logic | pump | Pump code, 1 µA a step |
 | trim4..trim0 | logic | pump | Trim bleed, sign and magnitude, trim4 high bleeds into vcp |
 | r4..r0 | logic | divider | Divider ratio, 9 to 24 |
 | bias_enable | logic | bias | Bias on |

@@ -174,4 +174,4 @@ The sigma is 5.68% on the down current and 5.16% on the up current at tt, above 
 
 ## The pump reference
 
-The pump's reference current icp_ref is vdd/6 over a resistor, forced by a five-transistor amplifier, so the amplifier's offset over 117 mV reaches Icp directly. Before, its sigma was 46.6% at tt, from the icp_ref diode (25.9% for +20 mV, which is its mismatch against the pump's mirrors) and the amplifier's loads and pair (14 to 21% each). After, it is 16.5% at tt, 13.9% at ss and 17.7% at ff: the diode gives 9.1% and the amplifier 12.4% together. A 40 µA tail with 32 copies a device would halve the amplifier's share, but that version lost the pump bench's operating point at ff (`doc/failures/bias-mismatch-pump-operating-point.md`), and lower density in the same current moved Icp by 2.8% at tt and 10.5% at ss through the loads' drain levels.
+The pump's reference current icp_ref is vdd/6 over a resistor, forced by a five-transistor amplifier, so the amplifier's offset over 117 mV reaches Icp directly. Before, its sigma was 46.6% at tt, from the icp_ref diode (25.9% for +20 mV, which is its mismatch against the pump's mirrors) and the amplifier's loads and pair (14 to 21% each). After, it is 16.5% at tt, 13.9% at ss and 17.7% at ff: the diode gives 9.1% and the amplifier 12.4% together. A 40 µA tail with 32 copies a device would halve the amplifier's share, but that version lost the pump bench's operating point at ff (`doc/failures/bias-mismatch-pump-operating-point.md`), and lower density in the same current moved Icp by 2.8% at tt and 10.5% at ss through the loads' drain levels. The pump reference has since been redrawn, with vdd/3 over the resistor and 256 copies a side in the amplifier, and the pump page gives Icp's spread over the pump bench's seeds.
