@@ -44,6 +44,8 @@ RIPPLE_CYCLES = 2
 STEP = 200e-12
 OPTIONS = ".option chgtol=1e-17"
 LOOSE_OPTIONS = ".option chgtol=1e-16"
+TIGHT_OPTIONS = ".option chgtol=1e-18"
+TIGHT_STEP = 10e-12
 
 
 def say(text):
@@ -255,27 +257,30 @@ write {name}.raw
 
 
 def run(corner, name, deck):
-    """Run a deck; where its step stalls, run it again at the looser charge tolerance.
+    """Run a deck; where its step stalls, run it again at the looser charge tolerance, and then tight with a short step.
 
     At tt seed 2's sweep stalled at 0.01 fC with a 200 ps or a 50 ps step and went through at 0.1 fC. On the
-    no-mismatch sweep at tt, 0.1 fC moved the charges by up to 0.015 fC and the residual by 0.9 ps.
+    no-mismatch sweep at tt, 0.1 fC moved the charges by up to 0.015 fC and the residual by 0.9 ps. With the
+    pump drawn as copies, seed 2 at tt stalled 78 ps after a reference edge at 0.01 and 0.1 fC, with gear, with a
+    20 ps step, and at relaxed reltol, abstol or vntol, and went through at 0.001 fC with a 10 ps step.
     """
     folder = corner.folder / "static"
-    try:
-        return blocks.simulate(folder, name, deck)
-    except blocks.StalledStep as stall:
-        kept = folder / f"{name}_stalled.log"
-        (folder / f"{name}.log").replace(kept)
-        say(f"{name}: the step stalled at {stall.moment * 1e9:.4f} ns, log kept as {kept.name}; running again at {LOOSE_OPTIONS}")
-        looser = deck.replace(f"\n{OPTIONS}\n", f"\n{LOOSE_OPTIONS}\n")
-        if looser == deck:
-            raise BenchError(f"{name}: the deck does not hold {OPTIONS!r} to loosen") from None
+    tries = [("", deck), (LOOSE_OPTIONS, deck.replace(f"\n{OPTIONS}\n", f"\n{LOOSE_OPTIONS}\n")),
+             (f"{TIGHT_OPTIONS} and a {TIGHT_STEP * 1e12:.0f} ps step",
+              deck.replace(f"\n{OPTIONS}\n", f"\n{TIGHT_OPTIONS}\n").replace(f" 0 {STEP}\n", f" 0 {TIGHT_STEP}\n"))]
+    for index, (label, text) in enumerate(tries):
+        if index and text == deck:
+            raise BenchError(f"{name}: the deck does not hold {OPTIONS!r} and a {STEP:g} s step to change")
         try:
-            return blocks.simulate(folder, name, looser)
+            return blocks.simulate(folder, name, text)
+        except blocks.StalledStep as stall:
+            if index == len(tries) - 1:
+                raise BenchError(str(stall)) from None
+            kept = folder / f"{name}_stalled{index + 1}.log"
+            (folder / f"{name}.log").replace(kept)
+            say(f"{name}: the step stalled at {stall.moment * 1e9:.4f} ns, log kept as {kept.name}; running again at {tries[index + 1][0]}")
         except blocks.BlockError as error:
             raise BenchError(str(error)) from None
-    except blocks.BlockError as error:
-        raise BenchError(str(error)) from None
 
 
 def code_currents(states, quiet):

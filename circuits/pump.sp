@@ -137,36 +137,36 @@ Creplica replica vss {0.5p*cap_scale} $ dominant pole of the balance loop, which
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
 Nbal_ptail bal_ptail icp_ref bal_ptail_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA, so the loop can move dnbias's 8 uA by half where the units leave saturation
 Rbal_ptail vdd bal_ptail_source {25k*res_scale} $ 0.1 V
-Nbal_pa bal_pmirror replica bal_ptail vdd pmos_slvt l=42n nfin=8 $ 0.25 uA/fin, 0.175 V (gmid.csv, pmos_slvt tt 42 nm)
-Nbal_pb dnbias vcp bal_ptail vdd pmos_slvt l=42n nfin=8 $ matches bal_pa
-Nbal_pload_a bal_pmirror bal_pmirror vss vss nmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
-Nbal_pload_b dnbias bal_pmirror vss vss nmos_lvt l=42n nfin=4 $ matches bal_pload_a
+Nbal_pa bal_pmirror replica bal_ptail vdd pmos_slvt l=42n nfin=1 m=64 $ 31 nA/fin, gm/ID 35 (gmid.csv, pmos_slvt tt 42 nm), 64 copies: one draw of 20 mV left the replica 27 mV off vcp
+Nbal_pb dnbias vcp bal_ptail vdd pmos_slvt l=42n nfin=1 m=64 $ matches bal_pa
+Nbal_pload_a bal_pmirror bal_pmirror vss vss nmos_lvt l=42n nfin=1 m=64 $ 31 nA/fin diode, 64 copies
+Nbal_pload_b dnbias bal_pmirror vss vss nmos_lvt l=42n nfin=1 m=64 $ matches bal_pload_a
 Nbal_ntail bal_ntail mid bal_ntail_source vss nmos_lvt l=42n nfin=1 m=256 $ 4 uA from mid, as bal_ptail
 Rbal_ntail bal_ntail_source vss {25k*res_scale} $ 0.1 V
-Nbal_na bal_nleft replica bal_ntail vss nmos_slvt l=42n nfin=8 $ 0.25 uA/fin, 0.15 V (gmid.csv, nmos_slvt tt 42 nm)
-Nbal_nb bal_nright vcp bal_ntail vss nmos_slvt l=42n nfin=8 $ matches bal_na
-Nbal_nload_a bal_nleft bal_nleft vdd vdd pmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
-Nbal_nload_b bal_nright bal_nright vdd vdd pmos_lvt l=42n nfin=4 $ matches bal_nload_a
-Nbal_nout_a dnbias bal_nleft vdd vdd pmos_lvt l=42n nfin=4 $ sources the replica side into dnbias
-Nbal_nout_b bal_nfold_top bal_nright vdd vdd pmos_lvt l=42n nfin=4 $ folds the vcp side down
+Nbal_na bal_nleft replica bal_ntail vss nmos_slvt l=42n nfin=1 m=64 $ 31 nA/fin, gm/ID 36 (gmid.csv, nmos_slvt tt 42 nm), 64 copies
+Nbal_nb bal_nright vcp bal_ntail vss nmos_slvt l=42n nfin=1 m=64 $ matches bal_na
+Nbal_nload_a bal_nleft bal_nleft vdd vdd pmos_lvt l=42n nfin=1 m=64 $ 31 nA/fin diode, 64 copies
+Nbal_nload_b bal_nright bal_nright vdd vdd pmos_lvt l=42n nfin=1 m=64 $ matches bal_nload_a
+Nbal_nout_a dnbias bal_nleft vdd vdd pmos_lvt l=42n nfin=1 m=64 $ sources the replica side into dnbias
+Nbal_nout_b bal_nfold_top bal_nright vdd vdd pmos_lvt l=42n nfin=1 m=64 $ folds the vcp side down
 Rbal_nfold bal_nfold_top bal_nfold {40k*res_scale} $ 80 mV lifts nout_b's drain to the dnbias level that nout_a sees, which took 10 mV off the loop's offset at ss
-Nbal_nfold bal_nfold bal_nfold vss vss nmos_lvt l=42n nfin=4 $ 0.5 uA/fin diode
-Nbal_nsink dnbias bal_nfold vss vss nmos_lvt l=42n nfin=4 $ sinks the vcp side from dnbias
+Nbal_nfold bal_nfold bal_nfold vss vss nmos_lvt l=42n nfin=1 m=64 $ 31 nA/fin diode, 64 copies
+Nbal_nsink dnbias bal_nfold vss vss nmos_lvt l=42n nfin=1 m=64 $ sinks the vcp side from dnbias
 
 * Follow vcp on the dummy with two 5T amplifiers
 * Both halves share the dummy, so each one drives it where its pair has headroom and floats where it starves.
 Nfollow_ptail follow_ptail icp_ref follow_ptail_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
 Rfollow_ptail vdd follow_ptail_source {50k*res_scale} $ 0.1 V
-Nfollow_pa follow_pmirror vcp follow_ptail vdd pmos_slvt l=42n nfin=4 $ 0.25 uA/fin, 0.175 V (gmid.csv, pmos_slvt tt 42 nm), works for vcp low
-Nfollow_pb dummy dummy follow_ptail vdd pmos_slvt l=42n nfin=4 $ matches follow_pa
-Nfollow_pload_a follow_pmirror follow_pmirror vss vss nmos_lvt l=42n nfin=2 $ 0.5 uA/fin diode
-Nfollow_pload_b dummy follow_pmirror vss vss nmos_lvt l=42n nfin=2 $ matches follow_pload_a
+Nfollow_pa follow_pmirror vcp follow_ptail vdd pmos_slvt l=42n nfin=1 m=32 $ 31 nA/fin, gm/ID 35 (gmid.csv, pmos_slvt tt 42 nm), works for vcp low, 32 copies
+Nfollow_pb dummy dummy follow_ptail vdd pmos_slvt l=42n nfin=1 m=32 $ matches follow_pa
+Nfollow_pload_a follow_pmirror follow_pmirror vss vss nmos_lvt l=42n nfin=1 m=32 $ 31 nA/fin diode, 32 copies
+Nfollow_pload_b dummy follow_pmirror vss vss nmos_lvt l=42n nfin=1 m=32 $ matches follow_pload_a
 Nfollow_ntail follow_ntail mid follow_ntail_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 uA from mid
 Rfollow_ntail follow_ntail_source vss {50k*res_scale} $ 0.1 V
-Nfollow_na follow_nmirror vcp follow_ntail vss nmos_slvt l=42n nfin=4 $ 0.25 uA/fin, 0.15 V (gmid.csv, nmos_slvt tt 42 nm), works for vcp high
-Nfollow_nb dummy dummy follow_ntail vss nmos_slvt l=42n nfin=4 $ matches follow_na
-Nfollow_nload_a follow_nmirror follow_nmirror vdd vdd pmos_lvt l=42n nfin=2 $ 0.5 uA/fin diode
-Nfollow_nload_b dummy follow_nmirror vdd vdd pmos_lvt l=42n nfin=2 $ matches follow_nload_a
+Nfollow_na follow_nmirror vcp follow_ntail vss nmos_slvt l=42n nfin=1 m=32 $ 31 nA/fin, gm/ID 36 (gmid.csv, nmos_slvt tt 42 nm), works for vcp high, 32 copies
+Nfollow_nb dummy dummy follow_ntail vss nmos_slvt l=42n nfin=1 m=32 $ matches follow_na
+Nfollow_nload_a follow_nmirror follow_nmirror vdd vdd pmos_lvt l=42n nfin=1 m=32 $ 31 nA/fin diode, 32 copies
+Nfollow_nload_b dummy follow_nmirror vdd vdd pmos_lvt l=42n nfin=1 m=32 $ matches follow_nload_a
 Cdummy dummy vss {2p*cap_scale} $ a lone 2 ns pulse moves the dummy by 16 mV
 
 * Bias the trim cells

@@ -268,3 +268,41 @@ def test_step_figures_refuse_missing_or_garbled_steps():
         pump.step_figures({16: np.concatenate([np.full(29, 10e-12), [-1e-12]])})
     with pytest.raises(pump.BenchError):
         pump.step_figures({"16": np.full(30, 10e-12)})
+
+
+def test_a_stalled_sweep_runs_loose_and_then_tight_with_a_short_step(tmp_path, monkeypatch):
+    print("static: stalled sweeps run again loose, then tight with a 10 ps step")
+    corner = pump.blocks.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, VDD, 25)
+    decks = []
+
+    def fake(folder, name, deck):
+        decks.append(deck)
+        (folder / f"{name}.log").parent.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text("log")
+        if len(decks) < 3:
+            raise pump.blocks.StalledStep("Timestep too small", 6.08e-9)
+        return "log", 1.0
+
+    monkeypatch.setattr(pump.blocks, "simulate", fake)
+    deck = f"* sweep\n{pump.OPTIONS}\ntran 1p 3.775000e-08 0 {pump.STEP}\n.end\n"
+    assert pump.run(corner, "sweep_s2", deck) == ("log", 1.0)
+    assert decks[0] == deck
+    assert ".option chgtol=1e-16\n" in decks[1] and f" 0 {pump.STEP}\n" in decks[1]
+    assert ".option chgtol=1e-18\n" in decks[2] and " 0 1e-11\n" in decks[2]
+    assert (tmp_path / "static" / "sweep_s2_stalled1.log").exists() and (tmp_path / "static" / "sweep_s2_stalled2.log").exists()
+
+
+def test_a_sweep_that_stalls_every_time_or_cannot_be_loosened_fails(tmp_path, monkeypatch):
+    print("static: refused stalled sweeps")
+    corner = pump.blocks.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, VDD, 25)
+
+    def stalled(folder, name, deck):
+        (folder / f"{name}.log").parent.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text("log")
+        raise pump.blocks.StalledStep("Timestep too small", 6.08e-9)
+
+    monkeypatch.setattr(pump.blocks, "simulate", stalled)
+    with pytest.raises(pump.BenchError):
+        pump.run(corner, "sweep_s2", f"* sweep\n{pump.OPTIONS}\ntran 1p 3.775000e-08 0 {pump.STEP}\n.end\n")
+    with pytest.raises(pump.BenchError):
+        pump.run(corner, "sweep_s2", "* sweep\ntran 1p 3.775000e-08 0 2e-10\n.end\n")
