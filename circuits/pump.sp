@@ -131,7 +131,7 @@ Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=8 $ steering dens
 Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
 Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=128 $ two down units
 Rrep_dn rep_dn_source vss {50k*res_scale} $ 0.1 V
-Creplica replica vss {0.5p*cap_scale} $ dominant pole of the balance loop, which with two units on dnbias rang against dnbias without it
+Creplica replica vss {0.1p*cap_scale} $ dominant pole of the balance loop, which with two units on dnbias rang against dnbias without it; 0.5 pF left it 25% off after the 0.18 V step of pump_block at ss
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
