@@ -37,7 +37,7 @@ Cwire_trim3b trim3b vss {cwire}
 Cwire_trim4b trim4b vss {cwire}
 
 * Mirror icp_ref into the bias branches
-* Every copy of icp_ref is one-fin copies at 62.5 nA a fin with 0.1 V across its source resistor, like the
+* Every copy of icp_ref is one-fin copies at 15.6 nA a fin with 0.1 V across its source resistor, like the
 * reference's own diode, so that a ratio of copies and of resistors sets each current.
 Nmid_feed mid icp_ref mid_feed_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA
 Rmid_feed vdd mid_feed_source {25k*res_scale} $ 0.1 V, as the reference's diode
@@ -55,10 +55,10 @@ Cncas ncas vss {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a
 Cpcas pcas vdd {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 
 * Switch the up units by code
-* A unit is 16 one-fin copies of icp_ref's device with 0.1 V of degeneration, 1 uA. The switch sits at the drain,
+* A unit is 64 one-fin copies of icp_ref's device with 0.1 V of degeneration, 1 uA. The switch sits at the drain,
 * so its drop does not move the unit's current.
-Nup_unit0 up_d0 icp_ref up_s0 vdd pmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 34 (gmid.csv, pmos_lvt tt 42 nm)
-Rup0 vdd up_s0 {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 34 to 7.5
+Nup_unit0 up_d0 icp_ref up_s0 vdd pmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 37 (gmid.csv, pmos_lvt tt 42 nm)
+Rup0 vdd up_s0 {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 37 to 7.9
 Nup_on0 up_y icp0b up_d0 vdd pmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
 Nup_unit1 up_d1 icp_ref up_s1 vdd pmos_lvt l=42n nfin=1 m=128 $ 2 units
 Rup1 vdd up_s1 {50k*res_scale} $ 0.1 V
@@ -95,7 +95,7 @@ Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ matches dn_stee
 * Switch the down units by code
 Ndn_on0 dn_x icp0 dn_d0 vss nmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
 Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm)
-Rdn0 dn_s0 vss {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 37 to 7.5
+Rdn0 dn_s0 vss {100k*res_scale} $ 0.1 V takes the unit's gm/ID from 37 to 7.9
 Ndn_on1 dn_x icp1 dn_d1 vss nmos_lvt l=21n nfin=1 m=2 $ 1 uA a fin
 Ndn_unit1 dn_d1 dnbias dn_s1 vss nmos_lvt l=42n nfin=1 m=128 $ 2 units
 Rdn1 dn_s1 vss {50k*res_scale} $ 0.1 V
@@ -121,8 +121,8 @@ Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $
 Rdn_master dn_master_source vss {50k*res_scale} $ 0.1 V
 
 * Replicate two up and two down units
-* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 32 copies a
-* side: with the arrays it leaves the down current within 3.4% of the up current (sigma), 1.7% of Icp.
+* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 128 copies a
+* side, two units, against the arrays' 1344 copies at code 21.
 Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=128 $ two up units
 Rrep_up vdd rep_up_source {50k*res_scale} $ 0.1 V
 Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=2 $ copies the code switches
@@ -135,7 +135,7 @@ Creplica replica vss {0.1p*cap_scale} $ dominant pole of the balance loop, which
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
-Nbal_ptail bal_ptail icp_ref bal_ptail_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA, so the loop can move dnbias's 8 uA by half where the units leave saturation
+Nbal_ptail bal_ptail icp_ref bal_ptail_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA, twice dnbias's own 2 uA, so the loop can move it far where the units leave saturation
 Rbal_ptail vdd bal_ptail_source {25k*res_scale} $ 0.1 V
 Nbal_pa bal_pmirror replica bal_ptail vdd pmos_slvt l=42n nfin=1 m=64 $ 31 nA/fin, gm/ID 35 (gmid.csv, pmos_slvt tt 42 nm), 64 copies: one draw of 20 mV left the replica 27 mV off vcp
 Nbal_pb dnbias vcp bal_ptail vdd pmos_slvt l=42n nfin=1 m=64 $ matches bal_pa

@@ -1,6 +1,35 @@
 # Static phase error, trim and reference spur
 
-The pump bench (`benches/pump.py`, bench `pump`) runs at every corner. It finds the lock point of 4.0 GHz the way the logic calibrates the loop, and then measures the detector, pump and filter on transistors around that lock point: once with no mismatch and once for each of 16 seeds. From these runs it emulates the trim search of `rtl/cp_trim.sv` and gives the static phase error that is left after the trim, the trim's slope, the spread of Icp and the reference spur. Every figure on this page is from the schematic (transistor simulation, no layout).
+The pump bench (`benches/pump.py`, bench `pump`) runs at every corner and measures every seed there. It finds the lock point of 4.0 GHz the way the logic calibrates the loop, and then measures the detector, pump and filter on transistors around that lock point: once with no mismatch and once for each of 16 seeds. From these runs it emulates the trim search of `rtl/cp_trim.sv` and gives the static phase error that is left after the trim, the trim's slope, the spread of Icp and the reference spur. Every figure on this page is from the schematic (transistor simulation, no layout).
+
+## The pump
+
+The pump steers a coded current between vcp and a dummy node that two 5T followers hold at vcp. Icp is 1 µA times the 6-bit code, about 21 µA at the code that calibration keeps at tt, and it follows icp_ref, which the bias block makes by forcing vdd/3 across a resistor of the filter's kind. Every device that sets Icp is drawn as one-fin copies (`nfin=1 m=M`), which the mismatch bench gives one draw of 20 mV over the root of M, with a source resistor that takes its effective gm/ID to about 8.
+
+| Part | Drawn as | Why |
+|---|---|---|
+| reference amplifier (bias block) | pair and loads of 256 copies a side, 20 µA tail, vdd/3 over 14.58 kΩ | the pair's offset over vdd/3 moves Icp, 0.8% (sigma) |
+| icp_ref diode (bias block) | 1024 copies at 15.6 nA a fin, 0.1 V across 6.25 kΩ | every copy of icp_ref in the pump repeats this density and drop, so ratios of copies and resistors set the currents |
+| up and down units | 64 copies a unit, 0.1 V of degeneration, the code switch at the drain | a unit's draw over the degeneration moves Icp little, and the switch's drop does not move it at all |
+| replica | two up and two down units, 128 copies a side | the balance loop copies the replica's up-down ratio onto the whole down array |
+| balance loop and dummy followers | pairs, loads and mirrors of 32 to 64 copies | one draw on an 8-fin pair left the replica 27 mV off vcp |
+| steering devices and cascodes | 128, 16 and 8 copies | one draw of 20 mV on a steering device moved the units' drain level and Icp by 4% |
+| up steering gate driver | 16 fins | with 8, a 30 ps up pulse gave a third of a down pulse's charge at ss |
+
+dnbias, the down units' gate, is a diode of two units fed from icp_ref, and the balance loop adds or takes current there until the replica node sits at vcp. With only two units on it, the loop's current moves dnbias far enough to hold the replica near the rails, where the units leave saturation. A 0.1 pF capacitor on the replica node is the loop's dominant pole.
+
+### The trim
+
+The trim is a signed bleed into vcp that flows all the time and bypasses the steering, ±15 steps (trim4 is the sign, trim3 to trim0 the magnitude). A step is 0.25% of the coded Icp, 10 ps of static error in the 4 ns reference period, whatever the pump code.
+
+| Part | What it does |
+|---|---|
+| trim cells | one pmos and one nmos cell a magnitude bit, 1, 2, 4 and 8 µA, 128 one-fin copies a µA at 7.8 nA a fin with 0.1 V of degeneration, biased from icp_ref through trim_n and trim_p |
+| routing | every cell always runs. Its bit sends it to a sum node or else to the park node, and the sign sends the pmos sum (trim4 high) or the nmos sum (trim4 low) to the split node and the other to the park node |
+| split | the split node meets the park node through 2.95 kΩ and vcp through a conductance that the pump code switches in, code/1 MΩ, so vcp gets code/(code + 339) of the cells' current: a ratio of resistors that grows with the code as Icp does |
+| park follower | a 5T follower with a 40 µA tail holds the park node at vcp, so the park node carries only the bleed and the pmos-nmos difference |
+
+Since the cells are µA cells of many copies and the share is a resistor ratio, no cell runs in a single weak-inversion fin and no long series stack is needed. The bleed's step follows the pump code through the switched conductance and icp_ref through the cells. The pump has 145 transistors, against 130 before the redraw.
 
 ## What each run holds
 
@@ -9,6 +38,7 @@ The pump bench (`benches/pump.py`, bench `pump`) runs at every corner. It finds 
 | ring runs of `benches/blocks.py` | bias, ring with its converter and bank, tap buffer load | band (band search at N = 16), pump code (gain counts), lock voltage and Kvco |
 | `nodes` | bias, both input buffers, detector, pump, filter | node voltages at the lock point, as nodesets for the runs below |
 | `sweep_nominal`, `sweep_s1` to `sweep_s16` | the same, with seeds 1 to 16 giving every transistor its own threshold offset | charge, sampler decision and trim bleed (below) |
+| `sweep_nominal_c16`, `sweep_nominal_c34` | the same with no mismatch, at pump codes 16 and 34 (a code that the corner calibrates to reuses its own sweep) | the trim's steps at those codes |
 | `ripple_nominal`, `ripple_sN` | the same, at the settled trim code and residual of the no-mismatch case and of the worst seed | vctrl's ripple at fref and the spur |
 
 The lock point needs the ring, so the bench's cell list must hold the ring's cells (ring_stage, ring_vi, clkbuf, tapbuf, div23_tspc, div23, retime) as well as bias, inbuf, pfd, pump and filter, and the bench stops with a message naming any that are missing. Where 4.0 GHz lies between the two preset taps next to vpreset, the parabola through the ring's frequencies at vpreset and those two taps, which the band search and the gain counts run anyway, gives the lock voltage and Kvco. Elsewhere the band's five-point curve does, at the cost of four more ring runs. At all three corners the taps held 4.0 GHz.
@@ -31,7 +61,7 @@ One transient of nine reference cycles. In each cycle the divided edge lies a se
 
 The bleed of any code from −15 to 15 is code 0's plus the steps of its bits, since each bit switches its own units into a common node. The loop locks at the offset where the pulse charge carries off what the bleed and the filter's leak bring in over a period, found on the measured charge curve (straight between measured offsets and along its last two points beyond them). The sampler's threshold lies midway between the last early and the first late offset. From code 0, the search steps down while the static error lies below the threshold and up while it lies above, and stops at the code where the sign turns, as `cp_trim` does. A search that reaches code 15 or −15 still wanting to go on stops there, since `cp_trim` holds its end code and flags the failure. The residual at the code where the search stops is that seed's static error.
 
-A seed whose charge does not rise with the offset or whose sampler does not turn once from early to late gives no static error. The bench stops at the first such seed, names it and fails without printing `static_error_ps`, so the row reads as not measured. It stops there rather than running the rest to keep a failing corner's cost in CI down. A run whose step stalls at 0.01 fC runs again at 0.1 fC, which moved the charges of the no-mismatch sweep at tt by up to 0.015 fC and its residual by 0.9 ps.
+A seed whose charge does not rise with the offset or whose sampler does not turn once from early to late gives no static error. The bench stops at the first such seed, names it and fails without printing `static_error_ps`, so the row reads as not measured. It stops there rather than running the rest to keep a failing corner's cost in CI down. A run whose step stalls at 0.01 fC runs again at 0.1 fC, which moved the charges of the no-mismatch sweep at tt by up to 0.015 fC and its residual by 0.9 ps, and a run that stalls again runs a third time at 0.001 fC with a 10 ps step. In a version of the redrawn pump before its last change, seed 2 at tt stalled 78 ps after a reference edge at 0.01 and 0.1 fC, also with gear integration, with a 20 ps step, or with relaxed reltol, abstol or vntol, and went through the third time. That stall needed the offsets of both the input buffers and the detector: with either block left without mismatch it went through at 0.01 fC. On this version no sweep stalled at any corner.
 
 Icp is the mean of the pulse charge's slopes over the offsets of 10 ps and more on either side, the gain that the loop sees around lock.
 
@@ -46,6 +76,7 @@ Icp is the mean of the pulse charge's slopes over the offsets of 10 ps and more 
 | `untrimmed_worst_ps` | largest static error at code 0 over the seeds |
 | `trim_slope_least_ps`, `trim_slope_most_ps` | smallest and largest change of static error between adjacent codes from −15 to 15, over all cases |
 | `icp_mean_ua`, `icp_sigma_pct` | Icp over the seeds, and its standard deviation as a share of the mean |
+| `trim_steps_code16_least_ps`, `trim_steps_code16_most_ps`, `trim_steps_code34_least_ps`, `trim_steps_code34_most_ps` | smallest and largest change of static error between adjacent trim codes with no mismatch at pump codes 16 and 34 (figures, not rows) |
 | `ref_spur_nominal_dbc`, `ref_spur_worst_seed_dbc`, `ref_spur_dbc` | spur from the ripple of each case, and the larger |
 | `lock_voltage_v`, `kvco_ghz_per_v`, `pump_code` | the lock point the runs use |
 
@@ -53,37 +84,69 @@ The spur is narrowband FM at fref: 20 log10(Kvco V1 / (2 fref)), where V1 is the
 
 ## Results
 
-The pump's own checks (matching over vcp, trim sign, bias start-up) are not in this bench. They run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down mirror's largest unit group one fin short) fails on pump_matching: 3.03% at tt, 3.87% at ss and 2.98% at ff against 2% (schematic, `signoff sim` of the deck with the patch applied to a copy of the tree).
+The pump's own checks (matching over vcp, trim sign, bias start-up) are not in this bench. They run in the deck `benches/pump.sp` as bench `pump_block`. All figures below are from the schematic, from `signoff sim` of one bench at one corner on this version (the pump_block runs at tt and ss on a copy of the tree that differs from it only in a comment).
 
-The figures below are from `signoff sim` of the pump bench, one corner at a time (schematic). The tt and ff columns are from runs made before a search that runs out was read at its end code and before the bias block was drawn as copies. In the clean-clone run, on the circuits of this version, the bench stops at tt and ff at seed 2, whose pump gives no charge curve, so it prints no static error there. The ss run is that of the clean-clone run named in the README's results, on the circuits of this version.
+| pump_block figure | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 32 (µA) | 29.59 | 22.98 | 40.17 |
+| pump_matching, largest up-down mismatch over vcp (%, at most 2) | 1.13 | 3.27, missed | 1.01 |
+| trim step at code 32, mean and range (nA) | 80.4, 78.1 to 81.7 | 69.1, 66.4 to 75.5 | 105.9, 101.9 to 107.4 |
+| trim step as a share of Icp (%) | 0.272 | 0.301 | 0.264 |
+| pump_trim_sign, bias_start | 0, 0 | 0, 0 | 0, 0 |
+
+The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching 4.78% at tt, against 2%. The runs at ss and ff are given in the list of open items below where they did not finish before this version was written. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
+
+The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, pump code | 13, 21 | 12, 34 | 11, 16 |
-| lock voltage (V), Kvco (GHz/V) | 0.314, 3.74 | 0.333, 2.52 | 0.374, 4.56 |
-| no mismatch: untrimmed static error (ps) | −1.06 | 6.79 | −6.06 |
-| no mismatch: residual after trim (ps) | 8.29 | −0.48 | 6.24 |
-| no mismatch: trim steps (ps a code) | 8.67 to 13.87 | 6.72 to 11.24 | 10.89 to 17.03 |
-| seeds with no charge curve | 14 | none | 2, 9, 12, 14 |
-| seeds whose trim runs out | 5 | 2 and 5 | 5 |
-| static error, worst of the seeds that give one (ps) | −46.6 | −43.85 (seed 2, trim run out) | −129.2 |
-| trim steps over all cases (ps a code) | 0.32 to 222.5 | 0.013 to 95.0 | 0.15 to 299.9 |
-| Icp over the seeds, mean and sigma | 16.9 µA, 44.3% | 16.7 µA, 48.3% | 19.4 µA, 53.1% |
-| spur, no mismatch and worst seed (dBc) | −83.1, −66.4 | −92.2, −84.8 | −73.6, −61.7 |
+| band, pump code | 11, 21 | 13, 27 | 7, 20 |
+| lock voltage (V), Kvco (GHz/V) | 0.373, 3.67 | 0.380, 3.27 | 0.349, 3.82 |
+| no mismatch: untrimmed static error, code, residual (ps) | 3.25, 1, −5.47 | 6.54, 1, −4.58 | 0.80, 1, −7.74 |
+| seeds with no charge curve, trim searches that run out | none, none | none, none | none, none |
+| untrimmed static error, worst seed (ps) | 10.74 | 13.57 | −7.28 |
+| static_error_ps, worst residual after trim (ps, at most 20) | 10.22 | 16.30 | 8.85 |
+| trim_slope_least_ps (at least 8) | 7.85, missed | 8.92 | 7.90, missed |
+| trim_slope_most_ps (at most 12) | 12.90, missed | 16.55, missed | 13.03, missed |
+| cases with a step under 8 ps, over 12 ps (of 17) | 1, 9 | 0, 17 | 1, 5 |
+| no mismatch, pump code 16: trim steps (ps a code) | 8.45 to 11.54 | 10.03 to 13.58 | 8.35 to 11.16 |
+| no mismatch, pump code 34: trim steps (ps a code) | 9.52 to 12.38 | 9.96 to 14.02 | 8.93 to 11.73 |
+| Icp over the seeds, mean and sigma (icp_sigma, at most 3.5%) | 19.73 µA, 2.35% | 19.59 µA, 2.63% | 25.41 µA, 2.03% |
+| spur, no mismatch and worst seed (dBc) | −99.4, −83.9 | −105.2, −87.9 | −82.9, −81.6 |
 
-The sampler turns within 0.1 ps of a zero offset in every case but seed 2 at ss (−4.0 ps), so its threshold is not what limits the trim. What does is the spread of the pump itself. The unit current sources are single fins near gm/ID 23, and the balance loop copies a single-fin replica's error onto the whole down array, so with 20 mV a device Icp spreads by 43 to 53%, a seed's up and down slopes differ by up to a factor of six, and the untrimmed static error reaches ±135 ps, near the ±150 ps that 15 codes of about 10 ps reach. The trim's units are single 40 nA fins in weak inversion, so its steps spread from under 1 ps to over 200 ps a code, and the code where the search stops can sit a whole large step from the threshold. The pump's mirrors need fewer, larger devices at a lower gm/ID, which is not done yet. The reference spur stays below −60 dBc in every case.
+Every seed gives a charge curve and a sampler turn at every corner, no trim search runs out, and the static error after the trim is within 20 ps everywhere. The sampler turns within 0.1 ps of a zero offset in every case but seed 2 at ss (−4.0 ps). Icp's sigma is 2.0 to 2.6%. The bleed step follows the pump code: with no mismatch it moves the static error by 8.3 to 14.0 ps a code at codes 16 and 34, against 6.7 to 17.0 ps before.
+
+## What is not met
+
+The trim slope rows are missed at every corner. The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 30% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.025 against 0.019 fC/ps). And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), since at 125 °C the units' 0.125 V of drain under their 0.1 V of degeneration leaves them just out of saturation and Icp falls 9% while the trim cells keep their current; and Icp measured from the charge curve is a further 8% below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C.
+
+pump_matching is missed at ss, 3.27%, at the first of the deck's vcp levels, 0.15 V, where the down side has 0.15 V for its degeneration, unit and steering device, so even the operating point is 2.7% off (see the failure note on the balance loop).
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| units at 62.5 nA a fin, one-draw steering, replica of 32 copies (operating points, 16 seeds) | Icp sigma 3.56% | | |
+| the same with the steering as copies and 15.6 nA a fin (operating points) | Icp sigma 2.27% | | |
+| dnbias of eight units, no replica capacitor (pump bench, no mismatch) | steps 9.19 to 11.05 ps, pump_matching 2.79% | steps 6.83 to 14.53 ps | steps 8.32 to 10.31 ps |
+| 75 mV of degeneration, dnbias of two units | no-mismatch sweep rang | | |
+| dnbias of two units, 0.5 pF on the replica (pump bench, 16 seeds) | slopes 7.81 to 14.28 ps, sigma 2.38%, static error 10.16 ps | up and down slopes 24 and 17 µA | one step of 7.43 ps |
+| the same with the up steering's gate driver at 16 fins and the balance amplifiers as copies (pump bench, 16 seeds) | slopes 7.86 to 12.85 ps; pump_matching 14.1% | slopes 8.89 to 18.19 ps; pump_matching 25.3% | slopes 7.39 to 12.82 ps |
+| this version, 0.1 pF on the replica | slopes 7.85 to 12.90 ps; pump_matching 1.13% | slopes 8.92 to 16.55 ps; pump_matching 3.27% | slopes 7.90 to 13.03 ps; pump_matching 1.01% |
+
+What would close them: less degeneration on the up and down units at ss (75 mV fits the headroom, but with two units on dnbias it made the balance loop ring, so the loop needs a compensation that does not slow it), and a charge curve that is as steep near zero as beyond it, which is the steering's turn-on for reset-width pulses.
 
 ## Cost
 
-The seconds of each part, from the same runs, with five to eight other ngspice runs (at ss, the rest of CI) sharing the eight cores (the same no-mismatch sweep at tt took 16.9 s in one run and 25.8 s in another).
+The seconds of each part, from the same runs, with two other pump benches and up to three other helpers' ngspice runs sharing the machine.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| ring runs for the lock point (s) | 34 | 32 | 43 |
-| 17 sweeps (s) | 656 | 600 | 602 |
-| 2 ripple runs (s) | 52 | 84 | 64 |
+| ring runs for the lock point (s) | 50 | 52 | 69 |
+| 17 sweeps (s) | 445 | 398 | 525 |
+| 2 sweeps at codes 16 and 34 (s) | 47 | 51 | 55 |
+| 2 ripple runs (s) | 37 | 36 | 42 |
+| bench CPU, ngspice wall time and the bench's own process (s) | 580 | 539 | 692 |
 
-Each sweep is nine cycles, the fewest that read all nine trim states, and its 1,900 or so time points cost 10 to 20 ms each, most of it in the devices' evaluation. A corner that stops at a seed with no charge curve costs less, since the seeds after it and the ripple runs do not run.
+A sweep of the redrawn pump deck took 18 to 35 s (no mismatch at tt, 23 s, timed before the redraw was kept), against about 35 s before, so the bench with its two added sweeps costs about 9 to 12 CPU-minutes a corner, as before. A sweep that stalls twice costs about 57 s more.
 
 ## Limits of the method
 
@@ -91,5 +154,5 @@ Each sweep is nine cycles, the fewest that read all nine trim states, and its 1,
 |---|---|
 | one cycle an offset, with the offset changing each cycle | the pump's slow nodes carry a little of the last cycle into the next |
 | the sampler's threshold to within half the spacing of the offsets about it | 2 ps near zero, 3 to 4 ps beyond 2 ps |
-| bits added to give each code's bleed | at tt, seed 1, before the trim switches became rvt, a DC sweep of every code gave the same pump current within 9 nA at code −14 and within 6 nA at every other code, where a code is 30 to 60 nA |
+| bits added to give each code's bleed | the pump_block deck's DC sweep of every code at code 32 gives steps within 3% of their mean at tt and ff and within 9% at ss, from the resistor-split trim with no mismatch |
 | static errors beyond ±40 ps | along the line through the last two measured offsets |
