@@ -94,7 +94,7 @@ The pump's own checks (matching over vcp, trim sign, bias start-up) are not in t
 | trim step as a share of Icp (%) | 0.272 | 0.301 | 0.264 |
 | pump_trim_sign, bias_start | 0, 0 | 0, 0 | 0, 0 |
 
-The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching 4.78% at tt, against 2%. The runs at ss and ff are given in the list of open items below where they did not finish before this version was written. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
+The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching 4.78% at tt, 7.01% at ss and 3.79% at ff, against 2%. At ss the tree without the fault misses the row too (3.27%), so there the fault's failure tells nothing on its own. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
 
 The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 
@@ -115,6 +115,8 @@ The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 | spur, no mismatch and worst seed (dBc) | −99.4, −83.9 | −105.2, −87.9 | −82.9, −81.6 |
 
 Every seed gives a charge curve and a sampler turn at every corner, no trim search runs out, and the static error after the trim is within 20 ps everywhere. The sampler turns within 0.1 ps of a zero offset in every case but seed 2 at ss (−4.0 ps). Icp's sigma is 2.0 to 2.6%. The bleed step follows the pump code: with no mismatch it moves the static error by 8.3 to 14.0 ps a code at codes 16 and 34, against 6.7 to 17.0 ps before.
+
+With the wiring doubled, `signoff sim signoff/alcmash.toml pump --corner ss --at cwire=3e-16` on this version locked in band 14 at pump code 25 and 0.288 V, measured every seed, and gave a static error of 8.59 ps, trim steps of 8.93 to 17.14 ps, Icp's sigma 3.45% and a spur of −95.7 dBc. The sweeps of seeds 6 and 13 stalled about 18.3 ns in at 0.01 and at 0.1 fC and went through the third time, at 0.001 fC with a 10 ps step, where before the redraw seed 6 stopped the bench.
 
 ## What is not met
 
