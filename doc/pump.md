@@ -138,7 +138,7 @@ What would close them: less degeneration on the up and down units at ss (75 mV f
 
 ## Cost
 
-The seconds of each part, from the same runs, with two other pump benches and up to three other helpers' ngspice runs sharing the machine.
+The seconds of each part, from the same runs, with two other pump benches and up to three other ngspice runs sharing the machine.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
