@@ -93,6 +93,8 @@ Ndn_steer vcp dn_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at cod
 Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ matches dn_steer
 
 * Switch the down units by code
+* A down unit has 50 mV of degeneration, half the up unit's: at vcp = 0.15 V and ss, 0.1 V left the stack in triode
+* and the balance loop held the replica 18 mV off vcp. dnbias is the loop's own node, so no copy of icp_ref follows it.
 Ndn_on0 dn_x icp0 dn_d0 vss nmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
 Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm)
 Rdn0 dn_s0 vss {50k*res_scale} $ 50 mV takes the unit's gm/ID from 37 to 13 and leaves the unit its drain at vcp = 0.15 V

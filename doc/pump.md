@@ -4,17 +4,19 @@ The pump bench (`benches/pump.py`, bench `pump`) runs at every corner and measur
 
 ## The pump
 
-The pump steers a coded current between vcp and a dummy node that two 5T followers hold at vcp. Icp is 1 µA times the 6-bit code, about 21 µA at the code that calibration keeps at tt, and it follows icp_ref, which the bias block makes by forcing vdd/3 across a resistor of the filter's kind. Every device that sets Icp is drawn as one-fin copies (`nfin=1 m=M`), which the mismatch bench gives one draw of 20 mV over the root of M, with a source resistor that takes its effective gm/ID to about 8.
+The pump steers a coded current between vcp and a dummy node that two 5T followers hold at vcp. Icp is 1 µA times the 6-bit code, about 21 µA at the code that calibration keeps at tt, and it follows icp_ref, which the bias block makes by forcing vdd/3 across a resistor of the filter's kind. Every device that sets Icp is drawn as one-fin copies (`nfin=1 m=M`), which the mismatch bench gives one draw of 20 mV over the root of M, with a source resistor that takes its effective gm/ID to about 8 (about 13 for the down units, which have half the drop).
 
 | Part | Drawn as | Why |
 |---|---|---|
 | reference amplifier (bias block) | pair and loads of 256 copies a side, 20 µA tail, vdd/3 over 14.58 kΩ | the pair's offset over vdd/3 moves Icp, 0.8% (sigma) |
 | icp_ref diode (bias block) | 1024 copies at 15.6 nA a fin, 0.1 V across 6.25 kΩ | every copy of icp_ref in the pump repeats this density and drop, so ratios of copies and resistors set the currents |
-| up and down units | 64 copies a unit, 0.1 V of degeneration, the code switch at the drain | a unit's draw over the degeneration moves Icp little, and the switch's drop does not move it at all |
+| up units | 64 copies a unit, 0.1 V of degeneration, the code switch at the drain | a unit's draw over the degeneration moves Icp little, and the switch's drop does not move it at all |
+| down units, their master and the replica's down units | 64 copies a unit, 50 mV of degeneration | at vcp = 0.15 V the down stack has 0.15 V for the degeneration, the unit's drain and the steering. With 0.1 V the balance loop held the replica 18 mV above vcp there at ss and the down current fell 3.3% under the up current |
 | replica | two up and two down units, 128 copies a side | the balance loop copies the replica's up-down ratio onto the whole down array |
 | balance loop and dummy followers | pairs, loads and mirrors of 32 to 64 copies | one draw on an 8-fin pair left the replica 27 mV off vcp |
 | steering devices and cascodes | 128, 16 and 8 copies | one draw of 20 mV on a steering device moved the units' drain level and Icp by 4% |
 | up steering gate driver | 16 fins | with 8, a 30 ps up pulse gave a third of a down pulse's charge at ss |
+| off devices of the four steering gate drivers | 8 fins | with 1, the steering took about 100 ps to turn off, so a short pulse's charge grew faster than Icp with its width and the charge curve was 25% steeper near the lock point |
 
 dnbias, the down units' gate, is a diode of two units fed from icp_ref, and the balance loop adds or takes current there until the replica node sits at vcp. With only two units on it, the loop's current moves dnbias far enough to hold the replica near the rails, where the units leave saturation. A 0.1 pF capacitor on the replica node is the loop's dominant pole.
 

@@ -1,5 +1,9 @@
-# The redrawn pump lacks headroom at ss (open)
+# The redrawn pump lacks headroom at ss (down side mended, up side open)
 
-At ss, vdd is 0.665 V and the loop locks 4.0 GHz at 0.380 V, which leaves the up side 0.285 V for the units' 0.1 V of degeneration, their drain and the steering device. At 125 °C a unit in weak inversion needs about 0.137 V of drain to saturate and the steering device about 0.08 V, 0.32 V in all. With the cascode bias leaving the units 0.125 V, pump_block's Icp at code 32 is 9% under the units' design current at ss, the trim's bleed is 0.30% of Icp against 0.27% at tt, and the pump bench's trim steps at ss run to 16.6 ps a code, over the specification's 12. At vcp = 0.15 V the down side is as short, and pump_matching there is 3.27% at ss.
+At ss, vdd is 0.665 V and the loop locks 4.0 GHz at 0.380 V, which leaves the up side 0.285 V for the units' 0.1 V of degeneration, their drain and the steering device. At 125 °C a unit in weak inversion needs about 0.137 V of drain to saturate and the steering device about 0.08 V, 0.32 V in all. With the cascode bias leaving the units 0.125 V, the trim's bleed is 0.30% of Icp at ss against 0.27% at tt (pump_block at code 32), and the pump bench's trim steps at ss run to 17 ps a code, over the specification's 12.
 
-Less degeneration fits: 75 mV leaves about 35 mV over, and kept Icp's sigma near 2% in operating points of 16 seeds at tt. With two units on dnbias it made the balance loop ring in the pump bench at tt, and a capacitor on the replica large enough to stop that slowed the loop too much for pump_matching's vcp steps. Not fixed in this version.
+At vcp = 0.15 V, the first of pump_block's vcp levels, the down side was as short. There the down stack sat in triode from the steering device to the units, the replica node's impedance fell and the balance loop held the replica 18 mV above vcp (0.168 against 0.150 V, schematic, pump_block at ss), which left the array's units 3.4 mV less drain than the replica's and the down current 3.3% under the up current. pump_matching was 3.27% at ss, where it had been 1.12% before the redraw.
+
+Fix for the down side: the down units, the dnbias master and the replica's down units have 50 mV of degeneration in place of 0.1 V. dnbias is the balance loop's own node, so no other copy has to follow. pump_matching at ss is then 0.86%, with the down current 0.2% over the up current at vcp = 0.15 V. The units' gm/ID rises from 7.9 to about 13, so a unit's draw moves its current 1.6 times as much, and Icp's sigma over 16 seeds went from 2.6 to 2.8% at ss.
+
+The up side is not changed. Its units share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump, so less degeneration there means the diode and every copy together.
