@@ -77,18 +77,18 @@ Rup5 vdd up_s5 {3.125k*res_scale} $ 0.1 V
 Nup_on5 up_y icp5b up_d5 vdd pmos_lvt l=21n nfin=1 m=32 $ 1 uA a fin
 
 * Steer the up current
-Nup_gate_p up_gate up vdd vdd pmos_rvt l=21n nfin=8 $ off level vdd, 8 fins: with 1 the steering turned off over 100 ps, so a short pulse's tail grew with its width
+Nup_gate_p up_gate up vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
 Nup_gate_n up_gate up pcas vss nmos_slvt l=21n nfin=16 $ on level pcas, 16 fins: with 8 a 30 ps up pulse gave a third of a down pulse's charge at ss
-Nupb_gate_p upb_gate upb vdd vdd pmos_rvt l=21n nfin=8 $ off level vdd, matches up_gate_p: with 1 the dummy was still turning off 60 ps into a pulse
+Nupb_gate_p upb_gate upb vdd vdd pmos_rvt l=21n nfin=1 $ off level vdd
 Nupb_gate_n upb_gate upb pcas vss nmos_slvt l=21n nfin=16 $ on level pcas, matches up_gate_n
 Nup_steer vcp up_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at code 21, 0.18 V (gmid.csv, pmos_slvt tt 42 nm), 42 nm doubles the cascode gain
 Nup_dummy dummy upb_gate up_y vdd pmos_slvt l=42n nfin=1 m=128 $ matches up_steer
 
 * Steer the down current
 Ndn_gate_p dn_gate dnb ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, 14 fins turn the steer on near the up side's time at every corner
-Ndn_gate_n dn_gate dnb vss vss nmos_rvt l=21n nfin=8 $ off level vss, 8 fins as up_gate_p
+Ndn_gate_n dn_gate dnb vss vss nmos_rvt l=21n nfin=1 $ off level vss
 Ndnb_gate_p dnb_gate dn ncas vdd pmos_slvt l=21n nfin=14 $ on level ncas, matches dn_gate_p
-Ndnb_gate_n dnb_gate dn vss vss nmos_rvt l=21n nfin=8 $ off level vss, matches dn_gate_n
+Ndnb_gate_n dnb_gate dn vss vss nmos_rvt l=21n nfin=1 $ off level vss
 Ndn_steer vcp dn_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ 0.16 uA/fin at code 21, 0.16 V (gmid.csv, nmos_slvt tt 42 nm), 42 nm doubles the cascode gain
 Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ matches dn_steer
 
