@@ -63,7 +63,7 @@ One transient of nine reference cycles. In each cycle the divided edge lies a se
 
 The bleed of any code from −15 to 15 is code 0's plus the steps of its bits, since each bit switches its own units into a common node. The loop locks at the offset where the pulse charge carries off what the bleed and the filter's leak bring in over a period, found on the measured charge curve (straight between measured offsets and along its last two points beyond them). The sampler's threshold lies midway between the last early and the first late offset. From code 0, the search steps down while the static error lies below the threshold and up while it lies above, and stops at the code where the sign turns, as `cp_trim` does. A search that reaches code 15 or −15 still wanting to go on stops there, since `cp_trim` holds its end code and flags the failure. The residual at the code where the search stops is that seed's static error.
 
-A seed whose charge does not rise with the offset or whose sampler does not turn once from early to late gives no static error. The bench stops at the first such seed, names it and fails without printing `static_error_ps`, so the row reads as not measured. It stops there rather than running the rest to keep a failing corner's cost in CI down. A run whose step stalls at 0.01 fC runs again at 0.1 fC, which moved the charges of the no-mismatch sweep at tt by up to 0.015 fC and its residual by 0.9 ps, and a run that stalls again runs a third time at 0.001 fC with a 10 ps step. In a version of the redrawn pump before its last change, seed 2 at tt stalled 78 ps after a reference edge at 0.01 and 0.1 fC, also with gear integration, with a 20 ps step, or with relaxed reltol, abstol or vntol, and went through the third time. That stall needed the offsets of both the input buffers and the detector: with either block left without mismatch it went through at 0.01 fC. On this version no sweep stalled at any corner.
+A seed whose charge does not rise with the offset or whose sampler does not turn once from early to late gives no static error. The bench stops at the first such seed, names it and fails without printing `static_error_ps`, so the row reads as not measured. It stops there rather than running the rest to keep a failing corner's cost in CI down. A run whose step stalls at 0.01 fC runs again at 0.1 fC, which moved the charges of the no-mismatch sweep at tt by up to 0.015 fC and its residual by 0.9 ps, and a run that stalls again runs a third time at 0.001 fC with a 10 ps step. In a version of the redrawn pump before its last change, seed 2 at tt stalled 78 ps after a reference edge at 0.01 and 0.1 fC, also with gear integration, with a 20 ps step, or with relaxed reltol, abstol or vntol, and went through the third time. That stall needed the offsets of both the input buffers and the detector: with either block left without mismatch it went through at 0.01 fC. On this version seed 2's sweep at tt stalled at 0.01 and at 0.1 fC and went through the third time, and no other sweep stalled.
 
 Icp is the mean of the pulse charge's slopes over the offsets of 10 ps and more on either side, the gain that the loop sees around lock.
 
@@ -86,17 +86,19 @@ The spur is narrowband FM at fref: 20 log10(Kvco V1 / (2 fref)), where V1 is the
 
 ## Results
 
-The pump's own checks (matching over vcp, trim sign, bias start-up) are not in this bench. They run in the deck `benches/pump.sp` as bench `pump_block`. All figures below are from the schematic, from `signoff sim` of one bench at one corner on this version (the pump_block runs at tt and ss on a copy of the tree that differs from it only in a comment).
+The pump's own checks (matching over vcp, trim sign, bias start-up) are not in this bench. They run in the deck `benches/pump.sp` as bench `pump_block`. All figures below are from the schematic, from `signoff sim` of one bench at one corner. The pump_block runs and the pump bench runs at tt, ss and ff were made on the version that first gave the down units 50 mV, whose devices are those of this version (it differs only in comments and in the pages). The wire-load run and the planted fault's runs were made on this version.
 
 | pump_block figure | tt | ss | ff |
 |---|---|---|---|
-| Icp at code 32 (µA) | 29.59 | 22.98 | 40.17 |
-| pump_matching, largest up-down mismatch over vcp (%, at most 2) | 1.13 | 3.27, missed | 1.01 |
+| Icp at code 32 (µA) | 29.46 | 23.03 | 40.10 |
+| pump_matching, largest up-down mismatch over vcp (%, at most 2) | 1.55 | 0.80 | 1.62 |
 | trim step at code 32, mean and range (nA) | 80.4, 78.1 to 81.7 | 69.1, 66.4 to 75.5 | 105.9, 101.9 to 107.4 |
-| trim step as a share of Icp (%) | 0.272 | 0.301 | 0.264 |
+| trim step as a share of Icp (%) | 0.273 | 0.300 | 0.264 |
 | pump_trim_sign, bias_start | 0, 0 | 0, 0 | 0, 0 |
 
-The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching 4.78% at tt, 7.01% at ss and 3.79% at ff, against 2%. At ss the tree without the fault misses the row too (3.27%), so there the fault's failure tells nothing on its own. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
+At tt and ff the largest mismatch is now at vcp = 0.15 V, where the down current is 1.5% over the up current, and at ss it is at vcp = 0.42 V, with the down current 0.8% under.
+
+The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching FAULT_TT% at tt, FAULT_SS% at ss and FAULT_FF% at ff, against 2%, so it fails at every corner while the tree without it passes. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
 
 The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 
@@ -104,27 +106,27 @@ The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 |---|---|---|---|
 | band, pump code | 11, 21 | 13, 27 | 7, 20 |
 | lock voltage (V), Kvco (GHz/V) | 0.373, 3.67 | 0.380, 3.27 | 0.349, 3.82 |
-| no mismatch: untrimmed static error, code, residual (ps) | 3.25, 1, −5.47 | 6.54, 1, −4.58 | 0.80, 1, −7.74 |
+| no mismatch: untrimmed static error, code, residual (ps) | 3.01, 1, −5.94 | 6.11, 1, −5.20 | 0.55, 1, −8.19 |
 | seeds with no charge curve, trim searches that run out | none, none | none, none | none, none |
-| untrimmed static error, worst seed (ps) | 10.74 | 13.57 | −7.28 |
-| static_error_ps, worst residual after trim (ps, at most 20) | 10.22 | 16.30 | 8.85 |
-| trim_slope_least_ps (at least 8) | 7.85, missed | 8.92 | 7.90, missed |
-| trim_slope_most_ps (at most 12) | 12.90, missed | 16.55, missed | 13.03, missed |
-| cases with a step under 8 ps, over 12 ps (of 17) | 1, 9 | 0, 17 | 1, 5 |
-| no mismatch, pump code 16: trim steps (ps a code) | 8.45 to 11.54 | 10.03 to 13.58 | 8.35 to 11.16 |
-| no mismatch, pump code 34: trim steps (ps a code) | 9.52 to 12.38 | 9.96 to 14.02 | 8.93 to 11.73 |
-| Icp over the seeds, mean and sigma (icp_sigma, at most 3.5%) | 19.73 µA, 2.35% | 19.59 µA, 2.63% | 25.41 µA, 2.03% |
-| spur, no mismatch and worst seed (dBc) | −99.4, −83.9 | −105.2, −87.9 | −82.9, −81.6 |
+| untrimmed static error, worst seed (ps) | 9.92 | 12.70 | −8.18 |
+| static_error_ps, worst residual after trim (ps, at most 20) | 9.08 | 12.28 | 9.04 |
+| trim_slope_least_ps (at least 8) | 8.45 | 8.98 | 8.13 |
+| trim_slope_most_ps (at most 12) | 12.87, missed | 17.16, missed | 13.85, missed |
+| cases with a step under 8 ps, over 12 ps (of 17) | 0, 9 | 0, 17 | 0, 8 |
+| no mismatch, pump code 16: trim steps (ps a code) | 8.66 to 11.42 | 9.92 to 13.63 | 8.57 to 11.27 |
+| no mismatch, pump code 34: trim steps (ps a code) | 9.48 to 12.51 | 9.98 to 14.16 | 8.94 to 12.51 |
+| Icp over the seeds, mean and sigma (icp_sigma, at most 3.5%) | 19.71 µA, 2.57% | 19.60 µA, 2.78% | 24.95 µA, 2.63% |
+| spur, no mismatch and worst seed (dBc) | −99.5, −88.5 | −105.3, −92.3 | −83.0, −81.7 |
 
-Every seed gives a charge curve and a sampler turn at every corner, no trim search runs out, and the static error after the trim is within 20 ps everywhere. The sampler turns within 0.1 ps of a zero offset in every case but seed 2 at ss (−4.0 ps). Icp's sigma is 2.0 to 2.6%. The bleed step follows the pump code: with no mismatch it moves the static error by 8.3 to 14.0 ps a code at codes 16 and 34, against 6.7 to 17.0 ps before.
+Every seed gives a charge curve and a sampler turn at every corner, no trim search runs out, and the static error after the trim is within 20 ps everywhere. Icp's sigma is 2.6 to 2.8%, against 2.0 to 2.6% with 0.1 V on the down units, since a down unit's draw now moves its current 1.6 times as much. No step is under 8 ps at any corner.
 
-With the wiring doubled, `signoff sim signoff/alcmash.toml pump --corner ss --at cwire=3e-16` on this version locked in band 14 at pump code 25 and 0.288 V, measured every seed, and gave a static error of 8.59 ps, trim steps of 8.93 to 17.14 ps, Icp's sigma 3.45% and a spur of −95.7 dBc. The sweeps of seeds 6 and 13 stalled about 18.3 ns in at 0.01 and at 0.1 fC and went through the third time, at 0.001 fC with a 10 ps step, where before the redraw seed 6 stopped the bench.
+WIRE_TEXT
 
 ## What is not met
 
-The trim slope rows are missed at every corner. The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 30% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.025 against 0.019 fC/ps). And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), since at 125 °C the units' 0.125 V of drain under their 0.1 V of degeneration leaves them just out of saturation and Icp falls 9% while the trim cells keep their current; and Icp measured from the charge curve is a further 8% below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C.
+trim_slope_most is missed at every corner. The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 25% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.024 against 0.019 to 0.020 fC/ps). The cause is the steering gate drivers' one-fin off devices: the steering takes about 100 ps to turn off and the dummy is still turning off 60 ps into a pulse, so a short pulse's charge grows faster than Icp with its width (see the failure note on the slow steering turn-off). Eight-fin off devices took that bump down to about 15%, between −2 and +2 ps only, but they also lowered the slope far from lock by about 5% and unbalanced the up and down pulses at ss, and the pump bench then gave larger steps and a larger sigma at every corner (attempts below), so this version keeps one fin. And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), and Icp measured from the charge curve is below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C. The up units still have 0.1 V of degeneration, since they share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump.
 
-pump_matching is missed at ss, 3.27%, at the first of the deck's vcp levels, 0.15 V, where the down side has 0.15 V for its degeneration, unit and steering device, so even the operating point is 2.7% off (see the failure note on the balance loop).
+These attempts are on missed rows. Those before the down units' 50 mV were made on earlier versions of the redraw.
 
 | Attempt | tt | ss | ff |
 |---|---|---|---|
@@ -134,13 +136,18 @@ pump_matching is missed at ss, 3.27%, at the first of the deck's vcp levels, 0.1
 | 75 mV of degeneration, dnbias of two units | no-mismatch sweep rang | | |
 | dnbias of two units, 0.5 pF on the replica (pump bench, 16 seeds) | slopes 7.81 to 14.28 ps, sigma 2.38%, static error 10.16 ps | up and down slopes 24 and 17 µA | one step of 7.43 ps |
 | the same with the up steering's gate driver at 16 fins and the balance amplifiers as copies (pump bench, 16 seeds) | slopes 7.86 to 12.85 ps; pump_matching 14.1% | slopes 8.89 to 18.19 ps; pump_matching 25.3% | slopes 7.39 to 12.82 ps |
-| this version, 0.1 pF on the replica | slopes 7.85 to 12.90 ps; pump_matching 1.13% | slopes 8.92 to 16.55 ps; pump_matching 3.27% | slopes 7.90 to 13.03 ps; pump_matching 1.01% |
+| 0.1 pF on the replica, down units at 0.1 V | slopes 7.85 to 12.90 ps, sigma 2.35%; pump_matching 1.13% | slopes 8.92 to 16.55 ps, sigma 2.63%; pump_matching 3.27% | slopes 7.90 to 13.03 ps, sigma 2.03%; pump_matching 1.01% |
+| down units, their master and the replica's down units at 50 mV (this version) | slopes 8.45 to 12.87 ps, sigma 2.57%; pump_matching 1.55% | slopes 8.98 to 17.16 ps, sigma 2.78%; pump_matching 0.80% | slopes 8.13 to 13.85 ps, sigma 2.63%; pump_matching 1.62% |
+| the same with the steering gate drivers' off devices at 8 fins (no-mismatch sweep at tt alone, with 1, 4, 8 and 16 fins) | slopes near lock 0.018 to 0.022 fC/ps with 4 to 16 fins, against 0.024 with 1 | | |
+| the same at 8 fins (pump bench, 16 seeds, and pump_block) | slopes 9.57 to 17.03 ps, sigma 3.26%, static error 16.97 ps; pump_matching 1.71% | slopes 8.39 to 20.07 ps, sigma 3.25%, static error 16.94 ps, no mismatch up and down slopes 20.7 and 17.5 µA; pump_matching 0.86% | slopes 8.97 to 15.50 ps, sigma 3.30%; pump_matching 1.57% |
 
-What would close them: less degeneration on the up and down units at ss (75 mV fits the headroom, but with two units on dnbias it made the balance loop ring, so the loop needs a compensation that does not slow it), and a charge curve that is as steep near zero as beyond it, which is the steering's turn-on for reset-width pulses.
+The last attempt also ran at ss with the wiring doubled: static error 20.19 ps, Icp's sigma 4.24% and steps to 26.3 ps, all over their limits. Its planted fault gave 4.35%, 4.83% and 3.91% at tt, ss and ff.
+
+What would close them: less degeneration on the up units as well, which means the bias block's icp_ref diode and every copy of icp_ref in the pump together, and a steering turn-off that is fast without unbalancing the up and down pulses at ss, for example faster off devices on the up side alone or on the dummies alone, each checked with the no-mismatch sweep at all three corners before the 16 seeds.
 
 ## Cost
 
-The seconds of each part, from the same runs, with two other pump benches and up to three other ngspice runs sharing the machine.
+The seconds of each part, from the pump bench runs of the previous version, with two other pump benches and up to three other ngspice runs sharing the machine. On this version the 17 sweeps took 501, 406 and 540 s at tt, ss and ff, 19 to 75 s each, with two other pump benches and other ngspice runs sharing the machine.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
