@@ -98,7 +98,7 @@ The pump's own checks (matching over vcp, trim sign, bias start-up) are not in t
 
 At tt and ff the largest mismatch is now at vcp = 0.15 V, where the down current is 1.5% over the up current, and at ss it is at vcp = 0.42 V, with the down current 0.8% under.
 
-The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching FAULT_TT% at tt, FAULT_SS% at ss and FAULT_FF% at ff, against 2%, so it fails at every corner while the tree without it passes. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
+The planted fault `tests/faults/pump_mirror.patch` draws the down array's largest group for 31 units in place of 32. Applied to a copy of the tree, pump_block gave pump_matching 4.56% at tt, 4.92% at ss and 4.11% at ff, against 2%, so it fails at every corner while the tree without it passes. A group one fin short no longer shows: with 64 degenerated copies a unit, one copy fewer on the same resistor moves the group's current under 1%, so the fault removes a whole unit, copies and resistor.
 
 The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 
