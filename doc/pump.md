@@ -120,11 +120,11 @@ The pump bench gives, at each corner, with 16 seeds of 20 mV a device:
 
 Every seed gives a charge curve and a sampler turn at every corner, no trim search runs out, and the static error after the trim is within 20 ps everywhere. Icp's sigma is 2.6 to 2.8%, against 2.0 to 2.6% with 0.1 V on the down units, since a down unit's draw now moves its current 1.6 times as much. No step is under 8 ps at any corner.
 
-WIRE_TEXT
+With the wiring doubled, `signoff sim signoff/alcmash.toml pump --corner ss --at cwire=3e-16` on this version locked in band 14 at pump code 25 and 0.288 V, measured every seed, and gave a static error of 12.34 ps, trim steps of 9.20 to 17.63 ps, a spur of −83.3 dBc and Icp's sigma 3.79%, over the specification's 3.5% (3.45% with 0.1 V on the down units). The wiring's share of that sigma is not yet separated from the down units' larger gm/ID, so this is a miss to close before the change lands with doubled wires as a make target. The sweeps of seeds 6 and 13 stalled about 18.3 ns in at 0.01 and at 0.1 fC and went through the third time, at 0.001 fC with a 10 ps step.
 
 ## What is not met
 
-trim_slope_most is missed at every corner. The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 25% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.024 against 0.019 to 0.020 fC/ps). The cause is the steering gate drivers' one-fin off devices: the steering takes about 100 ps to turn off and the dummy is still turning off 60 ps into a pulse, so a short pulse's charge grows faster than Icp with its width (see the failure note on the slow steering turn-off). Eight-fin off devices took that bump down to about 15%, between −2 and +2 ps only, but they also lowered the slope far from lock by about 5% and unbalanced the up and down pulses at ss, and the pump bench then gave larger steps and a larger sigma at every corner (attempts below), so this version keeps one fin. And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), and Icp measured from the charge curve is below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C. The up units still have 0.1 V of degeneration, since they share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump.
+trim_slope_most is missed at every corner, and with the wiring doubled at ss Icp's sigma is 3.79%, over 3.5% (above). The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 25% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.024 against 0.019 to 0.020 fC/ps). The cause is the steering gate drivers' one-fin off devices: the steering takes about 100 ps to turn off and the dummy is still turning off 60 ps into a pulse, so a short pulse's charge grows faster than Icp with its width (see the failure note on the slow steering turn-off). Eight-fin off devices took that bump down to about 15%, between −2 and +2 ps only, but they also lowered the slope far from lock by about 5% and unbalanced the up and down pulses at ss, and the pump bench then gave larger steps and a larger sigma at every corner (attempts below), so this version keeps one fin. And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), and Icp measured from the charge curve is below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C. The up units still have 0.1 V of degeneration, since they share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump.
 
 These attempts are on missed rows. Those before the down units' 50 mV were made on earlier versions of the redraw.
 
