@@ -16,7 +16,7 @@ The pump steers a coded current between vcp and a dummy node that two 5T followe
 | balance loop and dummy followers | pairs, loads and mirrors of 32 to 64 copies | one draw on an 8-fin pair left the replica 27 mV off vcp |
 | steering devices and cascodes | 128, 16 and 8 copies | one draw of 20 mV on a steering device moved the units' drain level and Icp by 4% |
 | up steering gate driver | 16 fins | with 8, a 30 ps up pulse gave a third of a down pulse's charge at ss |
-| off devices of the four steering gate drivers | 8 fins | with 1, the steering took about 100 ps to turn off, so a short pulse's charge grew faster than Icp with its width and the charge curve was 25% steeper near the lock point |
+| off devices of the four steering gate drivers | 1 fin | the steering takes about 100 ps to turn off, which makes the charge curve 25% steeper near the lock point. 8 fins took that down but unbalanced the pulses at ss (see What is not met) |
 
 dnbias, the down units' gate, is a diode of two units fed from icp_ref, and the balance loop adds or takes current there until the replica node sits at vcp. With only two units on it, the loop's current moves dnbias far enough to hold the replica near the rails, where the units leave saturation. A 0.1 pF capacitor on the replica node is the loop's dominant pole.
 
