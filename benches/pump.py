@@ -36,12 +36,16 @@ QUIET_WINDOW = (2.9e-9, 3.7e-9)
 # Read the sampler 1 ns after the reference edge, while the reference is still high
 DECISION_DELAY = 1e-9
 TRIM_LARGEST = 15
+# Pump codes at which the no-mismatch trim steps are printed, about the ends of the codes that calibration keeps
+STEP_CODES = (16, 34)
 # The ripple run settles for 5 cycles (C2 gives its charge to C1 through R1 in 8.6 ns) and reads the next 2
 RIPPLE_SETTLE = 5
 RIPPLE_CYCLES = 2
 STEP = 200e-12
 OPTIONS = ".option chgtol=1e-17"
 LOOSE_OPTIONS = ".option chgtol=1e-16"
+TIGHT_OPTIONS = ".option chgtol=1e-18"
+TIGHT_STEP = 10e-12
 
 
 def say(text):
@@ -253,27 +257,30 @@ write {name}.raw
 
 
 def run(corner, name, deck):
-    """Run a deck; where its step stalls, run it again at the looser charge tolerance.
+    """Run a deck; where its step stalls, run it again at the looser charge tolerance, and then tight with a short step.
 
     At tt seed 2's sweep stalled at 0.01 fC with a 200 ps or a 50 ps step and went through at 0.1 fC. On the
-    no-mismatch sweep at tt, 0.1 fC moved the charges by up to 0.015 fC and the residual by 0.9 ps.
+    no-mismatch sweep at tt, 0.1 fC moved the charges by up to 0.015 fC and the residual by 0.9 ps. With the
+    pump drawn as copies, seed 2 at tt stalled 78 ps after a reference edge at 0.01 and 0.1 fC, with gear, with a
+    20 ps step, and at relaxed reltol, abstol or vntol, and went through at 0.001 fC with a 10 ps step.
     """
     folder = corner.folder / "static"
-    try:
-        return blocks.simulate(folder, name, deck)
-    except blocks.StalledStep as stall:
-        kept = folder / f"{name}_stalled.log"
-        (folder / f"{name}.log").replace(kept)
-        say(f"{name}: the step stalled at {stall.moment * 1e9:.4f} ns, log kept as {kept.name}; running again at {LOOSE_OPTIONS}")
-        looser = deck.replace(f"\n{OPTIONS}\n", f"\n{LOOSE_OPTIONS}\n")
-        if looser == deck:
-            raise BenchError(f"{name}: the deck does not hold {OPTIONS!r} to loosen") from None
+    tries = [("", deck), (LOOSE_OPTIONS, deck.replace(f"\n{OPTIONS}\n", f"\n{LOOSE_OPTIONS}\n")),
+             (f"{TIGHT_OPTIONS} and a {TIGHT_STEP * 1e12:.0f} ps step",
+              deck.replace(f"\n{OPTIONS}\n", f"\n{TIGHT_OPTIONS}\n").replace(f" 0 {STEP}\n", f" 0 {TIGHT_STEP}\n"))]
+    for index, (label, text) in enumerate(tries):
+        if index and text == deck:
+            raise BenchError(f"{name}: the deck does not hold {OPTIONS!r} and a {STEP:g} s step to change")
         try:
-            return blocks.simulate(folder, name, looser)
+            return blocks.simulate(folder, name, text)
+        except blocks.StalledStep as stall:
+            if index == len(tries) - 1:
+                raise BenchError(str(stall)) from None
+            kept = folder / f"{name}_stalled{index + 1}.log"
+            (folder / f"{name}.log").replace(kept)
+            say(f"{name}: the step stalled at {stall.moment * 1e9:.4f} ns, log kept as {kept.name}; running again at {tries[index + 1][0]}")
         except blocks.BlockError as error:
             raise BenchError(str(error)) from None
-    except blocks.BlockError as error:
-        raise BenchError(str(error)) from None
 
 
 def code_currents(states, quiet):
@@ -296,10 +303,32 @@ def code_currents(states, quiet):
     return np.array(currents)
 
 
-def seed_case(corner, seed, code, lock):
-    """Offsets, charges, decisions and bleeds of one seed's sweep, and what the trim search makes of them."""
-    label = "nominal" if seed is None else f"seed {seed}"
-    name = "sweep_nominal" if seed is None else f"sweep_s{seed}"
+def step_figures(steps_by_code):
+    """The printed figures of the no-mismatch trim steps: least and most ps a code at each pump code.
+
+    steps_by_code maps a pump code to the steps between adjacent trim codes, in seconds.
+    """
+    if not steps_by_code:
+        raise BenchError("no pump code has trim steps")
+    figures = {}
+    for code, steps in sorted(steps_by_code.items()):
+        steps = np.asarray(steps, dtype=float)
+        if not (isinstance(code, int) and 1 <= code <= 63):
+            raise BenchError(f"pump code {code!r} is not 1..63")
+        if steps.size != 2 * TRIM_LARGEST or not np.all(np.isfinite(steps)) or np.any(steps < 0):
+            raise BenchError(f"pump code {code}: {steps.size} steps, not {2 * TRIM_LARGEST} finite magnitudes")
+        figures[f"trim_steps_code{code}_least_ps"] = float(steps.min() * 1e12)
+        figures[f"trim_steps_code{code}_most_ps"] = float(steps.max() * 1e12)
+    return figures
+
+
+def seed_case(corner, seed, code, lock, suffix=""):
+    """Offsets, charges, decisions and bleeds of one seed's sweep, and what the trim search makes of them.
+
+    A suffix names a further sweep of the same seed, such as the no-mismatch sweep at another pump code.
+    """
+    label = ("nominal" if seed is None else f"seed {seed}") + (f" {suffix}" if suffix else "")
+    name = ("sweep_nominal" if seed is None else f"sweep_s{seed}") + (f"_{suffix}" if suffix else "")
     deck, reference_edges, stop = sweep_deck(corner, seed, code, lock, name)
     log, seconds = run(corner, name, deck)
     try:
@@ -462,6 +491,18 @@ def main():
     icp_mean, icp_sigma = measure.spread([case["icp"] for case in seeded])
     print(f"icp_mean_ua = {icp_mean * 1e6:.4g}")
     print(f"icp_sigma_pct = {icp_sigma:.4g}")
+
+    # Sweep the trim with no mismatch at pump codes 16 and 34, to show that a step follows Icp
+    step_cases = {}
+    for step_code in STEP_CODES:
+        case = nominal if step_code == code else seed_case(corner, None, step_code, lock, f"c{step_code}")
+        if case is not nominal:
+            cost[f"sweep at code {step_code}"] = case["seconds"]
+        say(f"no mismatch at pump code {step_code}: Icp {case['icp'] * 1e6:.3f} uA, bleed step {case['bleed_step'] * 1e9:.2f} nA, "
+            f"steps {case['steps'].min() * 1e12:.2f} to {case['steps'].max() * 1e12:.2f} ps")
+        step_cases[step_code] = case["steps"]
+    for name, value in step_figures(step_cases).items():
+        print(f"{name} = {value:.4g}")
 
     # Turn the ripple at lock into the reference spur, for no mismatch and the worst seed
     worst_key, worst = measure.worst_magnitude({case["label"]: case["residual"] for case in cases})
