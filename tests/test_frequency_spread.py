@@ -136,3 +136,14 @@ def test_reference_copy_keeps_the_diode_size():
     assert spread_tool.reference_copy(CELLS) == "Nicp_copy icp_copy icp_ref vdd_copy vdd_copy pmos_rvt l=42n nfin=1 m=8"
     with pytest.raises(spread_tool.SpreadError):
         spread_tool.reference_copy(CELLS.replace("Nicp_ref", "Nother"))
+
+
+def test_reference_copy_keeps_the_source_resistor():
+    print("copying a degenerated icp_ref diode")
+    degenerated = CELLS.replace("Nicp_ref icp_ref icp_ref vdd vdd", "Nicp_ref icp_ref icp_ref icp_ref_source vdd")
+    degenerated = degenerated.replace("Rref sense_ref vss 7k", "Rref sense_ref vss 7k\nRicp_ref vdd icp_ref_source {6.25k*res_scale}")
+    assert spread_tool.reference_copy(degenerated).splitlines() == [
+        "Nicp_copy icp_copy icp_ref copy_source vdd_copy pmos_rvt l=42n nfin=1 m=8",
+        "Rcopy_source vdd_copy copy_source {6.25k*res_scale}"]
+    with pytest.raises(spread_tool.SpreadError):
+        spread_tool.reference_copy(degenerated.replace("Ricp_ref vdd icp_ref_source", "Ricp_ref vss icp_ref_source"))

@@ -92,12 +92,21 @@ def stage_tails(text):
 
 
 def reference_copy(text):
-    """A copy of the icp_ref diode that carries the pump's reference current out."""
-    cells = mismatch.subcircuits(text)
-    for line in cells["bias"]["body"]:
-        words = line.split()
-        if words[0].lower() == "nicp_ref":
+    """A copy of the icp_ref diode, with its source resistor where it has one, that carries the pump's reference current out."""
+    body = [line.split() for line in mismatch.subcircuits(text)["bias"]["body"]]
+    for words in body:
+        if words[0].lower() != "nicp_ref":
+            continue
+        source = words[3].lower()
+        if source == "vdd":
             return " ".join(["Nicp_copy", "icp_copy", "icp_ref", "vdd_copy", "vdd_copy"] + words[5:])
+
+        # Copy the degeneration, or the copy would carry more than the diode
+        resistors = [other for other in body if other[0][0] in "Rr" and {other[1].lower(), other[2].lower()} == {"vdd", source}]
+        if len(resistors) != 1:
+            raise SpreadError(f"the icp_ref diode's source {source} has {len(resistors)} resistors to vdd, not one")
+        device = " ".join(["Nicp_copy", "icp_copy", "icp_ref", "copy_source", "vdd_copy"] + words[5:])
+        return device + "\n" + " ".join(["Rcopy_source", "vdd_copy", "copy_source"] + resistors[0][3:])
     raise SpreadError("the bias block has no icp_ref diode")
 
 
