@@ -143,7 +143,7 @@ Review of the preset search and the temperature-flat ring
      - The trim's bleed was mirrored from the pump's reference, so a step was 40.8, 36.0 and 53.2 nA at tt, ss and ff, while Icp followed the calibrated codes 21, 34 and 16. A step of fixed current then moves the static error by 15.2, 10.2 and 19.9 ps, and the pump bench measured steps from 6.7 to 17.0 ps with no mismatch, so a residual near a whole step at ff plus the sampler's offset passes 20 ps.
      - serious
      - The pump's redraw makes the bleed a fixed share of the coded Icp, so that a step moves the static error by 10 ps at every pump code.
-     - ``pump`` bench: the trim steps with no mismatch at pump codes 16 and 34, then over 16 seeds, and rows ``static_phase_error``, ``trim_slope_least`` and ``trim_slope_most`` at every corner. Figures: to be filled from the pump bench's runs of the redrawn pump.
+     - ``pump`` bench: the trim steps with no mismatch at pump codes 16 and 34, then over 16 seeds, and rows ``static_phase_error``, ``trim_slope_least`` and ``trim_slope_most`` at every corner. In the clean-clone ``.ci/run`` of 58faeb8 (schematic) the steps with no mismatch ran 8.65 to 11.44, 9.52 to 13.61 and 8.59 to 11.31 ps a code at code 16 and 9.38 to 12.71, 9.88 to 14.10 and 8.86 to 12.51 ps at code 34, at tt, ss and ff. Over 16 seeds the static error after the trim was 9.16, 8.44 and 9.14 ps (met), the least step 8.38, 8.50 and 8.00 ps (met), and the largest 12.88, 17.46 and 13.82 ps, which stays unmet on ``signoff/pending`` with its attempts (``doc/pump.md``).
    * - 15
      - Starving devices at gm/ID 10 need about 0.2 V to saturate, against their present 0.1 V. That leaves at most 0.265 V for the drives at ss, where the drives would carry about 0.84 and 0.72 mA against a stage current of 0.77 mA, so the ring becomes drive-limited and loses 4.8 GHz.
      - serious
@@ -153,7 +153,7 @@ Review of the preset search and the temperature-flat ring
      - The calibration measures Kvco only, so an error in Icp goes straight into the loop gain. Calibrated at 125 C and run at -40 C, the first temperature-flat ring gave 6.10 MHz at tt, and 15% more gain, three sigma at an Icp sigma of 5%, takes that to about 7.1 MHz. On the low side the slow-cold case falls to about 3.6 MHz, and one code step lower to 3.3 MHz.
      - serious
      - Icp's sigma under 20 mV a device is held to at most 3.5% by the pump bench's own row ``icp_sigma``, which the pump's unit sources must meet.
-     - ``pump`` bench row ``icp_sigma`` at every corner (figures: to be filled from the pump bench's runs of the redrawn pump), and the ``model`` bench's own rows ``bandwidth_icp_least``, ``bandwidth_icp_most`` and ``peaking_icp_most``: the worst bandwidth and peaking with Icp at 1 - 3 x 3.5% and 1 + 3 x 3.5% of its measured value, calibrated at the corner and in the two crossed temperature cases, at every corner (``doc/model.md``). On the present pump and filter, with Icp's sigma taken at 3.5%, the model bench gave a least bandwidth of 4.48, 4.65 and 4.46 MHz, a most bandwidth of 6.89, 6.95 and 6.43 MHz and a most peaking of 1.17, 1.25 and 1.57 dB at tt, ss and ff, all met (model, ``signoff sim`` of the model bench at each corner on this version). They hold for the design only once the pump bench's ``icp_sigma`` is met, which the present pump's unit sources do not reach.
+     - ``pump`` bench row ``icp_sigma`` at every corner (2.65%, 3.54% and 2.41% at tt, ss and ff in the clean-clone ``.ci/run`` of 58faeb8, schematic, so ss stays on ``signoff/pending``), and the ``model`` bench's own rows ``bandwidth_icp_least``, ``bandwidth_icp_most`` and ``peaking_icp_most``: the worst bandwidth and peaking with Icp at 1 - 3 x 3.5% and 1 + 3 x 3.5% of its measured value, calibrated at the corner and in the two crossed temperature cases, at every corner (``doc/model.md``). On the redrawn pump with the filter's impedance halved, the same run gave a least bandwidth of 3.85, 3.80 and 3.76 MHz, a most bandwidth of 6.44, 6.49 and 6.23 MHz and a most peaking of 1.28, 1.08 and 1.75 dB at tt, ss and ff, all met (model fitted to schematic blocks).
    * - 17
      - A 40 nA trim unit at gm/ID 10 needs a series stack of about 100 to 280 devices, and holding every step within 20% under mismatch needs about 140 draws a unit. That is 1,400 to 2,100 instances against about 280 in the pump deck, 50 to 75 CPU-minutes a corner and about 300 to 370 CPU-minutes for CI, against its limit of 200.
      - serious

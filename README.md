@@ -15,81 +15,40 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
 
 ## Results
 
-The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` of commit 5006c55 with an empty HOME. Its 417 unit tests passed, and signoff ended SIGNOFF FAIL on one row alone, `flow_power_record`, because `flow/logic_power.json` still held the routed logic's power from before the preset search grew the logic (under Power). A second clean-clone `.ci/run`, of commit a320fcf, followed with that file recorded again (`make flow-record`) and the quadrature bench's last try on KLU, and no circuit or other bench changed. Its 417 unit tests passed, signoff ended SIGNOFF OPEN with 49 of 53 spec items and 3 of 3 faults, everything that failed standing on `signoff/pending`, and CI passed in 34 minutes and 146.8 CPU-minutes. Its figures equal those of 5006c55 except where a row names it. The lock transient, step response and phase noise plots are drawn from the typical corner of this run. The tuning curves in `doc/datasheet.md` are drawn from the case files of `tools/loop_case.py` (schematic block runs at each corner), and the start-up diagram from the run of `make startup-timing` on this version. A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner. A figure from RTL is the logic under Icarus. A limit marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's.
+The figures below come from `signoff run signoff/alcmash.toml` (the run that `make check` and CI make), in the clean-clone `.ci/run` of commit 58faeb8 with an empty HOME, on the pump and ring drawn for matching. RUN_SUMMARY A figure from the schematic is a transistor simulation of the netlists in `circuits/` with no layout. A figure from the model is the loop model of `model/` with its parameters measured on the schematic at the same corner, and jitter is an estimate from simulated sensitivities and device noise. A figure from RTL is the logic under Icarus. A row marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's. The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners.
 
-| Row | Limit | tt | ss | ff | Source, bench |
-|---|---|---|---|---|---|
-| tuning_low, lowest frequency (GHz) | at most 3.2 | 1.902 | 1.507 | 2.601 | schematic, vco |
-| tuning_high, highest frequency (GHz) | at least 4.8 | 6.141 | 5.176 | 7.429 | schematic, vco |
-| tuning_low_margin and tuning_high_margin, the range with 5% margin (GHz) | at most 3.04, at least 5.04 (own) | 1.902, 6.141 | 1.507, 5.176 | 2.601, 7.429 | schematic, vco |
-| band_overlap, least overlap of adjacent bands (%) | at least 20 | 77.0 | 69.1 | 83.1 | schematic, vco |
-| ring_start, latched starts that stay latched | 0 (own) | 0 | 0 | 0 | schematic, vco |
-| ring_temperature_flat, ring at band 12 and 0.35 V, 125 °C over −40 °C | at most 1.10 (own) | 1.049 | 1.041 | 1.047 | schematic block runs, model |
-| quadrature_error, worst spacing error of 16 seeds at 4.8 GHz (ps) | at most 4 | 5.97 | 5.14 (run of a320fcf; no value in this run) | 5.89 | schematic, quadrature, unmet |
-| static_phase_error, after the trim, worst of 16 seeds (ps) | at most 20 | not measured | 38.5 | not measured | schematic, pump, unmet |
-| trim_slope_least and trim_slope_most, static error a trim code over 16 seeds (ps) | 8 to 12 (own) | not measured | 0.066, 115.9 | not measured | schematic, pump, unmet |
-| reference_spur (dBc) | at most −35, at ss | | −86.9 | | schematic with the fitted oscillator gain, pump |
-| power at 4.8 GHz, with the recorded logic power (mW) | at most 20, at tt | 3.97 (run of a320fcf, logic 0.61 mW recorded again) | | | schematic and routed logic, power |
-| preset_near_lock, lock point at 4.0 GHz above vpreset at the kept tap (mV) | −4 to 4 (own) | 1.87 | 1.33 | 1.40 | schematic block runs with the logic's rules, loop |
-| lock_typical and lock_corners, lock figure of the settling run (ps) | at most 100 | 19.2 | 26.6 | 13.6 | schematic with the fitted oscillator and divider, loop |
-| lock_cycles_typical and lock_cycles_corners, wrong counts or signs in ten cycles on transistors | 0 | 0 | 0 | 0 | schematic, loop |
-| step_agreement, model against transistors on the settling run (%) | at most 20 | 7.41 | 5.38 | 6.25 | model and schematic, loop |
-| bandwidth (MHz) | 3.5 to 7 | 5.41 | 6.00 | 5.43 | model |
-| peaking (dB) | at most 2 | 1.06 | 0.96 | 1.40 | model |
-| bandwidth_code_low and bandwidth_code_high, pump code one step either side (MHz) | 3.5 to 7 (own) | 5.12, 5.70 | 5.79, 6.21 | 5.13, 5.73 | model |
-| peaking_code_low and peaking_code_high (dB) | at most 2 (own) | 1.09, 1.04 | 0.93, 1.01 | 1.44, 1.35 | model |
-| bandwidth_cold_to_hot and bandwidth_hot_to_cold, calibrated at one temperature end and run at the other (MHz) | 3.5 to 7 (own) | 5.07, 6.19 | 5.21, 6.36 | 5.02, 5.74 | model |
-| peaking_cold_to_hot and peaking_hot_to_cold (dB) | at most 2 (own) | 1.10, 1.00 | 0.91, 1.05 | 1.46, 1.35 | model |
-| step_linear_agreement, edge model against linear model (%) | at most 5 (own) | 2.22 | 2.78 | 2.66 | model |
-| jitter_integer, 100 kHz to 100 MHz at 4.0 GHz (ps rms) | at most 4 | 3.30 | | | model estimate from schematic sensitivities and device noise |
-| jitter_fractional (ps rms) | at most 15 (stretch) | 3.46 | | | model estimate |
-| fractional_spur and fractional_spur_stretch, word 0101000001 (dBc) | at most −35, stretch −42 | −62.8 | −65.3 | −59.5 | model |
-| detector_dead_zone, detector_sampler, detector_hold, detector_enable | 0 (own) | 0 | 0 | 0 | schematic, pfd |
-| pump_matching, up-down mismatch over vcp (%) | at most 2 (own) | 0.23 | 1.12 | 0.17 | schematic, pump_block |
-| pump_trim_sign, bias_start | 0 (own) | 0 | 0 | 0 | schematic, pump_block |
-| divider_count, wrong counts over ratios 9 to 24 at 5.1 GHz | 0 (own) | 0 | 0 | 0 | schematic, divider |
-| logic_bench, failed checks | 0 | 0 | | | RTL around the model, logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL, logic |
-| preset_tap_distance, kept tap's largest distance from the model's lock point (taps) | at most 1 (own) | 0.976 | | | RTL around the model, logic |
-| mash_bit_exact, cycles where RTL and model differ | 0 | 0 | | | RTL, mash |
-| mash_tones_first and mash_tones_all, lines off the grid | 0 | 0, 0 | | | RTL, mash |
-| mash_period_sum, mash_swing, mash_spread | 0 (own) | 0, 0, 0 | | | RTL, mash |
-| flow_setup, worst setup slack of the routed logic over the slow and fast corners with a 5% derate (ns) | at least 0 | 0.112 | | | routed logic, flow |
-| flow_hold, worst hold slack, the same (ns) | at least 0 | 0.025 | | | routed logic, flow |
-| flow_violations, router and antenna violations | 0 | 0 | | | routed logic, flow |
-| flow_power_record, this run's logic power against the recorded one (%) | at most 10 (own) | 0.00 (run of a320fcf; 50.12 in this run, against the record made before the preset search) | | | routed logic, flow |
+<!-- results: begin -->
+<!-- results: end -->
 
-The logic, modulator and flow rows are judged once, at tt, since no corner bears on RTL and the flow bench times its own slow and fast corners. The power row adds the routed logic's power as recorded in `flow/logic_power.json` (0.409 mW, vectorless) to the analog blocks' 3.36 mW from the schematic. That record predates the preset search, which grew the logic: the same run's flow bench gave 0.6146 mW for the routed logic, 50.12% above it, so `flow_power_record` failed, and the record is made again with `make flow-record` (under Power).
+Every seed of 20 mV a device now measures at every corner in the quadrature and pump benches. The quadrature error is met at every corner with the ring's starving devices as 208 one-fin copies and the clock buffers' first stage as 15 (`doc/quadrature.md`). The static phase error after the trim is met at every corner with the pump redrawn for matching, and its trim a fixed share of the coded Icp (`doc/pump.md`). Two seeded rows stand unmet on `signoff/pending` with their best figures and attempts: the trim's largest step (trim_slope_most), because the steering turns off slowly and the up units lack headroom at ss, and Icp's sigma at ss (icp_sigma), 3.542% against 3.5%, because the redrawn ring's lock point at ss, 0.288 V, leaves the down units little headroom. The model's bandwidth and peaking hold at Icp three sigma either side, calibrated and crossed in temperature, at every corner.
 
-The quadrature, static phase error and trim slope rows are unmet under 20 mV of threshold mismatch a device (under Mismatch). The pump bench stops at tt and ff at seed 2, whose pump gives no charge curve, so those rows read as not measured there. The quadrature bench gave 5.97 and 5.89 ps at tt and ff but no value at ss, where seed 16's operating point failed with ngspice's own solver, so signoff kept no value for the row. The bench now tries KLU last for such a seed, and a later `signoff sim signoff/alcmash.toml quadrature --corner ss` gave 5.14 ps there, still unmet (`doc/failures/quadrature-seed-operating-point.md`). Each unmet row stands on `signoff/pending` with its reason.
+The power row adds the routed logic's power as recorded in `flow/logic_power.json` (0.6146 mW, vectorless) to the analog blocks from the schematic. The lock figures are of the settling run with the oscillator and divider fitted at each corner, and the ten-cycle rows of every block on transistors (under The loop bench).
 
-The four crossed temperature rows and the jitter row are measured and met in this run. The ring's fixed share is temperature-flat, so the band that calibration keeps at one temperature end still reaches 4.0 GHz at the other (`ring_temperature_flat`), and its converter is quieter. The preset search keeps the ladder tap just below the lock point, so the loop closes 1.3 to 1.9 mV from where it locks at every corner, where a fixed vpreset left it tens of millivolts away. Why earlier versions missed these rows is recorded in `doc/failures/blocks-temperature-gain.md` and `doc/failures/loop-preset-offset.md`.
-
-Three of the four planted faults are caught in the same run: `tests/faults/half_r1.patch` (R1 at half value) takes bandwidth to 2.82 MHz at tt, out of its limits, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) fails mash_bit_exact, and `tests/faults/pump_mirror.patch` (the pump's down mirror one fin short in its largest unit group) takes pump_matching to 3.88% at ss. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since it needs a second run of the flow. In the release check of 80b0ebb it took the hold slack to −0.0135 ns at the slow corner, so it failed flow_hold (under Open items). It has not been planted on this version.
+The three planted faults of every CI run are caught in it: `tests/faults/half_r1.patch` (R1 at half value) on bandwidth, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) on mash_bit_exact, and `tests/faults/pump_mirror.patch` (the down array's largest group drawn one unit short) on pump_matching. The fourth, `tests/faults/hold_margin.patch` (the flow's hold margin dropped), is planted only in the release check, since it needs a second run of the flow (under Open items).
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
-| band, pump code at 4.0 GHz | 11, 21 | 13, 27 | 7, 20 | schematic, model and loop |
+| band, pump code at 4.0 GHz | 11, 21 | 14, 25 | 7, 19 | schematic, model and loop |
 | preset tap kept at 4.0 GHz, and its vpreset (V) | 38, 0.3715 | 46, 0.3788 | 27, 0.3489 | schematic, loop |
 | lock point at 4.0 GHz (V) | 0.3734 | 0.3802 | 0.3503 | schematic, loop |
-| Kvco/f at the lock point (per volt) | 0.938 | 0.818 | 0.972 | schematic, model |
-| least Kvco/f over the bands (per volt) | 0.778 | 0.718 | 0.767 | schematic, vco |
-| Icp at the calibrated code (µA) | 10.74 | 11.39 | 13.34 | schematic, model |
-| fractional spur offset (MHz) | 23.5 | 6.4 | 44.1 | model |
+| Kvco/f at the lock point (per volt) | 0.933 | 0.858 | 0.971 | schematic, model |
+| least Kvco/f over the bands (per volt) | 0.779 | 0.720 | 0.771 | schematic, vco |
+| Icp at the calibrated code (µA) | 19.85 | 18.67 | 24.06 | schematic, model |
+| fractional spur offset (MHz) | 1.14 | 1.14 | 44.1 | model |
 | ten-cycle start, ring at the last voltage measured before the run (ppm from the target) | 3 | 14 | −14 | schematic, loop |
 | ten-cycle run, model against transistors (ps) | 1.4 | 11.8 | 5.6 | model and schematic, loop |
 | whole transistor deck, seconds per simulated ns at 3 ps | 7.1 | 6.7 | 7.2 | schematic, loop |
-| quadrature spacing sigma over 16 seeds (ps) | 2.83 | no value | 2.93 | schematic, quadrature |
-| Icp's sigma over 16 seeds (%) | | 50.9 | | schematic, pump |
-| ring, clock buffers, divider, pump with detector and bias, at 4.8 GHz (mW) | 2.57, 0.25, 0.05, 0.49 | | | schematic, power |
-| Icp at code 32 (µA) | 16.11 | 13.33 | 21.06 | schematic, pump_block |
-| trim step (nA) | 40.8 | 36.0 | 53.2 | schematic, pump_block |
+| quadrature spacing sigma over 16 seeds (ps) | 1.270 | 1.240 | 1.165 | schematic, quadrature |
+| Icp's sigma over 16 seeds (%) | 2.65 | 3.54 | 2.41 | schematic, pump |
+| ring, clock buffers, divider, pump with detector and bias, at 4.8 GHz (mW) | 2.60, 0.26, 0.05, 0.54 | | | schematic, power |
+| Icp at code 32 (µA) | 29.46 | 23.03 | 40.10 | schematic, pump_block |
+| trim step at code 32 (nA), as a share of Icp (%) | 80.4, 0.273 | 69.1, 0.300 | 105.9, 0.264 | schematic, pump_block |
 | vpreset at tap 32 (V), and one tap's step (mV) | 0.350, 3.54 | 0.333, 3.21 | 0.368, 3.75 | schematic, pump_block |
 | detector reset pulse (ps) | 44.6 | 60.7 | 33.9 | schematic, pfd |
 | divider input to output (ps) | 17.1 | 22.5 | 13.2 | schematic, divider |
-| bias and pump power (µW) | 489 | 479 | 547 | schematic, pump_block |
+| bias and pump power (µW) | 541 | 522 | 618 | schematic, pump_block |
 
 The lock figures are of the settling run with the oscillator and divider fitted at each corner. The loop closes from the kept tap, and the loop bench prints that tap (`preset_tap`), its voltage (`preset_v`) and the lock point's distance from it (`lock_from_preset_mv`): 1.87, 1.33 and 1.40 mV at tt, ss and ff. Each lock figure is the slow tail of the loop's settling from a phase error of 192 to 354 ps, not a static offset, and C1 charges through R1 with a time constant of 335 ns at tt. The seconds per ns were measured with every bench running at once on eight cores, so an idle machine runs faster.
 
@@ -97,7 +56,7 @@ The loop bench always settles with the oscillator and divider fitted at the corn
 
 ![Lock transient at typical](doc/lock_transient.png)
 
-The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench in the clean-clone run of 5006c55.
+The plot is drawn by `tools/plot_lock.py` from the typical corner's settling run of the loop bench in the clean-clone run of 58faeb8.
 
 ![Step response, model against schematic, at typical](doc/step_response.png)
 
@@ -305,26 +264,26 @@ The model bench (`benches/model.py`, bench `model`) makes these measurements at 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise. `benches/noise.py` makes it for the model bench at typical, in integer mode at 4.0 GHz. Charge kicks of 2 fC in one transient of the transistor ring give the sensitivity of each kind of node over one cycle, and `.noise` at 16 bias points of that cycle gives each device's noise, flicker included. White noise goes through the rms and flicker through the mean of each device's sensitivity. The converter's and bias block's noise reaches the ring through the measured frequency gains of nstarve and pstarve. R1 and R3 give 4kTR, the pump its noise during its on-time share, and each buffer inverter its noise at the switching point over its slew. The linear model carries each source to the output, and the jitter is integrated from 100 kHz to 100 MHz.
 
-At typical the estimate meets the 4 ps row. These figures are from the model bench at tt in the clean-clone run of 5006c55 named under Results (an estimate from schematic sensitivities and device noise, through the model).
+At typical the estimate meets the 4 ps row. These figures are from the model bench at tt in the clean-clone run of 58faeb8 named under Results (an estimate from schematic sensitivities and device noise, through the model), with the pump's unit current doubled and the filter's resistors halved, which took R1 and R3 together from 1.86 to 1.37 ps. The pump's share rose from 1.13 to 1.33 ps, since the down units now have half the degeneration.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring, all | 2.48 |
-| of which the converter and bias on the starving rails | 1.98 |
-| of which the ring's own devices | 1.49 |
-| R1 | 1.27 |
-| R3 | 1.36 |
-| R1 and R3 together | 1.86 |
-| pump and bias | 1.13 |
-| detector paths and clock buffers | 0.05 |
-| total, `jitter_ps` | 3.30 |
-| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 3.46 |
+| ring, all | 2.57 |
+| of which the converter and bias on the starving rails | 2.07 |
+| of which the ring's own devices | 1.52 |
+| R1 | 0.94 |
+| R3 | 1.00 |
+| R1 and R3 together | 1.37 |
+| pump and bias | 1.33 |
+| detector paths and clock buffers | 0.04 |
+| total, `jitter_ps` | 3.20 |
+| fractional mode with the modulator's quantisation, `frac_jitter_ps` | 3.40 |
 
-The ring still gives the largest share, but the converter and bias on the starving rails now give 1.98 ps, against 4.48 ps in the clean-clone run of 80b0ebb. The converter's fixed share is now a degenerated copy of the bias block's temperature-flat nbias diode, as attempt 9 in `doc/failures/noise-jitter.md` gives it. Such a converter moved the lock point tens of millivolts from the fixed vpreset of earlier versions, and it came into the tree with the preset search over the 64-tap ladder, which closes the loop within one tap of the lock point (`doc/failures/loop-preset-offset.md`).
+The ring still gives the largest share, and the converter and bias on the starving rails give 2.07 ps of it, against 4.48 ps in the clean-clone run of 80b0ebb. The converter's fixed share is now a degenerated copy of the bias block's temperature-flat nbias diode, as attempt 9 in `doc/failures/noise-jitter.md` gives it. Such a converter moved the lock point tens of millivolts from the fixed vpreset of earlier versions, and it came into the tree with the preset search over the 64-tap ladder, which closes the loop within one tap of the lock point (`doc/failures/loop-preset-offset.md`).
 
 ![Phase noise by source at typical](doc/phase_noise.png)
 
-`tools/plot_noise.py` draws the plot from the spectra that the estimate saves in the model bench's run folder, here those of the clean-clone run of 5006c55.
+`tools/plot_noise.py` draws the plot from the spectra that the estimate saves in the model bench's run folder, here those of the clean-clone run of 58faeb8.
 
 ## The loop bench
 
@@ -351,9 +310,9 @@ The kit has no mismatch models, so the seeded benches draw their own. `benches/m
 
 The quadrature bench (`benches/quadrature.py`) runs the oscillator on its own bias block with each clock into 20 fF and the tap into the divider's clock gates. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205) as the band search does, tunes each seed to the target as the band search and the loop would, and measures each quarter-period spacing at the clocks' vdd/2 crossings over 6 cycles. The pump bench (`benches/pump.py`) finds the 4.0 GHz lock point as the logic calibrates the loop, and sweeps the detector, pump and filter with both input buffers and the bias on transistors, the offset between reference and divided edge and the trim code stepped each cycle. From each seed's charge, sampler and bleed curves it emulates the search of `cp_trim` and gives the static error where the search stops. Both benches stop at the first seed that gives no oscillation at the target or no charge curve, name it and exit with an error, so the rows they feed read as not measured.
 
-With 20 mV a device, the first design fell far short. The bias block's single devices moved the ring's current by 58% sigma, so 7 of 16 quadrature seeds could not reach 4.8 GHz in any band. Drawn as one-fin copies with a stronger core, the bias block and converter now move it by 5.7% at tt (`doc/frequency_spread.md`), and every seed reaches the target. The quadrature error is still set by the ring's starving devices, and the static error by the pump's single-fin unit sources and trim units. In the clean-clone run of 5006c55 (schematic) the quadrature bench gave 5.97 and 5.89 ps at tt and ff, with one spacing's sigma at 2.83 and 2.93 ps, and no value at ss, where seed 16's operating point failed. The pump bench stopped at seed 2 at tt and ff, and at ss gave 38.5 ps of static error after the trim, untrimmed errors up to 114 ps, a trim that ran out on seeds 2 and 5, and Icp's sigma at 50.9%. These rows stand on `signoff/pending` with their figures.
+With 20 mV a device, the first design fell far short. The bias block's single devices moved the ring's current by 58% sigma, so 7 of 16 quadrature seeds could not reach 4.8 GHz in any band. Drawn as one-fin copies with a stronger core, the bias block and converter now move it by 5.7% at tt (`doc/frequency_spread.md`), and every seed reaches the target. The ring's starving devices are now 208 one-fin copies each and the clock buffers' first stage 15, which took one spacing's sigma from 2.83 ps to 1.27 ps at tt (`doc/quadrature.md`). The pump is drawn with every device that sets Icp as degenerated one-fin copies, from the pump reference's amplifier to the unit sources and the balance loop's replica, and its trim is a fixed share of the coded Icp, split from µA cells by a ratio of resistors (`doc/pump.md`). Every seed now measures at every corner in both benches. The figures are in the results table above.
 
-The pump's own checks (matching over vcp, trim sign and bias start-up) run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down mirror's largest unit group one fin short) fails on pump_matching.
+The pump's own checks (matching over vcp, trim sign and bias start-up) run in the deck `benches/pump.sp` as bench `pump_block`, which the planted fault `tests/faults/pump_mirror.patch` (the down array's largest group drawn one unit short) fails on pump_matching. A single fin short no longer shows, since each unit is 64 degenerated copies and one copy fewer moves the group's current by under 1%.
 
 ## Power
 
@@ -380,7 +339,7 @@ The signed-off corners pair slow devices with low supply, hot and high passives,
 
 The crossings in `doc/crossings.md` ran on the circuits of this version: the temperature-flat fixed share, the quieter converter and the preset ladder (schematic, the model's rows from the loop model fitted to block runs at each crossing). The ring's range holds at every crossing, the 5% margin rows too, the closest being the top at ss and −40 °C, 5.253 GHz against 5.04. The oscillator deck and the detector bench now run through at ss and −40 °C. Bandwidth and peaking hold at every crossing, for the calibrated loop, the pump code one step either side, and the loop calibrated at one temperature end and run at the other. One new case fails: at ff with capacitors at 1.2 (ff_passives_high) the ring at 125 °C runs 1.126 times as fast as at −40 °C, against the own row's 1.10, though the crossed bandwidth and peaking rows hold there. It is listed on `signoff/pending` as `crossing_ring_temperature`, and its cause is not yet studied. The seeded rows fail at the crossings as at the signed-off corners, and the pump bench stops at seed 2 at ss and −40 °C and at ff_passives_high.
 
-The wire-load study has not been run on this version. Its recorded run in `doc/wire_loads.md` is on the circuits of 80b0ebb and against that run's figures: with the wire loads doubled, every row met at 0.15 fF stayed met, the ring ran about 1% slower, and the loop's lock figure moved most, from 15.8 to 77.4 ps at ss, because the settling run then started from a fixed vpreset and carried the lock point's offset from it in its slow tail. Its two simulator stops are listed on `signoff/pending` as `wire_load_stalls`.
+The wire-load study has not been run whole on this version. Its recorded run in `doc/wire_loads.md` is on the circuits of 80b0ebb and against that run's figures: with the wire loads doubled, every row met at 0.15 fF stayed met, the ring ran about 1% slower, and the loop's lock figure moved most, from 15.8 to 77.4 ps at ss, because the settling run then started from a fixed vpreset. Its two simulator stops are mended. A quadrature run that stalls now tries again with 1 TΩ from every node to ground, and the quadrature bench at tt with 0.3 fF gave 3.34 ps with every seed measured (`signoff sim`, schematic, this ring). A pump sweep that stalls twice runs a third time with a tighter charge tolerance and a 10 ps step, and the pump bench at ss with 0.3 fF measured every seed, with 12.34 ps of static error and Icp's sigma at 3.79% (`signoff sim`, schematic, the redrawn pump before the ring's redraw went in). The study was started on this version beside its CI run and stopped before its loop runs ended, so it stands on `signoff/pending` as `wire_load_study`.
 
 ## Open items
 
@@ -390,9 +349,9 @@ Every part of the specification is now built: the blocks, the benches, the logic
 
 | Keys | Why they stand |
 |---|---|
-| quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, icp_spread | Rows unmet under 20 mV a device, with their figures and what was done. The pump and the ring's starving devices drawn for matching are not done yet, so these have fewer than three recorded attempts. |
-| crossing_ring_temperature, wire_load_stalls, ladder_span | Failures of the recorded studies (`make crossings`, `make wire-load-study`, `make logic-sweep`), listed and not mended |
-| ci_budget | The flow's fault planted only in the release check. The clean-clone run of 5006c55 took 34 minutes and 151.9 CPU-minutes, inside CI's 45 and 200, but a second flow among the faults would take CI to about 52 minutes. |
+| trim_slope_most, icp_sigma | Rows unmet under 20 mV a device, each with its best figure and its recorded attempts. The trim's largest step is 12.88 to 17.46 ps a code against 12, and Icp's sigma is 3.542% at ss against 3.5%. |
+| crossing_quadrature, crossing_ring_temperature, wire_load_study, ladder_span | Failures or gaps of the recorded studies (`make crossings`, `make wire-load-study`, `make logic-sweep`) |
+| ci_budget | The flow's fault is planted only in the release check, since a second flow among the faults would take CI past 45 minutes on eight cores. |
 
 No row carries a record of three attempts that signoff can read (a row's `out_of_reach`), and the rows are the locked file's, so a release run fails on every row that stands open.
 
@@ -406,4 +365,4 @@ PASS  faults       4 of 4 items passed, 1300 s
 SIGNOFF FAIL alcmash (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The spec check failed on the nine rows that stand on `signoff/pending` (quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, jitter_integer and the four crossed temperature rows), with the same figures as the `.ci/run`. All four planted faults were caught, `fault_hold_margin` among them: without the hold margin the flow inserted 3 hold buffers after the tree, where with it the flow inserts 141 and 2 more after global routing, and the bench gave −0.0135 ns of hold slack at the slow corner and −0.0118 ns at the fast one, so flow_hold failed. This version is not signed off.
+The spec check failed on the nine rows that stand on `signoff/pending` (quadrature_error, static_phase_error, trim_slope_least, trim_slope_most, jitter_integer and the four crossed temperature rows), with the same figures as the `.ci/run`. All four planted faults were caught, `fault_hold_margin` among them: without the hold margin the flow inserted 3 hold buffers after the tree, where with it the flow inserts 141 and 2 more after global routing, and the bench gave −0.0135 ns of hold slack at the slow corner and −0.0118 ns at the fast one, so flow_hold failed. This version is not signed off. The release check has not been run again on the redrawn pump and ring.

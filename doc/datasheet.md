@@ -206,24 +206,24 @@ The values are from the clean-clone .ci/run of 5006c55.
 
 <!-- results: end -->
 
-The quadrature error reads as not measured because its bench gave no value at ss, where seed 16's operating point failed with ngspice's own solver, and signoff keeps no value for a row that a corner did not give. At tt and ff the same run gave 5.97 and 5.89 ps, unmet, and a later run of the bench at ss, which tries KLU for such a seed, gave 5.14 ps, unmet too (schematic, 16 seeds of 20 mV threshold mismatch a device). The static phase error and the trim slopes read as not measured because the pump bench stops at tt and ff at seed 2, whose pump gives no charge curve. At ss the same run's pump bench gave 38.5 ps of static phase error after the trim and steps of 0.066 to 115.9 ps a trim code, all unmet.
+The quadrature and pump rows are the worst of 16 seeds of 20 mV threshold mismatch a device, and every seed measures at every corner. Two of them stand unmet on `signoff/pending` with their attempts: the trim's largest step, 12.88 to 17.46 ps a code against 12, and Icp's sigma at ss, 3.542% against 3.5% (`doc/pump.md`).
 
-`flow_power_record` compares the routed logic's power with the record in `flow/logic_power.json`, which was made before the preset search grew the logic. The run's flow bench gave 0.6146 mW against the recorded 0.4094 mW, and the record is made again. The jitter rows are estimates from simulated sensitivities and device noise. The temperature rows calibrate the loop at one end of the range and run it at the other, on the model fitted to schematic block runs at each end.
+`flow_power_record` compares the routed logic's power with the record in `flow/logic_power.json`, 0.6146 mW. The seeded rows of the quadrature and pump benches are the worst of 16 seeds of 20 mV a device. The Icp rows of the model take Icp three sigma either side of its measured value, at the design's sigma of 3.5%. The jitter rows are estimates from simulated sensitivities and device noise. The temperature rows calibrate the loop at one end of the range and run it at the other, on the model fitted to schematic block runs at each end.
 
 ## Power
 
-The IP draws 3.77 mW at 4.8 GHz at tt, against the specification's 20 mW.
+The IP draws 4.06 mW at 4.8 GHz at tt, against the specification's 20 mW.
 
 | Share at 4.8 GHz, tt | Power (mW) | Source |
 |---|---|---|
-| ring and converter | 2.57 | schematic |
-| clock buffers into 20 fF each | 0.25 | schematic |
+| ring and converter | 2.60 | schematic |
+| clock buffers into 20 fF each | 0.26 | schematic |
 | divider, tap and dummy loads | 0.05 | schematic |
-| pump, detector, input buffers and bias | 0.49 | schematic |
-| logic | 0.41 | routed logic, vectorless, as recorded |
-| total | 3.77 | |
+| pump, detector, input buffers and bias | 0.54 | schematic |
+| logic | 0.61 | routed logic, vectorless, as recorded |
+| total | 4.06 | |
 
-The analog shares are from the power bench (`benches/power.py`): every analog block as transistors with the loop opened at the filter, vctrl held at the 4.8 GHz lock voltage (N_int 19, A 205) and each group on its own supply, in the clean-clone `.ci/run` of 5006c55. The logic's share is OpenSTA's vectorless estimate on the routed layout at the kit's typical Liberty, with both clocks at 250 MHz and every input toggling 0.1 times a reference cycle, from the flow run recorded in `flow/logic_power.json`. That record predates the preset search, which grew the logic. The same clean-clone run's flow bench gave 0.6146 mW for the routed logic, which would make the total 3.97 mW, and the record is made again.
+The analog shares are from the power bench (`benches/power.py`): every analog block as transistors with the loop opened at the filter, vctrl held at the 4.8 GHz lock voltage (N_int 19, A 205) and each group on its own supply, in the clean-clone `.ci/run` of 58faeb8. The logic's share is OpenSTA's vectorless estimate on the routed layout at the kit's typical Liberty, with both clocks at 250 MHz and every input toggling 0.1 times a reference cycle, from the flow run recorded in `flow/logic_power.json`. That record predates the preset search, which grew the logic. The same clean-clone run's flow bench gave 0.6146 mW for the routed logic, which would make the total 3.97 mW, and the record is made again.
 
 ## Plots
 
@@ -237,7 +237,7 @@ The analog shares are from the power bench (`benches/power.py`): every analog bl
 
 ![Phase noise by source at typical](phase_noise.png)
 
-The lock transient (schematic with the fitted oscillator and divider, loop bench settling run), the step response of the model against that run, and the phase noise by source (an estimate from simulated sensitivities and device noise, model bench, 3.30 ps rms from 100 kHz to 100 MHz) are drawn by `tools/plot_lock.py`, `tools/plot_step.py` and `tools/plot_noise.py` from the typical corner of the clean-clone `.ci/run` of 5006c55, the run of the results above.
+The lock transient (schematic with the fitted oscillator and divider, loop bench settling run), the step response of the model against that run, and the phase noise by source (an estimate from simulated sensitivities and device noise, model bench, 3.20 ps rms from 100 kHz to 100 MHz) are drawn by `tools/plot_lock.py`, `tools/plot_step.py` and `tools/plot_noise.py` from the typical corner of the clean-clone `.ci/run` of 58faeb8, the run of the results above.
 
 ## Models for your simulations
 

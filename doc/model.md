@@ -147,29 +147,29 @@ It runs both Icp cases for the calibrated case at the corner and for the two cro
 | bandwidth_icp_most | model.bandwidth_icp_most_mhz | at most 7 MHz |
 | peaking_icp_most | model.peaking_icp_most_db | at most 2 dB |
 
-These figures are from the model, with its parameters measured on the schematic, in `signoff sim signoff/alcmash.toml model` at tt, ss and ff on this version. The pump and filter are the present ones, with a unit current of about 0.5 µA, so the figures will move when the pump is redrawn. The rows stand only while Icp's sigma is at most 3.5%, which the present pump's unit sources do not reach (`icp_spread` on `signoff/pending`).
+These figures are from the model, with its parameters measured on the schematic, in the model bench of the clean-clone `.ci/run` of 58faeb8, on the redrawn pump (a unit current of 1 µA) with the filter's resistors halved and its capacitors doubled. The rows stand only while Icp's sigma is at most 3.5%, which the pump bench's `icp_sigma` row holds at tt and ff and misses at ss by 0.04% (`signoff/pending`).
 
 | Corner | Case | Bandwidth at Icp × 0.895 (MHz) | Peaking at Icp × 0.895 (dB) | Bandwidth at Icp × 1.105 (MHz) | Peaking at Icp × 1.105 (dB) | Bandwidth at the measured Icp (MHz) |
 |---|---|---|---|---|---|---|
-| tt | calibrated at the corner | 4.78 | 1.13 | 6.04 | 1.01 | 5.41 |
-| tt | calibrated at −40 °C, run at 125 °C | 4.48 | 1.17 | 5.67 | 1.04 | 5.07 |
-| tt | calibrated at 125 °C, run at −40 °C | 5.48 | 1.06 | 6.89 | 0.96 | 6.19 |
-| ss | calibrated at the corner | 5.39 | 0.91 | 6.57 | 1.11 | 6.00 |
-| ss | calibrated at −40 °C, run at 125 °C | 4.65 | 0.94 | 5.75 | 0.93 | 5.21 |
-| ss | calibrated at 125 °C, run at −40 °C | 5.74 | 0.93 | 6.95 | 1.25 | 6.36 |
-| ff | calibrated at the corner | 4.81 | 1.50 | 6.07 | 1.31 | 5.43 |
-| ff | calibrated at −40 °C, run at 125 °C | 4.46 | 1.57 | 5.60 | 1.37 | 5.02 |
-| ff | calibrated at 125 °C, run at −40 °C | 5.08 | 1.45 | 6.43 | 1.27 | 5.74 |
+| tt | calibrated at the corner | 4.24 | 1.21 | 5.38 | 1.07 | 4.81 |
+| tt | calibrated at −40 °C, run at 125 °C | 3.85 | 1.28 | 4.87 | 1.12 | 4.36 |
+| tt | calibrated at 125 °C, run at −40 °C | 5.10 | 1.10 | 6.44 | 0.98 | 5.77 |
+| ss | calibrated at the corner | 4.55 | 0.95 | 5.64 | 0.92 | 5.11 |
+| ss | calibrated at −40 °C, run at 125 °C | 3.80 | 1.03 | 4.78 | 0.93 | 4.30 |
+| ss | calibrated at 125 °C, run at −40 °C | 5.31 | 0.91 | 6.49 | 1.08 | 5.92 |
+| ff | calibrated at the corner | 4.28 | 1.61 | 5.37 | 1.41 | 4.81 |
+| ff | calibrated at −40 °C, run at 125 °C | 3.76 | 1.75 | 4.68 | 1.52 | 4.21 |
+| ff | calibrated at 125 °C, run at −40 °C | 4.93 | 1.48 | 6.23 | 1.29 | 5.57 |
 
 The worst of the six cases at each corner, every one met:
 
 | Corner | bandwidth_icp_least (MHz, at least 3.5) | bandwidth_icp_most (MHz, at most 7) | peaking_icp_most (dB, at most 2) |
 |---|---|---|---|
-| tt | 4.48 | 6.89 | 1.17 |
-| ss | 4.65 | 6.95 | 1.25 |
-| ff | 4.46 | 6.43 | 1.57 |
+| tt | 3.85 | 6.44 | 1.28 |
+| ss | 3.80 | 6.49 | 1.08 |
+| ff | 3.76 | 6.23 | 1.75 |
 
-The six cases took 0.06, 0.05, 0.06 CPU-seconds at tt, ss and ff (the bench's figure icp_cases_cpu_s), against 8.9, 4.1, 4.0 CPU-minutes for the whole bench in the same runs, of which 3.7 at tt were the jitter estimate. At ss the most bandwidth, 6.95 MHz calibrated hot and run cold at Icp × 1.105, leaves 0.05 MHz to the limit.
+The six cases took 0.07, 0.09 and 0.08 CPU-seconds at tt, ss and ff (the bench's figure icp_cases_cpu_s). The least bandwidth, calibrated at −40 °C and run at 125 °C at Icp × 0.895, leaves 0.26 to 0.35 MHz to the limit, and the redrawn pump gives 19.85 µA at code 21 at tt, 0.945 µA a code step, about 8% under twice the earlier pump's 0.511 µA, so every bandwidth sits lower than before.
 
 ## Limits
 

@@ -122,6 +122,25 @@ Every seed gives a charge curve and a sampler turn at every corner, no trim sear
 
 With the wiring doubled, `signoff sim signoff/alcmash.toml pump --corner ss --at cwire=3e-16` on this version locked in band 14 at pump code 25 and 0.288 V, measured every seed, and gave a static error of 12.34 ps, trim steps of 9.20 to 17.63 ps, a spur of −83.3 dBc and Icp's sigma 3.79%, over the specification's 3.5% (3.45% with 0.1 V on the down units). The wiring's share of that sigma is not yet separated from the down units' larger gm/ID, so this is a miss to close before the change lands with doubled wires as a make target. The sweeps of seeds 6 and 13 stalled about 18.3 ns in at 0.01 and at 0.1 fC and went through the third time, at 0.001 fC with a 10 ps step.
 
+### In the clean-clone run with the redrawn ring
+
+The clean-clone `.ci/run` of 58faeb8 ran the pump bench on this pump with the ring's starving devices drawn as one-fin copies and the clock buffers' first stage as 15 copies. That ring moves the lock point that the logic's rules find at ss from 0.380 V to 0.288 V (band 14, pump code 25), where the down side has less headroom, so Icp's sigma rises there (schematic, pump bench, 16 seeds).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump code, lock voltage (V) | 21, 0.382 | 25, 0.288 | 19, 0.357 |
+| untrimmed static error, worst seed (ps) | 10.67 | −27.06 | −7.49 |
+| static_error_ps (at most 20) | 9.16 | 8.44 | 9.14 |
+| trim_slope_least_ps (at least 8) | 8.38 | 8.50 | 8.00 |
+| trim_slope_most_ps (at most 12) | 12.88, missed | 17.46, missed | 13.82, missed |
+| icp_sigma_pct (at most 3.5), mean Icp (µA) | 2.65, 19.71 | 3.54, missed, 18.52 | 2.41, 23.83 |
+| no mismatch, pump code 16: trim steps (ps a code) | 8.65 to 11.44 | 9.52 to 13.61 | 8.59 to 11.31 |
+| no mismatch, pump code 34: trim steps (ps a code) | 9.38 to 12.71 | 9.88 to 14.10 | 8.86 to 12.51 |
+| trim searches that run out | 0 | 0 | 0 |
+| ref_spur_dbc | −83.6 | −98.1 | −83.1 |
+
+pump_block gave the same figures as above (pump_matching 1.55%, 0.80% and 1.62%), since its deck holds no ring. At ss the down current spreads from 14.99 to 20.42 µA over the seeds against the up current's 17.98 to 21.32 µA, and Icp's sigma misses its row by 0.04%. More copies a down unit at the same current would lower its gate drive and its draw together, and is not yet tried.
+
 ## What is not met
 
 trim_slope_most is missed at every corner, and with the wiring doubled at ss Icp's sigma is 3.79%, over 3.5% (above). The steps have two spreads. Near the static error of code 0, between codes 0 and +1, a step is about 20% smaller than far from it, because the charge curve is about 25% steeper for offsets within ±6 ps than beyond ±12 ps (at tt with no mismatch, 0.024 against 0.019 to 0.020 fC/ps). The cause is the steering gate drivers' one-fin off devices: the steering takes about 100 ps to turn off and the dummy is still turning off 60 ps into a pulse, so a short pulse's charge grows faster than Icp with its width (see the failure note on the slow steering turn-off). Eight-fin off devices took that bump down to about 15%, between −2 and +2 ps only, but they also lowered the slope far from lock by about 5% and unbalanced the up and down pulses at ss, and the pump bench then gave larger steps and a larger sigma at every corner (attempts below), so this version keeps one fin. And at ss every step is about 25% larger, for two reasons: the bleed is 0.30% of Icp in place of 0.27% (pump_block, at code 32), and Icp measured from the charge curve is below the units' current. At ss the up side has 0.285 V between vdd and the lock voltage for the degeneration, the unit and the steering device, which needs about 0.32 V at 125 °C. The up units still have 0.1 V of degeneration, since they share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump.

@@ -67,7 +67,7 @@ The bench ran once at each corner in `signoff sim` on the circuits of this versi
 | ss | 15, 0.4064 V | 0.172 | 3.32 (seed 14) | 1.24 | 3.2 |
 | ff | 11, 0.3459 V | 0.017 | 3.18 (seed 14) | 1.16 | 4.4 |
 
-The row is met with 0.64 ps to spare at tt, the least at any corner. One spacing's sigma, 1.16 to 1.27 ps, is still above the plan's 1.1 ps, because the ring's share from the sensitivity run is 1.45 ps against its 0.8 ps (under Sensitivity). Seeds 4 and 14 are the worst at every corner. Seed 14's four spacings alternate in sign, the mark of one stage slow or fast against the others.
+The clean-clone `.ci/run` of 58faeb8 gave 3.357, 3.320 and 3.196 ps at tt, ss and ff, with one spacing's sigma 1.270, 1.240 and 1.165 ps (schematic, the same circuits). At tt and ss these equal the runs above. At ff seed 14 settled at 0.3600 V in place of 0.3602 V and its worst spacing moved by 0.012 ps. The row is met with 0.64 ps to spare at tt, the least at any corner. One spacing's sigma, 1.16 to 1.27 ps, is still above the plan's 1.1 ps, because the ring's share from the sensitivity run is 1.45 ps against its 0.8 ps (under Sensitivity). Seeds 4 and 14 are the worst at every corner. Seed 14's four spacings alternate in sign, the mark of one stage slow or fast against the others.
 
 Before this version, with the starving devices as 52 copies of four fins and the clock buffers' first stage as 6 copies of one fin, the clean-clone run of a320fcf gave 5.97 and 5.89 ps at tt and ff with one spacing's sigma 2.83 and 2.93 ps, and a later `signoff sim` at ss gave 5.14 ps and 2.41 ps (schematic).
 
