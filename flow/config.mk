@@ -34,6 +34,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
+# Keep a site free on each side of every cell
+# Abutting cells form groups whose pin access the router studies together, which cost 2.2 CPU-minutes at
+# the global router and again at the detailed one. With the padding each study took 0.4 CPU-minutes.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Repair hold to a margin after the tree, with the SDC sourced again
 # The bench times the routed layout with every delay derated by 5%, early and late, which the flow's
 # repair does not see. The margin covers the derate on the clock tree and the short input paths.

@@ -18,7 +18,7 @@ Nothing of the stock flow is copied into the repository. The bench works in `$SI
 |---|---|
 | synthesis | Yosys reads the SystemVerilog with read_slang and maps it to the kit's RVT cells at the slow corner (CORNER = WC), with ABC aiming at 1875 ps |
 | floorplan | A square core at 40% utilisation with 2 µm margins, taps and the stock power grid |
-| placement | Global placement at a density of 0.55, then resizing and legalisation |
+| placement | Global placement at a density of 0.55 with one site kept free on each side of every cell, then resizing and legalisation with the same padding |
 | clock tree | The tree for both clocks, then `flow/post_cts.tcl` in place of the stock repair (SKIP_CTS_REPAIR_TIMING = 1), which reads the SDC again with the tree built, so that the port budgets follow it, and repairs setup, and hold to a margin of 40 ps |
 | routing | Global routing with the stock incremental repair, then detailed routing with OR_SEED = 1 |
 | final layout and extraction | Fill, the GDS, and parasitics from OpenRCX in `6_final.spef`, with the platform's one set of RC rules, which serves both corners |
@@ -88,39 +88,72 @@ The mode request is an AND of trimming with the fractional bit and fraction[9] a
 
 ## Results
 
-These figures are from the run of `benches/flow.py --record` that wrote `flow/logic_power.json`, in `build/flow`, with the flow's logs and reports there (routed logic).
+These figures are from the signoff sim of the flow bench on this version (`signoff sim signoff/alcmash.toml flow`), routed logic. The power record in `flow/logic_power.json` was kept, since this run's power is within 0.6% of it.
 
 | Row or figure | Limit | Routed logic |
 |---|---|---|
-| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1377, at slow |
-| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0267, at fast |
+| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1016, at slow |
+| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0258, at fast |
 | flow_violations, router DRC violations and antenna nets | 0 | 0 |
-| flow_power_record, power against the record (%) | at most 10 (own) | 0.00 |
-| setup slack at slow and at fast (ns) | | 0.1377, 0.3313 |
-| hold slack at slow and at fast (ns) | | 0.0651, 0.0267 |
-| paths between the clocks, undeclared groups | | 988, 0 |
-| die, core and cell area (µm²) | | 1525.8, 1218.8, 540.0 |
-| power at typical, both clocks at 250 MHz (mW) | | 0.4094 |
+| flow_power_record, power against the record (%) | at most 10 (own) | 0.59 |
+| setup slack at slow and at fast (ns) | | 0.1016, 0.3267 |
+| hold slack at slow and at fast (ns) | | 0.0664, 0.0258 |
+| paths between the clocks, undeclared groups | | 972, 0 |
+| die, core and cell area (µm²) | | 1638.1, 1316.8, 583 |
+| power at typical, both clocks at 250 MHz (mW) | | 0.6182, against 0.6146 recorded |
 
-Synthesis gave 3768 cells. The worst hold paths are the register port's inputs at the fast corner, from reset_n and write_enable into the settings and the band search's registers. After the tree the flow put in 141 hold buffers, and 2 more after global routing, to reach its 40 ps margin.
+Synthesis gave 4133 cells. The worst hold paths are the register port's inputs at the fast corner, from reset_n and write_enable into the settings and the band search's registers. After the tree the flow put in 147 hold buffers to reach its 40 ps margin.
 
 ## Cost
 
-The bench runs every stage on one core except routing, which runs on two threads (`THREADS` in `benches/flow.py`). In the recording run the bench took 42.1 CPU-minutes and 25.7 minutes of wall time, on a machine that other jobs shared: routing 35.9 CPU-minutes in 19.3 minutes, of which detailed routing took 27.7 CPU-minutes in 14.5 minutes, and the other stages 5.7 CPU-minutes together.
+The bench runs every stage on one core except routing, which runs on two threads (`THREADS` in `benches/flow.py`). The machine was shared with other jobs in every run below.
 
-Routing is where the time goes, and these trials of the version before did not make it much cheaper. Each was a whole run of the bench on this machine beside the others, except the two-thread trial, which routed the as-built run's tree again. Every figure is the routed logic's.
+| Run | Whole bench (CPU-minutes, wall minutes) | Routing (CPU-s, wall s) | Detailed routing (CPU-minutes) | Other stages (CPU-s) |
+|---|---|---|---|---|
+| last clean CI of the version before, no padding | 32.2, not given | 1619, 901 | not given | synthesis 33, floorplan 50, placement 116, clock tree 45, final 44 |
+| signoff sim of the flow bench on this version, one site of padding | 25.4, 15.3 | 1278, 674 | 19.7 | synthesis 23, floorplan 36, placement 79, clock tree 33, final 49 |
+
+The detailed router first works out how each cell's pins can be reached, and the global router does the same before it. Then its first three passes reroute every net whatever the count of violations left, and only the passes after them repair the violations. On this version the four passes took 7.6, 9.2, 1.8 and 0.3 CPU-minutes, with 853, 48, 16 and 0 violations after them.
+
+### Trials of the floorplan
+
+Each trial ran the flow of this version from the floorplan to the detailed router's first pass and stopped there, on one thread (the as-built one on two), from the same synthesis. So they give no timing, and each layout's figures are the die and the router's counts.
+
+| Trial | Die side (µm) | Pin access, global and detailed router (CPU-s) | First pass (CPU-minutes) | Violations after the first pass |
+|---|---|---|---|---|
+| as built, 40% utilisation, density 0.55, no padding | 40.5 | 133, 135 | 6.8 | 898 |
+| one site of padding on each side of every cell (chosen) | 40.5 | 22, 23 | 5.9 | 853 |
+| the same, routing only up to M5 in place of M7 | 40.5 | 23, 29 | 5.9 | 959 |
+| two sites of padding | 40.5 | 25, 25 | 7.1 | 891 |
+| one site of padding, 30% utilisation, density 0.40 | 46.1 | 32, 26 | 6.9 | 812 |
+
+The first pass's violations by type, as built and with one site of padding, are these (from the router's log of each trial).
+
+| Type | As built | Padded |
+|---|---|---|
+| end-of-line keep-out, M2 and M3 and M4 | 288, 10, 8 | 255, 16, 0 |
+| recheck, M2 and M3 and M4 | 215, 119, 11 | 198, 122, 13 |
+| short, M1 and M2 and M3 | 3, 69, 9 | 11, 64, 5 |
+| metal spacing, M1 and M2 and M3 | 52, 17, 45 | 70, 9, 57 |
+| end-of-line spacing, M2 | 36 | 25 |
+| cut spacing, V3 and V4 | 5, 1 | 1, 0 |
+| others | 8 | 11 |
+
+Most violations are on M2, between signal wires at the cells' pins, and the M3 spacing is mostly to the power grid's via stacks from the M2 rails to the M5 straps. They are spread over the whole core, with no hot spot near the ports or in one region. No setting tried moved their count by more than 10%, nor the pass's cost, since the first three passes reroute every net in any case. The padding is kept because abutting cells make groups whose pin access the router studies together, and without them each router's pin access fell from about 2.2 to 0.4 CPU-minutes. The ports' pins on M4 and M5 were left as they are, since none of the first pass's violations lay in the 2 µm margin between the core and the die's edge, where the ports are.
+
+The bench's 8 CPU-minute aim is not reached. More routing threads would shorten the wall time but not the CPU time, so the bench keeps two.
+
+These trials of the version before did not make it much cheaper either. Each was a whole run of the bench, except the two-thread trial, which routed the as-built run's tree again.
 
 | Trial | Detailed routing (CPU-minutes) | Whole bench (CPU-minutes) | Layout |
 |---|---|---|---|
-| as built, one core | 26.8 | 42.1 | the rows above of that version, 0.1752 ns setup and 0.0272 ns hold |
+| as built, one core | 26.8 | 42.1 | met, 0.1752 ns setup and 0.0272 ns hold |
 | global routing with half of each layer kept spare, in place of the platform's quarter | 26.4 | 41.4 | met, 0.1739 and 0.0275 ns |
 | the same with the CUGR global router | | stopped | global routing failed in its incremental repair (RSZ-0074) |
 | rails on M1 alone, with stacked vias to the M5 straps, in place of the platform's M1 and M2 rails | 25.0 | 39.9 | met, 0.1859 and 0.0267 ns |
 | ABC in area mode, 1.5% fewer cells | 10.5 for the first pass, against 9.8 | stopped | |
 | ABC in area mode, 65% utilisation and 0.75 density | 9.6 for the first pass | stopped | |
 | as built, global and detailed routing again from its tree, on two threads | 27.5 in 15.6 minutes of wall time | | the same violations at every pass, DEF and SPEF as on one core |
-
-The band search then took its two products a multiplier bit a cycle and its quotient from a shifting divisor, which cut synthesis from 4391 to 3768 cells and the cell area from 582 to 540 µm², but detailed routing still took 27.7 CPU-minutes. So the flow keeps the stock platform's power grid and routing settings, and the two threads only shorten its wall time.
 
 CI runs the flow once. The fault's entry has release = true, so it is planted only in the release check, where it costs one more flow run.
 
