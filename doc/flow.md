@@ -137,7 +137,7 @@ The first pass's violations by type, as built and with one site of padding, are 
 | metal spacing, M1 and M2 and M3 | 52, 17, 45 | 70, 9, 57 |
 | end-of-line spacing, M2 | 36 | 25 |
 | cut spacing, V3 and V4 | 5, 1 | 1, 0 |
-| others | 8 | 11 |
+| others | 10 | 7 |
 
 Most violations are on M2, between signal wires at the cells' pins, and the M3 spacing is mostly to the power grid's via stacks from the M2 rails to the M5 straps. They are spread over the whole core, with no hot spot near the ports or in one region. No setting tried moved their count by more than 10%, nor the pass's cost, since the first three passes reroute every net in any case. The padding is kept because abutting cells make groups whose pin access the router studies together, and without them each router's pin access fell from about 2.2 to 0.4 CPU-minutes. The ports' pins on M4 and M5 were left as they are, since none of the first pass's violations lay in the 2 µm margin between the core and the die's edge, where the ports are.
 
@@ -159,9 +159,9 @@ CI runs the flow once. The fault's entry has release = true, so it is planted on
 
 ## The planted fault
 
-`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). Without the margin the flow's own repair, which sees no derate, inserted 3 hold buffers after the tree, where with the margin it inserts 141 and 2 more after global routing. The bench's derated timing of that layout then gave a worst hold slack of −13.5 ps at the slow corner and −11.8 ps at the fast one, so flow_hold fails.
+`tests/faults/hold_margin.patch` drops HOLD_SLACK_MARGIN from `flow/config.mk` (entry fault_hold_margin, failing spec:flow_hold). Without the margin the flow's own repair, which sees no derate, inserted 4 hold buffers after the tree, where with the margin it inserts 147. The bench's derated timing of that layout then gave a worst hold slack of −8.7 ps at the slow corner and −7.1 ps at the fast one, so flow_hold fails.
 
-These figures are from the release check of commit 80b0ebb (`signoff run signoff/alcmash.toml --release` in a clean clone), which reported "caught by spec:flow_hold: -0.0135 ns (at least 0) at tt". The planted run took 36.9 CPU-minutes and 21.6 minutes of wall time. In the version before the band search took its products a bit a cycle, the same patch gave −22.6 ps at the slow corner with no hold buffer inserted.
+These figures are from the signoff sim of the flow bench on a copy of this version with the patch applied, which reported "row flow_hold, missed: -0.0087 ns (at least 0) at tt". The planted run took 25.6 CPU-minutes and 16.3 minutes of wall time. The release check of 80b0ebb, without the padding, gave −13.5 ps at the slow corner.
 
 ## Not done
 
