@@ -43,14 +43,14 @@ Nmid_feed mid icp_ref mid_feed_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA
 Rmid_feed vdd mid_feed_source {25k*res_scale} $ 0.1 V, as the reference's diode
 Nmid mid mid mid_source vss nmos_lvt l=42n nfin=1 m=1024 $ 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm), 0.1 V below it
 Rmid mid_source vss {25k*res_scale} $ 0.1 V, so the nmos copies of mid follow the same rule
-Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
-Rncas_feed vdd ncas_feed_source {50k*res_scale} $ 0.1 V
-Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm)
-Rncas ncas_source vss {115k*res_scale} $ 0.23 V: the unit's 0.1 V, 0.125 V of drain and the switch
-Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 uA from mid
-Rpcas_feed pcas_feed_source vss {50k*res_scale} $ 0.1 V
-Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm)
-Rpcas vdd pcas_source {115k*res_scale} $ 0.23 V, as rncas
+Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=512 $ 8 uA
+Rncas_feed vdd ncas_feed_source {12.5k*res_scale} $ 0.1 V
+Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=1 m=64 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm), 64 copies as npcas
+Rncas ncas_source vss {28.75k*res_scale} $ 0.23 V: the unit's 0.1 V, 0.125 V of drain and the switch
+Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=512 $ 8 uA from mid
+Rpcas_feed pcas_feed_source vss {12.5k*res_scale} $ 0.1 V
+Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=1 m=64 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm), 64 copies: with 16, its draw moved Icp by 0.9% at ss
+Rpcas vdd pcas_source {28.75k*res_scale} $ 0.23 V, as rncas
 Cncas ncas vss {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 Cpcas pcas vdd {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 
@@ -124,18 +124,19 @@ Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies
 Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=256 $ 2 down units, the balance loop trims it
 Rdn_master dn_master_source vss {25k*res_scale} $ 50 mV, as the down units
 
-* Replicate two up and two down units
-* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is two units a
-* side, 128 up and 256 down copies, against the up array's 1344 copies at code 21.
-Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=128 $ two up units
-Rrep_up vdd rep_up_source {50k*res_scale} $ 0.1 V
-Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
-Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
-Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=256 $ two down units, 7.8 nA/fin as the array
-Rrep_dn rep_dn_source vss {25k*res_scale} $ 50 mV, as the down units
-Creplica replica vss {0.1p*cap_scale} $ dominant pole of the balance loop, which with two units on dnbias rang against dnbias without it; 0.5 pF left it 25% off after the 0.18 V step of pump_block at ss
+* Replicate eight up and eight down units
+* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is eight units
+* a side, a third of the array at code 25. With two units, the draws of its up cascode and down unit each moved
+* the down current by 1.7% at ss and vcp = 0.288 V.
+Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=512 $ eight up units
+Rrep_up vdd rep_up_source {12.5k*res_scale} $ 0.1 V
+Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=8 $ copies the code switches
+Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
+Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
+Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=8 $ copies the code switches
+Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=1024 $ eight down units, 7.8 nA/fin as the array
+Rrep_dn rep_dn_source vss {6.25k*res_scale} $ 50 mV, as the down units
+Creplica replica vss {0.4p*cap_scale} $ dominant pole of the balance loop, 0.1 pF for each two units of the replica; without it the loop rang against dnbias, and 0.5 pF a two units left it 25% off after the 0.18 V step of pump_block at ss
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.
