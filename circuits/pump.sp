@@ -43,14 +43,14 @@ Nmid_feed mid icp_ref mid_feed_source vdd pmos_lvt l=42n nfin=1 m=256 $ 4 uA
 Rmid_feed vdd mid_feed_source {25k*res_scale} $ 0.1 V, as the reference's diode
 Nmid mid mid mid_source vss nmos_lvt l=42n nfin=1 m=1024 $ 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm), 0.1 V below it
 Rmid mid_source vss {25k*res_scale} $ 0.1 V, so the nmos copies of mid follow the same rule
-Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=512 $ 8 uA
-Rncas_feed vdd ncas_feed_source {12.5k*res_scale} $ 0.1 V
-Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=1 m=64 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm), 64 copies as npcas
-Rncas ncas_source vss {28.75k*res_scale} $ 0.23 V: the unit's 0.1 V, 0.125 V of drain and the switch
-Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=512 $ 8 uA from mid
-Rpcas_feed pcas_feed_source vss {12.5k*res_scale} $ 0.1 V
-Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=1 m=64 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm), 64 copies: with 16, its draw moved Icp by 0.9% at ss
-Rpcas vdd pcas_source {28.75k*res_scale} $ 0.23 V, as rncas
+Nncas_feed ncas icp_ref ncas_feed_source vdd pmos_lvt l=42n nfin=1 m=128 $ 2 uA
+Rncas_feed vdd ncas_feed_source {50k*res_scale} $ 0.1 V
+Nncas ncas ncas ncas_source vss nmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, nmos_slvt tt 42 nm)
+Rncas ncas_source vss {115k*res_scale} $ 0.23 V: the unit's 0.1 V, 0.125 V of drain and the switch
+Npcas_feed pcas mid pcas_feed_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 uA from mid
+Rpcas_feed pcas_feed_source vss {50k*res_scale} $ 0.1 V
+Npcas pcas pcas pcas_source vdd pmos_slvt l=42n nfin=1 m=16 $ 0.125 uA/fin like the steering, 0.17 V (gmid.csv, pmos_slvt tt 42 nm)
+Rpcas vdd pcas_source {115k*res_scale} $ 0.23 V, as rncas
 Cncas ncas vss {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 Cpcas pcas vdd {200f*cap_scale} $ absorbs the steering gate charge, under 2 mV a switch
 
@@ -95,25 +95,23 @@ Ndn_dummy dummy dnb_gate dn_x vss nmos_slvt l=42n nfin=1 m=128 $ matches dn_stee
 * Switch the down units by code
 * A down unit has 50 mV of degeneration, half the up unit's: at vcp = 0.15 V and ss, 0.1 V left the stack in triode
 * and the balance loop held the replica 18 mV off vcp. dnbias is the loop's own node, so no copy of icp_ref follows it.
-* A down unit is 128 copies at 7.8 nA a fin, twice the up unit's, so its draw is 1/sqrt(2) of 64 copies' and its
-* gate drive 15 mV lower: at the ss lock point of 0.288 V, 64 copies let the down current spread 15 to 20.4 uA.
 Ndn_on0 dn_x icp0 dn_d0 vss nmos_lvt l=21n nfin=1 m=1 $ 1 uA a fin, a few mV
-Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=128 $ 1 unit, 7.8 nA/fin, gm/ID 38.6 (gmid.csv, nmos_lvt tt 42 nm)
-Rdn0 dn_s0 vss {50k*res_scale} $ 50 mV takes the unit's gm/ID from 38.6 to 13.2 and leaves the unit its drain at vcp = 0.15 V
+Ndn_unit0 dn_d0 dnbias dn_s0 vss nmos_lvt l=42n nfin=1 m=64 $ 1 unit, 15.6 nA/fin, gm/ID 37 (gmid.csv, nmos_lvt tt 42 nm)
+Rdn0 dn_s0 vss {50k*res_scale} $ 50 mV takes the unit's gm/ID from 37 to 13 and leaves the unit its drain at vcp = 0.15 V
 Ndn_on1 dn_x icp1 dn_d1 vss nmos_lvt l=21n nfin=1 m=2 $ 1 uA a fin
-Ndn_unit1 dn_d1 dnbias dn_s1 vss nmos_lvt l=42n nfin=1 m=256 $ 2 units
+Ndn_unit1 dn_d1 dnbias dn_s1 vss nmos_lvt l=42n nfin=1 m=128 $ 2 units
 Rdn1 dn_s1 vss {25k*res_scale} $ 50 mV
 Ndn_on2 dn_x icp2 dn_d2 vss nmos_lvt l=21n nfin=1 m=4 $ 1 uA a fin
-Ndn_unit2 dn_d2 dnbias dn_s2 vss nmos_lvt l=42n nfin=1 m=512 $ 4 units
+Ndn_unit2 dn_d2 dnbias dn_s2 vss nmos_lvt l=42n nfin=1 m=256 $ 4 units
 Rdn2 dn_s2 vss {12.5k*res_scale} $ 50 mV
 Ndn_on3 dn_x icp3 dn_d3 vss nmos_lvt l=21n nfin=1 m=8 $ 1 uA a fin
-Ndn_unit3 dn_d3 dnbias dn_s3 vss nmos_lvt l=42n nfin=1 m=1024 $ 8 units
+Ndn_unit3 dn_d3 dnbias dn_s3 vss nmos_lvt l=42n nfin=1 m=512 $ 8 units
 Rdn3 dn_s3 vss {6.25k*res_scale} $ 50 mV
 Ndn_on4 dn_x icp4 dn_d4 vss nmos_lvt l=21n nfin=1 m=16 $ 1 uA a fin
-Ndn_unit4 dn_d4 dnbias dn_s4 vss nmos_lvt l=42n nfin=1 m=2048 $ 16 units
+Ndn_unit4 dn_d4 dnbias dn_s4 vss nmos_lvt l=42n nfin=1 m=1024 $ 16 units
 Rdn4 dn_s4 vss {3.125k*res_scale} $ 50 mV
 Ndn_on5 dn_x icp5 dn_d5 vss nmos_lvt l=21n nfin=1 m=32 $ 1 uA a fin
-Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=4096 $ 32 units
+Ndn_unit5 dn_d5 dnbias dn_s5 vss nmos_lvt l=42n nfin=1 m=2048 $ 32 units
 Rdn5 dn_s5 vss {1.5625k*res_scale} $ 50 mV
 
 * Set the down unit current
@@ -121,22 +119,21 @@ Ndn_fixed dnbias icp_ref dn_fixed_source vdd pmos_lvt l=42n nfin=1 m=128 $ copie
 Rdn_fixed vdd dn_fixed_source {50k*res_scale} $ 0.1 V
 Ndn_master_cas dnbias ncas dn_master_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
 Ndn_master_on dn_master_x vdd dn_master_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
-Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=256 $ 2 down units, the balance loop trims it
+Ndn_master dn_master_d dnbias dn_master_source vss nmos_lvt l=42n nfin=1 m=128 $ 2 down units, the balance loop trims it
 Rdn_master dn_master_source vss {25k*res_scale} $ 50 mV, as the down units
 
-* Replicate eight up and eight down units
-* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is eight units
-* a side, a third of the array at code 25. With two units, the draws of its up cascode and down unit each moved
-* the down current by 1.7% at ss and vcp = 0.288 V.
-Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=512 $ eight up units
-Rrep_up vdd rep_up_source {12.5k*res_scale} $ 0.1 V
-Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=8 $ copies the code switches
-Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
-Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=32 $ steering density at code 32, 0.25 uA/fin
-Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=8 $ copies the code switches
-Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=1024 $ eight down units, 7.8 nA/fin as the array
-Rrep_dn rep_dn_source vss {6.25k*res_scale} $ 50 mV, as the down units
-Creplica replica vss {0.4p*cap_scale} $ dominant pole of the balance loop, 0.1 pF for each two units of the replica; without it the loop rang against dnbias, and 0.5 pF a two units left it 25% off after the 0.18 V step of pump_block at ss
+* Replicate two up and two down units
+* The balance loop copies the replica's up-down ratio onto the whole down array, so the replica is 128 copies a
+* side, two units, against the arrays' 1344 copies at code 21.
+Nrep_up rep_up_d icp_ref rep_up_source vdd pmos_lvt l=42n nfin=1 m=128 $ two up units
+Rrep_up vdd rep_up_source {50k*res_scale} $ 0.1 V
+Nrep_up_on rep_up_y vss rep_up_d vdd pmos_lvt l=21n nfin=1 m=2 $ copies the code switches
+Nrep_up_cas replica pcas rep_up_y vdd pmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
+Nrep_dn_cas replica ncas rep_dn_x vss nmos_slvt l=42n nfin=1 m=8 $ steering density at code 32, 0.25 uA/fin
+Nrep_dn_on rep_dn_x vdd rep_dn_d vss nmos_lvt l=21n nfin=1 m=2 $ copies the code switches
+Nrep_dn rep_dn_d dnbias rep_dn_source vss nmos_lvt l=42n nfin=1 m=128 $ two down units
+Rrep_dn rep_dn_source vss {25k*res_scale} $ 50 mV, as the down units
+Creplica replica vss {0.1p*cap_scale} $ dominant pole of the balance loop, which with two units on dnbias rang against dnbias without it; 0.5 pF left it 25% off after the 0.18 V step of pump_block at ss
 
 * Trim the down current until the replica sits at vcp
 * A pmos-pair half and a folded nmos-pair half share dnbias, so the half whose pair has headroom at this vcp does the work.

@@ -159,8 +159,33 @@ These attempts are on missed rows. Those before the down units' 50 mV were made 
 | down units, their master and the replica's down units at 50 mV (this version) | slopes 8.45 to 12.87 ps, sigma 2.57%; pump_matching 1.55% | slopes 8.98 to 17.16 ps, sigma 2.78%; pump_matching 0.80% | slopes 8.13 to 13.85 ps, sigma 2.63%; pump_matching 1.62% |
 | the same with the steering gate drivers' off devices at 8 fins (no-mismatch sweep at tt alone, with 1, 4, 8 and 16 fins) | slopes near lock 0.018 to 0.022 fC/ps with 4 to 16 fins, against 0.024 with 1 | | |
 | the same at 8 fins (pump bench, 16 seeds, and pump_block) | slopes 9.57 to 17.03 ps, sigma 3.26%, static error 16.97 ps; pump_matching 1.71% | slopes 8.39 to 20.07 ps, sigma 3.25%, static error 16.94 ps, no mismatch up and down slopes 20.7 and 17.5 µA; pump_matching 0.86% | slopes 8.97 to 15.50 ps, sigma 3.30%; pump_matching 1.57% |
+| down units, their master and the replica's down units at 128 copies a unit, 7.8 nA a fin, with 50 mV across the same resistors (pump bench at ss, 16 seeds) | | Icp sigma 4.07%, slopes 8.16 to 17.77 ps, static error 9.71 ps, up 17.84 to 21.18 µA, down 14.62 to 19.48 µA | |
+| the same with the replica at eight units a side (512 up and 1024 down copies, 32-copy cascodes, 0.4 pF) and the cascode bias devices at 64 copies and 8 µA (pump bench at ss, 16 seeds, and pump_block) | pump_matching 2.08%, missed | Icp sigma 2.03%, slopes 8.05 to 14.95 ps, static error 9.04 ps, up 18.98 to 21.05 µA, down 16.51 to 18.64 µA; pump_matching 2.21%, missed | pump_matching 3.50%, missed |
 
-The last attempt also ran at ss with the wiring doubled: static error 20.19 ps, Icp's sigma 4.24% and steps to 26.3 ps, all over their limits. Its planted fault gave 4.35%, 4.83% and 3.91% at tt, ss and ff.
+The attempt with 8-fin off devices also ran at ss with the wiring doubled: static error 20.19 ps, Icp's sigma 4.24% and steps to 26.3 ps, all over their limits. Its planted fault gave 4.35%, 4.83% and 3.91% at tt, ss and ff.
+
+### Icp's spread at the slow corner's lower lock point
+
+At ss the lock point is 0.288 V (band 14, pump code 25). Operating points of the bias block and the pump alone there, with vcp held at 0.288 V and the up or the down side steered into it, gave the down current a sigma of 4.2% and the up current 2.0% over the 16 seeds (schematic, one ngspice operating point a seed, down units at 128 copies). Giving the draws to one group of devices at a time and none to the others, the groups moved the down current by these sigmas.
+
+| Group with draws | down current sigma (%) | up current sigma (%) |
+|---|---|---|
+| bias block | 1.58 | 1.51 |
+| replica's up cascode (8 copies) | 1.73 | 0 |
+| replica's down unit (two units) | 1.76 | 0 |
+| replica's up unit (two units) | 0.82 | 0 |
+| pcas diode (16 copies) | 1.04 | 0.83 |
+| pcas and ncas feeds | 0.72 | 0.57 |
+| mid and its feed | 0.56 | 0.46 |
+| down units and their switches | 0.43 | 0 |
+| up units and their switches | 0 | 0.25 |
+| steering devices and dummies | 0.22 | 0.40 |
+| dummy followers | 0.21 | 0.05 |
+| balance amplifier, ncas diode | 0.04 or less | 0 |
+
+The down units themselves are a small share, so twice the copies a unit (the first of the two attempts above) left the operating points' down sigma at 4.2%, and the pump bench's sigma at ss came out 4.07%, within the spread that 16 seeds give a sigma (about 18%) of the 3.54% before. In the pump bench the steering gate drivers, each one device of one draw, also move the up and down slopes by up to 2 µA in opposite ways (the transient sweeps with draws on the four drivers alone), but they leave Icp within 0.8% since the two move together.
+
+The second attempt drew the replica as eight units a side and the pcas and ncas diodes as 64 copies at the same density. The operating points' down sigma fell to 2.3% and the pump bench's Icp sigma at ss to 2.03%, but pump_block's pump_matching, which has no mismatch, rose to 2.08%, 2.21% and 3.50% at tt, ss and ff, with the down current over the up current at every vcp level up to 0.57 V (at ff 41.75 against 40.34 µA at vcp = 0.15 V). The pump bench was not run at tt and ff with it. This version keeps neither change (see the failure note on the replica's systematic offset).
 
 What would close them: less degeneration on the up units as well, which means the bias block's icp_ref diode and every copy of icp_ref in the pump together, and a steering turn-off that is fast without unbalancing the up and down pulses at ss, for example faster off devices on the up side alone or on the dummies alone, each checked with the no-mismatch sweep at all three corners before the 16 seeds.
 
