@@ -139,7 +139,7 @@ The clean-clone `.ci/run` of 58faeb8 ran the pump bench on this pump with the ri
 | trim searches that run out | 0 | 0 | 0 |
 | ref_spur_dbc | −83.6 | −98.1 | −83.1 |
 
-pump_block gave the same figures as above (pump_matching 1.55%, 0.80% and 1.62%), since its deck holds no ring. At ss the down current spreads from 14.99 to 20.42 µA over the seeds against the up current's 17.98 to 21.32 µA, and Icp's sigma misses its row by 0.04%. More copies a down unit at the same current would lower its gate drive and its draw together, and is not yet tried.
+pump_block gave the same figures as above (pump_matching 1.55%, 0.80% and 1.62%), since its deck holds no ring. At ss the down current spreads from 14.99 to 20.42 µA over the seeds against the up current's 17.98 to 21.32 µA, and Icp's sigma misses its row by 0.04%. Two attempts on it are under What is not met.
 
 ## What is not met
 

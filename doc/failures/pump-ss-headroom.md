@@ -8,4 +8,4 @@ Fix for the down side: the down units, the dnbias master and the replica's down 
 
 The up side is not changed. Its units share icp_ref's gate with the bias block's diode and every other copy of icp_ref in the pump, so less degeneration there means the diode and every copy together.
 
-With the ring drawn for matching, the logic's rules lock 4.0 GHz at ss at 0.288 V in place of 0.380 V (band 14, pump code 25, clean-clone `.ci/run` of 58faeb8, schematic). There the down side has about 0.29 V for its 50 mV of degeneration, the unit and the steering device, the down current spreads from 14.99 to 20.42 µA over the 16 seeds against the up current's 17.98 to 21.32 µA, and Icp's sigma is 3.542% against the own row's 3.5%. Not mended. More copies a down unit at the same current would lower its gate drive and its draw together; it is not tried yet.
+With the ring drawn for matching, the logic's rules lock 4.0 GHz at ss at 0.288 V in place of 0.380 V (band 14, pump code 25, clean-clone `.ci/run` of 58faeb8, schematic). There the down side has about 0.29 V for its 50 mV of degeneration, the unit and the steering device, the down current spreads from 14.99 to 20.42 µA over the 16 seeds against the up current's 17.98 to 21.32 µA, and Icp's sigma is 3.542% against the own row's 3.5%. Not mended. Twice the copies a down unit made no difference, since the replica and the cascode bias hold the largest shares, and a larger replica met the sigma but broke pump_matching (see the note on the replica's systematic offset).
