@@ -151,3 +151,30 @@ def pump_code(count_high, count_low, gain_target=GAIN_TARGET):
     exact = Fraction(gain_target * (count_high + count_low), 128 * (count_high - count_low))
     code = (exact + Fraction(1, 2)).__floor__()
     return max(LOWEST_CODE, min(HIGHEST_CODE, int(code)))
+
+
+DUTY_BITS = (4, 3, 2, 1, 0)
+DUTY_OFFSET = 16
+DUTY_END = 15
+DUTY_SETTLE = 64
+DUTY_SAMPLES = 32
+
+
+def duty_search(sign_at):
+    """The duty code that the logic keeps for one phase, and whether it is at -15 or +15.
+
+    sign_at(code) is the sense's sign with that code applied, True when the duty is above the sense's trip
+    point. The search is a successive approximation over u = code + 16 from u = 0, keeping a bit when the
+    sign is False (more delay wanted), so the first comparison is at code 0 and the kept code is the highest
+    tried code below the trip point. Code -16 is not used and becomes -15.
+    """
+    word = 0
+    for bit in DUTY_BITS:
+        trial = word | 1 << bit
+        sign = sign_at(trial - DUTY_OFFSET)
+        if not isinstance(sign, bool):
+            raise ValueError(f"sign at code {trial - DUTY_OFFSET} must be True or False, not {sign!r}")
+        if not sign:
+            word = trial
+    code = max(word - DUTY_OFFSET, -DUTY_END)
+    return code, code in (-DUTY_END, DUTY_END)

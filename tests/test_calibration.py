@@ -249,3 +249,55 @@ def test_gain_taps_about_the_kept_tap():
     for bad in [64, -1, 3.0, True, None]:
         with pytest.raises(ValueError, match="tap"):
             calibration.gain_taps(bad)
+
+
+def duty_signs(trip_code, slope=0.2):
+    """sign_at for duty_search: duty 50% + slope * (code - trip_code) in percent, recording the codes asked."""
+    asked = []
+
+    def sign_at(code):
+        asked.append(code)
+        return 50 + slope * (code - trip_code) > 50
+
+    return sign_at, asked
+
+
+def test_duty_search_keeps_the_code_just_below_the_trip():
+    print("duty search: trip between codes 3 and 4, and at -6.5")
+    sign_at, asked = duty_signs(3.5)
+    assert calibration.duty_search(sign_at) == (3, False)
+    assert asked == [0, 8, 4, 2, 3]
+    sign_at, asked = duty_signs(-6.5)
+    assert calibration.duty_search(sign_at) == (-7, False)
+    assert asked == [0, -8, -4, -6, -7]
+    for tenths in range(-139, 150, 7):
+        trip = tenths / 10
+        assert calibration.duty_search(duty_signs(trip)[0]) == (math.floor(trip), False), trip
+
+
+def test_duty_search_first_comparison_is_at_code_0():
+    for trip in (-20, -0.5, 0.5, 20):
+        sign_at, asked = duty_signs(trip)
+        calibration.duty_search(sign_at)
+        assert asked[0] == 0 and len(asked) == 5
+
+
+def test_duty_search_ends_at_15_either_side():
+    print("duty search: trips beyond either end")
+    assert calibration.duty_search(duty_signs(40)[0]) == (15, True)
+    assert calibration.duty_search(duty_signs(15.5)[0]) == (15, True)
+    assert calibration.duty_search(duty_signs(-40)[0]) == (-15, True)
+    assert calibration.duty_search(duty_signs(-15.5)[0]) == (-15, True)
+    assert calibration.duty_search(duty_signs(-14.5)[0]) == (-15, True)
+    assert calibration.duty_search(duty_signs(14.5)[0]) == (14, False)
+
+
+def test_duty_search_lets_a_failing_sense_raise():
+    def broken(code):
+        raise RuntimeError("sense read failed")
+
+    with pytest.raises(RuntimeError, match="sense read failed"):
+        calibration.duty_search(broken)
+    for bad in [None, 1, 0.0, "True"]:
+        with pytest.raises(ValueError, match="code 0"):
+            calibration.duty_search(lambda code: bad)
