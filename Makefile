@@ -37,7 +37,7 @@ build/tables/gmid.csv: tools/sizing_tables.py | venv
 	$(PYTHON) tools/sizing_tables.py --out build/tables
 
 # Compile the logic
-LOGIC := rtl/synchroniser.sv rtl/divided_counter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/cp_trim.sv rtl/regs.sv rtl/sequencer.sv rtl/mash111.sv rtl/alcmash_logic.sv
+LOGIC := rtl/synchroniser.sv rtl/divided_counter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/cp_trim.sv rtl/dcc_trim.sv rtl/regs.sv rtl/sequencer.sv rtl/mash111.sv rtl/alcmash_logic.sv
 rtl: build/rtl/alcmash_logic.vvp
 build/rtl/alcmash_logic.vvp: $(LOGIC)
 	mkdir -p $(dir $@)

@@ -24,18 +24,19 @@ SWEEP_RECORD = ROOT / "doc" / "lock_sweep.csv"
 SWEEP_COLUMNS = ("corner", "target_hz", "n_integer", "word", "closing_ratio", "band", "tap", "at_end", "lock_tap",
                  "lock_v", "ladder_lowest_v", "ladder_highest_v", "tap_distance", "code", "locked", "restarts",
                  "preset_cycles", "cycles", "vctrl")
-MODULES = ("synchroniser", "divided_counter", "lock_detect", "band_search", "cp_trim", "regs", "sequencer", "mash111",
-           "alcmash_logic")
+MODULES = ("synchroniser", "divided_counter", "lock_detect", "band_search", "cp_trim", "dcc_trim", "regs", "sequencer",
+           "mash111", "alcmash_logic")
 SOURCES = [ROOT / "rtl" / f"{module}.sv" for module in MODULES]
 DEPENDS = {"divided_counter": ("synchroniser",), "lock_detect": ("synchroniser", "divided_counter"),
-           "cp_trim": ("synchroniser",), "alcmash_logic": MODULES[:-1]}
+           "cp_trim": ("synchroniser",), "dcc_trim": ("synchroniser",), "alcmash_logic": MODULES[:-1]}
 LOOP_CASES = ("cold_start_3200_fractional", "cold_start_4000_integer", "cold_start_4000_fractional",
               "cold_start_4800_fractional", "cold_start_4000_slow", "cold_start_4800_slow", "preset_above_ladder",
               "preset_below_ladder", "overrides", "ratio_refused", "preset_override_refused", "target_out_of_range",
-              "ring_does_not_run", "drift_off_lock", "divided_clock_stops")
+              "ring_does_not_run", "drift_off_lock", "divided_clock_stops", "duty_tracking")
 RESULT_CASES = ("cold_3200_fractional", "cold_4000_integer", "cold_4000_fractional", "cold_4800_fractional",
                 "cold_4000_slow", "cold_4800_slow", "above_ladder", "below_ladder", "overrides", "ratio_refused",
-                "preset_refused", "out_of_range", "ring_stopped", "drift", "stopped", "sweep", "reset")
+                "preset_refused", "out_of_range", "ring_stopped", "drift", "stopped", "sweep", "reset", "duty_3200",
+                "duty_4800", "duty_beyond", "duty_override", "duty_tracking")
 
 
 class BenchError(RuntimeError):

@@ -28,7 +28,8 @@ set_load 4 [all_outputs]
 source /opt/signoff/sdc.tcl
 set reference [at_mean_arrival reference_clock]
 set register_inputs [get_ports {address[*] write_data[*] write_enable reset_n}]
-set reference_outputs [get_ports {read_data[*] band[*] icp[*] trim[*] bias_enable detector_enable pcode[*] preset locked cal_fail}]
+set reference_outputs [get_ports {read_data[*] band[*] icp[*] trim[*] bias_enable detector_enable pcode[*] preset
+                                   duty0[*] duty90[*] duty180[*] duty270[*] dcc_enable locked cal_fail}]
 set_input_delay {*}$reference -max 1600 $register_inputs
 set_input_delay {*}$reference -min 0 $register_inputs
 set_output_delay {*}$reference -max 1600 $reference_outputs
@@ -53,6 +54,13 @@ set_output_delay -clock divided_clock -min [expr {-$window_opens}] [get_ports {r
 set detector_firsts [get_pins {lock_detect.late*/D cp_trim.bbpd_synchroniser.first*/D}]
 set_max_delay -ignore_clock_latency 1875 -from [get_ports {up dn bbpd}] -to $detector_firsts
 set_false_path -hold -from [get_ports {up dn bbpd}] -to $detector_firsts
+
+# Bound the duty senses' signs
+# Each sense's comparator decides on the buffered reference's edge, unrelated to the logic's own clock tree,
+# and its sign reaches one synchroniser, bounded as the detector's inputs are.
+set sense_firsts [get_pins {dcc_trim.sign*_synchroniser.first*/D}]
+set_max_delay -ignore_clock_latency 1875 -from [get_ports {duty_sign[*]}] -to $sense_firsts
+set_false_path -hold -from [get_ports {duty_sign[*]}] -to $sense_firsts
 
 # Bound the crossings into the synchronisers
 # Each crossing of one clock's data into the other's registers lands on a synchroniser's first stage.

@@ -8,6 +8,7 @@ module alcmash_logic (
     input  logic        up,
     input  logic        dn,
     input  logic        bbpd,
+    input  logic [3:0]  duty_sign,
 
     input  logic [4:0]  address,
     input  logic [15:0] write_data,
@@ -22,6 +23,11 @@ module alcmash_logic (
     output logic [5:0]  pcode,
     output logic        preset,
     output logic [4:0]  ratio,
+    output logic [4:0]  duty0,
+    output logic [4:0]  duty90,
+    output logic [4:0]  duty180,
+    output logic [4:0]  duty270,
+    output logic        dcc_enable,
     output logic        locked,
     output logic        cal_fail
 );
@@ -44,6 +50,9 @@ module alcmash_logic (
     logic        trim_start, trim_done, trim_fail;
     logic        lock_enable, lock_clear, lock, window_bad, stopped, slip;
     logic        at_closing_ratio, fraction_on;
+    logic        duty_override, duty_tracking, duty_start, duty_load, duty_searching, duty_done, duty_at_end;
+    logic        window_end;
+    logic [19:0] duty_setting, duty_codes;
 
     regs registers (
         .clock(reference_clock),
@@ -62,6 +71,8 @@ module alcmash_logic (
         .trim(trim),
         .kept_tap(pcode),
         .tap_at_end(tap_at_end),
+        .duty_codes(duty_codes),
+        .duty_at_end(duty_at_end),
         .run(run),
         .fractional(fractional),
         .dither(dither),
@@ -77,6 +88,9 @@ module alcmash_logic (
         .trim_setting(trim_setting),
         .tap_setting(tap_setting),
         .gain_target(gain_target),
+        .duty_override(duty_override),
+        .duty_tracking(duty_tracking),
+        .duty_setting(duty_setting),
         .table_band(band),
         .table_code(table_code),
         .ratio_error(ratio_error),
@@ -94,6 +108,7 @@ module alcmash_logic (
         .preset_override(preset_override),
         .pump_override(pump_override),
         .trim_override(trim_override),
+        .duty_override(duty_override),
         .pump_setting(pump_setting),
         .table_code(table_code),
         .search_start(search_start),
@@ -107,6 +122,10 @@ module alcmash_logic (
         .trim_start(trim_start),
         .trim_done(trim_done),
         .trim_fail(trim_fail),
+        .duty_start(duty_start),
+        .duty_load(duty_load),
+        .duty_searching(duty_searching),
+        .duty_done(duty_done),
         .lock_enable(lock_enable),
         .lock_clear(lock_clear),
         .lock(lock),
@@ -181,8 +200,28 @@ module alcmash_logic (
         .lock(lock),
         .window_bad(window_bad),
         .stopped(stopped),
-        .slip(slip)
+        .slip(slip),
+        .window_end(window_end)
     );
+
+    // Correct the four phases' duty, and track it once locked when the mode bit asks and no override holds
+    dcc_trim dcc_trim (
+        .clock(reference_clock),
+        .reset_n(reset_n),
+        .start(duty_start),
+        .searching(duty_searching),
+        .load(duty_load),
+        .setting(duty_setting),
+        .tracking(duty_tracking && !duty_override && locked),
+        .window_end(window_end),
+        .duty_sign(duty_sign),
+        .codes(duty_codes),
+        .enable(dcc_enable),
+        .at_end(duty_at_end),
+        .done(duty_done)
+    );
+
+    assign {duty270, duty180, duty90, duty0} = duty_codes;
 
     // Carry the ratio's mode to the divided clock
     // Both bits pass their own synchronisers, and the mode moves only when two samples agree, so the

@@ -20,7 +20,8 @@ module lock_detect #(
     output logic        lock,
     output logic        window_bad,
     output logic        stopped,
-    output logic        slip
+    output logic        slip,
+    output logic        window_end
 );
 
     localparam logic [11:0] LOCK_WINDOW = 12'(WINDOW);
@@ -85,11 +86,13 @@ module lock_detect #(
             measure_stopped <= 1'b0;
             window_bad <= 1'b0;
             stopped <= 1'b0;
+            window_end <= 1'b0;
         end else begin
             measure_done <= 1'b0;
             measure_stopped <= 1'b0;
             window_bad <= 1'b0;
             stopped <= 1'b0;
+            window_end <= 1'b0;
 
             if (measure_start)
                 measure_pending <= 1'b1;
@@ -112,6 +115,7 @@ module lock_detect #(
                 slipped <= 1'b0;
             end else if (done) begin
                 window_bad <= bad && !discard && enable;
+                window_end <= !discard && enable;
                 if (good && !slipped && !discard && enable)
                     good_windows <= good_windows == ENOUGH ? ENOUGH : good_windows + 3'd1;
                 else

@@ -22,6 +22,8 @@ module regs (
     input  logic [4:0]  trim,
     input  logic [5:0]  kept_tap,
     input  logic        tap_at_end,
+    input  logic [19:0] duty_codes,
+    input  logic        duty_at_end,
 
     output logic        run,
     output logic        fractional,
@@ -38,6 +40,9 @@ module regs (
     output logic [4:0]  trim_setting,
     output logic [5:0]  tap_setting,
     output logic [7:0]  gain_target,
+    output logic        duty_override,
+    output logic        duty_tracking,
+    output logic [19:0] duty_setting,
     input  logic [3:0]  table_band,
     output logic [5:0]  table_code,
     output logic        ratio_error,
@@ -46,14 +51,17 @@ module regs (
 
     localparam logic [4:0] CONTROL = 5'h00, INTEGER = 5'h01, FRACTION = 5'h02, BAND = 5'h03, PUMP = 5'h04,
                            TRIM = 5'h05, GAIN = 5'h06, STATUS = 5'h07, RESULT = 5'h08, PRESET = 5'h09,
-                           TAP = 5'h0A;
+                           TAP = 5'h0A, DUTY = 5'h0B, DUTY_SETTING_LOW = 5'h0C, DUTY_SETTING_HIGH = 5'h0D,
+                           DUTY_CODES_LOW = 5'h0E, DUTY_CODES_HIGH = 5'h0F;
 
     logic [5:0] pump_table [16];
     logic [7:0] control;
     logic [6:0] preset_setting;
+    logic [1:0] duty_control;
 
     assign {preset_override, trim_override, pump_override, band_override, use_table, dither, fractional, run} = control;
     assign table_code = pump_table[table_band];
+    assign {duty_tracking, duty_override} = duty_control;
 
     // Flag a preset override off the ladder
     // The field holds up to 127, so a tap above 63 is seen and refused rather than wrapped onto the ladder.
@@ -76,6 +84,8 @@ module regs (
             trim_setting <= '0;
             gain_target <= 8'd125;
             preset_setting <= 7'd32;
+            duty_control <= '0;
+            duty_setting <= '0;
             for (int band_index = 0; band_index < 16; band_index++)
                 pump_table[band_index] <= 6'd32;
         end else if (write_enable) begin
@@ -88,6 +98,9 @@ module regs (
                 TRIM: trim_setting <= write_data[4:0];
                 GAIN: gain_target <= write_data[7:0];
                 PRESET: preset_setting <= write_data[6:0];
+                DUTY: duty_control <= write_data[1:0];
+                DUTY_SETTING_LOW: duty_setting[9:0] <= write_data[9:0];
+                DUTY_SETTING_HIGH: duty_setting[19:10] <= write_data[9:0];
                 default:
                     if (address[4])
                         pump_table[address[3:0]] <= write_data[5:0];
@@ -98,6 +111,10 @@ module regs (
     // Read any register
     logic [5:0] table_entry;
     logic       in_table;
+    logic [9:0] setting_low, setting_high, codes_low, codes_high;
+
+    assign {setting_high, setting_low} = duty_setting;
+    assign {codes_high, codes_low} = duty_codes;
 
     assign table_entry = pump_table[address[3:0]];
     assign in_table = address[4];
@@ -115,6 +132,11 @@ module regs (
             RESULT: read_data = {1'b0, trim, pump_code, band};
             PRESET: read_data = {9'd0, preset_setting};
             TAP: read_data = {8'd0, preset_error, tap_at_end, kept_tap};
+            DUTY: read_data = {13'd0, duty_at_end, duty_control};
+            DUTY_SETTING_LOW: read_data = {6'd0, setting_low};
+            DUTY_SETTING_HIGH: read_data = {6'd0, setting_high};
+            DUTY_CODES_LOW: read_data = {6'd0, codes_low};
+            DUTY_CODES_HIGH: read_data = {6'd0, codes_high};
             default: read_data = in_table ? {10'd0, table_entry} : 16'd0;
         endcase
     end

@@ -11,6 +11,7 @@ module sequencer #(
     parameter int CLOSE_LIMIT = 16384,
     parameter int TRIM_LIMIT = 8192,
     parameter int RETURN_LIMIT = 16384,
+    parameter int DUTY_LIMIT = 4096,
     parameter int ATTEMPTS = 4
 ) (
     input  logic       clock,
@@ -24,6 +25,7 @@ module sequencer #(
     input  logic       preset_override,
     input  logic       pump_override,
     input  logic       trim_override,
+    input  logic       duty_override,
     input  logic [5:0] pump_setting,
     input  logic [5:0] table_code,
 
@@ -39,6 +41,11 @@ module sequencer #(
     output logic       trim_start,
     input  logic       trim_done,
     input  logic       trim_fail,
+
+    output logic       duty_start,
+    output logic       duty_load,
+    output logic       duty_searching,
+    input  logic       duty_done,
 
     output logic       lock_enable,
     output logic       lock_clear,
@@ -61,7 +68,7 @@ module sequencer #(
 );
 
     localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, PRESET = 4'd3, GAIN = 4'd4, CLOSE = 4'd5,
-                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9;
+                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9, DUTY = 4'd10;
 
     logic [15:0] timer, limit;
     logic        entering, expired, loss, measure;
@@ -78,6 +85,7 @@ module sequencer #(
             CLOSE: limit = 16'(CLOSE_LIMIT);
             TRIM: limit = 16'(TRIM_LIMIT);
             RETURN: limit = 16'(RETURN_LIMIT);
+            DUTY: limit = 16'(DUTY_LIMIT);
             default: limit = '1;
         endcase
     end
@@ -91,8 +99,11 @@ module sequencer #(
     assign load_tap = state == PRESET && entering && preset_override;
     assign gain_start = state == GAIN && entering && measure;
     assign trim_start = state == TRIM && entering;
+    assign duty_start = state == DUTY && entering && !duty_override;
+    assign duty_load = state == DUTY && entering && duty_override;
+    assign duty_searching = state == DUTY;
     assign lock_clear = (state == CLOSE || state == RETURN) && entering;
-    assign lock_enable = state == CLOSE || state == TRIM || state == RETURN || state == LOCKED;
+    assign lock_enable = state == CLOSE || state == TRIM || state == RETURN || state == DUTY || state == LOCKED;
     assign loss = window_bad || stopped || slip;
 
     always_ff @(posedge clock or negedge reset_n) begin
@@ -211,12 +222,39 @@ module sequencer #(
                     // Return to the programmed ratio, ignoring slips, and wait for lock again
                     RETURN: begin
                         if (lock && !entering) begin
+                            state <= DUTY;
+                            timer <= '0;
+                        end else if (expired) begin
+                            state <= FAILED;
+                            fail_state <= RETURN;
+                        end
+                    end
+
+                    // Correct each phase's duty after the return
+                    // The duty step follows the return rather than the trim, since the clock buffers' edges and the
+                    // senses' filters depend on the frequency, and the duty is set at the one the PLL then runs.
+                    DUTY: begin
+                        if (duty_override && entering) begin
                             state <= LOCKED;
                             timer <= '0;
                             attempts <= '0;
                         end else if (expired) begin
                             state <= FAILED;
-                            fail_state <= RETURN;
+                            fail_state <= DUTY;
+                        end else if (loss) begin
+                            if (attempts == 3'(ATTEMPTS - 1)) begin
+                                state <= FAILED;
+                                fail_state <= DUTY;
+                            end else begin
+                                state <= SEARCH;
+                                timer <= '0;
+                                attempts <= attempts + 3'd1;
+                                restarts <= restarts == '1 ? restarts : restarts + 4'd1;
+                            end
+                        end else if (duty_done) begin
+                            state <= LOCKED;
+                            timer <= '0;
+                            attempts <= '0;
                         end
                     end
 
@@ -254,7 +292,7 @@ module sequencer #(
             preset <= !lock_enable;
             detector_enable <= lock_enable;
             at_closing_ratio <= state == PRESET || state == GAIN || state == CLOSE || state == TRIM;
-            fraction_on <= state == RETURN || state == LOCKED;
+            fraction_on <= state == RETURN || state == DUTY || state == LOCKED;
             locked <= state == LOCKED;
             cal_fail <= state == FAILED;
         end

@@ -30,16 +30,20 @@ DIVIDED_HIGH_PS = 500
 
 # Registers
 CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT, PRESET, TAP = range(11)
+DUTY, DUTY_SETTING_LOW, DUTY_SETTING_HIGH, DUTY_CODES_LOW, DUTY_CODES_HIGH = range(11, 16)
 TABLE = 0x10
 RUN, FRACTIONAL, DITHER, USE_TABLE, BAND_OVERRIDE, PUMP_OVERRIDE, TRIM_OVERRIDE, PRESET_OVERRIDE = (
     1 << k for k in range(8))
-STATES = ("idle", "settle", "search", "preset", "gain", "close", "trim", "return", "locked", "failed")
-SEARCH, PRESET_STATE, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED = range(2, 10)
+DUTY_OVERRIDE, DUTY_TRACKING, DUTY_AT_END = 1, 2, 4
+STATES = ("idle", "settle", "search", "preset", "gain", "close", "trim", "return", "locked", "failed", "duty")
+SEARCH, PRESET_STATE, GAIN_STATE, CLOSE, TRIM_STATE, RETURN, LOCKED, FAILED, DUTY_STATE = range(2, 11)
+PHASES = ("duty0", "duty90", "duty180", "duty270")
 COUNT_KINDS = {SEARCH: "band", PRESET_STATE: "preset", GAIN_STATE: "gain"}
 
 # Sequencer limits in reference cycles, as rtl/sequencer.sv sets them
 BIAS_CYCLES = 65536
-LIMITS = {SEARCH: 4096, PRESET_STATE: 16384, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384}
+LIMITS = {SEARCH: 4096, PRESET_STATE: 16384, GAIN_STATE: 8192, CLOSE: 16384, TRIM_STATE: 8192, RETURN: 16384,
+          DUTY_STATE: 4096}
 LOCK_WINDOW = 1024
 RETURN_TIMEOUT = 16
 HANDSHAKE = 8
@@ -75,6 +79,70 @@ def plan(target_hz, integer=None):
 
 def programmed_hz(n_integer, word, fractional):
     return Fraction(REFERENCE_HZ) * (n_integer + (Fraction(word, 1024) if fractional else 0))
+
+
+def duty_value(bits):
+    """Signed duty code from its five two's-complement bits."""
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 0 <= bits < 32:
+        raise ValueError(f"duty bits {bits!r} are not five bits")
+    return bits - 32 if bits & 0x10 else bits
+
+
+def duty_bits(code):
+    """Five two's-complement bits of a duty code from -16 to 15."""
+    if isinstance(code, bool) or not isinstance(code, int) or not -16 <= code <= 15:
+        raise ValueError(f"duty code {code!r} is outside -16..15")
+    return code & 0x1F
+
+
+class DutySenses:
+    """Each phase's duty against its code, and each sense's first-order filter and comparator, in percent.
+
+    A phase's duty is d0 + slope * code. The sense's filter has a time constant of tau reference cycles, and its
+    sign is high when the filtered duty lies above 50% plus the sense's offset and the sense is enabled.
+    """
+
+    def __init__(self, d0, slope, offset=(0.0, 0.0, 0.0, 0.0), tau=12.5):
+        values = [list(d0), list(slope), list(offset)]
+        if any(len(value) != 4 for value in values) or not all(
+                isinstance(x, (int, float)) and math.isfinite(x) for value in values for x in value):
+            raise ValueError("d0, slope and offset must each give four finite numbers")
+        if not all(x > 0 for x in values[1]) or not tau > 0:
+            raise ValueError("each slope and the time constant must be positive")
+        self.d0, self.slope, self.offset = values
+        self.alpha = 1 - math.exp(-1 / tau)
+        self.means = [self.duty(phase, 0) for phase in range(4)]
+
+    @classmethod
+    def from_skews(cls, frequency_hz, skews_ps, step_ps=0.42, offsets=(0.0, 0.0, 0.0, 0.0)):
+        """Duty from each phase's fall-edge skew and the code's fall-edge step, at a frequency."""
+        return cls([50 + 100 * frequency_hz * skew * 1e-12 for skew in skews_ps],
+                   [100 * frequency_hz * step_ps * 1e-12] * 4, offsets)
+
+    def duty(self, phase, code):
+        return self.d0[phase] + self.slope[phase] * code
+
+    def trip(self, phase):
+        return 50 + self.offset[phase]
+
+    def sign_at(self, phase):
+        """The settled sign against a code, as model.calibration.duty_search asks it."""
+        return lambda code: self.duty(phase, code) > self.trip(phase)
+
+    def step(self, codes, enabled):
+        """The signs decided at this reference edge, then the filters moved on by one cycle at these codes."""
+        signs = [enabled and self.means[phase] > self.trip(phase) for phase in range(4)]
+        for phase in range(4):
+            self.means[phase] += self.alpha * (self.duty(phase, codes[phase]) - self.means[phase])
+        return signs
+
+    def expected(self):
+        """The codes and ends that model.calibration.duty_search keeps on the settled signs."""
+        return [calibration.duty_search(self.sign_at(phase)) for phase in range(4)]
+
+
+# Each phase's duty at 4.8 GHz, from fall-edge skews of up to 5.3 ps, none near a trip point
+NOMINAL_SKEWS_PS = (4.1, -5.3, 1.3, -2.2)
 
 
 class Checks:
@@ -126,6 +194,10 @@ class Loop:
         self.preset_release = None
         self.wait_skipped = False
         self.detector = (0, 0, 0)
+        self.senses = DutySenses([49.9] * 4, [0.2] * 4)
+        self.signs = [False] * 4
+        self.codes_seen = []
+        self.sense_enabled = []
 
     async def start(self):
         """Reset the logic with both clocks low, and release reset between reference edges."""
@@ -137,6 +209,7 @@ class Loop:
         dut.up.value = 0
         dut.dn.value = 0
         dut.bbpd.value = 0
+        dut.duty_sign.value = 0
         dut.address.value = 0
         dut.write_data.value = 0
         dut.write_enable.value = 0
@@ -163,6 +236,7 @@ class Loop:
             await self.advance(fall)
             if kind == "reference":
                 dut.reference_clock.value = 0
+                dut.duty_sign.value = sum(bit << phase for phase, bit in enumerate(self.signs))
                 if self.writes:
                     address, value = self.writes.popleft()
                     dut.address.value = address
@@ -219,6 +293,15 @@ class Loop:
         model.detector_enable = bool(int(dut.detector_enable.value))
         self.bias = bool(int(dut.bias_enable.value))
         model.running = self.ring_runs and self.bias
+
+        # Decide the senses' signs at this edge, driven at its falling edge
+        codes = [duty_value(int(getattr(dut, name).value)) for name in PHASES]
+        enabled = bool(int(dut.dcc_enable.value))
+        self.signs = self.senses.step(codes, enabled)
+        if not self.codes_seen or self.codes_seen[-1][1] != codes:
+            self.codes_seen.append((self.reference_count, codes))
+        if not self.sense_enabled or self.sense_enabled[-1][1] != enabled:
+            self.sense_enabled.append((self.reference_count, enabled))
 
         # Follow the sequencer and the counts it takes
         state = int(dut.sequencer.state.value)
@@ -294,7 +377,7 @@ class Loop:
 
     def restarts(self):
         return sum(1 for (_, earlier), (_, later) in zip(self.history, self.history[1:])
-                   if later == SEARCH and earlier in (TRIM_STATE, LOCKED))
+                   if later == SEARCH and earlier in (TRIM_STATE, DUTY_STATE, LOCKED))
 
 
 def program(bench, n_integer, word, fractional, extra=0):
@@ -486,11 +569,49 @@ def measure_frequency(edges):
     return float(slope)
 
 
-async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=BIAS_CYCLES + 40000, case_file=None):
+async def read_duty_codes(bench):
+    """The four duty codes in use, from the two code registers."""
+    low = await read_register(bench, DUTY_CODES_LOW)
+    high = await read_register(bench, DUTY_CODES_HIGH)
+    return [duty_value(low & 0x1F), duty_value(low >> 5 & 0x1F), duty_value(high & 0x1F), duty_value(high >> 5 & 0x1F)]
+
+
+async def check_duty(checks, bench, senses, at_ends=(False, False, False, False)):
+    """Each kept code as model.calibration.duty_search keeps it on the same senses, the corrected duty within one
+    step of its trip point, the ends and their status bit, and the duty step's length."""
+    dut = bench.dut
+    codes = [duty_value(int(getattr(dut, name).value)) for name in PHASES]
+    for phase, ((expected, at_end), code) in enumerate(zip(senses.expected(), codes)):
+        duty = senses.duty(phase, code)
+        checks.check(code == expected, f"{PHASES[phase]} code {code:+d}, duty_search gives {expected:+d} "
+                     f"(duty {senses.d0[phase]:.3f}% at code 0, {senses.slope[phase]:.4f}% a code)")
+        checks.check(at_end == at_ends[phase], f"{PHASES[phase]} at an end {at_end}, expected {at_ends[phase]}")
+        if not at_end:
+            checks.check(abs(duty - 50) <= senses.slope[phase] + abs(senses.offset[phase]),
+                         f"{PHASES[phase]} duty {duty:.3f}% after correction, within one step "
+                         f"({senses.slope[phase]:.4f}%) of 50% plus the sense's offset {senses.offset[phase]:+.3f}%")
+        checks.figure(f"{checks.case}_{PHASES[phase]}_error_pct", duty - 50)
+    read = await read_duty_codes(bench)
+    control = await read_register(bench, DUTY)
+    checks.check(read == codes, f"code registers read {read}, the outputs {codes}")
+    checks.check(bool(control & DUTY_AT_END) == any(at_ends),
+                 f"the at-end status bit {bool(control & DUTY_AT_END)}, expected {any(at_ends)}")
+    entered, left = bench.entered(DUTY_STATE), bench.entered(LOCKED)
+    steps = None if entered is None or left is None else left - entered
+    checks.check(steps is not None and steps <= LIMITS[DUTY_STATE],
+                 f"the duty step took {steps} reference cycles, limit {LIMITS[DUTY_STATE]}")
+    checks.figure(f"{checks.case}_duty_cycles", steps)
+    return codes
+
+
+async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycles=BIAS_CYCLES + 40000, case_file=None,
+                     senses=None, duty_case=None, at_ends=(False, False, False, False)):
     parameters = load_case(case_file)
     n_integer, word, fractional = plan(target_hz, integer)
     checks = Checks(dut, case)
     bench = Loop(dut, parameters, case)
+    if senses is not None:
+        bench.senses = senses
     await bench.start()
     program(bench, n_integer, word, fractional)
     dut._log.info("%s: N_int %d, A %d, %s mode, %s", case, n_integer, word, "fractional" if fractional else "integer",
@@ -526,6 +647,13 @@ async def cold_start(dut, case, target_hz, integer=None, extra_checks=None, cycl
         checks.check(0.15 <= vctrl <= parameters.vdd - 0.15, f"vctrl {vctrl:.3f} V inside 0.15..vdd-0.15")
     if extra_checks is not None:
         extra_checks(checks, bench, n_integer, word, fractional)
+    if senses is not None:
+        duty_checks = Checks(dut, duty_case)
+        duty_checks.check(bench.locked() and not bench.failed(), "locked with the duty corrected, no cal_fail")
+        await check_duty(duty_checks, bench, senses, at_ends)
+        enabled = [cycle for cycle, on in bench.sense_enabled if on]
+        duty_checks.check(len(enabled) == 1 and not bench.sense_enabled[-1][1],
+                          f"the senses enabled once for the search and off once locked ({bench.sense_enabled})")
     checks.figure(f"{case}_reference_cycles", bench.reference_count)
     dut._log.info("%s: %.1f CPU s", case, time.process_time() - bench.started)
     return bench
@@ -550,13 +678,15 @@ async def cold_start_3200_fractional(dut):
         status = bench.history
         checks.check(FAILED not in [state for _, state in status], "never failed")
 
-    await cold_start(dut, "cold_3200_fractional", 3.2e9, extra_checks=trim_and_return)
+    await cold_start(dut, "cold_3200_fractional", 3.2e9, extra_checks=trim_and_return,
+                     senses=DutySenses.from_skews(3.2e9, NOMINAL_SKEWS_PS), duty_case="duty_3200")
 
 
 @cocotb.test()
 async def cold_start_4000_integer(dut):
-    """4.0 GHz in integer mode."""
-    await cold_start(dut, "cold_4000_integer", 4.0e9)
+    """4.0 GHz in integer mode, with two phases' duty errors beyond the code's range."""
+    await cold_start(dut, "cold_4000_integer", 4.0e9, senses=DutySenses([54.0, 46.0, 50.3, 49.6], [0.168] * 4),
+                     duty_case="duty_beyond", at_ends=(True, True, False, False))
 
 
 @cocotb.test()
@@ -568,7 +698,8 @@ async def cold_start_4000_fractional(dut):
 @cocotb.test()
 async def cold_start_4800_fractional(dut):
     """4.8 GHz: N_int 19, A 205."""
-    await cold_start(dut, "cold_4800_fractional", 4.8e9)
+    await cold_start(dut, "cold_4800_fractional", 4.8e9, senses=DutySenses.from_skews(4.8e9, NOMINAL_SKEWS_PS),
+                     duty_case="duty_4800")
 
 
 @cocotb.test()
@@ -670,6 +801,10 @@ async def overrides(dut):
     bench.write(PRESET, tap)
     bench.write(TABLE + band, code)
     bench.write(TRIM, trim_bits)
+    duty_codes = [-7, 12, 3, -15]
+    bench.write(DUTY_SETTING_LOW, duty_bits(duty_codes[0]) | duty_bits(duty_codes[1]) << 5)
+    bench.write(DUTY_SETTING_HIGH, duty_bits(duty_codes[2]) | duty_bits(duty_codes[3]) << 5)
+    bench.write(DUTY, DUTY_OVERRIDE | DUTY_TRACKING)
     program(bench, n_integer, word, fractional, USE_TABLE | BAND_OVERRIDE | TRIM_OVERRIDE | PRESET_OVERRIDE)
     await bench.run(BIAS_CYCLES + 30000, until=lambda b: b.locked() or b.failed())
     checks.check(bench.locked(), f"locked after {bench.reference_count} reference cycles")
@@ -681,6 +816,24 @@ async def overrides(dut):
     checks.check(bench.entered(TRIM_STATE) is None, "no trim search")
     result = await read_register(bench, TAP)
     checks.check(result == tap, f"preset result {result:08b}, the override's tap {tap} and no flag")
+
+    # Load the duty codes without a search, and keep them with tracking asked for
+    duty = Checks(dut, "duty_override")
+    await bench.run(2 * LOCK_WINDOW)
+    codes = [duty_value(int(getattr(dut, name).value)) for name in PHASES]
+    duty.check(codes == duty_codes, f"duty codes {codes}, override {duty_codes}")
+    duty.check(await read_duty_codes(bench) == duty_codes, "the code registers read the override")
+    duty.check(not any(on for _, on in bench.sense_enabled), f"the senses never enabled ({bench.sense_enabled})")
+    entered, left = bench.entered(DUTY_STATE), bench.entered(LOCKED)
+    duty.check(entered is not None and left is not None and left - entered <= 2,
+               f"the duty step took {None if entered is None or left is None else left - entered} reference cycles")
+    control = await read_register(bench, DUTY)
+    duty.check(control == DUTY_OVERRIDE | DUTY_TRACKING | DUTY_AT_END,
+               f"duty control reads {control:03b}: override, tracking and the at-end bit for -15")
+    setting = [await read_register(bench, DUTY_SETTING_LOW), await read_register(bench, DUTY_SETTING_HIGH)]
+    duty.check(setting == [duty_bits(-7) | duty_bits(12) << 5, duty_bits(3) | duty_bits(-15) << 5],
+               f"the setting registers read {setting} as written")
+    duty.check(bench.locked(), "still locked")
 
 
 @cocotb.test()
@@ -833,6 +986,64 @@ async def drift_off_lock(dut):
         await bench.run(4)
         checks.check(bench.state == SEARCH, f"searching again after the loss ({STATES[bench.state]})")
         dut._log.info("drift: loss seen as %s", bench.loss_causes[-1][1] if bench.loss_causes else "nothing")
+
+
+TRACKING_STILL_WINDOWS = 16
+TRACKING_DRIFT_WINDOWS = 12
+TRACKING_DRIFT_PCT = 0.6
+TRACKING_SETTLE_WINDOWS = 6
+
+
+@cocotb.test()
+async def duty_tracking(dut):
+    """Tracking after locked: 16 lock windows at a still duty leave every code alone, then ck0's duty rises by 0.6%
+    over 12 windows and its code follows it down, one step at a time, to the code that duty_search keeps."""
+    parameters = load_case()
+    checks = Checks(dut, "duty_tracking")
+    n_integer, word, fractional = plan(4.0e9)
+    senses = DutySenses.from_skews(4.0e9, NOMINAL_SKEWS_PS, offsets=(0.05, -0.04, 0.0, 0.03))
+    bench = Loop(dut, parameters, "duty_tracking")
+    bench.senses = senses
+    await bench.start()
+    bench.write(DUTY, DUTY_TRACKING)
+    program(bench, n_integer, word, fractional)
+    await bench.run(BIAS_CYCLES + 40000, until=lambda b: b.locked() or b.failed())
+    if not checks.check(bench.locked(), f"locked after {bench.reference_count} reference cycles"):
+        return
+    kept = await check_duty(checks, bench, senses)
+
+    # Hold the duty still
+    still_from = bench.reference_count
+    await bench.run(TRACKING_STILL_WINDOWS * LOCK_WINDOW + 64)
+    moves = [(cycle, codes) for cycle, codes in bench.codes_seen if cycle > still_from]
+    checks.check(not moves, f"codes {kept} held through {TRACKING_STILL_WINDOWS} lock windows at a still duty, "
+                 f"moves {moves}")
+    checks.check(bool(int(dut.dcc_enable.value)) and bench.locked(), "the senses still enabled and still locked")
+
+    # Raise ck0's duty steadily
+    drift_from = bench.reference_count
+    drift_cycles = TRACKING_DRIFT_WINDOWS * LOCK_WINDOW
+    start_d0 = senses.d0[0]
+
+    def drift(b):
+        elapsed = min(b.reference_count - drift_from, drift_cycles)
+        b.senses.d0[0] = start_d0 + TRACKING_DRIFT_PCT * elapsed / drift_cycles
+
+    bench.on_reference = drift
+    await bench.run(drift_cycles + TRACKING_SETTLE_WINDOWS * LOCK_WINDOW)
+    bench.on_reference = None
+    final = [duty_value(int(getattr(dut, name).value)) for name in PHASES]
+    expected, _ = calibration.duty_search(senses.sign_at(0))
+    followed = [codes[0] for cycle, codes in bench.codes_seen if cycle > drift_from]
+    steps = [later - earlier for earlier, later in zip([kept[0]] + followed, followed)]
+    checks.check(final[0] == expected, f"ck0 code {final[0]:+d} after its duty rose {TRACKING_DRIFT_PCT}%, "
+                 f"duty_search gives {expected:+d} on the moved duty, from {kept[0]:+d}")
+    checks.check(all(step == -1 for step in steps), f"ck0 followed one step down at a time: {followed}")
+    checks.check(final[1:] == kept[1:], f"the other codes held at {kept[1:]}: {final[1:]}")
+    checks.check(bench.locked() and bench.restarts() == 0, "still locked with no restart")
+    checks.figure("duty_tracking_steps", len(steps))
+    dut._log.info("duty_tracking: ck0 from %+d to %+d in %d steps, %.1f CPU s", kept[0], final[0], len(steps),
+                  time.process_time() - bench.started)
 
 
 @cocotb.test()
@@ -1064,13 +1275,13 @@ async def full_lock_sweep(dut):
 
 # Start-up sequence and its timing
 
-STARTUP_STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
+STARTUP_STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return", "duty")
 STEP_OF_STATE = {0: "reset", 1: "settle", SEARCH: "search", PRESET_STATE: "preset", GAIN_STATE: "gain", CLOSE: "close",
-                 TRIM_STATE: "trim", RETURN: "return"}
+                 TRIM_STATE: "trim", RETURN: "return", DUTY_STATE: "duty"}
 # The sequencer's moves with run held high; close goes straight to return under the trim override
 NEXT_STATES = {0: {1, FAILED}, 1: {SEARCH}, SEARCH: {PRESET_STATE, FAILED}, PRESET_STATE: {GAIN_STATE, FAILED},
                GAIN_STATE: {CLOSE, FAILED}, CLOSE: {TRIM_STATE, RETURN, FAILED}, TRIM_STATE: {RETURN, SEARCH, FAILED},
-               RETURN: {LOCKED, FAILED}, LOCKED: {SEARCH}, FAILED: set()}
+               RETURN: {DUTY_STATE, FAILED}, DUTY_STATE: {LOCKED, SEARCH, FAILED}, LOCKED: {SEARCH}, FAILED: set()}
 TAIL_WINDOW = 16
 TAIL_TOLERANCE_V = 1e-3
 TAIL_CYCLES = 4096
@@ -1120,7 +1331,7 @@ def step_durations(history, end_cycle=None):
             continue
         steps[name] = (steps[name] or 0) + end - cycle
     restarts = sum(1 for (_, earlier), (_, later) in zip(entries, entries[1:]) if later == SEARCH
-                   and earlier in (TRIM_STATE, LOCKED))
+                   and earlier in (TRIM_STATE, DUTY_STATE, LOCKED))
     locked_cycle = entries[-1][0] if entries[-1][1] == LOCKED else None
     return steps, locked_cycle, restarts
 

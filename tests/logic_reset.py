@@ -9,8 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, ReadOnly, Timer
 
 RESULTS_FILE = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
-OUTPUTS = ("read_data", "band", "icp", "trim", "bias_enable", "detector_enable", "pcode", "preset", "ratio", "locked",
-           "cal_fail")
+OUTPUTS = ("read_data", "band", "icp", "trim", "bias_enable", "detector_enable", "pcode", "preset", "ratio", "duty0",
+           "duty90", "duty180", "duty270", "dcc_enable", "locked", "cal_fail")
 
 
 def unknown_bits(dut):
@@ -34,6 +34,7 @@ async def reset_leaves_no_unknown_output(dut):
         getattr(dut, name).value = 0
     dut.address.value = 0
     dut.write_data.value = 0
+    dut.duty_sign.value = 0
     dut.reset_n.value = 0
     await Timer(10, "ns")
     await ReadOnly()

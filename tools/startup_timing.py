@@ -28,8 +28,8 @@ STEPS = 161
 REFERENCE_HZ = 250e6
 RECORD = ROOT / "model" / "data" / "startup_timing.json"
 FOLDER = ROOT / "build" / "startup_timing"
-MODULES = ("synchroniser", "divided_counter", "lock_detect", "band_search", "cp_trim", "regs", "sequencer", "mash111",
-           "alcmash_logic")
+MODULES = ("synchroniser", "divided_counter", "lock_detect", "band_search", "cp_trim", "dcc_trim", "regs", "sequencer",
+           "mash111", "alcmash_logic")
 
 
 class TimingError(RuntimeError):
