@@ -31,7 +31,7 @@ module alcmash_behavioural #(
     localparam int BIAS_CYCLES = 65536;
     localparam int CLOSE_LIMIT = 16384;
     localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, SEARCH = 4'd2, PRESET = 4'd3, GAIN = 4'd4, CLOSE = 4'd5,
-                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9;
+                           TRIM = 4'd6, RETURN = 4'd7, LOCKED = 4'd8, FAILED = 4'd9, DUTY = 4'd10;
 
     initial begin
         if (CORNER_INDEX < 0)
@@ -82,6 +82,18 @@ module alcmash_behavioural #(
     logic [4:0]  trim_setting;
     logic [7:0]  gain_target;
 
+    // The phases are at 50% duty, where the duty search keeps code 0 on every phase; an override's codes are held
+    // and read back, but do not move the phases' edges
+    logic        duty_override, duty_tracking;
+    logic [19:0] duty_setting, duty_codes;
+    logic        duty_at_end;
+
+    always_comb begin
+        duty_at_end = 1'b0;
+        for (int k = 0; k < 4; k++)
+            duty_at_end |= duty_codes[5 * k +: 5] == 5'b01111 || duty_codes[5 * k +: 5] == 5'b10001;
+    end
+
     regs registers (
         .clock(reference),
         .reset_n(reset_n),
@@ -99,6 +111,8 @@ module alcmash_behavioural #(
         .trim(trim),
         .kept_tap(tap),
         .tap_at_end(tap == 6'd0 || tap == 6'd63),
+        .duty_codes(duty_codes),
+        .duty_at_end(duty_at_end),
         .run(run),
         .fractional(fractional),
         .dither(dither),
@@ -114,6 +128,9 @@ module alcmash_behavioural #(
         .trim_setting(trim_setting),
         .tap_setting(tap_setting),
         .gain_target(gain_target),
+        .duty_override(duty_override),
+        .duty_tracking(duty_tracking),
+        .duty_setting(duty_setting),
         .table_band(band),
         .table_code(table_code),
         .ratio_error(ratio_error),
@@ -150,6 +167,7 @@ module alcmash_behavioural #(
             pump_code <= 6'd0;
             tap <= 6'd32;
             trim <= 5'd0;
+            duty_codes <= '0;
             locked_flag <= 1'b0;
             failed_flag <= 1'b0;
             running <= 1'b0;
@@ -172,6 +190,7 @@ module alcmash_behavioural #(
                     $fatal(1, "alcmash_behavioural: no recorded start locked at %s", CORNER);
 
                 // Time each state from the recorded steps
+                // The duty step runs from the return's end to locked, whose entry the record gives.
                 state_ends[0] = 1 + table_value(TARGET_SETTLE, row);
                 state_ends[1] = state_ends[0] + table_value(TARGET_SEARCH, row);
                 state_ends[2] = state_ends[1] + table_value(TARGET_PRESET, row);
@@ -209,11 +228,13 @@ module alcmash_behavioural #(
                 pump_code <= 6'(table_value(TARGET_PUMP_CODE, row));
                 trim <= table_value(TARGET_TRIM, row) > 0 ? {1'b1, 4'(table_value(TARGET_TRIM, row))}
                                                             : {1'b0, 4'(-table_value(TARGET_TRIM, row))};
+                duty_codes <= duty_override ? duty_setting : '0;
             end else begin
                 running <= 1'b1;
                 state <= elapsed + 1 < state_ends[0] ? SETTLE : elapsed + 1 < state_ends[1] ? SEARCH
                          : elapsed + 1 < state_ends[2] ? PRESET : elapsed + 1 < state_ends[3] ? GAIN
-                         : elapsed + 1 < state_ends[4] ? CLOSE : elapsed + 1 < state_ends[5] ? TRIM : RETURN;
+                         : elapsed + 1 < state_ends[4] ? CLOSE : elapsed + 1 < state_ends[5] ? TRIM
+                         : elapsed + 1 < state_ends[6] ? RETURN : DUTY;
             end
         end
     end

@@ -10,7 +10,7 @@ from . import jitter, loop
 
 DATA = Path(__file__).resolve().parent / "data"
 CORNERS = ("tt", "ss", "ff")
-STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
+STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return", "duty")
 TARGET_FIELDS = ("name", "mode", "n_integer", "word", "steps", "locked", "locked_cycles", "locked_us", "tail_cycles",
                  "band", "tap", "pump_code", "trim", "restarts")
 

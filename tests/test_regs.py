@@ -11,6 +11,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = Fraction(250_000_000)
 CONTROL, INTEGER, FRACTION, BAND, PUMP, TRIM, GAIN, STATUS, RESULT, PRESET, TAP = range(11)
+DUTY, DUTY_SETTING_LOW, DUTY_SETTING_HIGH, DUTY_CODES_LOW, DUTY_CODES_HIGH = range(11, 16)
 TABLE = 0x10
 RUN, FRACTIONAL, DITHER, PRESET_OVERRIDE = 1, 2, 4, 0x80
 
@@ -39,7 +40,7 @@ async def start(dut):
     dut.address.value = 0
     dut.write_data.value = 0
     for name in ("locked", "cal_fail", "state", "restarts", "fail_state", "band", "pump_code", "trim", "table_band",
-                 "kept_tap", "tap_at_end"):
+                 "kept_tap", "tap_at_end", "duty_codes", "duty_at_end"):
         getattr(dut, name).value = 0
     cocotb.start_soon(Clock(dut.clock, 4000, unit="ps").start())
     await Timer(10, "ns")
@@ -170,6 +171,38 @@ async def preset_override_outside_the_ladder(dut):
         assert int(dut.tap_setting.value) == value & 0x3F
         assert int(dut.preset_error.value) == flagged and (result >> 7) & 1 == flagged
         assert (await read(dut, CONTROL)) & PRESET_OVERRIDE == (PRESET_OVERRIDE if enabled else 0)
+
+
+@cocotb.test()
+async def duty_registers(dut):
+    """The duty control, the two setting registers and the two code registers, at reset and after writes."""
+    await start(dut)
+    for address in (DUTY, DUTY_SETTING_LOW, DUTY_SETTING_HIGH, DUTY_CODES_LOW, DUTY_CODES_HIGH):
+        assert await read(dut, address) == 0, f"register {address:#04x} is not 0 after reset"
+    assert int(dut.duty_override.value) == 0 and int(dut.duty_tracking.value) == 0
+
+    # Write the override, the tracking bit and four codes, with reserved bits set
+    await write(dut, DUTY, 0xFFF9)
+    assert await read(dut, DUTY) == 1 and int(dut.duty_override.value) == 1 and int(dut.duty_tracking.value) == 0
+    await write(dut, DUTY, 2)
+    assert await read(dut, DUTY) == 2 and int(dut.duty_override.value) == 0 and int(dut.duty_tracking.value) == 1
+    codes = [0b11001, 0b01100, 0b00011, 0b10001]
+    await write(dut, DUTY_SETTING_LOW, 0xFC00 | codes[1] << 5 | codes[0])
+    await write(dut, DUTY_SETTING_HIGH, codes[3] << 5 | codes[2])
+    assert await read(dut, DUTY_SETTING_LOW) == codes[1] << 5 | codes[0]
+    assert await read(dut, DUTY_SETTING_HIGH) == codes[3] << 5 | codes[2]
+    assert int(dut.duty_setting.value) == codes[3] << 15 | codes[2] << 10 | codes[1] << 5 | codes[0]
+
+    # Read the codes in use and the at-end bit
+    await FallingEdge(dut.clock)
+    dut.duty_codes.value = codes[0] << 15 | codes[1] << 10 | codes[2] << 5 | codes[3]
+    dut.duty_at_end.value = 1
+    assert await read(dut, DUTY_CODES_LOW) == codes[2] << 5 | codes[3]
+    assert await read(dut, DUTY_CODES_HIGH) == codes[0] << 5 | codes[1]
+    assert await read(dut, DUTY) == 4 | 2
+    await write(dut, DUTY_CODES_LOW, 0x3FF)
+    assert await read(dut, DUTY_CODES_LOW) == codes[2] << 5 | codes[3], "a write to the codes changed them"
+    assert await read(dut, STATUS) & 0xF == 0, "the duty's end moved a status bit"
 
 
 def test_regs(tmp_path):

@@ -13,17 +13,17 @@ from logic_bench import STARTUP_STEPS, settling_tail, startup_targets, step_dura
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import startup_timing  # noqa: E402
 
-IDLE, SETTLE, SEARCH, PRESET, GAIN, CLOSE, TRIM, RETURN, LOCKED, FAILED = range(10)
+IDLE, SETTLE, SEARCH, PRESET, GAIN, CLOSE, TRIM, RETURN, LOCKED, FAILED, DUTY = range(11)
 CLEAN = [(5, SETTLE), (65541, SEARCH), (67053, PRESET), (74510, GAIN), (78703, CLOSE), (82821, TRIM), (83335, RETURN),
-         (87966, LOCKED)]
+         (87966, DUTY), (89928, LOCKED)]
 
 
 def test_steps_of_a_clean_start():
     print("step_durations: a clean start at the bench's own cycles")
     steps, locked, restarts = step_durations(CLEAN)
     assert steps == dict(reset=5, settle=65536, search=1512, preset=7457, gain=4193, close=4118, trim=514,
-                         **{"return": 4631})
-    assert locked == 87966 and restarts == 0
+                         duty=1962, **{"return": 4631})
+    assert locked == 89928 and restarts == 0
     assert sum(steps.values()) == locked
 
 
@@ -32,15 +32,15 @@ def test_steps_follow_the_entries_not_their_order_in_time():
     history = CLEAN[:3] + [(76000, GAIN)] + CLEAN[4:]
     steps, locked, _ = step_durations(history)
     assert steps["preset"] == 8947 and steps["gain"] == 2703
-    assert steps["search"] == 1512 and steps["close"] == 4118 and locked == 87966
+    assert steps["search"] == 1512 and steps["close"] == 4118 and locked == 89928
 
 
 def test_steps_of_a_restart_are_summed():
     print("step_durations: a loss in the trim searches again, each step summed over its visits")
     history = CLEAN[:6] + [(82900, SEARCH), (84400, PRESET), (91800, GAIN), (96000, CLOSE), (100100, TRIM),
-                           (100600, RETURN), (105200, LOCKED)]
+                           (100600, RETURN), (105200, DUTY), (107162, LOCKED)]
     steps, locked, restarts = step_durations(history)
-    assert restarts == 1 and locked == 105200
+    assert restarts == 1 and locked == 107162 and steps["duty"] == 1962
     assert steps["search"] == 1512 + 1500 and steps["preset"] == 7457 + 7400 and steps["gain"] == 4193 + 4200
     assert steps["close"] == 4118 + 4100 and steps["trim"] == 79 + 500 and steps["return"] == 4600
 
@@ -51,7 +51,7 @@ def test_steps_of_a_failed_start():
     assert locked is None and steps["preset"] == 16384 and steps["gain"] is None
     steps, locked, _ = step_durations(CLEAN[:5] + [(95087, FAILED)], end_cycle=100000)
     assert locked is None and steps["close"] == 16384
-    assert steps["trim"] is None and steps["return"] is None
+    assert steps["trim"] is None and steps["return"] is None and steps["duty"] is None
     steps, locked, _ = step_durations(CLEAN[:5], end_cycle=90000)
     assert locked is None and steps["close"] == 90000 - 78703
 
@@ -66,11 +66,21 @@ def test_steps_of_a_failed_start():
     ([(5, SETTLE), (65541, SEARCH, 1)], "is not"),
     ([(5.5, SETTLE)], "pair of integers"),
     (CLEAN + [(90000, RETURN)], "moves from locked to return"),
+    (CLEAN[:7] + [(87966, LOCKED)], "moves from return to locked"),
 ])
 def test_garbled_history_fails(history, cause):
     print(f"step_durations: garbled history, {cause}")
     with pytest.raises(ValueError, match=cause):
         step_durations(history)
+
+
+
+def test_loss_in_the_duty_step_searches_again():
+    print("step_durations: a loss in the duty step counts as a restart")
+    history = CLEAN[:8] + [(88500, SEARCH), (90000, PRESET), (97400, GAIN), (101600, CLOSE), (105700, TRIM),
+                           (106200, RETURN), (110800, DUTY), (112762, LOCKED)]
+    steps, locked, restarts = step_durations(history)
+    assert restarts == 1 and locked == 112762 and steps["duty"] == 534 + 1962
 
 
 def test_end_before_the_last_entry_fails():
@@ -178,7 +188,7 @@ def test_entry_from_a_figure():
                            "tap_distance", "pump_code", "trim", "vctrl_v", "locked", "restarts"]
     assert list(entry["steps"]) == list(STARTUP_STEPS)
     assert entry["steps"]["preset"] == 7457 and entry["tap"] == 40
-    assert entry["locked_us"] == pytest.approx(351.864)
+    assert entry["locked_us"] == pytest.approx(359.712)
     missed = startup_timing.entry_of(TARGET, figure(locked=False))
     assert missed["locked"] is False and missed["locked_us"] is None
 

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return")
+STEPS = ("reset", "settle", "search", "preset", "gain", "close", "trim", "return", "duty")
 LANES = (*STEPS, "settling", "locked")
 BINS = ("6.4 Gb/s", "7.2 Gb/s", "8.0 Gb/s integer", "8.0 Gb/s fractional", "9.2 Gb/s", "9.6 Gb/s")
 SPLIT_US = 128.0
