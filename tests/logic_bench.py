@@ -194,6 +194,7 @@ class Loop:
         self.preset_release = None
         self.wait_skipped = False
         self.detector = (0, 0, 0)
+        # Sense every phase 0.1% below 50% at code 0, so the duty search keeps code 0 unless a case sets its own
         self.senses = DutySenses([49.9] * 4, [0.2] * 4)
         self.signs = [False] * 4
         self.codes_seen = []

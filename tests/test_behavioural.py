@@ -18,8 +18,10 @@ from model import command, recorded  # noqa: E402
 
 PERIOD_PS = 4000
 CONTROL, INTEGER, FRACTION, STATUS, RESULT, TAP = 0x00, 0x01, 0x02, 0x07, 0x08, 0x0A
+DUTY, DUTY_SETTING_LOW, DUTY_SETTING_HIGH, DUTY_CODES_LOW, DUTY_CODES_HIGH = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 RUN, FRACTIONAL, DITHER = 1, 2, 4
-LOCKED_STATE, FAILED_STATE, CLOSE_STATE = 8, 9, 5
+DUTY_OVERRIDE, DUTY_AT_END = 1, 4
+LOCKED_STATE, FAILED_STATE, CLOSE_STATE, DUTY_STATE = 8, 9, 5, 10
 MEASURED_CYCLES = 20000
 COUNTED_CYCLES = 640
 BIAS_CYCLES = 65536
@@ -33,7 +35,8 @@ SETTINGS = [(rate, mode) for rate, (_, n_integer, _) in command.BINS.items()
 # other corners take one bin for their own table rows (their band ranges are checked against the records in
 # tests/test_model_data.py)
 CASES = {"tt": (SETTINGS, ["unpowered_outputs_are_unknown", "bins_lock_at_the_model_time", "refused_ratio_fails_at_once",
-                           "above_range_fails_after_close", "below_range_fails_after_close"]),
+                           "above_range_fails_after_close", "below_range_fails_after_close",
+                           "duty_step_and_override"]),
          "ss": ([("6.4", "fractional")], ["bins_lock_at_the_model_time"]),
          "ff": ([("6.4", "fractional")], ["bins_lock_at_the_model_time"])}
 
@@ -185,6 +188,8 @@ async def bins_lock_at_the_model_time(dut):
         assert result == (trim_bits(target["trim"]) << 10) | (target["pump_code"] << 4) | target["band"], \
             f"{label}: result {result:016b}"
         assert preset == target["tap"] | at_end << 6, f"{label}: preset result {preset:08b}"
+        codes = [await read(dut, DUTY_CODES_LOW), await read(dut, DUTY_CODES_HIGH), await read(dut, DUTY)]
+        assert codes == [0, 0, 0], f"{label}: duty codes and control read {codes}, not code 0 at a 50% duty"
 
         # Stop on clearing run
         await write(dut, CONTROL, DITHER)
@@ -209,6 +214,33 @@ async def refused_ratio_fails_at_once(dut):
     assert status & 0x6 == 0x6 and (status >> 4) & 0xF == FAILED_STATE, f"status {status:016b}"
     clock = RisingEdge(dut.ck0)
     assert await First(clock, Timer(10 * PERIOD_PS, "ps")) is not clock, "ck0 runs on a refused ratio"
+
+
+@cocotb.test()
+async def duty_step_and_override(dut):
+    """The state reads duty through the recorded duty step just before locked, and an override's codes read back."""
+    corner = os.environ["BEHAVIOURAL_CORNER"]
+    await start(dut)
+    rate, mode = "8.0", "integer"
+    n_integer, word, _ = command.setting(rate, mode)
+    lock_ps, target = command_lock_ps(corner, rate, mode)
+    duty_cycles = target["steps"]["duty"]
+    assert isinstance(duty_cycles, int) and duty_cycles > 0, f"the record gives a duty step of {duty_cycles!r}"
+    await write(dut, DUTY_SETTING_LOW, 0b01100 << 5 | 0b11001)
+    await write(dut, DUTY_SETTING_HIGH, 0b10001 << 5 | 0b00011)
+    await write(dut, DUTY, DUTY_OVERRIDE)
+    written = await program(dut, n_integer, word, False)
+
+    # Read the state half way through the duty step
+    await Timer(round(lock_ps - duty_cycles / 2 * PERIOD_PS - (now_fs() - written) / 1000), "ps")
+    status = await read(dut, STATUS)
+    dut._log.info("duty: status %016b half way through the %d-cycle duty step", status, duty_cycles)
+    assert (status >> 4) & 0xF == DUTY_STATE and not status & 1, f"status {status:016b} in the duty step"
+    rise = await wait_rise(dut.locked, duty_cycles * PERIOD_PS)
+    assert rise is not None and abs((rise - written) / 1000 - lock_ps) <= PERIOD_PS, "locked not at the command's time"
+    codes = [await read(dut, DUTY_CODES_LOW), await read(dut, DUTY_CODES_HIGH), await read(dut, DUTY)]
+    assert codes == [0b01100 << 5 | 0b11001, 0b10001 << 5 | 0b00011, DUTY_OVERRIDE | DUTY_AT_END], \
+        f"duty codes and control read {codes}"
 
 
 async def fails_out_of_range(dut, above):

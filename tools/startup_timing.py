@@ -279,6 +279,8 @@ def main():
         "the reference cycles from the return to the programmed ratio until the 16-cycle mean of the model's vctrl "
         "stays within 1 mV of its mean over the last 1024 of 4096 cycles after locked, tail_cycles the same from "
         "locked, and return_move_mv the largest distance of that mean from the final value after the return. "
+        "The duty step's senses read every phase at 49.9% duty at code 0 and 0.2% a code, a stand-in for the "
+        "clock buffers, so the duty search keeps code 0 on every phase; its length does not depend on the duty. "
         "tap_distance is the kept tap less the model's lock point at the closing ratio, in taps. The worst preset "
         "is the 10 MHz target from 3.2 to 4.8 GHz whose lock point at its closing ratio, in the band kept on the "
         "model's counts, lies furthest from the middle tap.")
