@@ -50,9 +50,10 @@ The flow repairs setup and hold at the slow and fast corners together (CORNERS =
 | every input | Driven by BUFx2 |
 | every output | 4 fF |
 | address, write_data, write_enable, reset_n | Input delay from 0 to 1600 ps after the reference clock's mean arrival at the registers |
-| read_data, band, icp, trim, bias_enable, detector_enable, pcode, preset, locked, cal_fail | Output delay from 0 to 1600 ps against the same arrival |
+| read_data, band, icp, trim, bias_enable, detector_enable, pcode, preset, duty0, duty90, duty180, duty270, dcc_enable, locked, cal_fail | Output delay from 0 to 1600 ps against the same arrival |
 | ratio[4:0] | The divider's window, below |
 | up, dn, bbpd | Asynchronous, at most 1875 ps to the register that samples each, with no hold check |
+| duty_sign[3:0] | Asynchronous, since each sense decides on the buffered reference's edge, at most 1875 ps to the first flop of its synchroniser in dcc_trim, with no hold check |
 
 The mean arrival comes from signoff's `at_mean_arrival`, which gives the ideal clock before the tree and a register near the mean arrival after it. That is why the SDC is read again after the tree.
 
@@ -89,21 +90,23 @@ The mode request is an AND of trimming with the fractional bit and fraction[9] a
 
 ## Results
 
-These figures are from the signoff sim of the flow bench on e68c324 (`signoff sim signoff/alcmash.toml flow --corner tt`), routed logic. The run of 85d1772, the same settings on two routing threads, gave the same figures. The power record in `flow/logic_power.json` was kept, since this run's power is within 0.05% of it.
+These figures are from one run of `make flow-record` (`benches/flow.py --record`) on commit 84a85ce, the first with the duty trim logic (`rtl/dcc_trim.sv`), routed logic. That run wrote the power record in `flow/logic_power.json`, so its power and the record agree. The signoff sim of the flow bench was not run on this commit.
 
 | Row or figure | Limit | Routed logic |
 |---|---|---|
-| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.0987, at slow |
-| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0256, at fast |
+| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1385, at slow |
+| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0283, at fast |
 | flow_violations, router DRC violations and antenna nets | 0 | 0 |
-| flow_power_record, power against the record (%) | at most 10 (own) | 0.05 |
-| setup slack at slow and at fast (ns) | | 0.0987, 0.3294 |
-| hold slack at slow and at fast (ns) | | 0.0672, 0.0256 |
-| paths between the clocks, undeclared groups | | 972, 0 |
-| die, core and cell area (µm²) | | 1638.1, 1316.8, 583 |
-| power at typical, both clocks at 250 MHz (mW) | | 0.6143, against 0.6146 recorded |
+| flow_power_record, power against the record (%) | at most 10 (own) | 0.00, since this run wrote the record |
+| setup slack at slow and at fast (ns) | | 0.1385, 0.3299 |
+| hold slack at slow and at fast (ns) | | 0.0749, 0.0283 |
+| paths between the clocks, undeclared groups | | 987, 0 |
+| die, core and cell area (µm²) | | 2028.6, 1671.0, 739.0 |
+| power at typical, both clocks at 250 MHz (mW) | | 0.8815, against 0.6146 recorded before the duty trim |
 
-Synthesis gave 4133 cells. The worst hold paths are the register port's inputs at the fast corner, from reset_n and write_enable into the settings and the band search's registers. After the tree the flow put in 147 hold buffers to reach its 40 ps margin. Before M2 and M3 were kept spare the same bench on c7164b9 gave 0.1016 ns of setup slack at slow, 0.0258 ns of hold slack at fast and 0.6182 mW.
+Synthesis gave 5215 cells, against 4133 before the duty trim. The worst setup path at slow is still the crossing from the fraction's register to the modulator's ratio. After the tree the flow put in 193 hold buffers to reach its 40 ps margin, against 147 before. The router left 886, 48, 10 and 0 violations after its four passes. The duty trim and its registers raised the logic's power by 0.27 mW, to 0.88 mW against the logic's share of 1 mW in the power budget. Its four sign synchronisers are bounded like the detector's inputs, and the session's SDC lists them.
+
+The run before the duty trim, the signoff sim of the flow bench on e68c324, gave 0.0987 ns of setup slack at slow, 0.0256 ns of hold slack at fast, 0 violations, 972 paths between the clocks, 1638.1, 1316.8 and 583 µm² and 0.6143 mW.
 
 ## Cost
 
@@ -116,6 +119,7 @@ The bench runs every stage on one core except routing, which runs on three threa
 | c7164b9, the same settings, two routing threads | 13.3, 8.5 | 618, 333 | 8.9 | synthesis 18, floorplan 26, placement 61, clock tree 21, final 36 |
 | 85d1772, M2 and M3 kept spare, two routing threads | 11.4, 7.5 | 541, 303 | 7.8 | synthesis 14, floorplan 21, placement 46, clock tree 19, final 28 |
 | e68c324, the same on three routing threads (kept) | 12.5, 6.8 | 579, 233 | 8.3 | synthesis 20, floorplan 27, placement 64, clock tree 21, final 29 |
+| 84a85ce with the duty trim, `make flow-record`, three routing threads | 14.2, 7.5 | 664, 259 | not given | synthesis 24, floorplan 32, placement 67, clock tree 23, final 29 |
 
 The detailed router first works out how each cell's pins can be reached, and the global router does the same before it. Then its first three passes reroute every net whatever the count of violations left, and only the passes after them repair the violations. In the runs below the second and third passes cost less where the pass before them left fewer violations.
 
