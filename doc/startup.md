@@ -47,7 +47,7 @@ The gain counts are taken about the kept tap, 28 taps apart, so kappa is measure
 
 Each clock buffer takes a signed duty code from −15 to +15, and raising the code delays its output's falling edge alone, so it raises that phase's duty. Each phase has a sense that filters the phase's clock and compares its mean with vdd/2 on every reference edge, so its sign is high when the duty lies above 50% plus the sense's offset. The duty step runs after the return, at the programmed ratio, because the buffers' edges and the senses' filters depend on the frequency, and the codes are kept at the frequency the PLL then runs.
 
-The step searches ck0, ck90, ck180 and ck270 in turn, the others holding their codes. For each it runs a successive approximation over u = code + 16, from u = 0 and bit 4 down: it applies the trial code, waits 64 reference cycles for the sense's filter and 2 more for the sign's synchroniser, takes 32 samples of the sign, and keeps the bit when fewer than 16 are high. A tie of 16 counts as high. The first trial of every phase is code 0, the code kept is the highest tried below the sense's trip point, and a kept −16 becomes −15. `duty_search` in `model/calibration.py` gives the same codes from the same signs, and the logic bench checks the one against the other. The step takes 1962 reference cycles, 7.8 µs, against its limit of 4096.
+The step searches ck0, ck90, ck180 and ck270 in turn, the others holding their codes. For each it runs a successive approximation over u = code + 16, from u = 0 and bit 4 down. For each bit it applies the trial code, waits 64 reference cycles for the sense's filter and 2 more for the sign's synchroniser, takes 32 samples of the sign, and keeps the bit when fewer than 16 are high. A tie of 16 counts as high. The first trial of every phase is code 0, the code kept is the highest tried below the sense's trip point, and a kept −16 becomes −15. `duty_search` in `model/calibration.py` gives the same codes from the same signs, and the logic bench checks the one against the other. The step takes 1962 reference cycles, 7.8 µs, against its limit of 4096.
 
 A code that ends at −15 or +15 sets bit 2 of the duty control register, and the start still completes. The senses are enabled (`dcc_enable`) only while the step searches and while tracking runs.
 
@@ -83,7 +83,7 @@ The logic bench closes the search around a duty model: each phase's duty is d0 +
 | duty_override | the overrides' start with codes −7, +12, +3, −15 and tracking asked for | −7, +12, +3, −15, the senses never on, the status bit set | | 7 of 7 |
 | duty_tracking | 4.0 GHz with tracking and sense offsets of +0.05, −0.04, 0 and +0.03% | −10, +12, −4, +5; no move in 16 still windows; ck0's duty raised 0.6% over 12 windows took its code down one step at a time to −14, as duty_search gives | | 22 of 22 |
 
-Every corrected phase lies within one step of its trip point, and the step took 1962 cycles in every cold start. The bench ran in 175 CPU-seconds. The duty model is the bench's own, not the clock buffers' schematic; the quadrature bench gives the schematic's duty after correction. The block's own test (`tests/test_logic_duty.py`) checks the search's trials against duty_search, the tie, the override and an abort, and tracking in both directions over 84 windows.
+Every corrected phase lies within one step of its trip point, and the step took 1962 cycles in every cold start. The bench ran in 175 CPU-seconds. The duty model is the bench's own, not the clock buffers' schematic; the quadrature bench gives the schematic's duty after correction. The block's own test (`tests/test_logic_duty.py`) checks the search's trials against duty_search, the tie, the override and an abort, and tracking in both directions over 84 windows. `tests/test_logic_sequencer.py` checks the sequencer's duty step, its timeout to cal_fail with the duty step as the failed state, its override and a loss of lock in it.
 
 ## Timing at typical
 
