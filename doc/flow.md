@@ -204,7 +204,7 @@ These trials of the version before did not make it much cheaper either. Each was
 | ABC in area mode, 65% utilisation and 0.75 density | 9.6 for the first pass | stopped | |
 | as built, global and detailed routing again from its tree, on two threads | 27.5 in 15.6 minutes of wall time | | the same violations at every pass, DEF and SPEF as on one core |
 
-Every CI run plants the flow's fault as well, so it runs the flow twice, about 24 CPU-minutes in all on this machine. signoff runs the faults after every bench has ended, so the planted run adds its whole wall time, 6.4 minutes on three routing threads, to CI's critical path.
+Every CI run plants the flow's fault as well, so it runs the flow twice, about 24 CPU-minutes in all on this machine on e68c324. With the duty trim one run took 14.2 CPU-minutes, so the two now come to about 28. The planted run was not repeated on 84a85ce. signoff runs the faults after every bench has ended, so the planted run adds its whole wall time, 6.4 minutes on three routing threads, to CI's critical path.
 
 ## The planted fault
 
