@@ -50,7 +50,8 @@ module alcmash_logic (
     logic        trim_start, trim_done, trim_fail;
     logic        lock_enable, lock_clear, lock, window_bad, stopped, slip;
     logic        at_closing_ratio, fraction_on;
-    logic        duty_override, duty_tracking, duty_start, duty_load, duty_searching, duty_done, duty_at_end;
+    logic        duty_override, duty_tracking, duty_start, duty_load, duty_searching, duty_settled, duty_done;
+    logic        duty_at_end;
     logic        window_end;
     logic [19:0] duty_setting, duty_codes;
 
@@ -125,6 +126,7 @@ module alcmash_logic (
         .duty_start(duty_start),
         .duty_load(duty_load),
         .duty_searching(duty_searching),
+        .duty_settled(duty_settled),
         .duty_done(duty_done),
         .lock_enable(lock_enable),
         .lock_clear(lock_clear),
@@ -205,6 +207,7 @@ module alcmash_logic (
     );
 
     // Correct the four phases' duty, and track it once locked when the mode bit asks and no override holds
+    // Tracking is allowed from the duty step on, so the senses stay on from the search into locked.
     dcc_trim dcc_trim (
         .clock(reference_clock),
         .reset_n(reset_n),
@@ -212,7 +215,7 @@ module alcmash_logic (
         .searching(duty_searching),
         .load(duty_load),
         .setting(duty_setting),
-        .tracking(duty_tracking && !duty_override && locked),
+        .tracking(duty_tracking && !duty_override && duty_settled),
         .window_end(window_end),
         .duty_sign(duty_sign),
         .codes(duty_codes),

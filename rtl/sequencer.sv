@@ -45,6 +45,7 @@ module sequencer #(
     output logic       duty_start,
     output logic       duty_load,
     output logic       duty_searching,
+    output logic       duty_settled,
     input  logic       duty_done,
 
     output logic       lock_enable,
@@ -102,6 +103,7 @@ module sequencer #(
     assign duty_start = state == DUTY && entering && !duty_override;
     assign duty_load = state == DUTY && entering && duty_override;
     assign duty_searching = state == DUTY;
+    assign duty_settled = state == DUTY || state == LOCKED;
     assign lock_clear = (state == CLOSE || state == RETURN) && entering;
     assign lock_enable = state == CLOSE || state == TRIM || state == RETURN || state == DUTY || state == LOCKED;
     assign loss = window_bad || stopped || slip;

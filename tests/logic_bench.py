@@ -1012,6 +1012,8 @@ async def duty_tracking(dut):
     if not checks.check(bench.locked(), f"locked after {bench.reference_count} reference cycles"):
         return
     kept = await check_duty(checks, bench, senses)
+    checks.check(len(bench.sense_enabled) == 2 and bench.sense_enabled[-1][1],
+                 f"the senses on from the search into locked without a break ({bench.sense_enabled})")
 
     # Hold the duty still
     still_from = bench.reference_count
