@@ -408,6 +408,24 @@ def codes(prefix, value, bits, vdd):
     return "\n".join(lines)
 
 
+# The clock buffers' duty codes, one five-bit two's-complement word a phase, in the oscillator's port order
+DUTY_PHASES = (0, 90, 180, 270)
+DUTY_PORTS = " ".join(f"duty{phase}_{bit}" for phase in DUTY_PHASES for bit in range(4, -1, -1))
+DUTY_LEAST, DUTY_MOST = -15, 15
+
+
+def duty_codes(vdd, code=0):
+    """Every phase's duty code, held at one signed code as register outputs."""
+    if not (isinstance(code, int) and DUTY_LEAST <= code <= DUTY_MOST):
+        raise BlockError(f"duty code {code!r} lies outside {DUTY_LEAST}..{DUTY_MOST}")
+    return "\n".join(codes(f"duty{phase}_", code & 31, 5, vdd) for phase in DUTY_PHASES)
+
+
+def oscillator_line(name="xoscillator"):
+    """The oscillator's instance line, on the nets that the benches name alike."""
+    return f"{name} ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias {DUTY_PORTS} vdd vss oscillator"
+
+
 def logic_level(name, level):
     """One held logic input through a driver's resistance, with its nodeset."""
     return "\n".join([f"V{name}_driver {name}_driver vss {level}", f"R{name} {name}_driver {name} 1k", f".nodeset v({name})={level}"])
@@ -585,7 +603,8 @@ Vground vss 0 0
 xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
 Vcontrol control vss {vctrl}
 Rcontrol control vctrl 10k
-xoscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss oscillator
+{oscillator_line()}
+{duty_codes(vdd)}
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}

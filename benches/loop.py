@@ -180,7 +180,9 @@ Vground vss 0 0
 {codes("icp", code, 6, vdd)}
 {codes("trim", 0, 5, vdd)}
 {blocks.tap_lines(tap, vdd)}
+{blocks.duty_codes(vdd)}
 {logic_level("bias_enable", vdd)}
+{logic_level("dcc_enable", 0)}
 
 * Release the preset and enable the detector
 {sources or ""}
@@ -197,7 +199,8 @@ Cwire_ref ref vss {{cwire}}
 
 * Place the loop
 xalcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl vdd vss alcmash
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset
++ {blocks.DUTY_PORTS} dcc_enable sign0 sign90 sign180 sign270 vcp vctrl vdd vss alcmash
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}

@@ -285,6 +285,7 @@ def oscillator_bench(corner, band, vctrl, parameters, extra):
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 {blocks.codes("band", band, 4, vdd)}
+{blocks.duty_codes(vdd)}
 {blocks.logic_level("en", vdd)}
 {blocks.tap_lines(blocks.MIDDLE_TAP, vdd)}
 xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias
@@ -723,21 +724,40 @@ def pump_noise(levels, both, one):
 # tap edge, so only the retiming flop's clock-to-output path times it.
 FLOP_STAGES = {"detector": 8, "retime": 3}
 LOGIC_RISE = 15e-12
+# The clock buffer's output pull-up and pull-down have predrivers of their own, so each edge has its own path.
+# The clock's noise is that of the noisier path, taken for its white and its flicker part apart.
+CLOCK_BRANCHES = {"clkbuf_rise": "up", "clkbuf_fall": "down"}
+FINE_MARGIN = 3e-3
+FINE_STEP = 20e-6
 
 
-def chain_stages(netlist, cell):
-    """The output node of each inverter of a cell, from its input to its output, and the devices driving it."""
+def chain_stages(netlist, cell, branch=None):
+    """The output node of each inverter of a cell, from its input to its output, and the devices driving it.
+
+    Where a node drives two predrivers, one for the output's pull-up and one for its pull-down, branch
+    ("up" or "down") follows one of them to the gate of that output device. A stage's devices are every device
+    whose drain is its output, or reaches it through a resistor.
+    """
     text = subcircuit(Path(netlist).read_text(), cell)
     ports = re.match(r"(?i)\.subckt\s+\S+\s+(\S+)\s+(\S+)", text)
-    node, stages = ports.group(1).lower(), []
+    node, output, stages = ports.group(1).lower(), ports.group(2).lower(), []
     devices = [line.split() for line in text.splitlines() if line[:1] in "Nn" and len(line.split()) >= 6]
-    while node != ports.group(2).lower():
+    resistors = [[word.lower() for word in line.split()[1:3]] for line in text.splitlines() if line[:1].lower() == "r"]
+    while node != output:
         driven = [words for words in devices if words[2].lower() == node]
         outputs = {words[1].lower() for words in driven}
+        if len(outputs) > 1 and branch in ("up", "down"):
+            kind = "pmos" if branch == "up" else "nmos"
+            gates = {words[2].lower() for words in devices if words[1].lower() == output and words[5].lower().startswith(kind)}
+            near = outputs | {b for a, b in resistors if a in outputs} | {a for a, b in resistors if b in outputs}
+            if len(gates) != 1 or not gates <= near:
+                raise NoiseError(f"{cell} has no single predriver of its output's {branch} device at node {node}")
+            outputs = gates
         if len(outputs) != 1 or len(stages) > 8:
             raise NoiseError(f"{cell} is not a chain of inverters at node {node}")
         node = outputs.pop()
-        stages.append((node, [words[0].lower() for words in driven]))
+        reached = {node} | {b for a, b in resistors if a == node} | {a for a, b in resistors if b == node}
+        stages.append((node, [words[0].lower() for words in devices if words[1].lower() in reached and words[2].lower() != node]))
     return stages
 
 
@@ -745,13 +765,17 @@ def buffer_deck(corner, ring_rise):
     """A DC sweep, one rising edge and .noise at each inverter's switching point, for every buffer chain."""
     vdd = field(corner, "vdd")
     netlist = field(corner, "netlist")
-    chains = {"refbuf": ("inbuf", LOGIC_RISE), "divbuf": ("inbuf", LOGIC_RISE), "tapbuf": ("tapbuf", ring_rise),
-              "clkbuf": ("clkbuf", ring_rise)}
-    lines = []
-    for name, (cell, rise) in chains.items():
-        lines += [f"Vdrive_{name} drive_{name} vss dc 0 pulse(0 {vdd} 50p {rise:.4g} {rise:.4g} 1n 2n)",
+    chains = {name: (cell, rise, None) for name, cell, rise in
+              (("refbuf", "inbuf", LOGIC_RISE), ("divbuf", "inbuf", LOGIC_RISE), ("tapbuf", "tapbuf", ring_rise))}
+    chains.update({name: ("clkbuf", ring_rise, branch) for name, branch in CLOCK_BRANCHES.items()})
+    lines = [blocks.codes("duty", 0, 5, vdd)]
+    for name, (cell, rise, branch) in chains.items():
+        # Time the output's rising edge from a falling input
+        first, second = (vdd, 0) if branch == "up" else (0, vdd)
+        codes = " duty4 duty3 duty2 duty1 duty0" if cell == "clkbuf" else ""
+        lines += [f"Vdrive_{name} drive_{name} vss dc 0 pulse({first} {second} 50p {rise:.4g} {rise:.4g} 1n 2n)",
                   f"Rdrive_{name} drive_{name} in_{name} 100",
-                  f"x{name} in_{name} out_{name} vdd vss {cell}",
+                  f"x{name} in_{name} out_{name}{codes} vdd vss {cell}",
                   f"Cwire_in_{name} in_{name} vss {{cwire}}"]
     # At ff and -40 C the DC sweeps stopped on "Timestep too small", at points that moved with the sweep step,
     # with ngspice's default current tolerance of 1 pA, and ran through at 0.01 pA.
@@ -778,7 +802,7 @@ Ndivider_down divider_load out_tapbuf vss vss nmos_rvt l=21n nfin=4 $ the divide
 Ndivider_up divider_load out_tapbuf vdd vdd pmos_rvt l=21n nfin=4 $ the divider's clock input
 Cdivider divider_load vss {{1f*cap_scale}}
 Croute out_tapbuf vss {{2f*cap_scale}}
-Cload out_clkbuf vss {RING_LOAD}
+{chr(10).join(f"Cload_{name} out_{name} vss {RING_LOAD}" for name in CLOCK_BRANCHES)}
 .options rshunt=1e11 itl1=1000 abstol=1e-14 chgtol=1e-17
 """
     return deck, chains
@@ -789,6 +813,17 @@ def grounded(deck):
     if len(re.findall(r"(?m)^Vground vss 0 0$", deck)) != 1:
         raise NoiseError("the deck holds no single 0 V source from vss to ground")
     return re.sub(r"(?<=\s)vss(?=\s)", "0", deck.replace("Vground vss 0 0\n", ""))
+
+
+def switching_level(levels, wave, vdd):
+    """The swept input level at which a node crosses mid-supply."""
+    levels, wave = np.asarray(levels, dtype=float), np.asarray(wave, dtype=float)
+    above = wave >= vdd / 2
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size != 1:
+        raise NoiseError(f"a swept buffer node crosses mid-supply {changes.size} times, not once")
+    k = changes[0]
+    return float(levels[k] + (vdd / 2 - wave[k]) / (wave[k + 1] - wave[k]) * (levels[k + 1] - levels[k]))
 
 
 def slope_at(time_points, wave, level, rising):
@@ -809,7 +844,7 @@ def buffer_jitter(corner, ring_rise, folder):
     vdd = field(corner, "vdd")
     netlist = field(corner, "netlist")
     base, chains = buffer_deck(corner, ring_rise)
-    stages = {name: chain_stages(netlist, cell) for name, (cell, _) in chains.items()}
+    stages = {name: chain_stages(netlist, cell, branch) for name, (cell, _, branch) in chains.items()}
     nodes = {name: [f"in_{name}"] + [f"x{name}.{node}" for node, _ in stages[name][:-1]] + [f"out_{name}"] for name in chains}
     every = [node for name in chains for node in nodes[name]]
     saved = " ".join(f"v({node})" for node in every)
@@ -823,6 +858,23 @@ def buffer_jitter(corner, ring_rise, folder):
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(sweeps)}
+.endc
+.end
+""")
+
+    # Sweep the clock buffer's paths again in fine steps about their switching points
+    # Its four stages gain so much that 1 mV at the input jumps the output across most of the supply.
+    fine = []
+    for name in CLOCK_BRANCHES:
+        levels, sweep = read_table(folder / f"sweep_{name}.data", [f"v({node})" for node in every])
+        crossings = [switching_level(levels, sweep[f"v({node})"], vdd) for node in nodes[name][1:]]
+        low, high = min(crossings) - FINE_MARGIN, max(crossings) + FINE_MARGIN
+        fine += [f"dc vdrive_{name} {low:.6f} {high:.6f} {FINE_STEP:g}", f"wrdata sweep_{name}_fine.data {saved}", "destroy all"]
+    simulate(folder, "buffer_fine_sweeps", base + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(fine)}
 .endc
 .end
 """)
@@ -845,7 +897,8 @@ wrdata buffer_edges.data {saved}
     # Find each stage's switching point, gain and slews
     points = []
     for name in chains:
-        levels, sweep = read_table(folder / f"sweep_{name}.data", [f"v({node})" for node in every])
+        swept = f"sweep_{name}_fine.data" if name in CLOCK_BRANCHES else f"sweep_{name}.data"
+        levels, sweep = read_table(folder / swept, [f"v({node})" for node in every])
         for k, (output, devices) in enumerate(stages[name]):
             before, after = sweep[f"v({nodes[name][k]})"], sweep[f"v({nodes[name][k + 1]})"]
             falling = after[0] > after[-1]
@@ -853,8 +906,9 @@ wrdata buffer_edges.data {saved}
             drive = float(np.interp(vdd / 2, after[order], levels[order]))
             gain = abs(np.gradient(after, before))[np.argmin(np.abs(levels - drive))]
             rising_in = k == 0 or sweep[f"v({nodes[name][k]})"][0] < sweep[f"v({nodes[name][k]})"][-1]
-            slew_in = slope_at(time_points, waves[f"v({nodes[name][k]})"], vdd / 2, rising_in)
-            slew_out = slope_at(time_points, waves[f"v({nodes[name][k + 1]})"], vdd / 2, not falling)
+            flipped = chains[name][2] == "up"
+            slew_in = slope_at(time_points, waves[f"v({nodes[name][k]})"], vdd / 2, rising_in != flipped)
+            slew_out = slope_at(time_points, waves[f"v({nodes[name][k + 1]})"], vdd / 2, falling == flipped)
             points.append((name, k, nodes[name][k + 1], devices, drive, gain, slew_in, vdd / slew_out))
 
     # Read each stage's own devices at its switching point
@@ -888,6 +942,11 @@ set filetype=ascii
         total[1] += coefficient
         total[2].append(dict(stage=k, node=node, gain=float(gain), slew_v_per_ps=slew_in * 1e-12, transition_ps=transition * 1e12,
                              jitter_fs=math.sqrt(variance) * 1e15))
+
+    # Keep the noisier of the clock buffer's two paths
+    paths = [results.pop(name) for name in CLOCK_BRANCHES]
+    results["clkbuf"] = [max(path[0] for path in paths), max(path[1] for path in paths),
+                         [dict(stage, path=name) for name, path in zip(CLOCK_BRANCHES, paths) for stage in path[2]]]
     return results
 
 

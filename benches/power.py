@@ -40,7 +40,7 @@ TRIALS = ((3e-12, "sparse"), (3e-12, "klu"), (2e-12, "sparse"), (2e-12, "klu"))
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
 
 # The plan's budget of each share, in mW
-BUDGETS = {"ring": 6.0, "clock_buffers": 2.0, "divider": 1.5, "pump_detector_bias": 1.0, "logic": 1.0}
+BUDGETS = {"ring": 6.0, "clock_buffers": 2.0, "divider": 1.5, "pump_detector_bias": 1.0, "duty_senses": 0.2, "logic": 1.0}
 
 # Supply groups by leaf cell. The filter draws only its preset inverter, and goes with the pump.
 GROUPS = {
@@ -48,6 +48,7 @@ GROUPS = {
     "clock_buffers": ("clkbuf",),
     "divider": ("tapbuf", "div23_tspc", "div23", "retime"),
     "pump_detector_bias": ("bias", "inbuf", "pfd", "pump", "filter"),
+    "duty_senses": ("dcc_sense",),
 }
 SUPPLIES = {group: f"vdd_{group}" for group in GROUPS}
 CELL_GROUP = {cell: group for group, cells in GROUPS.items() for cell in cells}
@@ -214,6 +215,10 @@ Vground vss 0 0
 {logic_level("detector_enable", vdd)}
 {logic_level("preset", 0)}
 
+* Hold every duty code at 0 with the senses on
+{blocks.duty_codes(vdd)}
+{logic_level("dcc_enable", vdd)}
+
 * Drive the reference through a clock driver
 * The driver stands for the reference's source outside the IP, so its supply is not counted.
 Vreference_supply vdd_reference 0 {{vdd}}
@@ -231,12 +236,16 @@ Rcontrol control vctrl 10k
 
 * Place the IP
 xalcmash ref ck0 ck90 ck180 ck270 divout r4 r3 r2 r1 r0 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl
++ icp5 icp4 icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 bias_enable detector_enable pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset
++ {blocks.DUTY_PORTS} dcc_enable sign0 sign90 sign180 sign270 vcp vctrl
 + {supply_ports} vss alcmash{POWER_SUFFIX}
 Cload0 ck0 vss {RING_LOAD}
 Cload90 ck90 vss {RING_LOAD}
 Cload180 ck180 vss {RING_LOAD}
 Cload270 ck270 vss {RING_LOAD}
+
+* Load each sign with the logic's input
+{chr(10).join(f"Csign{phase} sign{phase} vss 1f" for phase in blocks.DUTY_PHASES)}
 
 * Start the ring, the filter and the bias
 {ring_start("xalcmash.xoscillator")}
@@ -364,6 +373,7 @@ def main():
     print(f"clock_buffers_mw = {powers['clock_buffers'] * 1e3:.4f}")
     print(f"divider_mw = {powers['divider'] * 1e3:.4f}")
     print(f"pump_detector_bias_mw = {powers['pump_detector_bias'] * 1e3:.4f}")
+    print(f"duty_senses_mw = {powers['duty_senses'] * 1e3:.4f}")
     print(f"logic_mw = {logic_mw:.4f}")
     print(f"analog_mw = {analog * 1e3:.4f}")
     print(f"total_mw = {total:.4f}")

@@ -62,8 +62,8 @@ Rband2 band2_drive band2 1k
 Rband1 band1_drive band1 1k
 Rband0 band0_drive band0 1k
 
-* Place the oscillator
-xosc ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd 0 oscillator
+* Place the oscillator with every duty code at 0
+xosc ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 oscillator
 
 * Load the clocks with the tree
 Cload0 ck0 0 20f

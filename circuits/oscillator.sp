@@ -1,5 +1,5 @@
 * Oscillator
-.subckt oscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss
+.subckt oscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 duty90_4 duty90_3 duty90_2 duty90_1 duty90_0 duty180_4 duty180_3 duty180_2 duty180_1 duty180_0 duty270_4 duty270_3 duty270_2 duty270_1 duty270_0 vdd vss
 
 * Convert vctrl to the starving bias
 xconverter vctrl nbias nstarve pstarve vdd vss ring_vi
@@ -11,10 +11,10 @@ xstage3 ring2p ring2n ring3p ring3n band3 band2 band1 band0 nstarve pstarve vdd 
 xstage4 ring3p ring3n ring4p ring4n band3 band2 band1 band0 nstarve pstarve vdd vss ring_stage
 
 * Buffer the four phases
-xclock0 ring1p ck0 vdd vss clkbuf
-xclock90 ring3p ck90 vdd vss clkbuf
-xclock180 ring1n ck180 vdd vss clkbuf
-xclock270 ring3n ck270 vdd vss clkbuf
+xclock0 ring1p ck0 duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 vdd vss clkbuf
+xclock90 ring3p ck90 duty90_4 duty90_3 duty90_2 duty90_1 duty90_0 vdd vss clkbuf
+xclock180 ring1n ck180 duty180_4 duty180_3 duty180_2 duty180_1 duty180_0 vdd vss clkbuf
+xclock270 ring3n ck270 duty270_4 duty270_3 duty270_2 duty270_1 duty270_0 vdd vss clkbuf
 
 * Tap the divider clock
 xtap0 ring1p tap vdd vss tapbuf

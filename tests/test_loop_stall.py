@@ -257,7 +257,10 @@ def test_the_settling_run_starts_from_the_kept_tap(tmp_path, monkeypatch):
     deck = loop.loop_deck("title", "data", CORNER, **{**SETTINGS, "tap": 37, "starts": seen[0]["starts"]})
     for bit in range(6):
         assert f"Vpcode{bit}_driver pcode{bit}_driver vss {0.7 if bit in (0, 2, 5) else 0}" in deck
-    assert "pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset vcp vctrl vdd vss alcmash" in deck
+    assert "pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 preset\n+ duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 duty90_4" in deck
+    assert "dcc_enable sign0 sign90 sign180 sign270 vcp vctrl vdd vss alcmash" in deck
+    assert "Vdcc_enable_driver dcc_enable_driver vss 0" in deck
+    assert all(f"Vduty{phase}_{bit}_driver duty{phase}_{bit}_driver vss 0" in deck for phase in (0, 90, 180, 270) for bit in range(5))
     assert ".option rshunt=1e+09" in deck
     assert ".option rshunt=1e+10" in loop.loop_deck("title", "data", CORNER, **{**SETTINGS, "shunt": blocks.LADDER_SHUNT})
 

@@ -250,12 +250,73 @@ def test_grounded_deck_ties_vss_to_ground(tmp_path):
     print("buffer deck: the edge run's copy has every vss at ground itself, with no 0 V source")
     corner = noise.blocks.Corner("ff", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.735, -40.0)
     deck, chains = noise.buffer_deck(corner, 76e-12)
-    assert set(chains) == {"refbuf", "divbuf", "tapbuf", "clkbuf"}
+    assert set(chains) == {"refbuf", "divbuf", "tapbuf", "clkbuf_rise", "clkbuf_fall"}
     assert "Vground vss 0 0" in deck
     tied = noise.grounded(deck)
     assert "Vground" not in tied
     assert not any("vss" in line.split() for line in tied.splitlines() if not line.startswith("*"))
-    assert "xclkbuf in_clkbuf out_clkbuf vdd 0 clkbuf" in tied
-    assert "Cload out_clkbuf 0 " in tied
+    for name in ("clkbuf_rise", "clkbuf_fall"):
+        assert f"x{name} in_{name} out_{name} duty4 duty3 duty2 duty1 duty0 vdd 0 clkbuf" in tied
+        assert f"Cload_{name} out_{name} 0 " in tied
+    print("buffer deck: the rising path's input falls first, the falling path's rises first")
+    assert "Vdrive_clkbuf_rise drive_clkbuf_rise 0 dc 0 pulse(0.735 0 50p" in tied
+    assert "Vdrive_clkbuf_fall drive_clkbuf_fall 0 dc 0 pulse(0 0.735 50p" in tied
     with pytest.raises(noise.NoiseError):
         noise.grounded(tied)
+
+
+SPLIT_BUFFER = """.subckt split in out code vdd vss
+Nfirst_down middle in vss vss nmos_lvt l=21n nfin=1 m=4
+Nfirst_up middle in vdd vdd pmos_lvt l=21n nfin=1 m=4
+Nrise_down rise_gate middle vss vss nmos_lvt l=21n nfin=1 m=2
+Nrise_up rise_gate middle vdd vdd pmos_lvt l=21n nfin=1 m=2
+Nfall_down fall_gate middle vss vss nmos_lvt l=21n nfin=1 m=4
+Nfall_up fall_gate middle vdd vdd pmos_lvt l=21n nfin=1 m=1
+Nlast_down out fall_gate vss vss nmos_lvt l=21n nfin=4
+Nlast_up out rise_gate vdd vdd pmos_lvt l=21n nfin=4
+Cunit fall_gate plate 1f
+Nswitch plate code vss vss nmos_lvt l=21n nfin=1
+.ends split
+"""
+
+
+def test_chain_stages_follow_each_predriver(tmp_path):
+    print("buffer chain: the pull-up's path and the pull-down's path through a split output stage")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SPLIT_BUFFER)
+    up = noise.chain_stages(netlist, "split", "up")
+    down = noise.chain_stages(netlist, "split", "down")
+    assert [node for node, _ in up] == ["middle", "rise_gate", "out"]
+    assert [node for node, _ in down] == ["middle", "fall_gate", "out"]
+    assert up[1][1] == ["nrise_down", "nrise_up"] and down[1][1] == ["nfall_down", "nfall_up"]
+    assert up[2][1] == down[2][1] == ["nlast_down", "nlast_up"]
+    with pytest.raises(noise.NoiseError, match="not a chain"):
+        noise.chain_stages(netlist, "split")
+
+
+def test_chain_stages_reach_a_predriver_through_its_resistor(tmp_path):
+    print("buffer chain: a predriver device that reaches its node through a resistor belongs to that stage")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SPLIT_BUFFER.replace("Nfall_up fall_gate middle", "Nfall_up fall_drive middle")
+                       .replace("Cunit fall_gate plate 1f", "Rfall fall_drive fall_gate 1k\nCunit fall_gate plate 1f"))
+    down = noise.chain_stages(netlist, "split", "down")
+    assert [node for node, _ in down] == ["middle", "fall_gate", "out"]
+    assert down[1][1] == ["nfall_down", "nfall_up"]
+
+
+def test_chain_stages_refuse_a_fork_with_no_single_predriver(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SPLIT_BUFFER.replace("Nlast_up out rise_gate", "Nlast_up out code"))
+    with pytest.raises(noise.NoiseError, match="no single predriver"):
+        noise.chain_stages(netlist, "split", "up")
+
+
+def test_switching_level_known_and_refused():
+    print("switching level: the swept input at which a node crosses mid-supply, either way")
+    levels = np.linspace(0, 0.7, 71)
+    assert noise.switching_level(levels, 0.7 - 2 * levels, 0.7) == pytest.approx(0.175)
+    assert noise.switching_level(levels, 2 * levels - 0.3, 0.7) == pytest.approx(0.325)
+    with pytest.raises(noise.NoiseError, match="0 times"):
+        noise.switching_level(levels, np.full(71, 0.1), 0.7)
+    with pytest.raises(noise.NoiseError, match="3 times"):
+        noise.switching_level(levels, 0.7 * np.abs(np.sin(6 * levels)), 0.7)

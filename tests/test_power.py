@@ -163,7 +163,9 @@ def test_the_split_puts_every_cell_on_its_group():
             assert supply in element, line
             assert not set(power.SUPPLIES.values()) - {supply} & set(element), line
     assert "xfilter vcp filter_vctrl preset vpreset vdd_pump_detector_bias vss filter" in text
-    assert "xclock0 ring1p ck0 vdd_clock_buffers vss clkbuf" in text
+    assert "xclock0 ring1p ck0 duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 vdd_clock_buffers vss clkbuf" in text
+    assert "xsense90 ck90 refbuf_out dcc_enable sign90 vdd_duty_senses vss dcc_sense" in text
+    assert "xsense_load1 divbuf_out sense_load1 vdd_pump_detector_bias vss inbuf" in text
     assert "xconverter vctrl nbias nstarve pstarve vdd_ring vss ring_vi" in text
     assert "Ndummy90_up load90 dummy90 vdd_divider vdd_divider pmos_rvt" in text
     assert text.count("oscillator_power") == 3 and text.count("divider_power") == 3
@@ -216,6 +218,12 @@ def test_the_deck_holds_ratio_19_and_the_opened_loop():
     assert "v(xalcmash.filter_vctrl)=0.312400" in deck
     assert ".tran 1p 5e-09 0 3e-12" in deck
     assert ".option klu" not in deck
+    print("deck: every duty code at 0 and the senses enabled")
+    for phase in blocks.DUTY_PHASES:
+        for bit in range(5):
+            assert f"Vduty{phase}_{bit}_driver duty{phase}_{bit}_driver vss 0" in deck
+    assert f"Vdcc_enable_driver dcc_enable_driver vss {VDD}" in deck
+    assert "+ duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 duty90_4" in deck and "dcc_enable sign0 sign90 sign180 sign270 vcp vctrl" in deck
     assert ".option klu" in power.power_deck("power_3ps_klu", corner, 15, 22, 0.3124, "", 3e-12, "klu")
 
 

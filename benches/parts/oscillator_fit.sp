@@ -1,5 +1,5 @@
 * Fitted oscillator
-.subckt oscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias vdd vss
+.subckt oscillator ck0 ck90 ck180 ck270 tap band3 band2 band1 band0 vctrl nbias pbias duty0_4 duty0_3 duty0_2 duty0_1 duty0_0 duty90_4 duty90_3 duty90_2 duty90_1 duty90_0 duty180_4 duty180_3 duty180_2 duty180_1 duty180_0 duty270_4 duty270_3 duty270_2 duty270_1 duty270_0 vdd vss
 
 * Integrate frequency into phase, in cycles
 Bphase vss tap I = 1e-9 * (fit_f0 + fit_f1 * (v(vctrl) - fit_v0) + fit_f2 * (v(vctrl) - fit_v0) ** 2 + fit_f3 * (v(vctrl) - fit_v0) ** 3)
