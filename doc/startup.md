@@ -73,7 +73,7 @@ Tracking (bit 1 of 0x0B) is off at reset. When you set it, the senses stay on on
 
 ### The logic bench's duty cases
 
-The logic bench closes the search around a duty model: each phase's duty is d0 + slope × code, and each sense's sign is whether the duty, filtered to first order with a time constant of 50 ns (12.5 reference cycles), lies above 50% plus the sense's offset. The cold starts take d0 from fall-edge skews of +4.1, −5.3, +1.3 and −2.2 ps on ck0 to ck270 and a slope of 0.42 ps a code, so 0.13% a code at 3.2 GHz and 0.20% at 4.8 GHz. These figures are from the signoff sim of the logic bench on commit d271445 (`signoff sim signoff/alcmash.toml logic --corner tt`), RTL around the model, every check passed, `failures` 0.
+The logic bench closes the search around a duty model: each phase's duty is d0 + slope × code, and each sense's sign is whether the duty, filtered to first order with a time constant of 50 ns (12.5 reference cycles), lies above 50% plus the sense's offset. The cold starts take d0 from fall-edge skews of +4.1, −5.3, +1.3 and −2.2 ps on ck0 to ck270 and a slope of 0.42 ps a code, so 0.13% a code at 3.2 GHz and 0.20% at 4.8 GHz. These figures are from the signoff sim of the logic bench on commit d8f4d3d (`signoff sim signoff/alcmash.toml logic --corner tt`), RTL around the model, every check passed, `failures` 0.
 
 | Case | Start | Kept codes ck0, ck90, ck180, ck270 | Duty after correction less 50% (%) | Checks |
 |---|---|---|---|---|
@@ -81,9 +81,9 @@ The logic bench closes the search around a duty model: each phase's duty is d0 +
 | duty_4800 | cold start at 4.8 GHz | −10, +12, −4, +5, as duty_search gives | −0.048, −0.125, −0.182, −0.048 | 17 of 17 |
 | duty_beyond | cold start at 4.0 GHz integer, ck0 at 54% and ck90 at 46% at code 0, 0.168% a code | −15, +15, −2, +2, the status bit set, locked | +1.48, −1.48, −0.036, −0.064 | 15 of 15 |
 | duty_override | the overrides' start with codes −7, +12, +3, −15 and tracking asked for | −7, +12, +3, −15, the senses never on, the status bit set | | 7 of 7 |
-| duty_tracking | 4.0 GHz with tracking and sense offsets of +0.05, −0.04, 0 and +0.03% | −10, +12, −4, +5; no move in 16 still windows; ck0's duty raised 0.6% over 12 windows took its code down one step at a time to −14, as duty_search gives | | 22 of 22 |
+| duty_tracking | 4.0 GHz with tracking and sense offsets of +0.05, −0.04, 0 and +0.03% | −10, +12, −4, +5, the senses on from the search into locked, no move in 16 still windows, and ck0's duty raised 0.6% over 12 windows took its code down one step at a time to −14, as duty_search gives | | 23 of 23 |
 
-Every corrected phase lies within one step of its trip point, and the step took 1962 cycles in every cold start. The bench ran in 175 CPU-seconds. The duty model is the bench's own, not the clock buffers' schematic; the quadrature bench gives the schematic's duty after correction. The block's own test (`tests/test_logic_duty.py`) checks the search's trials against duty_search, the tie, the override and an abort, and tracking in both directions over 84 windows. `tests/test_logic_sequencer.py` checks the sequencer's duty step, its timeout to cal_fail with the duty step as the failed state, its override and a loss of lock in it.
+Every corrected phase lies within one step of its trip point, and the step took 1962 cycles in every cold start. The bench ran in 178 CPU-seconds. The duty model is the bench's own, not the clock buffers' schematic; the quadrature bench gives the schematic's duty after correction. The block's own test (`tests/test_logic_duty.py`) checks the search's trials against duty_search, the tie, the override and an abort, and tracking in both directions over 84 windows. `tests/test_logic_sequencer.py` checks the sequencer's duty step, its timeout to cal_fail with the duty step as the failed state, its override and a loss of lock in it.
 
 ## Timing at typical
 
@@ -177,7 +177,7 @@ You can place the lock points without the RTL in seconds. `tools/lock_points.py`
 
 ## The run behind these figures
 
-Every figure on this page but the lock sweep's is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. That run was made on commit f0f1a53, the first with the duty step, on the case files measured on commit 962a41f on the ring with the steeper fixed share. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The worst-preset lock points above are the kept tap less its recorded distance. Two corners ran at once (`--jobs 2`), and each corner's log gives its test 61 to 67 CPU-seconds and 59 to 65 s of wall time, 3.2 CPU-minutes for the whole run. The duty senses in this run are a stand-in that reads every phase at 49.9% at code 0 and 0.2% a code, so every start kept code 0 on every phase. The duty step's length does not depend on the duty, and the duty's correction is checked in the logic bench below.
+Every figure on this page but the lock sweep's is from one run of `make startup-timing`, which runs `tools/startup_timing.py` and then `tools/plot_startup.py`. That run was made on commit f0f1a53, the first with the duty step, on the case files measured on commit 962a41f on the ring with the steeper fixed share. The one change to the logic since, in d8f4d3d, lets tracking begin at the duty step, and tracking is off in these starts. The tool runs the logic bench's cocotb test `startup_timing` (in `tests/logic_bench.py`) at the three corners as separate processes, each with its case file: `tests/cases/loop_typical.json`, `tests/cases/loop_slow.json` and `tests/cases/loop_fast.json`, which `tools/loop_case.py --corner tt`, `ss` and `ff` make from schematic block simulations at each corner. It writes `model/data/startup_timing.json` and the diagram `doc/startup_timing.png`, and keeps each corner's log and results in `build/startup_timing/<corner>/`. The worst-preset lock points above are the kept tap less its recorded distance. Two corners ran at once (`--jobs 2`), and each corner's log gives its test 61 to 67 CPU-seconds and 59 to 65 s of wall time, 3.2 CPU-minutes for the whole run. The duty senses in this run are a stand-in that reads every phase at 49.9% at code 0 and 0.2% a code, so every start kept code 0 on every phase. The duty step's length does not depend on the duty, and the duty's correction is checked in the logic bench below.
 
 | Argument of `tools/startup_timing.py` | Use |
 |---|---|
