@@ -90,21 +90,21 @@ The mode request is an AND of trimming with the fractional bit and fraction[9] a
 
 ## Results
 
-These figures are from one run of `make flow-record` (`benches/flow.py --record`) on commit 84a85ce, the first with the duty trim logic (`rtl/dcc_trim.sv`), routed logic. That run wrote the power record in `flow/logic_power.json`, so its power and the record agree. The signoff sim of the flow bench was not run on this commit.
+These figures are from one run of `make flow-record` (`benches/flow.py --record`) on commit d8f4d3d, with the duty trim logic (`rtl/dcc_trim.sv`), routed logic. That run wrote the power record in `flow/logic_power.json`, so its power and the record agree. The signoff sim of the flow bench was not run on this commit. The run of 84a85ce, the first with the duty trim, gave 0.1385 ns of setup slack at slow, 0.0283 ns of hold slack at fast, 0 violations and 0.8815 mW.
 
 | Row or figure | Limit | Routed logic |
 |---|---|---|
-| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.1385, at slow |
-| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0283, at fast |
+| flow_setup, worst setup slack over slow and fast (ns) | at least 0 | 0.0857, at slow |
+| flow_hold, worst hold slack over slow and fast (ns) | at least 0 | 0.0229, at fast |
 | flow_violations, router DRC violations and antenna nets | 0 | 0 |
 | flow_power_record, power against the record (%) | at most 10 (own) | 0.00, since this run wrote the record |
-| setup slack at slow and at fast (ns) | | 0.1385, 0.3299 |
-| hold slack at slow and at fast (ns) | | 0.0749, 0.0283 |
-| paths between the clocks, undeclared groups | | 987, 0 |
-| die, core and cell area (µm²) | | 2028.6, 1671.0, 739.0 |
-| power at typical, both clocks at 250 MHz (mW) | | 0.8815, against 0.6146 recorded before the duty trim |
+| setup slack at slow and at fast (ns) | | 0.0857, 0.3330 |
+| hold slack at slow and at fast (ns) | | 0.0620, 0.0229 |
+| paths between the clocks, undeclared groups | | 966, 0 |
+| die, core and cell area (µm²) | | 2020.7, 1666.6, 734.0 |
+| power at typical, both clocks at 250 MHz (mW) | | 0.8697, against 0.6146 recorded before the duty trim |
 
-Synthesis gave 5215 cells, against 4133 before the duty trim. The worst setup path at slow is still the crossing from the fraction's register to the modulator's ratio. After the tree the flow put in 193 hold buffers to reach its 40 ps margin, against 147 before. The router left 886, 48, 10 and 0 violations after its four passes. The duty trim and its registers raised the logic's power by 0.27 mW, to 0.88 mW against the logic's share of 1 mW in the power budget. Its four sign synchronisers are bounded like the detector's inputs, and the session's SDC lists them.
+Synthesis gave 5163 cells, against 4133 before the duty trim. The worst setup path at slow is still the crossing from the fraction's register to the modulator's ratio. After the tree the flow put in 206 hold buffers to reach its 40 ps margin, against 147 before. The router left 945, 29, 5 and 0 violations after its four passes. The duty trim and its registers raised the logic's power by 0.26 mW, to 0.87 mW against the logic's share of 1 mW in the power budget. Its four sign synchronisers are bounded like the detector's inputs, and the session's SDC lists them.
 
 The run before the duty trim, the signoff sim of the flow bench on e68c324, gave 0.0987 ns of setup slack at slow, 0.0256 ns of hold slack at fast, 0 violations, 972 paths between the clocks, 1638.1, 1316.8 and 583 µm² and 0.6143 mW.
 
@@ -120,6 +120,7 @@ The bench runs every stage on one core except routing, which runs on three threa
 | 85d1772, M2 and M3 kept spare, two routing threads | 11.4, 7.5 | 541, 303 | 7.8 | synthesis 14, floorplan 21, placement 46, clock tree 19, final 28 |
 | e68c324, the same on three routing threads (kept) | 12.5, 6.8 | 579, 233 | 8.3 | synthesis 20, floorplan 27, placement 64, clock tree 21, final 29 |
 | 84a85ce with the duty trim, `make flow-record`, three routing threads | 14.2, 7.5 | 664, 259 | not given | synthesis 24, floorplan 32, placement 67, clock tree 23, final 29 |
+| d8f4d3d, the same (kept) | 14.0, 7.2 | 654, 251 | not given | synthesis 25, floorplan 29, placement 58, clock tree 25, final 31 |
 
 The detailed router first works out how each cell's pins can be reached, and the global router does the same before it. Then its first three passes reroute every net whatever the count of violations left, and only the passes after them repair the violations. In the runs below the second and third passes cost less where the pass before them left fewer violations.
 
@@ -204,7 +205,7 @@ These trials of the version before did not make it much cheaper either. Each was
 | ABC in area mode, 65% utilisation and 0.75 density | 9.6 for the first pass | stopped | |
 | as built, global and detailed routing again from its tree, on two threads | 27.5 in 15.6 minutes of wall time | | the same violations at every pass, DEF and SPEF as on one core |
 
-Every CI run plants the flow's fault as well, so it runs the flow twice, about 24 CPU-minutes in all on this machine on e68c324. With the duty trim one run took 14.2 CPU-minutes, so the two now come to about 28. The planted run was not repeated on 84a85ce. signoff runs the faults after every bench has ended, so the planted run adds its whole wall time, 6.4 minutes on three routing threads, to CI's critical path.
+Every CI run plants the flow's fault as well, so it runs the flow twice, about 24 CPU-minutes in all on this machine on e68c324. With the duty trim one run took 14.0 to 14.2 CPU-minutes, so the two now come to about 28. The planted run was not repeated with the duty trim. signoff runs the faults after every bench has ended, so the planted run adds its whole wall time, 6.4 minutes on three routing threads, to CI's critical path.
 
 ## The planted fault
 
