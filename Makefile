@@ -147,3 +147,12 @@ flow: venv
 # Run the flow and record the routed logic's power in flow/logic_power.json, about 13 CPU-minutes
 flow-record: venv
 	$(PYTHON) benches/flow.py --record
+
+# Run the quadrature bench's duty runs at 3.2 GHz (N_int 12, A 819) at tt, ss and ff, outside CI
+.PHONY: duty-3g2
+duty-3g2: venv
+	@status=0; for corner in tt ss ff; do \
+		echo "make: duty runs at 3.2 GHz, corner $$corner"; \
+		QUADRATURE_TARGET="12 819" signoff sim signoff/alcmash.toml quadrature --corner $$corner --out build/duty_3g2/$$corner || status=1; \
+	done; \
+	exit $$status

@@ -82,3 +82,106 @@ def spacing_sigma(errors_by_seed):
     if errors.ndim != 2 or errors.shape[0] < 2 or errors.shape[1] != len(PHASES) or not np.all(np.isfinite(errors)):
         raise SpacingError(f"sigma needs two seeds or more of {len(PHASES)} spacings each, not shape {errors.shape}")
     return float(np.sqrt(np.mean(np.var(errors, axis=0, ddof=1))))
+
+
+def falling_crossings(time_points, voltage, level):
+    """Times at which the voltage falls through the level, interpolated between samples."""
+    voltage = np.asarray(voltage, dtype=float)
+    return rising_crossings(time_points, -voltage, -level)
+
+
+def whole_cycles(time_points, voltage, level, start, cycles, name):
+    """The rising edges that bound whole cycles from the first after start, and the falling edge inside each."""
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise SpacingError(f"{cycles!r} cycles: at least one whole cycle is needed")
+    rises = rising_crossings(time_points, voltage, level)
+    falls = falling_crossings(time_points, voltage, level)
+    rises = rises[rises > start]
+    if rises.size < cycles + 1:
+        raise SpacingError(f"{name} rises {rises.size} times after {start * 1e9:.4f} ns, too few for {cycles} cycles")
+    rises = rises[:cycles + 1]
+    inside = np.empty(cycles)
+    for cycle in range(cycles):
+        between = falls[(falls > rises[cycle]) & (falls < rises[cycle + 1])]
+        if between.size != 1:
+            raise SpacingError(f"{name} falls {between.size} times in cycle {cycle + 1} from "
+                               f"{rises[cycle] * 1e9:.4f} ns, not once")
+        inside[cycle] = between[0]
+    return rises, inside
+
+
+def window_mean(time_points, voltage, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule with the ends interpolated."""
+    inside = (time_points > start) & (time_points < stop)
+    points = np.concatenate([[start], time_points[inside], [stop]])
+    samples = np.interp(points, time_points, voltage)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def duties(time_points, waves, level, start, cycles):
+    """Each phase's duty and mean voltage over whole cycles of its own.
+
+    The duty is the time from each rising crossing of the level to the falling crossing after it, over the
+    period, both summed over the cycles that start at the phase's first rising crossing after start. The mean
+    is the waveform's mean over the same whole cycles. Returns two arrays in the order of PHASES.
+    """
+    missing = [name for name in PHASES if name not in waves]
+    if missing:
+        raise SpacingError(f"no waveform for {', '.join(missing)}")
+    shares, means = np.empty(len(PHASES)), np.empty(len(PHASES))
+    for index, name in enumerate(PHASES):
+        rises, falls = whole_cycles(time_points, waves[name], level, start, cycles, name)
+        shares[index] = np.sum(falls - rises[:-1]) / (rises[-1] - rises[0])
+        means[index] = window_mean(np.asarray(time_points, dtype=float), np.asarray(waves[name], dtype=float),
+                                   rises[0], rises[-1])
+    return shares, means
+
+
+def edge_delays(time_points, waves, reference, level, start, cycles):
+    """Each phase's rising and falling crossings after the reference's rising crossings, as mean delays.
+
+    The reference (the divider tap, which no duty code moves) gives cycles + 1 rising edges from the first
+    after start. A phase's first edge at or after the first of them sets its delay, and in each later cycle
+    the phase's edge nearest the same delay is taken, which must lie within a quarter period of it. So an
+    edge that lies near the reference's own edge keeps one branch. Returns the rising and the falling
+    delays, each in the order of PHASES, and the reference's mean period.
+    """
+    missing = [name for name in PHASES + (reference,) if name not in waves]
+    if missing:
+        raise SpacingError(f"no waveform for {', '.join(missing)}")
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise SpacingError(f"{cycles!r} cycles: at least one whole cycle is needed")
+    rises = rising_crossings(time_points, waves[reference], level)
+    rises = rises[rises > start]
+    if rises.size < cycles + 1:
+        raise SpacingError(f"{reference} rises {rises.size} times after {start * 1e9:.4f} ns, too few for {cycles} cycles")
+    rises = rises[:cycles + 1]
+    period = float((rises[-1] - rises[0]) / cycles)
+    found = {}
+    for kind, finder in (("rising", rising_crossings), ("falling", falling_crossings)):
+        delays = np.empty((len(PHASES), cycles))
+        for index, name in enumerate(PHASES):
+            edges = finder(time_points, waves[name], level)
+            later = edges[edges >= rises[0]]
+            if later.size == 0:
+                raise SpacingError(f"{name} has no {kind} edge after {reference} rises at {rises[0] * 1e9:.4f} ns")
+            first = later[0] - rises[0]
+            for cycle in range(cycles):
+                nearest = edges[np.argmin(np.abs(edges - rises[cycle] - first))]
+                if abs(nearest - rises[cycle] - first) > period / 4:
+                    raise SpacingError(f"{name} has no {kind} edge within a quarter period of "
+                                       f"{(rises[cycle] + first) * 1e9:.4f} ns in {reference}'s cycle {cycle + 1}")
+                delays[index, cycle] = nearest - rises[cycle]
+        found[kind] = np.mean(delays, axis=1)
+    return found["rising"], found["falling"], period
+
+
+def edge_shifts(before, after, period):
+    """How far each edge moved from one run to another, wrapped into half a period either way."""
+    before, after = np.asarray(before, dtype=float), np.asarray(after, dtype=float)
+    if before.shape != after.shape or before.size == 0 or not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise SpacingError(f"edge delays {before.tolist()} and {after.tolist()} are not two equal sets of numbers")
+    if not (np.isfinite(period) and period > 0):
+        raise SpacingError(f"a period of {period!r} s wraps no edge")
+    moved = after - before
+    return moved - period * np.round(moved / period)

@@ -98,3 +98,87 @@ def test_bad_inputs_fail():
         measure.worst([])
     with pytest.raises(measure.SpacingError):
         measure.spacing_sigma([[1e-12, 0, 0, 0]])
+
+
+def shaped(time_points, rise_at, high, period=PERIOD, edge=15e-12):
+    """A clock that rises through vdd/2 at rise_at plus whole periods and stays above it for high, with linear edges."""
+    phase = np.mod(time_points - rise_at + edge / 2, period)
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1))
+
+
+def duty_waves(highs, shift=0.0, stop=4e-9):
+    """The four phases a quarter period apart with the given high times, and the tap rising with ck0."""
+    time_points = np.arange(0, stop, STEP)
+    waves = {name: shaped(time_points, quarter(k) + shift, high) for k, (name, high) in enumerate(zip(measure.PHASES, highs))}
+    waves["tap"] = shaped(time_points, quarter(0) - 10e-12 + shift, PERIOD / 2)
+    return time_points, waves
+
+
+def test_known_duties_and_means():
+    print("quadrature: duties of 46, 50, 53 and 30% and their means")
+    shares = [0.46, 0.50, 0.53, 0.30]
+    time_points, waves = duty_waves([share * PERIOD for share in shares])
+    duties, means = measure.duties(time_points, waves, VDD / 2, 0.3e-9, 10)
+    assert duties == pytest.approx(shares, abs=1e-4)
+    # Linear edges of equal time leave the mean at vdd times the duty
+    assert means == pytest.approx([VDD * share for share in shares], abs=1e-4)
+
+
+def test_inverted_clock_gives_the_other_share():
+    print("quadrature: a clock upside down reads 1 - duty, not the duty")
+    time_points, waves = duty_waves([0.3 * PERIOD] * 4)
+    waves["ck90"] = VDD - waves["ck90"]
+    duties, means = measure.duties(time_points, waves, VDD / 2, 0.3e-9, 10)
+    assert duties[1] == pytest.approx(0.7, abs=1e-4) and duties[0] == pytest.approx(0.3, abs=1e-4)
+    assert means[1] == pytest.approx(0.7 * VDD, abs=1e-4)
+
+
+def test_falling_edge_shift_against_the_tap():
+    print("quadrature: ck90's fall 2 ps later, ck180's 3 ps earlier, rises kept, every edge 5 ps later in the second run")
+    time_points, before = duty_waves([PERIOD / 2] * 4)
+    rising_before, falling_before, period = measure.edge_delays(time_points, before, "tap", VDD / 2, 0.3e-9, 10)
+    highs = [PERIOD / 2, PERIOD / 2 + 2e-12, PERIOD / 2 - 3e-12, PERIOD / 2]
+    _, after = duty_waves(highs, shift=5e-12)
+    rising_after, falling_after, _ = measure.edge_delays(time_points, after, "tap", VDD / 2, 0.3e-9, 10)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert measure.edge_shifts(falling_before, falling_after, period) * 1e12 == pytest.approx([0, 2, -3, 0], abs=0.01)
+    assert measure.edge_shifts(rising_before, rising_after, period) * 1e12 == pytest.approx([0, 0, 0, 0], abs=0.01)
+    assert measure.edge_shifts(falling_after, falling_before, period) * 1e12 == pytest.approx([0, -2, 3, 0], abs=0.01)
+
+
+def test_fall_across_the_tap_edge_keeps_its_branch():
+    print("quadrature: ck180 falls 1 ps before the tap rises, then 3 ps after")
+    time_points = np.arange(0, 4e-9, STEP)
+    tap = shaped(time_points, quarter(0), PERIOD / 2)
+    first = {name: shaped(time_points, quarter(k), PERIOD / 2) for k, name in enumerate(measure.PHASES)}
+    # ck180 rises half a period after ck0, so a high time of half a period less 1 ps ends 1 ps before the tap rises
+    first["ck180"] = shaped(time_points, quarter(2), PERIOD / 2 - 1e-12)
+    second = dict(first, ck180=shaped(time_points, quarter(2), PERIOD / 2 + 3e-12))
+    _, falls_first, period = measure.edge_delays(time_points, dict(first, tap=tap), "tap", VDD / 2, 0.3e-9, 10)
+    _, falls_second, _ = measure.edge_delays(time_points, dict(second, tap=tap), "tap", VDD / 2, 0.3e-9, 10)
+    assert measure.edge_shifts(falls_first, falls_second, period)[2] * 1e12 == pytest.approx(4, abs=0.01)
+
+
+def test_duty_inputs_that_fail():
+    print("quadrature: duty and edge measurements on missing, garbled and short inputs")
+    time_points, waves = duty_waves([PERIOD / 2] * 4)
+    with pytest.raises(measure.SpacingError, match="ck270"):
+        measure.duties(time_points, {k: v for k, v in waves.items() if k != "ck270"}, VDD / 2, 0.3e-9, 10)
+    with pytest.raises(measure.SpacingError, match="tap"):
+        measure.edge_delays(time_points, {k: v for k, v in waves.items() if k != "tap"}, "tap", VDD / 2, 0.3e-9, 10)
+    garbled = dict(waves, ck0=np.where(time_points > 2e-9, np.nan, waves["ck0"]))
+    with pytest.raises(measure.SpacingError, match="not a number"):
+        measure.duties(time_points, garbled, VDD / 2, 0.3e-9, 10)
+    with pytest.raises(measure.SpacingError, match="not a number"):
+        measure.edge_delays(time_points, garbled, "tap", VDD / 2, 0.3e-9, 10)
+    with pytest.raises(measure.SpacingError, match="too few"):
+        measure.duties(time_points, waves, VDD / 2, 0.3e-9, 40)
+    stuck = dict(waves, ck90=np.where(time_points > 1.5e-9, VDD, waves["ck90"]))
+    with pytest.raises(measure.SpacingError, match="ck90"):
+        measure.duties(time_points, stuck, VDD / 2, 0.3e-9, 10)
+    with pytest.raises(measure.SpacingError, match="ck90"):
+        measure.edge_delays(time_points, stuck, "tap", VDD / 2, 0.3e-9, 10)
+    with pytest.raises(measure.SpacingError):
+        measure.edge_shifts([1e-12, 2e-12], [1e-12], PERIOD)
+    with pytest.raises(measure.SpacingError):
+        measure.edge_shifts([1e-12], [float("nan")], PERIOD)
