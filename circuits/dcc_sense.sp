@@ -6,9 +6,11 @@ Rmean ck mean {100k*res_scale} $ 100 kOhm: draws under 4 uA from the 20 fF clock
 Cmean mean vss {0.5p*cap_scale} $ 0.5 pF: tau 50 ns, about 1 mV of ripple peak to peak at 3.2 GHz
 
 * Divide the supply
-* The divider's Thevenin resistance and capacitor equal the mean's, so the comparator's kickback moves both
-* inputs alike. It stays on with en low: a switch in each leg would add its resistance as an offset, and
-* half would then settle over 50 ns at every enable to save 1.2 uW.
+* The divider's Thevenin resistance and capacitor equal the mean's, so the comparator's kicks move both inputs
+* alike, about 12 mV above their settled levels at each decision at tt. What the kicks leave between them
+* depends on the last decision, a hysteresis of about 0.5 mV either side of the trip point. The divider stays
+* on with en low, since a switch in each leg would add its resistance as an offset and half would settle over
+* 50 ns at every enable, to save 1.2 uW.
 Rtop vdd half {200k*res_scale} $ 200 kOhm a leg: 100 kOhm seen from half, as the mean's resistor
 Rbottom half vss {200k*res_scale} $ as the top leg
 Chalf half vss {0.5p*cap_scale} $ as the mean's capacitor
@@ -28,12 +30,13 @@ Nclock_down clock clock_bar vss vss nmos_lvt l=21n nfin=4 m=4 $ 16 fins: about 8
 Nclock_up clock clock_bar vdd vdd pmos_lvt l=21n nfin=4 m=4 $ 16 fins, as the pull-down
 
 * Compare the mean with half
-* The input pair is drawn as one-fin copies for matching. 720 copies a side give each side 0.75 mV and the
-* pair 1.05 mV of offset sigma, which is 0.15% of duty.
-Ntail tail clock vss vss nmos_lvt l=21n nfin=1 m=48 $ 48 one-fin copies: the pair's current near 1 mA, so the mean's 1 mV resolves within about 100 ps
-Ninput_mean drop_mean mean tail vss nmos_slvt l=21n nfin=1 m=720 $ 720 one-fin copies: slvt keeps gm/ID near 10 at 0.33 V in at ss
+* The input pair is drawn as one-fin copies for matching, 720 a side for 0.75 mV of offset sigma a side. The
+* latch's pull-downs add 0.67 mV a side and its pull-ups 0.22 mV (the trip point's move for a shifted device at
+* tt), so the comparator's offset sigma is about 1.46 mV, 0.21% of duty.
+Ntail tail clock vss vss nmos_lvt l=21n nfin=1 m=48 $ 48 one-fin copies: 1 mV resolves 57, 77 and 42 ps after the reference edge at tt, ss and ff
+Ninput_mean drop_mean mean tail vss nmos_slvt l=21n nfin=1 m=720 $ 720 one-fin copies: slvt keeps the pair on over its tail with its inputs at 0.33 V at ss
 Ninput_half drop_half half tail vss nmos_slvt l=21n nfin=1 m=720 $ as the mean's side
-Nlatch_mean_down decide_mean decide_half drop_mean vss nmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies: the latch's offset divided by the pair's gain stays well under the pair's
+Nlatch_mean_down decide_mean decide_half drop_mean vss nmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies: 128 copies regenerated sooner and raised the latch's share of the offset by a third and the hysteresis from 0.74 to 1.23 mV
 Nlatch_half_down decide_half decide_mean drop_half vss nmos_lvt l=21n nfin=1 m=32 $ as the mean's side
 Nlatch_mean_up decide_mean decide_half vdd vdd pmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies, as the latch's pull-down
 Nlatch_half_up decide_half decide_mean vdd vdd pmos_lvt l=21n nfin=1 m=32 $ as the mean's side
