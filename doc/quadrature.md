@@ -1,6 +1,6 @@
 # Quadrature bench
 
-The quadrature bench (`benches/quadrature.py`, bench `quadrature`) measures how far the four clock phases lie from a quarter period apart at 4.8 GHz, over 16 fixed seeds of threshold mismatch, before any correction. It prints `error_ps`, which the specification's row `quadrature_error` holds to 4 ps at every corner. Every figure on this page is from the schematic (transistor simulation of `circuits/` in ngspice, no layout), and each table names the run that made it.
+The quadrature bench (`benches/quadrature.py`, bench `quadrature`) measures how far the four clock phases lie from a quarter period apart at 4.8 GHz, over 16 fixed seeds of threshold mismatch, before any correction. It prints `error_ps`, which the specification's row `quadrature_error` holds to 4 ps at every corner. It also runs the duty-cycle corrector's checks, the duty before and after correction, the code's step and the rising edges' move, under Duty runs, with the sense's sign check in a bench of its own (`dcc_sense`). Every figure on this page is from the schematic (transistor simulation of `circuits/` in ngspice, no layout), and each table names the run that made it.
 
 You run it at one corner with
 
@@ -34,7 +34,7 @@ The first row is the earlier run of the same tool on the version before (under S
 ## What the bench runs
 
 1. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205, the 9.6 Gb/s bin) as the logic does, with the band search, the oscillator curve and the lock point of `benches/blocks.py`.
-2. It runs the oscillator of `circuits/oscillator.sp` on the IP's own bias block, each clock into 20 fF and the tap into the divider's clock gates as `blocks.tap_load()` models them, once with no offsets. This gives the systematic error.
+2. It runs the oscillator of `circuits/oscillator.sp`, every duty code at 0 unless a run says otherwise, on the IP's own bias block, each clock into 20 fF and the tap into the divider's clock gates as `blocks.tap_load()` models them, once with no offsets. This gives the systematic error.
 3. For each seed from 1 to 16 it gives every transistor of the bias block and the oscillator its own threshold offset through the BSIM-CMG instance parameter `delvtrand`, drawn from 20 mV sigma by `benches/mismatch.py`. A device written with m = M takes one draw of 20 mV over the root of M, the mean of the M draws that it takes when expanded.
 4. It tunes each seed to the target, as the band search and the loop would (below), and measures the spacings there.
 5. It prints the figures below, or stops at the first seed that fails, names it and exits with an error, so that a failing corner costs less in CI.
@@ -58,6 +58,8 @@ The offsets of the bias block and converter move the current of all four stages 
 The ring turns from ck0 to ck90, ck180 and ck270. Ring1p feeds ring3p through two inverting stages, so ck90 rises a quarter period after ck0, and ring1n is ring1p's complement. The no-offset run at tt gave four spacings within 0.1 ps of a quarter period, which a wrong order cannot give, since a swapped pair makes a cycle pass ck0 twice. `tests/test_quadrature.py` checks a known late and early phase, the worst in both orders, two swapped pairs, and missing, garbled and short waveforms.
 
 ## Results
+
+The tables below are from the version before the clock buffers had a duty code. The duty runs on e69eece gave `error_ps` of 3.472, 3.562 and 3.024 ps at tt, ss and ff, under Duty runs.
 
 The bench ran once at each corner in `signoff sim` on the circuits of this version (schematic: the starving devices as 208 one-fin copies, the clock buffers' first stage as 15 one-fin copies). Every seed reached the target at every corner, and `error_ps` meets the row's 4 ps at every corner.
 
@@ -175,6 +177,131 @@ The 15-copy first stage loads ring1 and ring3 with 18 more fins of gate each tha
 Every row of the bench is met at every corner: tuning_low_margin (at most 3.04 GHz), tuning_high_margin (at least 5.04 GHz), band_overlap (at least 20%) and ring_start (no latched start). The ring runs 0.4% to 1.1% slower, and the least margin is fmax at ss, 5.130 GHz against 5.04, 1.8% above the row. The band search's runs in the quadrature bench show the same shift at vpreset: at tt band 8 runs at 3.2453 GHz, band 12 at 4.1643 GHz and band 14 at 4.8320 GHz, 0.7%, 0.9% and 0.9% below the ring runs at the same points in `tests/cases/loop_typical.json`, and at ss and ff the shift is 0.6% to 1.1%.
 
 An earlier try with a first stage of 16 fingers of 2 fins (32 fins) lowered the ring's frequency by about 3% and moved the typical 4.0 GHz lock point 35 mV below vpreset, when vpreset was fixed (`doc/failures/quadrature-buffer-load.md`). The preset search over the 64-tap ladder now keeps the tap nearest the lock point, and on this version the loop bench at tt put the lock point 0.095 mV below the kept tap's vpreset (under Other rows).
+
+## Duty runs
+
+The quadrature bench also runs the duty-cycle corrector's checks. It prints `duty_error_pct`, `rising_edge_shift_ps`, `duty_step_ps` and `codes_at_end`, which the own rows `duty_error` (1%), `rising_edge_shift` (0.3 ps), `duty_step` (0.5 ps) and `duty_codes_at_end` (0) hold at every corner. `error_ps` stays the spacing at code 0, before any correction. The sense's own sign check is a bench of its own, `dcc_sense` (`benches/dcc_sense.py`), whose row `sense_sign_errors` (0) the planted fault `fault_dcc_sign` must fail. Every figure in this section is from the schematic, from `signoff sim` of the two benches on commit e69eece (the devices of the clock buffer and the sense as committed in 5c3b743), and each table names its run.
+
+### The corrector
+
+Each clock buffer (`circuits/clkbuf.sp`) takes a signed five-bit duty code from -15 to +15. Raising the code delays the output's falling edge alone, so it raises the duty, the share of the period that the clock is above vdd/2. Each phase has a sense (`circuits/dcc_sense.sp`): an RC filter of about 50 ns takes the clock's mean, and a clocked comparator compares it with vdd/2 from a divider on each rising edge of the buffered reference. The logic (`rtl/dcc_trim.sv`) searches each phase's code by successive approximation from the sense's sign, and `model.calibration.duty_search` emulates it exactly.
+
+### What the bench runs
+
+| Run | What it gives | Runs a corner |
+|---|---|---|
+| Code-0 run, the existing run of each seed at the target | each phase's duty and mean voltage before correction, and `error_ps` | 16 seeds, each a probe and one to four runs |
+| Slope run, seed 1 with every code at -15, then at +15, at seed 1's band and vctrl | the falling and rising edges' moves against the divider tap, and the mean's slope | 2 |
+| Settle run, one sense with no offsets clocked for six of the filter's time constants with its input at vdd/2 | v(mean) - v(half) once the comparator's kicks have settled | 1 |
+| Sense runs, each seed's four senses with their own draws in a deck of their own | each sense's trip offset, v(mean) - v(half) where its decision turns high on a ramp | 16 |
+| Emulated search, `model.calibration.duty_search` | each phase's kept code | none |
+| Kept-code run, each seed at its kept codes, band and vctrl | each phase's duty after correction | 16 |
+
+The search asks for the sense's sign at a code. The bench takes the phase's mean at that code as its mean at code 0 plus the slope run's mean slope (the mean of the four phases') times the code, and the sign as high where that lies above the sense's trip point referred to the clock, vdd/2 plus the trip offset less the settle run's v(mean) - v(half). The kept code is the highest tried code below the trip. A seed that fails in any run stops the bench with its number and a non-zero exit, as before.
+
+### The measurements
+
+`benches/quadrature_measure.py` gives each phase's duty over whole cycles of its own: from each rising crossing of vdd/2 to the falling crossing after it, summed over the cycles and divided by their span, with exactly one fall in each cycle or the measurement raises. The mean voltage is the trapezoid mean over the same whole cycles. The edge moves come from each phase's rising and falling crossings after the divider tap's rising crossings, which no duty code moves: the phase's first edge after the tap sets its delay, each later cycle takes the edge nearest that delay, within a quarter period, and the move between two runs is wrapped into half a period either way, so an edge that lies near the tap's own edge keeps its branch. `benches/duty.py` reads the senses and gives the worst magnitude of the duty less 50% over phases and seeds, and the search. `tests/test_quadrature.py` and `tests/test_duty.py` check known duties (46, 50, 53 and 30%), a clock upside down (the other share), a fall moved 2 ps late and one 3 ps early against a tap moved with both, a fall across the tap's edge, known trip offsets and a swapped sense, the kept codes on slopes of 1 and 2 mV a code, the worst in both orders, and missing, garbled, short and unsettled inputs, which raise.
+
+| Figure | Meaning |
+|---|---|
+| duty_before_pct | Largest magnitude of the duty less 50% at code 0 over the four phases and 16 seeds |
+| duty_error_pct | The same after correction, from the kept-code runs |
+| duty_step_ps | Largest fall-edge move for one code, the slope run's move over 30, with its sign |
+| rising_edge_shift_ps | Largest rising-edge move between code -15 and +15 in the slope run |
+| codes_at_end | Kept codes at -15 or +15 over the four phases and 16 seeds |
+| mean_slope_uv | The mean voltage's move a code, the mean of seed 1's four phases |
+| sense_offset_sigma_mv, sense_offset_worst_mv | Sample sigma and largest magnitude of the 64 senses' trip offsets |
+| sense_settled_mv | The settle run's v(mean) - v(half) at vdd/2 |
+| error_corrected_ps | Largest spacing error in the kept-code runs |
+| seedN_code_ckP, seedN_duty_before_pct, seedN_duty_after_pct | Each seed's kept codes, and its largest magnitude of the duty less 50% before and after |
+| cpu_code0_s, cpu_slope_s, cpu_sense_s, cpu_corrected_s, cpu_s | CPU seconds of each part and of the whole bench |
+
+### The sense runs
+
+Each sense deck drives the seed's four senses from one input source and the seed's reference through a three-fin driver and the reference buffer (`inbuf`), at 250 MHz with 15 ps edges, and en rises 1 ns before the first edge, so the operating point holds every sense in reset. Every sense is read 0.5 ns before each reference edge. The quadrature bench ramps the filter's output from vdd/2 - 8 mV to vdd/2 + 8 mV at 0.5 mV a reference cycle, with the input leading the wanted mean by the filter's time constant (50 ns times res_scale and cap_scale) times its slope. The offset is the mean of v(mean) - v(half) at the last decision low and the first decision high, so it is read to 0.25 mV. Decisions that do not run low and then high with one turn give no trip point, and the bench fails.
+
+The sense bench holds the filter's output at vdd/2 - 10 mV, then vdd/2 + 10 mV, then vdd/2 - 10 mV again, four reference cycles each, so each level is read after the other. Each change drives the input past the new level for 6 ns by the share that the filter misses over that time, and the bench checks that v(mean) - v(half) lies within 2 mV of the level at each of the last two decisions of the level, which it judges. `sign_errors` counts the judged levels, four senses and 16 seeds, whose sign is wrong at either decision (192 readings). A sign between 20% and 80% of vdd at any read after the first edge fails the bench.
+
+The plan asked for each level to be held until the filter settles, about 250 ns, and for the trip offsets in the sense bench too. Held that long, one seed's four senses took 177 CPU seconds, because each reference edge costs about 150 time points where the comparator fires (`doc/failures/dcc_sense-bench-cost.md`). So the levels are reached by driving the input past them and checked, not waited for, and the ramp runs in the quadrature bench alone. The kicks of the comparator moved v(mean) and v(half) by about 11 mV together at tt in the first form of the deck, and the settle run gives their difference at vdd/2 as under 0.01 mV at every corner, so the trip offsets referred to v(mean) - v(half) and to the clock's mean agree.
+
+### Results
+
+Each corner ran once in `signoff sim signoff/alcmash.toml quadrature --corner C` and `signoff sim signoff/alcmash.toml dcc_sense --corner C` on e69eece (schematic, 16 seeds, 4.80005 GHz).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| duty_before_pct (code 0) | 2.576 (seed 13, ck0) | 2.918 (seed 13, ck0) | 2.455 (seed 4, ck90) | |
+| duty_error_pct (after correction) | 0.735 (seed 12, ck0) | 1.004 (seed 12, ck0) | 1.516 (seed 4, ck90) | at most 1 |
+| duty_step_ps | 0.310 | 0.492 | 0.168 | at most 0.5 |
+| rising_edge_shift_ps | 0.031 | 0.041 | 0.815 | at most 0.3 |
+| codes_at_end | 3 | 1 | 11 | 0 |
+| mean_slope_uv (a code) | 988 | 1465 | 607 | |
+| sense_offset_sigma_mv | 1.404 | 1.679 | 1.279 | |
+| sense_offset_worst_mv | 3.593 | 4.116 | 3.374 | |
+| sense_settled_mv | +0.006 | +0.003 | -0.002 | |
+| sign_errors (sense bench) | 0 of 192 | 0 of 192 | 0 of 192 | 0 |
+| error_ps (code 0) | 3.472 (seed 14) | 3.562 (seed 14) | 3.024 (seed 14) | at most 4 |
+| spacing_sigma_ps | 1.259 | 1.365 | 1.121 | |
+| error_corrected_ps | 3.428 | 3.548 | 3.019 | |
+| calibrated band and vctrl | 14, 0.3221 V | 15, 0.4061 V | 10, 0.3535 V | |
+
+At tt the duty after correction meets its row, and `duty_step`, `rising_edge_shift` and `sense_sign_errors` are met at every corner but `rising_edge_shift` at ff. Four rows miss:
+
+- `duty_codes_at_end` at every corner. The code's span is ±15 steps of 0.310 ps at tt, ±2.2% of duty, and seed 13 runs 2.6% low at tt and 2.9% at ss before correction, so its codes reach +15. The step falls to 0.168 ps at ff, ±1.2% of duty, and 11 codes end at ±15 there, in seeds 2, 3, 4, 9, 13, 14 and 16.
+- `duty_error` at ff, 1.516%, where seed 4's ck90 (52.46% before) keeps code -15 and ends at 51.52%, and at ss, 1.004%, by 0.004.
+- `rising_edge_shift` at ff, 0.815 ps, where the rising edges move -0.42 to -0.82 ps over the code, against 0.04 ps at tt and ss.
+- The step is 0.168, 0.310 and 0.492 ps at ff, tt and ss, a ratio of 2.9 across the corners, so the span that covers the duty error at ff exceeds the step's limit at ss.
+
+The duties after correction sit above 50%: their mean over the 64 phases is 50.21% at tt and ff and 50.43% at ss. The sense sets the clock's mean voltage at vdd/2, and in the no-offset run at tt a duty of 50.16% at vdd/2 came with a mean 0.77 mV below vdd/2 (its waveform read again with the bench's measurement), so the clock's rising and falling edges are not alike and a mean at vdd/2 is a duty about 0.27% above 50%. The sense's offset sigma, 1.28 to 1.68 mV, is above the plan's 1.05 mV (0.15% of duty), and the trip offsets read in steps of the ramp's 0.5 mV. The search keeps the highest code below the trip, so the step adds up to one code's duty, 0.14% at tt, below the trip.
+
+Seed 13's four phases run 1.4 to 2.9% low at every corner, and seed 4's ck90 and seed 14's ck90 and ck270 1.4 to 2.5% high. The spacings at the kept codes lie within 0.08 ps of those at code 0 at tt and 0.04 ps at ss, as the rising edges' small move gives. At ff they moved by up to 2.2 ps in seeds 4, 9 and 12, whose code-0 runs went through on the 1 TΩ try and whose kept-code runs on the first, and not with the codes (`doc/failures/quadrature-ff-shunt-spacing.md`).
+
+#### Seeds at tt
+
+Kept codes and duties of ck0, ck90, ck180 and ck270 (quadrature bench at tt on e69eece, schematic).
+
+| Seed | Codes | Duty at code 0 (%) | Duty at the kept codes (%) |
+|---|---|---|---|
+| 1 | +0 +8 +1 +8 | 50.359 48.600 49.894 49.026 | 50.359 49.692 50.046 50.214 |
+| 2 | +8 −2 +13 −1 | 49.299 50.655 48.700 50.128 | 50.403 50.355 50.513 49.972 |
+| 3 | +4 +1 −3 +12 | 49.946 49.955 50.895 48.799 | 50.507 50.102 50.421 50.430 |
+| 4 | +7 −15 +0 −6 | 49.164 52.205 50.256 51.367 | 50.161 50.170 50.256 50.504 |
+| 5 | −5 −2 −3 +4 | 50.931 50.201 50.770 49.740 | 50.235 49.905 50.318 50.291 |
+| 6 | −3 −3 −4 +2 | 50.493 50.233 50.767 49.938 | 50.037 49.773 50.172 50.228 |
+| 7 | +0 +1 +5 +10 | 50.317 50.118 49.465 49.009 | 50.317 50.259 50.146 50.345 |
+| 8 | +1 +2 +1 −1 | 49.717 50.279 50.039 50.469 | 49.854 50.566 50.177 50.311 |
+| 9 | −3 −4 −4 −11 | 50.504 50.910 50.896 51.645 | 50.058 50.309 50.296 50.093 |
+| 10 | +4 +1 +1 −4 | 49.669 50.199 49.976 50.725 | 50.222 50.337 50.113 50.119 |
+| 11 | +4 +6 +9 +5 | 49.337 49.221 49.215 49.356 | 49.904 50.018 50.505 50.036 |
+| 12 | +4 +6 −1 +5 | 50.162 49.544 50.355 49.666 | 50.735 50.372 50.195 50.356 |
+| 13 | +15 +13 +15 +12 | 47.424 48.385 47.790 48.088 | 49.513 50.182 49.918 49.711 |
+| 14 | +8 −14 +6 −13 | 49.373 52.125 49.300 52.175 | 50.540 50.125 50.164 50.371 |
+| 15 | −3 −3 −1 −5 | 50.603 50.880 50.559 51.027 | 50.145 50.448 50.403 50.322 |
+| 16 | −2 −1 −8 +4 | 50.646 50.634 51.408 49.525 | 50.344 50.465 50.219 50.079 |
+
+### The planted fault
+
+`tests/faults/dcc_sign.patch` swaps the comparator's inputs in a copy of `circuits/dcc_sense.sp`. The sense bench on a patched copy at tt (`signoff sim signoff/alcmash.toml dcc_sense --corner tt` in a worktree of a7f5268 with this page's benches, schematic) read all 192 signs wrong, `sign_errors` = 192, so `sense_sign_errors` misses and `fault_dcc_sign` is caught. The fault was run at tt alone here. An earlier form of the bench with the ramp gave the same 192 and then failed on the 64 senses whose decisions ran from high to low.
+
+### Cost
+
+| Part (CPU seconds) | tt | ss | ff |
+|---|---|---|---|
+| Calibration, no-offset run and code-0 runs | 175 | 172 | 242 |
+| Slope runs | 13 | 11 | 36 |
+| Settle and sense runs | 271 | 254 | 317 |
+| Kept-code runs | 81 | 84 | 132 |
+| Quadrature bench in all | 540 (9.0 minutes) | 521 (8.7 minutes) | 727 (12.1 minutes) |
+| Sense bench | 94 (1.6 minutes) | 89 (1.5 minutes) | 108 (1.8 minutes) |
+
+Before the duty runs the quadrature bench took 2.3, 1.9 and 2.9 CPU-minutes. One seed of each run, timed in these runs at tt: a code-0 seed 6 to 12 s, the two slope runs 13 s together, the settle run about 8 s, a seed's sense run about 16 s (36 reference cycles, four senses), a kept-code run about 5 s, and a seed of the sense bench about 6 s (13 cycles). The plan's budget was about 6 CPU-minutes a corner for the quadrature bench and one for the sense bench. The quadrature bench misses it by half at tt and ss and twice at ff, where the slope run and two kept-code runs stalled and ran again tighter, and the sense runs are half its cost. The sense bench misses its minute by half. Together with the planted fault, which reruns the sense bench at every corner, the duty runs add about 32 CPU-minutes to CI, so a CI run that took 154.5 CPU-minutes would take about 187 against its 200.
+
+### 3.2 GHz
+
+`make duty-3g2` runs the quadrature bench at 3.2 GHz (N_int 12, A 819, 3.19995 GHz) at tt, ss and ff, one after the other, into `build/duty_3g2/`, outside CI. It sets the target through `QUADRATURE_TARGET="12 819"`, which the bench reads, and prints the same figures.
+
+DUTY3G2
 
 ## Other rows
 
@@ -322,6 +449,8 @@ Over 64 seeds the worst spacing at tt is 3.43 ps, inside the row's 4 ps with 0.5
 On the earlier version the sigma was 2.11 ps, and the slopes of the sensitivity run on that version put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its sigma and the delay bends with it.
 
 ## Cost
+
+With the duty runs the bench took 9.0, 8.7 and 12.1 CPU-minutes at tt, ss and ff (under Duty runs). The rest of this section is from before them.
 
 The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 3.7 CPU-minutes at tt, 3.2 at ss and 4.4 at ff (its own `cpu_s`, with two other runs on the machine's other cores). At ss no run stalled, and each seed took 6 to 12 s. At tt seeds 5, 7, 11 and 12 found their operating points only on the 1 TΩ try, in 12 to 14 s a seed against 6 to 12 s for the others. At ff seeds 8 and 11 went on to the later tries and took 31 and 33 s, and seed 16 stalled once. The version before took 2.2 CPU-minutes at tt and 4.2 at ff in the clean-clone run of a320fcf, so this version adds about 1.5 CPU-minutes at tt and 0.2 at ff to CI.
 
