@@ -4,4 +4,7 @@ The code's ±15 steps must cover the largest duty error before correction at eve
 
 The step is a charge time, so it follows the corner. With the output pull-down's predriver charging the unit capacitors through its pull-up device alone, the step was 0.14, 0.31 and 0.56 ps at ff, tt and ss (no offsets, same deck). A resistor in series with a stronger pull-up brings it to 0.153, 0.291 and 0.463 ps, but the resistor and the capacitors carry the passives' spread, 0.8 at ff and 1.2 at ss each, so no step built from them can spread less than 2.25 times from ff to ss. With the step at most 0.5 ps at ss, the code spans at most ±3.3 ps at ff, 1.6% of the 4.8 GHz period, and the kept version spans ±1.10% at ff, ±2.10% at tt and ±3.33% at ss. Four of the 48 draws at ff and one at tt lay beyond the span, so the search would end at a code's end there and the duty would stay over 1% off.
 
+
+The quadrature bench at tt gave the same picture on the kept buffer: a worst duty of 2.58% before correction (seed 13, ck0), steps of 0.278 to 0.310 ps, and three kept codes at an end, so duty_codes_at_end missed, while the duty after correction stayed within 0.73% (`signoff sim` of the quadrature bench at tt on b4e566b, schematic). It was not run at ss or ff.
+
 Not fixed. A step that follows the period would need the output pull-down's predriver to take its current from a copy of the ring's starving current, which needs a bias port on `clkbuf`, or the code would need more range, which changes the duty code's width. Both change the corrector's fixed interfaces, so neither was made. A smaller duty spread from the ring would serve as well.
