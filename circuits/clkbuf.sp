@@ -16,8 +16,8 @@ Nsecond_up second middle vdd vdd pmos_lvt l=21n nfin=1 m=24 $ 24 one-fin copies,
 * The resistor and the fixed capacitor delay the rise as the code's 16 units delay the fall, so code 0 sits near
 * 50% duty, and both delays follow the passives' spread alike. The pull-up turns the output's pull-up off at once.
 Nrise_down rise_drive second vss vss nmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies: a switch far stronger than the resistor, so the resistor sets the delay and the device's offset barely moves it
-Rrise rise_drive rise_gate {0.6k*res_scale} $ 0.6 kOhm, as the pull-down's predriver
-Crise rise_gate vss {6.2f*cap_scale} $ 6.2 fF: code 0 at 50.2%, 49.7% and 50.3% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets)
+Rrise rise_drive rise_gate {0.54k*res_scale} $ 0.54 kOhm, as the pull-down's predriver
+Crise rise_gate vss {6.2f*cap_scale} $ 6.2 fF: code 0 at 50.2%, 49.6% and 50.4% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets, 1 ps steps)
 Nrise_up rise_gate second vdd vdd pmos_lvt l=21n nfin=1 m=16 $ 16 one-fin copies: empties the fixed capacitor ahead of the output's fall
 
 * Predrive the output's pull-down
@@ -25,9 +25,9 @@ Nrise_up rise_gate second vdd vdd pmos_lvt l=21n nfin=1 m=16 $ 16 one-fin copies
 * empties them ahead of the output's rise. Stronger, it pulls the predrivers' common input harder through its gate
 * as the load changes, and weaker, it leaves the output's pull-down on into the rise. The two effects on the
 * rising edge cancel near 30 copies.
-Nfall_down fall_gate second vss vss nmos_lvt l=21n nfin=1 m=30 $ 30 one-fin copies: the rising edge moves under 0.08 ps over the code at tt, ss and ff (48 copies: -0.15 ps at tt)
+Nfall_down fall_gate second vss vss nmos_lvt l=21n nfin=1 m=30 $ 30 one-fin copies: the rising edge moves under 0.08 ps over the code at tt, ss and ff, also with seed 1's offsets (48 copies: -0.15 ps at tt)
 Nfall_up fall_drive second vdd vdd pmos_lvt l=21n nfin=1 m=40 $ 40 one-fin copies: a switch far stronger than the resistor, so the resistor sets most of the step
-Rfall fall_drive fall_gate {0.6k*res_scale} $ 0.6 kOhm: a 0.29 ps step at tt. A device's current alone spread the step from 0.14 ps at ff to 0.56 ps at ss, and the resistor brings that to 0.15 to 0.46 ps (oscillator at 4.8 GHz, no offsets)
+Rfall fall_drive fall_gate {0.54k*res_scale} $ 0.54 kOhm: steps of 0.164, 0.286 and 0.444 ps at ff, tt and ss, and at most 0.474 ps at ss with seed 1's offsets (oscillator at 4.8 GHz, 1 ps steps). The device's current alone spread the step 4 to 1 from ss to ff
 
 * Drive the clock tree
 Nlast_down out fall_gate vss vss nmos_lvt l=21n nfin=4 m=8 $ 32 fins: 20 fF is about fanout 6, edges near 15 ps (delay.csv, tt)
