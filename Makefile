@@ -148,7 +148,7 @@ flow: venv
 flow-record: venv
 	$(PYTHON) benches/flow.py --record
 
-# Run the quadrature bench's duty runs at 3.2 GHz (N_int 12, A 819) at tt, ss and ff, outside CI
+# Run the quadrature bench's duty runs at 3.2 GHz (N_int 12, A 819) at tt, ss and ff, outside CI, about 31 CPU-minutes
 .PHONY: duty-3g2
 duty-3g2: venv
 	@status=0; for corner in tt ss ff; do \

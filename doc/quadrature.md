@@ -197,7 +197,7 @@ Each clock buffer (`circuits/clkbuf.sp`) takes a signed five-bit duty code from 
 | Emulated search, `model.calibration.duty_search` | each phase's kept code | none |
 | Kept-code run, each seed at its kept codes, band and vctrl | each phase's duty after correction | 16 |
 
-The search asks for the sense's sign at a code. The bench takes the phase's mean at that code as its mean at code 0 plus the slope run's mean slope (the mean of the four phases') times the code, and the sign as high where that lies above the sense's trip point referred to the clock, vdd/2 plus the trip offset less the settle run's v(mean) - v(half). The kept code is the highest tried code below the trip. A seed that fails in any run stops the bench with its number and a non-zero exit, as before.
+The search asks for the sense's sign at a code. The bench takes the phase's mean at that code as its mean at code 0 plus the slope run's mean slope (the mean of the four phases') times the code, and the sign as high where that lies above the sense's trip point referred to the clock, vdd/2 plus the trip offset less the settle run's v(mean) - v(half). The kept code is the highest tried code below the trip. A seed that fails in any run stops the bench with its number and a non-zero exit, as before. The oscillator runs load each clock with its 20 fF alone and not with its sense, whose 100 kΩ draws under 4 µA from it. The bench lists `dcc_sense` and `inbuf` among its cells for the sense runs.
 
 ### The measurements
 
@@ -246,12 +246,13 @@ Each corner ran once in `signoff sim signoff/alcmash.toml quadrature --corner C`
 | error_corrected_ps | 3.428 | 3.548 | 3.019 | |
 | calibrated band and vctrl | 14, 0.3221 V | 15, 0.4061 V | 10, 0.3535 V | |
 
-At tt the duty after correction meets its row, and `duty_step`, `rising_edge_shift` and `sense_sign_errors` are met at every corner but `rising_edge_shift` at ff. Four rows miss:
+`duty_step` and `sense_sign_errors` are met at every corner, `rising_edge_shift` at tt and ss, and `duty_error` at tt. Three rows miss:
 
 - `duty_codes_at_end` at every corner. The code's span is ±15 steps of 0.310 ps at tt, ±2.2% of duty, and seed 13 runs 2.6% low at tt and 2.9% at ss before correction, so its codes reach +15. The step falls to 0.168 ps at ff, ±1.2% of duty, and 11 codes end at ±15 there, in seeds 2, 3, 4, 9, 13, 14 and 16.
 - `duty_error` at ff, 1.516%, where seed 4's ck90 (52.46% before) keeps code -15 and ends at 51.52%, and at ss, 1.004%, by 0.004.
 - `rising_edge_shift` at ff, 0.815 ps, where the rising edges move -0.42 to -0.82 ps over the code, against 0.04 ps at tt and ss.
-- The step is 0.168, 0.310 and 0.492 ps at ff, tt and ss, a ratio of 2.9 across the corners, so the span that covers the duty error at ff exceeds the step's limit at ss.
+
+The step is 0.168, 0.310 and 0.492 ps at ff, tt and ss, a ratio of 2.9 across the corners, so a step that gave the span to cover the duty error at ff would exceed the step's limit at ss. The codes at the ends and the duty error at ff come from that spread and the span, which are the clock buffer's. Why the rising edges move at ff and not at tt or ss was not studied.
 
 The duties after correction sit above 50%: their mean over the 64 phases is 50.21% at tt and ff and 50.43% at ss. The sense sets the clock's mean voltage at vdd/2, and in the no-offset run at tt a duty of 50.16% at vdd/2 came with a mean 0.77 mV below vdd/2 (its waveform read again with the bench's measurement), so the clock's rising and falling edges are not alike and a mean at vdd/2 is a duty about 0.27% above 50%. The sense's offset sigma, 1.28 to 1.68 mV, is above the plan's 1.05 mV (0.15% of duty), and the trip offsets read in steps of the ramp's 0.5 mV. The search keeps the highest code below the trip, so the step adds up to one code's duty, 0.14% at tt, below the trip.
 
@@ -299,9 +300,22 @@ Before the duty runs the quadrature bench took 2.3, 1.9 and 2.9 CPU-minutes. One
 
 ### 3.2 GHz
 
-`make duty-3g2` runs the quadrature bench at 3.2 GHz (N_int 12, A 819, 3.19995 GHz) at tt, ss and ff, one after the other, into `build/duty_3g2/`, outside CI. It sets the target through `QUADRATURE_TARGET="12 819"`, which the bench reads, and prints the same figures.
+`make duty-3g2` runs the quadrature bench at 3.2 GHz (N_int 12, A 819, 3.19995 GHz) at tt, ss and ff, one after the other, into `build/duty_3g2/`, outside CI. It sets the target through `QUADRATURE_TARGET="12 819"`, which the bench reads, and prints the same figures. Its one run, on 2394f46 with the benches of e69eece (schematic), took 588, 515 and 779 CPU seconds at tt, ss and ff, 31 CPU-minutes in all, and make exited with an error, because signoff sim reported rows that missed.
 
-DUTY3G2
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_before_pct (code 0) | 1.882 (seed 14, ck270) | 3.001 (seed 13, ck0) | 2.047 (seed 14, ck270) |
+| duty_error_pct (after correction) | 0.612 (seed 12, ck0) | 0.888 (seed 12, ck0) | 1.310 (seed 14, ck270) |
+| duty_step_ps | 0.309 | 0.491 | 0.176 |
+| rising_edge_shift_ps | 0.065 | 0.033 | 0.431 |
+| codes_at_end | 6 | 6 | 17 |
+| mean_slope_uv (a code) | 660 | 974 | 367 |
+| sense_offset_sigma_mv | 1.404 | 1.679 | 1.279 |
+| error_ps (code 0) | 4.257 (seed 14) | 4.988 (seed 4) | 3.746 (seed 14) |
+| error_corrected_ps | 4.209 | 5.024 | 3.913 |
+| calibrated band and vctrl | 7, 0.3744 V | 11, 0.3172 V | 0, 0.3547 V |
+
+At 3.2 GHz a step of the same picoseconds is two thirds of the duty it is at 4.8 GHz, 0.099% at tt, so the code's span is ±1.5% of duty at tt, ±2.4% at ss and ±0.8% at ff. Codes end at ±15 at every corner, and the duty after correction misses 1% at ff, where the rising edges also move 0.43 ps over the code. `error_ps` exceeds 4 ps at tt and ss, but `quadrature_error` and the other rows hold at 4.8 GHz, so these figures are a record and hold no row. The sense runs are the same as at 4.8 GHz, since the senses do not see the clock's frequency, and gave the same offsets.
 
 ## Other rows
 
