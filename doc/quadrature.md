@@ -223,7 +223,7 @@ Each sense deck drives the seed's four senses from one input source and the seed
 
 The sense bench holds the filter's output at vdd/2 - 10 mV, then vdd/2 + 10 mV, then vdd/2 - 10 mV again, four reference cycles each, so each level is read after the other. Each change drives the input past the new level for 6 ns by the share that the filter misses over that time, and the bench checks that v(mean) - v(half) lies within 2 mV of the level at each of the last two decisions of the level, which it judges. `sign_errors` counts the judged levels, four senses and 16 seeds, whose sign is wrong at either decision (192 readings). A sign between 20% and 80% of vdd at any read after the first edge fails the bench.
 
-The plan asked for each level to be held until the filter settles, about 250 ns, and for the trip offsets in the sense bench too. Held that long, one seed's four senses took 177 CPU seconds, because each reference edge costs about 150 time points where the comparator fires (`doc/failures/dcc_sense-bench-cost.md`). So the levels are reached by driving the input past them and checked, not waited for, and the ramp runs in the quadrature bench alone. The kicks of the comparator moved v(mean) and v(half) by about 11 mV together at tt in the first form of the deck, and the settle run gives their difference at vdd/2 as under 0.01 mV at every corner, so the trip offsets referred to v(mean) - v(half) and to the clock's mean agree.
+Each level is reached by driving the input past it and checked, not waited for, and the ramp runs in the quadrature bench alone, because the senses are costly to simulate: with each level held for five of the filter's time constants, about 250 ns, one seed's four senses took 177 CPU seconds, since each reference edge costs about 150 time points where the comparator fires (`doc/failures/dcc_sense-bench-cost.md`). So the sense bench prints no trip offsets, and the quadrature bench prints their sigma and worst. The kicks of the comparator moved v(mean) and v(half) by about 11 mV together at tt in the first form of the deck, and the settle run gives their difference at vdd/2 as under 0.01 mV at every corner, so the trip offsets referred to v(mean) - v(half) and to the clock's mean agree.
 
 ### Results
 
