@@ -13,141 +13,74 @@ Nsecond_down second middle vss vss nmos_lvt l=21n nfin=1 m=24 $ 24 one-fin copie
 Nsecond_up second middle vdd vdd pmos_lvt l=21n nfin=1 m=24 $ 24 one-fin copies, as the pull-down
 
 * Predrive the output's pull-up
-* The resistor and the fixed capacitor delay the rise as the code's 16 units delay the fall, so code 0 sits near
-* 50% duty, and both delays follow the passives' spread alike. The pull-up turns the output's pull-up off at once.
+* The resistor and the fixed gate capacitor delay the rise as the code's 16 units delay the fall, so code 0 sits
+* near 50% duty. The pull-up turns the output's pull-up off at once.
 Nrise_down rise_drive second vss vss nmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies: a switch far stronger than the resistor, so the resistor sets the delay and the device's offset barely moves it
 Rrise rise_drive rise_gate {0.54k*res_scale} $ 0.54 kOhm, as the pull-down's predriver
-Crise rise_gate vss {6.2f*cap_scale} $ 6.2 fF: code 0 at 50.2%, 49.6% and 50.4% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets, 1 ps steps)
+Nfixed vss rise_gate vss vss nmos_lvt l=21n nfin=1 m=300 $ 300 one-fin gate copies: code 0 near 50% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets)
 Nrise_up rise_gate second vdd vdd pmos_lvt l=21n nfin=1 m=16 $ 16 one-fin copies: empties the fixed capacitor ahead of the output's fall
 
 * Predrive the output's pull-down
-* The pull-up charges the coded capacitors through the resistor, so the code sets the output's fall. The pull-down
+* The pull-up charges the coded units through the resistor, so the code sets the output's fall. The pull-down
 * empties them ahead of the output's rise. Stronger, it pulls the predrivers' common input harder through its gate
 * as the load changes, and weaker, it leaves the output's pull-down on into the rise. The two effects on the
 * rising edge cancel near 30 copies.
-Nfall_down fall_gate second vss vss nmos_lvt l=21n nfin=1 m=30 $ 30 one-fin copies: the rising edge moves under 0.08 ps over the code at tt, ss and ff, also with seed 1's offsets (48 copies: -0.15 ps at tt)
+Nfall_down fall_gate second vss vss nmos_lvt l=21n nfin=1 m=30 $ 30 one-fin copies: the rising edge moves under 0.05 ps over the code at tt, ss and ff with seed 1's offsets
 Nfall_up fall_drive second vdd vdd pmos_lvt l=21n nfin=1 m=40 $ 40 one-fin copies: a switch far stronger than the resistor, so the resistor sets most of the step
-Rfall fall_drive fall_gate {0.54k*res_scale} $ 0.54 kOhm: steps of 0.164, 0.286 and 0.444 ps at ff, tt and ss, and at most 0.474 ps at ss with seed 1's offsets (oscillator at 4.8 GHz, 1 ps steps). The device's current alone spread the step 4 to 1 from ss to ff
+Rfall fall_drive fall_gate {0.57k*res_scale} $ 0.57 kOhm: with the gate units, steps of 0.41 to 0.47 ps over the corners
 
 * Drive the clock tree
 Nlast_down out fall_gate vss vss nmos_lvt l=21n nfin=4 m=8 $ 32 fins: 20 fF is about fanout 6, edges near 15 ps (delay.csv, tt)
 Nlast_up out rise_gate vdd vdd pmos_lvt l=21n nfin=4 m=8 $ 32 fins, as the pull-down
 
-* Invert the code's sign bit
-Ninvert_down duty4_inverted duty4 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimum size
-Ninvert_up duty4_inverted duty4 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
+* Drive the unit plates from the code
+* Each plate carries its units' channel charge at every fall_gate edge, so its driver has two fins a unit. A weaker
+* driver lets the plate follow the gate, and one fin for sixteen units left a step of 0.01 ps.
+Nplate4_down plate4 duty4 vss vss nmos_lvt l=21n nfin=1 m=32 $ 2 fins a unit, and bit 4 is in while duty4 is low
+Nplate4_up plate4 duty4 vdd vdd pmos_lvt l=21n nfin=1 m=32 $ as the pull-down
+Ninvert3_down duty3_inverted duty3 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimum size
+Ninvert3_up duty3_inverted duty3 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
+Nplate3_down plate3 duty3_inverted vss vss nmos_lvt l=21n nfin=1 m=16 $ 2 fins a unit
+Nplate3_up plate3 duty3_inverted vdd vdd pmos_lvt l=21n nfin=1 m=16 $ as the pull-down
+Ninvert2_down duty2_inverted duty2 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimum size
+Ninvert2_up duty2_inverted duty2 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
+Nplate2_down plate2 duty2_inverted vss vss nmos_lvt l=21n nfin=1 m=8 $ 2 fins a unit
+Nplate2_up plate2 duty2_inverted vdd vdd pmos_lvt l=21n nfin=1 m=8 $ as the pull-down
+Ninvert1_down duty1_inverted duty1 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimum size
+Ninvert1_up duty1_inverted duty1 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
+Nplate1_down plate1 duty1_inverted vss vss nmos_lvt l=21n nfin=1 m=4 $ 2 fins a unit
+Nplate1_up plate1 duty1_inverted vdd vdd pmos_lvt l=21n nfin=1 m=4 $ as the pull-down
+Ninvert0_down duty0_inverted duty0 vss vss nmos_rvt l=21n nfin=1 $ static gate, minimum size
+Ninvert0_up duty0_inverted duty0 vdd vdd pmos_rvt l=21n nfin=1 $ static gate, minimum size
+Nplate0_down plate0 duty0_inverted vss vss nmos_lvt l=21n nfin=1 m=2 $ 2 fins a unit
+Nplate0_up plate0 duty0_inverted vdd vdd pmos_lvt l=21n nfin=1 m=2 $ as the pull-down
 
-* Switch 16 + code unit capacitors onto the pull-down's predriver
-* Each unit has its own plate, switch and wire load, so every unit adds the same delay and the code is linear.
-* Bit 4's 16 units are in while duty4 is low.
-Cbit4_0 fall_gate plate4_0 {0.5f*cap_scale} $ 0.5 fF a unit: a 0.29 ps step at tt through the predriver's resistor, since an open unit still couples part of it through its plate's wire load
-Nbit4_0 plate4_0 duty4_inverted vss vss nmos_lvt l=21n nfin=1 $ 1 fin: the same switch in every unit keeps the steps equal
-Cbit4_1 fall_gate plate4_1 {0.5f*cap_scale}
-Nbit4_1 plate4_1 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_2 fall_gate plate4_2 {0.5f*cap_scale}
-Nbit4_2 plate4_2 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_3 fall_gate plate4_3 {0.5f*cap_scale}
-Nbit4_3 plate4_3 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_4 fall_gate plate4_4 {0.5f*cap_scale}
-Nbit4_4 plate4_4 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_5 fall_gate plate4_5 {0.5f*cap_scale}
-Nbit4_5 plate4_5 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_6 fall_gate plate4_6 {0.5f*cap_scale}
-Nbit4_6 plate4_6 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_7 fall_gate plate4_7 {0.5f*cap_scale}
-Nbit4_7 plate4_7 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_8 fall_gate plate4_8 {0.5f*cap_scale}
-Nbit4_8 plate4_8 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_9 fall_gate plate4_9 {0.5f*cap_scale}
-Nbit4_9 plate4_9 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_10 fall_gate plate4_10 {0.5f*cap_scale}
-Nbit4_10 plate4_10 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_11 fall_gate plate4_11 {0.5f*cap_scale}
-Nbit4_11 plate4_11 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_12 fall_gate plate4_12 {0.5f*cap_scale}
-Nbit4_12 plate4_12 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_13 fall_gate plate4_13 {0.5f*cap_scale}
-Nbit4_13 plate4_13 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_14 fall_gate plate4_14 {0.5f*cap_scale}
-Nbit4_14 plate4_14 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-Cbit4_15 fall_gate plate4_15 {0.5f*cap_scale}
-Nbit4_15 plate4_15 duty4_inverted vss vss nmos_lvt l=21n nfin=1
-
-* Switch bit 3's 8 units
-Cbit3_0 fall_gate plate3_0 {0.5f*cap_scale}
-Nbit3_0 plate3_0 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_1 fall_gate plate3_1 {0.5f*cap_scale}
-Nbit3_1 plate3_1 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_2 fall_gate plate3_2 {0.5f*cap_scale}
-Nbit3_2 plate3_2 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_3 fall_gate plate3_3 {0.5f*cap_scale}
-Nbit3_3 plate3_3 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_4 fall_gate plate3_4 {0.5f*cap_scale}
-Nbit3_4 plate3_4 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_5 fall_gate plate3_5 {0.5f*cap_scale}
-Nbit3_5 plate3_5 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_6 fall_gate plate3_6 {0.5f*cap_scale}
-Nbit3_6 plate3_6 duty3 vss vss nmos_lvt l=21n nfin=1
-Cbit3_7 fall_gate plate3_7 {0.5f*cap_scale}
-Nbit3_7 plate3_7 duty3 vss vss nmos_lvt l=21n nfin=1
-
-* Switch bit 2's 4 units
-Cbit2_0 fall_gate plate2_0 {0.5f*cap_scale}
-Nbit2_0 plate2_0 duty2 vss vss nmos_lvt l=21n nfin=1
-Cbit2_1 fall_gate plate2_1 {0.5f*cap_scale}
-Nbit2_1 plate2_1 duty2 vss vss nmos_lvt l=21n nfin=1
-Cbit2_2 fall_gate plate2_2 {0.5f*cap_scale}
-Nbit2_2 plate2_2 duty2 vss vss nmos_lvt l=21n nfin=1
-Cbit2_3 fall_gate plate2_3 {0.5f*cap_scale}
-Nbit2_3 plate2_3 duty2 vss vss nmos_lvt l=21n nfin=1
-
-* Switch bit 1's 2 units
-Cbit1_0 fall_gate plate1_0 {0.5f*cap_scale}
-Nbit1_0 plate1_0 duty1 vss vss nmos_lvt l=21n nfin=1
-Cbit1_1 fall_gate plate1_1 {0.5f*cap_scale}
-Nbit1_1 plate1_1 duty1 vss vss nmos_lvt l=21n nfin=1
-
-* Switch bit 0's unit
-Cbit0_0 fall_gate plate0_0 {0.5f*cap_scale}
-Nbit0_0 plate0_0 duty0 vss vss nmos_lvt l=21n nfin=1
+* Load the predriver with 16 + code units
+* A unit is 16 fins of pmos gate on fall_gate. With its plate at vdd its channel is inverted while fall_gate rises
+* toward the output's threshold, and with its plate at 0 it is off, so only its overlap remains. Gate capacitance
+* does not take the passives' spread, and it is larger at ff, where the predriver is stronger, so the step stays
+* within 0.41 to 0.47 ps over the corners. Ideal capacitors through the same resistor gave 0.17 ps at ff and
+* 0.49 ps at ss, since the resistor and the capacitors both take the corner's spread.
+Nunit4 plate4 fall_gate plate4 vdd pmos_lvt l=21n nfin=1 m=256 $ 16 units of 16 one-fin copies
+Nunit3 plate3 fall_gate plate3 vdd pmos_lvt l=21n nfin=1 m=128 $ 8 units
+Nunit2 plate2 fall_gate plate2 vdd pmos_lvt l=21n nfin=1 m=64 $ 4 units
+Nunit1 plate1 fall_gate plate1 vdd pmos_lvt l=21n nfin=1 m=32 $ 2 units
+Nunit0 plate0 fall_gate plate0 vdd pmos_lvt l=21n nfin=1 m=16 $ 1 unit
 
 * Add the wire loads
 Cwire_middle middle vss {cwire}
 Cwire_second second vss {cwire}
 Cwire_rise_drive rise_drive vss {cwire}
-Cwire_fall_drive fall_drive vss {cwire}
 Cwire_rise_gate rise_gate vss {cwire}
+Cwire_fall_drive fall_drive vss {cwire}
 Cwire_fall_gate fall_gate vss {cwire}
-Cwire_duty4_inverted duty4_inverted vss {cwire}
-Cwire_plate4_0 plate4_0 vss {cwire}
-Cwire_plate4_1 plate4_1 vss {cwire}
-Cwire_plate4_2 plate4_2 vss {cwire}
-Cwire_plate4_3 plate4_3 vss {cwire}
-Cwire_plate4_4 plate4_4 vss {cwire}
-Cwire_plate4_5 plate4_5 vss {cwire}
-Cwire_plate4_6 plate4_6 vss {cwire}
-Cwire_plate4_7 plate4_7 vss {cwire}
-Cwire_plate4_8 plate4_8 vss {cwire}
-Cwire_plate4_9 plate4_9 vss {cwire}
-Cwire_plate4_10 plate4_10 vss {cwire}
-Cwire_plate4_11 plate4_11 vss {cwire}
-Cwire_plate4_12 plate4_12 vss {cwire}
-Cwire_plate4_13 plate4_13 vss {cwire}
-Cwire_plate4_14 plate4_14 vss {cwire}
-Cwire_plate4_15 plate4_15 vss {cwire}
-Cwire_plate3_0 plate3_0 vss {cwire}
-Cwire_plate3_1 plate3_1 vss {cwire}
-Cwire_plate3_2 plate3_2 vss {cwire}
-Cwire_plate3_3 plate3_3 vss {cwire}
-Cwire_plate3_4 plate3_4 vss {cwire}
-Cwire_plate3_5 plate3_5 vss {cwire}
-Cwire_plate3_6 plate3_6 vss {cwire}
-Cwire_plate3_7 plate3_7 vss {cwire}
-Cwire_plate2_0 plate2_0 vss {cwire}
-Cwire_plate2_1 plate2_1 vss {cwire}
-Cwire_plate2_2 plate2_2 vss {cwire}
-Cwire_plate2_3 plate2_3 vss {cwire}
-Cwire_plate1_0 plate1_0 vss {cwire}
-Cwire_plate1_1 plate1_1 vss {cwire}
-Cwire_plate0_0 plate0_0 vss {cwire}
+Cwire_duty3_inverted duty3_inverted vss {cwire}
+Cwire_duty2_inverted duty2_inverted vss {cwire}
+Cwire_duty1_inverted duty1_inverted vss {cwire}
+Cwire_duty0_inverted duty0_inverted vss {cwire}
+Cwire_plate4 plate4 vss {cwire}
+Cwire_plate3 plate3 vss {cwire}
+Cwire_plate2 plate2 vss {cwire}
+Cwire_plate1 plate1 vss {cwire}
+Cwire_plate0 plate0 vss {cwire}
 .ends clkbuf

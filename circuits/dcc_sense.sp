@@ -11,8 +11,11 @@ Cmean mean vss {0.5p*cap_scale} $ 0.5 pF: tau 50 ns, about 1 mV of ripple peak t
 * depends on the last decision, a hysteresis of about 0.5 mV either side of the trip point. The divider stays
 * on with en low, since a switch in each leg would add its resistance as an offset and half would settle over
 * 50 ns at every enable, to save 1.2 uW.
-Rtop vdd half {200k*res_scale} $ 200 kOhm a leg: 100 kOhm seen from half, as the mean's resistor
-Rbottom half vss {200k*res_scale} $ as the top leg
+* Set half 0.25% of vdd below vdd/2, since the clock's fall is slower than its rise and its mean at 50% duty
+* lies about 1.8 mV below vdd/2 (no offsets, tt). With half at vdd/2 the duties after correction sat 0.2 to 0.4%
+* above 50%.
+Rtop vdd half {201k*res_scale} $ 201 kOhm: with the bottom leg, half at 0.4975 of vdd and 100 kOhm seen from half, as the mean's resistor
+Rbottom half vss {199k*res_scale} $ 199 kOhm, as the top leg
 Chalf half vss {0.5p*cap_scale} $ as the mean's capacitor
 
 * Gate the reference with en
