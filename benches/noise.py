@@ -741,7 +741,9 @@ def chain_stages(netlist, cell, branch=None):
     text = subcircuit(Path(netlist).read_text(), cell)
     ports = re.match(r"(?i)\.subckt\s+\S+\s+(\S+)\s+(\S+)", text)
     node, output, stages = ports.group(1).lower(), ports.group(2).lower(), []
+    # Skip gate capacitors, whose drain and source are one node
     devices = [line.split() for line in text.splitlines() if line[:1] in "Nn" and len(line.split()) >= 6]
+    devices = [words for words in devices if words[1].lower() != words[3].lower()]
     resistors = [[word.lower() for word in line.split()[1:3]] for line in text.splitlines() if line[:1].lower() == "r"]
     while node != output:
         driven = [words for words in devices if words[2].lower() == node]

@@ -304,6 +304,19 @@ def test_chain_stages_reach_a_predriver_through_its_resistor(tmp_path):
     assert down[1][1] == ["nfall_down", "nfall_up"]
 
 
+def test_chain_stages_pass_over_gate_capacitors(tmp_path):
+    print("buffer chain: devices whose drain and source are one node load a stage and are not one")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SPLIT_BUFFER.replace("Cunit fall_gate plate 1f",
+                                            "Nunit plate fall_gate plate vdd pmos_lvt l=21n nfin=1 m=16\n"
+                                            "Nfixed vss rise_gate vss vss nmos_lvt l=21n nfin=1 m=30"))
+    up = noise.chain_stages(netlist, "split", "up")
+    down = noise.chain_stages(netlist, "split", "down")
+    assert [node for node, _ in up] == ["middle", "rise_gate", "out"]
+    assert [node for node, _ in down] == ["middle", "fall_gate", "out"]
+    assert "nfixed" not in up[1][1] and "nunit" not in down[1][1]
+
+
 def test_chain_stages_refuse_a_fork_with_no_single_predriver(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SPLIT_BUFFER.replace("Nlast_up out rise_gate", "Nlast_up out code"))
