@@ -262,6 +262,7 @@ def fit_filter(frequencies, z11, z21, z22):
 # Running ngspice
 
 TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|aborted|Timestep too small|singular matrix|failed!")
+OPERATING_POINT_FAILED = re.compile(r"^\s*Error: (Transient op failed|The operating point could not be simulated)")
 
 
 def simulate(folder, name, deck, points=False):
@@ -295,8 +296,11 @@ def simulate(folder, name, deck, points=False):
         cause = trouble[0].strip() if trouble else f"exit code {done.returncode}"
 
         # Name a stall as the cause where only singular-matrix warnings came before it, so the run is tried again
+        # An operating point that gmin and source stepping could not find ends in the same stall at the initial
+        # timepoint, and a tighter try or KLU can find it: seed 9 at ff did so with the clock buffers' gate units.
         stalls = [index for index, line in enumerate(trouble) if "Timestep too small" in line]
-        if stalls and all(measure.SINGULAR_WARNING.search(line) for line in trouble[:stalls[0]]):
+        if stalls and all(measure.SINGULAR_WARNING.search(line) or OPERATING_POINT_FAILED.search(line)
+                          for line in trouble[:stalls[0]]):
             cause = trouble[stalls[0]].strip()
         text = f"ngspice failed on {name}: {cause[:200]} (log {folder / name}.log)"
         if "Timestep too small" in cause:

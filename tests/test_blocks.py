@@ -351,6 +351,36 @@ def test_a_stall_after_a_stepping_warning_is_a_stall(tmp_path, monkeypatch):
     assert raised.value.moment == pytest.approx(2.24819e-9)
 
 
+OPERATING_POINT_STALL = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xoscillator.xclock90.nunit0#t
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "band0"
+run simulation(s) aborted
+Error: no such vector v(ck0)"""
+
+
+def test_an_operating_point_that_stepping_missed_is_a_stall(tmp_path, monkeypatch):
+    print("simulate: gmin and source stepping fail, and the transient stalls at its initial timepoint")
+    fake_ngspice(tmp_path, monkeypatch, OPERATING_POINT_STALL, 0)
+    with pytest.raises(blocks.StalledStep) as raised:
+        blocks.simulate(tmp_path, "seed", "* deck\n.end\n")
+    assert math.isnan(raised.value.moment)
+
+
+def test_an_operating_point_stall_after_another_error_is_no_stall(tmp_path, monkeypatch):
+    print("simulate: an error that is not the operating point's, then the same stall")
+    fake_ngspice(tmp_path, monkeypatch, OPERATING_POINT_STALL.replace("Error: Transient op failed", "Error: unknown model"), 0)
+    with pytest.raises(blocks.BlockError) as raised:
+        blocks.simulate(tmp_path, "seed", "* deck\n.end\n")
+    assert not isinstance(raised.value, blocks.StalledStep)
+
+
 def test_a_stall_after_an_error_is_no_stall(tmp_path, monkeypatch):
     print("simulate: an error line, then a stall")
     fake_ngspice(tmp_path, monkeypatch, STALL_AFTER_WARNING.replace("Warning: singular matrix", "Error: singular matrix"), 0)
