@@ -151,8 +151,5 @@ flow-record: venv
 # Run the quadrature bench's duty runs at 3.2 GHz (N_int 12, A 819) at tt, ss and ff, outside CI, about 31 CPU-minutes
 .PHONY: duty-3g2
 duty-3g2: venv
-	@status=0; for corner in tt ss ff; do \
-		echo "make: duty runs at 3.2 GHz, corner $$corner"; \
-		QUADRATURE_TARGET="12 819" signoff sim signoff/alcmash.toml quadrature --corner $$corner --out build/duty_3g2/$$corner || status=1; \
-	done; \
-	exit $$status
+	@echo "make: duty runs at 3.2 GHz at tt, ss and ff, one corner a core"
+	QUADRATURE_TARGET="12 819" signoff sim signoff/alcmash.toml quadrature --corner tt,ss,ff -j 3 --out build/duty_3g2

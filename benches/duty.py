@@ -341,12 +341,14 @@ def read_seed(path, seed, plan, vdd, settled):
             raise SenseError(f"{where}: {error}") from None
 
         # Judge the last decisions of each level, each taken where the filter has reached the level
+        # The levels lie about vdd/2, and the sense's half sits a little below it, so the mean is judged against vdd/2.
         count = 0
+        above = columns[f"mean{label}"] - vdd / 2
         for level, reads in plan.levels:
             reads = np.asarray(reads)
-            early = np.abs(difference[reads - 1] - level * STEP_V) > SETTLED_V
+            early = np.abs(above[reads - 1] - level * STEP_V) > SETTLED_V
             if np.any(early):
-                raise SenseError(f"{where}: v(mean) - v(half) reads {difference[reads - 1][early][0] * 1e3:+.3f} mV "
+                raise SenseError(f"{where}: v(mean) - vdd/2 reads {above[reads - 1][early][0] * 1e3:+.3f} mV "
                                  f"where the level is {level * STEP_V * 1e3:+.0f} mV, so the filter has not settled")
             count += wrong_reading(sign_levels(signs[reads], vdd), level > 0)
         wrong.append(count)

@@ -53,8 +53,10 @@ TUNE_TRIES = 3
 # failed the no-offset run at ss and -40 C instead, and stalled more runs at ff, so it is a try of its own.
 # At ss seed 16's operating point failed on ngspice's own solver at both tolerances, and KLU found it.
 TRIES = ("", ".option rshunt=1e12", blocks.TIGHT_OPTIONS, blocks.TIGHT_OPTIONS + " klu")
-# Take the code's slope from this seed
+# Take the code's slope from this seed, at a 1 ps largest step
+# At 5 ps the slope runs read the step 5% low at ss and a rising-edge move of 0.8 ps at ff that 1 ps does not show.
 SLOPE_SEED = 1
+SLOPE_STEP = 1e-12
 # Ramp each sense's input from its operating point for the trip point, with no held level first
 SENSE_LEVELS = ()
 INSTANCES = ("xbias vdd vss en pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 nbias pbias icp_ref vpreset bias",
@@ -367,8 +369,10 @@ def slope_runs(corner, point):
     (s), and the mean voltage's move a code (V), the mean of the four phases'.
     """
     band, vctrl = point
-    low = measure_case(corner, band, vctrl, "slope_low", seed=SLOPE_SEED, codes=(duty.CODE_LEAST,) * len(measure.PHASES))
-    high = measure_case(corner, band, vctrl, "slope_high", seed=SLOPE_SEED, codes=(duty.CODE_MOST,) * len(measure.PHASES))
+    low = measure_case(corner, band, vctrl, "slope_low", seed=SLOPE_SEED, step=SLOPE_STEP,
+                       codes=(duty.CODE_LEAST,) * len(measure.PHASES))
+    high = measure_case(corner, band, vctrl, "slope_high", seed=SLOPE_SEED, step=SLOPE_STEP,
+                        codes=(duty.CODE_MOST,) * len(measure.PHASES))
     span = duty.CODE_MOST - duty.CODE_LEAST
     falls = measure.edge_shifts(low.falling, high.falling, low.period)
     rises = measure.edge_shifts(low.rising, high.rising, low.period)

@@ -15,7 +15,7 @@ LEVELS = (-1, 1, -1)
 TAU = 50e-9
 
 
-def reads(offset, swapped=False, tau=TAU, planned=TAU, levels=LEVELS, kick=0.0, ramp=True):
+def reads(offset, swapped=False, tau=TAU, planned=TAU, levels=LEVELS, kick=0.0, ramp=True, half=0.0):
     """A sense's reads as the deck writes them, from a filter of time constant tau driven by the input planned for
     one of time constant planned: the input, a sign decided on each read's difference, mean and half."""
     plan = duty.schedule(levels, planned, ramp)
@@ -30,7 +30,7 @@ def reads(offset, swapped=False, tau=TAU, planned=TAU, levels=LEVELS, kick=0.0, 
         mean[k] = level[k] + (mean[k - 1] - level[k]) * decay
     moments = np.array([duty.edge(j) - duty.READ_BEFORE for j in range(plan.last + 1)])
     inputs, means = np.interp(moments, fine, level), np.interp(moments, fine, mean) + kick
-    halves = np.full_like(moments, VDD / 2)
+    halves = np.full_like(moments, VDD / 2 + half)
     above = (means - halves > offset) != swapped
     signs = np.concatenate([[0.0], np.where(above[:-1], VDD, 0.0)])
     return moments, inputs, signs, means, halves
@@ -54,6 +54,16 @@ def test_known_offsets(tmp_path):
     # The ramp moves 0.5 mV a read, so a trip lies within 0.25 mV of the offset
     assert np.array(found.offsets) * 1e3 == pytest.approx(np.array(offsets) * 1e3, abs=0.26)
     assert np.array(found.trips) * 1e3 == pytest.approx((VDD / 2 + np.array(found.offsets) - 0.4e-3) * 1e3, abs=1e-6)
+
+
+def test_levels_judged_about_vdd_half_below_it(tmp_path):
+    print("duty: a half 3 mV below vdd/2, the levels held about vdd/2, and a filter that has not reached them")
+    plan = duty.schedule(LEVELS, TAU, ramp=False)
+    write_seed(tmp_path / "low_half.data", [reads(0.0, ramp=False, half=-3e-3) for _ in range(4)])
+    assert duty.read_seed(tmp_path / "low_half.data", 5, plan, VDD, None).wrong == (0, 0, 0, 0)
+    write_seed(tmp_path / "slow.data", [reads(0.0, ramp=False, tau=4 * TAU, half=-3e-3) for _ in range(4)])
+    with pytest.raises(duty.SenseError, match="vdd/2 reads .* so the filter has not settled"):
+        duty.read_seed(tmp_path / "slow.data", 5, plan, VDD, None)
 
 
 def test_levels_alone_and_ramp_alone(tmp_path):
