@@ -341,14 +341,16 @@ def read_seed(path, seed, plan, vdd, settled):
             raise SenseError(f"{where}: {error}") from None
 
         # Judge the last decisions of each level, each taken where the filter has reached the level
-        # The levels lie about vdd/2, and the sense's half sits a little below it, so the mean is judged against vdd/2.
+        # The levels lie about vdd/2 and the sense's half sits a little below it, so each level is judged against
+        # vdd/2 through the half's own offset, read before the first reference edge. The comparator's kicks move
+        # the mean and the half together, so only their difference is read after it.
         count = 0
-        above = columns[f"mean{label}"] - vdd / 2
+        above = difference + (columns[f"half{label}"][0] - vdd / 2)
         for level, reads in plan.levels:
             reads = np.asarray(reads)
             early = np.abs(above[reads - 1] - level * STEP_V) > SETTLED_V
             if np.any(early):
-                raise SenseError(f"{where}: v(mean) - vdd/2 reads {above[reads - 1][early][0] * 1e3:+.3f} mV "
+                raise SenseError(f"{where}: the mean lies {above[reads - 1][early][0] * 1e3:+.3f} mV from vdd/2 "
                                  f"where the level is {level * STEP_V * 1e3:+.0f} mV, so the filter has not settled")
             count += wrong_reading(sign_levels(signs[reads], vdd), level > 0)
         wrong.append(count)

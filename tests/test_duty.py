@@ -61,8 +61,18 @@ def test_levels_judged_about_vdd_half_below_it(tmp_path):
     plan = duty.schedule(LEVELS, TAU, ramp=False)
     write_seed(tmp_path / "low_half.data", [reads(0.0, ramp=False, half=-3e-3) for _ in range(4)])
     assert duty.read_seed(tmp_path / "low_half.data", 5, plan, VDD, None).wrong == (0, 0, 0, 0)
+
+    # Kick the mean and the half up 12 mV together after the first edge, as the comparator does
+    kicked = []
+    for moments, inputs, signs, means, halves in (reads(0.0, ramp=False, half=-3e-3) for _ in range(4)):
+        means, halves = means.copy(), halves.copy()
+        means[1:] += 12e-3
+        halves[1:] += 12e-3
+        kicked.append((moments, inputs, signs, means, halves))
+    write_seed(tmp_path / "kicked.data", kicked)
+    assert duty.read_seed(tmp_path / "kicked.data", 5, plan, VDD, None).wrong == (0, 0, 0, 0)
     write_seed(tmp_path / "slow.data", [reads(0.0, ramp=False, tau=4 * TAU, half=-3e-3) for _ in range(4)])
-    with pytest.raises(duty.SenseError, match="vdd/2 reads .* so the filter has not settled"):
+    with pytest.raises(duty.SenseError, match="from vdd/2 .* so the filter has not settled"):
         duty.read_seed(tmp_path / "slow.data", 5, plan, VDD, None)
 
 
