@@ -17,7 +17,7 @@ Nsecond_up second middle vdd vdd pmos_lvt l=21n nfin=1 m=24 $ 24 one-fin copies,
 * near 50% duty. The pull-up turns the output's pull-up off at once.
 Nrise_down rise_drive second vss vss nmos_lvt l=21n nfin=1 m=32 $ 32 one-fin copies: a switch far stronger than the resistor, so the resistor sets the delay and the device's offset barely moves it
 Rrise rise_drive rise_gate {0.54k*res_scale} $ 0.54 kOhm, as the pull-down's predriver
-Nfixed vss rise_gate vss vss nmos_lvt l=21n nfin=1 m=300 $ 300 one-fin gate copies: code 0 near 50% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets)
+Nfixed vss rise_gate vss vss nmos_lvt l=21n nfin=1 m=300 $ 300 one-fin gate copies, whose threshold offset moves the rising edge, so 15 copies of 20 fins spread the spacings more: code 0 near 50% duty at tt, ss and ff (oscillator at 4.8 GHz, no offsets)
 Nrise_up rise_gate second vdd vdd pmos_lvt l=21n nfin=1 m=16 $ 16 one-fin copies: empties the fixed capacitor ahead of the output's fall
 
 * Predrive the output's pull-down
@@ -61,11 +61,11 @@ Nplate0_up plate0 duty0_inverted vdd vdd pmos_lvt l=21n nfin=1 m=2 $ as the pull
 * does not take the passives' spread, and it is larger at ff, where the predriver is stronger, so the step stays
 * within 0.41 to 0.47 ps over the corners. Ideal capacitors through the same resistor gave 0.17 ps at ff and
 * 0.49 ps at ss, since the resistor and the capacitors both take the corner's spread.
-Nunit4 plate4 fall_gate plate4 vdd pmos_lvt l=21n nfin=1 m=256 $ 16 units of 16 one-fin copies
-Nunit3 plate3 fall_gate plate3 vdd pmos_lvt l=21n nfin=1 m=128 $ 8 units
-Nunit2 plate2 fall_gate plate2 vdd pmos_lvt l=21n nfin=1 m=64 $ 4 units
-Nunit1 plate1 fall_gate plate1 vdd pmos_lvt l=21n nfin=1 m=32 $ 2 units
-Nunit0 plate0 fall_gate plate0 vdd pmos_lvt l=21n nfin=1 m=16 $ 1 unit
+Nunit4 plate4 fall_gate plate4 vdd pmos_lvt l=21n nfin=16 m=16 $ 16 units of 16 fins
+Nunit3 plate3 fall_gate plate3 vdd pmos_lvt l=21n nfin=16 m=8 $ 8 units
+Nunit2 plate2 fall_gate plate2 vdd pmos_lvt l=21n nfin=16 m=4 $ 4 units
+Nunit1 plate1 fall_gate plate1 vdd pmos_lvt l=21n nfin=16 m=2 $ 2 units
+Nunit0 plate0 fall_gate plate0 vdd pmos_lvt l=21n nfin=16 m=1 $ 1 unit
 
 * Add the wire loads
 Cwire_middle middle vss {cwire}
