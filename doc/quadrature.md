@@ -180,11 +180,11 @@ An earlier try with a first stage of 16 fingers of 2 fins (32 fins) lowered the 
 
 ## Duty runs
 
-The quadrature bench also runs the duty-cycle corrector's checks. It prints `duty_error_pct`, `rising_edge_shift_ps`, `duty_step_ps` and `codes_at_end`, which the own rows `duty_error` (1%), `rising_edge_shift` (0.3 ps), `duty_step` (0.5 ps) and `duty_codes_at_end` (0) hold at every corner. `error_ps` stays the spacing at code 0, before any correction. The sense's own sign check is a bench of its own, `dcc_sense` (`benches/dcc_sense.py`), whose row `sense_sign_errors` (0) the planted fault `fault_dcc_sign` must fail. Every figure in this section is from the schematic, from `signoff sim` of the two benches on commit e69eece (the devices of the clock buffer and the sense as committed in 5c3b743), and each table names its run.
+The quadrature bench also runs the duty-cycle corrector's checks. It prints `duty_error_pct`, `rising_edge_shift_ps`, `duty_step_ps` and `codes_at_end`, which the own rows `duty_error` (1%), `rising_edge_shift` (0.3 ps), `duty_step` (0.5 ps) and `duty_codes_at_end` (0) hold at every corner. `error_ps` stays the spacing at code 0, before any correction. The sense's own sign check is a bench of its own, `dcc_sense` (`benches/dcc_sense.py`), whose row `sense_sign_errors` (0) the planted fault `fault_dcc_sign` must fail. Every figure in this section is from the schematic, from `signoff sim` of the two benches, and each table names its run.
 
 ### The corrector
 
-Each clock buffer (`circuits/clkbuf.sp`) takes a signed five-bit duty code from -15 to +15. Raising the code delays the output's falling edge alone, so it raises the duty, the share of the period that the clock is above vdd/2. Each phase has a sense (`circuits/dcc_sense.sp`): an RC filter of about 50 ns takes the clock's mean, and a clocked comparator compares it with vdd/2 from a divider on each rising edge of the buffered reference. The logic (`rtl/dcc_trim.sv`) searches each phase's code by successive approximation from the sense's sign, and `model.calibration.duty_search` emulates it exactly.
+Each clock buffer (`circuits/clkbuf.sp`) takes a signed five-bit duty code from -15 to +15. Raising the code delays the output's falling edge alone, so it raises the duty, the share of the period that the clock is above vdd/2. The output's pull-down has a predriver of its own, which charges 16 + code units of pmos gate through a resistor. A unit's plate is driven to vdd, where its channel is inverted while the predriver's node rises, or to 0, where only its overlap remains. Gate capacitance takes no passive spread and is larger at ff, where the predriver is stronger, so the step holds within 0.44 to 0.47 ps over the corners, where ideal capacitors through the same resistor gave 0.17 ps at ff and 0.49 ps at ss (`doc/failures/clkbuf-duty-span.md`). The sense's half sits 0.25% of vdd below vdd/2, since the clock's slower fall puts its mean about 1.8 mV below vdd/2 at 50% duty. Each phase has a sense (`circuits/dcc_sense.sp`): an RC filter of about 50 ns takes the clock's mean, and a clocked comparator compares it with vdd/2 from a divider on each rising edge of the buffered reference. The logic (`rtl/dcc_trim.sv`) searches each phase's code by successive approximation from the sense's sign, and `model.calibration.duty_search` emulates it exactly.
 
 ### What the bench runs
 
@@ -227,59 +227,33 @@ Each level is reached by driving the input past it and checked, not waited for, 
 
 ### Results
 
-Each corner ran once in `signoff sim signoff/alcmash.toml quadrature --corner C` and `signoff sim signoff/alcmash.toml dcc_sense --corner C` on e69eece (schematic, 16 seeds, 4.80005 GHz).
+Each corner ran once in `signoff sim signoff/alcmash.toml quadrature --corner C` on the tree of 6df27b8 with the clock buffer of 44bc077, and `signoff sim signoff/alcmash.toml dcc_sense --corner C` on 4416d12 (schematic, 16 seeds, 4.80005 GHz). Every row is met at every corner.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| duty_before_pct (code 0) | 2.576 (seed 13, ck0) | 2.918 (seed 13, ck0) | 2.455 (seed 4, ck90) | |
-| duty_error_pct (after correction) | 0.735 (seed 12, ck0) | 1.004 (seed 12, ck0) | 1.516 (seed 4, ck90) | at most 1 |
-| duty_step_ps | 0.310 | 0.492 | 0.168 | at most 0.5 |
-| rising_edge_shift_ps | 0.031 | 0.041 | 0.815 | at most 0.3 |
-| codes_at_end | 3 | 1 | 11 | 0 |
-| mean_slope_uv (a code) | 988 | 1465 | 607 | |
-| sense_offset_sigma_mv | 1.404 | 1.679 | 1.279 | |
-| sense_offset_worst_mv | 3.593 | 4.116 | 3.374 | |
-| sense_settled_mv | +0.006 | +0.003 | -0.002 | |
+| duty_before_pct (code 0) | 2.498 (seed 4, ck90) | 2.238 (seed 13, ck0) | 2.413 (seed 13, ck0) | |
+| duty_error_pct (after correction) | 0.567 (seed 13, ck270) | 0.772 (seed 12, ck0) | 0.625 (seed 12, ck90) | at most 1 |
+| duty_step_ps | 0.445 | 0.465 | 0.442 | at most 0.5 |
+| rising_edge_shift_ps | 0.055 | 0.047 | 0.054 | at most 0.3 |
+| codes_at_end | 0 | 0 | 0 | 0 |
+| no-offset duty at code 0 (%) | 50.45 | 50.39 | 50.32 | |
+| mean_slope_uv (a code) | 1421 | 1389 | 1484 | |
+| sense_offset_sigma_mv | 1.368 | 1.706 | 1.264 | |
+| sense_offset_worst_mv | 3.528 | 3.797 | 3.474 | |
 | sign_errors (sense bench) | 0 of 192 | 0 of 192 | 0 of 192 | 0 |
-| error_ps (code 0) | 3.472 (seed 14) | 3.562 (seed 14) | 3.024 (seed 14) | at most 4 |
-| spacing_sigma_ps | 1.259 | 1.365 | 1.121 | |
-| error_corrected_ps | 3.428 | 3.548 | 3.019 | |
-| calibrated band and vctrl | 14, 0.3221 V | 15, 0.4061 V | 10, 0.3535 V | |
+| error_ps (code 0) | 3.613 | 3.630 | 3.126 | at most 4 |
+| spacing_sigma_ps | 1.317 | 1.384 | 1.149 | |
+| error_corrected_ps | 3.596 | 3.617 | 3.110 | |
+| calibrated band and vctrl | 14, 0.3221 V | 15, 0.4061 V | 10, 0.3532 V | |
+| CPU (seconds): code-0, slope, sense, kept-code, whole bench | 138, 30, 268, 82, 518 | 143, 26, 246, 79, 494 | 251, 28, 324, 90, 693 | |
 
-`duty_step` and `sense_sign_errors` are met at every corner, `rising_edge_shift` at tt and ss, and `duty_error` at tt. Three rows miss:
+The code's span, ±15 steps of 0.44 to 0.47 ps, is ±3.2 to ±3.4% of the 4.8 GHz period at every corner, against a worst duty of 2.5% before correction, and no kept code reaches an end. The slope runs use a 1 ps largest step, since at 5 ps they read the step about 5% low at ss and a rising-edge move of 0.8 ps at ff that 1 ps does not show.
 
-- `duty_codes_at_end` at every corner. The code's span is ±15 steps of 0.310 ps at tt, ±2.2% of duty, and seed 13 runs 2.6% low at tt and 2.9% at ss before correction, so its codes reach +15. The step falls to 0.168 ps at ff, ±1.2% of duty, and 11 codes end at ±15 there, in seeds 2, 3, 4, 9, 13, 14 and 16.
-- `duty_error` at ff, 1.516%, where seed 4's ck90 (52.46% before) keeps code -15 and ends at 51.52%, and at ss, 1.004%, by 0.004.
-- `rising_edge_shift` at ff, 0.815 ps, where the rising edges move -0.42 to -0.82 ps over the code, against 0.04 ps at tt and ss.
+The duty buffer's extra stages raised quadrature_error from 3.36, 3.32 and 2.99 ps before the duty code to 3.61, 3.63 and 3.13 ps at tt, ss and ff. With the fixed gate load on the pull-up's predriver drawn as 15 copies of 20 fins, in place of 300 one-fin copies, its threshold offset moved the rising edges and the error was 3.80 ps at tt and ss, so the load is drawn as one-fin copies. The code units are 16-fin copies, since as one-fin copies the operating point of seed 9 at ff failed in gmin and source stepping.
 
-The step is 0.168, 0.310 and 0.492 ps at ff, tt and ss, a ratio of 2.9 across the corners, so a step that gave the span to cover the duty error at ff would exceed the step's limit at ss. The codes at the ends and the duty error at ff come from that spread and the span, which are the clock buffer's. Why the rising edges move at ff and not at tt or ss was not studied.
+#### The first duty buffer
 
-The duties after correction sit above 50%: their mean over the 64 phases is 50.21% at tt and ff and 50.43% at ss. The sense sets the clock's mean voltage at vdd/2, and in the no-offset run at tt a duty of 50.16% at vdd/2 came with a mean 0.77 mV below vdd/2 (its waveform read again with the bench's measurement), so the clock's rising and falling edges are not alike and a mean at vdd/2 is a duty about 0.27% above 50%. The sense's offset sigma, 1.28 to 1.68 mV, is above the plan's 1.05 mV (0.15% of duty), and the trip offsets read in steps of the ramp's 0.5 mV. The search keeps the highest code below the trip, so the step adds up to one code's duty, 0.14% at tt, below the trip.
-
-Seed 13's four phases run 1.4 to 2.9% low at every corner, and seed 4's ck90 and seed 14's ck90 and ck270 1.4 to 2.5% high. The spacings at the kept codes lie within 0.08 ps of those at code 0 at tt and 0.04 ps at ss, as the rising edges' small move gives. At ff they moved by up to 2.2 ps in seeds 4, 9 and 12, whose code-0 runs went through on the 1 TΩ try and whose kept-code runs on the first, and not with the codes (`doc/failures/quadrature-ff-shunt-spacing.md`).
-
-#### Seeds at tt
-
-Kept codes and duties of ck0, ck90, ck180 and ck270 (quadrature bench at tt on e69eece, schematic).
-
-| Seed | Codes | Duty at code 0 (%) | Duty at the kept codes (%) |
-|---|---|---|---|
-| 1 | +0 +8 +1 +8 | 50.359 48.600 49.894 49.026 | 50.359 49.692 50.046 50.214 |
-| 2 | +8 −2 +13 −1 | 49.299 50.655 48.700 50.128 | 50.403 50.355 50.513 49.972 |
-| 3 | +4 +1 −3 +12 | 49.946 49.955 50.895 48.799 | 50.507 50.102 50.421 50.430 |
-| 4 | +7 −15 +0 −6 | 49.164 52.205 50.256 51.367 | 50.161 50.170 50.256 50.504 |
-| 5 | −5 −2 −3 +4 | 50.931 50.201 50.770 49.740 | 50.235 49.905 50.318 50.291 |
-| 6 | −3 −3 −4 +2 | 50.493 50.233 50.767 49.938 | 50.037 49.773 50.172 50.228 |
-| 7 | +0 +1 +5 +10 | 50.317 50.118 49.465 49.009 | 50.317 50.259 50.146 50.345 |
-| 8 | +1 +2 +1 −1 | 49.717 50.279 50.039 50.469 | 49.854 50.566 50.177 50.311 |
-| 9 | −3 −4 −4 −11 | 50.504 50.910 50.896 51.645 | 50.058 50.309 50.296 50.093 |
-| 10 | +4 +1 +1 −4 | 49.669 50.199 49.976 50.725 | 50.222 50.337 50.113 50.119 |
-| 11 | +4 +6 +9 +5 | 49.337 49.221 49.215 49.356 | 49.904 50.018 50.505 50.036 |
-| 12 | +4 +6 −1 +5 | 50.162 49.544 50.355 49.666 | 50.735 50.372 50.195 50.356 |
-| 13 | +15 +13 +15 +12 | 47.424 48.385 47.790 48.088 | 49.513 50.182 49.918 49.711 |
-| 14 | +8 −14 +6 −13 | 49.373 52.125 49.300 52.175 | 50.540 50.125 50.164 50.371 |
-| 15 | −3 −3 −1 −5 | 50.603 50.880 50.559 51.027 | 50.145 50.448 50.403 50.322 |
-| 16 | −2 −1 −8 +4 | 50.646 50.634 51.408 49.525 | 50.344 50.465 50.219 50.079 |
+The first duty-coded buffer loaded the predriver with 31 units of 0.5 fF, each with its own switch, through a 0.54 kΩ resistor (e4514cc). On it the benches of e69eece gave a step of 0.310, 0.492 and 0.168 ps at tt, ss and ff, so the span was ±2.2% at tt and ±1.2% at ff, and the duty after correction missed at ss (1.004%) and ff (1.516%), with 3, 1 and 11 codes kept at an end. Seed 13's four phases ran 1.4 to 2.9% low at every corner. The duties after correction sat 0.2 to 0.4% above 50% there, because the clock's mean at 50% duty lies below vdd/2, which the sense's lowered half now takes out.
 
 ### The planted fault
 
@@ -300,181 +274,15 @@ Before the duty runs the quadrature bench took 2.3, 1.9 and 2.9 CPU-minutes. One
 
 ### 3.2 GHz
 
-`make duty-3g2` runs the quadrature bench at 3.2 GHz (N_int 12, A 819, 3.19995 GHz) at tt, ss and ff, one after the other, into `build/duty_3g2/`, outside CI. It sets the target through `QUADRATURE_TARGET="12 819"`, which the bench reads, and prints the same figures. Its one run, on 2394f46 with the benches of e69eece (schematic), took 588, 515 and 779 CPU seconds at tt, ss and ff, 31 CPU-minutes in all, and make exited with an error, because signoff sim reported rows that missed.
+`make duty-3g2` runs the quadrature bench at 3.2 GHz (N_int 12, A 819, 3.19995 GHz) at tt, ss and ff, one corner a core, into `build/duty_3g2/`, outside CI. It sets the target through `QUADRATURE_TARGET="12 819"`, which the bench reads, and prints the same figures. Its run on 6df27b8 (schematic, the clock buffer of 44bc077) took 574, 554 and 743 CPU seconds at tt, ss and ff, 31 CPU-minutes in all, and make exited with an error because signoff sim reported rows that missed. The duty after correction holds within 1% at every corner. Two codes a corner end at −15 or +15, since the step is the same in ps and so a third smaller in duty at 3.2 GHz, ±2.1% against a worst of 2.6% before correction. The quadrature error at 3.2 GHz, which no row holds, is 4.35, 5.06 and 3.95 ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty_before_pct (code 0) | 1.882 (seed 14, ck270) | 3.001 (seed 13, ck0) | 2.047 (seed 14, ck270) |
-| duty_error_pct (after correction) | 0.612 (seed 12, ck0) | 0.888 (seed 12, ck0) | 1.310 (seed 14, ck270) |
-| duty_step_ps | 0.309 | 0.491 | 0.176 |
-| rising_edge_shift_ps | 0.065 | 0.033 | 0.431 |
-| codes_at_end | 6 | 6 | 17 |
-| mean_slope_uv (a code) | 660 | 974 | 367 |
-| sense_offset_sigma_mv | 1.404 | 1.679 | 1.279 |
-| error_ps (code 0) | 4.257 (seed 14) | 4.988 (seed 4) | 3.746 (seed 14) |
-| error_corrected_ps | 4.209 | 5.024 | 3.913 |
-| calibrated band and vctrl | 7, 0.3744 V | 11, 0.3172 V | 0, 0.3547 V |
+| duty_before_pct (code 0) | 2.024 | 2.558 | 1.888 |
+| duty_error_pct (after correction) | 0.629 | 0.685 | 0.610 |
+| duty_step_ps | 0.445 | 0.466 | 0.441 |
+| rising_edge_shift_ps | 0.055 | 0.039 | 0.053 |
+| codes_at_end | 2 | 2 | 2 |
+| error_ps (code 0) | 4.346 | 5.065 | 3.946 |
 
-At 3.2 GHz a step of the same picoseconds is two thirds of the duty it is at 4.8 GHz, 0.099% at tt, so the code's span is ±1.5% of duty at tt, ±2.4% at ss and ±0.8% at ff. Codes end at ±15 at every corner, and the duty after correction misses 1% at ff, where the rising edges also move 0.43 ps over the code. `error_ps` exceeds 4 ps at tt and ss, but `quadrature_error` and the other rows hold at 4.8 GHz, so these figures are a record and hold no row. The sense runs are the same as at 4.8 GHz, since the senses do not see the clock's frequency, and gave the same offsets.
-
-## Other rows
-
-The redraw keeps each starving device's fins and current density, so the starving currents are unchanged: `tools/frequency_spread.py tt` gave 806.4 µA down and 786.0 µA up with no offsets on both the old and the new `circuits/ring_stage.sp` (schematic, its nominal run). The ring's slowdown therefore comes from the clock buffers' added gate load and the copies' own capacitance on the starved rails, which were not told apart. The model bench ran at tt and ss on this version (`signoff sim signoff/alcmash.toml model --corner X`, schematic block runs and the model; the jitter is an estimate from simulated sensitivities and device noise, made at tt only). The figures before are those of the clean-clone run of 5006c55.
-
-| Row | Limit | tt before | tt now | ss before | ss now |
-|---|---|---|---|---|---|
-| ring_temperature_flat | at most 1.10 (own) | 1.049 | 1.049 | 1.041 | 1.041 |
-| jitter_integer (ps rms) | at most 4 | 3.30 | 3.28 | | not estimated at ss |
-| jitter_fractional (ps rms) | at most 15 | 3.46 | 3.44 | | not estimated at ss |
-| bandwidth (MHz) | 3.5 to 7 | 5.41 | 5.38 | 6.00 | 5.88 |
-| bandwidth_code_low and bandwidth_code_high (MHz) | 3.5 to 7 (own) | 5.12, 5.70 | 5.09, 5.66 | 5.79, 6.21 | 5.66, 6.11 |
-| bandwidth_cold_to_hot and bandwidth_hot_to_cold (MHz) | 3.5 to 7 (own) | 5.07, 6.19 | 5.05, 6.14 | 5.21, 6.36 | 5.01, 6.22 |
-| fractional_spur (dBc) | at most −35 | −62.8 | −62.7 | −65.3 | −65.2 |
-
-Every model row is met at both corners. Of the jitter estimate at tt the ring gives 2.46 ps (1.97 ps through the starving rails, 1.47 ps from its own devices), R1 and R3 1.85 ps, the pump 1.13 ps and the detector paths and clock buffers 0.045 ps, against 2.48, 1.98, 1.49, 1.86, 1.13 and 0.05 ps before. At tt the calibration keeps band 11 at 4.0 GHz with Kvco/f 0.933 per volt and the lock point 0.16 mV below the kept tap's vpreset, and at ss band 14 with the lock point 1.27 mV above it. The model bench took 8.0 CPU-minutes at tt and 3.8 at ss.
-
-The loop bench ran once at tt on this version (`signoff sim signoff/alcmash.toml loop --corner tt`, schematic, with the oscillator and divider fitted for the settling run as the bench gives). Every row is met, and the lock point lies nearer the kept tap than before.
-
-| Row | Limit | tt before | tt now |
-|---|---|---|---|
-| preset_near_lock (mV) | −4 to 4 (own) | 1.87 | −0.095 |
-| lock_typical (ps) | at most 100 | 19.2 | 12.2 |
-| lock_cycles_typical, wrong counts or signs in ten cycles | 0 | 0 | 0 |
-| step_agreement (%) | at most 20 | 7.41 | 6.97 |
-
-The bench kept band 11 and tap 41 with the lock point at 0.382 V. Its ten-cycle run took 319 s and its settling run 711 s, against 370 to 395 s and 620 to 765 s in the clean-clone run of 5006c55. The loop bench was not run at ss or ff.
-
-### The loop's case files
-
-`tools/loop_case.py` writes `tests/cases/loop_typical.json`, `loop_slow.json` and `loop_fast.json` from block runs at each corner, among them the ring in every band at five control voltages. The logic bench runs the logic around the loop model fitted to them, `make logic-sweep` sweeps every target on them, and `tools/model_data.py` copies them into the packaged model's `model/data/parameters_*.json`, which `tests/test_model_data.py` holds equal to the case files. On this version the ring runs 0.6% to 1.1% slower than those files give at vpreset (under The oscillator bench with 15 buffer copies), so they are stale. They were not made again here, because the packaged model's copies must follow them in the same change, and any change to the pump or the filter moves the same files. Each case file costs one run of `tools/loop_case.py --corner X` with two ngspice runs at a time, then `tools/model_data.py` and the logic sweep follow.
-
-## Step, cycles and settling
-
-The bench settles the ring's start for 0.8 ns, then times 6 cycles at a largest step of 5 ps. `tools/quadrature_step.py` runs the same point at finer steps, more cycles and longer settling, with no offsets and with seed 11 (then the largest error at tt), at tt (schematic, band 15 at 0.3469 V and band 13 at 0.3129 V, on an earlier version with the starving devices as 52 copies of four fins). It was not run again on this version.
-
-| Seed | Settling (ns) | Cycles | Step (ps) | Spacings (ps) | Worst (ps) | Change of worst (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| 0 | 0.8 | 6 | 5 | +0.037 +0.050 -0.003 -0.083 | 0.083 | +0.000 | 6.1 |
-| 0 | 0.8 | 6 | 2.5 | +0.014 +0.080 -0.021 -0.073 | 0.080 | -0.003 | 8.5 |
-| 0 | 0.8 | 6 | 1 | +0.010 +0.079 -0.021 -0.068 | 0.079 | -0.005 | 16.3 |
-| 0 | 0.8 | 12 | 5 | +0.020 +0.042 -0.020 -0.042 | 0.042 | -0.041 | 7.6 |
-| 0 | 1.6 | 6 | 5 | +0.029 +0.026 -0.025 -0.030 | 0.030 | -0.054 | 8.1 |
-| 0 | 1.6 | 24 | 1 | +0.005 +0.026 -0.006 -0.024 | 0.026 | -0.057 | 42.8 |
-| 11 | 0.8 | 6 | 5 | +3.013 -2.789 +3.070 -3.294 | 3.294 | +0.000 | 5.4 |
-| 11 | 0.8 | 6 | 2.5 | +3.007 -2.803 +3.077 -3.280 | 3.280 | -0.014 | 8.8 |
-| 11 | 0.8 | 6 | 1 | +3.005 -2.792 +3.069 -3.281 | 3.281 | -0.012 | 13.3 |
-| 11 | 0.8 | 12 | 5 | +3.009 -2.801 +3.074 -3.282 | 3.282 | -0.011 | 5.5 |
-| 11 | 1.6 | 6 | 5 | +3.008 -2.804 +3.075 -3.279 | 3.279 | -0.015 | 4.8 |
-| 11 | 1.6 | 24 | 1 | +2.997 -2.816 +3.080 -3.260 | 3.260 | -0.034 | 41.9 |
-
-No setting moved the worst spacing by 0.1 ps: the largest change is 0.057 ps with no offsets and 0.034 ps for seed 11, both from the longest run. The no-offset error falls from 0.083 to 0.026 ps with longer settling, so most of the bench's systematic figure is the start still settling, and a real systematic error, if any, lies below 0.03 ps at tt. A first version that settled only 0.4 ns read the no-offset worst as 0.153 ps, 0.13 ps above the longest run, which is why the bench settles 0.8 ns.
-
-
-## Tap and dummy loads
-
-The tap buffer on ring1p drives the divider's clock input, 14 nmos and 7 pmos fins of gate in its first cell and retiming flop (`blocks.divider_clock_fins()`), and the bench loads the tap with those gates as `blocks.tap_load()` models them. The tap buffers on the other three phases drive dummy inverters of 4 and 4 fins with a 2 fF route and a 1 fF inner node. The bench ran the no-offset case with both dummy forms at tt (schematic, band 15 at 0.3124 V, 0.8 ns of settling, 6 cycles at a 5 ps step, the clock buffers of an earlier version with a first stage of 3 fingers of 2 fins).
-
-| Dummy load | ck0 to ck90 (ps) | ck90 to ck180 (ps) | ck180 to ck270 (ps) | ck270 to ck0 (ps) |
-|---|---|---|---|---|
-| 4 and 4 fins, 2 fF route, 1 fF inner node (in the tree) | +0.022 | +0.083 | -0.015 | -0.090 |
-| 14 and 7 fins like the divider, wire only, 1 fF inner node | +0.021 | +0.082 | -0.014 | -0.089 |
-
-Matching the dummies moved no spacing by more than 0.001 ps, because the tap buffer's second stage keeps its load off the ring: the sensitivity run below gives the tap buffer's devices under 0.0003 ps/mV. The matched dummies also stalled the vco bench at ff ("Timestep too small" in 42 of its runs), with a 2 fF route on the tap and every dummy as well (18 runs), while the dummies in the tree run through. So `circuits/oscillator.sp` keeps its dummies, and the tap's load does not set the quadrature error. The remaining systematic error of about 0.08 ps is mostly the ring's start that has not quite settled (see Step, cycles and settling), not the loads.
-
-
-## Sensitivity
-
-`tools/quadrature_sensitivity.py` (run it with `build/venv/bin/python tools/quadrature_sensitivity.py`, or `make quadrature-sensitivity`) shifts the threshold of each device in turn by +20 mV and -20 mV, with no other offset, at the calibrated band and control voltage, and gives the central difference of each spacing and of the period in ps per mV. Stage 1 stands for the four ring stages, clock buffer 0 for the four clock buffers, and the divider's tap buffer for the four tap buffers, since the circuit is symmetric. The converter and the bias block are left out, because they feed all four stages alike and move only the frequency. A device's share of one spacing's sigma is 20 mV over the root of its m, times the root of the sum of its four slopes squared: each of the four alike parts moves one spacing by one of the four slopes.
-
-The table is from one run at tt on the circuits of this version (schematic, band 14 at 0.3435 V, 4.801 GHz, before the bench gained its 1 TΩ try, with 1 GΩ from every node to ground), 68 runs and a no-offset run, two at a time, 359 CPU-seconds in ngspice. Devices that move no spacing by 0.001 ps/mV (the band select inverters, the larger bank switches and the tap buffer's second stage) are left out of the table.
-
-| Device | m | ck0 to ck90 (ps/mV) | ck90 to ck180 (ps/mV) | ck180 to ck270 (ps/mV) | ck270 to ck0 (ps/mV) | Period (ps/mV) | Share of one spacing's sigma (ps) |
-|---|---|---|---|---|---|---|---|
-| xclock0.nfirst_down | 15 | +0.0835 | -0.0009 | -0.0003 | -0.0823 | +0.0014 | 0.606 |
-| xclock0.nfirst_up | 15 | -0.0241 | -0.0009 | +0.0009 | +0.0241 | +0.0008 | 0.176 |
-| xclock0.nlast_down | 8 | -0.0062 | +0.0001 | -0.0000 | +0.0061 | -0.0002 | 0.062 |
-| xclock0.nlast_up | 8 | +0.0227 | +0.0000 | -0.0000 | -0.0227 | -0.0000 | 0.227 |
-| xstage1.ncouple_ndown | 36 | -0.0032 | +0.0109 | -0.0053 | -0.0024 | +0.0193 | 0.043 |
-| xstage1.ncouple_nup | 36 | -0.0039 | -0.0031 | -0.0017 | +0.0087 | +0.0179 | 0.034 |
-| xstage1.ncouple_pdown | 36 | -0.0053 | -0.0024 | -0.0035 | +0.0113 | +0.0198 | 0.044 |
-| xstage1.ncouple_pup | 36 | -0.0019 | +0.0094 | -0.0045 | -0.0030 | +0.0185 | 0.037 |
-| xstage1.ndrive_ndown | 50 | +0.0065 | +0.0244 | +0.0103 | -0.0411 | -0.0616 | 0.139 |
-| xstage1.ndrive_nup | 50 | +0.0160 | -0.0454 | +0.0167 | +0.0127 | -0.0396 | 0.149 |
-| xstage1.ndrive_pdown | 50 | +0.0097 | -0.0401 | +0.0057 | +0.0248 | -0.0610 | 0.137 |
-| xstage1.ndrive_pup | 50 | +0.0169 | +0.0129 | +0.0158 | -0.0456 | -0.0393 | 0.149 |
-| xstage1.nstarve_down | 208 | -0.3793 | +0.3740 | -0.3701 | +0.3753 | -0.4781 | 1.039 |
-| xstage1.nstarve_up | 208 | +0.3510 | -0.3518 | +0.3495 | -0.3487 | -0.3910 | 0.971 |
-| xstage1.nswitch0_n | 1 | +0.0003 | +0.0005 | -0.0004 | -0.0004 | +0.0003 | 0.016 |
-| xstage1.nswitch0_p | 1 | -0.0003 | -0.0004 | +0.0001 | +0.0006 | +0.0003 | 0.016 |
-| xtap0.nfirst_down | 1 | -0.0001 | -0.0001 | -0.0000 | +0.0002 | +0.0002 | 0.006 |
-| xtap0.nfirst_up | 1 | -0.0000 | -0.0001 | +0.0001 | +0.0000 | +0.0001 | 0.003 |
-
-| Part | Sigma of one spacing from the slopes (ps), this version | The same, the version before | Budget (ps) |
-|---|---|---|---|
-| ring stages | 1.454 | 2.73 | 0.8 |
-| clock buffers | 0.673 | 0.59 with 16 fingers of 2 fins, about 1.2 with 6 copies by scaling | 0.75 |
-| tap buffers | 0.006 | 0.005 | |
-| all | 1.602 | 2.79 with 16 fingers of 2 fins | 1.1 |
-
-The starving devices still set the figure. Their slopes are as before, about 0.37 ps/mV for the pull-down and 0.35 for the pull-up, since each still sits near gm/ID 25 at 3 µA a fin, and four times the copies halve their share, from 2.71 to 1.42 ps. The ring stays above its 0.8 ps. More copies at the same current would raise gm/ID further into weak inversion and the slope with it, so the ring's share comes down further only with the shared rail pair of The design, which takes the starving devices off the spacings and leaves the drives and cross-coupled devices at 0.74 ps. The drives and cross-coupled devices give 0.30 ps with a rail pair a stage, not enough to redraw them.
-
-The clock buffers' first nmos sets their share, at 0.083 ps/mV with 15 copies against 0.072 with 16 fingers of 2 fins and 0.099 with 3 fingers. The second stage's pmos gives 0.23 ps of the 0.67, which a larger second stage could lower, but it is inside the buffers' budget as it stands. The slopes read higher than the seeds, since a 20 mV shift of a whole device is far outside its sigma: the 16 seeds of the bench gave 1.27 ps of one spacing's sigma at tt against 1.60 predicted.
-
-An earlier run of the same tool on the version before (band 15 at 0.3469 V, 4.805 GHz, the clock buffers at 16 fingers of 2 fins, 455 CPU-seconds) gave the starving devices 0.3902 and 0.3044 ps/mV on the first spacing with 52 copies of four fins, 2.128 and 1.685 ps of share, and the clock buffers' first nmos 0.0718 ps/mV with 16 copies. With 3 fingers of 2 fins the clock buffers gave 1.66 ps in a still earlier run (0.6 ns of settling and 8 cycles, the dummy loads in the tree).
-
-
-## Collapsed and expanded fingers
-
-`tools/quadrature_sigma.py` writes every device of m = M either collapsed (one instance with one draw of 20 mV over the root of M, as the bench does) or expanded (M instances, each with its own draw). The check ran the seeds 1 to 32 that reached the target in a first 64-seed run (with the matched dummy loads of Tap and dummy loads, which moved no spacing by 0.001 ps), each at the band and control voltage where that run tuned it, once collapsed and once expanded, at tt (schematic, before the bias block was drawn as copies and with the clock buffers at 16 fingers of 2 fins). The commands take the points from the record that the make target's 64-seed run (below) writes. Held at the collapsed point, an expanded seed may run somewhat off the target, so these runs accept up to 5% and give each seed's frequency. Expanded, seed 2 failed with a singular-matrix warning in its operating point, so the comparison is over the other 15.
-
-```
-build/venv/bin/python tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record collapsed_tt_32.json
-build/venv/bin/python tools/quadrature_sigma.py --first 1 --seeds 32 --points build/quadrature_sigma/collapsed_tt.json --record expanded_tt_32.json --expand
-```
-
-| Form | Seeds | Sigma of one spacing (ps) | Worst (ps) | Frequencies (GHz) | CPU (minutes) |
-|---|---|---|---|---|---|
-| collapsed | 15 | 2.29 | 4.81 (seed 32) | 4.752 to 4.840 | 2.1 for 16 seeds |
-| expanded | 15 | 2.15 | 4.23 (seed 32) | 4.755 to 4.960 | 19.4 for 16 seeds |
-
-The expanded sigma is 6.1% below the collapsed one, inside 10%, and a spacing differs by 0.20 ps rms between the two forms. The expanded rings ran up to 2.7% faster at the same point, which shortens the period and the errors with it by about as much. So the bench's collapsed form stands for the expanded one, at about a ninth of its cost.
-
-## Many seeds
-
-`tools/quadrature_sigma.py` runs many seeds the bench's way, three at a time, and gives the sigma of one spacing over the seeds that reach the target. Unlike the bench it goes on past a failed seed and names it. The make target `quadrature-sigma` runs 64 seeds at tt:
-
-```
-build/venv/bin/python tools/quadrature_sigma.py --seeds 64
-```
-
-It writes its record, with each seed's spacings and point, to `build/quadrature_sigma/collapsed_tt.json`. It ran with seeds 1 to 64 at tt on the circuits of this version, three at a time (schematic, with 1 TΩ from every node to ground on every try, a first form of the bench's fix under Results), and once on an earlier version (schematic, before the bias block was drawn as copies, with the starving devices as 52 copies of four fins and the clock buffers at 16 fingers of 2 fins, two at a time).
-
-| Figure | This version | Earlier version |
-|---|---|---|
-| seeds at the target | 64 | 34 |
-| seeds that failed | none | 30 (28 that no band reaches, 1 left 3.6% low after three moves, 1 that stopped ngspice at its first time point) |
-| sigma of one spacing over the seeds at the target (ps) | 1.28 | 2.11 |
-| worst spacing over them (ps) | 3.43 (seed 17) | 4.81 (seed 32) |
-| mean of each spacing over them (ps) | -0.031, +0.064, -0.106, +0.072 | +0.016, -0.032, +0.090, -0.074 |
-| CPU | 10.4 minutes, 4.0 minutes on the clock | 20.8 minutes, 11.0 minutes on the clock |
-
-Over 64 seeds the worst spacing at tt is 3.43 ps, inside the row's 4 ps with 0.57 ps to spare, and the sigma, 1.28 ps, is the 16-seed bench's 1.27 ps. The worst of 64 seeds and four spacings lies 2.7 sigma out. So the row holds with this ring, but a worst near 2.5 to 3 sigma needs a sigma near 1.4 ps or less, and the margin comes from the plan's budget only once the ring's share falls from 1.45 ps by the slopes toward its 0.8 ps (under The design). Seeds 19 and 44 found their operating points only on the KLU try, as in `doc/failures/quadrature-buffer-copies-operating-point.md`, and every other seed went through on the first.
-
-On the earlier version the sigma was 2.11 ps, and the slopes of the sensitivity run on that version put 2.73 ps of it in the ring and 0.59 ps in the clock buffers. The slopes read higher than the seeds, since a 20 mV shift of a whole starving device is far outside its sigma and the delay bends with it.
-
-## Cost
-
-With the duty runs the bench took 9.0, 8.7 and 12.1 CPU-minutes at tt, ss and ff (under Duty runs). The rest of this section is from before them.
-
-The bench aims at 3 CPU-minutes a corner. On the circuits of this version it took 3.7 CPU-minutes at tt, 3.2 at ss and 4.4 at ff (its own `cpu_s`, with two other runs on the machine's other cores). At ss no run stalled, and each seed took 6 to 12 s. At tt seeds 5, 7, 11 and 12 found their operating points only on the 1 TΩ try, in 12 to 14 s a seed against 6 to 12 s for the others. At ff seeds 8 and 11 went on to the later tries and took 31 and 33 s, and seed 16 stalled once. The version before took 2.2 CPU-minutes at tt and 4.2 at ff in the clean-clone run of a320fcf, so this version adds about 1.5 CPU-minutes at tt and 0.2 at ff to CI.
-
-Before the bias block was drawn as copies the bench took 5.6, 5.0 and 7.9 CPU-minutes, split at tt as below.
-
-| Part, at tt | CPU (seconds) |
-|---|---|
-| band search, curve, vpreset and converter runs of `benches/blocks.py` | about 60 |
-| no-offset run | 7 |
-| the 9 seeds that reached the target, each a probe and one to four measured runs | 8 to 29 each, 149 in all |
-| the 7 seeds that failed | about 120 in all |
-
-The cost comes from tuning each seed and from the runs that stall. The measured cycles were not cut below 6, since that would not save the budget and the step table above shows 6 cycles within 0.05 ps of 12.
+The first duty buffer's run of the same target on 2394f46 gave duty errors of 0.61, 0.89 and 1.31% and 6, 6 and 17 codes at an end.
