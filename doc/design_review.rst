@@ -198,3 +198,52 @@ Review of the landed preset search
      - minor
      - R3 keeps the ratio to R1 and C3 stays near half of C2. Icp rises through the unit current, not the code. The shares this reaches, about 1.45 ps for R1 and R3 and 1.05 ps for the pump at ss, leave the rest of the 3.0 ps aim to the ring, which is not redrawn for it.
      - ``model`` bench jitter by source at every corner, and the bandwidth and peaking rows at every corner and Icp case. In the same run R1 and R3 gave 0.91 and 0.97 ps at tt and 1.08 and 1.17 ps at ss, the pump 1.34 and 0.91 ps, and the ring 2.56 and 3.16 ps, of which its starving rails 2.03 and 2.37 ps. Bandwidth and peaking held at every corner and Icp case (least bandwidth 3.86 MHz at ss and most peaking 1.65 dB at ff).
+
+
+Review of the duty-cycle corrector's plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 22
+     - Three sigma terms of 0.25%, 0.25% and 0.1% give 0.37% a phase, and the worst of 64 draws (16 seeds, four phases) passes 1% in about a third of seed sets.
+     - serious
+     - The sense's offset is held near 0.15% of duty by an input pair of 720 one-fin copies a side, its filter's ripple near 0.1%, and the code's step counted as a bound of at most 0.5 ps. The sense's threshold sits 0.25% of vdd below vdd/2, since the clock's slower fall puts its mean below vdd/2 at 50% duty, which had left every corrected duty 0.2 to 0.4% high.
+     - ``quadrature`` bench at every corner, own row ``duty_error`` (at most 1% after correction, worst of 16 seeds and four phases at 4.8 GHz): 0.567, 0.772 and 0.625 % (the clean-clone ``.ci/run`` of 44bc077). The senses' offset sigma read on the bench's ramp is 1.26 to 1.71 mV.
+   * - 23
+     - Equal switched legs on the output stage give steps from 1.8 ps to 0.13 ps, and a linear interpolation of the kept code misplaces it by 1.2% of duty.
+     - serious
+     - The code loads the predriver of the output's pull-down alone, with 16 + code equal units, so the delay is linear in the code. Units of ideal capacitance through a resistor gave steps of 0.17 ps at ff and 0.49 ps at ss, since the resistor and the capacitors both take the passives' spread, and the span then missed the duty spread at ff. Each unit is therefore 16 fins of pmos gate, driven from the code to a rail, whose capacitance follows the devices' corner as the predriver's current does (``doc/failures/clkbuf-duty-span.md``).
+     - ``quadrature`` bench, own rows ``duty_step`` (at most 0.5 ps, from seed 1's runs at codes −15 and +15): 0.445, 0.465 and 0.442 ps, ``rising_edge_shift`` (at most 0.3 ps over the whole code): 0.055, 0.047 and 0.054 ps, and ``duty_codes_at_end`` (no kept code at −15 or +15): 0 at every corner (the clean-clone ``.ci/run`` of 44bc077).
+   * - 24
+     - ngspice's comparator is noiseless, so a chopped sense judged by a majority vote ties wherever the duty error is smaller than its offset and stops with the whole offset left, 7 mV or 1% of duty.
+     - serious
+     - No chopping. The sense's input pair is 720 one-fin copies a side, about 1 mV of offset sigma, 0.15% of duty.
+     - ``quadrature`` bench, each sense's trip point read on a slow ramp for every seed at every corner and used in the emulated search, and ``duty_error``.
+   * - 25
+     - A sense with its inputs swapped only inverts its sign. A bench that reduces each sense to a trip point would emulate a search that still converges, so the planted fault and a real polarity slip would pass.
+     - serious
+     - Each sense's sign is read at vdd/2 − 10 mV and vdd/2 + 10 mV in both orders, and the wrong ones are counted. This runs in a bench of its own, ``dcc_sense``, because a planted fault reruns its bench at every corner and the quadrature bench costs several CPU-minutes a corner.
+     - ``dcc_sense`` bench, own row ``sense_sign_errors`` (0 of 192 signs wrong at tt, ss and ff), and the planted fault ``fault_dcc_sign`` (the comparator's inputs swapped in a copy), which read all 192 signs wrong at tt (``signoff sim`` of the sense bench on a patched copy of e69eece).
+   * - 26
+     - Codes 0, ±15 and the kept codes at 4.8 and 3.2 GHz for every seed are about ten runs against one, 226 to 263 CPU-minutes for a loaded CI.
+     - serious
+     - Code 0 comes from the existing run, the slope from one seed a corner, the senses from one ramp run a seed, one more run a seed at the kept codes, and 3.2 GHz from ``make duty-3g2`` outside CI.
+     - The quadrature bench's own ``cpu_s`` and the wall and CPU time that ``.ci/run`` prints: that run took 46 minutes on eight cores and 241.5 CPU-minutes, over the 45 minutes and 200 CPU-minutes, with the quadrature bench at 8.9, 8.7 and 12.0 CPU-minutes and the sense bench at 1.5, 1.4 and 1.7 (``ci_budget`` on ``signoff/pending``).
+   * - 28
+     - The sense had no chop input, so the logic could neither set nor know its chop state.
+     - minor
+     - Moot, since the sense does not chop (finding 24).
+     - None needed.
+   * - 29
+     - One sign-driven step a lock window with no dead band makes a settled phase alternate between two codes every 4.1 µs, a 122 kHz square wave of 0.5 ps on its falling edge, inside the jitter band.
+     - minor
+     - Tracking is off by default and steps a phase only after two lock windows in a row give the same sign. That alone still let a settled code visit the code above every few windows, so after the search and after every step down a phase does not step up for 64 windows, which leaves a still duty's visit about once every 68 windows, 3.7 kHz, below the jitter band (``doc/failures/logic-duty-tracking-toggle.md``).
+     - ``logic`` bench's tracking case: no move in 16 lock windows with the duty held still, then a rising duty followed one step at a time (RTL around the model, signoff sim of the logic bench on d8f4d3d).

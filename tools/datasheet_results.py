@@ -15,6 +15,7 @@ END = "<!-- results: end -->"
 SOURCES = {
     "vco": "schematic, vco bench",
     "quadrature": "schematic, quadrature bench (16 seeds)",
+    "dcc_sense": "schematic, dcc_sense bench (16 seeds)",
     "pfd": "schematic, pfd bench",
     "pump_block": "schematic, pump_block bench",
     "pump": "schematic, pump bench",

@@ -1,6 +1,6 @@
 # alcmash
 
-alcmash is the clock PLL of a wide stacked-memory PHY on ASAP7. It multiplies a 250 MHz reference to any frequency from 3.2 to 4.8 GHz and gives four quadrature phases, each buffered into 20 fF of clock tree, so one PHY serves every speed bin from 6.4 to 9.6 Gb/s per pin. The loop is a charge-pump fractional-N PLL around a four-stage pseudo-differential ring. A MASH 1-1-1 modulator steers the divider and carries a constant DC dither in every stage: the first accumulator's LSB is held high and the second and third accumulators are widened by two bits held at 1, so the residual tones fall at multiples of fref/2^14.
+alcmash is the clock PLL of a wide stacked-memory PHY on ASAP7. It multiplies a 250 MHz reference to any frequency from 3.2 to 4.8 GHz and gives four quadrature phases, each buffered into 20 fF of clock tree, so one PHY serves every speed bin from 6.4 to 9.6 Gb/s per pin. The loop is a charge-pump fractional-N PLL around a four-stage pseudo-differential ring. A MASH 1-1-1 modulator steers the divider and carries a constant DC dither in every stage: the first accumulator's LSB is held high and the second and third accumulators are widened by two bits held at 1, so the residual tones fall at multiples of fref/2^14. A duty-cycle corrector sets each phase's duty to 50% at every start: a signed 5-bit code in each clock buffer moves its falling edge alone, and a sense on each phase compares the clock's mean with a divider's half on every reference edge.
 
 The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% from −40 to 125 °C, with ideal resistors and capacitors that spread ±20% over corners and 0.15 fF on every local net.
 
@@ -11,46 +11,52 @@ The design is pre-layout, on the kit's predictive FinFET models at 0.7 V ±5% fr
                   divbuf ◄──────── divider 9..24 ◄──────────── tapbuf (dummies on the other phases)
                                       ▲ ratio
   bias (beta multiplier) ──► ring, pump, vpreset            logic: mash111 (clocked by the divided clock)
+  each ck ──► dcc_sense ──sign──► dcc_trim ──duty code──► its clkbuf
 ```
 
 ## Results
 
-The figures come from `signoff run signoff/alcmash.toml`, the run that `make check` and CI make, in the clean-clone `.ci/run` of 7eff67d with an empty HOME. Its 459 unit tests passed, and signoff ended SIGNOFF OPEN with 57 of 59 spec items and 4 of 4 faults caught, the two unmet rows standing on `signoff/pending` with three recorded attempts each. The run took 31 minutes on eight cores and 154.5 CPU-minutes.
+The figures come from `signoff run signoff/alcmash.toml`, the run that `make check` and CI make, in the clean-clone `.ci/run` of 44bc077 with an empty HOME. Its 491 unit tests passed, and signoff ended SIGNOFF OPEN with 62 of 64 spec items and 5 of 5 faults caught, the two unmet rows standing on `signoff/pending` with three recorded attempts each. The run took 46 minutes on eight cores and 241.5 CPU-minutes, over CI's 45 minutes and 200 CPU-minutes (`ci_budget` on `signoff/pending`).
 
 The last column gives each figure's source and bench. Schematic is a transistor simulation of the netlists in `circuits/` with no layout, model is the loop model of `model/` with its parameters measured on the schematic at the same corner, RTL is the logic under Icarus, and routed logic is the logic after its OpenROAD flow. The jitter rows are estimates from simulated sensitivities and device noise. A row marked "own" is the project's own row in `signoff/alcmash.toml`, and every other limit is the specification's. The logic, modulator and flow rows are judged once, at tt. Each row's worst margin is in the [datasheet](doc/datasheet.md), and what each bench does, the figures with no row and each row's history are in the [verification guide](doc/verification.md).
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.2 GHz | 1.943 | 1.503 | 2.733 | schematic, vco |
-| tuning_high | at least 4.8 GHz | 6.171 | 5.133 | 7.579 | schematic, vco |
-| band_overlap | at least 20 % | 76.37 | 69.28 | 82.08 | schematic, vco |
-| quadrature_error | at most 4 ps | 3.361 | 3.322 | 2.987 | schematic, quadrature, 16 seeds |
-| static_phase_error | at most 20 ps | 9.618 | 8.235 | 9.022 | schematic, pump |
-| reference_spur | at most -35 dBc |  | −98.31 |  | schematic and fitted ring gain, pump |
-| power | at most 20 mW | 4.065 |  |  | schematic and routed logic, power |
-| bandwidth | 3.5 to 7 MHz | 5.009 | 5.099 | 5.015 | model |
-| peaking | at most 2 dB | 1.106 | 0.9144 | 1.462 | model |
-| jitter_integer | at most 4 ps | 3.184 |  |  | model, jitter estimate |
-| fractional_spur | at most -35 dBc | −56.94 | −58.16 | −60.15 | model |
-| jitter_fractional (stretch) | at most 15 ps | 3.384 |  |  | model, jitter estimate |
-| fractional_spur_stretch (stretch) | at most -42 dBc | −56.94 | −58.16 | −60.15 | model |
-| lock_typical | at most 100 ps | 12.7 |  |  | schematic, loop |
-| lock_corners | at most 100 ps | 12.7 | 11.4 | 15.68 | schematic, loop |
+| tuning_low | at most 3.2 GHz | 1.943 | 1.502 | 2.732 | schematic, vco |
+| tuning_high | at least 4.8 GHz | 6.163 | 5.132 | 7.558 | schematic, vco |
+| band_overlap | at least 20 % | 76.34 | 69.28 | 82.21 | schematic, vco |
+| quadrature_error | at most 4 ps | 3.613 | 3.63 | 3.126 | schematic, quadrature, 16 seeds |
+| static_phase_error | at most 20 ps | 9.645 | 8.358 | 9.02 | schematic, pump |
+| reference_spur | at most -35 dBc |  | −98.38 |  | schematic and fitted ring gain, pump |
+| power | at most 20 mW | 4.797 |  |  | schematic and routed logic, power |
+| bandwidth | 3.5 to 7 MHz | 5.006 | 5.097 | 5.022 | model |
+| peaking | at most 2 dB | 1.106 | 0.9145 | 1.461 | model |
+| jitter_integer | at most 4 ps | 3.194 |  |  | model, jitter estimate |
+| fractional_spur | at most -35 dBc | −56.94 | −58.17 | −60.14 | model |
+| jitter_fractional (stretch) | at most 15 ps | 3.394 |  |  | model, jitter estimate |
+| fractional_spur_stretch (stretch) | at most -42 dBc | −56.94 | −58.17 | −60.14 | model |
+| lock_typical | at most 100 ps | 10.89 |  |  | schematic, loop |
+| lock_corners | at most 100 ps | 10.89 | 17.81 | 15.8 | schematic, loop |
 | lock_cycles_typical | at most 0 | 0 |  |  | schematic, loop |
 | lock_cycles_corners | at most 0 | 0 | 0 | 0 | schematic, loop |
-| step_agreement | at most 20 % | 3.13 | 7.51 | 3.27 | model and schematic, loop |
+| step_agreement | at most 20 % | 3.48 | 7.92 | 3.36 | model and schematic, loop |
 | logic_bench | at most 0 | 0 |  |  | RTL around the model, logic |
 | logic_reset | at most 0 | 0 |  |  | RTL around the model, logic |
 | mash_bit_exact | at most 0 | 0 |  |  | RTL, mash |
 | mash_tones_first | at most 0 | 0 |  |  | RTL, mash |
 | mash_tones_all | at most 0 | 0 |  |  | RTL, mash |
-| flow_setup | at least 0 ns | 0.0987 |  |  | routed logic, flow |
-| flow_hold | at least 0 ns | 0.0256 |  |  | routed logic, flow |
+| flow_setup | at least 0 ns | 0.0857 |  |  | routed logic, flow |
+| flow_hold | at least 0 ns | 0.0229 |  |  | routed logic, flow |
 | flow_violations | at most 0 | 0 |  |  | routed logic, flow |
-| flow_power_record (own) | at most 10 % | 0.05 |  |  | routed logic, flow |
-| tuning_low_margin (own) | at most 3.04 GHz | 1.943 | 1.503 | 2.733 | schematic, vco |
-| tuning_high_margin (own) | at least 5.04 GHz | 6.171 | 5.133 | 7.579 | schematic, vco |
+| flow_power_record (own) | at most 10 % | 0 |  |  | routed logic, flow |
+| tuning_low_margin (own) | at most 3.04 GHz | 1.943 | 1.502 | 2.732 | schematic, vco |
+| tuning_high_margin (own) | at least 5.04 GHz | 6.163 | 5.132 | 7.558 | schematic, vco |
 | ring_start (own) | at most 0 | 0 | 0 | 0 | schematic, vco |
+| duty_error (own) | at most 1 % | 0.5665 | 0.772 | 0.6251 | schematic, quadrature, 16 seeds |
+| rising_edge_shift (own) | at most 0.3 ps | 0.05542 | 0.04698 | 0.05386 | schematic, quadrature, 16 seeds |
+| duty_step (own) | at most 0.5 ps | 0.4452 | 0.4654 | 0.4416 | schematic, quadrature, 16 seeds |
+| duty_codes_at_end (own) | at most 0 | 0 | 0 | 0 | schematic, quadrature, 16 seeds |
+| sense_sign_errors (own) | at most 0 | 0 | 0 | 0 | schematic, dcc_sense, 16 seeds |
 | detector_dead_zone (own) | at most 0 | 0 | 0 | 0 | schematic, pfd |
 | detector_sampler (own) | at most 0 | 0 | 0 | 0 | schematic, pfd |
 | detector_hold (own) | at most 0 | 0 | 0 | 0 | schematic, pfd |
@@ -58,30 +64,30 @@ The last column gives each figure's source and bench. Schematic is a transistor 
 | pump_matching (own) | at most 2 % | 1.372 | 0.799 | 1.373 | schematic, pump_block |
 | pump_trim_sign (own) | at most 0 | 0 | 0 | 0 | schematic, pump_block |
 | bias_start (own) | at most 0 | 0 | 0 | 0 | schematic, pump_block |
-| trim_slope_least (own) | at least 8 ps | 8.599 | 8.507 | 8.117 | schematic, pump |
-| trim_slope_most (own, unmet) | at most 12 ps | 12.89 | 17.47 | 14.05 | schematic, pump |
-| icp_sigma (own, unmet) | at most 3.5 % | 2.579 | 3.586 | 2.705 | schematic, pump |
+| trim_slope_least (own) | at least 8 ps | 8.629 | 8.505 | 8.145 | schematic, pump |
+| trim_slope_most (own, unmet) | at most 12 ps | 12.91 | 17.47 | 14.04 | schematic, pump |
+| icp_sigma (own, unmet) | at most 3.5 % | 2.601 | 3.574 | 2.712 | schematic, pump |
 | divider_count (own) | at most 0 | 0 | 0 | 0 | schematic, divider |
-| preset_near_lock (own) | -4 to 4 mV | 0.102 | 0.525 | −0.344 | schematic, loop |
+| preset_near_lock (own) | -4 to 4 mV | 0.354 | 0.993 | −0.43 | schematic, loop |
 | preset_tap_distance (own) | at most 1 taps | 0.943 |  |  | RTL around the model, logic |
 | mash_period_sum (own) | at most 0 | 0 |  |  | RTL, mash |
 | mash_swing (own) | at most 0 | 0 |  |  | RTL, mash |
 | mash_spread (own) | at most 0 | 0 |  |  | RTL, mash |
-| ring_temperature_flat (own) | at most 1.1 | 0.9988 | 0.9893 | 1.001 | model |
-| bandwidth_code_low (own) | 3.5 to 7 MHz | 4.753 | 4.889 | 4.759 | model |
-| peaking_code_low (own) | at most 2 dB | 1.137 | 0.9243 | 1.509 | model |
-| bandwidth_code_high (own) | 3.5 to 7 MHz | 5.265 | 5.305 | 5.277 | model |
-| peaking_code_high (own) | at most 2 dB | 1.077 | 0.9101 | 1.419 | model |
-| bandwidth_cold_to_hot (own) | 3.5 to 7 MHz | 4.601 | 4.36 | 4.62 | model |
-| peaking_cold_to_hot (own) | at most 2 dB | 1.157 | 0.9668 | 1.536 | model |
-| bandwidth_hot_to_cold (own) | 3.5 to 7 MHz | 5.513 | 4.919 | 5.631 | model |
-| peaking_hot_to_cold (own) | at most 2 dB | 1.053 | 0.9227 | 1.367 | model |
-| bandwidth_icp_least (own) | at least 3.5 MHz | 4.062 | 3.863 | 4.116 | model |
-| bandwidth_icp_most (own) | at most 7 MHz | 6.155 | 5.632 | 6.3 | model |
-| peaking_icp_most (own) | at most 2 dB | 1.24 | 1.025 | 1.652 | model |
-| step_linear_agreement (own) | at most 5 % | 1.617 | 3.279 | 2.52 | model |
-| jitter_integer_corners (own) | at most 4 ps | 3.184 | 3.65 | 2.514 | model, jitter estimate |
-| bandwidth_typical (own) | 3.5 to 7 MHz | 5.009 |  |  | model |
+| ring_temperature_flat (own) | at most 1.1 | 0.9991 | 0.9883 | 1.001 | model |
+| bandwidth_code_low (own) | 3.5 to 7 MHz | 4.75 | 4.887 | 4.765 | model |
+| peaking_code_low (own) | at most 2 dB | 1.137 | 0.9244 | 1.508 | model |
+| bandwidth_code_high (own) | 3.5 to 7 MHz | 5.262 | 5.303 | 5.284 | model |
+| peaking_code_high (own) | at most 2 dB | 1.078 | 0.9101 | 1.418 | model |
+| bandwidth_cold_to_hot (own) | 3.5 to 7 MHz | 4.601 | 4.354 | 4.62 | model |
+| peaking_cold_to_hot (own) | at most 2 dB | 1.157 | 0.9675 | 1.536 | model |
+| bandwidth_hot_to_cold (own) | 3.5 to 7 MHz | 5.514 | 4.904 | 5.62 | model |
+| peaking_hot_to_cold (own) | at most 2 dB | 1.053 | 0.9236 | 1.369 | model |
+| bandwidth_icp_least (own) | at least 3.5 MHz | 4.062 | 3.857 | 4.115 | model |
+| bandwidth_icp_most (own) | at most 7 MHz | 6.155 | 5.63 | 6.288 | model |
+| peaking_icp_most (own) | at most 2 dB | 1.24 | 1.026 | 1.652 | model |
+| step_linear_agreement (own) | at most 5 % | 1.603 | 3.259 | 2.525 | model |
+| jitter_integer_corners (own) | at most 4 ps | 3.194 | 3.649 | 2.55 | model |
+| bandwidth_typical (own) | 3.5 to 7 MHz | 5.006 |  |  | model |
 
 ## What you need
 
@@ -125,6 +131,7 @@ These targets run single steps, long sweeps and studies outside `make check`. Wh
 | `make quadrature-sensitivity` | ps per mV of each ring and buffer device at tt |
 | `make quadrature-expanded` | Expanded fingers against collapsed ones over the same seeds |
 | `make frequency-spread` | The ring's starving currents and the pump reference over 64 seeds at each corner |
+| `make duty-3g2` | The quadrature bench's duty runs at 3.2 GHz at each corner, into `build/duty_3g2/` |
 
 ## Open items
 
@@ -144,6 +151,7 @@ SIGNOFF FAIL alcmash (not signed off): 2 passed; failed: spec; not applicable: l
 | crossing_model_stop | The model bench stops at ss_cold in the jitter estimate's buffer sweeps |
 | crossing_trim_slope | The trim's steps at three crossings |
 | crossing_icp | Icp's sigma and the least Icp bandwidth at ss_passives_low |
+| ci_budget | CI took 46 minutes and 241.5 CPU-minutes against 45 and 200 |
 
 ## Documents
 

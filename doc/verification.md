@@ -5,7 +5,8 @@ The benches judge alcmash against every row of the specification and the project
 | Bench | What it judges | Rows |
 |---|---|---|
 | vco | The ring's range, band overlap and start | tuning_low, tuning_high, band_overlap, tuning_low_margin, tuning_high_margin, ring_start |
-| quadrature | The four phases' spacing at 4.8 GHz over 16 seeds | quadrature_error |
+| quadrature | The four phases' spacing at 4.8 GHz over 16 seeds, and the duty-cycle corrector's step, span and duty after correction | quadrature_error, duty_error, rising_edge_shift, duty_step, duty_codes_at_end |
+| dcc_sense | The duty senses' signs 10 mV either side of vdd/2 over 16 seeds | sense_sign_errors |
 | pfd | The detector's dead zone, sampler, hold and enable | detector_dead_zone, detector_sampler, detector_hold, detector_enable |
 | pump_block | The pump's matching and trim sign, and the bias start | pump_matching, pump_trim_sign, bias_start |
 | pump | Static phase error after the trim, trim slope, Icp's spread and the reference spur over 16 seeds | static_phase_error, reference_spur, trim_slope_least, trim_slope_most, icp_sigma |
@@ -69,6 +70,12 @@ The oscillator deck (`benches/vco.sp`) runs the ring on the IP's bias block with
 The quadrature bench (`benches/quadrature.py`) runs the oscillator on its own bias block with each clock into 20 fF and the tap into the divider's clock gates. It finds the band and control voltage for 4.80005 GHz (N_int = 19, A = 205) as the band search does, tunes each seed to the target as the band search and the loop would, and measures each quarter-period spacing at the clocks' vdd/2 crossings over 6 cycles. [Quadrature bench](quadrature.md) gives the design, the method and every seed.
 
 The quadrature error is met at every corner with the ring's starving devices as 208 one-fin copies each and the clock buffers' first stage as 15, which took one spacing's sigma from 2.83 ps to 1.27 ps at tt.
+
+The same bench runs the duty-cycle corrector's checks. The code-0 run of every seed also gives each phase's duty at vdd/2 and its mean voltage, which is the duty before correction. Seed 1 runs once with every code at −15 and once at +15, which gives the code's step on the falling edge and the rising edges' move over the whole code, each timed from the divider tap, which no duty code moves. One ramp run a seed reads each sense's trip point, the difference between its filtered mean and its half where its decision turns. The logic's search is then emulated with `model.calibration.duty_search`, from each phase's mean at code 0, the step's move of the mean and the sense's trip point, and one more run of each seed at its kept codes gives the duty after correction. `quadrature_error` stays the spacing at code 0, before any correction. [Quadrature bench](quadrature.md) gives the method and every corner's figures, and `make duty-3g2` runs the same at 3.2 GHz outside CI.
+
+## dcc_sense bench
+
+The sense bench (`benches/dcc_sense.py`, bench `dcc_sense`) runs the four duty senses of each of 16 seeds with the reference clocked at 250 MHz through an input buffer, and holds each sense's filtered mean at vdd/2 − 10 mV, then vdd/2 + 10 mV, then vdd/2 − 10 mV again, so each level is read after the other. It counts the signs read wrong once each level has settled (`sign_errors`, own row `sense_sign_errors`, 0), and a sign that is neither high nor low fails the bench. The planted fault `tests/faults/dcc_sign.patch` swaps the comparator's inputs in a copy of `circuits/dcc_sense.sp`, and the bench then reads every sign wrong. The emulated search in the quadrature bench would not see that fault, since it would converge from a trip point that has not moved, so the sign check is a bench of its own, which the fault's rerun at every corner keeps cheap.
 
 ## pfd bench
 
@@ -172,6 +179,8 @@ The hold margin of 40 ps is what holds the hold row. `tests/faults/hold_margin.p
 Every `signoff run` plants four faults, and each must fail the row it names: `tests/faults/half_r1.patch` (R1 at half value) on bandwidth_typical, `tests/faults/dither_bits.patch` (stage 2's dither bits tied low) on mash_bit_exact, `tests/faults/pump_mirror.patch` (the down array's largest group drawn one unit short) on pump_matching, and `tests/faults/hold_margin.patch` (the flow's hold margin dropped) on flow_hold. A fault reruns only the rows that it names, at their corners, so the half-R1 fault is aimed at bandwidth_typical, the model's bandwidth at tt alone, and costs one model run in place of three. The hold fault needs a second run of the flow. The release check of bdb9f38 caught all four (under The release check).
 
 ## Cost of a CI run
+
+The clean-clone `.ci/run` of 44bc077, with an empty HOME and nothing else running on the machine, passed with SIGNOFF OPEN, 62 of 64 spec items and 5 of 5 faults, but took 46 minutes on eight cores and 241.5 CPU-minutes, as `.ci/run` printed them, over CI's 45 minutes and 200 CPU-minutes (`ci_budget` on `signoff/pending`). Its unit tests (491) took 74 s, signoff's spec check 2254 s and its five faults 450 s. The duty runs brought the quadrature bench to 8.9, 8.7 and 12.0 CPU-minutes at tt, ss and ff and added the sense bench, 1.5, 1.4 and 1.7 CPU-minutes, which the planted sign fault runs again. The spec check's wall time was set by the loop bench at ff, whose ten-cycle run stalled at its 3 ps step and ran again at 2 ps, so the faults began about 39 minutes into the run. The cost was not cut in this version. The figures below are from the earlier run of 7eff67d.
 
 The clean-clone `.ci/run` of 7eff67d, with an empty HOME and nothing else running on the machine, passed in 31 minutes on eight cores and 154.5 CPU-minutes, as `.ci/run` printed them, inside CI's 45 minutes and 200 CPU-minutes. It planted all four faults, `fault_hold_margin` among them, with no release flag.
 
